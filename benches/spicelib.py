@@ -1,0 +1,204 @@
+"""Run ngspice decks on the IHP SG13G2 kit, by hand or under signoff.
+
+A deck here is a plain ngspice deck in signoff's form: a title line, no model or cell
+lines, supplies from {vdd}. This module puts the corner's model header and the cells in
+front of it, writes the kit's OSDI loads into a .spiceinit beside it, runs ngspice in
+batch mode and reads back the "name = value" lines it prints.
+
+Under signoff a command bench passes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (header() and
+cells() read both); by hand the corner's header is made from the locked limits, and the
+cells are the project's spice/ leaf files.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "poise.limits.toml"
+LEAVES = ["bias", "pfd", "cp", "lf", "v2i", "ring", "tspc23", "mmd_ext", "retime", "outbuf"]
+# Levels above the leaves: included by decks, never listed as cells.
+LEVELS = ["mmd.sp", "poise_analog.sp"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(RuntimeError):
+    """A simulation that did not run to its end, or printed an error."""
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set: the IHP SG13G2 kit is needed")
+    kit = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not kit.is_dir():
+        raise SpiceError(f"the IHP SG13G2 kit is missing under PDK_ROOT ({kit})")
+    return Path(root)
+
+
+def corners():
+    """The locked corners, by name: {name: {process, vdd, temp, res, cap, hbt}}."""
+    with open(LIMITS, "rb") as f:
+        lim = tomllib.load(f)
+    out = {}
+    for c in lim["corner"]:
+        out[c["name"]] = dict(process=c["process"], vdd=float(c["vdd"]), temp=float(c["temp"]),
+                              res=c.get("res", "typ"), cap=c.get("cap", "typ"),
+                              hbt=c.get("hbt", "typ"))
+    return out
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SpiceError(f"unknown corner '{name}': the corners are {', '.join(table)}")
+    return table[name]
+
+
+def corner_header(name, seed=1):
+    """The model header signoff writes for a corner, for runs by hand."""
+    c = corner(name)
+    models = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    p = c["process"]
+    lines = [f"* {name}",
+             f".lib {models}/cornerMOSlv.lib mos_{p}",
+             f".lib {models}/cornerMOShv.lib mos_{p}",
+             f".lib {models}/cornerRES.lib res_{c['res']}",
+             f".lib {models}/cornerCAP.lib cap_{c['cap']}",
+             f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
+             f".lib {models}/cornerDIO.lib dio_{p}",
+             f".include {models}/sg13g2_bondpad.lib",
+             f".option seed={seed}",
+             f".temp {c['temp']:g}",
+             f".param vdd={c['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def header():
+    """The header in force: signoff's if it runs us, else the corner of POISE_CORNER (tt)."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        return Path(path).read_text()
+    return corner_header(os.environ.get("POISE_CORNER", "tt"))
+
+
+def _uses(text, name):
+    return re.search(rf"^\s*x\S*\s.*\b{re.escape(name)}\b", text, re.I | re.M) is not None
+
+
+def cells(body=None):
+    """The leaf cells in force, then the levels above (spice/mmd.sp, spice/poise_analog.sp).
+
+    Under signoff the leaves are its netlist ($SIGNOFF_NETLIST), all of them. By hand they are
+    the project's spice/ files; given the deck's body, only the cells it instantiates (and
+    theirs), so that one block's unfinished file does not stop another's bench.
+    """
+    path = os.environ.get("SIGNOFF_NETLIST")
+    files = {c: ROOT / "spice" / f"{c}.sp" for c in LEAVES}
+    files.update({Path(l).stem: ROOT / "spice" / l for l in LEVELS})
+    files = {k: v for k, v in files.items() if v.exists()}
+    if path:
+        text = Path(path).read_text()
+        chosen = [k for k in files if k not in LEAVES]
+    elif body is None:
+        text, chosen = "", list(files)
+    else:
+        text, chosen, todo = "", [], body
+        while True:
+            new = [k for k in files if k not in chosen and _uses(todo, k)]
+            if not new:
+                break
+            chosen += new
+            todo = "".join(files[k].read_text() for k in new)
+        chosen = [k for k in files if k in chosen]
+    for k in chosen:
+        text += "\n" + files[k].read_text() + "\n"
+    return text
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or os.environ.get("POISE_CORNER", "tt")
+
+
+def vdd():
+    v = os.environ.get("SIGNOFF_VDD")
+    return float(v) if v else corner(corner_name())["vdd"]
+
+
+def spiceinit():
+    osdi = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            + "".join(f"osdi {osdi}/{m}.osdi\n" for m in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
+            + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def assemble(body, title="poise deck"):
+    """Title, header, cells, then the deck's body (its own title line removed)."""
+    lines = body.splitlines()
+    if lines and not lines[0].lstrip().startswith((".", "*")) and title is None:
+        lines = lines[1:]
+    return f"{title}\n" + header() + cells(body) + "\n" + "\n".join(lines) + "\n"
+
+
+def run(deck_text, rundir, name="deck", timeout=None):
+    """Write deck_text (complete) into rundir and run ngspice -b there.
+
+    Returns (figures, log). Raises SpiceError if ngspice fails, prints an error, or
+    does not reach the end of its control block.
+    """
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / ".spiceinit").write_text(spiceinit())
+    deck = rundir / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
+    p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (rundir / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines()
+           if re.search(r"\berror\b|singular matrix|timestep too small|could not find|"
+                        r"unknown subckt|no such vector|simulation\(s\) aborted", l, re.I)
+           and "no error" not in l.lower()]
+    if p.returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed in {deck} (exit {p.returncode}): "
+                         + "; ".join(bad[:5]))
+    return figures(log), log
+
+
+def figures(log):
+    """Every 'name = number' line of a log, last one wins."""
+    out = {}
+    for line in log.splitlines():
+        m = re.match(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="Run a plain deck (signoff form) on a corner by hand.")
+    ap.add_argument("deck")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--out", default=None, help="run folder (default build/ngrun/DECK/CORNER)")
+    a = ap.parse_args(argv)
+    try:
+        corner(a.corner)
+        os.environ["POISE_CORNER"] = a.corner
+        body = Path(a.deck).read_text()
+        title = body.splitlines()[0] if body else "deck"
+        text = title + "\n" + header() + cells(body) + "\n" + "\n".join(body.splitlines()[1:]) + "\n"
+        out = Path(a.out or ROOT / "build" / "ngrun" / Path(a.deck).stem / a.corner)
+        figs, log = run(text, out, Path(a.deck).stem)
+    except (SpiceError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(log)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
