@@ -202,3 +202,48 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def read_raw(path):
+    """ngspice's binary raw file (real data) as {name: numpy array}; the first is time."""
+    import numpy as np
+    data = Path(path).read_bytes()
+    pos = data.index(b"Binary:\n")
+    head = data[:pos].decode("latin-1").splitlines()
+    nvar = npts = None
+    names = []
+    for i, line in enumerate(head):
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for v in head[i + 1:i + 1 + nvar]:
+                names.append(v.split()[1])
+    if "complex" in data[:pos].decode("latin-1").lower().split("flags:")[1].splitlines()[0]:
+        raise SpiceError(f"{path}: complex data, a transient was expected")
+    arr = np.frombuffer(data[pos + 8:pos + 8 + 8 * nvar * npts], dtype="<f8")
+    if arr.size != nvar * npts:
+        raise SpiceError(f"{path}: {arr.size} values where {nvar} x {npts} were announced")
+    arr = arr.reshape(npts, nvar)
+    return {n: arr[:, k].copy() for k, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (rising or falling), by linear interpolation."""
+    import numpy as np
+    s = v - level
+    if rising:
+        k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        k = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
+
+
+def mean_frequency(t, v, level, t0, t1):
+    """Mean frequency of the rising crossings of v within [t0, t1]: (edges - 1) / span."""
+    e = crossings(t, v, level)
+    e = e[(e >= t0) & (e <= t1)]
+    if len(e) < 3:
+        raise SpiceError(f"only {len(e)} edges between {t0:.3g} and {t1:.3g} s")
+    return (len(e) - 1) / (e[-1] - e[0])

@@ -1,0 +1,251 @@
+"""Linear (small-signal) model of the POISE-TILE loop.
+
+Phases are in radians at the detector, frequencies in Hz, times in seconds.
+
+    Filter (VCP -> R3 -> VCTRL):   R1 in series with C1, C2 from VCP to VSS, R3 from VCP to
+                                   VCTRL, C3 from VCTRL to VSS.  Z(s) = VCTRL / Icp.
+
+        Z(s) = (1 + s R1 C1) / ( s Ct (1 + s b1 + s^2 b2) )
+        Ct = C1 + C2 + C3
+        b1 = ( R1 C1 (C2 + C3) + R3 C3 (C1 + C2) ) / Ct
+        b2 = R1 C1 C2 R3 C3 / Ct
+
+    Open loop:   G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Td)
+                      = Icp Kvco Z(s) / (N s) * exp(-s Td)           (Kvco in Hz/V)
+                 Td = Ts + Tlat, Ts = Tref / 2 (sampling), Tlat = divider and retiming latency.
+
+    fc: |G(j 2 pi fc)| = 1 (root search on log|G|, which falls monotonically);
+    pm = 180 deg + angle G(j 2 pi fc), the angle summed factor by factor (never wrapped).
+
+    Closed loop, as the detector sees it (phase step):   H(s) = G / (1 + G)
+    VCO frequency for a reference or word step:          Hv(s) = Gf / (1 + Gf exp(-s Tlat)),
+                                                           Gf = G exp(+s Tlat)
+    Time responses use a Pade (n, n) form of each delay.
+"""
+
+from dataclasses import dataclass, replace
+from math import factorial
+
+import numpy as np
+from scipy import optimize, signal
+
+FREF = 100e6                # reference, Hz
+TREF = 1.0 / FREF
+T_SAMPLE = TREF / 2         # detector sampling delay, s
+T_LATENCY = 1.5e-9          # divider and retiming latency, s (default)
+ICP_UNIT = 1e-6             # one pump trim code, A
+ICP_CODES = (20, 50)        # trim codes in use
+
+
+@dataclass(frozen=True)
+class LoopFilter:
+    """Third-order passive filter: R1 + C1 in series, C2 at VCP, R3 from VCP to VCTRL, C3 at VCTRL."""
+    R1: float
+    C1: float
+    C2: float
+    R3: float
+    C3: float
+
+    def z(self, s):
+        return z_filter(s, self.R1, self.C1, self.C2, self.R3, self.C3)
+
+    def scaled(self, kr=1.0, kc=1.0):
+        """The same filter with every R times kr and every C times kc (process spread)."""
+        return replace(self, R1=self.R1 * kr, R3=self.R3 * kr,
+                       C1=self.C1 * kc, C2=self.C2 * kc, C3=self.C3 * kc)
+
+    def coefficients(self):
+        """(T1, Ct, b1, b2) of Z(s) = (1 + s T1) / (s Ct (1 + s b1 + s^2 b2))."""
+        R1, C1, C2, R3, C3 = self.R1, self.C1, self.C2, self.R3, self.C3
+        Ct = C1 + C2 + C3
+        b1 = (R1 * C1 * (C2 + C3) + R3 * C3 * (C1 + C2)) / Ct
+        b2 = R1 * C1 * C2 * R3 * C3 / Ct
+        return R1 * C1, Ct, b1, b2
+
+    def zeros_poles(self):
+        """Zeros and poles of Z(s), rad/s (the pole at 0 included)."""
+        T1, Ct, b1, b2 = self.coefficients()
+        zeros = np.array([-1.0 / T1]) if T1 > 0 else np.array([])
+        quad = [c for c in (b2, b1, 1.0)]
+        while quad and quad[0] == 0.0:
+            quad.pop(0)
+        poles = np.concatenate([[0.0], np.roots(quad) if len(quad) > 1 else []])
+        return zeros, poles
+
+
+def z_filter(s, R1, C1, C2, R3, C3):
+    """Transimpedance VCTRL / Icp of the third-order filter, ohm."""
+    Ct = C1 + C2 + C3
+    b1 = (R1 * C1 * (C2 + C3) + R3 * C3 * (C1 + C2)) / Ct
+    b2 = R1 * C1 * C2 * R3 * C3 / Ct
+    return (1 + s * R1 * C1) / (s * Ct * (1 + s * b1 + s * s * b2))
+
+
+def z_network(s, R1, C1, C2, R3, C3):
+    """The same transimpedance from the branch admittances (a check on z_filter)."""
+    y1 = s * C1 / (1 + s * R1 * C1)
+    y3 = s * C3 / (1 + s * R3 * C3)
+    z_vcp = 1 / (y1 + s * C2 + y3)
+    return z_vcp / (1 + s * R3 * C3)
+
+
+def delay(t_sample=T_SAMPLE, t_latency=T_LATENCY):
+    """Td = sampling delay + divider and retiming latency, s."""
+    return t_sample + t_latency
+
+
+def open_loop(s, icp, kvco, n, filt, td=delay()):
+    """G(s) = Icp Kvco Z(s) / (N s) exp(-s Td); Kvco in Hz/V."""
+    return icp / (2 * np.pi) * filt.z(s) * (2 * np.pi * kvco) / (n * s) * np.exp(-s * td)
+
+
+def open_loop_phase_deg(f, filt, td=delay()):
+    """Angle of G(j 2 pi f), deg, summed over its factors so that it never wraps."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    zeros, poles = filt.zeros_poles()
+    jw = 1j * w[..., None]
+    phase = (np.angle(jw - zeros).sum(-1) if len(zeros) else 0.0) \
+        - np.angle(jw - poles).sum(-1) - np.pi / 2 - w * td          # -pi/2: the VCO's 1/s
+    return np.degrees(phase)
+
+
+def crossover(icp, kvco, n, filt, td=delay(), f_lo=1e3, f_hi=1e10):
+    """(fc, pm): unity-gain frequency of |G| (Hz) and phase margin there (deg)."""
+    def log_gain(logf):
+        f = np.exp(logf)
+        return np.log(abs(open_loop(2j * np.pi * f, icp, kvco, n, filt, td)))
+    logfc = optimize.brentq(log_gain, np.log(f_lo), np.log(f_hi), xtol=1e-14, rtol=1e-14)
+    fc = float(np.exp(logfc))
+    pm = 180.0 + float(open_loop_phase_deg(fc, filt, td))
+    return fc, pm
+
+
+def icp_for_fc(fc_target, kvco, n, filt):
+    """Pump current that puts the unity gain at fc_target: |G| = 1 there, Icp = N 2 pi fc / (Kvco |Z(j 2 pi fc)|)."""
+    s = 2j * np.pi * fc_target
+    return float(n * 2 * np.pi * fc_target / (kvco * abs(filt.z(s))))
+
+
+def trim_code(icp, unit=ICP_UNIT, codes=ICP_CODES):
+    """ICP code: Icp rounded to 1 uA, held within the codes in use. Returns (code, clamped)."""
+    raw = int(round(icp / unit))
+    code = min(max(raw, codes[0]), codes[1])
+    return code, code != raw
+
+
+# ---------------------------------------------------------------- time responses
+
+def pade(td, order=4):
+    """(num, den) of the (order, order) Pade form of exp(-s td), highest power first."""
+    c = [factorial(2 * order - k) * factorial(order) /
+         (factorial(2 * order) * factorial(k) * factorial(order - k)) for k in range(order + 1)]
+    num = np.array([c[k] * (-td) ** k for k in range(order, -1, -1)])
+    den = np.array([c[k] * td ** k for k in range(order, -1, -1)])
+    return num, den
+
+
+def _open_loop_tf(icp, kvco, n, filt, w0):
+    """(num, den) of Icp Kvco Z(s) / (N s) without delay, in the normalised variable p = s / w0."""
+    T1, Ct, b1, b2 = filt.coefficients()
+    k = icp * kvco / (n * Ct)                                # G = k (1 + s T1) / (s^2 (1 + s b1 + s^2 b2))
+    num = np.array([k * T1 / w0, k / w0 ** 2])
+    den = np.polymul([b2 * w0 ** 2, b1 * w0, 1.0], [1.0, 0.0, 0.0])
+    return np.trim_zeros(num, 'f'), np.trim_zeros(den, 'f')
+
+
+def closed_loop(icp, kvco, n, filt, t_sample=T_SAMPLE, t_latency=T_LATENCY,
+                output="phase", order=4, w0=2 * np.pi * 1e6):
+    """Closed loop as a scipy.signal.lti in p = s / w0 (time in units of 1 / w0).
+
+    output="phase": divider phase at the detector over reference phase, G / (1 + G).
+    output="freq":  VCO frequency over N x reference frequency, Gf / (1 + Gf exp(-s Tlat)).
+    """
+    gn, gd = _open_loop_tf(icp, kvco, n, filt, w0)
+    sn, sd = pade(t_sample * w0, order) if t_sample > 0 else ([1.0], [1.0])
+    ln, ld = pade(t_latency * w0, order) if t_latency > 0 else ([1.0], [1.0])
+    fwd_n, fwd_d = np.polymul(gn, sn), np.polymul(gd, sd)            # Gf = G exp(+s Tlat)
+    loop_n, loop_d = np.polymul(fwd_n, ln), np.polymul(fwd_d, ld)    # G
+    den = np.polyadd(loop_d, loop_n)
+    if output == "phase":
+        num = loop_n
+    elif output == "freq":
+        num = np.polymul(fwd_n, ld)
+    else:
+        raise ValueError(output)
+    return signal.lti(num, den)
+
+
+def step_response(t, icp, kvco, n, filt, output="phase", **kw):
+    """Closed-loop step response at times t (s) after the step: 'phase' or 'freq' (see closed_loop)."""
+    w0 = kw.pop("w0", 2 * np.pi * 1e6)
+    sys = closed_loop(icp, kvco, n, filt, output=output, w0=w0, **kw)
+    t = np.asarray(t, dtype=float)
+    tn = t * w0
+    if tn[0] != 0.0:                         # lsim starts at 0
+        tn_full = np.concatenate([[0.0], tn])
+        _, y, _ = signal.lsim(sys.to_ss(), np.ones_like(tn_full), tn_full)
+        return y[1:]
+    _, y, _ = signal.lsim(sys.to_ss(), np.ones_like(tn), tn)
+    return y
+
+
+def phase_step_response(t, icp, kvco, n, filt, **kw):
+    """Divider-edge displacement at the detector over a reference-edge step, vs time after the step."""
+    return step_response(t, icp, kvco, n, filt, output="phase", **kw)
+
+
+def freq_step_response(t, icp, kvco, n, filt, **kw):
+    """VCO frequency change over its final value, vs time after a word (or reference) step."""
+    return step_response(t, icp, kvco, n, filt, output="freq", **kw)
+
+
+# ---------------------------------------------------------------- the design check
+
+KVCO_DESIGN = 300e6         # Hz/V
+N_DESIGN = 8
+FC_TARGET = 1.9e6
+RC_SPREAD = 0.21            # RC products over corners, +-
+FC_SPREAD = 0.12            # fc after trim, +-
+
+
+def design_filter(fc=FC_TARGET, R1=11e3, C1=40e-12, C2=1e-12, pole_ratio=8.0, c3_ratio=8.0):
+    """The plan's filter: R3 C3 pole at pole_ratio x fc with C3 = C2 / c3_ratio."""
+    C3 = C2 / c3_ratio
+    R3 = 1.0 / (2 * np.pi * pole_ratio * fc * C3)
+    return LoopFilter(R1, C1, C2, R3, C3)
+
+
+def design_check(kvco=KVCO_DESIGN, n=N_DESIGN, fc=FC_TARGET, t_latency=T_LATENCY):
+    """Icp for fc at nominal RC, then fc and pm; then pm over RC +-21 % (re-trimmed) and fc +-12 %."""
+    filt = design_filter(fc)
+    td = delay(T_SAMPLE, t_latency)
+    icp = icp_for_fc(fc, kvco, n, filt)
+    fc_nom, pm_nom = crossover(icp, kvco, n, filt, td)
+    rows = []
+    for k_rc in (1 - RC_SPREAD, 1.0, 1 + RC_SPREAD):
+        f_k = filt.scaled(kr=k_rc)                       # shape depends on R C products only
+        for k_fc in (1 - FC_SPREAD, 1.0, 1 + FC_SPREAD):
+            i_k = icp_for_fc(fc * k_fc, kvco, n, f_k)
+            rows.append((k_rc, k_fc, i_k) + crossover(i_k, kvco, n, f_k, td))
+    return dict(filter=filt, td=td, icp=icp, fc=fc_nom, pm=pm_nom, rows=rows,
+                pm_min_rc=min(r[4] for r in rows if r[1] == 1.0),
+                pm_min_all=min(r[4] for r in rows))
+
+
+def main():
+    d = design_check()
+    f = d["filter"]
+    print(f"filter: R1 = {f.R1 / 1e3:.1f} k, C1 = {f.C1 * 1e12:.1f} p, C2 = {f.C2 * 1e12:.2f} p, "
+          f"R3 = {f.R3 / 1e3:.1f} k, C3 = {f.C3 * 1e12:.3f} p; Td = {d['td'] * 1e9:.2f} ns")
+    print(f"icp_ua = {d['icp'] * 1e6:.3f}  (trim code {trim_code(d['icp'])[0]})")
+    print(f"fc_mhz = {d['fc'] / 1e6:.4f}")
+    print(f"pm_deg = {d['pm']:.2f}")
+    print("RC x   fc x   Icp uA   fc MHz   pm deg")
+    for k_rc, k_fc, i, fcx, pm in d["rows"]:
+        print(f"{k_rc:4.2f}  {k_fc:5.2f}  {i * 1e6:7.2f}  {fcx / 1e6:7.4f}  {pm:7.2f}")
+    print(f"pm_min_rc_deg = {d['pm_min_rc']:.2f}   (RC +-21 %, fc 1.9 MHz; plan claims >= 57.6)")
+    print(f"pm_min_rc_fc_deg = {d['pm_min_all']:.2f}   (RC +-21 % and fc +-12 %)")
+
+
+if __name__ == "__main__":
+    main()
