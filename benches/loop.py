@@ -17,11 +17,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 
 FREF = 100e6
 R1 = 11.0e3          # the filter's R1 (spice/lf.sp), for the pump code
 FC_TARGET = 1.9e6    # the architecture's trim target
+# each cap_cmim of the filter holds its charge on an inner node behind its series resistance
+LF_INNER = ["nz", "xc1.1", "xc2.1", "xc3.1"]
 
 
 def split_word(word, fractional=True):
@@ -70,6 +73,8 @@ def deck(cfg, vvp):
           "vref REF 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)",
           "vrst RST_N 0 pwl(0 0 5n 0 5.05n {vdd})"]
     tr = {k for k in ("pfd", "cp", "vco", "div") if cfg[k] == "tr"}
+    if len(tr) == 4:
+        return deck_top(cfg, vvp, L)
     if tr & {"cp", "vco"}:
         L.append("xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias")
     # detector
@@ -116,18 +121,43 @@ def deck(cfg, vvp):
         L.append("adiv [div_d] [CLK_DIV] to_a")
     L.append("aout [p3_d p2_d p1_d p0_d] [P3 P2 P1 P0] to_a")
     # the bridges' and the co-simulation's delays: about 20 ps (known-here: defaults are 1 ns)
+    return tail(cfg, vvp, L, ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER], "vco")
+
+
+def deck_top(cfg, vvp, L):
+    """The whole transistor loop: the analog top (spice/poise_analog.sp) with the modulator's RTL."""
+    nint, frac, en = cfg["nint"], cfg["frac"], cfg["en"]
+    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
+    band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
+    L.append(f"xtop VDD 0 EN REF {band} {icp} FORCE FSEL1 FSEL0 OE P3 P2 P1 P0 CLK_DIV CLK_OUT "
+             "VHI VLO VCTRL poise_analog")
+    L.append("cload CLK_OUT 0 200f")
+    for name, b in bits("ICP", cfg["icp_code"], 6) + bits("BAND", cfg["band"], 4):
+        L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
+    L += ["vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}", "voe OE 0 {vdd}"]
+    word = bits("f", frac, 20) + bits("n", nint, 4)
+    for (n, b) in word:
+        L.append(f"vw_{n} w_{n} 0 {'{vdd}' if b else 0}")
+    L.append(f"vw_en w_en 0 {'{vdd}' if en else 0}")
+    ins = [f"w_{n}" for n, _ in word] + ["w_en", "RST_N", "CLK_DIV"]
+    L.append("vnovco novco 0 0")
+    L.append(f"ain [{' '.join(ins)} novco] [{' '.join(i + '_d' for i in ins)} novco_d] to_d")
+    L.append(f"acos [{' '.join(i + '_d' for i in ins)} novco_d] [p3_d p2_d p1_d p0_d div_d] logic")
+    L.append("aout [p3_d p2_d p1_d p0_d] [P3 P2 P1 P0] to_a")
+    return tail(cfg, vvp, L, ["VCTRL", "xtop.vcp"] + [f"xtop.xlf.{n}" for n in LF_INNER], "xtop.vco")
+
+
+def tail(cfg, vvp, L, ic_nodes, vco):
+    """Bridge and co-simulation models, the filter's precharge, the analysis."""
+    cfg["vco_node"] = f"v({vco})"
     L += [".model to_d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20e-12 fall_delay=20e-12",
           ".model to_a dac_bridge out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12",
           f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12']
     # the filter starts precharged (the sequencer forces VM before it closes the loop)
-    vi = cfg["vinit"]
-    # (each cap_cmim holds its charge on an inner node behind its series resistance)
-    L.append(f".ic v(VCP)={vi:g} v(VCTRL)={vi:g} v(xlf.nz)={vi:g} v(xlf.xc1.1)={vi:g} "
-             f"v(xlf.xc2.1)={vi:g} v(xlf.xc3.1)={vi:g}")
-    save = "v(VCO) v(VCTRL) v(CLK_DIV) i(vsup)"
+    L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:g}" for n in ic_nodes))
     L += [".option method=trap",
           ".control",
-          f"save {save}",
+          f"save v({vco}) v(vctrl) v(clk_div) i(vsup)",
           f"tran {cfg['tstep']:g} {cfg['tstop']:g} 0 {cfg['tstep']:g} uic",
           "set filetype=binary",
           "write loop.raw",
@@ -153,7 +183,7 @@ def measure_lock(cfg, w, wall):
     t = w["time"]
     tstop = cfg["tstop"]
     target = cfg["word"] * FREF
-    f = spicelib.mean_frequency(t, w["v(vco)"], cfg["vdd"] / 2, tstop - 2e-6, tstop)
+    f = spicelib.mean_frequency(t, w[cfg["vco_node"].lower()], cfg["vdd"] / 2, tstop - 2e-6, tstop)
     out = {"lock_err_ppm": abs(f / target - 1) * 1e6,
            "lock_freq_mhz": f / 1e6,
            "sim_time_us": tstop * 1e6,
@@ -162,8 +192,173 @@ def measure_lock(cfg, w, wall):
     return out
 
 
+def probe_filter(rundir):
+    """The filter's R1, C1, C2, R3, C3 at the corner, from DC and AC probes of spice/lf.sp's devices."""
+    body = """lf probe
+vr1 a 0 1
+xr1 a 0 0 rppd w=1u l=42.6u b=0
+vr3 b 0 1
+xr3 b 0 0 rppd w=0.5u l=165u b=0
+vc1 c 0 dc 0 ac 1
+xc1 c 0 cap_cmim w=81.6u l=81.6u m=4
+vc2 d 0 dc 0 ac 1
+xc2 d 0 cap_cmim w=25.8u l=25.8u
+vc3 e 0 dc 0 ac 1
+xc3 e 0 cap_cmim w=9.1u l=9.1u
+.control
+op
+let r1 = -1/vr1#branch
+let r3 = -1/vr3#branch
+print r1 r3
+ac lin 1 1e6 1e6
+let c1 = -imag(vc1#branch)/(2*pi*1e6)
+let c2 = -imag(vc2#branch)/(2*pi*1e6)
+let c3 = -imag(vc3#branch)/(2*pi*1e6)
+print c1 c2 c3
+.endc
+.end
+"""
+    text = "lf probe\n" + spicelib.header() + body.split("\n", 1)[1]
+    figs, _ = spicelib.run(text, Path(rundir) / "lf_probe", "lf_probe")
+    return {k: abs(figs[k]) for k in ("r1", "c1", "c2", "r3", "c3")}
+
+
+def probe_pump(rundir, vcp, code=32):
+    """The transistor pump's UP and DN currents (A) at one code, VCP held at vcp, from the bias block."""
+    v = spicelib.vdd()
+    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
+    lines = ["cp probe", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
+             "xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias",
+             f"xcp VDD 0 UP UPB DN DNB IREF_CP IB_UGB {icp} FORCE FSEL1 FSEL0 VL VM VH VCP VHI VLO cp",
+             f"vcp VCP 0 {vcp:g}", "vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 0",
+             "vup UP 0 0", "vupb UPB 0 {vdd}", "vdn DN 0 0", "vdnb DNB 0 {vdd}"]
+    lines += [f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("ICP", code, 6)]
+    lines += [".control", "op", "let i0 = vcp#branch",
+              f"alter vup dc = {v:g}", f"alter vupb dc = 0", "op", "let iup = -(vcp#branch - i0)",
+              f"alter vup dc = 0", f"alter vupb dc = {v:g}", f"alter vdn dc = {v:g}", "alter vdnb dc = 0",
+              "op", "let idn = vcp#branch - i0", "print iup idn", ".endc", ".end"]
+    body = "\n".join(lines) + "\n"
+    text = "cp probe\n" + spicelib.header() + spicelib.cells(body) + body.split("\n", 1)[1]
+    figs, _ = spicelib.run(text, Path(rundir) / "cp_probe", "cp_probe")
+    return figs["iup"], figs["idn"]
+
+
+def band_table(rundir):
+    """f(VL), f(VM), f(VH) of every band at the corner (MHz), from the oscillator bench's function."""
+    import vco
+    v = spicelib.vdd()
+    pts = [0.25 * v, 0.5 * v, 0.75 * v]
+    return {b: vco.measure_band(b, pts, Path(rundir) / f"band{b}") for b in range(16)}, pts
+
+
+def choose_band(table, pts, f_target):
+    """The band whose VL..VH holds the target with 3 % guard, nearest its VM; and VCTRL, local Kvco."""
+    import numpy as np
+    best = None
+    for b, f in table.items():
+        lo, mid, hi = (x * 1e6 for x in f)
+        if lo * 1.03 <= f_target <= hi / 1.03:
+            score = abs(math.log(f_target / mid))
+            if best is None or score < best[0]:
+                best = (score, b)
+    if best is None:
+        raise SpiceError(f"no band holds {f_target / 1e6:.1f} MHz with 3 % guard")
+    b = best[1]
+    f = np.array(table[b]) * 1e6
+    vc = float(np.interp(f_target, f, pts))
+    k = 0 if vc < pts[1] else 1
+    kv = (f[k + 1] - f[k]) / (pts[k + 1] - pts[k])
+    return b, vc, kv
+
+
+def plot_lock(w, cfg, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    t = w["time"]
+    e = spicelib.crossings(t, w[cfg["vco_node"].lower()], cfg["vdd"] / 2)
+    # frequency as the mean over 100 ns windows, from the VCO's rising edges
+    win = 100e-9
+    centres = np.arange(e[0] + win / 2, e[-1] - win / 2, win / 2)
+    f = [((np.sum((e >= c - win / 2) & (e < c + win / 2)) - 1) /
+          (e[(e < c + win / 2)][-1] - e[(e >= c - win / 2)][0])) for c in centres]
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    ax[0].plot(t * 1e6, w["v(vctrl)"], lw=0.7)
+    ax[0].set_ylabel("VCTRL (V)")
+    ax[1].plot(centres * 1e6, (np.array(f) / (cfg["word"] * FREF) - 1) * 1e6, lw=0.8)
+    ax[1].set_ylim(-3000, 3000)
+    ax[1].set_ylabel("f / (N Fref) - 1 (ppm)")
+    ax[1].set_xlabel("time (us)")
+    ax[0].set_title(f"transistor loop, {spicelib.corner_name()}, N = {cfg['word']:g} "
+                    f"(band {cfg['band']}, ICP {cfg['icp_code']})", fontsize=9)
+    for a in ax:
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def bench_blocks(rundir):
+    """blocks: the filter, pump and oscillator measured at the corner, then the linear model."""
+    import numpy as np
+    from model import linear
+    v = spicelib.vdd()
+    flt = probe_filter(rundir)
+    iup, idn = probe_pump(rundir, 0.5 * v)
+    unit = 0.5 * (iup + idn) / 32
+    table, pts = band_table(rundir)
+    fcs, pms = [], []
+    for word in np.arange(7.05, 10.0, 0.15):
+        b, vc, kv = choose_band(table, pts, word * FREF)
+        code = icp_code(word, kv)
+        icp = code * unit
+        fc, pm = linear.fc_pm(icp=icp, kvco=kv, n=word, **flt)
+        fcs.append(fc)
+        pms.append(pm)
+    return {"bw_min_mhz": min(fcs) / 1e6, "bw_max_mhz": max(fcs) / 1e6, "pm_min_deg": min(pms),
+            "pump_unit_ua": unit * 1e6, "pump_updn_mismatch_pct": 100 * (iup - idn) / (0.5 * (iup + idn)),
+            "r1_kohm": flt["r1"] / 1e3, "c1_pf": flt["c1"] * 1e12}
+
+
+def bench_loop(rundir, plot=None, word=8.7, power_word=10.0):
+    """loop: the corner's transistor loop, fractional lock from the band's VM, then the power run."""
+    v = spicelib.vdd()
+    table, pts = band_table(rundir)
+    out = {}
+    # lock: fractional channel, started from the band's VM with band and ICP from the table
+    b, vc, kv = choose_band(table, pts, word * FREF)
+    nint, frac, en = split_word(word)
+    cfg = dict(pfd="tr", cp="tr", vco="tr", div="tr", word=word, nint=nint, frac=frac, en=en,
+               band=b, vdd=v, vinit=0.5 * v, tstop=8e-6, tstep=20e-12, icp_code=icp_code(word, kv))
+    w, wall = run(cfg, Path(rundir) / "lock")
+    lock = measure_lock(cfg, w, wall)
+    out.update(lock)
+    out.update({"lock_band": b, "lock_icp_code": cfg["icp_code"]})
+    if plot:
+        plot_lock(w, cfg, plot)
+    del w
+    # power: integer channel at 1000 MHz, filter precharged to its VCTRL, 1.5 us, last 1 us averaged
+    b, vc, kv = choose_band(table, pts, power_word * FREF)
+    nint, frac, en = split_word(power_word, fractional=False)
+    pcfg = dict(cfg, word=power_word, nint=nint, frac=frac, en=en, band=b, vinit=vc, tstop=1.5e-6,
+                icp_code=icp_code(power_word, kv))
+    w, wall = run(pcfg, Path(rundir) / "power")
+    t = w["time"]
+    import numpy as np
+    m = t >= 0.5e-6
+    p = -np.trapezoid(w["i(vsup)"][m], t[m]) / (t[m][-1] - t[m][0]) * v
+    out["power_mw"] = p * 1e3
+    out["power_freq_mhz"] = spicelib.mean_frequency(t, w[pcfg["vco_node"].lower()], v / 2, 0.5e-6, 1.5e-6) / 1e6
+    out["sim_time_us"] = (cfg["tstop"] + pcfg["tstop"]) * 1e6
+    out["sim_points"] = lock["sim_points"] + len(t)
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--bench", choices=("blocks", "loop"), default=None,
+                    help="run a whole bench of the specification (else one configured loop run)")
+    ap.add_argument("--plot", default=None, help="with --bench loop: the lock transient's PNG")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--word", type=float, default=8.7)
     ap.add_argument("--integer", action="store_true", help="integer mode (modulator off)")
@@ -182,6 +377,12 @@ def main(argv=None):
             spicelib.corner(a.corner)
             os.environ["POISE_CORNER"] = a.corner
         vdd = spicelib.vdd()
+        if a.bench:
+            rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spicelib.corner_name())
+            figs = bench_blocks(rundir) if a.bench == "blocks" else bench_loop(rundir, a.plot)
+            for k, val in figs.items():
+                print(f"{k} = {val:.6g}")
+            return 0
         nint, frac, en = split_word(a.word, fractional=not a.integer)
         cfg = dict(pfd=a.pfd, cp=a.cp, vco=a.vco, div=a.div, word=a.word, nint=nint, frac=frac,
                    en=en, band=a.band, vdd=vdd, f0=a.word * FREF, kv=a.kv, v0=vdd / 2,
