@@ -3,7 +3,7 @@ bias bench: EN step at 100 ns from all nodes at 0 V, outputs into receiver diode
 * through a 0 V source that reads the current. R1 is the loop filter's rppd (w=1u l=42.6u),
 * read here by the DC current it takes at 0.11 V (about Icp R1), on its own supply.
 * icp_r1_norm = (IREF_CP R1 / vdd) / its tt value (kr1_tt, measured by this deck at tt).
-.param kr1_tt = 92.02m
+.param kr1_tt = 92.47m
 
 VDD vdd 0 {vdd}
 VEN en 0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
@@ -28,7 +28,9 @@ set noaskquit
 * EN low: every node of the cell at rest, leakage only
 op
 let ioff_na = -i(VDD) * 1e9
+let iout_na = (abs(i(Vicp)) + abs(i(Vv2i)) + abs(i(Vugb)) + abs(i(Vring))) * 1e9
 echo "bias_off_na = $&ioff_na"
+echo "bias_off_out_na = $&iout_na"
 * start from 0 V on every node
 tran 1n 3.1u uic
 let icp_a = i(Vicp)
@@ -44,7 +46,8 @@ meas tran vm_fin avg v(vm) from=2.9u to=3.1u
 meas tran vh_fin avg v(vh) from=2.9u to=3.1u
 meas tran idd_fin avg i(VDD) from=2.9u to=3.1u
 meas tran vicp_fin avg v(icp) from=2.9u to=3.1u
-let r1 = 0.11 / (-i(VR1)[0])
+meas tran ir1_fin avg i(VR1) from=2.9u to=3.1u
+let r1 = -0.11 / ir1_fin
 let vdd_v = v(vdd)[length(v(vdd))-1]
 let kr1 = icp_fin * r1 / vdd_v
 let startup = (t_set - 100n) * 1e6

@@ -11,9 +11,18 @@ outbuf bench: duty at 0.7/1.0/1.4 GHz, edges, delay, power, input load, runts, s
 *   19.07 down (IN high, just after a rise: must not cut that pulse)
 *   22.005 up (at IN's rise)  26.515 down (at IN's fall)  28.66 up (IN low)
 *   33.49 down (IN high, just before its fall)  35.97 up (IN low, just before a rise)
+*   41.37 down (IN low): every output ends low, so no edge is cut by the end of the run
 * Steady window for duty and power: OE high from 5 T to 12 T.
 * Runts: every output pulse (high or low) between 50 % crossings narrower than 0.4 T counts,
 * and so does every excursion that crosses 20 % but not 80 % of vdd (or the reverse).
+* Figures: outbuf_duty_pct (1 GHz), outbuf_duty_pct_700, outbuf_duty_pct_1400 in the steady
+* window, outbuf_duty_err_pct (worst |duty - 50|); outbuf_rise_ps, outbuf_fall_ps (20-80 %),
+* outbuf_rise_10_90_ps; outbuf_delay_ps (IN rise to OUT rise at 50 %), outbuf_delay_fall_ps;
+* outbuf_power_mw (the 1 GHz copy's supply over the steady window, 200 fF load included);
+* outbuf_cin_ff (charge IN delivers on one rising edge / vdd); outbuf_stop_clear_ns (OE fall
+* to OUT fall with IN stopped high); outbuf_runts (all four copies, 0 required) and per copy
+* outbuf_runts_N; outbuf_min_width_t_* (narrowest pulse, high or low, in periods of IN).
+* About 2 minutes a corner on one thread.
 .param t1=1n t7={1/0.7e9} t14={1/1.4e9} tr=40p toe=50p
 .option method=trap
 
@@ -34,19 +43,19 @@ VOE1 oe_1 0 PWL(0 0
 + {15.52*t1} 0 {15.52*t1+toe} {vdd} {19.07*t1} {vdd} {19.07*t1+toe} 0
 + {22.005*t1} 0 {22.005*t1+toe} {vdd} {26.515*t1} {vdd} {26.515*t1+toe} 0
 + {28.66*t1} 0 {28.66*t1+toe} {vdd} {33.49*t1} {vdd} {33.49*t1+toe} 0
-+ {35.97*t1} 0 {35.97*t1+toe} {vdd})
++ {35.97*t1} 0 {35.97*t1+toe} {vdd} {41.37*t1} {vdd} {41.37*t1+toe} 0)
 VOE7 oe_7 0 PWL(0 0
 + {3.31*t7} 0 {3.31*t7+toe} {vdd} {12.83*t7} {vdd} {12.83*t7+toe} 0
 + {15.52*t7} 0 {15.52*t7+toe} {vdd} {19.07*t7} {vdd} {19.07*t7+toe} 0
 + {22.005*t7} 0 {22.005*t7+toe} {vdd} {26.515*t7} {vdd} {26.515*t7+toe} 0
 + {28.66*t7} 0 {28.66*t7+toe} {vdd} {33.49*t7} {vdd} {33.49*t7+toe} 0
-+ {35.97*t7} 0 {35.97*t7+toe} {vdd})
++ {35.97*t7} 0 {35.97*t7+toe} {vdd} {41.37*t7} {vdd} {41.37*t7+toe} 0)
 VOE14 oe_14 0 PWL(0 0
 + {3.31*t14} 0 {3.31*t14+toe} {vdd} {12.83*t14} {vdd} {12.83*t14+toe} 0
 + {15.52*t14} 0 {15.52*t14+toe} {vdd} {19.07*t14} {vdd} {19.07*t14+toe} 0
 + {22.005*t14} 0 {22.005*t14+toe} {vdd} {26.515*t14} {vdd} {26.515*t14+toe} 0
 + {28.66*t14} 0 {28.66*t14+toe} {vdd} {33.49*t14} {vdd} {33.49*t14+toe} 0
-+ {35.97*t14} 0 {35.97*t14+toe} {vdd})
++ {35.97*t14} 0 {35.97*t14+toe} {vdd} {41.37*t14} {vdd} {41.37*t14+toe} 0)
 VOES oe_s 0 PWL(0 0 0.3n 0 0.35n {vdd} 5.5n {vdd} 5.55n 0)
 
 X1 vdd_1 0 in_1 oe_1 out_1 outbuf
@@ -59,7 +68,8 @@ CL14 out_14 0 200f
 CLS out_s 0 200f
 
 .control
-tran 2p 58n 0 5p
+tran 2p 62n 0 5p
+rusage time
 let vd = mean(v(vdd_1))
 let vh = 0.5*vd
 let v20 = 0.2*vd
@@ -89,7 +99,7 @@ foreach n 1 7 14 s
   let partial = partial + abs(mean(e20 lt 0)*(npt-1) - mean(e80 lt 0)*(npt-1))
   let nrun = partial
   let hsum = 0
-  let psum = 0
+  let psum = 1e-30
   let wmin = 1
   let k = 1
   while k <= nr
@@ -127,6 +137,7 @@ foreach n 1 7 14 s
   let duty_$n = 100*hsum/psum
   let pulses_$n = nr
   let runts_$n = nrun
+  echo "outbuf_runts_$n = $&nrun"
   let wmin_$n = wmin/tp
 end
 * 1 GHz copy: edges, delay, power, input load in the steady window

@@ -1,11 +1,11 @@
 * bias: POISE-TILE reference currents and ladder taps.
 *
 * Three parts, all off while EN is low:
-*  1. Beta multiplier (M1, M2 = 4 x M1, Rs one rppd unit) with a start-up leg. Its PMOS side
+*  1. Beta multiplier (M1, M2 = 4 x M1, Rs an rppd of w=1u) with a start-up leg. Its PMOS side
 *     is a low-voltage cascode mirror; IB_V2I, IB_UGB, IB_RING are copies of its 5 uA branch
 *     (x4, x2, x2), constant-gm currents: gm(M1) ~ 1/Rs over corners.
-*  2. IREF_CP = (VL / R_ref) x 10/9 = vdd / (10.8 R_u): an OTA forces the ladder tap
-*     VL = vdd/4 across R_ref = 3 R_u; R_u is the loop filter's R1 unit (rppd w=1u l=42.6u),
+*  2. IREF_CP = (VM / R_ref) x 10/9 = vdd / (10.8 R_u): an OTA forces the ladder tap
+*     VM = vdd/2 across R_ref = 6 R_u; R_u is the loop filter's R1 unit (rppd w=1u l=42.6u),
 *     so IREF_CP R1 / vdd = 1/10.8 whatever rsh and temperature do.
 *  3. Ladder of 12 R_u units (9.1 uA at tt): VL, VM, VH at 3/12, 6/12, 9/12 of vdd, live whenever
 *     EN is high (the pump's window comparators read VL and VH while the loop runs).
@@ -14,7 +14,7 @@
 * so a copy is exact whether or not the top device is saturated.
 * VPC = VDD - VSG(cascode) - I_b R_b: I_b R_b = (R_b/Rs) n VT ln4, PTAT like the weak-inversion
 * saturation voltage it must exceed.
-* Current at tt: outputs 50 uA + beta 10 + ladder 9 + R_ref 9 + OTA 2 + VPC 2 + start-up ~0.3.
+* Current at tt: outputs 50 uA + beta 10 + ladder 9 + R_ref 9 + OTA 2 + VPC 2 + start-up 0.5 = 83 uA.
 
 .subckt bias VDD VSS EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH
 
@@ -23,30 +23,30 @@ XMI1 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ enable inverter: drives only g
 XMI2 ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u $ enable inverter pull-up, 2x for the PMOS's weaker mobility
 
 * ---- beta multiplier
-XM1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u $ diode, 5 uA near weak inversion; l=2u for matching and low lambda
-XM2 VBP VBN NS VSS sg13_lv_nmos w=16u l=2u ng=4 $ K = 4 x M1: I = n VT ln4 / Rs in weak inversion
-XRS NS VSS VSS rppd w=1u l=42.6u b=0 $ Rs = one R_u unit (~11 k): sets 5 uA a branch
+XM1 VBN VBN VSS VSS sg13_lv_nmos w=16u l=2u ng=4 $ diode, 5 uA near weak inversion; l=2u for matching and low lambda
+XM2 VBP VBN NS VSS sg13_lv_nmos w=64u l=2u ng=16 $ K = 4 x M1: I = n VT ln4 / Rs in weak inversion
+XRS NS VSS VSS rppd w=1u l=47u b=0 $ Rs ~ 12.2 k, w of R_u: 5 uA a branch (M2's body effect adds to n VT ln4)
 XM3 N3 VBP VDD VDD sg13_lv_pmos w=10u l=2u ng=5 $ top of M1's branch: 5 fingers at 1 uA, the mirror unit
 XM3C VBN VPC N3 VDD sg13_lv_pmos w=10u l=0.5u ng=5 $ cascode: holds N3 at the same VSD as every copy
 XM4 N4 VBP VDD VDD sg13_lv_pmos w=10u l=2u ng=5 $ top of M2's branch, 5 unit fingers
 XM4C VBP VPC N4 VDD sg13_lv_pmos w=10u l=0.5u ng=5 $ low-voltage cascode, diode taken at its drain (VBP)
 XCBP VBP VDD cap_cmim w=10u l=10u $ 0.15 pF: holds VBP against supply steps and output kicks
 
-* ---- start-up: SU high injects into M1 until the loop runs, then M5S pulls SU low
-XMS1 SU ENB VDD VDD sg13_lv_pmos w=0.3u l=20u $ weak pull-up (~0.1 uA), off while EN low
-XMS2 SU VBN VSS VSS sg13_lv_nmos w=1u l=1u $ running sense: sinks far more than MS1 once VBN is up
+* ---- start-up: SU high injects into M1 until the loop runs, then MS2 pulls SU low
+XMS1 SU ENB VDD VDD sg13_lv_pmos w=0.3u l=20u $ weak pull-up, 0.3..0.8 uA over corners; off while EN low
+XMS2 SU VBN VSS VSS sg13_lv_nmos w=4u l=1u $ sense: ~2.5 uA running (3x MS1, SU < 35 mV), lets SU rise until VBN nears its running value
 XMS3 VDD SU VBN VSS sg13_lv_nmos w=1u l=0.5u $ injects a few uA into M1 while SU is high
 XMS4 SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds SU low while EN is low (no fight with MSW1)
 
 * ---- power-down switches
 XMSW1 VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: beta PMOS gates to VDD
 XMSW2 VBN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ EN low: beta NMOS gates to VSS
-XMSW3 G EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: R_ref mirror gates to VDD
+XMSW3 G EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: R_ref mirror gates to VDD (OTA tail is off)
 
 * ---- cascode bias VPC
-XRB VDD NRB VSS rppd w=0.5u l=126u b=0 $ R_b ~ 65 k: 2 uA x 65 k = 0.13 V top-device VSD at tt, PTAT
+XRB VDD NRB VSS rppd w=0.5u l=126u b=0 $ R_b ~ 65 k: ~2.2 uA x 65 k = 0.15 V top-device VSD at tt (0.12..0.20 V, PTAT)
 XMBC VPC VPC NRB VDD sg13_lv_pmos w=4u l=0.5u ng=2 $ replica of two cascode fingers at 1 uA each
-XMBN VPC VBN VSS VSS sg13_lv_nmos w=1.6u l=2u $ 2 uA = 0.4 x M1
+XMBN VPC VBN VSS VSS sg13_lv_nmos w=6.4u l=2u ng=2 $ 2 uA = 0.4 x M1
 
 * ---- ladder: 12 R_u units, taps at 3, 6, 9 units from VSS
 XMLS NLT ENB VDD VDD sg13_lv_pmos w=8u l=0.13u $ ladder switch: ~0.3 k on, 0.2 % of the 133 k ladder
@@ -63,15 +63,19 @@ XRL3 VL NL2 VSS rppd w=1u l=42.6u b=0 $ ladder unit
 XRL2 NL2 NL1 VSS rppd w=1u l=42.6u b=0 $ ladder unit
 XRL1 NL1 VSS VSS rppd w=1u l=42.6u b=0 $ ladder unit
 
-* ---- IREF_CP: OTA forces VL across R_ref; PMOS input pair for the 0.3 V common mode
-XM7 NT VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=2 $ OTA tail, 2 unit fingers: 2 uA
-XM5 NO1 X NT VDD sg13_lv_pmos w=8u l=1u ng=2 $ + input (R_ref top): weak inversion, low VSG for headroom
-XM6 G VL NT VDD sg13_lv_pmos w=8u l=1u ng=2 $ - input (VL): matched to M5
-XM8 NO1 NO1 VSS VSS sg13_lv_nmos w=2u l=2u $ load mirror diode, l=2u against systematic offset
-XM9 G NO1 VSS VSS sg13_lv_nmos w=2u l=2u $ load mirror output
+* ---- IREF_CP: OTA forces VM across R_ref; NMOS input pair at the 0.6 V common mode, PMOS load
+* whose diode sits at VDD - VSG like the output G, so the OTA's systematic offset is small
+XM7 NT VBN VSS VSS sg13_lv_nmos w=6.4u l=2u ng=2 $ OTA tail 2 uA = 0.4 x M1
+XM5 NO1 X NT VSS sg13_lv_nmos w=8u l=1u ng=2 $ + input (R_ref top): weak inversion, leaves the tail ~0.35 V
+XM6 G VM NT VSS sg13_lv_nmos w=8u l=1u ng=2 $ - input (VM): matched to M5
+XM8 NO1 NO1 VDD VDD sg13_lv_pmos w=2u l=2u $ load diode: one mirror unit, so NO1 ~ G (no systematic offset)
+XM9 G NO1 VDD VDD sg13_lv_pmos w=2u l=2u $ load copy
 XM10 N10 G VDD VDD sg13_lv_pmos w=18u l=2u ng=9 $ R_ref master: 9 unit fingers at 1 uA
 XM10C X VPC N10 VDD sg13_lv_pmos w=18u l=0.5u ng=9 $ master cascode: N10 at the copy's VSD
-XRR3 X NR2 VSS rppd w=1u l=42.6u b=0 $ R_ref = 3 R_u in series: same unit as R1
+XRR6 X NR5 VSS rppd w=1u l=42.6u b=0 $ R_ref = 6 R_u in series: same unit as R1
+XRR5 NR5 NR4 VSS rppd w=1u l=42.6u b=0 $ R_ref unit
+XRR4 NR4 NR3 VSS rppd w=1u l=42.6u b=0 $ R_ref unit
+XRR3 NR3 NR2 VSS rppd w=1u l=42.6u b=0 $ R_ref unit
 XRR2 NR2 NR1 VSS rppd w=1u l=42.6u b=0 $ R_ref unit
 XRR1 NR1 VSS VSS rppd w=1u l=42.6u b=0 $ R_ref unit
 XM11 N11 G VDD VDD sg13_lv_pmos w=20u l=2u ng=10 $ IREF_CP copy: 10 unit fingers, 10/9 of the master
