@@ -24,7 +24,7 @@ VCO:    f = f0 + Kvco (vctrl - V0)  (exact phase integral), or f = interp(vctrl,
         Gauss-Legendre quadrature of the exact vctrl(t).
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 import math
 
 import numpy as np
@@ -82,7 +82,6 @@ class EdgeRun:
     theta: np.ndarray        # VCO phase at each reference edge, cycles
     t_div: np.ndarray        # divider edges at the detector, s
     fref: float = FREF
-    extra: dict = field(default_factory=dict)
 
 
 # ---------------------------------------------------------------- the kernel
@@ -332,19 +331,42 @@ def phase_step_response(loop, n, step=10e-12, k_step=500, n_after=300, **kw):
     return ref.t_div[:m][sel] - t_step, d[sel]
 
 
-def freq_step_response(loop, n1, n2, n_step=500, n_after=300, **kw):
-    """Integer mode, divide ratio n1 then n2 from division cycle n_step on.
+def window_frequency(run, cycles):
+    """Mean VCO frequency over `cycles` reference cycles, sliding one cycle at a time; with the
+    window's middle time. Windows of a whole modulator period remove its ripple."""
+    th, tr = run.theta, run.t_ref
+    f = (th[cycles:] - th[:-cycles]) / (tr[cycles:] - tr[:-cycles])
+    return f, 0.5 * (tr[cycles:] + tr[:-cycles])
 
-    Returns (t after the step, (cycle-mean VCO frequency - n1 Fref) / ((n2 - n1) Fref)); the
-    step's time is the VCO edge that starts division cycle n_step (where the new word loads).
+
+def freq_step_response(loop, P, n_step, n1, n2, n_ref, cycles=1, **kw):
+    """Word step: divide ratios P (mean n1 before division cycle n_step, n2 from it on).
+
+    Returns (t after the step, (window-mean VCO frequency - n1 Fref) / ((n2 - n1) Fref)), each
+    point at its window's middle; the step's time is the VCO edge that starts division cycle
+    n_step (where the new word loads).
     """
-    n_ref = n_step + n_after
-    P = np.full(n_ref + 64, n1)
-    P[n_step:] = n2
     run = simulate(loop, P, n_ref, **kw)
-    f, tm = cycle_frequency(run)
+    f, tm = window_frequency(run, cycles)
     t_step = run.t_div[n_step - 1] - loop.t_lat
     y = (f - n1 * loop.fref) / ((n2 - n1) * loop.fref)
+    sel = tm > t_step
+    return tm[sel] - t_step, y[sel]
+
+
+def ref_freq_step_response(loop, n, rel=1e-4, k_step=500, n_after=300, **kw):
+    """Integer mode N = n; the reference frequency steps up by `rel` (relative) at edge k_step.
+
+    Returns (cycle middle after the step, (cycle-mean VCO frequency - n Fref) / (n Fref rel)).
+    """
+    n_ref = k_step + n_after
+    P = np.full(n_ref + 64, n)
+    k = np.arange(n_ref)
+    off = np.where(k > k_step, -(k - k_step) * rel / (1 + rel) / loop.fref, 0.0)
+    run = simulate(loop, P, n_ref, ref_offset=off, **kw)
+    f, tm = cycle_frequency(run)
+    t_step = run.t_ref[k_step]
+    y = (f - n * loop.fref) / (n * loop.fref * rel)
     sel = tm > t_step
     return tm[sel] - t_step, y[sel]
 

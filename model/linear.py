@@ -17,17 +17,24 @@ Phases are in radians at the detector, frequencies in Hz, times in seconds.
     fc: |G(j 2 pi fc)| = 1 (root search on log|G|, which falls monotonically);
     pm = 180 deg + angle G(j 2 pi fc), the angle summed factor by factor (never wrapped).
 
-    Closed loop, as the detector sees it (phase step):   H(s) = G / (1 + G)
-    VCO frequency for a reference or word step:          Hv(s) = Gf / (1 + Gf exp(-s Tlat)),
-                                                           Gf = G exp(+s Tlat)
-    Time responses use a Pade (n, n) form of each delay.
+    Closed loop:
+      divider phase at the detector for a reference phase step, and VCO frequency for a
+      word step (entering at the divider):             H(s)  = G / (1 + G)
+      VCO frequency for a reference frequency step:    Hr(s) = Gf / (1 + G),  Gf = G exp(+s Tlat)
+    Time responses use a Pade (n, n) form of each delay and the residues of the closed-loop poles.
+
+    The edge model (edge.py) is the sampled loop. Its response at the detector's edges is that of
+    H with Ts = 0 (the sampled loop gain is sum_k G(s + j k 2 pi Fref), whose k = 0 term has no
+    sampling delay) with the input referred half a reference period earlier: a step sampled at its
+    first edge acts as a continuous step Tref / 2 before it. Ts = Tref / 2 in the phase margin is
+    the plan's conservative reading; tests/test_model.py shows the difference.
 """
 
 from dataclasses import dataclass, replace
 from math import factorial
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import linalg, optimize, signal
 
 FREF = 100e6                # reference, Hz
 TREF = 1.0 / FREF
@@ -120,6 +127,11 @@ def crossover(icp, kvco, n, filt, td=delay(), f_lo=1e3, f_hi=1e10):
     return fc, pm
 
 
+def fc_pm(icp, kvco, n, r1, c1, c2, r3, c3, t_sample=T_SAMPLE, t_latency=T_LATENCY):
+    """(fc, pm) from plain numbers (the blocks bench's filter probe gives r1 c1 c2 r3 c3)."""
+    return crossover(icp, kvco, n, LoopFilter(r1, c1, c2, r3, c3), delay(t_sample, t_latency))
+
+
 def icp_for_fc(fc_target, kvco, n, filt):
     """Pump current that puts the unity gain at fc_target: |G| = 1 there, Icp = N 2 pi fc / (Kvco |Z(j 2 pi fc)|)."""
     s = 2j * np.pi * fc_target
@@ -157,8 +169,9 @@ def closed_loop(icp, kvco, n, filt, t_sample=T_SAMPLE, t_latency=T_LATENCY,
                 output="phase", order=4, w0=2 * np.pi * 1e6):
     """Closed loop as a scipy.signal.lti in p = s / w0 (time in units of 1 / w0).
 
-    output="phase": divider phase at the detector over reference phase, G / (1 + G).
-    output="freq":  VCO frequency over N x reference frequency, Gf / (1 + Gf exp(-s Tlat)).
+    output="phase":    divider phase at the detector over reference phase, G / (1 + G); also the
+                       VCO frequency over N x Fref for a word step.
+    output="ref_freq": VCO frequency over N x reference frequency, Gf / (1 + G).
     """
     gn, gd = _open_loop_tf(icp, kvco, n, filt, w0)
     sn, sd = pade(t_sample * w0, order) if t_sample > 0 else ([1.0], [1.0])
@@ -168,7 +181,7 @@ def closed_loop(icp, kvco, n, filt, t_sample=T_SAMPLE, t_latency=T_LATENCY,
     den = np.polyadd(loop_d, loop_n)
     if output == "phase":
         num = loop_n
-    elif output == "freq":
+    elif output == "ref_freq":
         num = np.polymul(fwd_n, ld)
     else:
         raise ValueError(output)
@@ -176,17 +189,16 @@ def closed_loop(icp, kvco, n, filt, t_sample=T_SAMPLE, t_latency=T_LATENCY,
 
 
 def step_response(t, icp, kvco, n, filt, output="phase", **kw):
-    """Closed-loop step response at times t (s) after the step: 'phase' or 'freq' (see closed_loop)."""
+    """Closed-loop step response at times t >= 0 (s) after the step (see closed_loop), by residues:
+    y(t) = H(0) + sum_i num(p_i) / (den'(p_i) p_i) exp(p_i t),  p_i the closed-loop poles."""
     w0 = kw.pop("w0", 2 * np.pi * 1e6)
     sys = closed_loop(icp, kvco, n, filt, output=output, w0=w0, **kw)
-    t = np.asarray(t, dtype=float)
-    tn = t * w0
-    if tn[0] != 0.0:                         # lsim starts at 0
-        tn_full = np.concatenate([[0.0], tn])
-        _, y, _ = signal.lsim(sys.to_ss(), np.ones_like(tn_full), tn_full)
-        return y[1:]
-    _, y, _ = signal.lsim(sys.to_ss(), np.ones_like(tn), tn)
-    return y
+    num, den = sys.num, sys.den
+    p = np.roots(den)
+    r = np.polyval(num, p) / (np.polyval(np.polyder(den), p) * p)
+    h0 = np.polyval(num, 0.0) / np.polyval(den, 0.0)
+    tn = np.clip(np.asarray(t, dtype=float), 0.0, None) * w0
+    return h0 + (np.exp(np.multiply.outer(tn, p)) * r).sum(-1).real
 
 
 def phase_step_response(t, icp, kvco, n, filt, **kw):
@@ -194,9 +206,10 @@ def phase_step_response(t, icp, kvco, n, filt, **kw):
     return step_response(t, icp, kvco, n, filt, output="phase", **kw)
 
 
-def freq_step_response(t, icp, kvco, n, filt, **kw):
-    """VCO frequency change over its final value, vs time after a word (or reference) step."""
-    return step_response(t, icp, kvco, n, filt, output="freq", **kw)
+def freq_step_response(t, icp, kvco, n, filt, source="word", **kw):
+    """VCO frequency change over its final value, vs time after a word step (at the divider,
+    source="word") or a reference frequency step (source="ref")."""
+    return step_response(t, icp, kvco, n, filt, output="phase" if source == "word" else "ref_freq", **kw)
 
 
 # ---------------------------------------------------------------- the design check
@@ -245,6 +258,11 @@ def main():
         print(f"{k_rc:4.2f}  {k_fc:5.2f}  {i * 1e6:7.2f}  {fcx / 1e6:7.4f}  {pm:7.2f}")
     print(f"pm_min_rc_deg = {d['pm_min_rc']:.2f}   (RC +-21 %, fc 1.9 MHz; plan claims >= 57.6)")
     print(f"pm_min_rc_fc_deg = {d['pm_min_all']:.2f}   (RC +-21 % and fc +-12 %)")
+    code, _ = trim_code(d["icp"])
+    fc_c, pm_c = crossover(code * ICP_UNIT, KVCO_DESIGN, N_DESIGN, f, d["td"])
+    print(f"at trim code {code}: fc_mhz = {fc_c / 1e6:.4f}, pm_deg = {pm_c:.2f}")
+    fc_s, pm_s = crossover(d["icp"], KVCO_DESIGN, N_DESIGN, f, delay(0.0, T_LATENCY))
+    print(f"without the sampling delay (the sampled loop's own): pm_deg = {pm_s:.2f}")
 
 
 if __name__ == "__main__":
