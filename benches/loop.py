@@ -48,9 +48,11 @@ def icp_code(word, kv_hz_per_v, fc=FC_TARGET, r1=R1):
     return min(63, max(1, int(round(icp / 1e-6))))
 
 
-def compile_cosim(rundir):
-    vvp = Path(rundir) / "loop_cosim.vvp"
-    src = [ROOT / "benches" / "loop_cosim.sv", ROOT / "rtl" / "mash111.sv"]
+def compile_cosim(rundir, wrapper):
+    """Icarus build of the logic for d_cosim, in the run folder: the modulator's own wrapper
+    (rtl/mash_cosim.sv) with the transistor divider, benches/loop_cosim.sv with the ideal one."""
+    vvp = Path(rundir) / (Path(wrapper).stem + ".vvp")
+    src = [ROOT / wrapper, ROOT / "rtl" / "mash111.sv"]
     p = subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(s) for s in src],
                        capture_output=True, text=True)
     if p.returncode != 0:
@@ -112,9 +114,8 @@ def deck(cfg, vvp):
     if cfg["div"] == "tr":
         L.append("xmmd VDD 0 VCO P3 P2 P1 P0 MMD_OUT mmd")
         L.append("xrt VDD 0 VCO MMD_OUT CLK_DIV retime")
-        L.append("vnovco novco 0 0")
-        L.append(f"ain [{' '.join(ins)} novco] [{' '.join(i + '_d' for i in ins)} novco_d] to_d")
-        L.append(f"acos [{' '.join(i + '_d' for i in ins)} novco_d] [p3_d p2_d p1_d p0_d div_d] logic")
+        L.append(f"ain [{' '.join(ins)}] [{' '.join(i + '_d' for i in ins)}] to_d")
+        L.append(f"acos [{' '.join(i + '_d' for i in ins)}] [p3_d p2_d p1_d p0_d] logic")
     else:
         L.append(f"ain [{' '.join(ins)}] [{' '.join(i + '_d' for i in ins)}] to_d")
         L.append(f"acos [{' '.join(i + '_d' for i in ins)} vco_d] [p3_d p2_d p1_d p0_d div_d] logic")
@@ -140,9 +141,8 @@ def deck_top(cfg, vvp, L):
         L.append(f"vw_{n} w_{n} 0 {'{vdd}' if b else 0}")
     L.append(f"vw_en w_en 0 {'{vdd}' if en else 0}")
     ins = [f"w_{n}" for n, _ in word] + ["w_en", "RST_N", "CLK_DIV"]
-    L.append("vnovco novco 0 0")
-    L.append(f"ain [{' '.join(ins)} novco] [{' '.join(i + '_d' for i in ins)} novco_d] to_d")
-    L.append(f"acos [{' '.join(i + '_d' for i in ins)} novco_d] [p3_d p2_d p1_d p0_d div_d] logic")
+    L.append(f"ain [{' '.join(ins)}] [{' '.join(i + '_d' for i in ins)}] to_d")
+    L.append(f"acos [{' '.join(i + '_d' for i in ins)}] [p3_d p2_d p1_d p0_d] logic")
     L.append("aout [p3_d p2_d p1_d p0_d] [P3 P2 P1 P0] to_a")
     return tail(cfg, vvp, L, ["VCTRL", "xtop.vcp"] + [f"xtop.xlf.{n}" for n in LF_INNER], "xtop.vco")
 
@@ -168,7 +168,8 @@ def tail(cfg, vvp, L, ic_nodes, vco):
 def run(cfg, rundir):
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    vvp = compile_cosim(rundir)
+    wrapper = "rtl/mash_cosim.sv" if cfg["div"] == "tr" else "benches/loop_cosim.sv"
+    vvp = compile_cosim(rundir, wrapper)
     body = deck(cfg, vvp)
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
         "\n".join(body.splitlines()[1:]) + "\n"

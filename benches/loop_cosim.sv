@@ -1,10 +1,10 @@
-// The loop bench's logic under ngspice's d_cosim (Icarus): the modulator on CLK_DIV, and an
-// ideal programmable divider on the VCO clock for the behavioural loop. One input vector and
-// one output vector, as d_cosim's bridges want; the deck lists the nodes MSB first.
+// The behavioural loop's logic under ngspice's d_cosim (Icarus): the modulator on CLK_DIV and
+// an ideal programmable divider on the VCO clock, a bench model that stands for the transistor
+// MMD and retiming flop. One input vector and one output vector, as d_cosim's bridges want; the
+// deck lists the nodes MSB first, and bridges div_out to the analog CLK_DIV node and back.
 //   din  = {frac[19:0], nint[3:0], en, rst_n, clk_div, vco}
 //   dout = {p[3:0], div_out}
-// With the transistor divider the deck ties vco low and leaves div_out unused; with the ideal
-// divider it bridges div_out to the analog CLK_DIV node and back into clk_div.
+// With the transistor divider the loop bench uses the modulator's own wrapper, rtl/mash_cosim.sv.
 `timescale 1ps/1ps
 module loop_cosim (input [27:0] din, output [4:0] dout);
   wire        vco     = din[0];

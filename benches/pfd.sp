@@ -2,7 +2,9 @@ pfd bench: reset delay, dead zone, gain and power at 100 MHz
 * Five copies of the PFD share REF (100 MHz, edges at 2 ns + k 10 ns) and each sees FB at
 * its own offset: aligned, FB lagging (REF leads) by 50 and 500 ps, FB leading by 50 and
 * 500 ps. Every output drives 10 fF, the pump's switch pair. Widths are read at mid-rail
-* in cycles 3 and 4 (edges at 32 and 42 ns), after the flops have left their power-up state.
+* in cycles 2 and 3 (edges at 22 and 32 ns), after the flops have left their power-up state;
+* a runt that never reaches mid-rail (a dead zone) counts as width 0. Steps of 5 ps agree
+* with 2 ps to 0.1 ps on every width.
 * Prints: pfd_reset_delay_ps (UP/DN overlap, aligned), pfd_up_min_ps, pfd_dn_min_ps
 * (shortest pulses, aligned), pfd_net_*_ps (UP - DN width at each offset), pfd_gain_ok,
 * pfd_up_skew_ps / pfd_dn_skew_ps (UP against UPB crossing times, aligned), pfd_power_uw.
@@ -45,52 +47,66 @@ CM2c dnm2 0 10f
 CM2d dnbm2 0 10f
 
 .option method=trap
-.tran 1p 52n 0 1p
+.tran 5p 35n
 
 .control
 set noaskquit
 run
-* pulse widths in cycles 3 and 4: first mid-rail rise after edge - 1 ns, first fall after it
+let vh = mean(v(vmid))
+* Pulse widths in cycles 2 and 3 (REF edges at 22 and 32 ns). A pulse is timed at mid-rail
+* only if it reaches mid-rail between 1.5 ns before and 2.5 ns after its edge; a runt that
+* does not (a dead zone) counts as width 0.
 foreach s 0 p1 m1 p2 m2
-  foreach k 3 4
+  foreach k 2 3
     let t0 = 10n*$k + 0.5n
-    meas tran ur$s$k when v(up$s)=v(vmid) rise=1 td=$&t0
-    meas tran uf$s$k when v(up$s)=v(vmid) fall=1 td=$&t0
-    meas tran dr$s$k when v(dn$s)=v(vmid) rise=1 td=$&t0
-    meas tran df$s$k when v(dn$s)=v(vmid) fall=1 td=$&t0
+    let t1 = 10n*$k + 4.5n
+    meas tran mu$s$k max v(up$s) from=$&t0 to=$&t1
+    meas tran md$s$k max v(dn$s) from=$&t0 to=$&t1
+    let ur$s$k = 0
+    let uf$s$k = 0
+    let dr$s$k = 0
+    let df$s$k = 0
+    if mu$s$k gt vh
+      meas tran ur$s$k when v(up$s)=v(vmid) rise=1 td=$&t0
+      meas tran uf$s$k when v(up$s)=v(vmid) fall=1 td=$&t0
+    end
+    if md$s$k gt vh
+      meas tran dr$s$k when v(dn$s)=v(vmid) rise=1 td=$&t0
+      meas tran df$s$k when v(dn$s)=v(vmid) fall=1 td=$&t0
+    end
+    let wu$s$k = uf$s$k - ur$s$k
+    let wd$s$k = df$s$k - dr$s$k
   end
 end
-* a pulse that does not reach mid-rail within 2 ns of its edge counts as width 0
-foreach s 0 p1 m1 p2 m2
-  foreach k 3 4
-    let lim = 10n*$k + 4n
-    let wu$s$k = (uf$s$k - ur$s$k) * (ur$s$k < lim)
-    let wd$s$k = (df$s$k - dr$s$k) * (dr$s$k < lim)
-  end
-end
-let overlap = min(uf04, df04) - max(ur04, dr04)
-let pfd_reset_delay_ps = overlap * 1e12
-let pfd_up_min_ps = min(wu03, wu04) * 1e12
-let pfd_dn_min_ps = min(wd03, wd04) * 1e12
-let pfd_net_p50_ps = (wup14 - wdp14) * 1e12
-let pfd_net_m50_ps = (wum14 - wdm14) * 1e12
-let pfd_net_p500_ps = (wup24 - wdp24) * 1e12
-let pfd_net_m500_ps = (wum24 - wdm24) * 1e12
+* reset delay: UP and DN both high, aligned inputs, cycle 3 (0 when either pulse is missing)
+let both = (mu03 gt vh) * (md03 gt vh)
+let pfd_reset_delay_ps = (min(uf03, df03) - max(ur03, dr03)) * both * 1e12
+let pfd_up_min_ps = min(wu02, wu03) * 1e12
+let pfd_dn_min_ps = min(wd02, wd03) * 1e12
+* net width UP - DN at each offset, cycle 3; REF leads by +50/+500 ps, lags by 50/500 ps
+let pfd_net_p50_ps = (wup13 - wdp13) * 1e12
+let pfd_net_m50_ps = (wum13 - wdm13) * 1e12
+let pfd_net_p500_ps = (wup23 - wdp23) * 1e12
+let pfd_net_m500_ps = (wum23 - wdm23) * 1e12
 let e1 = abs(pfd_net_p50_ps - 50) / 50
 let e2 = abs(pfd_net_m50_ps + 50) / 50
 let e3 = abs(pfd_net_p500_ps - 500) / 500
 let e4 = abs(pfd_net_m500_ps + 500) / 500
-let pfd_gain_ok = (e1 < 0.1) * (e2 < 0.1) * (e3 < 0.1) * (e4 < 0.1)
-* UP against UPB (and DN against DNB) at mid-rail, both edges, aligned case, cycle 4
-meas tran sur when v(upb0)=v(vmid) fall=1 td=40.5n
-meas tran suf when v(upb0)=v(vmid) rise=1 td=40.5n
-meas tran sdr when v(dnb0)=v(vmid) fall=1 td=40.5n
-meas tran sdf when v(dnb0)=v(vmid) rise=1 td=40.5n
-let pfd_up_skew_ps = max(abs(sur - ur04), abs(suf - uf04)) * 1e12
-let pfd_dn_skew_ps = max(abs(sdr - dr04), abs(sdf - df04)) * 1e12
-* power of the aligned copy over four whole cycles
-meas tran idd avg i(vdd0) from=12n to=52n
-meas tran vdd avg v(vdd0) from=12n to=52n
+let pfd_gain_ok = (e1 lt 0.1) * (e2 lt 0.1) * (e3 lt 0.1) * (e4 lt 0.1)
+* UP against UPB (and DN against DNB) at mid-rail, both edges, aligned, cycle 3
+let pfd_up_skew_ps = 0
+let pfd_dn_skew_ps = 0
+if both gt 0
+  meas tran sur when v(upb0)=v(vmid) fall=1 td=30.5n
+  meas tran suf when v(upb0)=v(vmid) rise=1 td=30.5n
+  meas tran sdr when v(dnb0)=v(vmid) fall=1 td=30.5n
+  meas tran sdf when v(dnb0)=v(vmid) rise=1 td=30.5n
+  let pfd_up_skew_ps = max(abs(sur - ur03), abs(suf - uf03)) * 1e12
+  let pfd_dn_skew_ps = max(abs(sdr - dr03), abs(sdf - df03)) * 1e12
+end
+* power of the aligned copy over two whole cycles
+meas tran idd avg i(vdd0) from=15n to=35n
+meas tran vdd avg v(vdd0) from=15n to=35n
 let pfd_power_uw = -idd * vdd * 1e6
 echo "pfd_reset_delay_ps = $&pfd_reset_delay_ps"
 echo "pfd_up_min_ps = $&pfd_up_min_ps"

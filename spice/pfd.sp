@@ -1,54 +1,73 @@
 * pfd: tri-state phase-frequency detector, static NAND logic, with an RC reset delay
 *
-* Each side is a resettable, rising-edge flop with D = 1, made of two NAND latches:
+* Each side is a resettable rising-edge flop with D = 1, made of NAND latches:
 *   arm latch  A = nand(CK, AB), AB = nand(A, RSTB)   armed while CK is low, cleared by reset
 *   set gate   S = nand3(CK, A, RSTB)                 low on the first CK rise after arming
 *   out latch  Q = nand(S, QB),  QB = nand(Q, RSTB)   Q = 1 from that rise until reset
-* Reset: RST0 = nand(QU, QD) -> inverter -> rppd/cap_cmim RC -> inverter -> RSTB (active low).
-* The RC sets most of the reset delay, so the UP/DN overlap seen by the pump stays in
-* 150..300 ps at every corner (gate delays alone spread about 2:1 from ff_cold to ss_hot).
-* Outputs: Q -> inverter X; UP = inv(X), UPB = X through an always-on transmission gate
-* that matches the inverter's delay; a weak cross-coupled pair pulls the two crossings
-* together at mid-rail. Each output drives ~10 fF (a pump switch pair).
+*   reset copy QR = nand(S, QB)                       Q again, for the reset nand alone
+* QR keeps the reset nand's Miller charge off Q: on Q it slowed the later side's set by up to
+* 9 ps and bent the gain near zero offset.
+* Reset: RST0 = nand(QRU, QRD) -> rppd into a MOS gate capacitor -> inverter -> RST (active
+* high) -> inverter -> RSTB for the latches.
+* Pulse gate: N = nor(QB, RST). N rises one gate after QB falls (set) and falls one gate
+* after RST rises, so the UP/DN overlap (the reset delay the pump sees) is the RC and its
+* sensing inverter, with the set path's gates (QB, the nor's p stack) taken off the reset
+* path's (the reset nand, the nor's n pull-down). A gate's delay spreads about 1.8:1 from
+* ff_cold to ss_hot; the RC far less (rppd +-10 %, gate oxide +-4 % against the gates'
+* speed), so the overlap stays in 150..300 ps at every corner: 185 / 212 / 235 ps at
+* ff_cold / tt / ss_hot (benches/pfd.sp).
+* Outputs: X = inv(N); UP = inv(X); UPB = X through an always-on transmission gate that
+* matches the inverter's delay; a weak cross-coupled pair pulls the two crossings together
+* at mid-rail. Each output drives ~10 fF (a pump switch pair).
 .subckt pfd VDD VSS REF FB UP UPB DN DNB
 
 * ---- REF side (UP) ----
-* arm latch
-XMRA1 AU REF VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ arm set while REF low: only has to beat the next REF rise
-XMRA2 AU ABU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ latch keeper, minimum-ish
-XMRA3 AU REF nau1 VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, discharge A within one reset pulse
+* arm latch A = nand(REF, AB), AB = nand(A, RSTB)
+XMRA1 AU REF VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ re-arms while REF is low: has half a period, so small
+XMRA2 AU ABU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ latch keeper, small
+XMRA3 AU REF nau1 VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two: clears A within the reset pulse
 XMRA4 nau1 ABU VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
-XMRB1 ABU AU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ clears the arm on reset
-XMRB2 ABU RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ clears the arm on reset
+XMRB1 ABU AU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ AB high when disarmed
+XMRB2 ABU RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ reset disarms: not in the UP/DN overlap path
 XMRB3 ABU AU nab1 VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, holds AB low while armed
 XMRB4 nab1 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
-* set gate S = nand3(REF, A, RSTB): REF nearest the output, as it arrives last
-XMRS1 SU REF VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ S pull-up ends the set and starts the reset of Q
-XMRS2 SU AU VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ as above, from the arm
-XMRS3 SU RSTB VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ reset path: RSTB low lifts S in one gate delay
-XMRS4 SU REF nsu1 VSS sg13_lv_nmos w=1.5u l=0.13u $ stack of three at 3x width: REF rise to S fall ~20 ps at tt
-XMRS5 nsu1 AU nsu2 VSS sg13_lv_nmos w=1.5u l=0.13u $ stack of three, as above
-XMRS6 nsu2 RSTB VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ stack of three, as above
+* set gate S = nand3(REF, A, RSTB), REF nearest the output as it arrives last
+XMRS1 SU REF VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ S rise on REF fall: not timing-critical
+XMRS2 SU AU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as above, from the arm
+XMRS3 SU RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ reset lifts S so Q can fall (set-dominant latch)
+XMRS4 SU REF nsu1 VSS sg13_lv_nmos w=2.0u l=0.13u $ stack of three at 4x unit: REF rise to S fall 30 ps at tt, into Q and QR
+XMRS5 nsu1 AU nsu2 VSS sg13_lv_nmos w=2.0u l=0.13u $ stack of three, as above
+XMRS6 nsu2 RSTB VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ stack of three, as above
 * output latch Q = nand(S, QB), QB = nand(Q, RSTB)
-XMRQ1 QU SU VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ sets Q fast on S low: drives the output inverter and the reset nand
-XMRQ2 QU QBU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds Q high after REF falls (S returns high)
-XMRQ3 QU SU nqu1 VSS sg13_lv_nmos w=1.2u l=0.13u $ stack of two: clears Q when S and QB are both high
-XMRQ4 nqu1 QBU VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ stack of two, as above
-XMRP1 QBU QU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ QB high when Q low
-XMRP2 QBU RSTB VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ reset lifts QB in one gate delay, in step with S
-XMRP3 QBU QU nqbu1 VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, holds QB low while Q is set
-XMRP4 nqbu1 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
-* output splitter: X = inv(Q); UP = inv(X); UPB = X through a transmission gate
-XMRX1 XU QU VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ X drives UP's inverter and the gate into 10 fF: 2x unit
-XMRX2 XU QU VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ as above
-XMRO1 UP XU VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ UP into 10 fF, ~25 ps edge at tt
-XMRO2 UP XU VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ as above
-XMRT1 UPB VDD XU VSS sg13_lv_nmos w=1.0u l=0.13u $ always-on pass gate: matches UP's inverter delay for UPB
-XMRT2 UPB VSS XU VDD sg13_lv_pmos w=2.0u l=0.13u $ pass gate, p half
-XMRK1 UPB UP VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ weak cross-coupled pair: pulls the UP/UPB crossing to mid-rail
-XMRK2 UPB UP VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as above
-XMRK3 UP UPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as above
-XMRK4 UP UPB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as above
+XMRQ1 QU SU VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ sets Q on S low: Q drives QB's gates only, S fall to Q rise 29 ps at tt
+XMRQ2 QU QBU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds Q high after REF falls
+XMRQ3 QU SU nqu1 VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two: clears Q after reset (not in the overlap)
+XMRQ4 nqu1 QBU VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
+XMRP1 QBU QU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ QB high while Q low
+XMRP2 QBU RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ reset lifts QB (N is already held low by RST)
+XMRP3 QBU QU nqbu1 VSS sg13_lv_nmos w=1.2u l=0.13u $ stack of two: Q rise to QB fall 43 ps at tt, on the set path
+XMRP4 nqbu1 RSTB VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ stack of two, as above
+* reset copy QR = nand(S, QB), drives the reset nand only
+XMRR1 QRU SU VDD VDD sg13_lv_pmos w=2u l=0.13u $ QR rise starts the reset: drives a 3u nand input, QR rise to RST0 fall 29 ps at tt
+XMRR2 QRU QBU VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ QR stays high while Q is set and REF is low
+XMRR3 QRU SU nqru1 VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two: QR falls with Q after reset
+XMRR4 nqru1 QBU VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ stack of two, as above
+* pulse gate N = nor(QB, RST)
+XMRN1 nnu1 RST VDD VDD sg13_lv_pmos w=4u l=0.13u $ stack of two at 4u: set edge of N into X's 4.5u, QB fall to N rise 45 ps at tt
+XMRN2 NU QBU nnu1 VDD sg13_lv_pmos w=4u l=0.13u $ stack of two, QB (the late input) at the output
+XMRN3 NU QBU VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ pulls N low when no set is pending
+XMRN4 NU RST VSS VSS sg13_lv_nmos w=2u l=0.13u $ reset ends UP: one n pull-down, RST rise to N fall 54 ps at tt
+* output splitter: X = inv(N); UP = inv(X); UPB = X through a transmission gate
+XMRX1 XU NU VDD VDD sg13_lv_pmos w=3u l=0.13u $ X drives UP's inverter (6u) and the gate into UPB's 10 fF: 3x unit
+XMRX2 XU NU VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ as above
+XMRO1 UP XU VDD VDD sg13_lv_pmos w=4u l=0.13u $ UP into 10 fF: 34 ps 20-80 % rise at tt
+XMRO2 UP XU VSS VSS sg13_lv_nmos w=2u l=0.13u $ as above
+XMRT1 UPB VDD XU VSS sg13_lv_nmos w=1.1u l=0.13u $ always-on pass gate, sized so UPB crosses mid-rail within 2 ps of UP at every corner
+XMRT2 UPB VSS XU VDD sg13_lv_pmos w=2.2u l=0.13u $ pass gate, p half, 2x the n as for the inverters
+XMRK1 UPB UP VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ weak cross-coupled pair: pulls the UP/UPB crossing to mid-rail
+XMRK2 UPB UP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as above
+XMRK3 UP UPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ as above
+XMRK4 UP UPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as above
 
 * ---- FB side (DN), a copy of the REF side ----
 XMFA1 AD FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRA1
@@ -59,40 +78,48 @@ XMFB1 ABD AD VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRB1
 XMFB2 ABD RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRB2
 XMFB3 ABD AD nbd1 VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRB3
 XMFB4 nbd1 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRB4
-XMFS1 SD FB VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ as XMRS1
-XMFS2 SD AD VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ as XMRS2
-XMFS3 SD RSTB VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ as XMRS3
-XMFS4 SD FB nsd1 VSS sg13_lv_nmos w=1.5u l=0.13u $ as XMRS4
-XMFS5 nsd1 AD nsd2 VSS sg13_lv_nmos w=1.5u l=0.13u $ as XMRS5
-XMFS6 nsd2 RSTB VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ as XMRS6
+XMFS1 SD FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRS1
+XMFS2 SD AD VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRS2
+XMFS3 SD RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRS3
+XMFS4 SD FB nsd1 VSS sg13_lv_nmos w=2.0u l=0.13u $ as XMRS4
+XMFS5 nsd1 AD nsd2 VSS sg13_lv_nmos w=2.0u l=0.13u $ as XMRS5
+XMFS6 nsd2 RSTB VSS VSS sg13_lv_nmos w=2.0u l=0.13u $ as XMRS6
 XMFQ1 QD SD VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ as XMRQ1
 XMFQ2 QD QBD VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRQ2
-XMFQ3 QD SD nqd1 VSS sg13_lv_nmos w=1.2u l=0.13u $ as XMRQ3
-XMFQ4 nqd1 QBD VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as XMRQ4
+XMFQ3 QD SD nqd1 VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRQ3
+XMFQ4 nqd1 QBD VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRQ4
 XMFP1 QBD QD VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRP1
-XMFP2 QBD RSTB VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ as XMRP2
-XMFP3 QBD QD nqbd1 VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRP3
-XMFP4 nqbd1 RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRP4
-XMFX1 XD QD VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ as XMRX1
-XMFX2 XD QD VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ as XMRX2
-XMFO1 DN XD VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ as XMRO1
-XMFO2 DN XD VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ as XMRO2
-XMFT1 DNB VDD XD VSS sg13_lv_nmos w=1.0u l=0.13u $ as XMRT1
-XMFT2 DNB VSS XD VDD sg13_lv_pmos w=2.0u l=0.13u $ as XMRT2
-XMFK1 DNB DN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as XMRK1
-XMFK2 DNB DN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as XMRK2
-XMFK3 DN DNB VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as XMRK3
-XMFK4 DN DNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as XMRK4
+XMFP2 QBD RSTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as XMRP2
+XMFP3 QBD QD nqbd1 VSS sg13_lv_nmos w=1.2u l=0.13u $ as XMRP3
+XMFP4 nqbd1 RSTB VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as XMRP4
+XMFR1 QRD SD VDD VDD sg13_lv_pmos w=2u l=0.13u $ as XMRR1
+XMFR2 QRD QBD VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as XMRR2
+XMFR3 QRD SD nqrd1 VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRR3
+XMFR4 nqrd1 QBD VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMRR4
+XMFN1 nnd1 RST VDD VDD sg13_lv_pmos w=4u l=0.13u $ as XMRN1
+XMFN2 ND QBD nnd1 VDD sg13_lv_pmos w=4u l=0.13u $ as XMRN2
+XMFN3 ND QBD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XMRN3
+XMFN4 ND RST VSS VSS sg13_lv_nmos w=2u l=0.13u $ as XMRN4
+XMFX1 XD ND VDD VDD sg13_lv_pmos w=3u l=0.13u $ as XMRX1
+XMFX2 XD ND VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ as XMRX2
+XMFO1 DN XD VDD VDD sg13_lv_pmos w=4u l=0.13u $ as XMRO1
+XMFO2 DN XD VSS VSS sg13_lv_nmos w=2u l=0.13u $ as XMRO2
+XMFT1 DNB VDD XD VSS sg13_lv_nmos w=1.1u l=0.13u $ as XMRT1
+XMFT2 DNB VSS XD VDD sg13_lv_pmos w=2.2u l=0.13u $ as XMRT2
+XMFK1 DNB DN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ as XMRK1
+XMFK2 DNB DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMRK2
+XMFK3 DN DNB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ as XMRK3
+XMFK4 DN DNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMRK4
 
-* ---- reset: RSTB = not(delayed(QU and QD)) ----
-XMN1 RST0 QU VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ nand of the two flops; its rise (release) is not critical
-XMN2 RST0 QD VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ as above
-XMN3 RST0 QU nrs1 VSS sg13_lv_nmos w=1.2u l=0.13u $ stack of two, fast fall: starts the reset
-XMN4 nrs1 QD VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ stack of two, as above
-XMD1 RST1 RST0 VDD VDD sg13_lv_pmos w=3.0u l=0.13u $ drives the RC: ~0.4 k on, small beside the 4.7 k resistor
-XMD2 RST1 RST0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ as above
-XRD RST1 RCN VSS rppd w=0.5u l=9u b=0 $ delay resistor ~4.7 k: RC ~ 200 ps sets most of the reset delay
-XCD RCN VSS cap_cmim w=5u l=5u $ delay capacitor ~38 fF (MIM, not a gate: no Vth in the delay)
-XMD3 RSTB RCN VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ squares the RC ramp; drives 8 gate inputs
-XMD4 RSTB RCN VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ as above
+* ---- reset: RST = delayed and(QRU, QRD); RSTB = not RST ----
+XMN1 RST0 QRU VDD VDD sg13_lv_pmos w=1u l=0.13u $ release edge: ends the reset, not timing-critical
+XMN2 RST0 QRD VDD VDD sg13_lv_pmos w=1u l=0.13u $ as above
+XMN3 RST0 QRU nrs1 VSS sg13_lv_nmos w=3u l=0.13u $ stack of two at 3u drives the RC: its on-resistance is small beside R's ~4.7 k
+XMN4 nrs1 QRD VSS VSS sg13_lv_nmos w=3u l=0.13u $ stack of two, as above
+XRD RST0 RCN VSS rppd w=0.5u l=9u b=0 $ delay resistor ~4.7 k: RST0 fall to RCN mid-rail 136 ps at tt, most of the 212 ps overlap
+XCD VSS RCN VSS VSS sg13_lv_nmos w=2u l=1u $ gate capacitor, inverted over the sensed swing (VDD..VDD/2); with the sensing inverter's gate RC ~0.2 ns
+XMD1 RST RCN VDD VDD sg13_lv_pmos w=6u l=0.13u $ senses the falling RC ramp: drives both nors (6u each) and RSTB's inverter, RCN to RST 85 ps at tt
+XMD2 RST RCN VSS VSS sg13_lv_nmos w=2u l=0.13u $ 3:1 p to n: trips early on the falling ramp
+XMD3 RSTB RST VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ RSTB for the latches (12 gate inputs): only clears them, off the UP/DN overlap path
+XMD4 RSTB RST VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ as above
 .ends pfd
