@@ -166,7 +166,7 @@ def tail(cfg, vvp, L, ic_nodes, vco):
 
 
 def run(cfg, rundir):
-    rundir = Path(rundir)
+    rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     wrapper = "rtl/mash_cosim.sv" if cfg["div"] == "tr" else "benches/loop_cosim.sv"
     vvp = compile_cosim(rundir, wrapper)

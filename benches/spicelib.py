@@ -160,7 +160,8 @@ def run(deck_text, rundir, name="deck", timeout=None):
     (rundir / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|could not find|"
-                        r"unknown subckt|no such vector|simulation\(s\) aborted", l, re.I)
+                        r"unknown subckt|no such vector|simulation\(s\) aborted|unable to open|"
+                        r"mismatched xspice", l, re.I)
            and "no error" not in l.lower()]
     if p.returncode != 0 or bad:
         raise SpiceError(f"ngspice failed in {deck} (exit {p.returncode}): "
