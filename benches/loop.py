@@ -25,6 +25,9 @@ R1 = 11.0e3          # the filter's R1 (spice/lf.sp), for the pump code
 FC_TARGET = 1.9e6    # the architecture's trim target
 # each cap_cmim of the filter holds its charge on an inner node behind its series resistance
 LF_INNER = ["nz", "xc1.1", "xc2.1", "xc3.1"]
+# The co-simulation's inputs may land up to this late after a rejected time step (the Icarus
+# shim's "time reversal"): far inside P's 1.75 ns set-up window, and small against a VCO period.
+REVERSAL_MAX = 20e-12
 
 
 def split_word(word, fractional=True):
@@ -174,9 +177,12 @@ def run(cfg, rundir):
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
         "\n".join(body.splitlines()[1:]) + "\n"
     t0 = time.time()
-    spicelib.run(text, rundir, "loop")
+    _, log = spicelib.run(text, rundir, "loop", reversal_max=REVERSAL_MAX)
     wall = time.time() - t0
     w = spicelib.read_raw(rundir / "loop.raw")
+    rev = spicelib.reversals(log)
+    w["cosim_reversals"] = len(rev)
+    w["cosim_reversal_max_ps"] = max(rev, default=0.0) * 1e12
     return w, wall
 
 
@@ -189,7 +195,9 @@ def measure_lock(cfg, w, wall):
            "lock_freq_mhz": f / 1e6,
            "sim_time_us": tstop * 1e6,
            "sim_points": len(t),
-           "ms_per_point": 1e3 * wall / len(t)}
+           "ms_per_point": 1e3 * wall / len(t),
+           "cosim_reversals": w["cosim_reversals"],
+           "cosim_reversal_max_ps": w["cosim_reversal_max_ps"]}
     return out
 
 

@@ -142,11 +142,22 @@ def assemble(body, title="poise deck"):
     return f"{title}\n" + header() + cells(body) + "\n" + "\n".join(lines) + "\n"
 
 
-def run(deck_text, rundir, name="deck", timeout=None):
+REVERSAL = re.compile(r"time reversal \(([-+.\deE]+)->([-+.\deE]+)\) in Icarus Shim VPI")
+
+
+def reversals(log):
+    """The d_cosim shim's time reversals in a log, in seconds (Verilog time ahead of SPICE's)."""
+    return [float(a) - float(b) for a, b in REVERSAL.findall(log)]
+
+
+def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None):
     """Write deck_text (complete) into rundir and run ngspice -b there.
 
     Returns (figures, log). Raises SpiceError if ngspice fails, prints an error, or
-    does not reach the end of its control block.
+    does not reach the end of its control block. With reversal_max (s), the Icarus shim's
+    "time reversal" lines are allowed up to that size: when ngspice rejects a time step after
+    the co-simulation has advanced, the shim applies the new inputs that much late and says so
+    as an error; the caller bounds it and reports the count and the largest.
     """
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -162,7 +173,9 @@ def run(deck_text, rundir, name="deck", timeout=None):
            if re.search(r"\berror\b|singular matrix|timestep too small|could not find|"
                         r"unknown subckt|no such vector|simulation\(s\) aborted|unable to open|"
                         r"mismatched xspice", l, re.I)
-           and "no error" not in l.lower()]
+           and "no error" not in l.lower()
+           and not (reversal_max is not None and REVERSAL.search(l)
+                    and reversals(l)[0] <= reversal_max)]
     if p.returncode != 0 or bad:
         raise SpiceError(f"ngspice failed in {deck} (exit {p.returncode}): "
                          + "; ".join(bad[:5]))
