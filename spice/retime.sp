@@ -1,0 +1,25 @@
+* retime: CLK_DIV flop. CK = VCO, D = the MMD's OUT, Q = CLK_DIV.
+*
+* TSPC flip-flop on the VCO rising edge, with the true polarity on its dynamic output node:
+* D is high for one VCO period per division cycle, so that node is never re-sampled high and
+* the TSPC output glitch (a false CLK_DIV edge) cannot occur. D changes >= 100 ps after a VCO
+* rising edge (mmd_ext's delay chain) and is sampled on the next one: setup = T_VCO - t_OUT,
+* hold = t_OUT. Q is buffered by two inverters: rail-to-rail, ~40 ps rising edge into the
+* PFD and the logic's clock tree (~30 fF).
+.subckt retime VDD VSS CK D Q
+XM1 DN D VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ input inverter: stage 1 needs D's complement
+XM2 DN D VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ 2:1
+XM3 x1 DN VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ stage 1: X = D while CK low, 2-stack pull-up
+XM4 X CK x1 VDD sg13_lv_pmos w=1.0u l=0.13u $ clocked PMOS next to X
+XM5 X DN VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ pull-down, one gate load on X
+XM6 Y CK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stage 2 precharge in the clock-low half
+XM7 Y X y1 VSS sg13_lv_nmos w=1.2u l=0.13u $ fast Y discharge after CK rises
+XM8 y1 CK VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ same as the stack
+XM9 Z Y VDD VDD sg13_lv_pmos w=1.4u l=0.13u $ stage 3 pull-up: Z rises = CLK_DIV's rising edge
+XM10 Z CK z1 VSS sg13_lv_nmos w=1.0u l=0.13u $ stage 3 pull-down stack, clock next to Z
+XM11 z1 Y VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ same as the stack
+XM12 ZN Z VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ buffer 1 (fan-out ~3)
+XM13 ZN Z VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ 2:1
+XM14 Q ZN VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ buffer 2 into ~30 fF
+XM15 Q ZN VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ 2:1, clean ~40 ps rising edge
+.ends
