@@ -233,23 +233,29 @@ print c1 c2 c3
 
 
 def probe_pump(rundir, vcp, code=32):
-    """The transistor pump's UP and DN currents (A) at one code, VCP held at vcp, from the bias block."""
-    v = spicelib.vdd()
+    """The transistor pump's UP and DN currents (A) at one code, VCP held at vcp, fed by the bias
+    block: a transient from power-up (no operating point), 3 us to settle, then 1 us with UP on
+    and 1 us with DN on; each current is the mean over the last half of its window against idle."""
     icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
     lines = ["cp probe", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
              "xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias",
              f"xcp VDD 0 UP UPB DN DNB IREF_CP IB_UGB {icp} FORCE FSEL1 FSEL0 VL VM VH VCP VHI VLO cp",
              f"vcp VCP 0 {vcp:g}", "vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 0",
-             "vup UP 0 0", "vupb UPB 0 {vdd}", "vdn DN 0 0", "vdnb DNB 0 {vdd}"]
+             "vup UP 0 pwl(0 0 3u 0 3.01u {vdd} 4u {vdd} 4.01u 0)",
+             "vupb UPB 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 4u 0 4.01u {vdd})",
+             "vdn DN 0 pwl(0 0 4u 0 4.01u {vdd} 5u {vdd} 5.01u 0)",
+             "vdnb DNB 0 pwl(0 {vdd} 4u {vdd} 4.01u 0 5u 0 5.01u {vdd})"]
     lines += [f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("ICP", code, 6)]
-    lines += [".control", "op", "let i0 = vcp#branch",
-              f"alter vup dc = {v:g}", f"alter vupb dc = 0", "op", "let iup = -(vcp#branch - i0)",
-              f"alter vup dc = 0", f"alter vupb dc = {v:g}", f"alter vdn dc = {v:g}", "alter vdnb dc = 0",
-              "op", "let idn = vcp#branch - i0", "print iup idn", ".endc", ".end"]
+    lines += [".option method=trap", ".control", "tran 1n 5u 0 5n uic",
+              "meas tran i_idle avg i(vcp) from=2.5u to=3u",
+              "meas tran i_up avg i(vcp) from=3.5u to=4u",
+              "meas tran i_dn avg i(vcp) from=4.5u to=5u",
+              ".endc", ".end"]
     body = "\n".join(lines) + "\n"
     text = "cp probe\n" + spicelib.header() + spicelib.cells(body) + body.split("\n", 1)[1]
     figs, _ = spicelib.run(text, Path(rundir) / "cp_probe", "cp_probe")
-    return figs["iup"], figs["idn"]
+    # ngspice's i(vcp) runs from the circuit into the source's + terminal: up while UP sources
+    return figs["i_up"] - figs["i_idle"], -(figs["i_dn"] - figs["i_idle"])
 
 
 def band_table(rundir):
@@ -257,7 +263,12 @@ def band_table(rundir):
     import vco
     v = spicelib.vdd()
     pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    return {b: vco.measure_band(b, pts, Path(rundir) / f"band{b}") for b in range(16)}, pts
+    table, hints = {}, None
+    for b in range(16):
+        table[b] = vco.measure_band(b, pts, Path(rundir) / f"band{b}", hints=hints)
+        # the next band has one more leg unit over 3 + b, and f ~ I^0.7 (as benches/vco.py)
+        hints = [x * ((4 + b) / (3 + b)) ** 0.7 for x in table[b]]
+    return table, pts
 
 
 def choose_band(table, pts, f_target):
@@ -374,7 +385,8 @@ def main(argv=None):
     for b in ("pfd", "cp", "vco", "div"):
         ap.add_argument(f"--{b}", choices=("ideal", "tr"), default="ideal")
     ap.add_argument("--icp", type=int, default=None, help="pump code (1 uA units)")
-    ap.add_argument("--band", type=int, default=8)
+    ap.add_argument("--band", type=int, default=None,
+                    help="band (default: with the transistor oscillator, chosen from its measured table)")
     ap.add_argument("--kv", type=float, default=400e6, help="ideal oscillator's gain, Hz/V")
     ap.add_argument("--vinit", type=float, default=None, help="filter precharge (default VM)")
     ap.add_argument("--tstop", type=float, default=8e-6)
@@ -394,12 +406,17 @@ def main(argv=None):
             return 0
         nint, frac, en = split_word(a.word, fractional=not a.integer)
         cfg = dict(pfd=a.pfd, cp=a.cp, vco=a.vco, div=a.div, word=a.word, nint=nint, frac=frac,
-                   en=en, band=a.band, vdd=vdd, f0=a.word * FREF, kv=a.kv, v0=vdd / 2,
+                   en=en, band=a.band or 0, vdd=vdd, f0=a.word * FREF, kv=a.kv, v0=vdd / 2,
                    vinit=vdd / 2 if a.vinit is None else a.vinit, tstop=a.tstop, tstep=a.tstep,
                    icp_code=a.icp or icp_code(a.word, a.kv))
         tag = "-".join(f"{k}{cfg[k][0]}" for k in ("pfd", "cp", "vco", "div"))
         rundir = Path(a.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop")) /
                       f"{spicelib.corner_name()}-{tag}-{a.word:g}")
+        if a.vco == "tr" and a.band is None:
+            table, pts = band_table(rundir / "bands")
+            cfg["band"], vc, kv = choose_band(table, pts, a.word * FREF)
+            cfg["icp_code"] = a.icp or icp_code(a.word, kv)
+            print(f"band = {cfg['band']}\nicp_code = {cfg['icp_code']}\nkvco_mhz_per_v = {kv / 1e6:.4g}")
         w, wall = run(cfg, rundir)
         for k, val in measure_lock(cfg, w, wall).items():
             print(f"{k} = {val:.6g}")

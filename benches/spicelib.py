@@ -85,6 +85,7 @@ def header():
 
 
 def _uses(text, name):
+    text = re.sub(r"\n\+", " ", text)          # continuation lines joined
     return re.search(rf"^\s*x\S*\s.*\b{re.escape(name)}\b", text, re.I | re.M) is not None
 
 
