@@ -340,37 +340,59 @@ def bench_blocks(rundir):
             "r1_kohm": flt["r1"] / 1e3, "c1_pf": flt["c1"] * 1e12}
 
 
-def bench_loop(rundir, plot=None, word=8.7, power_word=10.0):
-    """loop: the corner's transistor loop, fractional lock from the band's VM, then the power run."""
+# The lock figure is the mean over the last 2 us after the loop has settled from VM: the run must
+# be at least this long to print it (the edge model settles a 3 % start within about 1 us).
+LOCK_RUN_MIN = 3e-6
+
+
+def bench_loop(rundir, plot=None, lock_run=LOCK_RUN_MIN, word=8.2, power_word=10.0, power_run=0.6e-6):
+    """loop: the corner's whole transistor loop, fractional lock from the band's VM, then power.
+
+    The word 8.2 (F = 209715, far from 0 and 2^20) is a fractional channel near a band's VM at
+    tt. lock_run below LOCK_RUN_MIN runs the acquisition only and prints no lock_err_ppm (the
+    row's figure needs the last 2 us of a settled loop); the loop's cost is printed either way.
+    """
+    import numpy as np
     v = spicelib.vdd()
     table, pts = band_table(rundir)
     out = {}
+    # power: integer channel at 1000 MHz, filter precharged to its VCTRL, the last half averaged
+    b, vc, kv = choose_band(table, pts, power_word * FREF)
+    nint, frac, en = split_word(power_word, fractional=False)
+    pcfg = dict(pfd="tr", cp="tr", vco="tr", div="tr", word=power_word, nint=nint, frac=frac, en=en,
+                band=b, vdd=v, vinit=vc, tstop=power_run, tstep=20e-12, icp_code=icp_code(power_word, kv))
+    w, wall = run(pcfg, Path(rundir) / "power")
+    t = w["time"]
+    t0 = 0.5 * power_run
+    m = t >= t0
+    p = -np.trapezoid(w["i(vsup)"][m], t[m]) / (t[m][-1] - t[m][0]) * v
+    out["power_mw"] = p * 1e3
+    out["power_freq_mhz"] = spicelib.mean_frequency(t, w[pcfg["vco_node"].lower()], v / 2, t0, power_run) / 1e6
+    out["power_band"] = b
+    points, cpu = len(t), wall
+    del w
     # lock: fractional channel, started from the band's VM with band and ICP from the table
     b, vc, kv = choose_band(table, pts, word * FREF)
     nint, frac, en = split_word(word)
-    cfg = dict(pfd="tr", cp="tr", vco="tr", div="tr", word=word, nint=nint, frac=frac, en=en,
-               band=b, vdd=v, vinit=0.5 * v, tstop=8e-6, tstep=20e-12, icp_code=icp_code(word, kv))
+    cfg = dict(pcfg, word=word, nint=nint, frac=frac, en=en, band=b, vinit=0.5 * v, tstop=lock_run,
+               icp_code=icp_code(word, kv))
     w, wall = run(cfg, Path(rundir) / "lock")
-    lock = measure_lock(cfg, w, wall)
-    out.update(lock)
-    out.update({"lock_band": b, "lock_icp_code": cfg["icp_code"]})
+    t = w["time"]
+    if lock_run >= LOCK_RUN_MIN:
+        out.update({k: val for k, val in measure_lock(cfg, w, wall).items()
+                    if k in ("lock_err_ppm", "lock_freq_mhz")})
+    # the acquisition seen in any run: frequency over the last 100 ns against the word
+    f_end = spicelib.mean_frequency(t, w[cfg["vco_node"].lower()], v / 2, lock_run - 100e-9, lock_run)
+    out["acq_err_last100ns_pct"] = 100 * (f_end / (word * FREF) - 1)
+    out["acq_start_err_pct"] = 100 * (np.interp(0.5 * v, pts, np.array(table[b]) * 1e6) / (word * FREF) - 1)
+    out.update({"lock_band": b, "lock_icp_code": cfg["icp_code"],
+                "cosim_reversals": w["cosim_reversals"] + 0, "cosim_reversal_max_ps": w["cosim_reversal_max_ps"]})
     if plot:
         plot_lock(w, cfg, plot)
-    del w
-    # power: integer channel at 1000 MHz, filter precharged to its VCTRL, 1.5 us, last 1 us averaged
-    b, vc, kv = choose_band(table, pts, power_word * FREF)
-    nint, frac, en = split_word(power_word, fractional=False)
-    pcfg = dict(cfg, word=power_word, nint=nint, frac=frac, en=en, band=b, vinit=vc, tstop=1.5e-6,
-                icp_code=icp_code(power_word, kv))
-    w, wall = run(pcfg, Path(rundir) / "power")
-    t = w["time"]
-    import numpy as np
-    m = t >= 0.5e-6
-    p = -np.trapezoid(w["i(vsup)"][m], t[m]) / (t[m][-1] - t[m][0]) * v
-    out["power_mw"] = p * 1e3
-    out["power_freq_mhz"] = spicelib.mean_frequency(t, w[pcfg["vco_node"].lower()], v / 2, 0.5e-6, 1.5e-6) / 1e6
-    out["sim_time_us"] = (cfg["tstop"] + pcfg["tstop"]) * 1e6
-    out["sim_points"] = lock["sim_points"] + len(t)
+    points, cpu = points + len(t), cpu + wall
+    out["sim_time_us"] = (lock_run + power_run) * 1e6
+    out["sim_points"] = points
+    out["ms_per_point"] = 1e3 * cpu / points
     return out
 
 
@@ -379,6 +401,8 @@ def main(argv=None):
     ap.add_argument("--bench", choices=("blocks", "loop"), default=None,
                     help="run a whole bench of the specification (else one configured loop run)")
     ap.add_argument("--plot", default=None, help="with --bench loop: the lock transient's PNG")
+    ap.add_argument("--lock-us", type=float, default=LOCK_RUN_MIN * 1e6,
+                    help="with --bench loop: transistor time of the lock run, us (the lock figure needs 3)")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--word", type=float, default=8.7)
     ap.add_argument("--integer", action="store_true", help="integer mode (modulator off)")
@@ -400,7 +424,8 @@ def main(argv=None):
         vdd = spicelib.vdd()
         if a.bench:
             rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spicelib.corner_name())
-            figs = bench_blocks(rundir) if a.bench == "blocks" else bench_loop(rundir, a.plot)
+            figs = (bench_blocks(rundir) if a.bench == "blocks"
+                    else bench_loop(rundir, a.plot, lock_run=a.lock_us * 1e-6))
             for k, val in figs.items():
                 print(f"{k} = {val:.6g}")
             return 0

@@ -1,0 +1,68 @@
+# POISE-TILE
+
+A fractional-N clock generator IP for the clock of one tile of a many-tile accelerator: 100 MHz
+reference in, 700 to 1000 MHz out in 95.4 Hz steps, on IHP SG13G2 1.2 V (sg13_lv devices), supply
+1.14 to 1.26 V, -40 to 125 C. A 20-bit digital-combination MASH 1-1-1 with first-differenced LSB
+dither drives a 4..15 multi-modulus divider; a three-stage current-starved ring oscillator with 16
+switched bands is tuned through a resistor-degenerated V-to-I converter; a tri-state NAND detector
+with a reset delay drives a current-steering pump into a third-order passive filter.
+
+```
+ REF ─▶ pfd ─UP/DN─▶ cp ─VCP─▶ lf ─VCTRL─▶ v2i ─ITUNE─▶ ring ─VCO─▶ outbuf ─▶ CLK_OUT
+         ▲                                                  │
+         └── CLK_DIV ◀── retime ◀── mmd 4..15 (P register) ◀┘
+                               │ P[3:0] ◀── mash111 + LFSR (rtl/, on CLK_DIV)
+ bias feeds cp, v2i, ring; VL/VM/VH taps live while EN is high
+```
+
+Status: first cuts of every analog block in transistors, the modulator in SystemVerilog inside the
+transistor loop through ngspice's d_cosim, and the behavioural and linear loop models. The whole
+transistor loop runs, but its lock figure is not yet signed off: a settled 3 us run costs about
+2.3 hours of CPU a corner, beyond what CI can run (see "Results" and signoff/pending).
+
+## Results
+
+Each figure names the run that made it. "signoff" means `signoff run signoff/poise.toml` (CI);
+"bench" means the named bench run by hand at the named corner.
+
+RESULTS_TABLE
+
+Not met or not built yet: signoff/pending (CI prints it). The specification's own table, with every
+row and corner, is written by each signoff run to build/signoff/poise/spec/table.md.
+
+## Use
+
+Two commands do all the set-up on a fresh machine (a Python venv from requirements.txt):
+
+    make          # the main job: the whole transistor loop at the typical corner (lock over 3 us,
+                  # power at 1000 MHz), the lock-transient plot doc/plots/lock_tt.png and the table;
+                  # about 2.5 hours of CPU on one core (CORNER=ss_hot or ff_cold for the others)
+    make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
+
+`make test` is what CI runs (.ci/run); its whole time on 8 cores is CI_TIME.
+
+A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
+blocks, loop, mash, rtl, bias, pfd, outbuf, divider), or a plain deck: `tools/ngrun
+benches/pfd.sp --corner ss_hot`. A loop with some blocks ideal: `.venv/bin/python benches/loop.py
+--word 8.7 --pfd tr --tstop 4e-6` (see `--help`). A wrong corner name, a word outside 7.0..10.0,
+a missing kit or tool each stop with an error and change nothing.
+
+## Tools the project needs
+
+- `signoff`, the sign-off command of this machine. It is the project's sign-off: its last line is
+  the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on
+  the pending list, which is not a sign-off).
+- ngspice 45 with XSPICE and d_cosim (Icarus's ivlng), Icarus Verilog 13, the IHP SG13G2 kit under
+  PDK_ROOT, Python 3.11 (numpy, scipy, numba, cocotb, matplotlib, pytest, pinned in requirements.txt).
+
+## Layout of the project
+
+| folder | what |
+|---|---|
+| spice/ | one leaf block a file (bias, pfd, cp, lf, v2i, ring, tspc23, mmd_ext, retime, outbuf); mmd.sp and poise_analog.sp are the levels above |
+| rtl/ | mash111.sv (the modulator with its LFSR), mash_cosim.sv (its d_cosim wrapper) |
+| model/ | mash.py (bit-exact with the RTL), linear.py (fc, phase margin, responses), edge.py (edge-by-edge loop) |
+| benches/ | plain decks (pfd, bias, outbuf, divider_cell) and the command benches (vco, loop with blocks, divider, mash, rtl) |
+| tests/ | pytest (modulator, models), cocotb (modulator against the model), faults/ (planted bugs, each a patch) |
+| signoff/ | poise.toml, the locked limits' copy, pending |
+| doc/ | design-notes.md (failures, causes, fixes; loop closed block by block), review.md (findings R1..R14), design_review.rst (second review's cases), logic.md (the logic's rules), plots/ |
