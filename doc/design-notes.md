@@ -14,6 +14,16 @@ modulator's RTL under d_cosim), the transistor filter spice/lf.sp, tt:
 | `benches/loop.py --word 8 --integer --tstop 4e-6 --vinit 0.55` | filter | 8 (integer) | locked, 800.000 MHz, 0.61 ppm over the last 2 us |
 | `benches/loop.py --word 8.7 --tstop 6e-6` | filter | 8.7 (modulator on) | locked, 869.989 MHz, 12.8 ppm over the last 2 us (the modulator's own wander in a 2 us mean) |
 | `benches/loop.py --word 8.7 --tstop 4e-6 --pfd tr` | filter, detector | 8.7 | locked, 869.996 MHz, -4.5 ppm over the last 2 us; 239 k points at 2.5 ms a point (the detector's edges set the step) |
+| `benches/loop.py --word 8.7 --tstop 3e-6 --div tr` | filter, divider (MMD, P register, retiming flop) | 8.7 | locked, 869.993 MHz, 8.1 ppm over the last 2 us; 191 k points at 13.9 ms a point; 487 shim time reversals, largest 10.2 ps |
+| `benches/loop.py --word 8.7 --tstop 3e-6 --vco tr` (band 5, ICP 18 from the measured table) | filter, bias, V-to-I, ring | 8.7 | acquiring, not settled in 3 us: 869.633 MHz, 421 ppm over 1..3 us; the band's VM sits 4.3 % above the target (907 MHz), and the edge model shows such a start needs about 4 us to settle below 50 ppm in a 2 us mean; 162 k points at 7.2 ms a point |
+| whole loop, 60 ns (`--tstop 60e-9`, max step 20 ps and 50 ps) | every block | 8.7 | cost only: 3624 points at 44 ms a point (20 ps), 2778 at 54 ms (50 ps): about 2.6 s of CPU a nanosecond, 836 PSP devices |
+
+The whole transistor loop costs about 2.6 s of CPU for each nanosecond (836 devices at 44..54 ms a
+time point, the machine shared with other runs); the design review's R13 planned 370 devices at
+2.5..5 ms a point. A lock from VM with a settled 2 us mean needs about 3 us, 2.2 hours a corner,
+so CI's loop bench runs a 0.3 us acquisition and a 0.6 us power run, and the lock rows stay
+pending with the figure of the longest run made by hand. The lever is the device count: the pump
+(208 devices with its buffer and comparators) and the divider (310) are four fifths of it.
 
 ## Failures
 
@@ -36,3 +46,59 @@ modulator's RTL under d_cosim), the transistor filter spice/lf.sp, tt:
   these lines only up to 20 ps (far inside P's 1.75 ns set-up window, small against a 1 ns VCO
   period) and the loop bench prints their count and the largest (cosim_reversals,
   cosim_reversal_max_ps); any larger one, or any other error, still voids the run.
+
+## Failures in the blocks (first cuts)
+
+Each written from the run that showed it; the block's bench names the deck.
+
+### bias
+- OTA offset: the first cut forced VL (0.3 V) across R_ref with a PMOS-input OTA; IREF_CP came out 6.8 % high from a 20 mV systematic offset. Cause: the OTA output sat within 50 mV of the input pair's tail, so the output-side input device was in triode. Fix: force VM (0.6 V) across 6 R_u with an NMOS input pair and a PMOS load diode sized like one mirror unit; offset now <= 1.5 mV, Icp R1/vdd holds within 0.3 % over corners (benches/bias.sp).
+- EN-low current 62 uA. Cause: the switch pulling G to VDD fed the OTA through its reverse-conducting PMOS input device into the NMOS load diode. Fix: the NMOS-pair OTA takes its tail from the beta multiplier's NMOS gate, off with EN; EN-low current now 26 nA at tt, 343 nA at ss_hot (leakage).
+- Start-up sizing: a sense device too strong (W/L 8) released start-up at VBN ~0.1 V and left start-up to the beta loop's slow regrowth; too weak (W/L 2 against 1 uA) kept injecting while running. Fix: 0.3-0.8 uA pull-up (w=0.3u l=20u) and a W/L 4 sense; start-up node idles below 35 mV, start-up 0.35-0.49 us.
+- Beta current 8.4 uA a branch instead of 5. Cause: moderate inversion and M2's body effect. Fix: M1 at W/L 8, M2 four times that, Rs 12.2 k.
+- Bench: the compliance operating point at ff_cold hit a singular matrix in the R_ref chain; fix: a .nodeset at the tt point. R1 read at t = 0 of the uic transient gave 2.5 k (its capacitance still charging); fix: read as an average at the end of the run.
+- Miss: output compliance at 0.9 V at ss_hot (IREF_CP -1.4 %, IB_* -2.4 % against 1 %); only 0.24 V is left for two stacked PMOS at 1.14 V. The receivers sit at 0.40-0.43 V, where every output is within 0.5 %.
+
+### pfd
+- First cut: reset delay 588 ps at tt. Cause: UP was taken after the whole reset loop (NAND, inverter, RC, inverter, set gate, latch, output), five gate delays on the RC, and gate delays spread 1.8:1 over corners. Fix: pulse gate N = nor(QB, RST), so the set path's gates cancel the reset path's; now 185 / 212 / 235 ps (ff_cold / tt / ss_hot), benches/pfd.sp.
+- The MIM capacitor of the reset RC moved with the gates over corners (caps wcs at ss_hot), so the RC stage spread 1.55:1. Fix: an NMOS gate capacitor, whose oxide corner runs against the gates' speed; 1.15:1.
+- Gain bent near zero offset (+-50 ps gave 57 / -55 ps at tt). Cause: Miller charge from the 3 um reset NAND on Q slowed the side that set second. Fix: a copy QR drives the reset NAND; error under 2 %.
+- Gain error 11 % at ss_hot and UP/UPB skew 21.5 ps. Cause: slow output edges not settled when the reset came; the transmission gate faster than the inverter beside it. Fix: output stage 3x, gate 1.1/2.2 um, keeper 0.6/0.3 um; gain error <= 5.3 %, skew < 2 ps.
+- Bench voided with the fault planted (a failed meas prints an error). Fix: the bench takes the pulse's maximum first and times only pulses that reach mid-rail; a runt counts as width 0.
+
+### outbuf
+- Runt from an immediate clear: clearing the flop the moment OE falls cut the high pulse in progress (3 runts at tt, narrowest 0.23 of a period). Cause: a clear that does not wait for the clock lands mid-pulse. Fix: OE is sampled on IN's falling edge in both directions; the asynchronous reset is a delayed backstop for a stopped clock (OUT low 3.2-7.4 ns after OE falls with IN stopped). Runt-free while IN runs at about 400 MHz or faster.
+- Backstop fired too early: with 1.4 ns, 2 runts at 700 MHz (narrowest 0.29 of a period), when OE fell right at an IN falling edge and the flop cleared one period later. Fix: the backstop is longer than one period of the slowest IN (PMOS l = 2 um, 1.8 x 1 um MOS capacitor).
+- Duty +2.2 % (52.2 % at 1 GHz tt, 54.7 % at 1.4 GHz ss_hot). Cause: the NAND's 0.55 um pull-up made its rising edge 10 ps later than its falling one. Fix: 0.9 um; skew now 2.3 / 5.0 / 1.0 ps (tt / ss_hot / ff_cold).
+- Thin timing margin at 1.4 GHz ss_hot (45 ps) from two minimum inverters after the flop. Fix: the flop drives the NAND directly, wider slave gate and master NAND; margin >= 147 ps.
+- Bench: an edge still in progress at the end of the run counted as a runt at ss_hot; OE now falls at the end of the schedule.
+
+### divider
+- Mod windows did not nest: the first cell logic set M on the first period after the MODIN window (M+ = MODIN !A !B); a behavioural model with changing P got 141 of 411 cycles right, since the cells read P in different division cycles. Fix: M+ = MODIN (B + A !P), so M is high in the last period inside the window and every P read falls at the end of the cycle.
+- Range extension lost alignment: with the usual OR on cell 1's MODIN, cell 2 kept dividing at moduli 4..7, and the first 8..15 cycle after a switch had the wrong length (cell 2's phase arbitrary). Fix: cell 2's clock gated by the registered P3, changing only while cell 1's output is low, and keepers hold the stopped cell's end-of-cycle state.
+- Divider stopped at ss_hot, 1.4 GHz, after the first change from P = 15 to 4: the loop from the VCO edge through cell 0's CKOUT (a shared, loaded inverter, 190 ps), cell 1's M flop, its MODOUT buffer and cell 0's gate did not close in one VCO period. Fix: CKOUT has its own two-inverter driver from A, MODOUT is the M flop's node unbuffered; slack 360 ps at ss_hot.
+- Retime hold fell to 99 ps at ff_cold once MODOUT lost its buffer. Fix: four long-L inverters on OUT; hold 222 ps at ff_cold, setup 267 ps at ss_hot, at 1.4 GHz.
+- Miss: the divider bench takes about 11 minutes a corner (16 ms a step on ~310 transistors, ~1470 VCO cycles for every transition), not the 5 planned; larger steps moved the timing figures by 30-50 ps.
+
+### oscillator (v2i, ring)
+- Ring did not oscillate at low current: with 3u/6u switching devices, wide legs and 12 fF wire caps, oscillation died below ~40 uA or ran at reduced swing. Cause: stage load too large for the switching devices, wide legs loading the internal nodes. Fix: narrow legs (0.5u/1u), 2u/4u switching devices, wire caps sized by measurement to 0.6 of bare (8 fF).
+- Decoupling MOS capacitors on the bias nodes were wired as diodes (drain on gate) and stole reference current. Fix: drain, source and body on the rail, gate on the node.
+- The keep-alive floor pulled current out of the reference node (an NMOS mirror). Fix: a PMOS mirror sources the 2.5 uA.
+- v2i ran out of headroom near VH: an NMOS follower had no room at 0.9 V, and an 8u PMOS output went into triode at Vsd = 0.3 V, doubling the ITUNE slope. Fix: PMOS output devices driving R from above, 32u wide, with a matched copy.
+- Ring frequency is not linear in current (f ~ I^0.6..0.7, crowbar current in slow edges). Fix: the v2i current ratio is 1.70, 1.83 for the upper eight bands through BAND3 (R8).
+- vco bench too slow: seventeen rppd segments doubled each step's cost, and KLU failed with a singular matrix. Fix: single rppd instances, time steps seeded from the previous band's frequencies, the default solver. `alter` in .control does not evaluate {vdd}; each point has its own measurement names since a failed measure keeps its old value.
+- Misses against the architecture's internal targets (not rows): local slope 11.1 % at tt and 15.3 % at ss_hot against +-10 % (band 15 flattens at the top); band ratio 1.545 in band 0 at ff_cold against 1.50; half-window ratio 1.129 at ss_hot against 1.13. The vco bench feeds the oscillator from ideal 20/10 uA sources and ideal taps, not from the bias block.
+
+### modulator
+- MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).
+- Residue flatness was tight on binary-fraction words: 2.2 dB of the 3 dB limit at the 2^20 window, because the dither's second sum sweeps the band once every 2^21 edges (1.1 dB at 2^21). The window stays the limit's 2^20.
+- Demo deck could not find the project root under tools/ngrun (ngspice lowercases `set ROOT`, and sourcepath's last entry becomes a kit folder once .lib lines are read). Fix: the deck searches sourcepath with fopen for rtl/mash111.sv. A failed meas past the end of the run also voided it; the run ends at 290 ns.
+- cocotb all-X start test passed only when run first (the tests share one simulation); it is first.
+- The three accumulators are pipelined (each adds the previous stage's registered residue) so the longest path is one 20-bit add within CLK_DIV's 4.0 ns; the combination carries the matching delays, y = z^-2 c1 + z^-1 (1-z^-1) c2 + (1-z^-1)^2 c3, latency L = 2, Nint delayed by 2 (R2).
+
+### model
+- icp_for_fc first gave fc = 0.41 MHz for a 1.9 MHz target. Cause: an extra 2 pi (Kvco is in Hz/V: Icp = 2 pi N fc / (Kvco |Z|)). Fix: the formula; a test checks that fc comes back exactly.
+- The first closed-loop step responses were slow and inaccurate. Cause: lsim wants even time steps, and with two Pade delays the companion-form matrix exponential was off by 2.4e-4 (NaN at order 6). Fix: residues of the closed-loop poles, converging with the Pade order (4e-7 at order 4).
+- A false 45 % disagreement on the word step. Cause: a pattern of fifteen 8s and one 9 leads the ideal ramp by 7.5 cycles, and a whole-integer step is large-signal. Fix: small-signal agreement checked with a reference-frequency step (0.3 %), the word step by its final value.
+- Sampling delay: the exactly sampled edge model matches the linear loop with no sampling delay (0.09 %) rather than with Tref/2 (8.5 %). The phase margin keeps the architecture's definition (Tref/2 included), which reads about 3.4 deg low.
+- Design check (python -m model.linear, model figures, no corner): Kvco 300 MHz/V, N 8, Td 6.5 ns: Icp 29.8 uA for fc 1.9 MHz, pm 59.5 deg; RC x1.21 re-trimmed 58.2 deg; worst of RC +-21 % with fc +-12 %: 56.5 deg (the plan's 57.6 deg is short by 1.1 deg, still 1.5 deg above the 55 deg row).
