@@ -102,3 +102,15 @@ Each written from the run that showed it; the block's bench names the deck.
 - A false 45 % disagreement on the word step. Cause: a pattern of fifteen 8s and one 9 leads the ideal ramp by 7.5 cycles, and a whole-integer step is large-signal. Fix: small-signal agreement checked with a reference-frequency step (0.3 %), the word step by its final value.
 - Sampling delay: the exactly sampled edge model matches the linear loop with no sampling delay (0.09 %) rather than with Tref/2 (8.5 %). The phase margin keeps the architecture's definition (Tref/2 included), which reads about 3.4 deg low.
 - Design check (python -m model.linear, model figures, no corner): Kvco 300 MHz/V, N 8, Td 6.5 ns: Icp 29.8 uA for fc 1.9 MHz, pm 59.5 deg; RC x1.21 re-trimmed 58.2 deg; worst of RC +-21 % with fc +-12 %: 56.5 deg (the plan's 57.6 deg is short by 1.1 deg, still 1.5 deg above the 55 deg row).
+
+### cp
+- Replica loop stuck at the rail, dummy buffer unbiased. Cause: the IB_UGB bias diode sat on an internal net name, not on the port. Fix: the diode is on the IB_UGB port node.
+- -25 mV dummy-node offset. Cause: an internal buffer node named UPB was shorted to the UPB port. Fix: internal nodes renamed; no port name is reused inside a cell.
+- Replica node 40-75 mV from VCP, up to 3.5 % mismatch at tt. Cause: the replica amplifier's output current was one-sided, so balance needed a standing input error. Fix: a balanced transconductor with zero output at balance, plus a fixed 4-unit base current.
+- Dummy buffer ringing (8-12 dB peaking). Cause: the dummy node carries every unit's drain (about 0.5 pF), not 50 fF. Fix: ng = 2 units, 110 fF Miller capacitor with a 7 k rppd nulling resistor, moderate-inversion load, capacitor-boosted load gate.
+- Forcing error -28 mV at VH, +21 mV at VL. Cause: a single-stage buffer with too little gain against the lv NMOS's DIBL. Fix: a two-stage Miller buffer; error -2..-6 mV.
+- Forcing buffer leaked 37-64 nA at 27 C with FORCE low (an lv NMOS at Vgs = 0 passes about 1 nA a square). Fix: an output switch, the output parked at the dummy node.
+- A 20 mV step on VCP at FORCE release: the 2 pF Miller capacitor tied to VCP was pulled when the first stage parked at VSS. Fix: the capacitor reaches VCP through its own switch and is parked at the dummy node (0.04 mV).
+- Step follow slowed from 2.4 to 3.1 ns by that 2 pF parked through a 10 k switch. Fix: long-L park switches (about 0.2 M).
+- Bench: tt figures ran on the ss_hot header when corners ran in parallel threads sharing POISE_CORNER. Fix: each deck gets its corner's header explicitly. "timestep too small" at the end of some transients (end time and max step pairs). Fix: 10 ps max step and an end 0.37 ns after the last whole cycle.
+- Misses against the architecture (benches/cp_meas.py, tt / ss_hot / ff_cold): charge per ps of phase error 27-29 uA against Icp 31-35 uA, static phase offset 19 / 12 / 34 ps (the dummy node droops ~45 mV in a one-sided 200 ps window); UP/DN mismatch 3.73 % at ss_hot near VH + 0.1 (3 %); dummy-node offset 11.2 mV at ss_hot, 10.1 at ff_cold (10); 90 mV step follow 4.86 ns at ss_hot (2); leakage 1.25 nA at 125 C (1); Icp 3-4 % above ICP x IREF_CP / 10 uA from the reference mirror.
