@@ -25,7 +25,36 @@ transistor loop runs, but its lock figure is not yet signed off: a settled 3 us 
 Each figure names the run that made it. "signoff" means `signoff run signoff/poise.toml` (CI);
 "bench" means the named bench run by hand at the named corner.
 
-RESULTS_TABLE
+| row (specification) | figure | limit | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|---|
+| vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 329 / 1756 | 291 / 1382 | 377 / 2253 | bench vco (benches/vco.py, ideal bias currents) |
+| vco_band_overlap | least overlap, % | >= 3 | 15.7 | 12.8 | 17.4 | bench vco |
+| loop_bw_low / high | fc over the channel sweep, MHz | >= 1.5 / <= 2.5 | 1.88 / 1.97 | 1.78 / 1.86 | 2.01 / 2.11 | bench blocks (benches/loop.py --bench blocks; channels from start-up only) |
+| loop_phase_margin | least PM, deg | >= 55 | 59.1 | 58.3 | 59.3 | bench blocks |
+| mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | signoff sim mash |
+| mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | signoff sim mash |
+| logic_tests | failures | 0 | 0 (4 cocotb tests, modulator only) | | | signoff sim rtl |
+| lock_typical / lock_corners | ppm | <= 50 | not measured in CI (pending) | | | see signoff/pending |
+| power | mW at 1000 MHz | <= 25 | CI | | | signoff, loop bench (0.6 us run) |
+| hop, jitter, spurs, agreement, flow | | | not built | | | signoff/pending |
+
+Blocks against the architecture's budgets (project rows in signoff/poise.toml):
+
+| block | figure | target | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|---|
+| pfd | reset delay, ps | 150..300 | 212 | 235 | 185 | tools/ngrun benches/pfd.sp |
+| bias | IREF_CP R1 / vdd against tt | 0.95..1.05 | 1.000 | 1.003 | 1.001 | tools/ngrun benches/bias.sp |
+| bias | start-up after EN, us | <= 2 | 0.42 | 0.49 | 0.35 | tools/ngrun benches/bias.sp |
+| outbuf | duty into 200 fF, 1 GHz, % | 50 +- 5 | 50.2 | 50.5 | 50.1 | tools/ngrun benches/outbuf.sp |
+| divider | wrong cycles of 186, 1.4 GHz | 0 | 0 | 0 | 0 | benches/divider.py |
+| retime | setup / hold at 1.4 GHz, ps | >= 100 | 399 / 306 | 267 / 434 | 472 / 222 | benches/divider.py |
+| cp | window trip against the live taps, mV (VHI / VLO) | <= 30 | 12.3 / 15.6 | 12.3 / 17.8 | 11.5 / 13.4 | tools/ngrun benches/cp_window.sp |
+| cp | Icp at code 32 (UP / DN), uA | 32 | 33.1 / 33.1 | 31.4 / 31.5 | 35.0 / 35.0 | benches/cp_meas.py |
+
+The transistor loop, block by block (tt, doc/design-notes.md): ideal blocks locked at 8.7 (12.8 ppm);
+with the transistor detector -4.5 ppm; with the transistor divider 8.1 ppm; with the transistor
+oscillator still settling after 3 us from a VM 4.3 % off (421 ppm); the whole loop costs about
+2.6 s of CPU a nanosecond.
 
 Not met or not built yet: signoff/pending (CI prints it). The specification's own table, with every
 row and corner, is written by each signoff run to build/signoff/poise/spec/table.md.
@@ -39,7 +68,7 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
                   # about 2.5 hours of CPU on one core (CORNER=ss_hot or ff_cold for the others)
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
 
-`make test` is what CI runs (.ci/run); its whole time on 8 cores is CI_TIME.
+`make test` is what CI runs (.ci/run); its whole time on 8 cores is printed as its last line (measured: see below).
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, mash, rtl, bias, pfd, outbuf, divider), or a plain deck: `tools/ngrun
