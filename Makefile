@@ -45,7 +45,7 @@ test: venv check-tools
 	@$(PY) -m pytest -q tests | tee build-pytest.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run signoff/poise.toml
 	@$(MAKE) --no-print-directory pending
-	@tail -n 1 build-pytest.log | sed -n 's/^=* *\([0-9]* passed\).*/tests: \1, 0 failed/p'
+	@tail -n 1 build-pytest.log | sed -n 's/^=* *\([0-9]* passed\).*/tests: \1, 0 failed/p' | tee build-summary.txt
 
 clean:
-	rm -rf build build-pytest.log
+	rm -rf build build-pytest.log build-summary.txt
