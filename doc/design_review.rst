@@ -9,7 +9,9 @@ Case 1: the window comparators had no references while the loop runs
    The plan drove VL, VM and VH only while forcing, yet the comparators use VL and VH live. It held.
    Fix, in the circuits: the bias block's VL/VM/VH are plain divider taps, on whenever EN is high
    (spice/bias.sp); the pump (spice/cp.sp) buffers the selected tap only while FORCE is high, and its
-   comparators read the taps directly. Shown by the cp bench with FORCE low (see doc/review.md).
+   comparators read the taps directly. Shown by benches/cp_window.sp (bias and pump together, EN
+   high, FORCE low, VCP swept up and down): VHI and VLO trip within 11..18 mV of the live taps at
+   tt, ss_hot and ff_cold (rows cp_window_high and cp_window_low, at most 30 mV).
    Status: fixed in the blocks; seq's use of it is not built yet (signoff/pending, key ``seq``).
 
 Case 2: the lock detector kept LOCK with a lasting 1 % error

@@ -19,5 +19,5 @@ means not built yet, and listed in signoff/pending.
 | R10 | power-up: no reset, P = 0..3, zero LFSR, closing from VH | async reset with P = 15 (rtl/mash111.sv), LFSR leaves zero, MMD takes P < 4 as 4, close from VM | `tests/test_mash.py` and cocotb from an all-X start; `benches/divider.py` with P = 0..3; the loop bench closes from VM | shown (modulator, divider); seq's start-up open |
 | R11 | switching the modulator with OE high kicks the phase | mode changes only with OE low, F = 1 for integer words in fractional mode, restart from cleared state (rtl/mash111.sv restarts cleared) | cocotb and model: change ending on 8.0 | open (seq, ramp) |
 | R12 | a word torn in the crossing | BUSY, PSLVERR, toggle and acknowledge | cocotb: back-to-back writes | open (regs, ramp) |
-| R13 | the transistor loop costs too much CI time | <= 12 us of transistor time a corner, started from VM; no fault on a loop row | the loop bench prints sim_time_us, sim_points and ms_per_point | shown (figures in README) |
+| R13 | the transistor loop costs too much CI time | <= 12 us of transistor time a corner, started from VM; no fault on a loop row | the loop bench prints sim_time_us, sim_points and ms_per_point: the whole loop costs 44..54 ms a point, about 2.6 s of CPU a nanosecond (836 devices against the 370 planned), so CI runs 0.9 us a corner and the lock rows stay pending | open: the finding holds, worse than planned; the fix is fewer devices (pump 208, divider 310) |
 | R14 | VCTRL drifts with temperature after calibration | drift figure in the vco bench; VHI/VLO comparators in cp on live taps (case 1 of the second review) | `benches/vco.py` drift_pct_max (16..18 % over -40..125 C and +-5 % vdd at fixed VCTRL, band 8); cocotb with VHI raised mid-ramp | drift figure shown; seq's guard open |
