@@ -147,6 +147,12 @@ def measure_band(band, vctrl_list, rundir, vdd=None, temp=None, power=False, hin
     otherwise finds the band's top frequency. With power=True returns (freqs, ring_w, v2i_w)."""
     vdd = spicelib.vdd() if vdd is None else vdd
     rundir = Path(rundir)
+    if hints is not None:
+        try:
+            return _measure(band, [(vc, vdd, h) for vc, h in zip(vctrl_list, hints)], rundir,
+                            f"band{band}", temp, power)
+        except spicelib.SpiceError:
+            hints = None    # the band is not where its neighbour put it: find it from scratch
     if hints is None:
         vtop = max(vctrl_list)
         fmax = _band_fmax(band, vtop, rundir, vdd, temp)

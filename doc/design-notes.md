@@ -114,3 +114,11 @@ Each written from the run that showed it; the block's bench names the deck.
 - Step follow slowed from 2.4 to 3.1 ns by that 2 pF parked through a 10 k switch. Fix: long-L park switches (about 0.2 M).
 - Bench: tt figures ran on the ss_hot header when corners ran in parallel threads sharing POISE_CORNER. Fix: each deck gets its corner's header explicitly. "timestep too small" at the end of some transients (end time and max step pairs). Fix: 10 ps max step and an end 0.37 ns after the last whole cycle.
 - Misses against the architecture (benches/cp_meas.py, tt / ss_hot / ff_cold): charge per ps of phase error 27-29 uA against Icp 31-35 uA, static phase offset 19 / 12 / 34 ps (the dummy node droops ~45 mV in a one-sided 200 ps window); UP/DN mismatch 3.73 % at ss_hot near VH + 0.1 (3 %); dummy-node offset 11.2 mV at ss_hot, 10.1 at ff_cold (10); 90 mV step follow 4.86 ns at ss_hot (2); leakage 1.25 nA at 125 C (1); Icp 3-4 % above ICP x IREF_CP / 10 uA from the reference mirror.
+
+### vco bench and the stuck band switch
+- CI's first run: the planted stuck band switch (tests/faults/ring_band_stuck.patch) crashed the vco
+  bench at ff_cold instead of failing its overlap: band 4, which with BAND2 stuck is band 0, ran far
+  slower than the hint taken from band 3, so after three shortened retries its measurement fell out
+  of the run ("meas ... out of interval") and the bench exited 2. A crash is no catch. Cause: the
+  bench trusted its neighbour's hint for the run length. Fix: a band whose hinted measurement fails
+  is measured again from a coarse run of its own (benches/vco.py, measure_band).
