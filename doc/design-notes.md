@@ -17,6 +17,7 @@ modulator's RTL under d_cosim), the transistor filter spice/lf.sp, tt:
 | `benches/loop.py --word 8.7 --tstop 3e-6 --div tr` | filter, divider (MMD, P register, retiming flop) | 8.7 | locked, 869.993 MHz, 8.1 ppm over the last 2 us; 191 k points at 13.9 ms a point; 487 shim time reversals, largest 10.2 ps |
 | `benches/loop.py --word 8.7 --tstop 3e-6 --vco tr` (band 5, ICP 18 from the measured table) | filter, bias, V-to-I, ring | 8.7 | acquiring, not settled in 3 us: 869.633 MHz, 421 ppm over 1..3 us; the band's VM sits 4.3 % above the target (907 MHz), and the edge model shows such a start needs about 4 us to settle below 50 ppm in a 2 us mean; 162 k points at 7.2 ms a point |
 | whole loop, 60 ns (`--tstop 60e-9`, max step 20 ps and 50 ps) | every block | 8.7 | cost only: 3624 points at 44 ms a point (20 ps), 2778 at 54 ms (50 ps): about 2.6 s of CPU a nanosecond, 836 PSP devices |
+| `benches/loop.py --word 8.2 --tstop 3e-6 --pfd tr --cp tr --vco tr --div tr --band 4 --icp 19` | every block (the pump as committed but for two park switches sized later) | 8.2, from VM | locked at 820.0 MHz from 1.5 us, after a cycle slip near 1.1 us (doc/plots/lock_tt.png); last 2 us 2575 ppm (slip inside), last 1 us 54.7 ppm; 185.6 k points at 47 ms a point, 2 h 25 min; 514 shim reversals, largest 7.9 ps |
 
 The whole transistor loop costs about 2.6 s of CPU for each nanosecond (836 devices at 44..54 ms a
 time point, the machine shared with other runs); the design review's R13 planned 370 devices at
