@@ -73,7 +73,8 @@ empty HOME in this session: about 88 minutes (venv 2, pytest 0.3, signoff's rows
 19), within the 90-minute budget by little; the loop bench (0.9 us of transistor time a corner at
 about 50 ms a point) sets it. That run failed on one planted fault (the stuck band switch crashed the
 vco bench at ff_cold instead of failing its row, doc/design-notes.md); the bench was mended and the
-faults were run again alone (FAULTS_RERUN).
+faults were run again alone (`signoff run signoff/poise.toml --only faults`; when this was written its
+stuck-band case had failed the overlap row at all three corners: -2.2 / -4.0 / -2.8 %).
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, mash, rtl, bias, pfd, outbuf, divider), or a plain deck: `tools/ngrun
