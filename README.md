@@ -17,8 +17,9 @@ with a reset delay drives a current-steering pump into a third-order passive fil
 
 Status: first cuts of every analog block in transistors, the modulator in SystemVerilog inside the
 transistor loop through ngspice's d_cosim, and the behavioural and linear loop models. The whole
-transistor loop runs, but its lock figure is not yet signed off: a settled 3 us run costs about
-2.3 hours of CPU a corner, beyond what CI can run (see "Results" and signoff/pending).
+transistor loop locks (a 3 us run at tt by hand, doc/plots/lock_tt.png), but its lock figure is not
+signed off: the row's settled 2 us window needs a run of about 4 us, over 3 hours of CPU a corner,
+beyond what CI can run (see "Results" and signoff/pending).
 
 ## Results
 
@@ -65,7 +66,7 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
 
     make          # the main job: the whole transistor loop at the typical corner (lock over 3 us,
                   # power at 1000 MHz), the lock-transient plot doc/plots/lock_tt.png and the table;
-                  # about 2.5 hours of CPU on one core (CORNER=ss_hot or ff_cold for the others)
+                  # about 3 hours of CPU on one core (CORNER=ss_hot or ff_cold for the others)
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
 
 `make test` is what CI runs (.ci/run). Its whole time on 8 cores, measured on a clean clone with an
