@@ -386,7 +386,7 @@ def bench_loop(rundir, plot=None, lock_run=LOCK_RUN_MIN, word=8.2, power_word=10
     out["acq_err_last100ns_pct"] = 100 * (f_end / (word * FREF) - 1)
     out["acq_start_err_pct"] = 100 * (np.interp(0.5 * v, pts, np.array(table[b]) * 1e6) / (word * FREF) - 1)
     out.update({"lock_band": b, "lock_icp_code": cfg["icp_code"],
-                "cosim_reversals": w["cosim_reversals"] + 0, "cosim_reversal_max_ps": w["cosim_reversal_max_ps"]})
+                "cosim_reversals": w["cosim_reversals"], "cosim_reversal_max_ps": w["cosim_reversal_max_ps"]})
     if plot:
         plot_lock(w, cfg, plot)
     points, cpu = points + len(t), cpu + wall
