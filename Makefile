@@ -1,6 +1,7 @@
 # POISE-TILE: fractional-N clock generator IP on IHP SG13G2.
-#   make         the main job: the whole transistor loop at the typical corner (lock, power),
-#                its lock-transient plot, and the results table
+#   make         the main job at the typical corner: the settling run (lock, word step, model
+#                agreement) with its plot, the ten-cycle transistor runs and power
+#   make lock-full  the settled lock with every block in transistors, one corner (hours)
 #   make test    every test, then `signoff run signoff/poise.toml`, then the pending list
 # Needs on the machine: ngspice (45, with d_cosim and Icarus's ivlng), iverilog, the IHP kit under
 # PDK_ROOT, and `signoff`. Python packages come from requirements.txt into .venv.
@@ -11,7 +12,7 @@ CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv check-tools loop test pytest signoff pending clean
+.PHONY: all venv check-tools loop lock-full test pytest signoff pending clean
 
 all: loop
 
@@ -27,9 +28,19 @@ check-tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || \
 	  { echo "error: the IHP SG13G2 kit is missing under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 
-# The main job: the transistor loop at one corner, its plot and the table.
+# The main job: the lock in two runs and power at one corner, each bench's figures as it ends.
 loop: venv check-tools
+	@echo "== loop: settling run at $(CORNER) (about 25 minutes)"
 	$(PY) benches/loop.py --bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
+	@echo "== loop_tr: ten reference cycles on transistors, REF early and late, at $(CORNER)"
+	$(PY) benches/loop_tr.py --bench loop_tr --corner $(CORNER)
+	@echo "== power: the whole transistor loop at 1000 MHz, tt"
+	$(PY) benches/loop_tr.py --bench power --corner tt
+
+# The settled lock with every block in transistors, from the band's VM (hours of CPU).
+lock-full: venv check-tools
+	$(PY) benches/loop.py --corner $(CORNER) --word 8.2 --pfd tr --cp tr --vco tr --div tr \
+	  --tstop 4.5e-6 --out build/lock-full/$(CORNER)
 
 pytest: venv check-tools
 	$(PY) -m pytest -q tests

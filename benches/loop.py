@@ -10,6 +10,7 @@ By hand:  .venv/bin/python benches/loop.py --corner tt --word 8.7 [--pfd ideal .
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -19,6 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
+import numpy as np  # noqa: E402
 
 FREF = 100e6
 R1 = 11.0e3          # the filter's R1 (spice/lf.sp), for the pump code
@@ -271,6 +273,22 @@ def band_table(rundir):
     return table, pts
 
 
+def band_for_word(rundir, f_target):
+    """The band table at VL, VM and VH, measured only where the choice needs it: every band at
+    VM first, then VL and VH of the three bands nearest the target at VM."""
+    import vco
+    v = spicelib.vdd()
+    pts = [0.25 * v, 0.5 * v, 0.75 * v]
+    mid, hint = {}, None
+    for b in range(16):
+        mid[b] = vco.measure_band(b, [pts[1]], Path(rundir) / f"vm{b}", hints=hint)[0]
+        hint = [mid[b] * ((4 + b) / (3 + b)) ** 0.7]
+    near = sorted(mid, key=lambda b: abs(math.log(f_target / (mid[b] * 1e6))))[:3]
+    table = {b: vco.measure_band(b, pts, Path(rundir) / f"band{b}",
+                                 hints=[mid[b] / 1.2, mid[b], mid[b] * 1.18]) for b in near}
+    return table, pts
+
+
 def choose_band(table, pts, f_target):
     """The band whose VL..VH holds the target with 3 % guard, nearest its VM; and VCTRL, local Kvco."""
     import numpy as np
@@ -340,60 +358,458 @@ def bench_blocks(rundir):
             "r1_kohm": flt["r1"] / 1e3, "c1_pf": flt["c1"] * 1e12}
 
 
-# The lock figure is the mean over the last 2 us after the loop has settled from VM: the run must
-# be at least this long to print it (the edge model settles a 3 % start within about 1 us).
-LOCK_RUN_MIN = 3e-6
+# ---------------------------------------------------------------- settling run (bench loop)
+# Detector, pump, filter, bias and v2i as transistors; the ring as its own tuning input (the
+# reference diode and floor mirror of spice/ring.sp) with a d_osc fitted to the transistor ring's
+# frequency against its tuning current at the corner; the divider in the co-simulated logic with
+# the transistor divider's measured delay, beside the modulator's RTL.
+
+SETTLE_WORD = 8.2          # F = 209715, far from 0 and 2^20
+WORD_STEP = 0.01           # the in-band word step, relative
+T_RELEASE = 5e-9           # RST_N released
+PREROLL = 3                # division cycles at P = 15 after the release (mash111's Nint pipeline)
+REF_LEAD = 1e-9            # the start's phase error: REF this much early
+T_SETTLE = 1.5e-6
+T_WINDOW = 2e-6
+T_AFTER_STEP = 1.5e-6
+FREQ_SPAN = 10             # division cycles a frequency point of the word step's response
+MAX_STEP = 100e-12         # the detector's and pump's edges set the step, not the VCO
+# A rejected time step leaves the co-simulation up to one step ahead, so an input event (a VCO
+# edge into the behavioural divider) may land up to MAX_STEP late: one CLK_DIV edge moved by
+# that much, once. The run allows such reversals up to MAX_STEP and prints their count and size.
+OSC_GAIN = 1e4             # V/A: the d_osc reads the tuning current as a voltage
+# the bias block's operating point from its tt values: without them the DC solution can hit a
+# singular matrix in the ladder (doc/design-notes.md, bias)
+BIAS_NODESET = ".nodeset v(xbias.x)=0.6 v(xbias.vbn)=0.25 v(xbias.vbp)=0.71 v(xbias.g)=0.71 v(xbias.vpc)=0.62"
+RING_BIAS_NODES = {"VDD", "VSS", "ITUNE", "IB_RING", "VPF", "VBP"}
+DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 
-def bench_loop(rundir, plot=None, lock_run=LOCK_RUN_MIN, word=8.2, power_word=10.0, power_run=0.6e-6):
-    """loop: the corner's whole transistor loop, fractional lock from the band's VM, then power.
+def subckt_text(text, name):
+    """One subcircuit's lines (continuations joined) from a netlist."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    out, inside = [], False
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".subckt") and low.split()[1] == name:
+            inside = True
+        if inside:
+            out.append(line)
+            if low.startswith(".ends"):
+                return out
+    raise SpiceError(f"subcircuit {name} not found in the netlist")
 
-    The word 8.2 (F = 209715, far from 0 and 2^20) is a fractional channel near a band's VM at
-    tt. lock_run below LOCK_RUN_MIN runs the acquisition only and prints no lock_err_ppm (the
-    row's figure needs the last 2 us of a settled loop); the loop's cost is printed either way.
-    """
-    import numpy as np
-    v = spicelib.vdd()
-    table, pts = band_table(rundir)
-    out = {}
-    # power: integer channel at 1000 MHz, filter precharged to its VCTRL, the last half averaged
-    b, vc, kv = choose_band(table, pts, power_word * FREF)
-    nint, frac, en = split_word(power_word, fractional=False)
-    pcfg = dict(pfd="tr", cp="tr", vco="tr", div="tr", word=power_word, nint=nint, frac=frac, en=en,
-                band=b, vdd=v, vinit=vc, tstop=power_run, tstep=20e-12, icp_code=icp_code(power_word, kv))
-    w, wall = run(pcfg, Path(rundir) / "power")
-    t = w["time"]
-    t0 = 0.5 * power_run
-    m = t >= t0
-    p = -np.trapezoid(w["i(vsup)"][m], t[m]) / (t[m][-1] - t[m][0]) * v
-    out["power_mw"] = p * 1e3
-    out["power_freq_mhz"] = spicelib.mean_frequency(t, w[pcfg["vco_node"].lower()], v / 2, t0, power_run) / 1e6
-    out["power_band"] = b
-    points, cpu = len(t), wall
-    del w
-    # lock: fractional channel, started from the band's VM with band and ICP from the table
-    b, vc, kv = choose_band(table, pts, word * FREF)
-    nint, frac, en = split_word(word)
-    cfg = dict(pcfg, word=word, nint=nint, frac=frac, en=en, band=b, vinit=0.5 * v, tstop=lock_run,
-               icp_code=icp_code(word, kv))
-    w, wall = run(cfg, Path(rundir) / "lock")
-    t = w["time"]
-    if lock_run >= LOCK_RUN_MIN:
-        out.update({k: val for k, val in measure_lock(cfg, w, wall).items()
-                    if k in ("lock_err_ppm", "lock_freq_mhz")})
-    # the acquisition seen in any run: frequency over the last 100 ns against the word
-    f_end = spicelib.mean_frequency(t, w[cfg["vco_node"].lower()], v / 2, lock_run - 100e-9, lock_run)
-    out["acq_err_last100ns_pct"] = 100 * (f_end / (word * FREF) - 1)
-    out["acq_start_err_pct"] = 100 * (np.interp(0.5 * v, pts, np.array(table[b]) * 1e6) / (word * FREF) - 1)
-    out.update({"lock_band": b, "lock_icp_code": cfg["icp_code"],
-                "cosim_reversals": w["cosim_reversals"], "cosim_reversal_max_ps": w["cosim_reversal_max_ps"]})
-    if plot:
-        plot_lock(w, cfg, plot)
-    points, cpu = points + len(t), cpu + wall
-    out["sim_time_us"] = (lock_run + power_run) * 1e6
-    out["sim_points"] = points
-    out["ms_per_point"] = 1e3 * cpu / points
+
+def ring_input(text):
+    """The ring's tuning input alone: its devices whose every node is a supply, ITUNE, IB_RING or
+    one of the ring's bias nodes (the reference diode, floor mirror, PMOS diode and decaps)."""
+    keep = []
+    for line in subckt_text(text, "ring")[1:-1]:
+        tok = line.split()
+        if not tok or tok[0][0].lower() not in "xmcr":
+            continue
+        model = next((k for k, t in enumerate(tok) if t.lower() in DEVICE_MODELS), None)
+        if model is None:
+            continue
+        nodes = {t.upper() for t in tok[1:model]}
+        if nodes <= RING_BIAS_NODES:
+            keep.append(line.split("$")[0].split(";")[0].rstrip())
+    if not any(l.split()[1:3] == ["ITUNE", "ITUNE"] for l in keep):
+        raise SpiceError("the ring's reference diode on ITUNE was not found")
+    return [".subckt ring_input VDD VSS ITUNE IB_RING"] + keep + [".ends ring_input"]
+
+
+def fit_points(band, vdd, table_row, rundir):
+    """The transistor oscillator (bias, v2i, ring) of one band at VCTRL from VL - 0.1 V to
+    VH + 0.1 V: frequency (Hz) and tuning current (A) at each point, 20 cycles after 2."""
+    vl, vh = 0.25 * vdd, 0.75 * vdd
+    vlist = [vl - 0.1] + list(np.linspace(vl, vh, 5)) + [vh + 0.1]
+    hint_v = [0.25 * vdd, 0.5 * vdd, 0.75 * vdd]
+    hints = np.exp(np.polyval(np.polyfit(hint_v, np.log(np.array(table_row) * 1e6), 1), vlist))
+    band_src = "\n".join(f"vb{k} B{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(4))
+    body = f"""osc fit
+vsup VDD 0 {{vdd}}
+ven EN 0 {{vdd}}
+xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias
+vc VCTRL 0 {vlist[0]:g}
+{band_src}
+xv2i VDD 0 VCTRL IB_V2I B3 B2 B1 B0 ITUNE v2i
+vsense ITUNE ITUNE_R 0
+xring VDD 0 ITUNE_R IB_RING B3 B2 B1 B0 VCO ring
+cl VCO 0 20f
+.ic v(xring.n1)=0
+{BIAS_NODESET}
+.option method=trap
+"""
+    ctl = []
+    for k, (vc, h) in enumerate(zip(vlist, hints)):
+        tmax = 1 / (50 * 1.15 * h)
+        ctl += [f"alter vc dc = {vc:.6g}",
+                f"tran {tmax:.4g} {25 / (0.85 * h):.4g} 0 {tmax:.4g}",
+                f"meas tran ta{k} when v(vco)={vdd / 2:g} rise=2",
+                f"meas tran tb{k} when v(vco)={vdd / 2:g} rise=22",
+                f"meas tran it{k} avg i(vsense) from=ta{k} to=tb{k}",
+                "destroy all"]
+    text = "osc fit\n" + spicelib.header() + spicelib.cells(body) + "\n" + body.split("\n", 1)[1] + \
+        ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    figs, _ = spicelib.run(text, Path(rundir), "osc_fit")
+    f = np.array([20 / (figs[f"tb{k}"] - figs[f"ta{k}"]) for k in range(len(vlist))])
+    i = np.array([figs[f"it{k}"] for k in range(len(vlist))])
+    if np.any(np.diff(f) <= 0) or np.any(np.diff(i) <= 0):
+        raise SpiceError(f"band {band}: frequency or current not rising with VCTRL: {f}, {i}")
+    return np.array(vlist), f, i
+
+
+def osc_table(i, f):
+    """d_osc's control (V = OSC_GAIN x current) and frequency arrays: the measured points with
+    each end carried on by its last slope, so that a wander past the points stays defined."""
+    c = np.asarray(i) * OSC_GAIN
+    f = np.asarray(f)
+    lo = c[0] - 0.5 * (c[-1] - c[0])
+    hi = c[-1] + 0.5 * (c[-1] - c[0])
+    f_lo = max(f[0] + (lo - c[0]) * (f[1] - f[0]) / (c[1] - c[0]), 0.2 * f[0])
+    f_hi = f[-1] + (hi - c[-1]) * (f[-1] - f[-2]) / (c[-1] - c[-2])
+    return np.concatenate([[lo], c, [hi]]), np.concatenate([[f_lo], f, [f_hi]])
+
+
+def divider_delay(freq, nint, rundir):
+    """The transistor divider's delay (MMD with its P register, and retime) from the VCO edge
+    that starts a division cycle to CLK_DIV, at freq, P = nint held: one VCO period plus the
+    retime flop's clock-to-output (spice/mmd.sp). The VCO comes through a kit clock driver and
+    loads the MMD, retime and outbuf; CLK_DIV loads a pfd and 30 fF of wiring."""
+    period = 1 / freq
+    cycles = 6
+    pbits = "\n".join(f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("P", nint, 4))
+    body = f"""divider delay
+.include {ROOT}/benches/drivers.sp
+vsup VDD 0 {{vdd}}
+vck CKS 0 pulse(0 {{vdd}} 0.2n 40p 40p {period / 2 - 40e-12:.5g} {period:.5g})
+xdrv VDD 0 CKS VCO clock_driver
+xmmd VDD 0 VCO P3 P2 P1 P0 MMD_OUT mmd
+xrt VDD 0 VCO MMD_OUT CLK_DIV retime
+xob VDD 0 VCO VDD CLK_OUT outbuf
+cob CLK_OUT 0 200f
+xpfd VDD 0 0 CLK_DIV UP UPB DN DNB pfd
+cw CLK_DIV 0 30f
+{pbits}
+.option method=trap
+.control
+tran {period / 50:.4g} {(cycles + 1) * nint * period + 1e-9:.5g} 0 {period / 50:.4g}
+set filetype=binary
+write delay.raw v(vco) v(clk_div) v(xmmd.mod0)
+.endc
+.end
+"""
+    text = "divider delay\n" + spicelib.header() + spicelib.cells(body) + "\n" + body.split("\n", 1)[1]
+    spicelib.run(text, Path(rundir), "delay")
+    w = spicelib.read_raw(Path(rundir) / "delay.raw")
+    return cycle_start_delay(w["time"], w["v(vco)"], w["v(xmmd.mod0)"], w["v(clk_div)"],
+                             spicelib.vdd() / 2)
+
+
+def cycle_start_delay(t, vco, mod0, clk_div, level):
+    """Mean delay from each division cycle's first VCO edge (the last VCO rising edge before
+    MOD0 rises) to the CLK_DIV rising edge that follows, over the cycles after the first two."""
+    ev = spicelib.crossings(t, vco, level)
+    em = spicelib.crossings(t, mod0, level)
+    ed = spicelib.crossings(t, clk_div, level)
+    out = []
+    for m in em[2:]:
+        start = ev[ev < m]
+        after = ed[ed > m]
+        if start.size and after.size:
+            out.append(after[0] - start[-1])
+    if len(out) < 3:
+        raise SpiceError(f"divider delay: only {len(out)} division cycles seen")
+    return float(np.mean(out))
+
+
+def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
+    """The settling run's deck body (title first). ref_edges: REF's rising edges at the source."""
+    vdd = cfg["vdd"]
+    L = ["poise loop settling run", "* written by benches/loop.py", f".include {ROOT}/benches/drivers.sp",
+         "vsup VDD 0 {vdd}", "ven EN 0 {vdd}"]
+    pts = ["0 0"]
+    for e in ref_edges:
+        pts.append(f"{e - 25e-12:.6e} 0 {e + 25e-12:.6e} {vdd:g} {e + 3e-9:.6e} {vdd:g} {e + 3.05e-9:.6e} 0")
+    L.append("vrefs REFS 0 pwl(" + " ".join(pts) + ")")
+    L.append("xdref VDD 0 REFS REF clock_driver")
+    L.append(f"vrst RST_N 0 pwl(0 0 {T_RELEASE:g} 0 {T_RELEASE + 50e-12:g} {{vdd}})")
+    L.append("xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias")
+    L.append("xpfd VDD 0 REF CLK_DIV UP UPB DN DNB pfd")
+    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
+    L.append(f"xcp VDD 0 UP UPB DN DNB IREF_CP IB_UGB {icp} FORCE FSEL1 FSEL0 VL VM VH VCP VHI VLO cp")
+    for name, b in bits("ICP", cfg["icp_code"], 6):
+        L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
+    L += ["vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}"]
+    L.append("xlf VCP VCTRL 0 lf")
+    band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
+    L.append(f"xv2i VDD 0 VCTRL IB_V2I {band} ITUNE v2i")
+    for name, b in bits("BAND", cfg["band"], 4):
+        L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
+    # oscillator fitted against its tuning current
+    L += ring_lines
+    L += ["vsense ITUNE ITUNE_R 0", "xring VDD 0 ITUNE_R IB_RING ring_input",
+          f"hosc OSC_CTL 0 vsense {OSC_GAIN:g}", "aosc OSC_CTL vco_d ring_osc",
+          ".model ring_osc d_osc cntl_array=[" + " ".join(f"{c:.6g}" for c in osc[0]) + "] freq_array=["
+          + " ".join(f"{x:.8g}" for x in osc[1]) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12"]
+    # word: the in-band step at t_step
+    old = bits("f", cfg["frac"], 20) + bits("n", cfg["nint"], 4)
+    new = bits("f", cfg["frac2"], 20) + bits("n", cfg["nint2"], 4)
+    ts = cfg["t_step"]
+    for (n, b), (_, b2) in zip(old, new):
+        if b == b2:
+            L.append(f"vw_{n} w_{n} 0 {'{vdd}' if b else 0}")
+        else:
+            a, z = (vdd if b else 0), (vdd if b2 else 0)
+            L.append(f"vw_{n} w_{n} 0 pwl(0 {a:g} {ts:.6e} {a:g} {ts + 50e-12:.6e} {z:g})")
+    L.append("vw_en w_en 0 {vdd}")
+    ins = [f"w_{n}" for n, _ in old] + ["w_en", "RST_N", "CLK_DIV"]
+    L.append(f"ain [{' '.join(ins)}] [{' '.join(i + '_d' for i in ins)}] to_d")
+    L.append(f"acos [{' '.join(i + '_d' for i in ins)} vco_d] [p3_d p2_d p1_d p0_d div_d] logic")
+    L.append("adiv [div_d] [CLK_DIVS] to_a")
+    L.append("xddiv VDD 0 CLK_DIVS CLK_DIV clock_driver")
+    L.append("cw CLK_DIV 0 30f")
+    L.append("aout [p3_d p2_d p1_d p0_d] [P3 P2 P1 P0] to_a")
+    save = "v(clk_div) v(ref) v(vctrl) v(vcp) v(osc_ctl) v(p3) v(p2) v(p1) v(p0)"
+    if save_probe:
+        L.append("aprobe [vco_d] [VCO_PROBE] to_a")
+        save += " v(vco_probe)"
+    L += [".model to_d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20e-12 fall_delay=20e-12",
+          ".model to_a dac_bridge out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12",
+          f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12']
+    # operating point with the filter at the table's VCTRL: bias, servos and replica start settled
+    L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:.6g}" for n in
+                               ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))
+    L += [BIAS_NODESET, ".option method=trap", ".control", f"save {save}",
+          f"tran {MAX_STEP:g} {cfg['tstop']:.6e} 0 {MAX_STEP:g}",
+          "set filetype=binary", "write settle.raw", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def run_settle(cfg, rundir, delay_ps, ring_lines, osc, ref_edges, save_probe=False):
+    rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    vvp = rundir / "loop_cosim.vvp"
+    src = [ROOT / "benches" / "loop_cosim.sv", ROOT / "rtl" / "mash111.sv"]
+    p = subprocess.run(["iverilog", "-g2012", f"-DDIV_DELAY_PS={int(round(delay_ps))}", "-o", str(vvp)]
+                       + [str(x) for x in src], capture_output=True, text=True)
+    if p.returncode != 0:
+        raise SpiceError("iverilog failed: " + p.stderr.strip())
+    body = settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe)
+    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
+        "\n".join(body.splitlines()[1:]) + "\n"
+    t0 = time.time()
+    _, log = spicelib.run(text, rundir, "settle", reversal_max=MAX_STEP)
+    wall = time.time() - t0
+    w = spicelib.read_raw(rundir / "settle.raw")
+    rev = spicelib.reversals(log)
+    return w, wall, rev
+
+
+def divider_cycles(t, clk_div, p_bits, level, hold=10e-12):
+    """CLK_DIV rising edges and the modulus of the division cycle that each one starts: the P
+    on the logic's outputs just before the edge (the behavioural divider loads it on the cycle's
+    first VCO edge, a delay ahead of CLK_DIV, and P changes only after an edge)."""
+    e = spicelib.crossings(t, clk_div, level)
+    p = np.zeros(e.size, dtype=int)
+    for k, v in enumerate(p_bits):
+        p += (np.interp(e - hold, t, v) > level).astype(int) << (len(p_bits) - 1 - k)
+    return e, p
+
+
+def window_frequency(edges, moduli, t0, t1):
+    """Mean VCO frequency over the whole division cycles inside [t0, t1]: VCO cycles over time."""
+    k = np.nonzero((edges >= t0) & (edges <= t1))[0]
+    if k.size < 3:
+        raise SpiceError(f"only {k.size} divider edges between {t0:.3g} and {t1:.3g} s")
+    cycles = np.maximum(moduli[k[0]:k[-1]], 4).sum()
+    return cycles / (edges[k[-1]] - edges[k[0]])
+
+
+def index_errors(t_div, t_ref):
+    """Phase error of each division edge against the reference edge of the same index, s."""
+    n = min(len(t_div), len(t_ref))
+    if n < 2 or not (np.all(np.isfinite(t_div[:n])) and np.all(np.isfinite(t_ref[:n]))):
+        raise ValueError("phase errors need two or more finite edge pairs")
+    return np.asarray(t_div[:n]) - np.asarray(t_ref[:n])
+
+
+def index_frequency(t_div, moduli, span):
+    """Mean VCO frequency over each run of `span` division cycles (moduli[k] VCO cycles from
+    divider edge k to k + 1), sliding one cycle at a time."""
+    t_div, moduli = np.asarray(t_div), np.asarray(moduli, dtype=float)
+    n = min(t_div.size - 1, moduli.size)
+    if n < span or not np.all(np.isfinite(t_div[:n + 1])):
+        raise ValueError(f"{n} division cycles cannot make a {span}-cycle window")
+    c = np.concatenate([[0.0], np.cumsum(moduli[:n])])
+    return (c[span:] - c[:-span]) / (t_div[span:n + 1] - t_div[:n + 1 - span])
+
+
+def response_error_pct(y, y_model, y_base):
+    """Largest difference between a measured and a modelled response, as a share of the
+    modelled response's peak against its own base (the model without the step)."""
+    y, y_model, y_base = (np.asarray(a, dtype=float) for a in (y, y_model, y_base))
+    n = min(y.size, y_model.size, y_base.size)
+    if n == 0 or not (np.all(np.isfinite(y[:n])) and np.all(np.isfinite(y_model[:n]))):
+        raise ValueError("responses must be non-empty and finite")
+    peak = np.max(np.abs(y_model[:n] - y_base[:n]))
+    if not peak > 0:
+        raise ValueError("the modelled response has no peak")
+    return 100.0 * float(np.max(np.abs(y[:n] - y_model[:n])) / peak)
+
+
+def model_agreement(rec, par):
+    """The edge model (model/edge.py) run on the settling run's configuration and modulator
+    sequence, against the transistor run: phase_step_err_pct over the settle, and
+    freq_step_err_pct over the word step (frequency in windows of FREQ_SPAN cycles).
+
+    rec: the run's edges from the loop's start: div (CLK_DIV), ref (REF, same count or more),
+         moduli (the cycle each divider edge starts), k_step (the first division cycle of the
+         new word, or None), v0 (VCTRL at the start).
+    par: filter (LoopFilter), icp, mismatch, t_lat, f_table (VCTRL, Hz)."""
+    from model import edge
+    div, ref, mod = (np.asarray(rec[k], dtype=float) for k in ("div", "ref", "moduli"))
+    loop_m = edge.EdgeLoop(filt=par["filter"], icp=par["icp"], mismatch=par["mismatch"],
+                           t_lat=par["t_lat"], f_table=par["f_table"])
+    # the model's divider edge n ends the cycle of P[n]; the run's moduli[k] starts at edge k
+    P = np.concatenate([[mod[0]], mod[:-1]])
+    n_ref = min(ref.size, div.size) - 2
+    offset = (ref[:n_ref] - ref[0]) - np.arange(n_ref) / FREF
+    phase0 = div[0] - ref[0]
+    kw = dict(ref_offset=offset, v_init=rec["v0"])
+    run = edge.simulate(loop_m, P, n_ref, phase0=phase0, **kw)
+    base = edge.simulate(loop_m, P, n_ref, phase0=0.0, **kw)
+    n_settle = rec["n_settle"]
+    e_run = index_errors(div - ref[0], ref - ref[0])[:n_settle]
+    e_mod = index_errors(run.t_div - run.t_ref[0], run.t_ref - run.t_ref[0])[:n_settle]
+    e_base = index_errors(base.t_div - base.t_ref[0], base.t_ref - base.t_ref[0])[:n_settle]
+    out = {"phase_step_err_pct": response_error_pct(e_run, e_mod, e_base)}
+    k = rec.get("k_step")
+    if k is not None:
+        f_run = index_frequency(div, mod, FREQ_SPAN)
+        f_mod = index_frequency(run.t_div, mod[:run.t_div.size - 1], FREQ_SPAN)
+        lo = k - FREQ_SPAN
+        f_before = np.mean(f_mod[lo - 50:lo])
+        f_after = rec["f_new"]
+        y_run = (f_run[lo:] - f_before) / (f_after - f_before)
+        y_mod = (f_mod[lo:] - f_before) / (f_after - f_before)
+        out["freq_step_err_pct"] = response_error_pct(y_run, y_mod, np.zeros_like(y_mod))
     return out
+
+
+def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
+    """loop: the settling run at the corner (see the section's head), and the word step."""
+    v = spicelib.vdd()
+    rundir = Path(rundir)
+    out = {}
+    t_cpu = time.time()
+    table, pts = band_for_word(rundir / "bands", word * FREF)
+    b, vc0, kv = choose_band(table, pts, word * FREF)
+    vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
+    target = word * FREF
+    vinit = float(np.interp(target, ffit, vfit))
+    kv = float(np.interp(vinit, 0.5 * (vfit[1:] + vfit[:-1]), np.diff(ffit) / np.diff(vfit)))
+    osc = osc_table(ifit, ffit)
+    nint, frac, en = split_word(word)
+    word2 = word * (1 + WORD_STEP) if word_step else word
+    nint2, frac2, _ = split_word(word2)
+    delay = divider_delay(target, nint, rundir / "delay")
+    ring_lines = ring_input(spicelib.cells())
+    cfg = dict(vdd=v, band=b, icp_code=icp_code(word, kv), nint=nint, frac=frac, nint2=nint2,
+               frac2=frac2, vinit=vinit, t_step=1.0)
+    out.update(lock_band=b, lock_icp_code=cfg["icp_code"], vinit_v=vinit, kvco_mhz_per_v=kv / 1e6,
+               divider_delay_ps=delay * 1e12)
+
+    # placement: where CLK_DIV's first edge falls, and the driver chain behind the cosim's delay
+    d0 = delay - 40e-12
+    cfg["tstop"] = T_RELEASE + 2 * delay + 2e-9
+    w, _, _ = run_settle(cfg, rundir / "place", d0 * 1e12, ring_lines, osc, [], save_probe=True)
+    t = w["time"]
+    e1 = spicelib.crossings(t, w["v(clk_div)"], v / 2)
+    ev = spicelib.crossings(t, w["v(vco_probe)"], v / 2)
+    if not e1.size:
+        raise SpiceError("placement run: no CLK_DIV edge after the release")
+    start = ev[ev < e1[0] - d0]
+    chain = e1[0] - start[-1] - d0
+    d_cosim = delay - chain
+    f_op = float(np.interp(w["v(osc_ctl)"][0], osc[0], osc[1]))
+    t1 = e1[0] + (d_cosim - d0)
+    # REF pairs with the pre-roll's P = 15 cycles in phase, so that the pump stays idle, then
+    # runs every 10 ns from REF_LEAD ahead of the loop's first edge: a clean 1 ns phase step
+    edges = [t1 + 15 * k / f_op for k in range(PREROLL + 1)]
+    t_loop = edges[-1]
+    n_ref = int((T_SETTLE + T_WINDOW + (T_AFTER_STEP if word_step else 0)) * FREF) + 2
+    ref = [e - (chain - 15e-12) for e in edges[:-1]] + \
+          [t_loop - REF_LEAD - (chain - 15e-12) + k / FREF for k in range(n_ref)]
+    w0, w1 = t_loop + T_SETTLE, t_loop + T_SETTLE + T_WINDOW
+    cfg["t_step"] = w1 + 5e-9 if word_step else 1.0
+    cfg["tstop"] = (cfg["t_step"] + T_AFTER_STEP) if word_step else w1 + 5e-9
+    out.update(divider_chain_ps=chain * 1e12, cosim_delay_ps=d_cosim * 1e12, f_op_mhz=f_op / 1e6)
+
+    w, wall, rev = run_settle(cfg, rundir / "settle", d_cosim * 1e12, ring_lines, osc, ref)
+    t = w["time"]
+    edges, moduli = divider_cycles(t, w["v(clk_div)"], [w[f"v(p{k})"] for k in (3, 2, 1, 0)], v / 2)
+    refs = spicelib.crossings(t, w["v(ref)"], v / 2)
+    f_lock = window_frequency(edges, moduli, w0, w1)
+    out["lock_err_ppm"] = abs(f_lock / target - 1) * 1e6
+    out["lock_err_signed_ppm"] = (f_lock / target - 1) * 1e6
+    out["lock_freq_mhz"] = f_lock / 1e6
+    k0 = int(np.argmin(abs(edges - t_loop)))
+    r0 = int(np.argmin(abs(refs - edges[k0])))
+    out["start_phase_err_ps"] = (edges[k0] - refs[r0]) * 1e12
+    if word_step:
+        f2 = window_frequency(edges, moduli, cfg["tstop"] - 1e-6, cfg["tstop"])
+        out["step_freq_mhz"] = f2 / 1e6
+        out["step_err_ppm"] = (f2 / (word2 * FREF) - 1) * 1e6
+
+    # the model on the same configuration and modulator sequence
+    from model.linear import LoopFilter
+    flt = probe_filter(rundir)
+    iup, idn = probe_pump(rundir, vinit, cfg["icp_code"])
+    par = dict(filter=LoopFilter(flt["r1"], flt["c1"], flt["c2"], flt["r3"], flt["c3"]),
+               icp=0.5 * (iup + idn), mismatch=(iup - idn) / (0.5 * (iup + idn)), t_lat=delay,
+               f_table=(vfit, ffit))
+    rec = dict(div=edges[k0:], ref=refs[r0:], moduli=moduli[k0:], v0=float(np.interp(t_loop, t, w["v(vctrl)"])),
+               n_settle=int(T_SETTLE * FREF), f_new=word2 * FREF,
+               k_step=int(np.searchsorted(edges, cfg["t_step"])) - k0 if word_step else None)
+    out.update(model_agreement(rec, par))
+    out.update(pump_ua=par["icp"] * 1e6, pump_mismatch_pct=100 * par["mismatch"])
+    out.update(sim_time_us=cfg["tstop"] * 1e6, sim_points=len(t), ms_per_point=1e3 * wall / len(t),
+               cosim_reversals=len(rev), cosim_reversal_max_ps=max(rev, default=0.0) * 1e12,
+               cosim_reversals_over_20ps=sum(r > 20e-12 for r in rev),
+               bench_cpu_min=(time.time() - t_cpu) / 60)
+    if plot:
+        plot_settle(w, edges, moduli, target, t_loop, (w0, w1), cfg, plot)
+    np.savez(rundir / "settle.npz", edges=edges, moduli=moduli, refs=refs, t_loop=t_loop,
+             vctrl_t=t, vctrl=w["v(vctrl)"])
+    return out
+
+
+def plot_settle(w, edges, moduli, target, t_loop, window, cfg, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = w["time"]
+    span = 16   # division cycles a point: the modulator's ripple averaged
+    k = np.arange(0, edges.size - span, span // 2)
+    f = np.array([np.maximum(moduli[i:i + span], 4).sum() / (edges[i + span] - edges[i]) for i in k])
+    tm = 0.5 * (edges[k] + edges[k + span])
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    ax[0].plot((t - t_loop) * 1e6, w["v(vctrl)"], lw=0.7)
+    ax[0].set_ylabel("VCTRL (V)")
+    ax[1].plot((tm - t_loop) * 1e6, (f / target - 1) * 1e6, lw=0.8)
+    for x in window:
+        ax[1].axvline((x - t_loop) * 1e6, color="k", lw=0.6, ls="--")
+    ax[1].set_ylim(-2000, 2000)
+    ax[1].set_ylabel("f / (N Fref) - 1 (ppm)")
+    ax[1].set_xlabel("time from the loop's start (us)")
+    ax[0].set_title(f"settling run, {spicelib.corner_name()}, N = {target / FREF:g} "
+                    f"(band {cfg['band']}, ICP {cfg['icp_code']}), REF 1 ns early", fontsize=9)
+    for a in ax:
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
 
 
 def main(argv=None):
@@ -401,8 +817,8 @@ def main(argv=None):
     ap.add_argument("--bench", choices=("blocks", "loop"), default=None,
                     help="run a whole bench of the specification (else one configured loop run)")
     ap.add_argument("--plot", default=None, help="with --bench loop: the lock transient's PNG")
-    ap.add_argument("--lock-us", type=float, default=LOCK_RUN_MIN * 1e6,
-                    help="with --bench loop: transistor time of the lock run, us (the lock figure needs 3)")
+    ap.add_argument("--no-step", action="store_true",
+                    help="with --bench loop: end after the lock window, without the word step")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--word", type=float, default=8.7)
     ap.add_argument("--integer", action="store_true", help="integer mode (modulator off)")
@@ -425,7 +841,7 @@ def main(argv=None):
         if a.bench:
             rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spicelib.corner_name())
             figs = (bench_blocks(rundir) if a.bench == "blocks"
-                    else bench_loop(rundir, a.plot, lock_run=a.lock_us * 1e-6))
+                    else bench_loop(rundir, a.plot, word_step=not a.no_step))
             for k, val in figs.items():
                 print(f"{k} = {val:.6g}")
             return 0

@@ -5,7 +5,12 @@
 //   din  = {frac[19:0], nint[3:0], en, rst_n, clk_div, vco}
 //   dout = {p[3:0], div_out}
 // With the transistor divider the loop bench uses the modulator's own wrapper, rtl/mash_cosim.sv.
+// DIV_DELAY_PS (iverilog -D) is the measured transistor divider's delay from the VCO edge to
+// CLK_DIV, less the bridge and clock driver that follow in the deck.
 `timescale 1ps/1ps
+`ifndef DIV_DELAY_PS
+`define DIV_DELAY_PS 0
+`endif
 module loop_cosim (input [27:0] din, output [4:0] dout);
   wire        vco     = din[0];
   wire        clk_div = din[1];
@@ -34,5 +39,8 @@ module loop_cosim (input [27:0] din, output [4:0] dout);
       out <= (cnt > p_eff - 4'd1) ? 1'b1 : 1'b0;
     end
 
-  assign dout = {p, out};
+  wire out_late;
+  assign #(`DIV_DELAY_PS) out_late = out;
+
+  assign dout = {p, out_late};
 endmodule
