@@ -28,14 +28,23 @@ check-tools:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice" || \
 	  { echo "error: the IHP SG13G2 kit is missing under PDK_ROOT ($(PDK_ROOT))"; exit 1; }
 
-# The main job: the lock in two runs and power at one corner, each bench's figures as it ends.
+# The main job: the lock in two runs and power at one corner, each bench's figures as it ends,
+# then the rows' figures in one table.
+MAIN := build/main/$(CORNER)
 loop: venv check-tools
-	@echo "== loop: settling run at $(CORNER) (about 25 minutes)"
-	$(PY) benches/loop.py --bench loop --corner $(CORNER) --plot doc/plots/lock_$(CORNER).png
-	@echo "== loop_tr: ten reference cycles on transistors, REF early and late, at $(CORNER)"
-	$(PY) benches/loop_tr.py --bench loop_tr --corner $(CORNER)
-	@echo "== power: the whole transistor loop at 1000 MHz, tt"
-	$(PY) benches/loop_tr.py --bench power --corner tt
+	@mkdir -p $(MAIN)
+	@echo "== loop: settling run at $(CORNER), about 30 minutes"
+	$(PY) benches/loop.py --bench loop --corner $(CORNER) --plot doc/plots/settle_$(CORNER).png \
+	  | tee $(MAIN)/loop.txt; test $${PIPESTATUS[0]} -eq 0
+	@echo "== loop_tr: ten reference cycles on transistors, REF early and late, at $(CORNER), about 15 minutes"
+	$(PY) benches/loop_tr.py --bench loop_tr --corner $(CORNER) | tee $(MAIN)/loop_tr.txt; \
+	  test $${PIPESTATUS[0]} -eq 0
+	@echo "== power: the whole transistor loop at 1000 MHz, tt, about 12 minutes"
+	$(PY) benches/loop_tr.py --bench power --corner tt | tee $(MAIN)/power.txt; test $${PIPESTATUS[0]} -eq 0
+	@echo "== results at $(CORNER) (power at tt)"
+	@for f in loop:lock_err_ppm loop:phase_step_err_pct loop:freq_step_err_pct loop_tr:cycles \
+	  loop_tr:count_errors loop_tr:sign_errors power:power_mw; do \
+	  printf '%-10s %-22s %s\n' $${f%%:*} $${f#*:} "$$(sed -n "s/^$${f#*:} = //p" $(MAIN)/$${f%%:*}.txt)"; done
 
 # The settled lock with every block in transistors, from the band's VM (hours of CPU).
 lock-full: venv check-tools

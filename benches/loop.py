@@ -780,13 +780,15 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
                cosim_reversals_over_20ps=sum(r > 20e-12 for r in rev),
                bench_cpu_min=(time.time() - t_cpu) / 60)
     if plot:
-        plot_settle(w, edges, moduli, target, t_loop, (w0, w1), cfg, plot)
+        plot_settle(w, edges, moduli, target, t_loop, (w0, w1), cfg, plot,
+                    step=(cfg["t_step"], word2 * FREF) if word_step else None)
     np.savez(rundir / "settle.npz", edges=edges, moduli=moduli, refs=refs, t_loop=t_loop,
              vctrl_t=t, vctrl=w["v(vctrl)"])
     return out
 
 
-def plot_settle(w, edges, moduli, target, t_loop, window, cfg, path):
+def plot_settle(w, edges, moduli, target, t_loop, window, cfg, path, step=None):
+    """VCTRL and the frequency in 16-cycle means against the word in force; step: (time, new target)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -798,12 +800,15 @@ def plot_settle(w, edges, moduli, target, t_loop, window, cfg, path):
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
     ax[0].plot((t - t_loop) * 1e6, w["v(vctrl)"], lw=0.7)
     ax[0].set_ylabel("VCTRL (V)")
-    ax[1].plot((tm - t_loop) * 1e6, (f / target - 1) * 1e6, lw=0.8)
+    word = np.full(tm.size, target)
+    if step is not None:
+        word[tm > step[0]] = step[1]
+    ax[1].plot((tm - t_loop) * 1e6, (f / word - 1) * 1e6, lw=0.8)
     for x in window:
         ax[1].axvline((x - t_loop) * 1e6, color="k", lw=0.6, ls="--")
     ax[1].set_ylim(-2000, 2000)
     ax[1].set_ylabel("f / (N Fref) - 1 (ppm)")
-    ax[1].set_xlabel("time from the loop's start (us)")
+    ax[1].set_xlabel("time from the loop's start (us); word +1 % at the second line")
     ax[0].set_title(f"settling run, {spicelib.corner_name()}, N = {target / FREF:g} "
                     f"(band {cfg['band']}, ICP {cfg['icp_code']}), REF 1 ns early", fontsize=9)
     for a in ax:

@@ -215,9 +215,6 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 def read_raw(path):
     """ngspice's binary raw file (real data) as {name: numpy array}; the first is time."""
@@ -262,3 +259,7 @@ def mean_frequency(t, v, level, t0, t1):
     if len(e) < 3:
         raise SpiceError(f"only {len(e)} edges between {t0:.3g} and {t1:.3g} s")
     return (len(e) - 1) / (e[-1] - e[0])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,10 +16,14 @@ with a reset delay drives a current-steering pump into a third-order passive fil
 ```
 
 Status: first cuts of every analog block in transistors, the modulator in SystemVerilog inside the
-transistor loop through ngspice's d_cosim, and the behavioural and linear loop models. The whole
-transistor loop locks (a 3 us run at tt by hand, doc/plots/lock_tt.png), but its lock figure is not
-signed off: the row's settled 2 us window needs a run of about 4 us, over 3 hours of CPU a corner,
-beyond what CI can run (see "Results" and signoff/pending).
+loop through ngspice's d_cosim, and the behavioural and linear loop models. The loop locks in the
+specification's two runs at every corner in CI: a settling run with detector, pump, filter, bias
+and v2i as transistors and the ring and divider behavioural, fitted at the corner
+(doc/plots/settle_tt.png), and ten reference cycles on every block in transistors, started in lock
+with REF 1 ns early and 1 ns late. The whole transistor loop costs about 2.6 s of CPU a
+nanosecond, so its own settled lock is `make lock-full`, by hand (a 3 us run at tt locked at
+820.0 MHz, doc/plots/lock_tt.png). Calibration, trim and the rest of the logic are not built yet
+(signoff/pending).
 
 ## Results
 
@@ -35,9 +39,12 @@ Each figure names the run that made it. "signoff" means `signoff run signoff/poi
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | signoff sim mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | signoff sim mash |
 | logic_tests | failures | 0 | 0 (4 cocotb tests, modulator only) | | | signoff sim rtl |
-| lock_typical / lock_corners | ppm, last 2 us | <= 50 | 2575 (a slip at 1.1 us inside the window; last 1 us: 54.7) | not run | not run | by hand, benches/loop.py --word 8.2 --tstop 3e-6, every block in transistors (doc/plots/lock_tt.png); pending |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.40 | (1.22) | (1.62) | signoff, loop bench, this session's CI run on a clean clone: 0.6 us from the precharged filter, last 0.3 us averaged, at 1015.8 / 1013.8 / 1031.4 MHz (still settling) |
-| hop, jitter, spurs, agreement, flow | | | not built | | | signoff/pending |
+| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 1.77 | 4.73 | 8.74 | signoff sim loop at each corner (settling run, benches/loop.py; band 4 / 6 / 2, ICP 20 / 22 / 19) |
+| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 7.7 / 3.5 | 8.8 / 2.4 | 8.7 / 5.8 | signoff sim loop (the same runs) |
+| lock_tr_count / lock_tr_checked / lock_tr_sign | wrong counts / cycles checked / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | benches/loop_tr.py --bench loop_tr at each corner, by hand (every block in transistors; VCTRL moved +14.2 / -13.3, +15.6 / -18.6, +13.2 / -10.3 mV with REF early / late) |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.39 | | | benches/loop_tr.py --bench power at tt, by hand: the whole transistor loop (analog top; the logic is RTL) started in lock, 0.218 us, the last 0.1 us averaged, at 999.92 MHz |
+| lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | 2575 (a slip at 1.1 us inside the window; last 1 us: 54.7) | not run | not run | by hand, benches/loop.py --word 8.2 --tstop 3e-6, every block in transistors, from VM with uic (doc/plots/lock_tt.png) |
+| hop, jitter, spurs, flow | | | not built | | | signoff/pending |
 
 Blocks against the architecture's budgets (project rows in signoff/poise.toml):
 
@@ -64,10 +71,12 @@ row and corner, is written by each signoff run to build/signoff/poise/spec/table
 
 Two commands do all the set-up on a fresh machine (a Python venv from requirements.txt):
 
-    make          # the main job: the whole transistor loop at the typical corner (lock over 3 us,
-                  # power at 1000 MHz), the lock-transient plot doc/plots/lock_tt.png and the table;
-                  # about 3 hours of CPU on one core (CORNER=ss_hot or ff_cold for the others)
+    make          # the main job at the typical corner: the settling run (lock, word step, model
+                  # agreement) with its plot doc/plots/settle_tt.png, the ten-cycle transistor runs
+                  # and power, each bench's figures as it ends and the table of the rows at the end;
+                  # about an hour of CPU on one core (CORNER=ss_hot or ff_cold for the others)
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
+    make lock-full  # the settled lock with every block in transistors, one corner (hours)
 
 `make test` is what CI runs (.ci/run). Its whole time on 8 cores, measured on a clean clone with an
 empty HOME in this session: about 88 minutes (venv 2, pytest 0.3, signoff's rows 69, planted faults
@@ -78,7 +87,7 @@ faults were run again alone (`signoff run signoff/poise.toml --only faults`; whe
 stuck-band case had failed the overlap row at all three corners: -2.2 / -4.0 / -2.8 %).
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
-blocks, loop, mash, rtl, bias, pfd, outbuf, divider), or a plain deck: `tools/ngrun
+blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp_window), or a plain deck: `tools/ngrun
 benches/pfd.sp --corner ss_hot`. A loop with some blocks ideal: `.venv/bin/python benches/loop.py
 --word 8.7 --pfd tr --tstop 4e-6` (see `--help`). A wrong corner name, a word outside 7.0..10.0,
 a missing kit or tool each stop with an error and change nothing.
@@ -98,7 +107,7 @@ a missing kit or tool each stop with an error and change nothing.
 | spice/ | one leaf block a file (bias, pfd, cp, lf, v2i, ring, tspc23, mmd_ext, retime, outbuf); mmd.sp and poise_analog.sp are the levels above |
 | rtl/ | mash111.sv (the modulator with its LFSR), mash_cosim.sv (its d_cosim wrapper) |
 | model/ | mash.py (bit-exact with the RTL), linear.py (fc, phase margin, responses), edge.py (edge-by-edge loop) |
-| benches/ | plain decks (pfd, bias, outbuf, divider_cell) and the command benches (vco, loop with blocks, divider, mash, rtl) |
-| tests/ | pytest (modulator, models), cocotb (modulator against the model), faults/ (planted bugs, each a patch) |
+| benches/ | plain decks (pfd, bias, outbuf, cp_window, divider_cell), the clock driver of kit inverters (drivers.sp) and the command benches (vco, loop.py with blocks and the settling run, loop_tr.py with the ten-cycle and power runs, divider, mash, rtl) |
+| tests/ | pytest (modulator, models, the loop benches' measurements), cocotb (modulator against the model), faults/ (planted bugs, each a patch) |
 | signoff/ | poise.toml, the locked limits' copy, pending |
-| doc/ | design-notes.md (failures, causes, fixes; loop closed block by block), review.md (findings R1..R14), design_review.rst (second review's cases), logic.md (the logic's rules), plots/ |
+| doc/ | design-notes.md (failures, causes, fixes; loop closed block by block), review.md (findings R1..R14, L1..L16, P1..P5), design_review.rst (second review's cases), logic.md (the logic's rules), plots/ |
