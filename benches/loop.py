@@ -1,11 +1,15 @@
-"""POISE-TILE's loop bench: the closed loop in ngspice, ideal blocks or transistors, one block at a time.
+"""POISE-TILE's loop bench: the closed loop in ngspice.
 
-The deck is written here from a configuration: each of detector, pump, oscillator and divider is
-'ideal' (benches/ideal_blocks.sp, benches/loop_cosim.sv) or 'tr' (the project's spice/ cells); the
-filter is always the transistor-level lf; the modulator is the RTL (rtl/mash111.sv) under ngspice's
-d_cosim (Icarus), clocked by CLK_DIV. Figures are printed as 'name = number'.
+--bench loop is the settling run at the corner (bench_loop): detector, pump, filter, bias and
+v2i as transistors, the ring and divider behavioural and fitted at the corner, the modulator's RTL
+under ngspice's d_cosim (Icarus); then the word step and the edge model on the same sequence.
+--bench blocks measures the filter, pump and oscillator and runs the linear model. Without
+--bench, one loop run with each of detector, pump, oscillator and divider 'ideal'
+(benches/ideal_blocks.sp, benches/loop_cosim.sv) or 'tr' (the spice/ cells). Figures are printed
+as 'name = number'.
 
-By hand:  .venv/bin/python benches/loop.py --corner tt --word 8.7 [--pfd ideal ...]
+By hand:  .venv/bin/python benches/loop.py --bench loop --corner tt
+          .venv/bin/python benches/loop.py --corner tt --word 8.7 [--pfd tr ...]
 """
 import argparse
 import math
@@ -71,7 +75,6 @@ def bits(prefix, value, n):
 
 def deck(cfg, vvp):
     """The loop deck's body (title line first) for one configuration."""
-    v = cfg["vdd"]
     nint, frac, en = cfg["nint"], cfg["frac"], cfg["en"]
     L = ["poise loop", "* written by benches/loop.py"]
     L.append(f".include {ROOT}/benches/ideal_blocks.sp")
@@ -130,22 +133,28 @@ def deck(cfg, vvp):
     return tail(cfg, vvp, L, ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER], "vco")
 
 
-def deck_top(cfg, vvp, L):
-    """The whole transistor loop: the analog top (spice/poise_analog.sp) with the modulator's RTL."""
-    nint, frac, en = cfg["nint"], cfg["frac"], cfg["en"]
+def top_lines(cfg):
+    """The analog top (spice/poise_analog.sp) with its static codes and the word's sources;
+    returns (lines, the word's nodes MSB first)."""
     icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
     band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
-    L.append(f"xtop VDD 0 EN REF {band} {icp} FORCE FSEL1 FSEL0 OE P3 P2 P1 P0 CLK_DIV CLK_OUT "
-             "VHI VLO VCTRL poise_analog")
-    L.append("cload CLK_OUT 0 200f")
+    L = [f"xtop VDD 0 EN REF {band} {icp} FORCE FSEL1 FSEL0 OE P3 P2 P1 P0 CLK_DIV CLK_OUT "
+         "VHI VLO VCTRL poise_analog", "cload CLK_OUT 0 200f"]
     for name, b in bits("ICP", cfg["icp_code"], 6) + bits("BAND", cfg["band"], 4):
         L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
     L += ["vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}", "voe OE 0 {vdd}"]
-    word = bits("f", frac, 20) + bits("n", nint, 4)
+    word = bits("f", cfg["frac"], 20) + bits("n", cfg["nint"], 4)
     for (n, b) in word:
         L.append(f"vw_{n} w_{n} 0 {'{vdd}' if b else 0}")
-    L.append(f"vw_en w_en 0 {'{vdd}' if en else 0}")
-    ins = [f"w_{n}" for n, _ in word] + ["w_en", "RST_N", "CLK_DIV"]
+    L.append(f"vw_en w_en 0 {'{vdd}' if cfg['en'] else 0}")
+    return L, [f"w_{n}" for n, _ in word] + ["w_en"]
+
+
+def deck_top(cfg, vvp, L):
+    """The whole transistor loop: the analog top (spice/poise_analog.sp) with the modulator's RTL."""
+    top, word = top_lines(cfg)
+    L += top
+    ins = word + ["RST_N", "CLK_DIV"]
     L.append(f"ain [{' '.join(ins)}] [{' '.join(i + '_d' for i in ins)}] to_d")
     L.append(f"acos [{' '.join(i + '_d' for i in ins)}] [p3_d p2_d p1_d p0_d] logic")
     L.append("aout [p3_d p2_d p1_d p0_d] [P3 P2 P1 P0] to_a")
@@ -307,33 +316,6 @@ def choose_band(table, pts, f_target):
     k = 0 if vc < pts[1] else 1
     kv = (f[k + 1] - f[k]) / (pts[k + 1] - pts[k])
     return b, vc, kv
-
-
-def plot_lock(w, cfg, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    import numpy as np
-    t = w["time"]
-    e = spicelib.crossings(t, w[cfg["vco_node"].lower()], cfg["vdd"] / 2)
-    # frequency as the mean over 100 ns windows, from the VCO's rising edges
-    win = 100e-9
-    centres = np.arange(e[0] + win / 2, e[-1] - win / 2, win / 2)
-    f = [((np.sum((e >= c - win / 2) & (e < c + win / 2)) - 1) /
-          (e[(e < c + win / 2)][-1] - e[(e >= c - win / 2)][0])) for c in centres]
-    fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    ax[0].plot(t * 1e6, w["v(vctrl)"], lw=0.7)
-    ax[0].set_ylabel("VCTRL (V)")
-    ax[1].plot(centres * 1e6, (np.array(f) / (cfg["word"] * FREF) - 1) * 1e6, lw=0.8)
-    ax[1].set_ylim(-3000, 3000)
-    ax[1].set_ylabel("f / (N Fref) - 1 (ppm)")
-    ax[1].set_xlabel("time (us)")
-    ax[0].set_title(f"transistor loop, {spicelib.corner_name()}, N = {cfg['word']:g} "
-                    f"(band {cfg['band']}, ICP {cfg['icp_code']})", fontsize=9)
-    for a in ax:
-        a.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=90)
 
 
 def bench_blocks(rundir):

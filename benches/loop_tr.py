@@ -23,8 +23,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 from spicelib import ROOT, SpiceError  # noqa: E402
-from loop import (split_word, bits, compile_cosim, LF_INNER, REVERSAL_MAX,  # noqa: E402
-                  choose_band, icp_code)
+from loop import (split_word, compile_cosim, LF_INNER, REVERSAL_MAX,  # noqa: E402
+                  choose_band, icp_code, top_lines)
 
 FREF = 100e6
 TREF = 1 / FREF
@@ -171,9 +171,6 @@ def deck(cfg, vvp):
 
     cfg: nint, frac, en, band, icp_code, vinit, vdd, period (the VCO's), ref_delay (None: REF
     held low), tstop, save."""
-    nint, frac, en = cfg["nint"], cfg["frac"], cfg["en"]
-    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
-    band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
     L = ["poise loop_tr", "* written by benches/loop_tr.py",
          "vsup VDD 0 {vdd}",
          "ven EN 0 {vdd}"]
@@ -186,19 +183,11 @@ def deck(cfg, vvp):
                  f"{TREF / 2 - EDGE:g} {TREF:g})")
     L += driver_lines()
 
-    # analog top and its static inputs
-    L.append(f"xtop VDD 0 EN REF {band} {icp} FORCE FSEL1 FSEL0 OE P3 P2 P1 P0 CLK_DIV CLK_OUT "
-             "VHI VLO VCTRL poise_analog")
-    L.append("cload CLK_OUT 0 200f")
-    for name, b in bits("ICP", cfg["icp_code"], 6) + bits("BAND", cfg["band"], 4):
-        L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
-    L += ["vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}", "voe OE 0 {vdd}"]
+    # analog top, its static inputs and the word
+    top, ins = top_lines(cfg)
+    L += top
 
-    # logic: word, reset, clock
-    word = bits("f", frac, 20) + bits("n", nint, 4)
-    for (n, b) in word:
-        L.append(f"vw_{n} w_{n} 0 {'{vdd}' if b else 0}")
-    L.append(f"vw_en w_en 0 {'{vdd}' if en else 0}")
+    # logic: reset, clock
     L.append(f"vrst RST_N 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 20e-12:g} {{vdd}})")
     # Three clocks right after the release flush the reset's P = 15 out of the modulator's
     # Nint delay line, so the division cycles carry the word from the first CLK_DIV edge on:
@@ -208,7 +197,7 @@ def deck(cfg, vvp):
     for t in PRE_CLOCKS:
         pre += [f"{t:g} 0", f"{t + 10e-12:g} {{vdd}}", f"{t + 50e-12:g} {{vdd}}", f"{t + 60e-12:g} 0"]
     L.append(f"vpre PRE 0 pwl({' '.join(pre)})")
-    ins = [f"w_{n}" for n, _ in word] + ["w_en", "RST_N"]
+    ins = ins + ["RST_N"]
     L.append(f"ain [{' '.join(ins)} CLK_DIV PRE] "
              f"[{' '.join(i + '_d' for i in ins)} clk_div_d pre_d] to_d")
     L.append("aclk [clk_div_d pre_d] clk_d clock_xor")
