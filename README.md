@@ -79,12 +79,14 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
     make lock-full  # the settled lock with every block in transistors, one corner (hours)
 
 `make test` is what CI runs (.ci/run). Its whole time on 8 cores, measured on a clean clone with an
-empty HOME in this session: about 88 minutes (venv 2, pytest 0.3, signoff's rows 69, planted faults
-19), within the 90-minute budget by little; the loop bench (0.9 us of transistor time a corner at
-about 50 ms a point) sets it. That run failed on one planted fault (the stuck band switch crashed the
-vco bench at ff_cold instead of failing its row, doc/design-notes.md); the bench was mended and the
-faults were run again alone (`signoff run signoff/poise.toml --only faults`; when this was written its
-stuck-band case had failed the overlap row at all three corners: -2.2 / -4.0 / -2.8 %).
+empty HOME in this session: the first run of this tree took 3 minutes for the venv and pytest and
+3033 s in signoff's rows, and ended in error: the settling run at ff_cold had not finished after
+its bench's 45-minute time-out. Beside the other benches on 8 cores the settling run took 42 and 45
+minutes at ss_hot and tt (19.4..19.6 ms a point against about 13 alone), and it sets the whole
+time; the time-out is now 75 minutes. With the planted faults after the rows (19 minutes in the
+last session's run) the whole CI is about 70 minutes, within CI's limit but over the 60-minute
+budget of the next issue; the lever is the settling run's time points (the d_osc's edges, which
+the analog solver steps to, set about 23 k points a microsecond).
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp_window), or a plain deck: `tools/ngrun

@@ -87,6 +87,11 @@ Failures met on the way:
   run bounds reversals by its maximum step and prints their count, the largest and the number
   over 20 ps. The figures from that run's waveforms: 1.77 ppm over the lock window, phase step
   7.7 % and word step 3.5 % against the model.
+- CI's first whole run: the settling run at ff_cold timed out at the bench's 45 minutes. Cause:
+  beside seven other benches on 8 cores a point costs 19.4..19.6 ms against about 13 alone, so a
+  corner takes 42..48 minutes. Fix: a 75-minute time-out; fewer time points is the lever (a
+  half-rate d_osc counted on both edges halves its events; a 200 ps maximum step gave 18 k points
+  a microsecond against 23 k at 100 ps and 30 k at 50 ps in 0.27 us runs at tt).
 - Cost: about 23 k time points a microsecond at 12.7..15.8 ms a point (tt, ss_hot, ff_cold, 100 ns
   timing runs), 260..350 s of CPU a microsecond; the d_osc's edges are event times that the analog
   solver must step to. The 5.07 us run with its measurements is about 30 minutes a corner.
