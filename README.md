@@ -39,10 +39,10 @@ Each figure names the run that made it. "signoff" means `signoff run signoff/poi
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | signoff sim mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | signoff sim mash |
 | logic_tests | failures | 0 | 0 (4 cocotb tests, modulator only) | | | signoff sim rtl |
-| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 1.77 | 4.73 | 8.74 | signoff sim loop at each corner (settling run, benches/loop.py; band 4 / 6 / 2, ICP 20 / 22 / 19) |
-| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 7.7 / 3.5 | 8.8 / 2.4 | 8.7 / 5.8 | signoff sim loop (the same runs) |
-| lock_tr_count / lock_tr_checked / lock_tr_sign | wrong counts / cycles checked / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | benches/loop_tr.py --bench loop_tr at each corner, by hand (every block in transistors; VCTRL moved +14.2 / -13.3, +15.6 / -18.6, +13.2 / -10.3 mV with REF early / late) |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.39 | | | benches/loop_tr.py --bench power at tt, by hand: the whole transistor loop (analog top; the logic is RTL) started in lock, 0.218 us, the last 0.1 us averaged, at 999.92 MHz |
+| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 1.77 | 4.73 | 8.74 | signoff, this session's second CI run on a clean clone (settling run, benches/loop.py; band 4 / 6 / 2, ICP 20 / 22 / 19); the same by signoff sim at each corner |
+| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 7.7 / 3.5 | 8.8 / 2.4 | 8.7 / 5.8 | signoff, the same CI run |
+| lock_tr_count / lock_tr_checked / lock_tr_sign | wrong counts / cycles checked / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | signoff, the same CI run (benches/loop_tr.py, every block in transistors; VCTRL moved +14.2 / -13.3, +15.6 / -18.6, +13.2 / -10.3 mV with REF early / late) |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.39 | | | signoff, the same CI run (benches/loop_tr.py --bench power at tt): the whole transistor loop (analog top; the logic is RTL) started in lock, 0.218 us, the last 0.1 us averaged, at 999.92 MHz |
 | lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | 2575 (a slip at 1.1 us inside the window; last 1 us: 54.7) | not run | not run | by hand, benches/loop.py --word 8.2 --tstop 3e-6, every block in transistors, from VM with uic (doc/plots/lock_tt.png) |
 | hop, jitter, spurs, flow | | | not built | | | signoff/pending |
 
@@ -78,15 +78,16 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
     make lock-full  # the settled lock with every block in transistors, one corner (hours)
 
-`make test` is what CI runs (.ci/run). Its whole time on 8 cores, measured on a clean clone with an
-empty HOME in this session: the first run of this tree took 3 minutes for the venv and pytest and
-3033 s in signoff's rows, and ended in error: the settling run at ff_cold had not finished after
-its bench's 45-minute time-out. Beside the other benches on 8 cores the settling run took 42 and 45
-minutes at ss_hot and tt (19.4..19.6 ms a point against about 13 alone), and it sets the whole
-time; the time-out is now 75 minutes. With the planted faults after the rows (19 minutes in the
-last session's run) the whole CI is about 70 minutes, within CI's limit but over the 60-minute
-budget of the next issue; the lever is the settling run's time points (the d_osc's edges, which
-the analog solver steps to, set about 23 k points a microsecond).
+`make test` is what CI runs (.ci/run). Its time on 8 cores, measured on clean clones with an
+empty HOME in this session: the first run of this tree ended in error after 3033 s of signoff's
+rows, since the settling run at ff_cold had not finished within its bench's 45-minute time-out.
+Beside the other benches on 8 cores the settling run costs 18..20 ms a point against about 13
+alone, 39..45 minutes a corner, and it sets the whole time; its time-out is now 75 minutes. The
+second run: venv and pytest 3 minutes, signoff's rows 2713 s (45 minutes, verdict OPEN: all that
+failed is pending), then the planted faults (see the end of this session's note for their time).
+The whole CI is about 65..70 minutes, within CI's limit but over the 60-minute budget of the next
+issue; the lever is the settling run's time points (the d_osc's edges, which the analog solver
+steps to, set about 23 k points a microsecond).
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp_window), or a plain deck: `tools/ngrun
