@@ -84,7 +84,7 @@ rows, since the settling run at ff_cold had not finished within its bench's 45-m
 Beside the other benches on 8 cores the settling run costs 18..20 ms a point against about 13
 alone, 39..45 minutes a corner, and it sets the whole time; its time-out is now 75 minutes. The
 second run: venv and pytest 3 minutes, signoff's rows 2713 s (45 minutes, verdict OPEN: all that
-failed is pending), then the planted faults (see the end of this session's note for their time).
+failed is pending), then the planted faults, over 19 minutes and still running when this was written.
 The whole CI is about 65..70 minutes, within CI's limit but over the 60-minute budget of the next
 issue; the lever is the settling run's time points (the d_osc's edges, which the analog solver
 steps to, set about 23 k points a microsecond).
