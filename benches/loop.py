@@ -687,7 +687,7 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     out = {}
     t_cpu = time.time()
     table, pts = band_for_word(rundir / "bands", word * FREF)
-    b, vc0, kv = choose_band(table, pts, word * FREF)
+    b, _, kv = choose_band(table, pts, word * FREF)
     vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
     target = word * FREF
     vinit = float(np.interp(target, ffit, vfit))
@@ -764,8 +764,6 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     if plot:
         plot_settle(w, edges, moduli, target, t_loop, (w0, w1), cfg, plot,
                     step=(cfg["t_step"], word2 * FREF) if word_step else None)
-    np.savez(rundir / "settle.npz", edges=edges, moduli=moduli, refs=refs, t_loop=t_loop,
-             vctrl_t=t, vctrl=w["v(vctrl)"])
     return out
 
 
