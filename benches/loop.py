@@ -3,8 +3,7 @@
 --bench loop is the settling run at the corner (bench_loop): detector, pump, filter, bias and
 v2i as transistors, the ring and divider behavioural and fitted at the corner, the modulator's RTL
 under ngspice's d_cosim (Icarus); then the word step and the edge model on the same sequence.
---bench blocks measures the filter, pump and oscillator and runs the linear model. Without
---bench, one loop run with each of detector, pump, oscillator and divider 'ideal'
+Without --bench, one loop run with each of detector, pump, oscillator and divider 'ideal'
 (benches/ideal_blocks.sp, benches/loop_cosim.sv) or 'tr' (the spice/ cells). Figures are printed
 as 'name = number'.
 
@@ -105,7 +104,7 @@ def deck(cfg, vvp):
     # oscillator
     if cfg["vco"] == "tr":
         band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
-        L.append(f"xv2i VDD 0 VCTRL IB_V2I {band} ITUNE v2i")
+        L.append(f"xv2i VDD 0 EN VCTRL IB_V2I {band} ITUNE v2i")
         L.append(f"xring VDD 0 ITUNE IB_RING {band} VCO ring")
         for name, b in bits("BAND", cfg["band"], 4):
             L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
@@ -269,19 +268,6 @@ def probe_pump(rundir, vcp, code=32):
     return figs["i_up"] - figs["i_idle"], -(figs["i_dn"] - figs["i_idle"])
 
 
-def band_table(rundir):
-    """f(VL), f(VM), f(VH) of every band at the corner (MHz), from the oscillator bench's function."""
-    import vco
-    v = spicelib.vdd()
-    pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    table, hints = {}, None
-    for b in range(16):
-        table[b] = vco.measure_band(b, pts, Path(rundir) / f"band{b}", hints=hints)
-        # the next band has one more leg unit over 3 + b, and f ~ I^0.7 (as benches/vco.py)
-        hints = [x * ((4 + b) / (3 + b)) ** 0.7 for x in table[b]]
-    return table, pts
-
-
 def band_for_word(rundir, f_target):
     """The band table at VL, VM and VH, measured only where the choice needs it: every band at
     VM first, then VL and VH of the three bands nearest the target at VM."""
@@ -316,28 +302,6 @@ def choose_band(table, pts, f_target):
     k = 0 if vc < pts[1] else 1
     kv = (f[k + 1] - f[k]) / (pts[k + 1] - pts[k])
     return b, vc, kv
-
-
-def bench_blocks(rundir):
-    """blocks: the filter, pump and oscillator measured at the corner, then the linear model."""
-    import numpy as np
-    from model import linear
-    v = spicelib.vdd()
-    flt = probe_filter(rundir)
-    iup, idn = probe_pump(rundir, 0.5 * v)
-    unit = 0.5 * (iup + idn) / 32
-    table, pts = band_table(rundir)
-    fcs, pms = [], []
-    for word in np.arange(7.05, 10.0, 0.15):
-        b, vc, kv = choose_band(table, pts, word * FREF)
-        code = icp_code(word, kv)
-        icp = code * unit
-        fc, pm = linear.fc_pm(icp=icp, kvco=kv, n=word, **flt)
-        fcs.append(fc)
-        pms.append(pm)
-    return {"bw_min_mhz": min(fcs) / 1e6, "bw_max_mhz": max(fcs) / 1e6, "pm_min_deg": min(pms),
-            "pump_unit_ua": unit * 1e6, "pump_updn_mismatch_pct": 100 * (iup - idn) / (0.5 * (iup + idn)),
-            "r1_kohm": flt["r1"] / 1e3, "c1_pf": flt["c1"] * 1e12}
 
 
 # ---------------------------------------------------------------- settling run (bench loop)
@@ -415,7 +379,7 @@ ven EN 0 {{vdd}}
 xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias
 vc VCTRL 0 {vlist[0]:g}
 {band_src}
-xv2i VDD 0 VCTRL IB_V2I B3 B2 B1 B0 ITUNE v2i
+xv2i VDD 0 EN VCTRL IB_V2I B3 B2 B1 B0 ITUNE v2i
 vsense ITUNE ITUNE_R 0
 xring VDD 0 ITUNE_R IB_RING B3 B2 B1 B0 VCO ring
 cl VCO 0 20f
@@ -526,7 +490,7 @@ def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
     L += ["vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}"]
     L.append("xlf VCP VCTRL 0 lf")
     band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
-    L.append(f"xv2i VDD 0 VCTRL IB_V2I {band} ITUNE v2i")
+    L.append(f"xv2i VDD 0 EN VCTRL IB_V2I {band} ITUNE v2i")
     for name, b in bits("BAND", cfg["band"], 4):
         L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
     # oscillator fitted against its tuning current
@@ -799,7 +763,7 @@ def plot_settle(w, edges, moduli, target, t_loop, window, cfg, path, step=None):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--bench", choices=("blocks", "loop"), default=None,
+    ap.add_argument("--bench", choices=("loop",), default=None,
                     help="run a whole bench of the specification (else one configured loop run)")
     ap.add_argument("--plot", default=None, help="with --bench loop: the lock transient's PNG")
     ap.add_argument("--no-step", action="store_true",
@@ -825,8 +789,7 @@ def main(argv=None):
         vdd = spicelib.vdd()
         if a.bench:
             rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spicelib.corner_name())
-            figs = (bench_blocks(rundir) if a.bench == "blocks"
-                    else bench_loop(rundir, a.plot, word_step=not a.no_step))
+            figs = bench_loop(rundir, a.plot, word_step=not a.no_step)
             for k, val in figs.items():
                 print(f"{k} = {val:.6g}")
             return 0
@@ -839,7 +802,7 @@ def main(argv=None):
         rundir = Path(a.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop")) /
                       f"{spicelib.corner_name()}-{tag}-{a.word:g}")
         if a.vco == "tr" and a.band is None:
-            table, pts = band_table(rundir / "bands")
+            table, pts = band_for_word(rundir / "bands", a.word * FREF)
             cfg["band"], vc, kv = choose_band(table, pts, a.word * FREF)
             cfg["icp_code"] = a.icp or icp_code(a.word, kv)
             print(f"band = {cfg['band']}\nicp_code = {cfg['icp_code']}\nkvco_mhz_per_v = {kv / 1e6:.4g}")

@@ -44,7 +44,7 @@ VC vc 0 {0.5 * vdd:g}
 IBV vddb ibv dc {IB_V2I:g}
 IBR vddb ibr dc {IB_RING:g}
 {bits}
-XV vddv 0 vc ibv b3 b2 b1 b0 itune v2i
+XV vddv 0 vddv vc ibv b3 b2 b1 b0 itune v2i
 XR vddr 0 itune ibr b3 b2 b1 b0 vco ring
 CL vco 0 {C_LOAD:g}
 .ic v(xr.n1)=0

@@ -11,7 +11,7 @@ xpfd VDD VSS REF CLK_DIV UP UPB DN DNB pfd
 xcp VDD VSS UP UPB DN DNB IREF_CP IB_UGB ICP5 ICP4 ICP3 ICP2 ICP1 ICP0 FORCE FSEL1 FSEL0 VL VM VH
 + VCP VHI VLO cp
 xlf VCP VCTRL VSS lf
-xv2i VDD VSS VCTRL IB_V2I BAND3 BAND2 BAND1 BAND0 ITUNE v2i
+xv2i VDD VSS EN VCTRL IB_V2I BAND3 BAND2 BAND1 BAND0 ITUNE v2i
 xring VDD VSS ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO ring
 xmmd VDD VSS VCO P3 P2 P1 P0 MMD_OUT mmd
 xrt VDD VSS VCO MMD_OUT CLK_DIV retime

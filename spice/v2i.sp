@@ -18,7 +18,7 @@
 * wider current range: BAND3 low shorts R2's second segment (R2 = 0.533 R1), BAND3 high opens
 * it (R2 = 0.711 R1, offset 0.352 VDD / R1, current ratio 1.83). BAND2..BAND0 are not used.
 * IB_V2I: 20 uA sourced by the bias block, sunk in MB0; tails and the PMOS bias are mirrored from it.
-.subckt v2i VDD VSS VCTRL IB_V2I BAND3 BAND2 BAND1 BAND0 ITUNE
+.subckt v2i VDD VSS EN VCTRL IB_V2I BAND3 BAND2 BAND1 BAND0 ITUNE
 
 * ---------------------------------------------------------------- bias
 XMB0 IB_V2I IB_V2I VSS VSS sg13_lv_nmos w=2u l=1u m=2 $ IB_V2I diode (20 uA); L = 1u for mirror accuracy
