@@ -63,9 +63,11 @@ pending:
 
 test: venv check-tools
 	@$(PY) -m pytest -q tests | tee build-pytest.log; test $${PIPESTATUS[0]} -eq 0
-	signoff run signoff/poise.toml
+	signoff run signoff/poise.toml | tee build-signoff.log; test $${PIPESTATUS[0]} -eq 0
 	@$(MAKE) --no-print-directory pending
-	@tail -n 1 build-pytest.log | sed -n 's/^=* *\([0-9]* passed\).*/tests: \1, 0 failed/p' | tee build-summary.txt
+	@{ tail -n 1 build-pytest.log | sed -n 's/^=* *\([0-9]* passed\).*/tests: \1, 0 failed/p'; \
+	  echo "signoff: $$(grep . build-signoff.log | tail -n 1)"; \
+	  echo "pending: $$(grep -v '^\s*#' signoff/pending | grep -c .) entries"; } | tee build-summary.txt
 
 clean:
-	rm -rf build build-pytest.log build-summary.txt
+	rm -rf build build-pytest.log build-signoff.log build-summary.txt
