@@ -46,10 +46,12 @@ loop: venv check-tools
 	  loop_tr:count_errors loop_tr:sign_errors power:power_mw; do \
 	  printf '%-10s %-22s %s\n' $${f%%:*} $${f#*:} "$$(sed -n "s/^$${f#*:} = //p" $(MAIN)/$${f%%:*}.txt)"; done
 
-# The settled lock with every block in transistors, from the band's VM (hours of CPU).
+# The settled lock with every block in transistors, from an operating point, REF 1 ns early
+# (hours of CPU).
 lock-full: venv check-tools
-	$(PY) benches/loop.py --corner $(CORNER) --word 8.2 --pfd tr --cp tr --vco tr --div tr \
-	  --tstop 4.5e-6 --out build/lock-full/$(CORNER)
+	@mkdir -p build
+	$(PY) benches/loop_tr.py --bench lock-full --corner $(CORNER) | tee build/lock-full-$(CORNER).txt; \
+	  test $${PIPESTATUS[0]} -eq 0
 
 pytest: venv check-tools
 	$(PY) -m pytest -q tests

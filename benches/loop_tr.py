@@ -6,7 +6,8 @@ servos and the pump's replica come up settled), one ring node preset and REF low
 of the same deck finds the first CLK_DIV edge and the oscillator's frequency before it; the
 control voltage is corrected until that frequency is the word's, and REF's first edge is then
 put against that CLK_DIV edge. loop_tr runs ten reference cycles twice on a fractional channel,
-REF 1 ns early and 1 ns late; power runs 0.2 us at 1000 MHz on an integer channel.
+REF 1 ns early and 1 ns late; power runs 0.2 us at 1000 MHz on an integer channel; lock-full
+(by hand, hours) runs the settling run's 1.5 us and 2 us window with REF 1 ns early.
 
 By hand:  .venv/bin/python benches/loop_tr.py --bench loop_tr [--corner ss_hot]
 """
@@ -24,7 +25,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 from spicelib import ROOT, SpiceError  # noqa: E402
 from loop import (split_word, compile_cosim, LF_INNER, REVERSAL_MAX,  # noqa: E402
-                  choose_band, icp_code, top_lines)
+                  choose_band, icp_code, top_lines, divider_cycles, window_frequency,
+                  T_SETTLE, T_WINDOW)
 
 FREF = 100e6
 TREF = 1 / FREF
@@ -468,9 +470,27 @@ def bench_power(base):
     return out
 
 
+def bench_lock_full(base):
+    """The settled lock with every block in transistors: REF 1 ns early from the start, the
+    frequency over the last T_WINDOW from CLK_DIV edges and their moduli."""
+    runs = Runs(base)
+    v = spicelib.vdd()
+    cfg, first, delay = set_up(WORD_TR, True, runs)
+    tstop = first + T_SETTLE + T_WINDOW
+    w = runs.run(dict(cfg, ref_delay=source_delay(first, -OFFSET, delay), tstop=tstop), "lock")
+    t = w["time"]
+    div, moduli = divider_cycles(t, w["v(clk_div)"], [w[f"v(p{b})"] for b in (3, 2, 1, 0)], v / 2)
+    f = window_frequency(div, moduli, tstop - T_WINDOW, tstop)
+    out = {"lock_err_ppm": abs(f / (WORD_TR * FREF) - 1) * 1e6, "lock_freq_mhz": f / 1e6,
+           "band": cfg["band"], "icp_code": cfg["icp_code"], "vctrl_start": cfg["vinit"],
+           "start_err_ppm": cfg["start_err_ppm"], "first_edge_ns": first * 1e9}
+    out.update(runs.figures())
+    return out
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--bench", choices=("loop_tr", "power"), required=True)
+    ap.add_argument("--bench", choices=("loop_tr", "power", "lock-full"), required=True)
     ap.add_argument("--corner", default=None)
     ap.add_argument("--jobs", type=int, choices=(1, 2), default=1,
                     help="loop_tr's two runs side by side (by hand only; signoff gives one core)")
@@ -480,7 +500,9 @@ def main(argv=None):
             spicelib.corner(a.corner)
             os.environ["POISE_CORNER"] = a.corner
         base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spicelib.corner_name())
-        figs = bench_loop_tr(base, a.jobs) if a.bench == "loop_tr" else bench_power(base)
+        benches = {"loop_tr": lambda: bench_loop_tr(base, a.jobs), "power": lambda: bench_power(base),
+                   "lock-full": lambda: bench_lock_full(base)}
+        figs = benches[a.bench]()
     except (SpiceError, ValueError, KeyError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
