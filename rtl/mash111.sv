@@ -69,12 +69,12 @@ module mash111 (
     logic       c3_d1, c3_d2;
     logic [3:0] nint_d1, nint_d2;                    // Nint delayed by L = 2
     logic signed [4:0] y;                            // -3 .. +4
-    logic [4:0] p_next;
+    logic [3:0] p_next;
 
     assign y = $signed({4'b0, c1_d2})
              + $signed({4'b0, c2_d1}) - $signed({4'b0, c2_d2})
              + $signed({4'b0, c3}) - $signed({3'b0, c3_d1, 1'b0}) + $signed({4'b0, c3_d2});
-    assign p_next = {1'b0, nint_d2} + y;            // taken modulo 16
+    assign p_next = 4'({1'b0, nint_d2} + y);        // taken modulo 16
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -114,7 +114,7 @@ module mash111 (
             c3_d2   <= c3_d1;
             nint_d1 <= nint;
             nint_d2 <= nint_d1;
-            p       <= p_next[3:0];
+            p       <= p_next;
         end
     end
 
