@@ -1,10 +1,13 @@
-outbuf bench: duty at 0.7/1.0/1.4 GHz, edges, delay, power, input load, runts, stopped-clock clear
+outbuf block deck: duty at 0.7/1.0/1.4 GHz, edges, delay, power, input load, runts, stopped-clock clear
+* The outbuf alone, by hand (tools/ngrun). The signoff bench outbuf runs benches/ring_duty.py,
+* where the transistor ring drives it; this deck keeps the OE events on exact phases of IN.
 * Four copies of outbuf, each into the tile's 200 fF clock load:
 *   _1  IN 1.0 GHz, own supply (power), OE toggled at odd phases of IN
 *   _7  IN 0.7 GHz, the same OE schedule scaled to its period
 *   _14 IN 1.4 GHz, the same (top of the calibrated ring's range)
 *   _s  IN 1.0 GHz for five cycles, then stuck high; OE falls after the stop (backstop clear)
-* IN: ideal-ish 50 % edges, 40 ps rise and fall, 50 % duty at the 50 % level.
+* IN and OE: 50 % pulses and PWLs with 40..50 ps ramps, each through a kit-inverter clock driver;
+* the drivers' equal delays keep OE's phases against IN.
 * OE events, in periods of IN (IN's 50 % rise at k*T + 20 ps, fall at (k + 0.5)*T + 20 ps;
 * OE ramps 50 ps, its 50 % point 25 ps after the listed instant):
 *   3.31 up (IN high)       12.83 down (IN low)        15.52 up (at IN's fall: flop window)
@@ -31,32 +34,46 @@ VDD7 vdd_7 0 {vdd}
 VDD14 vdd_14 0 {vdd}
 VDDS vdd_s 0 {vdd}
 
-VIN1 in_1 0 PULSE(0 {vdd} 0 {tr} {tr} {t1/2-tr} {t1})
-VIN7 in_7 0 PULSE(0 {vdd} 0 {tr} {tr} {t7/2-tr} {t7})
-VIN14 in_14 0 PULSE(0 {vdd} 0 {tr} {tr} {t14/2-tr} {t14})
-VINS in_s 0 PWL(0 0 40p {vdd} 0.5n {vdd} 0.54n 0 1n 0 1.04n {vdd} 1.5n {vdd} 1.54n 0
+VDDR vddr 0 {vdd}
+
+VIN1 inl_1 0 PULSE(0 {vdd} 0 {tr} {tr} {t1/2-tr} {t1})
+VIN7 inl_7 0 PULSE(0 {vdd} 0 {tr} {tr} {t7/2-tr} {t7})
+VIN14 inl_14 0 PULSE(0 {vdd} 0 {tr} {tr} {t14/2-tr} {t14})
+VINS inl_s 0 PWL(0 0 40p {vdd} 0.5n {vdd} 0.54n 0 1n 0 1.04n {vdd} 1.5n {vdd} 1.54n 0
 + 2n 0 2.04n {vdd} 2.5n {vdd} 2.54n 0 3n 0 3.04n {vdd} 3.5n {vdd} 3.54n 0
 + 4n 0 4.04n {vdd} 4.5n {vdd} 4.54n 0 5n 0 5.04n {vdd})
 
-VOE1 oe_1 0 PWL(0 0
+VOE1 oel_1 0 PWL(0 0
 + {3.31*t1} 0 {3.31*t1+toe} {vdd} {12.83*t1} {vdd} {12.83*t1+toe} 0
 + {15.52*t1} 0 {15.52*t1+toe} {vdd} {19.07*t1} {vdd} {19.07*t1+toe} 0
 + {22.005*t1} 0 {22.005*t1+toe} {vdd} {26.515*t1} {vdd} {26.515*t1+toe} 0
 + {28.66*t1} 0 {28.66*t1+toe} {vdd} {33.49*t1} {vdd} {33.49*t1+toe} 0
 + {35.97*t1} 0 {35.97*t1+toe} {vdd} {41.37*t1} {vdd} {41.37*t1+toe} 0)
-VOE7 oe_7 0 PWL(0 0
+VOE7 oel_7 0 PWL(0 0
 + {3.31*t7} 0 {3.31*t7+toe} {vdd} {12.83*t7} {vdd} {12.83*t7+toe} 0
 + {15.52*t7} 0 {15.52*t7+toe} {vdd} {19.07*t7} {vdd} {19.07*t7+toe} 0
 + {22.005*t7} 0 {22.005*t7+toe} {vdd} {26.515*t7} {vdd} {26.515*t7+toe} 0
 + {28.66*t7} 0 {28.66*t7+toe} {vdd} {33.49*t7} {vdd} {33.49*t7+toe} 0
 + {35.97*t7} 0 {35.97*t7+toe} {vdd} {41.37*t7} {vdd} {41.37*t7+toe} 0)
-VOE14 oe_14 0 PWL(0 0
+VOE14 oel_14 0 PWL(0 0
 + {3.31*t14} 0 {3.31*t14+toe} {vdd} {12.83*t14} {vdd} {12.83*t14+toe} 0
 + {15.52*t14} 0 {15.52*t14+toe} {vdd} {19.07*t14} {vdd} {19.07*t14+toe} 0
 + {22.005*t14} 0 {22.005*t14+toe} {vdd} {26.515*t14} {vdd} {26.515*t14+toe} 0
 + {28.66*t14} 0 {28.66*t14+toe} {vdd} {33.49*t14} {vdd} {33.49*t14+toe} 0
 + {35.97*t14} 0 {35.97*t14+toe} {vdd} {41.37*t14} {vdd} {41.37*t14+toe} 0)
-VOES oe_s 0 PWL(0 0 0.3n 0 0.35n {vdd} 5.5n {vdd} 5.55n 0)
+VOES oel_s 0 PWL(0 0 0.3n 0 0.35n {vdd} 5.5n {vdd} 5.55n 0)
+
+* drivers; VAM1 reads the charge the 1 GHz copy's IN takes
+XID1 vddr 0 inl_1 ind_1 clock_driver
+VAM1 ind_1 in_1 0
+XID7 vddr 0 inl_7 in_7 clock_driver
+XID14 vddr 0 inl_14 in_14 clock_driver
+XIDS vddr 0 inl_s in_s clock_driver
+XOD1 vddr 0 oel_1 oe_1 clock_driver
+XOD7 vddr 0 oel_7 oe_7 clock_driver
+XOD14 vddr 0 oel_14 oe_14 clock_driver
+XODS vddr 0 oel_s oe_s clock_driver
+.include benches/drivers.sp
 
 X1 vdd_1 0 in_1 oe_1 out_1 outbuf
 X7 vdd_7 0 in_7 oe_7 out_7 outbuf
@@ -141,24 +158,31 @@ foreach n 1 7 14 s
   let wmin_$n = wmin/tp
 end
 * 1 GHz copy: edges, delay, power, input load in the steady window
-meas tran trise trig v(out_1) val=$&v20 td=8n rise=1 targ v(out_1) val=$&v80 td=8n rise=1
-meas tran tfall trig v(out_1) val=$&v80 td=8n fall=1 targ v(out_1) val=$&v20 td=8n fall=1
-meas tran trise19 trig v(out_1) val=$&v10 td=8n rise=1 targ v(out_1) val=$&v90 td=8n rise=1
-meas tran tdel trig v(in_1) val=$&vh td=8n rise=1 targ v(out_1) val=$&vh td=8n rise=1
-meas tran tdelf trig v(in_1) val=$&vh td=8n fall=1 targ v(out_1) val=$&vh td=8n fall=1
+* each edge timed from its own start, so an edge in progress at 8 ns is not paired with the next
+meas tran tr20 when v(out_1)=$&v20 td=8n rise=1
+meas tran tr80 when v(out_1)=$&v80 td=$&tr20 rise=1
+meas tran tf80 when v(out_1)=$&v80 td=8n fall=1
+meas tran tf20 when v(out_1)=$&v20 td=$&tf80 fall=1
+meas tran tr10 when v(out_1)=$&v10 td=8n rise=1
+meas tran tr90 when v(out_1)=$&v90 td=$&tr10 rise=1
+meas tran tinr when v(in_1)=$&vh td=8n rise=1
+meas tran toutr when v(out_1)=$&vh td=$&tinr rise=1
+meas tran tinf when v(in_1)=$&vh td=8n fall=1
+meas tran toutf when v(out_1)=$&vh td=$&tinf fall=1
 meas tran iavg avg i(VDD1) from=5n to=12n
-meas tran qin integ i(VIN1) from=8n to=8.3n
-* stopped clock: OE falls at 5.525 ns with IN stuck high since 5.02 ns
+meas tran qin integ i(VAM1) from=8n to=8.3n
+* stopped clock: OE falls at 5.525 ns (PWL) with IN stuck high since 5.02 ns
+meas tran toes when v(oe_s)=$&vh fall=1
 meas tran tclr when v(out_s)=$&vh fall=1 td=5.2n
 let duty_err = max(abs(duty_1 - 50), max(abs(duty_7 - 50), abs(duty_14 - 50)))
-let rise_ps = trise*1e12
-let fall_ps = tfall*1e12
-let rise1090_ps = trise19*1e12
-let delay_ps = tdel*1e12
-let delayf_ps = tdelf*1e12
+let rise_ps = (tr80 - tr20)*1e12
+let fall_ps = (tf20 - tf80)*1e12
+let rise1090_ps = (tr90 - tr10)*1e12
+let delay_ps = (toutr - tinr)*1e12
+let delayf_ps = (toutf - tinf)*1e12
 let power_mw = -iavg*vd*1e3
-let cin_ff = -qin/vd*1e15
-let clr_ns = (tclr - 5.525e-9)*1e9
+let cin_ff = qin/vd*1e15
+let clr_ns = (tclr - toes)*1e9
 echo "outbuf_duty_pct = $&duty_1"
 echo "outbuf_duty_pct_700 = $&duty_7"
 echo "outbuf_duty_pct_1400 = $&duty_14"

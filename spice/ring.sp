@@ -11,8 +11,9 @@
 *        the PMOS side. Bands are switched at the leg gates (gate to bias or to the rail), so the
 *        stack stays four devices deep. f ~ I_stage^0.7 here (the switching devices' crowbar
 *        current grows with the edge time), so 3..18 units span about 3.5x and a band ~1.45x.
-* VCO:   rail-to-rail output, two inverters after stage 3. Every stage output carries one
-*        identical first buffer inverter, so the three stages see the same load.
+* VCO:   rail-to-rail output, three inverters after stage 2 (VCO follows N3 and is low while
+*        N1 is held low). Every stage output carries one identical first buffer inverter, so the
+*        three stages see the same load.
 * CWIRE*: wire loads standing in for the drawn ring's routing: 0.6 of bare until a stage is
 *        drawn (8 fF: 1070 MHz loaded against 1732 MHz bare, band 8 at VM, tt).
 *
@@ -106,10 +107,12 @@ CWIRE3 N3 VSS 8f $ wire load: 0.6 of bare until a stage is drawn
 * ---------------------------------------------------------------- output: level restorer and buffer
 XB1N B1 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ dummy first buffer: equal load on stage 1
 XB1P B1 N1 VDD VDD sg13_lv_pmos w=1u l=0.13u $ dummy first buffer, PMOS
-XB2N B2 N2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ dummy first buffer: equal load on stage 2
-XB2P B2 N2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ dummy first buffer, PMOS
-XB3N B3 N3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ first buffer: small, restores the starved stage's slow edge to full swing
-XB3P B3 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u $ first buffer, PMOS 2x for mobility
-XO1N VCO B3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ output inverter: fan-out 3, drives ~20 fF (MMD input, outbuf, retime)
-XO1P VCO B3 VDD VDD sg13_lv_pmos w=1u l=0.13u $ output inverter, PMOS 2x for mobility
+XB2N B2 N2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ first buffer: small, restores the starved stage's slow edge to full swing
+XB2P B2 N2 VDD VDD sg13_lv_pmos w=1u l=0.13u $ Wp/Wn 2 puts its threshold at the middle of N2's swing: B2 at 50.0..50.4 % duty
+XB3N B3 N3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ dummy first buffer: equal load on stage 3
+XB3P B3 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u $ dummy first buffer, PMOS
+XB4N B4 B2 VSS VSS sg13_lv_nmos w=1u l=0.13u $ second buffer, fan-out 2; 1.5u pulled the ring 0.5 % up (Miller on N2)
+XB4P B4 B2 VDD VDD sg13_lv_pmos w=2u l=0.13u $ Wp/Wn 2: equal rise and fall delays
+XO1N VCO B4 VSS VSS sg13_lv_nmos w=3u l=0.13u $ output inverter, fan-out 3, into ~28 fF (MMD cell 0, retime, outbuf): 30..37 ps fall (20-80 %)
+XO1P VCO B4 VDD VDD sg13_lv_pmos w=6u l=0.13u $ Wp/Wn 2: duty 49.4..51.5 % at every corner and band; 1.5u/1u from N3 gave 43 % (38 % at ss_hot)
 .ends ring
