@@ -1,12 +1,10 @@
-cp quick deck: pump current, UP/DN mismatch, UGB offset and VCP leakage at VM, code 32
-* Plain deck for tools/ngrun (and planted faults). The full characterisation over VCP, codes,
-* steps, forcing and phase is benches/cp_meas.py.
-vdd vdd 0 {vdd}
-iref vdd iref {10u*vdd/1.2}
-iugb vdd iugb 10u
-vvl vl 0 {0.25*vdd}
-vvm vm 0 {0.5*vdd}
-vvh vh 0 {0.75*vdd}
+cp quick deck: UP/DN match over VL-0.1..VH+0.1, pump current, dummy-node offset and VCP leakage, code 32
+* The pump with its bias block (taps and currents live); VCP is held by the bench's source. Used by
+* the mismatch samples and planted faults. The full characterisation over codes, steps, forcing and
+* phase is benches/cp_meas.py.
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ib_v2i iugb ib_ring iref vl vm vh bias
 vcp vcp 0 {0.5*vdd}
 vup up 0 0
 vupb upb 0 {vdd}
@@ -20,32 +18,47 @@ vb1 b1 0 0
 vb0 b0 0 0
 vf force 0 0
 vs1 fs1 0 0
-vs0 fs0 0 0
+vs0 fs0 0 {vdd}
 xcp vdd 0 up upb dn dnb iref iugb b5 b4 b3 b2 b1 b0 force fs1 fs0 vl vm vh vcp vhi vlo cp
+.nodeset v(xcp.dum)=0.6 v(xbias.x)=0.6 v(xbias.vbn)=0.25 v(xbias.vbp)=0.71 v(xbias.g)=0.71 v(xbias.vpc)=0.62
 .control
 op
-let leak = 1e9*i(vcp)
+let vs = v(vdd)
+let lo = 0.25*vs - 0.1
+let hi = 0.75*vs + 0.1001
+set vsv = $&vs
+set lov = $&lo
+set hiv = $&hi
+let leak = 1e9*abs(i(vcp))
 let off = 1e3*(v(xcp.dum)-v(vcp))
-let pw = 1e6*v(vdd)*(-i(vdd)+20e-6)
+let pw = -1e6*vs*i(vsup)
 echo cp_leak_vm_na = $&leak
 echo cp_ugb_offset_vm_mv = $&off
 echo cp_power_idle_uw = $&pw
-echo cp_vhi_at_vm = $&v(vhi)
-echo cp_vlo_at_vm = $&v(vlo)
-alter vup dc=$&v(vdd)
+* dummy-node offset over the range, pump idle
+dc vcp $lov $hiv 0.01
+let offr = 1e3*vecmax(abs(v(xcp.dum)-v(vcp)))
+echo cp_ugb_offset_mv = $&offr
+* UP on, then DN on, over the range
+alter vup dc=$vsv
 alter vupb dc=0
-op
-let iu = 1e6*i(vcp)
-echo cp_icp_up_ua_32 = $&iu
-set iuv = $&iu
+dc vcp $lov $hiv 0.01
+let iu = vcp#branch
 alter vup dc=0
-alter vupb dc=$&v(vdd)
-alter vdn dc=$&v(vdd)
+alter vupb dc=$vsv
+alter vdn dc=$vsv
 alter vdnb dc=0
-op
-let idn = -1e6*i(vcp)
-echo cp_icp_dn_ua_32 = $&idn
-let mm = 200*($iuv - idn)/($iuv + idn)
-echo cp_mismatch_vm_pct = $&mm
+dc vcp $lov $hiv 0.01
+let idn = -vcp#branch
+let mm = 200*(dc2.iu - idn)/(dc2.iu + idn)
+let mmax = vecmax(abs(mm))
+let mid = 1e6*dc2.iu[length(idn)/2]
+let mlo = mm[0]
+let mhi = mm[length(mm)-1]
+echo cp_mismatch_max_pct = $&mmax
+echo cp_mismatch_low_end_pct = $&mlo
+echo cp_mismatch_high_end_pct = $&mhi
+echo cp_icp_up_ua_32 = $&mid
+quit
 .endc
 .end

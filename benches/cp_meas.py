@@ -9,7 +9,7 @@ run one after another (ngspice, one thread each):
          UP/DN mismatch, UGB offset (DUM - VCP, pump idle), VCP leakage (FORCE low, idle),
          comparator trip points (DC sweeps up and down), idle power.
   step   90 mV VCP steps (100 ps edges) at the range's low end, middle and high end:
-         time for DUM to stay within 10 % of the step (9 mV) of its final value.
+         time for DUM to stay within 10 % of the step (9 mV) of VCP's new level.
   force  FORCE high, FSEL VL -> VH and back into 40 pF || 1 pF: settling to 1 % of the step;
          the same with the loop filter's R1 = 11 k in series with the 40 pF (information);
          the step left on VCP when FORCE falls (release kick).
@@ -185,14 +185,29 @@ def bench_step(vdd, rundir, corner):
     worst = 0.0
     out = {}
     for n, (t0, a, b) in enumerate(steps):
-        m = (t >= t0) & (t <= t0 + 30e-9)
-        final = dum[m][-1]
-        bad = t[m][np.abs(dum[m] - final) > 0.1 * abs(b - a)]
-        tf = (bad[-1] - (t0 + tr / 2)) if len(bad) else 0.0
+        tf = follow_time(t, dum, t0 + tr / 2, a, b, 30e-9)
         out[f"cp_ugb_step_ns_{n}"] = tf * 1e9
         worst = max(worst, tf)
     out["cp_ugb_step_ns"] = worst * 1e9
     return out, d
+
+
+def follow_time(t, dum, t0, a, b, window):
+    """Time from t0 until DUM stays within 10 % of the step (b - a) of VCP's new level b.
+
+    A buffer that never gets there scores the whole window. The target is VCP itself, not DUM's
+    own final value, so a dead or offset buffer cannot pass."""
+    t = np.asarray(t, float)
+    dum = np.asarray(dum, float)
+    if t.size != dum.size or t.size < 2 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(dum))):
+        raise ValueError("the step's waveform is missing, short or holds a NaN")
+    if a == b or not (t[0] <= t0 and t0 + window <= t[-1]):
+        raise ValueError("the step has no size, or its window reaches outside the waveform")
+    m = (t >= t0) & (t <= t0 + window)
+    bad = t[m][np.abs(dum[m] - b) > 0.1 * abs(b - a)]
+    if len(bad) and bad[-1] >= t[m][-1]:
+        return window
+    return float(bad[-1] - t0) if len(bad) else 0.0
 
 
 # ---------------------------------------------------------------------------------- force

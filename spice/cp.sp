@@ -2,9 +2,9 @@
 *
 * Icp = ICP[5:0] x 1 uA. The PMOS source units mirror IREF_CP (10 uA, sourced into the port)
 * down to 1 uA; the NMOS sink units take their gate from a replica loop (a 2-unit copy of the
-* pump, its middle node REP held at VCP by amplifier RA) so that the sink equals the source at
-* the present VCP: the lv NMOS has strong DIBL (+25 % over 0.2..1.0 V even at L = 4u), the PMOS
-* is flat within a few %, so the PMOS sets Icp and the NMOS follows it.
+* pump, its middle node REP held at the low-passed VCP by amplifier RA) so that the sink equals
+* the source at the mean VCP: the lv NMOS has strong DIBL (+25 % over 0.2..1.0 V even at L = 4u),
+* the PMOS is flat within a few %, so the PMOS sets Icp and the NMOS follows it.
 * UP/UPB and DN/DNB steer the units between VCP and a dummy node DUM; DUM is held at VCP by a
 * two-stage rail-to-rail unity-gain buffer (UGB), so the units' drains never jump.
 * FORCE high: pump units off, buffer FB ties VCP to VL/VM/VH (FSEL 0/1/2, 3 = VM). FORCE low:
@@ -128,22 +128,27 @@ XMRS2 RPS VSS REP VDD sg13_lv_pmos w=0.3u l=0.13u $ replica TG, PMOS half
 XMRS3 RNS VDD REP VSS sg13_lv_nmos w=0.15u l=0.13u $ replica TG, NMOS half
 XMRS4 RNS VSS REP VDD sg13_lv_pmos w=0.3u l=0.13u $ replica TG, PMOS half
 XMNR RNS NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=2 $ replica sink, 2 units
-XCR REP VSS cap_cmim w=40u l=40u $ 2.4 pF: dominant pole of the replica loop, below the NBR node pole (~3 MHz)
+XCR REP VSS cap_cmim w=20u l=20u $ 0.6 pF: dominant pole of the replica loop with RA's 1 uA tails, below the NBR node pole (~3 MHz)
 * NBR: NMOS diode of 4 units fed by I0 (4 source units) plus the amplifier's correction current
 XMNB NBR NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=4 $ sink-unit diode, 4 units: NBR for every sink unit
 XMI0 NBR PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=4 $ nominal diode current, 4 source units: the amplifier only trims DIBL
+* RA reads VCP through a 500 ns low-pass, and its tails of 1 uA limit the correction to +-25 % of
+* NBR's 4 uA. On raw VCP, which swings +-90 mV within a cycle, the loop carried one cycle's error
+* into the sink current of the next ones (charge with memory).
+XRLP VCP VCPF VSS rppd w=0.5u l=1900u b=0 $ ~1 M: draws at most 0.1 uA from VCP while VCPF lags a 100 mV move
+XCLP VCPF VSS cap_cmim w=18u l=18u $ 0.5 pF: RC ~500 ns (400 ns at ff_cold), settled within the 3 us of a pump probe
 * RA: rail-to-rail transconductor, zero output at balance in every input range;
 * net current into NBR = I(RP2) + I(RN1) - I(RP1) - I(RN2): REP above VCP -> more sink current
-XMRNT RNT IB_UGB VSS VSS sg13_lv_nmos w=1u l=1u m=4 $ NMOS pair tail, 4 uA: alone above ~0.6 V, sets the loop gain there
+XMRNT RNT IB_UGB VSS VSS sg13_lv_nmos w=1u l=1u $ NMOS pair tail, 1 uA: alone above ~0.6 V, the correction's limit there
 XMRN1 RPD1 REP RNT VSS sg13_lv_nmos w=2u l=1u $ NMOS pair, REP side; works for VCP above ~0.45 V
-XMRN2 RPD2 VCP RNT VSS sg13_lv_nmos w=2u l=1u $ NMOS pair, VCP side
+XMRN2 RPD2 VCPF RNT VSS sg13_lv_nmos w=2u l=1u $ NMOS pair, filtered-VCP side
 XMRPD1 RPD1 RPD1 VDD VDD sg13_lv_pmos w=2u l=1u $ PMOS diode of the REP side
 XMRPD2 RPD2 RPD2 VDD VDD sg13_lv_pmos w=2u l=1u $ PMOS diode of the VCP side
 XMRPM1 NBR RPD1 VDD VDD sg13_lv_pmos w=2u l=1u $ REP-side copy sourced into NBR, 1:1
 XMRPM2 RND1 RPD2 VDD VDD sg13_lv_pmos w=2u l=1u $ VCP-side copy flipped through RND1, 1:1
-XMRPT RPT PB_U VDD VDD sg13_lv_pmos w=2u l=1u m=4 $ PMOS pair tail, 4 uA
+XMRPT RPT PB_U VDD VDD sg13_lv_pmos w=2u l=1u $ PMOS pair tail, 1 uA: the correction's limit below ~0.6 V
 XMRP1 RND1 REP RPT VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, REP side: works for VCP below ~0.6 V
-XMRP2 NBR VCP RPT VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, VCP side, straight into NBR
+XMRP2 NBR VCPF RPT VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, filtered-VCP side, straight into NBR
 XMRND RND1 RND1 VSS VSS sg13_lv_nmos w=1u l=1u $ NMOS diode summing RP1 and the flipped RN2
 XMRNM NBR RND1 VSS VSS sg13_lv_nmos w=1u l=1u $ sinks that sum from NBR, 1:1 at matched Vds (both ~0.3 V)
 
