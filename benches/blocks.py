@@ -1,66 +1,735 @@
-"""blocks: the filter, pump and oscillator measured at the corner, then the loop's model.
+"""blocks: the filter, pump, oscillator and divider measured at the corner, then the loop's model.
 
 By hand:  .venv/bin/python benches/blocks.py --corner tt
 """
 import argparse
+import math
 import os
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
-from loop import FREF, choose_band, icp_code, probe_filter, probe_pump  # noqa: E402
+from model import control  # noqa: E402
+from model import linear  # noqa: E402
+
+FREF = 100e6
+TREF = 1 / FREF
+F_LO, F_HI = 700e6, 1000e6
+WORDS = np.round(np.linspace(7.0, 10.0, 31), 6)
+REACH_STEP = 0.05          # word step over a band's guarded window (channels reached by changes)
+POINTS = [0.25, 0.375, 0.5, 0.625, 0.75]   # VCTRL as fractions of vdd, VL..VH
+OVERDRIVE = 0.1            # the pump's range past VH, V
+START_BAND = 8
+GUARD = 1.03               # the band plan's guard to VL and VH, for the walk over bands
+SKIP, CYCLES, STEPS = 1, 6, 40   # the oscillator's points: cycles skipped, measured, steps a cycle
+LF_PORTS = ("VCP", "VCTRL", "VSS")
+AC_POINTS = (0.25, 0.5, 0.75)   # VCTRL of the loaded filter's probe, fractions of vdd
+R_BIAS = 1e6               # holds the loaded filter's DC level; its current is taken out exactly
+Z_BAND = (1e5, 2e7)        # where the loaded filter is compared with the model's Z(s), Hz
+V2I_FIT = (1e5, 3e7)       # where the v2i's transfer is fitted, Hz
+V2I_LAG_AT = 2.5e6
+PHASES = [0.0] * 4 + [e * s for e in (0.25e-9, 0.5e-9, 1.0e-9) for s in (1, -1)]
+DELAY_WORD = 8.5
+HOP = 0.10
+PRE_CYCLES = 150           # reference cycles locked at the old word before the request
+HANDSHAKE = 4              # reference cycles from the request to the ramp's first word
+AFTER_RAMP = 450           # reference cycles run after the ramp's last word
+SETTLE_PPM = 100
+SETTLE_CYCLES = 100        # the 1 us centred mean
+OVERSHOOT_CYCLES = 10      # the 100 ns mean
+RELOCK_CYCLES = 1200
+INT_WORD = 10.0            # the reference spur's integer channel
 
 
-def band_table(rundir):
-    """f(VL), f(VM), f(VH) of every band at the corner (MHz), from the oscillator bench's function."""
+# ---------------------------------------------------------------- measurements
+
+def band_points(band, vlist, hints, rundir):
+    """f (Hz) of one band at each VCTRL: the vco bench's deck (v2i and ring, ideal bias) with
+    6 cycles after 1 at >= 38 steps a cycle. A point far from its hint is run again on its
+    measured frequency, a point that did not oscillate within the run on a lower hint."""
     import vco
     v = spicelib.vdd()
-    pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    table, hints = {}, None
-    for b in range(16):
-        table[b] = vco.measure_band(b, pts, Path(rundir) / f"band{b}", hints=hints)
-        # the next band has one more leg unit over 3 + b, and f ~ I^0.7 (as benches/vco.py)
-        hints = [x * ((4 + b) / (3 + b)) ** 0.7 for x in table[b]]
-    return table, pts
+    hints = np.asarray(hints, float)
+    for _ in range(4):
+        runs = [(f"p{k}", vc, v, 1 / (STEPS * 1.05 * h), (SKIP + CYCLES + 1) * 1.15 / h)
+                for k, (vc, h) in enumerate(zip(vlist, hints))]
+        body = vco._points_deck(band, v, runs, skip=SKIP, cycles=CYCLES)
+        figs, _ = vco._run(body, Path(rundir), f"band{band}")
+        ta = np.array([figs.get(f"ta_p{k}", np.nan) for k in range(len(vlist))])
+        tb = np.array([figs.get(f"tb_p{k}", np.nan) for k in range(len(vlist))])
+        f = CYCLES / (tb - ta)
+        dead = ~(np.isfinite(f) & (f > 0))
+        if dead.any():
+            hints = np.where(dead, hints * 0.7, f)
+            continue
+        if np.all(f < 1.1 * hints):
+            return f
+        hints = np.maximum(f, hints)
+    raise SpiceError(f"band {band}: no settled frequency at {np.round(np.asarray(vlist), 3)} V")
 
 
-
-
-def bench_blocks(rundir):
-    """blocks: the filter, pump and oscillator measured at the corner, then the linear model."""
-    import numpy as np
-    from model import linear
+def oscillator_bands(rundir):
+    """f at VL..VH (five points) and VH + 0.1 V of every band that may hold a word of
+    700..1000 MHz, walking out from START_BAND: {band: f array (Hz)}, and the VCTRL points."""
+    import vco
     v = spicelib.vdd()
-    flt = probe_filter(rundir)
-    iup, idn = probe_pump(rundir, 0.5 * v)
-    unit = 0.5 * (iup + idn) / 32
-    table, pts = band_table(rundir)
-    fcs, pms = [], []
-    for word in np.arange(7.05, 10.0, 0.15):
-        b, vc, kv = choose_band(table, pts, word * FREF)
-        code = icp_code(word, kv)
-        icp = code * unit
-        fc, pm = linear.fc_pm(icp=icp, kvco=kv, n=word, **flt)
-        fcs.append(fc)
-        pms.append(pm)
-    return {"bw_min_mhz": min(fcs) / 1e6, "bw_max_mhz": max(fcs) / 1e6, "pm_min_deg": min(pms),
-            "pump_unit_ua": unit * 1e6, "pump_updn_mismatch_pct": 100 * (iup - idn) / (0.5 * (iup + idn)),
-            "r1_kohm": flt["r1"] / 1e3, "c1_pf": flt["c1"] * 1e12}
+    vlist = [p * v for p in POINTS] + [POINTS[-1] * v + OVERDRIVE]
+    curves = {}
+
+    def measure(b, hints):
+        f = band_points(b, vlist, hints, Path(rundir) / f"band{b}")
+        if np.any(np.diff(f) <= 0):
+            raise SpiceError(f"band {b}: frequency does not rise with VCTRL: {f / 1e6}")
+        curves[b] = f
+
+    top = vco._band_fmax(START_BAND, vlist[-1], Path(rundir) / "coarse", v) * 1e6
+    measure(START_BAND, top * 1.45 ** (-(vlist[-1] - np.array(vlist)) / (0.5 * v)))
+    b = START_BAND
+    while b > 0 and curves[b][4] / GUARD >= F_LO:
+        # one leg unit less over 3 + b, f ~ I^0.7 (as benches/vco.py)
+        measure(b - 1, curves[b] * ((2 + b) / (3 + b)) ** 0.7)
+        b -= 1
+    b = START_BAND
+    while b < 15 and curves[b][0] * GUARD <= F_HI:
+        measure(b + 1, curves[b] * ((4 + b) / (3 + b)) ** 0.7)
+        b += 1
+    return np.array(vlist), curves
+
+
+def lf_devices(text):
+    """The filter's devices as instantiated in its subcircuit: {role: [(model, params)]} for
+    R1, C1, C2, R3, C3, read from the ports they join (R1 runs from VCP to C1's node)."""
+    from loop import subckt_text
+    lines = subckt_text(text, "lf")
+    ports = [t.upper() for t in lines[0].split()[2:]]
+    if tuple(ports) != LF_PORTS:
+        raise SpiceError(f"lf's ports are {ports}, expected {list(LF_PORTS)}")
+    devs = []
+    for line in lines[1:-1]:
+        tok = line.split("$")[0].split(";")[0].split()
+        if not tok or tok[0][0] in "*.":
+            continue
+        model = next((k for k, t in enumerate(tok) if t.lower() in ("rppd", "cap_cmim")), None)
+        if model is None:
+            raise SpiceError(f"lf: device line not understood: {line.strip()}")
+        devs.append((tok[0], tok[1:model], tok[model].lower(), " ".join(tok[model + 1:])))
+    roles = {k: [] for k in ("R1", "C1", "C2", "R3", "C3")}
+    inner, shunt = None, {}
+    for name, nodes, model, params in devs:
+        ends = {n.upper() for n in nodes[:2]}
+        if model == "rppd" and ends == {"VCP", "VCTRL"}:
+            roles["R3"].append((model, params))
+        elif model == "rppd" and "VCP" in ends and not ends & {"VCTRL", "VSS"}:
+            other = (ends - {"VCP"}).pop()
+            if inner not in (None, other):
+                raise SpiceError(f"lf: two R1 nodes ({inner}, {other})")
+            inner = other
+            roles["R1"].append((model, params))
+        elif model == "cap_cmim" and ends == {"VCP", "VSS"}:
+            roles["C2"].append((model, params))
+        elif model == "cap_cmim" and ends == {"VCTRL", "VSS"}:
+            roles["C3"].append((model, params))
+        elif model == "cap_cmim" and "VSS" in ends and len(ends) == 2:
+            shunt.setdefault((ends - {"VSS"}).pop(), []).append((model, params))
+        else:
+            raise SpiceError(f"lf: {name} ({model} on {nodes}) has no place in the third-order filter")
+    for node, items in shunt.items():
+        if node != inner:
+            raise SpiceError(f"lf: a capacitor on {node}, which is not R1's node")
+        roles["C1"] += items
+    missing = [k for k, v in roles.items() if not v]
+    if missing:
+        raise SpiceError(f"lf: no {', '.join(missing)} found")
+    return roles
+
+
+def probe_devices(roles, rundir):
+    """R (DC) and C (AC, 1 MHz) of the filter's devices at the corner: {r1, c1, c2, r3, c3}."""
+    body, names = ["lf devices"], []
+    for role, items in roles.items():
+        for k, (model, params) in enumerate(items):
+            tag = f"{role.lower()}_{k}"
+            names.append((role, tag))
+            if model == "rppd":
+                body += [f"vp_{tag} p_{tag} 0 1", f"xd_{tag} p_{tag} 0 0 rppd {params}"]
+            else:
+                body += [f"vp_{tag} p_{tag} 0 dc 0 ac 1", f"xd_{tag} p_{tag} 0 cap_cmim {params}"]
+    ctl = [".control", "op"]
+    ctl += [f"let g_{t} = -vp_{t}#branch" for r, t in names if r[0] == "R"]
+    ctl += [f"print g_{t}" for r, t in names if r[0] == "R"]
+    ctl += ["ac lin 1 1e6 1e6"]
+    ctl += [f"let c_{t} = -imag(vp_{t}#branch)/(2*pi*1e6)" for r, t in names if r[0] == "C"]
+    ctl += [f"print c_{t}" for r, t in names if r[0] == "C"]
+    ctl += [".endc", ".end"]
+    text = "lf devices\n" + spicelib.header() + "\n".join(body[1:] + ctl) + "\n"
+    figs, _ = spicelib.run(text, Path(rundir), "lf_devices")
+    out = {}
+    for role in roles:
+        vals = [figs.get(("g_" if role[0] == "R" else "c_") + t) for r, t in names if r == role]
+        if any(x is None or not np.isfinite(x) or x <= 0 for x in vals):
+            raise SpiceError(f"lf devices: {role} probe gave {vals}")
+        # parallel devices: conductances and capacitances add
+        out[role.lower()] = 1 / sum(vals) if role[0] == "R" else sum(vals)
+    return out
+
+
+def bits_lines(prefix, value, n, vdd):
+    return [f"v{prefix}{k} {prefix}{k} 0 {vdd if (value >> k) & 1 else 0:g}" for k in range(n - 1, -1, -1)]
+
+
+def loaded_deck(vdd, code, band, ring_lines):
+    """Three circuits beside each other, each with its own bias block: (A) the pump alone with
+    VCP held by an AC source, (B) the v2i with the ring's tuning input, VCTRL held by an AC
+    source, (C) the filter with both attached, fed an AC current at VCP."""
+    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
+    bnd = " ".join(f"BAND{k}" for k in range(3, -1, -1))
+    v0 = 0.5 * vdd
+    L = ["lf loaded", f".include {ROOT}/benches/drivers.sp", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
+         "vlo DLO 0 0", "vhi DHI 0 {vdd}",
+         "vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}"]
+    L += bits_lines("ICP", code, 6, vdd) + bits_lines("BAND", band, 4, vdd)
+    L += ring_lines
+    for c in ("a", "c"):
+        L += [f"xb{c} VDD 0 EN {c}_ibv {c}_ibu {c}_ibr {c}_iref {c}_vl {c}_vm {c}_vh bias",
+              f"xdu{c} VDD 0 DLO {c}_up clock_driver", f"xdub{c} VDD 0 DHI {c}_upb clock_driver",
+              f"xdd{c} VDD 0 DLO {c}_dn clock_driver", f"xddb{c} VDD 0 DHI {c}_dnb clock_driver",
+              f"xcp{c} VDD 0 {c}_up {c}_upb {c}_dn {c}_dnb {c}_iref {c}_ibu {icp} FORCE FSEL1 FSEL0 "
+              f"{c}_vl {c}_vm {c}_vh VCP{c.upper()} {c}_vhi {c}_vlo cp"]
+    L += [f"vpa VCPA 0 dc {v0:g} ac 1"]
+    for c in ("b", "c"):
+        if c == "b":
+            L.append(f"xb{c} VDD 0 EN {c}_ibv {c}_ibu {c}_ibr {c}_iref {c}_vl {c}_vm {c}_vh bias")
+        L += [f"xv2i{c} VDD 0 EN VCTRL{c.upper()} {c}_ibv {bnd} {c}_itune v2i",
+              f"vs{c} {c}_itune {c}_itr 0",
+              f"xri{c} VDD 0 {c}_itr {c}_ibr ring_input"]
+    L += [f"vpb VCTRLB 0 dc {v0:g} ac 1",
+          "xlfc VCPC VCTRLC 0 lf",
+          "iin 0 VCPC dc 0 ac 1",
+          f"rdc VCPC VOPC {R_BIAS:g}",
+          f"vop VOPC 0 {v0:g}"]
+    from loop import BIAS_NODESET
+    # every bias block gets the loop bench's starting point: without it the operating point at
+    # ff_cold, VM fails in gmin and source stepping (a singular matrix at the pump's buffer)
+    L += [BIAS_NODESET.replace("xbias", f"xb{c}") for c in "abc"] + [".control"]
+    for k, p in enumerate(AC_POINTS):
+        x = p * vdd
+        L += [f"alter vpa dc = {x:.6g}", f"alter vpb dc = {x:.6g}", f"alter vop dc = {x:.6g}",
+              "ac dec 20 1e5 2e8",
+              f"wrdata ac{k}.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch", "destroy all"]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def read_wrdata(path, n):
+    """ngspice's wrdata of n complex vectors: (frequency, [n complex arrays])."""
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] != 3 * n or not np.all(np.isfinite(a)):
+        raise SpiceError(f"{path}: {a.shape[1]} columns where {3 * n} were expected, or a NaN")
+    return a[:, 0], [a[:, 3 * k + 1] + 1j * a[:, 3 * k + 2] for k in range(n)]
+
+
+def neighbour_caps(f, y, band=(1e6, 2e7)):
+    """Capacitance (F) and conductance (S) of an admittance's mean over a band of frequencies."""
+    sel = (f >= band[0]) & (f <= band[1])
+    if sel.sum() < 3:
+        raise ValueError("fewer than three frequencies inside the band")
+    w = 2 * np.pi * f[sel]
+    return float(np.mean(y[sel].imag / w)), float(np.mean(y[sel].real))
+
+
+def loaded_caps(f, z_vcp, z_vctrl, dev, band=(1e6, 2e7)):
+    """C2 and C3 of the loaded filter from its measured node voltages per ampere into VCP: at
+    VCTRL all of R3's current charges C3 and the v2i; at VCP the current left after R1 + C1 and
+    R3 charges C2 and the pump. R1, C1 and R3 are the probed devices'. Returns the model's
+    LoopFilter and its worst |Z_model / Z_measured - 1| at VCTRL over Z_BAND, in %."""
+    f = np.asarray(f, float)
+    z_vcp, z_vctrl = np.asarray(z_vcp, complex), np.asarray(z_vctrl, complex)
+    if f.size != z_vcp.size or f.size != z_vctrl.size or not (
+            np.all(np.isfinite(f)) and np.all(np.isfinite(z_vcp)) and np.all(np.isfinite(z_vctrl))):
+        raise ValueError("the loaded filter's record is ragged or not finite")
+    s = 2j * np.pi * f
+    i_r3 = (z_vcp - z_vctrl) / dev["r3"]
+    y3 = i_r3 / z_vctrl
+    y1 = 1 / (dev["r1"] + 1 / (s * dev["c1"]))
+    y2 = (1 - z_vcp * y1 - i_r3) / z_vcp
+    c2, _ = neighbour_caps(f, y2, band)
+    c3, _ = neighbour_caps(f, y3, band)
+    if not (c2 > 0 and c3 > 0):
+        raise ValueError(f"the loaded filter gives C2 = {c2:.3g} F, C3 = {c3:.3g} F")
+    flt = linear.LoopFilter(dev["r1"], dev["c1"], c2, dev["r3"], c3)
+    sel = (f >= Z_BAND[0]) & (f <= Z_BAND[1])
+    return flt, 100 * float(np.max(np.abs(flt.z(s[sel]) / z_vctrl[sel] - 1)))
+
+
+def loaded_filter(vdd, code, band, dev, rundir):
+    """The filter with its neighbours at VL, VM and VH: the pump's and the v2i's capacitance
+    alone, the model's filter read from the loaded filter's measured impedances, and the v2i's
+    transfer ITUNE / VCTRL."""
+    import loop
+    ring_lines = loop.ring_input(spicelib.cells())
+    body = loaded_deck(vdd, code, band, ring_lines)
+    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
+        "\n".join(body.splitlines()[1:]) + "\n"
+    spicelib.run(text, Path(rundir), "lf_loaded")
+    out = {k: [] for k in ("vctrl", "c_pump", "g_pump", "c_v2i", "filter", "z_err_pct", "v2i")}
+    for k, p in enumerate(AC_POINTS):
+        f, (ia, ib, vcp, vctrl, itune) = read_wrdata(Path(rundir) / f"ac{k}.txt", 5)
+        cp_, gp = neighbour_caps(f, -ia)
+        cv, _ = neighbour_caps(f, -ib)
+        i_net = 1 - vcp / R_BIAS
+        flt, err = loaded_caps(f, vcp / i_net, vctrl / i_net, dev)
+        out["vctrl"].append(p * vdd)
+        out["c_pump"].append(cp_)
+        out["g_pump"].append(gp)
+        out["c_v2i"].append(cv)
+        out["filter"].append(flt)
+        out["z_err_pct"].append(err)
+        out["v2i"].append((f, itune))
+    return out
+
+
+def v2i_fit(f, h, band=V2I_FIT):
+    """The v2i's transfer ITUNE / VCTRL normalised to its size at the lowest frequency, fitted by
+    (1 + c s) / (1 + a s + b s^2) over a band: ((zeros, poles) in rad/s, the measured lag at
+    2.5 MHz in deg, the peak over the whole sweep in dB, the fit's worst error in the band in %)."""
+    from scipy import optimize
+    f, h = np.asarray(f, float), np.asarray(h, complex)
+    if f.size < 5 or f.size != h.size or not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
+        raise ValueError("the v2i's transfer needs five or more finite points")
+    if not h[0].real > 0:
+        raise ValueError("ITUNE does not rise with VCTRL: the oscillator's gain has the wrong sign")
+    h = h / abs(h[0])
+    lag = -float(np.degrees(np.interp(np.log(V2I_LAG_AT), np.log(f), np.unwrap(np.angle(h)))))
+    peak = float(20 * np.log10(np.max(np.abs(h))))
+    sel = (f >= band[0]) & (f <= band[1])
+    if sel.sum() < 5:
+        raise ValueError("fewer than five points in the v2i's fitting band")
+    s = 2j * np.pi * f[sel]
+    tau = 1 / (2 * np.pi * band[1])
+
+    def model(x):
+        a, b, c = x[0] * tau, x[1] * tau * tau, x[2] * tau
+        return (1 + c * s) / (1 + a * s + b * s * s)
+
+    def resid(x):
+        e = np.log(model(x) / h[sel])
+        return np.concatenate([e.real, e.imag])
+    fit = optimize.least_squares(resid, [1.0, 0.1, 0.5], bounds=([0, 0, -10], [100, 100, 100]))
+    a, b, c = fit.x[0] * tau, fit.x[1] * tau * tau, fit.x[2] * tau
+    poles = np.roots([b, a, 1.0]) if b > 0 else np.array([-1 / a])
+    if np.any(poles.real >= 0):
+        raise ValueError(f"the v2i's fit is unstable (poles {poles})")
+    zeros = np.array([-1 / c]) if abs(c) > 0 else np.array([])
+    err = 100 * float(np.max(np.abs(model(fit.x) / h[sel] - 1)))
+    return (zeros, poles), lag, peak, err
+
+
+def pump_gain(code, vcp, rundir):
+    """The pump's DC unit and mismatch (loop.probe_pump), and its charge per phase error (A):
+    the transistor pfd and pump with the bias into the filter (benches/cp_charge.py's deck),
+    REF and FB through the clock drivers, a few phase errors after four cycles at zero."""
+    import cp_charge
+    import loop
+    iup, idn = loop.probe_pump(rundir, vcp, code)
+    phases = np.array(PHASES)
+    body, ref = cp_charge.deck(spicelib.vdd(), code, phases)
+    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
+        "\n".join(body.splitlines()[1:]) + "\n"
+    spicelib.run(text, Path(rundir) / "charge", "cp_charge")
+    w = spicelib.read_raw(Path(rundir) / "charge" / "charge.raw")
+    if "i(vq)" not in w:
+        raise SpiceError("the charge run saved no pump current (i(vq))")
+    q = cp_charge.cycle_charges(w["time"], w["i(vq)"], ref)
+    return {"iup": iup, "idn": idn, "kpd": charge_slope(phases[4:], q[4:]), "q0": float(np.mean(q[:4]))}
+
+
+def charge_slope(phase, q):
+    """Least-squares slope of charge against phase error (A): the pump's gain; it must be positive."""
+    phase, q = np.asarray(phase, float), np.asarray(q, float)
+    if phase.size < 3 or phase.size != q.size or not (np.all(np.isfinite(phase)) and np.all(np.isfinite(q))):
+        raise ValueError("the charge curve needs three or more finite points")
+    if np.ptp(phase) <= 0:
+        raise ValueError("the charge curve has one phase error only")
+    slope = float(np.polyfit(phase, q, 1)[0])
+    if not slope > 0:
+        raise ValueError(f"the pump's charge falls with phase error ({slope:.3g} A): UP and DN swapped")
+    return slope
+
+
+# ---------------------------------------------------------------- the model on the measured blocks
+
+class Oscillator:
+    """One band's measured f(VCTRL): monotone interpolation, local gain by its derivative."""
+
+    def __init__(self, vlist, f):
+        from scipy.interpolate import PchipInterpolator
+        self.v, self.f = np.asarray(vlist, float), np.asarray(f, float)
+        if np.any(np.diff(self.f) <= 0) or np.any(np.diff(self.v) <= 0):
+            raise ValueError("the oscillator's table must rise with VCTRL")
+        self.curve = PchipInterpolator(self.v, self.f)
+        self.slope = self.curve.derivative()
+
+    def vctrl(self, freq):
+        from scipy.optimize import brentq
+        if not self.f[0] <= freq <= self.f[-1]:
+            raise ValueError(f"{freq / 1e6:.1f} MHz is outside the band's table")
+        return brentq(lambda x: float(self.curve(x)) - freq, self.v[0], self.v[-1], xtol=1e-9)
+
+    def kvco(self, vc):
+        return float(self.slope(vc))
+
+
+def channels(counts):
+    """Words from start-up (7.0..10.0, with the band chosen for each) and every word that a band
+    chosen at start-up holds (reached by in-band changes), on a 0.05 grid with the window's ends."""
+    out = [(float(w), control.choose_band(counts, w), "start") for w in WORDS]
+    for b in sorted({b for _, b, _ in out}):
+        lo, _, hi = counts[b]
+        t_lo = -(-1545 * lo // 100)
+        t_hi = 1455 * hi // 100
+        w_lo = max(7.0, (t_lo << 10) / 2**20)
+        w_hi = min(10.0, ((t_hi << 10) + 1023) / 2**20)
+        ws = [w_lo] + list(np.arange(math.ceil(w_lo / REACH_STEP) * REACH_STEP, w_hi, REACH_STEP)) + [w_hi]
+        out += [(float(w), b, "reached") for w in ws if control.holds(counts[b], w)]
+    return out
+
+
+class Loop:
+    """The corner's measured blocks in one place, with the logic's calibration, for the models."""
+
+    def __init__(self, vlist, curves, dev, loaded, v2i, kpd_unit, mismatch, delay):
+        self.osc = {b: Oscillator(vlist, f) for b, f in curves.items()}
+        self.tables = {b: (np.asarray(vlist), f) for b, f in curves.items()}
+        self.f3 = {b: (f[0], f[2], f[4]) for b, f in curves.items()}
+        self.counts = control.calibrate(self.f3)
+        self.dev, self.loaded, self.v2i = dev, loaded, v2i
+        self.kpd_unit, self.mismatch = kpd_unit, mismatch
+        self.t_cq = delay - 1 / (DELAY_WORD * FREF)
+
+    def latency(self, word):
+        return 1 / (word * FREF) + self.t_cq
+
+    def acquire(self, word, band=None):
+        """The band (chosen, or kept) and its recount for an acquisition at word."""
+        band = control.choose_band(self.counts, word) if band is None else band
+        return band, control.recount(self.f3[band], self.counts[band], word)
+
+    def code(self, word, band, rec):
+        return control.trim_code(word, control.count_difference(self.counts[band], rec, word))
+
+    def filter_at(self, vc, loaded=True):
+        d = self.dev
+        if not loaded:
+            return linear.LoopFilter(d["r1"], d["c1"], d["c2"], d["r3"], d["c3"])
+        x = self.loaded["vctrl"]
+        c2 = float(np.interp(vc, x, [flt.C2 for flt in self.loaded["filter"]]))
+        c3 = float(np.interp(vc, x, [flt.C3 for flt in self.loaded["filter"]]))
+        return linear.LoopFilter(d["r1"], d["c1"], c2, d["r3"], c3)
+
+    def point(self, word, band, code, loaded=True):
+        """(fc, pm, vctrl, kvco) of a channel on a band at a pump code."""
+        vc = self.osc[band].vctrl(word * FREF)
+        kv = self.osc[band].kvco(vc)
+        fc, pm = linear.crossover(code * self.kpd_unit, kv, word, self.filter_at(vc, loaded),
+                                  linear.delay(TREF / 2, self.latency(word)),
+                                  v2i=self.v2i if loaded else None)
+        return fc, pm, vc, kv
+
+    def edge_loop(self, word, band, code):
+        from model import edge
+        vc = self.osc[band].vctrl(word * FREF)
+        return edge.EdgeLoop(filt=self.filter_at(vc), icp=code * self.kpd_unit, mismatch=self.mismatch,
+                             t_lat=self.latency(word), f_table=self.tables[band])
+
+
+def sweep(model):
+    """fc and PM over every channel: from start-up with its own recount; reached by changes with
+    either trim source (the recount when the word is in the recounted half, else the table)."""
+    rows = []
+    for w, b, kind in channels(model.counts):
+        codes = {}
+        if kind == "start":
+            codes[model.code(w, b, model.acquire(w, b)[1])] = "start"
+        else:
+            codes.setdefault(model.code(w, b, model.acquire(w, b)[1]), "reached")
+            codes.setdefault(model.code(w, b, None), "reached (table)")
+        for code, how in codes.items():
+            fc, pm, vc, kv = model.point(w, b, code)
+            _, pm_bare, _, _ = model.point(w, b, code, loaded=False)
+            rows.append(dict(word=w, band=b, kind=how, fc=fc, pm=pm, pm_bare=pm_bare, code=code,
+                             vc=vc, kv=kv))
+    worst = min(rows, key=lambda r: r["pm"])
+    return rows, worst
+
+
+def modulus_sequence(words):
+    """P for each division cycle from the words handed (Nint, F) on each, through the modulator's
+    bit-exact model; the first two handed words fill its pipeline."""
+    from model import mash
+    nint = np.array([words[0][0]] * 2 + [w[0] for w in words], dtype=np.int64)
+    frac = np.array([words[0][1]] * 2 + [w[1] for w in words], dtype=np.int64)
+    p, _ = mash.mash111(nint, frac, True, False)
+    return p[2:].astype(float)
+
+
+def window_means(run, cycles):
+    """Mean VCO frequency over `cycles` reference cycles, sliding one cycle, at each window's middle."""
+    th, tr = run.theta, run.t_ref
+    return (th[cycles:] - th[:-cycles]) / (tr[cycles:] - tr[:-cycles]), 0.5 * (tr[cycles:] + tr[:-cycles])
+
+
+def settle_time(t, f, f_final, t_request, ppm=SETTLE_PPM):
+    """Time from the request until the windowed frequency stays within ppm of f_final for good
+    (inf if it never does, or is outside at the last window)."""
+    t, f = np.asarray(t, float), np.asarray(f, float)
+    if t.size == 0 or t.size != f.size or not (np.all(np.isfinite(t)) and np.all(np.isfinite(f))):
+        raise ValueError("the frequency record is empty, ragged or not finite")
+    if not (np.isfinite(f_final) and f_final > 0):
+        raise ValueError(f"final frequency {f_final!r}")
+    sel = t >= t_request
+    out = np.abs(f[sel] / f_final - 1) > ppm * 1e-6
+    if not sel.any() or out[-1]:
+        return math.inf
+    k = np.nonzero(out)[0]
+    return 0.0 if k.size == 0 else float(t[sel][k[-1] + 1] - t_request)
+
+
+def overshoot_pct(t, f, f_start, f_final, t_request):
+    """Frequency beyond the final one, in the change's direction, as % of the final frequency."""
+    t, f = np.asarray(t, float), np.asarray(f, float)
+    if t.size == 0 or t.size != f.size or not (np.all(np.isfinite(t)) and np.all(np.isfinite(f))):
+        raise ValueError("the frequency record is empty, ragged or not finite")
+    if f_final == f_start:
+        raise ValueError("a change needs a new frequency")
+    sign = 1.0 if f_final > f_start else -1.0
+    after = f[t >= t_request]
+    if after.size == 0:
+        raise ValueError("no frequency after the request")
+    return max(0.0, 100 * float(np.max(sign * (after - f_final))) / f_final)
+
+
+def hop(model, w1, w2, band, rec):
+    """A change w1 -> w2 on one band through the logic's ramp and re-trims, on the edge model,
+    with the recount of the band's acquisition: (settle us, overshoot %, (lowest, highest code))."""
+    from model import edge
+    steps = control.ramp(w1, w2)
+    codes = control.ramp_codes(steps, w1, lambda w: control.count_difference(model.counts[band], rec, w))
+    hold1, hold2 = control.handed(control.word_bits(w1)), control.handed(control.word_bits(w2))
+    n_req = PRE_CYCLES + HANDSHAKE
+    n_ref = n_req + len(steps) + AFTER_RAMP
+    words = [hold1] * n_req + [x[:2] for x in steps] + [hold2] * (n_ref - n_req - len(steps) + 64)
+    icp = np.empty(n_ref)
+    for k, code in codes:
+        icp[min(n_req + k, n_ref):] = code * model.kpd_unit
+    icp[:n_req] = codes[0][1] * model.kpd_unit
+    lp = model.edge_loop(w1, band, codes[0][1])
+    run = edge.simulate(lp, modulus_sequence(words), n_ref, v_init=lp.v_of_f(w1 * FREF), icp_steps=icp)
+    t_request = run.t_ref[PRE_CYCLES]
+    f1, t1 = window_means(run, SETTLE_CYCLES)
+    f0, t0 = window_means(run, OVERSHOOT_CYCLES)
+    settle = settle_time(t1, f1, w2 * FREF, t_request)
+    over = overshoot_pct(t0, f0, w1 * FREF, w2 * FREF, t_request)
+    used = [c for _, c in codes]
+    return settle * 1e6, over, (min(used), max(used))
+
+
+def hop_cases(counts):
+    """The changes run: a 10 % change up and down inside 8..9 with the most guard, and ones across
+    8.0 and 9.0 (the integer part changes on the way): (label, w1, w2, band), w1 < w2."""
+    cases = []
+    for label, lo, hi, cross in (("mid", 8.0, 9.0 / (1 + HOP), None),
+                                 ("x8", 8.0 / (1 + HOP), 8.0, 8.0),
+                                 ("x9", 9.0 / (1 + HOP), 9.0, 9.0)):
+        best = None
+        for w1 in np.arange(math.ceil(lo * 100) / 100, hi, 0.01):
+            w1 = round(float(w1), 6)
+            w2 = round(w1 * (1 + HOP), 6)
+            if w2 > 10.0 or (cross and not w1 < cross < w2):
+                continue
+            try:
+                b = control.choose_band(counts, w1)
+            except ValueError:
+                continue
+            if not control.in_band(counts[b], w1, w2):
+                continue
+            c = counts[b]
+            margin = min(control.target(w1) / (15.45 * c[0]), 14.55 * c[2] / control.target(w2))
+            if best is None or margin > best[0]:
+                best = (margin, w1, w2, b)
+        if best is None:
+            raise ValueError(f"no band holds a 10 % change for case {label}")
+        cases.append((label,) + best[1:])
+    return cases
+
+
+def relock(model, band):
+    """A relock whose VCTRL overshot to VH + 0.1 V: the loop started there with the band's VM
+    word and its trim; (time to the 100 ppm settle in us, the highest VCTRL seen, the word)."""
+    from model import edge
+    v = model.tables[band][0]
+    word = round(float(np.clip(model.osc[band].curve(v[2]) / FREF, 7.0, 10.0)), 6)
+    code = model.code(word, band, model.acquire(word, band)[1])
+    words = [control.handed(control.word_bits(word))] * (RELOCK_CYCLES + 64)
+    lp = model.edge_loop(word, band, code)
+    run = edge.simulate(lp, modulus_sequence(words), RELOCK_CYCLES, v_init=float(v[-1]))
+    f1, t1 = window_means(run, SETTLE_CYCLES)
+    return settle_time(t1, f1, word * FREF, 0.0) * 1e6, float(np.nanmax(run.vctrl)), word
+
+
+# ---------------------------------------------------------------- the bench
+
+def bench_blocks(rundir, plot=None):
+    """blocks: the blocks measured at the corner, then the model with the RTL's calibration and trim."""
+    import loop
+    rundir = Path(rundir)
+    v = spicelib.vdd()
+    cost, t0 = {}, time.time()
+
+    def lap(name):
+        nonlocal t0
+        cost[f"cost_{name}_s"] = time.time() - t0
+        t0 = time.time()
+
+    vlist, curves = oscillator_bands(rundir / "bands")
+    lap("bands")
+    f3 = {b: (f[0], f[2], f[4]) for b, f in curves.items()}
+    counts = control.calibrate(f3)
+    start = []
+    for w in WORDS:
+        b = control.choose_band(counts, w)
+        rec = control.recount(f3[b], counts[b], w)
+        start.append((b, control.trim_code(w, control.count_difference(counts[b], rec, w))))
+    code = int(np.median([c for _, c in start]))
+    band = int(np.median([b for b, _ in start]))
+    dev = probe_devices(lf_devices(spicelib.cells()), rundir / "lf_devices")
+    loaded = loaded_filter(v, code, band, dev, rundir / "lf_loaded")
+    f_ac, h_ac = loaded["v2i"][1]
+    v2i, lag, peak, v2i_err = v2i_fit(f_ac, h_ac)
+    lap("filter")
+    pump = pump_gain(code, 0.5 * v, rundir / "pump")
+    lap("pump")
+    delay = loop.divider_delay(DELAY_WORD * FREF, int(DELAY_WORD), rundir / "delay")
+    lap("divider")
+
+    dc = 0.5 * (pump["iup"] + pump["idn"])
+    model = Loop(vlist, curves, dev, loaded, v2i, pump["kpd"] / code, (pump["iup"] - pump["idn"]) / dc, delay)
+    rows, worst = sweep(model)
+    lap("sweep")
+    out = {"bw_min_mhz": min(r["fc"] for r in rows) / 1e6,
+           "bw_max_mhz": max(r["fc"] for r in rows) / 1e6,
+           "pm_min_deg": worst["pm"],
+           "pm_min_word": worst["word"], "pm_min_band": worst["band"],
+           "pm_min_bare_deg": min(r["pm_bare"] for r in rows),
+           "icp_code_min": min(r["code"] for r in rows), "icp_code_max": max(r["code"] for r in rows),
+           "channels": len(rows),
+           "bands_measured": len(curves), "band_lo": min(curves), "band_hi": max(curves)}
+    for kind in ("start", "reached"):
+        sel = [r for r in rows if r["kind"].startswith(kind)]
+        out[f"pm_min_{kind}_deg"] = min(r["pm"] for r in sel)
+        out[f"bw_min_{kind}_mhz"] = min(r["fc"] for r in sel) / 1e6
+        out[f"bw_max_{kind}_mhz"] = max(r["fc"] for r in sel) / 1e6
+
+    settles, overs = [], []
+    cases = hop_cases(model.counts)
+    for label, w1, w2, b in cases:
+        _, rec = model.acquire(w1, b)
+        for way, a, z in (("up", w1, w2), ("dn", w2, w1)):
+            s, o, (c_lo, c_hi) = hop(model, a, z, b, rec)
+            settles.append(s)
+            overs.append(o)
+            out[f"hop_{label}_{way}_settle_us"] = s
+            out[f"hop_{label}_{way}_overshoot_pct"] = o
+            out["icp_code_min"] = min(out["icp_code_min"], c_lo)
+            out["icp_code_max"] = max(out["icp_code_max"], c_hi)
+        out[f"hop_{label}_from"], out[f"hop_{label}_to"], out[f"hop_{label}_band"] = w1, w2, b
+    out["hop_settle_us"] = max(settles)
+    out["hop_overshoot_pct"] = max(overs)
+    out["relock_recover_us"], out["relock_vctrl_max_v"], out["relock_word"] = relock(model, cases[0][3])
+    out["relock_vctrl_start_v"] = float(vlist[-1])
+    lap("edge")
+
+    # spurs: the reference spur on an integer channel in transistors, the fractional sweep on the
+    # edge model with the pump's charge curve
+    import cp_charge
+    import ref_spur
+    from model import spur
+    b_int, rec_int = model.acquire(INT_WORD)
+    code_int = model.code(INT_WORD, b_int, rec_int)
+    _, _, vc_int, kv_int = model.point(INT_WORD, b_int, code_int)
+    out.update(ref_spur.ref_spur(rundir / "ref_spur", word=INT_WORD, band=b_int, vctrl=vc_int,
+                                 kvco=kv_int, code=code_int))
+    lap("ref_spur")
+    curve = cp_charge.charge_curve(rundir / "charge", code=code)
+
+    def channel(word):
+        b, rec = model.acquire(word)
+        c = model.code(word, b, rec)
+        _, _, vc, kv = model.point(word, b, c)
+        return dict(kvco=kv, icp=c * model.kpd_unit, vctrl=vc, band=b, code=c)
+
+    out.update(spur.frac_spur(model.filter_at(0.5 * v), channel, curve=curve, curve_code=code,
+                              t_lat=model.latency(DELAY_WORD)))
+    lap("frac_spur")
+
+    # jitter, at the typical corner only (the rows are stated there)
+    if spicelib.corner_name() == "tt":
+        import noise
+        w = noise.FRAC_WORD
+        b, rec = model.acquire(w)
+        c = model.code(w, b, rec)
+        _, _, vc, kv = model.point(w, b, c)
+        b7, rec7 = model.acquire(noise.INT_WORD)
+        c7 = model.code(noise.INT_WORD, b7, rec7)
+        kv7 = model.point(noise.INT_WORD, b7, c7)[3]
+        out.update(noise.jitter_figures(rundir / "noise", band=b, vctrl=vc, kvco=kv, icp=c * model.kpd_unit,
+                                        filt=model.filter_at(vc), word=w, int_word=noise.INT_WORD,
+                                        int_icp=c7 * model.kpd_unit, int_kvco=kv7,
+                                        pump_unit=model.kpd_unit, mismatch=model.mismatch,
+                                        t_latency=model.latency(w), v2i=model.v2i, plot=plot))
+        lap("noise")
+
+    out.update({"r1_kohm": dev["r1"] / 1e3, "c1_pf": dev["c1"] * 1e12, "c2_pf": dev["c2"] * 1e12,
+                "r3_kohm": dev["r3"] / 1e3, "c3_pf": dev["c3"] * 1e12,
+                "c_pump_ff_min": min(loaded["c_pump"]) * 1e15, "c_pump_ff_max": max(loaded["c_pump"]) * 1e15,
+                "c_v2i_ff_min": min(loaded["c_v2i"]) * 1e15, "c_v2i_ff_max": max(loaded["c_v2i"]) * 1e15,
+                "z_model_err_pct": max(loaded["z_err_pct"]),
+                "v2i_lag_deg_2p5mhz": lag, "v2i_peak_db": peak,
+                "v2i_fit_err_pct": v2i_err,
+                "v2i_pole_mhz": float(np.min(np.abs(v2i[1]))) / (2 * np.pi * 1e6),
+                "v2i_zero_mhz": float(np.min(np.abs(v2i[0]), initial=np.inf)) / (2 * np.pi * 1e6),
+                "pump_code": code, "pump_unit_dc_ua": dc / code * 1e6,
+                "pump_kpd_ua_per_code": pump["kpd"] / code * 1e6, "pump_kpd_over_dc": pump["kpd"] / dc,
+                "pump_updn_mismatch_pct": 100 * model.mismatch, "pump_q0_fc": pump["q0"] * 1e15,
+                "divider_latency_ps": delay * 1e12, "divider_t_cq_ps": model.t_cq * 1e12})
+    out.update(cost)
+    out["cost_total_s"] = sum(cost.values())
+    return out, rows
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
+    ap.add_argument("--rows", action="store_true", help="also print every channel of the sweep")
+    ap.add_argument("--plot", default=None, help="at tt: the phase noise by source's PNG")
     a = ap.parse_args(argv)
     try:
-        if a.corner:
+        if a.corner and not os.environ.get("SIGNOFF_CORNER"):
             spicelib.corner(a.corner)
             os.environ["POISE_CORNER"] = a.corner
         rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / spicelib.corner_name())
-        for k, val in bench_blocks(rundir).items():
+        figs, rows = bench_blocks(rundir, a.plot)
+        if a.rows:
+            for r in rows:
+                print(f"# {r['kind']:7s} N {r['word']:.4f} band {r['band']:2d} code {r['code']:2d} "
+                      f"VCTRL {r['vc']:.3f} Kvco {r['kv'] / 1e6:6.1f} MHz/V fc {r['fc'] / 1e6:.3f} MHz "
+                      f"pm {r['pm']:.2f} (bare {r['pm_bare']:.2f})")
+        for k, val in figs.items():
             print(f"{k} = {val:.6g}")
     except (SpiceError, ValueError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)

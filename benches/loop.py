@@ -212,34 +212,10 @@ def measure_lock(cfg, w, wall):
 
 
 def probe_filter(rundir):
-    """The filter's R1, C1, C2, R3, C3 at the corner, from DC and AC probes of spice/lf.sp's devices."""
-    body = """lf probe
-vr1 a 0 1
-xr1 a 0 0 rppd w=1u l=42.6u b=0
-vr3 b 0 1
-xr3 b 0 0 rppd w=0.5u l=165u b=0
-vc1 c 0 dc 0 ac 1
-xc1 c 0 cap_cmim w=81.6u l=81.6u m=4
-vc2 d 0 dc 0 ac 1
-xc2 d 0 cap_cmim w=25.8u l=25.8u
-vc3 e 0 dc 0 ac 1
-xc3 e 0 cap_cmim w=9.1u l=9.1u
-.control
-op
-let r1 = -1/vr1#branch
-let r3 = -1/vr3#branch
-print r1 r3
-ac lin 1 1e6 1e6
-let c1 = -imag(vc1#branch)/(2*pi*1e6)
-let c2 = -imag(vc2#branch)/(2*pi*1e6)
-let c3 = -imag(vc3#branch)/(2*pi*1e6)
-print c1 c2 c3
-.endc
-.end
-"""
-    text = "lf probe\n" + spicelib.header() + body.split("\n", 1)[1]
-    figs, _ = spicelib.run(text, Path(rundir) / "lf_probe", "lf_probe")
-    return {k: abs(figs[k]) for k in ("r1", "c1", "c2", "r3", "c3")}
+    """The filter's R1, C1, C2, R3, C3 at the corner, its devices as spice/lf.sp instantiates them
+    (benches/blocks.py reads and probes them)."""
+    import blocks
+    return blocks.probe_devices(blocks.lf_devices(spicelib.cells()), Path(rundir) / "lf_probe")
 
 
 def probe_pump(rundir, vcp, code=32):
@@ -317,9 +293,13 @@ PREROLL = 3                # division cycles at P = 15 after the release (mash11
 REF_LEAD = 1e-9            # the start's phase error: REF this much early
 T_SETTLE = 1.5e-6
 T_WINDOW = 2e-6
-T_AFTER_STEP = 1.5e-6
+T_AFTER_STEP = 1.0e-6      # the step's response has settled within 0.7 us (fc 1.9 MHz)
 FREQ_SPAN = 10             # division cycles a frequency point of the word step's response
 MAX_STEP = 100e-12         # the detector's and pump's edges set the step, not the VCO
+# reltol 3e-3 takes a quarter off the run's CPU and moves CLK_DIV edges by up to 5 ps against
+# 1e-3 (0.3 us of the ff_cold deck, doc/design-notes.md); a larger MAX_STEP lets shim reversals
+# grow to 240 ps
+RELTOL = 3e-3
 # A rejected time step leaves the co-simulation up to one step ahead, so an input event (a VCO
 # edge into the behavioural divider) may land up to MAX_STEP late: one CLK_DIV edge moved by
 # that much, once. The run allows such reversals up to MAX_STEP and prints their count and size.
@@ -527,7 +507,7 @@ def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
     # operating point with the filter at the table's VCTRL: bias, servos and replica start settled
     L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:.6g}" for n in
                                ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))
-    L += [BIAS_NODESET, ".option method=trap", ".control", f"save {save}",
+    L += [BIAS_NODESET, f".option method=trap reltol={RELTOL:g}", ".control", f"save {save}",
           f"tran {MAX_STEP:g} {cfg['tstop']:.6e} 0 {MAX_STEP:g}",
           "set filetype=binary", "write settle.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"

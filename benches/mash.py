@@ -60,9 +60,17 @@ SINE_WORDS = {                      # name: (mid, amplitude, period in edges)
 }
 
 
+def finite(x):
+    """The sequence as floats; NaN or inf anywhere fails (max() would quietly drop a NaN)."""
+    x = np.asarray(x, np.float64)
+    if x.size == 0 or not np.all(np.isfinite(x)):
+        raise ValueError("the sequence is empty or holds NaN or inf")
+    return x
+
+
 def averaged_periodogram(x, nseg=NSEG):
     """Welch average: Hann segments of nseg, 50 % overlap, mean removed; bins 1..nseg/2-1."""
-    x = np.asarray(x, np.float64)
+    x = finite(x)
     step = nseg // 2
     count = (x.size - nseg) // step + 1
     if count < 1:
@@ -90,11 +98,13 @@ def peak_db(x, nseg=NSEG):
 
 
 def mean_err_pct(e, m=M):
+    e = finite(e)
     half = (m - 1) / 2
     return float(abs(np.mean(e) - half) / half * 100)
 
 
 def var_err_pct(e, m=M):
+    e = finite(e)
     v0 = (float(m) ** 2 - 1) / 12
     return float(abs(np.var(e) - v0) / v0 * 100)
 

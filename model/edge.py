@@ -172,10 +172,11 @@ def _crossing(z, w, lam, beta, i, h, need, table, f0, kvco, v0, ftab_v, ftab_f, 
 
 
 @njit
-def _run(t_ref, P, z0, theta0, lam, w, beta, iup, idn, i_leak, t_rst, t_lat,
-         table, f0, kvco, v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, gl_x, gl_w,
+def _run(t_ref, P, z0, theta0, lam, w, beta, iup_k, idn_k, i_leak, t_rst, t_lat,
+         table, f0, kvco, v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, cp_scale, gl_x, gl_w,
          vctrl_out, theta_out, t_div_out):
-    """Runs until every reference edge is used or P runs out. Returns (reference edges, divider edges) done."""
+    """Runs until every reference edge is used or P runs out. Returns (reference edges, divider edges) done.
+    iup_k, idn_k, cp_scale: the pump in force after reference edge k (the trim code may change)."""
     INF = 1e300
     z = z0.copy()
     theta = theta0
@@ -195,6 +196,9 @@ def _run(t_ref, P, z0, theta0, lam, w, beta, iup, idn, i_leak, t_rst, t_lat,
     t_reset = INF
     i_corr = 0.0
     while k < n_ref:
+        kc = k - 1 if k > 0 else 0
+        iup = iup_k[kc]
+        idn = idn_k[kc]
         t_next = min(t_ref[k], t_reset, pend[ph])
         i = iup * up - idn * dn - i_leak + i_corr
         h = t_next - t
@@ -246,7 +250,7 @@ def _run(t_ref, P, z0, theta0, lam, w, beta, iup, idn, i_leak, t_rst, t_lat,
             dq = 0.0
             if cp_tab:
                 q_ideal = iup * (t - t_up + t_rst) - idn * (t - t_dn + t_rst)
-                dq = np.interp(t_dn - t_up, cp_dt, cp_q) - q_ideal
+                dq = cp_scale[kc] * np.interp(t_dn - t_up, cp_dt, cp_q) - q_ideal
             if t_rst > 0.0:
                 t_reset = t + t_rst
                 i_corr = dq / t_rst
@@ -258,13 +262,21 @@ def _run(t_ref, P, z0, theta0, lam, w, beta, iup, idn, i_leak, t_rst, t_lat,
     return k, nd
 
 
-def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0):
+def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps=None):
     """Run the loop over n_ref reference cycles with divide ratios P[n] (integer array).
 
     v_init: filter voltage at t = 0 (every capacitor); default where f = mean(P) Fref.
     phase0: the first divider edge's lateness at the detector against the first reference edge, s.
     ref_offset: per-edge reference displacement, s (a phase step, jitter, ...).
+    icp_steps: the pump current in force after each reference edge, A (a re-trim along a ramp);
+    loop.icp throughout by default. The mismatch and the measured curve scale with it.
     """
+    if not (np.isfinite(loop.icp) and loop.icp > 0):
+        raise ValueError(f"Icp = {loop.icp!r}: the pump must source on UP")
+    if loop.f_table is None and not (np.isfinite(loop.kvco) and loop.kvco > 0):
+        raise ValueError(f"Kvco = {loop.kvco!r}: the oscillator must speed up with VCTRL")
+    if loop.f_table is not None and np.any(np.diff(loop.f_table[1]) <= 0):
+        raise ValueError("the oscillator's table must rise with VCTRL")
     P = np.ascontiguousarray(P, dtype=np.float64)
     tref = 1.0 / loop.fref
     t_ref = (np.arange(n_ref) + 1.0) * tref
@@ -278,8 +290,15 @@ def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0):
     w = V[2].copy()
     beta = Vinv[:, 1] / loop.filt.C2
     z0 = Vinv @ np.full(3, float(v_init))
-    iup = loop.icp * (1 + loop.mismatch / 2)
-    idn = loop.icp * (1 - loop.mismatch / 2)
+    if icp_steps is None:
+        icp_k = np.full(n_ref, float(loop.icp))
+    else:
+        icp_k = np.asarray(icp_steps, dtype=float)
+        if icp_k.shape != (n_ref,) or not np.all(np.isfinite(icp_k)) or np.any(icp_k <= 0):
+            raise ValueError("icp_steps needs one positive, finite current for each reference edge")
+    iup = icp_k * (1 + loop.mismatch / 2)
+    idn = icp_k * (1 - loop.mismatch / 2)
+    cp_scale = icp_k / loop.icp
     table = loop.f_table is not None
     ftab_v = np.asarray(loop.f_table[0] if table else [0.0, 1.0], dtype=float)
     ftab_f = np.asarray(loop.f_table[1] if table else [0.0, 1.0], dtype=float)
@@ -290,7 +309,7 @@ def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0):
     theta = np.full(n_ref, np.nan)
     t_div = np.full(P.size, np.nan)
     k, nd = _run(t_ref, P, z0, theta0, lam, w, beta, iup, idn, loop.i_leak, loop.t_rst, loop.t_lat,
-                 table, loop.f0, loop.kvco, loop.v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, GL_X, GL_W,
+                 table, loop.f0, loop.kvco, loop.v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, cp_scale, GL_X, GL_W,
                  vctrl, theta, t_div)
     if k < n_ref:
         raise ValueError(f"P ran out after {k} of {n_ref} reference cycles")

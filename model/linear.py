@@ -10,9 +10,12 @@ Phases are in radians at the detector, frequencies in Hz, times in seconds.
         b1 = ( R1 C1 (C2 + C3) + R3 C3 (C1 + C2) ) / Ct
         b2 = R1 C1 C2 R3 C3 / Ct
 
-    Open loop:   G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s Td)
-                      = Icp Kvco Z(s) / (N s) * exp(-s Td)           (Kvco in Hz/V)
+    Open loop:   G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * V(s) * exp(-s Td)
+                      = Icp Kvco Z(s) V(s) / (N s) * exp(-s Td)      (Kvco in Hz/V)
                  Td = Ts + Tlat, Ts = Tref / 2 (sampling), Tlat = divider and retiming latency.
+                 V(s) = prod(1 - s / z) / prod(1 - s / p): the v2i's measured transfer ITUNE / VCTRL
+                 fitted, unity at DC (1 without a fit).
+                 The gain is signed: Icp, Kvco and N must be positive, or the loop is not one.
 
     fc: |G(j 2 pi fc)| = 1 (root search on log|G|, which falls monotonically);
     pm = 180 deg + angle G(j 2 pi fc), the angle summed factor by factor (never wrapped).
@@ -96,44 +99,82 @@ def z_network(s, R1, C1, C2, R3, C3):
     return z_vcp / (1 + s * R3 * C3)
 
 
+def check_gain(icp, kvco, n):
+    """The loop's sign: a non-positive or non-finite Icp, Kvco or N is a broken loop, not a figure."""
+    for name, x in (("Icp", icp), ("Kvco", kvco), ("N", n)):
+        if not (np.isfinite(x) and x > 0):
+            raise ValueError(f"{name} = {x!r}: the loop gain needs a positive, finite {name}")
+
+
+def v2i_response(s, v2i=None):
+    """V(s) = prod(1 - s / z) / prod(1 - s / p), unity at DC; v2i = (zeros, poles) in rad/s,
+    complex ones in conjugate pairs, poles in the left half-plane. None: V = 1."""
+    s = np.asarray(s, dtype=complex)
+    if v2i is None:
+        return np.ones_like(s)
+    zeros, poles = (np.atleast_1d(np.asarray(x, dtype=complex)) for x in v2i)
+    if np.any(poles.real >= 0) or np.any(zeros == 0) or not np.all(np.isfinite(np.r_[zeros, poles])):
+        raise ValueError(f"v2i zeros {zeros} and poles {poles}: poles must be in the left half-plane")
+    num = np.prod(1 - s[..., None] / zeros, axis=-1) if zeros.size else 1.0
+    return num / np.prod(1 - s[..., None] / poles, axis=-1)
+
+
+def _v2i_phase(w, v2i):
+    """Angle of V(j w), rad, factor by factor (each factor's angle is continuous in w)."""
+    zeros, poles = (np.atleast_1d(np.asarray(x, dtype=complex)) for x in v2i)
+    jw = 1j * np.asarray(w, dtype=float)[..., None]
+    out = -np.angle(1 - jw / poles).sum(-1)
+    if zeros.size:
+        out = out + np.angle(1 - jw / zeros).sum(-1)
+    return out
+
+
 def delay(t_sample=T_SAMPLE, t_latency=T_LATENCY):
     """Td = sampling delay + divider and retiming latency, s."""
     return t_sample + t_latency
 
 
-def open_loop(s, icp, kvco, n, filt, td=delay()):
-    """G(s) = Icp Kvco Z(s) / (N s) exp(-s Td); Kvco in Hz/V."""
-    return icp / (2 * np.pi) * filt.z(s) * (2 * np.pi * kvco) / (n * s) * np.exp(-s * td)
+def open_loop(s, icp, kvco, n, filt, td=delay(), v2i=None):
+    """G(s) = Icp Kvco Z(s) V(s) / (N s) exp(-s Td); Kvco in Hz/V, v2i = (zeros, poles) of V(s)."""
+    check_gain(icp, kvco, n)
+    return icp / (2 * np.pi) * filt.z(s) * (2 * np.pi * kvco) / (n * s) * v2i_response(s, v2i) \
+        * np.exp(-s * td)
 
 
-def open_loop_phase_deg(f, filt, td=delay()):
+def open_loop_phase_deg(f, filt, td=delay(), v2i=None):
     """Angle of G(j 2 pi f), deg, summed over its factors so that it never wraps."""
     w = 2 * np.pi * np.asarray(f, dtype=float)
     zeros, poles = filt.zeros_poles()
     jw = 1j * w[..., None]
     phase = (np.angle(jw - zeros).sum(-1) if len(zeros) else 0.0) \
         - np.angle(jw - poles).sum(-1) - np.pi / 2 - w * td          # -pi/2: the VCO's 1/s
+    if v2i is not None:
+        phase = phase + _v2i_phase(w, v2i)
     return np.degrees(phase)
 
 
-def crossover(icp, kvco, n, filt, td=delay(), f_lo=1e3, f_hi=1e10):
+def crossover(icp, kvco, n, filt, td=delay(), f_lo=1e3, f_hi=1e10, v2i=None):
     """(fc, pm): unity-gain frequency of |G| (Hz) and phase margin there (deg)."""
+    check_gain(icp, kvco, n)
+
     def log_gain(logf):
         f = np.exp(logf)
-        return np.log(abs(open_loop(2j * np.pi * f, icp, kvco, n, filt, td)))
+        return np.log(abs(open_loop(2j * np.pi * f, icp, kvco, n, filt, td, v2i)))
     logfc = optimize.brentq(log_gain, np.log(f_lo), np.log(f_hi), xtol=1e-14, rtol=1e-14)
     fc = float(np.exp(logfc))
-    pm = 180.0 + float(open_loop_phase_deg(fc, filt, td))
+    pm = 180.0 + float(open_loop_phase_deg(fc, filt, td, v2i))
     return fc, pm
 
 
-def fc_pm(icp, kvco, n, r1, c1, c2, r3, c3, t_sample=T_SAMPLE, t_latency=T_LATENCY):
+def fc_pm(icp, kvco, n, r1, c1, c2, r3, c3, t_sample=T_SAMPLE, t_latency=T_LATENCY, v2i=None):
     """(fc, pm) from plain numbers (the blocks bench's filter probe gives r1 c1 c2 r3 c3)."""
-    return crossover(icp, kvco, n, LoopFilter(r1, c1, c2, r3, c3), delay(t_sample, t_latency))
+    return crossover(icp, kvco, n, LoopFilter(r1, c1, c2, r3, c3), delay(t_sample, t_latency),
+                     v2i=v2i)
 
 
 def icp_for_fc(fc_target, kvco, n, filt):
     """Pump current that puts the unity gain at fc_target: |G| = 1 there, Icp = N 2 pi fc / (Kvco |Z(j 2 pi fc)|)."""
+    check_gain(1.0, kvco, n)
     s = 2j * np.pi * fc_target
     return float(n * 2 * np.pi * fc_target / (kvco * abs(filt.z(s))))
 
@@ -173,6 +214,7 @@ def closed_loop(icp, kvco, n, filt, t_sample=T_SAMPLE, t_latency=T_LATENCY,
                        VCO frequency over N x Fref for a word step.
     output="ref_freq": VCO frequency over N x reference frequency, Gf / (1 + G).
     """
+    check_gain(icp, kvco, n)
     gn, gd = _open_loop_tf(icp, kvco, n, filt, w0)
     sn, sd = pade(t_sample * w0, order) if t_sample > 0 else ([1.0], [1.0])
     ln, ld = pade(t_latency * w0, order) if t_latency > 0 else ([1.0], [1.0])

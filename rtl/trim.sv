@@ -17,21 +17,22 @@ module trim (
     output logic [5:0]  icp
 );
 
-    // fc = 1.9 MHz with R1 = 11 kohm, a 1 uA code and a 0.3 V segment: 1778.13 N / dc, times 16
-    localparam logic [14:0] K_TRIM = 15'd28450;
+    // fc = 1.9 MHz with R1 = 11 kohm, 0.833 uA of charge per phase error a code and a 0.3 V
+    // segment: 2133.75 N / dc, times 16
+    localparam logic [15:0] K_TRIM = 16'd34140;
 
     typedef enum logic [2:0] {IDLE, PRODUCT, NUMERATOR, DIVIDE, CLAMP} phase_t;
 
     phase_t      phase;
     logic [15:0] word_reg, dc_reg, upper;
-    logic [30:0] product;
-    logic [31:0] numerator;
+    logic [31:0] product;
+    logic [32:0] numerator;
     logic [15:0] remainder;
     logic [16:0] trial;
     logic [15:0] quotient;
     logic [3:0]  bit_index;
 
-    assign numerator = {1'b0, product} + {1'b0, dc_reg, 15'b0};
+    assign numerator = {1'b0, product} + {2'b0, dc_reg, 15'b0};
     assign trial     = {remainder, upper[bit_index]} - {1'b0, dc_reg};
     assign busy      = (phase != IDLE);
 
@@ -59,7 +60,7 @@ module trim (
                 end
 
                 PRODUCT: begin
-                    product <= 31'(K_TRIM) * 31'(word_reg);
+                    product <= 32'(K_TRIM) * 32'(word_reg);
                     phase   <= NUMERATOR;
                 end
 

@@ -277,6 +277,37 @@ def test_measure_known_mean_and_variance():
     assert abs(bench.mean_err_pct(e + (M - 1) / 200) - 1.0) < 1e-6   # mean off by 1 %
 
 
+def test_measure_variance_off_by_one_percent_and_by_two():
+    e = np.arange(M, dtype=float)
+    mid = (M - 1) / 2
+    for factor, expect in ((1.01, 1.0), (2.0, 100.0), (0.5, 50.0)):
+        scaled = mid + (e - mid) * np.sqrt(factor)
+        assert abs(bench.var_err_pct(scaled) - expect) < 1e-3 * max(expect, 1), factor
+
+
+def test_measure_notched_spectrum_is_not_flat():
+    """White noise with a band taken out: the dip alone must read as a departure of many dB."""
+    rng = np.random.default_rng(3)
+    x = rng.random(1 << 18)
+    spec = np.fft.rfft(x)
+    spec[len(spec) // 4:len(spec) // 4 + len(spec) // 16] = 0
+    notched = np.fft.irfft(spec, n=x.size)
+    assert bench.flat_db(x) < 1.0
+    assert bench.flat_db(notched) > 10.0
+
+
+def test_measure_nan_or_inf_fails():
+    e = np.arange(M, dtype=float)
+    for bad in (np.nan, np.inf):
+        e2 = e.copy()
+        e2[5] = bad
+        for fn in (bench.mean_err_pct, bench.var_err_pct, bench.flat_db, bench.peak_db):
+            with pytest.raises(ValueError):
+                fn(e2)
+    with pytest.raises(ValueError):
+        bench.mean_err_pct([])
+
+
 # ---------------------------------------------------------------- co-simulation
 
 def test_cosim_demo_matches_model(tmp_path):

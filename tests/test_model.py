@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import linear as L          # noqa: E402
 from model import edge as E            # noqa: E402
+from model import control as C         # noqa: E402
 
 KVCO = 300e6
 N = 8
@@ -155,3 +156,182 @@ def test_word_step_settles_to_new_ratio():
     t, y = E.freq_step_response(lp, P, n_step, 8.0, 8.5, n_ref, cycles=2)
     assert abs(y[-1] - 1) < 1e-4
     assert 1.05 < y.max() < 1.3                       # the loop's peaking, about 14 %
+
+
+# ---------------------------------------------------------------- the loop gain's sign (L11)
+
+@pytest.mark.parametrize("icp,kvco", [(-ICP, KVCO), (ICP, -KVCO), (0.0, KVCO), (ICP, 0.0),
+                                      (float("nan"), KVCO), (ICP, float("inf"))])
+def test_fc_and_pm_refuse_a_non_positive_gain(icp, kvco):
+    f = FILT
+    with pytest.raises(ValueError):
+        L.crossover(icp, kvco, N, f)
+    with pytest.raises(ValueError):
+        L.fc_pm(icp, kvco, N, f.R1, f.C1, f.C2, f.R3, f.C3)
+    with pytest.raises(ValueError):
+        L.closed_loop(icp, kvco, N, f)
+
+
+def test_swapped_pump_or_oscillator_fails_the_edge_model():
+    with pytest.raises(ValueError):
+        E.simulate(E.EdgeLoop(filt=FILT, icp=-ICP), np.full(200, N), 100)
+    with pytest.raises(ValueError):
+        E.simulate(E.EdgeLoop(filt=FILT, icp=ICP, kvco=-KVCO), np.full(200, N), 100)
+    v = np.linspace(0, 1.2, 5)
+    with pytest.raises(ValueError):
+        E.simulate(E.EdgeLoop(filt=FILT, icp=ICP, f_table=(v, 900e6 - 300e6 * v)), np.full(200, N), 100)
+
+
+# ---------------------------------------------------------------- the v2i's transfer in G(s)
+
+def test_v2i_response_pole_and_zero():
+    p = -2 * np.pi * 10e6
+    one = ([], [p])
+    assert abs(L.v2i_response(0.0, one) - 1) < 1e-12
+    h = L.v2i_response(2j * np.pi * 10e6, one)
+    assert abs(abs(h) - 1 / sqrt(2)) < 1e-12 and abs(np.degrees(np.angle(h)) + 45) < 1e-9
+    lead = ([-2 * np.pi * 10e6], [-2 * np.pi * 100e6])
+    assert np.angle(L.v2i_response(2j * np.pi * 10e6, lead)) > 0
+    with pytest.raises(ValueError):
+        L.v2i_response(1j, ([], [2 * np.pi * 1e6]))
+
+
+def test_v2i_pole_costs_its_angle_at_fc():
+    fc0, pm0 = L.crossover(ICP, KVCO, N, FILT)
+    fp = 20e6
+    fc1, pm1 = L.crossover(ICP, KVCO, N, FILT, v2i=([], [-2 * np.pi * fp]))
+    assert abs(fc1 / fc0 - 1) < 0.02
+    assert abs((pm0 - pm1) - degrees(atan(fc1 / fp))) < 0.3
+    # a pair of complex poles: the phase stays continuous and matches the angle of G itself
+    pair = ([], [-2 * np.pi * (30e6 + 60e6j), -2 * np.pi * (30e6 - 60e6j)])
+    f = np.logspace(5, 7.5, 50)
+    g = L.open_loop(2j * np.pi * f, ICP, KVCO, N, FILT, L.delay(), pair)
+    ph = L.open_loop_phase_deg(f, FILT, L.delay(), pair)
+    ph_g = np.degrees(np.unwrap(np.angle(g)))
+    turns = 360 * np.round((ph_g[0] - ph[0]) / 360)
+    assert np.max(np.abs(ph_g - turns - ph)) < 1e-6
+
+
+# ---------------------------------------------------------------- the pump code along a ramp
+
+def test_icp_steps_equal_a_loop_of_that_current():
+    P = np.full(700, N)
+    a = E.simulate(loop(), P, 600, phase0=300e-12, icp_steps=np.full(600, 2 * ICP))
+    lp2 = E.EdgeLoop(filt=FILT, icp=2 * ICP, kvco=KVCO, f0=800e6, v0=0.6)
+    b = E.simulate(lp2, P, 600, phase0=300e-12)
+    assert np.max(np.abs(a.t_div[:590] - b.t_div[:590])) < 1e-15
+    c = E.simulate(loop(), P, 600, phase0=300e-12)
+    assert np.max(np.abs(a.t_div[:590] - c.t_div[:590])) > 1e-13
+    for bad in (np.full(599, ICP), np.r_[np.full(599, ICP), -ICP], np.r_[np.full(599, ICP), np.nan]):
+        with pytest.raises(ValueError):
+            E.simulate(loop(), P, 600, icp_steps=bad)
+
+
+def test_icp_step_takes_effect_after_its_edge():
+    P = np.full(700, N)
+    steps = np.full(600, ICP)
+    steps[300:] = 1.5 * ICP
+    a = E.simulate(loop(), P, 600, phase0=300e-12, icp_steps=steps)
+    b = E.simulate(loop(), P, 600, phase0=300e-12)
+    assert np.array_equal(a.vctrl[:301], b.vctrl[:301])
+    assert not np.array_equal(a.vctrl[:303], b.vctrl[:303])
+
+
+# ---------------------------------------------------------------- calibration, band choice, trim, ramp
+
+def test_count_known_answer():
+    assert C.count(800e6) == 546                      # 800 MHz / 15 over 10.24 us = 546.1
+    assert C.count(800e6, C.RECOUNT_CYCLES) == 4369
+    assert C.count(70e9) == C.CAL_MAX
+    for bad in (0.0, -1e6, float("nan")):
+        with pytest.raises(ValueError):
+            C.count(bad)
+
+
+def bands(*rows):
+    return {b: tuple(C.count(x * 1e6) for x in f) for b, f in rows}
+
+
+def test_choose_band_nearest_vm_in_either_order():
+    rows = [(3, (700, 800, 920)), (4, (760, 860, 990))]
+    for order in (rows, rows[::-1]):
+        counts = bands(*order)
+        assert C.choose_band(counts, 8.5) == 4          # 850 MHz: nearer 860 than 800
+        assert C.choose_band(counts, 7.9) == 3          # 790 MHz: both hold it, nearer 800
+    counts = bands(*rows)
+    with pytest.raises(ValueError):
+        C.choose_band(counts, 9.8)                      # above 0.97 x 990
+    with pytest.raises(ValueError):
+        C.choose_band(counts, 7.1)                      # below 1.03 x 700
+    # a tie keeps the lower band; a band at the divider's top ends the scan
+    tie = {5: (500, 600, 700), 6: (500, 600, 700)}
+    assert C.choose_band(tie, 8.2) == 5
+    top = {5: (C.TOP_COUNT, 1000, 1100), 6: (500, 560, 650)}
+    with pytest.raises(ValueError):
+        C.choose_band(top, 8.3)
+
+
+def test_holds_is_the_rtl_integer_test():
+    row = bands((0, (700, 800, 920)))[0]                # counts 477, 546, 628
+    assert C.holds(row, 7.3) and C.holds(row, 8.0)
+    assert not C.holds(row, 7.1)                        # 710 MHz < 1.03 x 700
+    assert not C.holds(row, 9.0)                        # 900 MHz > 0.97 x 920
+    t = C.target(7.37)
+    assert C.holds(row, 7.37) == (1545 * row[0] <= 100 * t)
+    assert C.in_band(row, 8.0, 7.3) and not C.in_band(row, 8.0, 9.0)
+    assert C.segment(row, 7.5) == 0 and C.segment(row, 8.5) == 1
+
+
+def test_trim_code_worked_example_and_formula():
+    # the design document's example: N = 8.0 and dc = 1078 give 16 (2133.75 x 8 / 1078 = 15.83)
+    assert C.trim_code(8.0, 1078) == 16
+    for n, dc in ((7.0, 600), (8.73, 900), (10.0, 700), (9.5, 1500)):
+        assert abs(C.trim_code(n, dc) - 2133.75 * n / dc) <= 0.5 + 1e-3
+    # Kvco 500 MHz/V over 0.3 V at vdd 1.2: Icp = 2 pi 1.9 MHz N / (11 k Kvco) in 0.833 uA codes
+    dc = C.count(930e6, C.RECOUNT_CYCLES) - C.count(780e6, C.RECOUNT_CYCLES)
+    assert abs(C.trim_code(8.5, dc) - 2 * np.pi * 1.9e6 * 8.5 / (11e3 * 500e6) / (1e-6 / 1.2)) <= 0.6
+    assert C.trim_code(8.0, 0) == 63 and C.trim_code(8.0, 10) == 63 and C.trim_code(7.0, 60000) == 1
+    with pytest.raises(ValueError):
+        C.trim_code(8.0, -5)
+
+
+def test_count_difference_recount_or_table():
+    f_row = (780e6, 930e6, 1080e6)
+    row = C.calibrate({0: f_row})[0]
+    rec = C.recount(f_row, row, 8.5)                    # 850 MHz: the lower half
+    assert rec[0] == 0
+    assert C.count_difference(row, rec, 8.6) == rec[2] - rec[1]
+    assert C.count_difference(row, rec, 9.8) == 8 * (row[2] - row[1])
+    assert C.count_difference(row, None, 8.6) == 8 * (row[1] - row[0])
+    assert C.count_difference((500, 400, 300), None, 8.0) == 0
+
+
+@pytest.mark.parametrize("w_old,w_new", [(7.75, 8.525), (8.525, 7.75), (8.5, 9.35), (9.35, 8.5),
+                                         (9.1, 10.0), (10.0, 9.1)])
+def test_ramp_steps_legs_and_never_f_zero(w_old, w_new):
+    steps = C.ramp(w_old, w_new)
+    assert all(f != 0 for _, f, _ in steps)
+    words = np.array([n * 2**20 + f for n, f, _ in steps])
+    end = C.word_bits(w_new)
+    assert words[-1] == end + (1 if end % 2**20 == 0 else 0)
+    d = np.diff(np.r_[C.word_bits(w_old), words])
+    assert np.all(np.abs(d) <= C.RAMP_RATE + 1) and np.all(d * np.sign(w_new - w_old) >= -1)
+    legs = C.ramp_legs(w_old, w_new)
+    starts = np.r_[C.word_bits(w_old), legs[:-1]]
+    assert np.all(np.abs(np.array(legs) - starts) <= 0.0298 * starts) and legs[-1] == end
+    assert len(legs) == 4                               # 10 % in legs of 2.98 %
+    rests = sum(1 for k in range(1, len(steps)) if words[k] == words[k - 1])
+    assert rests == C.LEG_PAUSE * (len(legs) - 1)
+    assert 150 < len(steps) < 300                       # about 2 us at RATE 4096
+
+
+def test_ramp_codes_change_after_each_leg():
+    f_row = (780e6, 930e6, 1080e6)
+    row = C.calibrate({0: f_row})[0]
+    rec = C.recount(f_row, row, 8.0)
+    steps = C.ramp(8.0, 8.8)
+    codes = C.ramp_codes(steps, 8.0, lambda w: C.count_difference(row, rec, w))
+    assert codes[0] == (0, C.trim_code(8.0, C.count_difference(row, rec, 8.0)))
+    assert codes[-1][1] == C.trim_code(8.8, C.count_difference(row, rec, 8.8))
+    ends = [k + 1 for k in range(len(steps)) if k + 1 == len(steps) or steps[k + 1][2] != steps[k][2]]
+    assert [k for k, _ in codes[1:]] == [e + C.ACK_DELAY + C.RETRIM_DELAY for e in ends]

@@ -1,0 +1,260 @@
+"""Known-answer tests of the blocks bench's measurement and model code (benches/blocks.py)."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import blocks                           # noqa: E402
+from spicelib import SpiceError         # noqa: E402
+from model import control as C          # noqa: E402
+from model import linear as L           # noqa: E402
+
+LF = """* filter
+.subckt lf VCP VCTRL VSS
+XR1 VCP nz VSS rppd w=1u l=42.6u b=0 $ R1
+XC1 nz VSS cap_cmim w=81.6u l=81.6u m=4 $ C1
+XC2 VCP VSS cap_cmim w=25.8u l=25.8u $ C2
+XR3 VCP VCTRL VSS rppd w=0.5u l=165u b=0 $ R3
+XC3 VCTRL VSS cap_cmim w=9.1u l=9.1u $ C3
+.ends lf
+"""
+
+
+# ---------------------------------------------------------------- the filter as instantiated
+
+def test_lf_devices_by_topology_in_any_order():
+    roles = blocks.lf_devices(LF)
+    assert roles["R1"] == [("rppd", "w=1u l=42.6u b=0")]
+    assert roles["C1"] == [("cap_cmim", "w=81.6u l=81.6u m=4")]
+    assert roles["R3"] == [("rppd", "w=0.5u l=165u b=0")]
+    lines = LF.splitlines()
+    shuffled = "\n".join(lines[:2] + lines[2:7][::-1] + lines[7:])
+    assert blocks.lf_devices(shuffled) == roles
+    two_c2 = LF.replace("XC3 VCTRL", "XC2B VCP VSS cap_cmim w=5u l=5u\nXC3 VCTRL")
+    assert len(blocks.lf_devices(two_c2)["C2"]) == 2
+
+
+@pytest.mark.parametrize("edit", [
+    ("XC3 VCTRL VSS cap_cmim w=9.1u l=9.1u $ C3\n", ""),                  # no C3
+    ("XC2 VCP VSS", "XC2 VCP nx"),                                         # a capacitor in series
+    (".subckt lf VCP VCTRL VSS", ".subckt lf VCTRL VCP VSS"),              # ports swapped
+    ("XC1 nz VSS", "XC1 ny VSS"),                                          # C1 not on R1's node
+    ("XR3 VCP VCTRL VSS rppd", "XR3 VCP VCTRL VSS nokit_res"),             # an unknown device
+])
+def test_lf_devices_refuses_a_garbled_filter(edit):
+    with pytest.raises(SpiceError):
+        blocks.lf_devices(LF.replace(*edit))
+
+
+def test_read_wrdata_columns_and_nan(tmp_path):
+    f = np.array([1e5, 1e6])
+    a = np.column_stack([f, [1, 2], [3, 4], f, [5, 6], [7, 8]])
+    p = tmp_path / "ac.txt"
+    np.savetxt(p, a)
+    ff, (x, y) = blocks.read_wrdata(p, 2)
+    assert np.array_equal(ff, f) and np.array_equal(x, [1 + 3j, 2 + 4j]) and np.array_equal(y, [5 + 7j, 6 + 8j])
+    with pytest.raises(SpiceError):
+        blocks.read_wrdata(p, 3)
+    a[1, 4] = np.nan
+    np.savetxt(p, a)
+    with pytest.raises(SpiceError):
+        blocks.read_wrdata(p, 2)
+
+
+def test_neighbour_caps_known_admittance():
+    f = np.logspace(5, 8, 61)
+    c, g = blocks.neighbour_caps(f, 2e-6 + 2j * np.pi * f * 110e-15)
+    assert abs(c / 110e-15 - 1) < 1e-9 and abs(g / 2e-6 - 1) < 1e-9
+    with pytest.raises(ValueError):
+        blocks.neighbour_caps(f, np.ones_like(f), band=(1e9, 2e9))
+
+
+DEV = dict(r1=11e3, c1=40e-12, c2=1.0e-12, r3=84e3, c3=0.125e-12)
+
+
+def loaded_record(c2, c3, f=np.logspace(5, 8, 61)):
+    s = 2j * np.pi * f
+    flt = L.LoopFilter(DEV["r1"], DEV["c1"], c2, DEV["r3"], c3)
+    y1 = s * flt.C1 / (1 + s * flt.R1 * flt.C1)
+    y3 = s * flt.C3 / (1 + s * flt.R3 * flt.C3)
+    z_vcp = 1 / (y1 + s * flt.C2 + y3)
+    return f, z_vcp, flt.z(s)
+
+
+@pytest.mark.parametrize("c2,c3", [(1.15e-12, 0.15e-12), (1.3e-12, 0.14e-12)])
+def test_loaded_caps_reads_the_neighbours_back(c2, c3):
+    f, z_vcp, z_vctrl = loaded_record(c2, c3)
+    flt, err = blocks.loaded_caps(f, z_vcp, z_vctrl, DEV)
+    assert abs(flt.C2 / c2 - 1) < 1e-6 and abs(flt.C3 / c3 - 1) < 1e-6 and err < 1e-4
+    assert flt.R1 == DEV["r1"] and flt.R3 == DEV["r3"] and flt.C1 == DEV["c1"]
+    bad = z_vctrl.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        blocks.loaded_caps(f, z_vcp, bad, DEV)
+
+
+# ---------------------------------------------------------------- v2i and pump
+
+def test_v2i_fit_one_pole_and_lead():
+    f = np.logspace(5, np.log10(2e8), 67)
+    fp = 20e6
+    h = 3e-4 / (1 + 1j * f / fp)
+    (zeros, poles), lag, peak, err = blocks.v2i_fit(f, h)
+    assert abs(lag - math.degrees(math.atan(2.5 / 20))) < 0.05
+    assert peak < 0.01 and err < 1.0
+    assert abs(L._v2i_phase(2 * np.pi * 2.5e6, (zeros, poles)) + math.atan(2.5 / 20)) < math.radians(0.3)
+    fz = 15e6
+    h2 = (1 + 1j * f / fz) / (1 + 1j * f / 60e6) ** 2
+    (_, _), lag2, _, err2 = blocks.v2i_fit(f, h2)
+    assert lag2 < 0 and err2 < 2.0                     # a lead at 2.5 MHz reads as a negative lag
+    with pytest.raises(ValueError):
+        blocks.v2i_fit(f, -h)                           # ITUNE falling with VCTRL
+    h[3] = np.nan
+    with pytest.raises(ValueError):
+        blocks.v2i_fit(f, h)
+
+
+def test_charge_slope_known_sign_and_gain():
+    ph = np.array(blocks.PHASES[4:])
+    q = 28e-6 * ph + 5e-15
+    assert abs(blocks.charge_slope(ph, q) / 28e-6 - 1) < 1e-9
+    assert abs(blocks.charge_slope(ph[::-1], q[::-1]) / 28e-6 - 1) < 1e-9
+    with pytest.raises(ValueError):
+        blocks.charge_slope(ph, -q)                     # UP and DN swapped
+    with pytest.raises(ValueError):
+        blocks.charge_slope(ph, np.r_[q[:-1], np.nan])
+    with pytest.raises(ValueError):
+        blocks.charge_slope(np.zeros(4), q[:4])
+
+
+# ---------------------------------------------------------------- hop figures
+
+def test_settle_time_known_answer():
+    t = np.arange(0, 8e-6, 10e-9)
+    f = np.where(t < 3e-6, 880e6 * (1 - 500e-6), 880e6 * (1 + 50e-6))
+    assert abs(blocks.settle_time(t, f, 880e6, 1e-6) - 2e-6) < 10.1e-9
+    assert abs(blocks.settle_time(t, f, 880e6, 0.5e-6) - 2.5e-6) < 10.1e-9
+    assert blocks.settle_time(t, f * (1 + 200e-6), 880e6, 1e-6) == math.inf
+    assert blocks.settle_time(t, np.full_like(t, 880e6), 880e6, 1e-6) == 0.0
+    with pytest.raises(ValueError):
+        blocks.settle_time(t, np.r_[f[:-1], np.nan], 880e6, 1e-6)
+    with pytest.raises(ValueError):
+        blocks.settle_time(t, f, float("nan"), 1e-6)
+
+
+def test_overshoot_both_directions_and_orders():
+    t = np.arange(0, 5e-6, 10e-9)
+    up = 880e6 * (1 + 0.004 * np.exp(-((t - 3e-6) / 0.2e-6) ** 2))
+    assert abs(blocks.overshoot_pct(t, up, 800e6, 880e6, 1e-6) - 0.4) < 1e-3
+    assert blocks.overshoot_pct(t, up, 960e6, 880e6, 1e-6) == 0.0          # a change down: a rise is not overshoot
+    dn = 2 * 880e6 - up
+    assert abs(blocks.overshoot_pct(t, dn, 960e6, 880e6, 1e-6) - 0.4) < 1e-3
+    two = 880e6 * (1 + 0.002 * np.exp(-((t - 2e-6) / 0.1e-6) ** 2) + 0.006 * np.exp(-((t - 4e-6) / 0.1e-6) ** 2))
+    assert abs(blocks.overshoot_pct(t, two, 800e6, 880e6, 1e-6) - 0.6) < 1e-3
+    assert abs(blocks.overshoot_pct(t, two[::-1], 800e6, 880e6, 0.0) - 0.6) < 1e-3
+    with pytest.raises(ValueError):
+        blocks.overshoot_pct(t, np.r_[up[:-1], np.inf], 800e6, 880e6, 1e-6)
+
+
+def test_modulus_sequence_mean_and_ramp():
+    w = C.handed(C.word_bits(8.3))
+    P = blocks.modulus_sequence([w] * 4096)
+    assert abs(P.mean() - 8.3) < 1e-3 and P.min() >= 5 and P.max() <= 12
+    steps = C.ramp(7.9, 8.1)
+    P = blocks.modulus_sequence([C.handed(C.word_bits(7.9))] * 100 + [s[:2] for s in steps]
+                                + [C.handed(C.word_bits(8.1))] * 4000)
+    assert abs(P[-4000:].mean() - 8.1) < 2e-3 and abs(P[:90].mean() - 7.9) < 0.05
+
+
+# ---------------------------------------------------------------- the model on a synthetic corner
+
+VLIST = np.array([0.3, 0.45, 0.6, 0.75, 0.9, 1.0])
+
+
+def synthetic_loop(kv=600e6, f_vm=850e6):
+    curves = {b: f_vm * 1.07 ** (b - 4) + kv * (VLIST - 0.6) * 1.07 ** (b - 4) for b in range(2, 7)}
+    flt = L.LoopFilter(DEV["r1"], DEV["c1"], 1.12e-12, DEV["r3"], 0.15e-12)
+    loaded = dict(vctrl=[0.3, 0.6, 0.9], filter=[flt] * 3)
+    return blocks.Loop(VLIST, curves, DEV, loaded, None, 0.9e-6, 0.01, 1 / 850e6 + 200e-12)
+
+
+def test_oscillator_inverse_and_slope():
+    osc = blocks.Oscillator(VLIST, 850e6 + 600e6 * (VLIST - 0.6))
+    assert abs(osc.vctrl(880e6) - 0.65) < 1e-7
+    assert abs(osc.kvco(0.65) / 600e6 - 1) < 1e-9
+    with pytest.raises(ValueError):
+        osc.vctrl(2e9)
+    with pytest.raises(ValueError):
+        blocks.Oscillator(VLIST, 850e6 - 600e6 * (VLIST - 0.6))
+
+
+def test_channels_cover_both_ends_and_stay_in_guard():
+    m = synthetic_loop()
+    rows = blocks.channels(m.counts)
+    words = [w for w, _, k in rows if k == "start"]
+    assert words[0] == 7.0 and words[-1] == 10.0 and len(words) == 31
+    for w, b, _ in rows:
+        assert C.holds(m.counts[b], w)
+    for b in {b for _, b, _ in rows}:
+        reached = [w for w, bb, k in rows if bb == b and k == "reached"]
+        lo, hi = min(reached), max(reached)
+        assert lo == 7.0 or not C.holds(m.counts[b], lo - 2**-10)
+        assert hi == 10.0 or not C.holds(m.counts[b], hi + 2**-10)
+
+
+def test_sweep_figures_on_a_synthetic_corner():
+    m = synthetic_loop()
+    rows, worst = blocks.sweep(m)
+    fc = [r["fc"] for r in rows]
+    assert 1.2e6 < min(fc) <= max(fc) < 3e6
+    assert worst["pm"] == min(r["pm"] for r in rows) and 40 < worst["pm"] < 70
+    half = synthetic_loop()
+    half.kpd_unit /= 2
+    rows2, _ = blocks.sweep(half)
+    assert max(r["fc"] for r in rows2) < 0.75 * max(fc)
+
+
+def test_hop_settles_and_relock_from_vh_plus_recovers():
+    m = synthetic_loop()
+    cases = blocks.hop_cases(m.counts)
+    assert [c[0] for c in cases] == ["mid", "x8", "x9"]
+    label, w1, w2, b = cases[1]
+    assert w1 < 8.0 < w2 and abs(w2 / w1 - 1.1) < 1e-5
+    _, rec = m.acquire(w1, b)
+    s_up, o_up, codes = blocks.hop(m, w1, w2, b, rec)
+    s_dn, o_dn, _ = blocks.hop(m, w2, w1, b, rec)
+    assert 1.0 < s_up < 5.0 and 1.0 < s_dn < 5.0
+    assert 0.0 <= o_up < 1.0 and 0.0 <= o_dn < 1.0
+    assert codes[0] < codes[1]
+    rec_us, v_max, word = blocks.relock(m, b)
+    assert rec_us < 10.0 and v_max <= VLIST[-1] + 1e-9
+    # a pump at a tenth of its gain does not settle within the run
+    slow = synthetic_loop()
+    slow.kpd_unit /= 10
+    assert blocks.hop(slow, w1, w2, b, rec)[0] > 5.0
+
+
+def test_band_walk_stops_outside_the_channel_range(monkeypatch, tmp_path):
+    import vco
+    # band b spans 0.8..1.2 x (500 MHz x 1.12^b) over VL..VH: band 2 (502..753 MHz) still holds
+    # 700 MHz with the guard, band 1 (448..672) does not and ends the walk down; band 7 (884 MHz at
+    # VL) still holds 1000 MHz, band 8 (990) does not and ends the walk up
+    span = np.array([0.8, 0.9, 1.0, 1.1, 1.2, 1.25])
+    seen = []
+
+    def fake(band, vlist, hints, rundir):
+        seen.append(band)
+        return 500e6 * 1.12 ** band * span
+    monkeypatch.setattr(blocks, "band_points", fake)
+    monkeypatch.setattr(vco, "_band_fmax", lambda *a, **k: 600.0)
+    monkeypatch.setattr(blocks, "START_BAND", 4)
+    vlist, curves = blocks.oscillator_bands(tmp_path)
+    assert len(vlist) == 6 and abs(vlist[-1] - vlist[-2] - blocks.OVERDRIVE) < 1e-12
+    assert sorted(curves) == list(range(1, 9)) and seen[0] == 4
+    assert np.array_equal(curves[3], 500e6 * 1.12 ** 3 * span)

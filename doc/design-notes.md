@@ -47,7 +47,7 @@ settled. After RST_N is released the modulator hands P = 15 for three division c
 Nint pipeline fills; REF pairs with those edges in phase, so the pump stays idle, and then runs
 every 10 ns from 1 ns before the loop's first edge. The lock figure is the mean VCO frequency over
 2 us after 1.5 us of settling, counted from CLK_DIV's edges and the P of each cycle. The word then
-steps by +1 % and the run goes on for 1.5 us. The edge model (model/edge.py) runs on the same
+steps by +1 % and the run goes on for 1.0 us. The edge model (model/edge.py) runs on the same
 configuration (the corner's filter, the pump's current at the code, the divider's latency, the
 fitted f(VCTRL)) and on the run's own modulator sequence, and its phase errors and 10-cycle
 frequencies are compared with the run's (phase_step_err_pct, freq_step_err_pct).
@@ -89,12 +89,18 @@ Failures met on the way:
   7.7 % and word step 3.5 % against the model.
 - CI's first whole run: the settling run at ff_cold timed out at the bench's 45 minutes. Cause:
   beside seven other benches on 8 cores a point costs 19.4..19.6 ms against about 13 alone, so a
-  corner takes 42..48 minutes. Fix: a 75-minute time-out; fewer time points is the lever (a
-  half-rate d_osc counted on both edges halves its events; a 200 ps maximum step gave 18 k points
-  a microsecond against 23 k at 100 ps and 30 k at 50 ps in 0.27 us runs at tt).
-- Cost: about 23 k time points a microsecond at 12.7..15.8 ms a point (tt, ss_hot, ff_cold, 100 ns
-  timing runs), 260..350 s of CPU a microsecond; the d_osc's edges are event times that the analog
-  solver must step to. The 5.07 us run with its measurements is about 30 minutes a corner.
+  corner takes 42..48 minutes. Fix: a 75-minute time-out, then fewer points (below).
+- Where the points go: 0.3 us of the ff_cold settling deck (ngspice by hand, /usr/bin/time)
+  took 6923 points, about 250 a reference cycle, bunched at REF's and CLK_DIV's edges through
+  their drivers and at the pump's pulses; the 100 ps maximum step gives 100 of them. A half-rate
+  d_osc counted on both edges gave 6988 points, so the VCO's events are not what sets the step.
+  A 300 ps maximum step cut the CPU by 13 % but let shim reversals grow to 244 ps. reltol 3e-3
+  (against 1e-3) cut the CPU by 24 % (5528 points) and moved no CLK_DIV edge by more than 5 ps,
+  with reversals under 17 ps. The settling run now uses reltol 3e-3 at a 100 ps maximum step,
+  and 1.0 us after the word step in place of 1.5 (the step's response settles in about 0.7 us).
+- Cost: with those, 83.7 k points for 4.57 us at tt (`signoff sim loop --corner tt` on a host at
+  load 12..16, 24.7 ms a point, 42 minutes of bench CPU; it was 123 k points and 13.5 ms a point
+  alone before).
 
 ## Failures
 
@@ -193,3 +199,104 @@ Each written from the run that showed it; the block's bench names the deck.
   of the run ("meas ... out of interval") and the bench exited 2. A crash is no catch. Cause: the
   bench trusted its neighbour's hint for the run length. Fix: a band whose hinted measurement fails
   is measured again from a coarse run of its own (benches/vco.py, measure_band).
+
+### cp: charge with memory (L3)
+- With the real filter each pulse steps VCP by about 90 mV on C2, which then relaxes through R1,
+  and over a block of equal cycles VCP's mean moves by about 110 mV. The replica amplifier read
+  raw VCP and its 4 uA tails could move the sink bias by up to 8 uA, so the six -3 ns cycles after
+  a +3 ns block gave -10.9 up to -107 fC at tt. Fix: the amplifier reads VCP through a 1 Mohm
+  rppd and 0.5 pF (500 ns), and its 1 uA tails limit the correction to +-25 %. The charge bench
+  (benches/cp_charge.py) gives a memory of 4.75 / 3.69 / 4.97 % at tt / ss_hot / ff_cold against
+  55 % before at ss_hot.
+- The pump's own junctions and gates at VCP (163..172 fF) discharge while VCP relaxes, which on its
+  own reads as 10 % memory over a block of equal cycles. The bench fits that capacitance and counts
+  it with the filter (L2's point), prints the figure at the pump's output beside it (13..15 %), and
+  fails on a fitted value outside 0..1 pF.
+- The repair costs match: with the 1 uA correction the UP/DN mismatch at VH + 0.1 V is 3.54 % at
+  ss_hot and 3.05 % at ff_cold (3.10 / 1.16 % before); 2 uA tails give 3.02 / 1.71 % but 5.6..6.3 %
+  memory at tt. Ten fixed-seed mismatch samples at tt give 1.71..4.50 %, five over 3 %: the
+  replica's units set every sink unit, so their random mismatch reaches UP/DN directly. A larger
+  replica or a trim is the lever for both.
+
+### ring: output duty (L10)
+- The VCO port ran at 44.2 % duty at tt and 43.0 % at ss_hot (band 8, VM), and the outbuf's output
+  with the ring driving it at 39.1 / 37.9 %. Cause: the output inverter's 1.5 um NMOS against a
+  1 um PMOS gave 131 ps rises against 52 ps falls into the ~28 fF of MMD, retime and outbuf. Fix:
+  three inverters with PMOS twice the NMOS (0.5/1, 1/2, 3/6 um): 49.4..51.5 % over corners and
+  bands, edges of 32..60 ps, band 8 moved +0.025 %.
+- With three inverters after N3 the VCO sat high at the operating point while N1 is held low, and
+  the loaded operating point at ff_cold failed after 11 minutes of gmin and source stepping (the
+  TSPC cells' dynamic nodes float with their clock held high). Fix: the chain starts from N2, so
+  the VCO follows N3 and is low at the operating point, as the loop benches expect.
+- The outbuf's bench now takes its input from the transistor ring (benches/ring_duty.py). The
+  stopped-clock run was shorter than the ss_hot backstop (OUT clears 7.4 ns after OE) and now runs
+  16 ns; in the block deck an OUT edge in progress at 8 ns read a fall time of -901 ps, so every
+  edge is timed from its own start.
+
+### logic
+- The first ramp (24-bit add, compare, mux in one cycle) needed 7.9 ns on CLK_DIV at the slow
+  corner against 4.0 ns, and trim's 40-bit numerator and compare 17.8 ns on CLK_REF. Cause: long
+  carry chains in series. Fix: the ramp keeps word and distance as 8 high and 16 low bits with a
+  registered carry; trim registers its inputs, forms the numerator in two cycles and divides one
+  bit a cycle; calibration stores counts a cycle later and the band scan takes three cycles a
+  band. A first timing check outside the flow (yosys onto the kit's slow library, OpenSTA, no
+  placement or buffering) still shows CLK_REF -0.64 ns and CLK_DIV -2.8 ns of slack and reset
+  recovery of -4.6 / -30 ns, every worst path an unbuffered fanout, which the OpenROAD flow's
+  buffering is to close (the flow is not built yet).
+- With RST_N set to 0 at declaration the asynchronous-reset flops could miss the edge in Icarus and
+  P read X with CLK_DIV dead. Fix: the reset test drives RST_N from X to 0 at 1 ns.
+- Two interleaved register arrays overlap in SystemRDL. Fix: one regfile array, CAL[16] at 0x80
+  with a stride of 8.
+- The reference monitor counts REF falling edges in each division cycle and takes a count other
+  than one as a missing or extra edge. A lasting frequency error slips the phase by half a period
+  (about 170 cycles at 0.3 %) long before lockdet's running difference reaches 4 (about 1300
+  cycles), so in the closed loop the monitor fires first: REF_FAULT, OE low, FORCE at VM, relock.
+  By counts alone a slip cannot be told from one extra REF edge. The cocotb cases
+  lasting_error_0p3_pct_loses_lock and lasting_error_1_pct_loses_lock, which expect lockdet's
+  loss of lock, fail and stay in as listed misses; lockdet's own running difference is shown on
+  lockdet alone (test_lockdet), where the planted fault is aimed. Telling the two apart needs
+  REF's period measured on a faster clock, an architecture change.
+- The cocotb plant (tests/cocotb/plant.py) moves event by event: the band table at five VCTRL
+  points, a tri-state detector with the pfd bench's reset delay, the pump at the code times the
+  blocks bench's unit, the third-order filter solved in its modes, FORCE through a 1 kohm buffer,
+  the divider loading P at each cycle's first VCO edge with the loop bench's latency, VHI and VLO
+  against the taps. A cold start first cost 43 s with REF and every event awaited from Python;
+  with REF from a clock in the testbench top and only pin changes awaited, 24..28 s.
+- The bench dropped the pin changes that a divider-load event returned, so VHI's fall after a
+  recount forced at VH never reached the logic, and a relock climbed to the adjacent band. Fix:
+  every event's pins are written.
+
+### noise (model/noise.py, benches/noise.py)
+- The first `.noise` deck stopped with "Too many iterations without convergence" (KLU). Fix:
+  `.option sparse` in every noise deck.
+- ngspice writes each device's noise only when `noise` gets its points-per-summary argument, some
+  generator names hold spaces (the raw reader splits on tabs), and `setplot noise1` fails once
+  operating points ran first (`setplot previous` after each noise run).
+- The first kick plan assumed the ring at its target frequency; it ran 11 % slow and one kick's
+  window reached into the next. Fix: each window is bounded by its neighbouring kicks.
+- The estimate misses the jitter row: 29.8 ps at tt against 25 (ring 22.3, v2i 11.9, MASH 14.9,
+  pump 4.1, R 3.3, folding 0.2), where the budget gives ring and v2i 8 together. The ring's shared
+  tuning path dominates: the mirror diodes (MPD, MNP, MND) and the band pass switches (XSP, XSN)
+  reach all three stages, so their noise adds coherently (16.9 ps of the ring's 22.3); the free
+  ring is -83.3 dBc/Hz at 1 MHz at 708 MHz. The v2i's output noise is 6.8 pA/sqrt(Hz) white at
+  about 60 uA against a dF/dITUNE of about 7.6 MHz/uA. Levers: decaps on the leg gate nodes
+  (VN0..VN3, VP0..VP3) to filter the pass devices' noise, degeneration or lower gm/I in the ring's
+  mirror and the v2i's output copies, larger-area legs for flicker.
+- Limits of the estimate: the starved nodes settle to DC at each frozen bias point, each device's
+  flicker is taken as coherent over the cycle, the pump's on-time noise is taken with both units
+  on, and folding ignores the static offset that the mismatch causes.
+
+### spurs (model/spur.py, benches/ref_spur.py)
+- Near-integer words reach -24..-33 dBc at the word's own offset in the model with the pump's
+  measured curve. Cause: the curve's offset at zero (-0.3..-0.7 fC) and its two gains within
+  +-0.5 ns (about 20 against 19 uA at code 24, tt), so every cycle crosses between the UP and DN
+  units and folds the modulator's noise down to the offset. A constant bleed of 0.20 Icp from VCP
+  keeps the phase error on the UP side and brings the worst word to -45.0 / -40.9 / -39.3 dBc in
+  the model (tt / ss_hot / ff_cold); larger bleeds do worse because the pump's gain rises above
+  +3 ns. The bleed is not built: it moves the static phase offset to about 2.3 ns, which the pump's
+  charge curve and the jitter estimate must then cover.
+- The quarter fraction (7.25) carries a tone at fref/8 from the modulator itself (its dither's
+  second sum drifts slowly): -39 dBc in a 1.25 kHz bin and -43 dBc in a 312 Hz bin with an ideal
+  pump, so the resolution is part of the figure.
+- The first interim charge curve read +130 fC at -3 ns: 5 ns source pulses overlapped when a +3 ns
+  cycle followed a -3 ns one. Fix: 3 ns pulses, and overlapping edges are refused.

@@ -211,20 +211,22 @@ positive gives dc = 0.
 
 The loop's crossover is fc ~ Icp R1 Kvco / (2 pi N). With the segment's half window of 0.25 vdd (0.3
 V at 1.2 V) and one count over 8192 cycles at modulus 15 worth 183105.47 Hz, Kvco = dc x 183105.47 /
-0.3 Hz/V. For fc = 1.9 MHz, R1 = 11 kohm and a 1 uA code the code is 1778.13 N / dc. Icp and the
-ladder both scale with vdd, so vdd cancels.
+0.3 Hz/V. The loop sees the pump's charge per phase error, which the blocks bench measures at
+0.73..0.82 of the code's 1 uA of DC current (the detector's finite pulses and the pump's switching
+take the rest), so the trim takes 0.833 uA a code. For fc = 1.9 MHz and R1 = 11 kohm the code is
+then 2133.75 N / dc. Icp and the ladder both scale with vdd, so vdd cancels.
 
 In integers, with W the 24-bit word:
 
-    numerator = 28450 x W[23:8] + dc x 2^15        (at most 40 bits)
+    numerator = 34140 x W[23:8] + dc x 2^15        (under 2^32 for N <= 10)
     q         = floor(numerator / (dc x 2^16))
     ICP       = 63 if dc = 0 or q >= 64;  1 if q = 0;  else q
 
 The logic forms q as floor(floor(numerator / 2^16) / dc), which is the same integer, by a restoring
-division of 16 quotient bits, one a cycle. 28450 is round(1778.13 x 16), and W[23:8] is N x 2^12, so
-q = round(1778.13 N / dc) with the halving done by the dc x 2^15 term. Example: N = 8.0 (W =
-0x800000) and dc = 1078 give numerator = 28450 x 32768 + 1078 x 32768 = 967573504 and dc x 2^16 =
-70647808, so q = 13 (1778.13 x 8 / 1078 = 13.20). The model (model/control.py) must reproduce this
+division of 16 quotient bits, one a cycle. 34140 is 2133.75 x 16, and W[23:8] is N x 2^12, so
+q = round(2133.75 N / dc) with the halving done by the dc x 2^15 term. Example: N = 8.0 (W =
+0x800000) and dc = 1078 give numerator = 34140 x 32768 + 1078 x 32768 = 1154023424 and dc x 2^16 =
+70647808, so q = 16 (2133.75 x 8 / 1078 = 15.83). The model (model/control.py) must reproduce this
 bit for bit, including the truncation of W to W[23:8].
 
 ## lockdet (CLK_REF, CLK_DIV)
