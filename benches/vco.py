@@ -6,18 +6,26 @@ $SIGNOFF_DIR are set, and spicelib reads them. It exits non-zero when a simulati
 
 For each of the 16 bands, one deck holds VCTRL at five points from VL to VH (0.25, 0.375,
 0.5, 0.625, 0.75 of vdd) and runs one transient per point: the ring starts from a kicked
-operating point, 6 cycles are skipped, and the frequency is 20 cycles over their time, with the
+operating point, 4 cycles are skipped, and the frequency is 12 cycles over their time, with the
 time step held to 1/50 of the band's shortest period (a short coarse run per band finds it).
 Bias: IB_V2I = 20 uA and IB_RING = 10 uA are ideal sources (the bias block is not used here).
 
+The divider's top is measured on transistors too: MMD and retime at P = 15, clocked through the
+kit-inverter driver by a VCO chirp from the highest f(VH) to 1.7 times it; the last division
+cycle of the right length gives div_top_mhz. The bands calibration may select (code order, up
+to the first whose f(VL) exceeds that top) set f_vdd_max_mhz, f at VCTRL = vdd of the two
+highest of them and of band 7 (f there rises with the code).
+
 Prints, as `name = number`: cover_lo_mhz cover_hi_mhz overlap_min_pct ratio_min ratio_max
-half_ratio_min slope_dev_max_pct vco_power_mw (ring + v2i at 1000 MHz) drift_pct_max, and a
-plain-text table of the bands with kvco at VM. Other benches import measure_band() and
-band_table() (benches share no results: they call them again).
+half_ratio_min slope_dev_max_pct vco_power_mw (ring + v2i at 1000 MHz) band_step_min
+(f(b+1)/f(b) in code order at VL, VM and VH) f_vdd_max_mhz div_top_mhz div_top_margin
+drift_pct_max, and plain-text tables of the bands (kvco at VM) and of the steps. Other benches
+import measure_band() and band_table() (benches share no results: they call them again).
 """
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -26,8 +34,8 @@ import spicelib  # noqa: E402
 
 BANDS = range(16)
 POINTS = [0.25, 0.375, 0.5, 0.625, 0.75]   # VCTRL as fractions of vdd: VL .. VH
-SKIP = 2            # start-up cycles skipped (the ring starts from a kicked operating point)
-CYCLES = 20         # cycles measured
+SKIP = 4            # start-up cycles skipped (the ring starts from a kicked operating point)
+CYCLES = 12         # cycles measured: within 0.1 % of 20 cycles once 4 are skipped, at 0.7 the cost
 STEPS = 50          # time steps a cycle (at the band's highest frequency)
 IB_V2I = 20e-6
 IB_RING = 10e-6
@@ -111,7 +119,7 @@ def _band_fmax(band, vctrl_max, rundir, vdd, temp=None):
 def _measure(band, specs, rundir, name, temp=None, power=False):
     """specs: list of (vctrl, vdd_run, f_hint_mhz). Frequencies (MHz) at >= 50 steps a cycle.
 
-    Each point's step is 1/50 of the period of 1.04 x its hint and its length 20 + 3 cycles at
+    Each point's step is 1/50 of the period of 1.04 x its hint and its length 12 + 5 cycles at
     its hint / 1.12; a point that came out faster is run again on its measured frequency, and
     a deck whose points did not reach their cycles is run again longer (three tries)."""
     hints = [h * 1e6 for _, _, h in specs]
@@ -141,7 +149,7 @@ def _measure(band, specs, rundir, name, temp=None, power=False):
 
 
 def measure_band(band, vctrl_list, rundir, vdd=None, temp=None, power=False, hints=None):
-    """Frequencies (MHz) of one band at each VCTRL (volts), >= 50 steps a cycle, 20 cycles.
+    """Frequencies (MHz) of one band at each VCTRL (volts), >= 50 steps a cycle, 12 cycles.
 
     vdd and temp default to the corner's. hints (MHz, one per point) skip the coarse run that
     otherwise finds the band's top frequency. With power=True returns (freqs, ring_w, v2i_w)."""
@@ -170,9 +178,92 @@ def band_table(rundir):
     for b in BANDS:
         f = measure_band(b, vlist, Path(rundir) / f"b{b}", hints=hints)
         table[b] = {"vctrl": vlist, "f": f}
-        # next band: one more leg unit over 3 + b, f ~ I^0.7 (band 8 also widens the v2i range)
+        # next band: one more leg unit over 3 + b, f ~ I^0.7
         hints = [x * ((4 + b) / (3 + b)) ** 0.7 for x in f]
     return table
+
+
+def band_steps(table):
+    """f(b+1)/f(b) in code order at VL, VM and VH: {b: (step_vl, step_vm, step_vh)}."""
+    mid = POINTS.index(0.5)
+    bands = sorted(table)
+    if bands != list(range(len(bands))) or len(bands) < 2:
+        raise ValueError(f"band table holds bands {bands}, not 0..n in code order")
+    steps = {}
+    for b in bands[:-1]:
+        lo, hi = table[b]["f"], table[b + 1]["f"]
+        pick = [lo[0], lo[mid], lo[-1]], [hi[0], hi[mid], hi[-1]]
+        if not all(math.isfinite(x) and x > 0 for x in pick[0] + pick[1]):
+            raise ValueError(f"band {b} or {b + 1}: frequency missing or not positive")
+        steps[b] = tuple(h / l for l, h in zip(*pick))
+    return steps
+
+
+def selectable(table, div_top_mhz):
+    """Bands that calibration may select: code order, up to the first whose f(VL) exceeds the
+    divider's top."""
+    if not (math.isfinite(div_top_mhz) and div_top_mhz > 0):
+        raise ValueError(f"divider top {div_top_mhz} is not a frequency")
+    chosen = []
+    for b in sorted(table):
+        if not (math.isfinite(table[b]["f"][0]) and table[b]["f"][0] > 0):
+            raise ValueError(f"band {b}: no frequency at VL")
+        if table[b]["f"][0] > div_top_mhz:
+            break
+        chosen.append(b)
+    if not chosen:
+        raise ValueError("no band starts below the divider's top")
+    return chosen
+
+
+def rail_margin(f_vdd, div_top_mhz):
+    """Highest f at VCTRL = vdd of the bands measured there ({band: MHz}) and the divider's top
+    over it: (f_vdd_max, ratio)."""
+    if not f_vdd:
+        raise ValueError("no band measured at VCTRL = vdd")
+    if not all(math.isfinite(x) and x > 0 for x in f_vdd.values()):
+        raise ValueError("a band has no frequency at VCTRL = vdd")
+    if not (math.isfinite(div_top_mhz) and div_top_mhz > 0):
+        raise ValueError(f"divider top {div_top_mhz} is not a frequency")
+    top = max(f_vdd.values())
+    return top, div_top_mhz / top
+
+
+def division_top(vco_edges, div_edges, modulus, skip=2):
+    """The divider's top on a rising chirp: (f_hz, failed).
+
+    Each interval between CLK_DIV rising edges (after skip of them) must hold `modulus` VCO
+    rising edges; f is the mean VCO frequency of the last interval that does. A CLK_DIV that
+    stops while the VCO runs on fails the interval after its last edge. failed is False when
+    every interval holds, and f is then the last interval's (the divider's top is above it)."""
+    import numpy as np
+    vco = np.asarray(vco_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    for name, e in (("VCO", vco), ("CLK_DIV", div)):
+        if e.ndim != 1 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+            raise ValueError(f"{name} edges are not finite and rising")
+    if len(div) < skip + 2 or len(vco) < modulus * 2:
+        raise ValueError(f"{len(div)} CLK_DIV and {len(vco)} VCO edges: too few to judge")
+    best = None
+    for a, b in zip(div[skip:], div[skip + 1:]):
+        inside = vco[(vco > a) & (vco <= b)]
+        if len(inside) != modulus:
+            break
+        span = vco[(vco >= a) & (vco <= b)]
+        best = (len(span) - 1) / (span[-1] - span[0]) if len(span) > 1 else None
+    else:
+        if np.count_nonzero(vco > div[-1]) <= modulus + 1:
+            if best is None:
+                raise ValueError("no whole division cycle to judge")
+            return best, False
+    if best is None:
+        # the first judged cycle fails: the top is below its frequency
+        a = div[skip]
+        near = vco[vco > a][:modulus]
+        if len(near) < 2:
+            raise ValueError("no VCO edges after the first judged CLK_DIV edge")
+        best = (len(near) - 1) / (near[-1] - near[0])
+    return best, True
 
 
 def figures(table, vdd):
@@ -206,6 +297,56 @@ def figures(table, vdd):
                 cover_hi_mhz=max(rng[x][1] for x in best),
                 overlap_min_pct=min(overlaps), ratio_min=min(ratios), ratio_max=max(ratios),
                 half_ratio_min=min(halves), slope_dev_max_pct=dev), kvco
+
+
+DIV_MODULUS = 15          # every cell of the MMD in its divide-by-3 state, as in calibration
+DIV_CYCLES = 16           # division cycles along the chirp
+DIV_STEPS = 15            # time steps a cycle at the chirp's top
+CHIRP_TOP = 1.7          # chirp's end over the highest f(VH): past 1.15 x f(VCTRL = vdd)
+
+
+def divider_top(rundir, f_lo, f_hi):
+    """MMD and retime (transistors) on a VCO chirp f_lo -> f_hi (Hz) through the kit-inverter
+    clock driver, P = 15: division_top() of the run, and its cost."""
+    import numpy as np
+    vdd = spicelib.vdd()
+    cycles = DIV_MODULUS * DIV_CYCLES
+    tstop = 2 * cycles / (f_lo + f_hi)
+    rate = (f_hi - f_lo) / tstop
+    tstep = 1 / (DIV_STEPS * f_hi)
+    gain = 2.197 / (2 * math.pi * f_hi * 0.8 * 40e-12)
+    bits = " ".join("{vdd}" if (DIV_MODULUS >> k) & 1 else "0" for k in (3, 2, 1, 0))
+    p3, p2, p1, p0 = bits.split()
+    body = f"""
+VDD vdd 0 {{vdd}}
+VDR vddr 0 {{vdd}}
+BCK ck 0 v=vdd/2*(1+tanh({gain:.4f}*sin(2*pi*({f_lo:.6e}*time+{0.5 * rate:.6e}*time*time))))
+XDRV vddr 0 ck vco clock_driver
+VP3 p3 0 {p3}
+VP2 p2 0 {p2}
+VP1 p1 0 {p1}
+VP0 p0 0 {p0}
+Xmmd vdd 0 vco p3 p2 p1 p0 out mmd
+Xrt vdd 0 vco out clkdiv retime
+Cl clkdiv 0 30f
+.include {spicelib.ROOT / 'benches' / 'drivers.sp'}
+.option method=trap
+.save v(vco) v(clkdiv)
+.tran {tstep:.4e} {tstop:.6e} 0 {tstep:.4e}
+.control
+set wr_singlescale
+run
+wrdata divtop.dat v(vco) v(clkdiv)
+rusage tranpoints
+.endc
+"""
+    _, log = _run(body, rundir, "divtop")
+    data = np.loadtxt(Path(rundir) / "divtop.dat")
+    t, v_vco, v_div = data[:, 0], data[:, 1], data[:, 2]
+    top, failed = division_top(spicelib.crossings(t, v_vco, 0.5 * vdd),
+                               spicelib.crossings(t, v_div, 0.5 * vdd), DIV_MODULUS)
+    m = re.search(r"timepoints\s*=\s*(\d+)", log)
+    return top / 1e6, failed, int(m.group(1)) if m else 0
 
 
 def power_at(table, target_mhz, rundir):
@@ -249,12 +390,29 @@ def main():
     corner = spicelib.corner_name()
     base = Path(os.environ.get("SIGNOFF_DIR") or spicelib.ROOT / "build") / "vco" / corner
     vdd = spicelib.vdd()
+    def clock():
+        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    start = clock()
     try:
         table = band_table(base / "table")
         figs, kvco = figures(table, vdd)
+        steps = band_steps(table)
+        f_vh = max(t["f"][-1] for t in table.values())
+        cpu = -clock()
+        div_mhz, div_failed, div_points = divider_top(base / "divtop", 1e6 * f_vh,
+                                                      CHIRP_TOP * 1e6 * f_vh)
+        cpu += clock()
+        chosen = selectable(table, div_mhz)
+        # f at VCTRL = vdd grows with the code (band_steps): the two highest selectable bands
+        # and the top of the lower half are run there
+        rail = sorted({chosen[-1], chosen[max(0, len(chosen) - 2)], min(7, chosen[-1])})
+        f_vdd = {b: measure_band(b, [vdd], base / "rail" / f"b{b}",
+                                 hints=[1.1 * table[b]["f"][-1]])[0] for b in rail}
+        f_vdd_max, margin = rail_margin(f_vdd, div_mhz)
         pb, pf, pring, pv2i = power_at(table, 1000.0, base / "power")
         fref, dgrid = drift(table, base / "drift")
-    except (spicelib.SpiceError, OSError) as e:
+    except (spicelib.SpiceError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print(f"vco bench, corner {corner}, vdd {vdd:g} V; ideal bias 20 uA / 10 uA")
@@ -263,6 +421,15 @@ def main():
         f = table[b]["f"]
         print(f"{b:4d} " + " ".join(f"{x:8.1f}" for x in f)
               + f"   {f[-1] / f[0]:6.3f}  {kvco[b]:8.1f}")
+    print("f(b+1)/f(b) in code order at VL, VM, VH")
+    for b, s in steps.items():
+        print(f"{b:4d}->{b + 1:<3d}" + " ".join(f"{x:7.3f}" for x in s))
+    print("f at VCTRL = vdd: " + ", ".join(f"band {b} {f:.1f} MHz" for b, f in f_vdd.items()))
+    print(f"divider (MMD + retime, P = {DIV_MODULUS}) on a chirp to {CHIRP_TOP * f_vh:.0f} MHz: "
+          + (f"last whole division at {div_mhz:.0f} MHz" if div_failed
+             else f"no division failed (top above {div_mhz:.0f} MHz)")
+          + f", {div_points} points, {cpu:.0f} s of CPU")
+    print(f"bands calibration may select: {chosen[0]}..{chosen[-1]}")
     print("drift at VM, band 8 (temp C, vdd x): "
           + ", ".join(f"{t:g}/{s:g}: {d:+.2f} %" for (t, s), d in sorted(dgrid.items())))
     for k, v in figs.items():
@@ -274,8 +441,13 @@ def main():
     print(f"ring_power_mw = {pring * 1e3:.4g}")
     print(f"v2i_power_mw = {pv2i * 1e3:.4g}")
     print(f"vco_power_mw = {(pring + pv2i) * 1e3:.4g}")
+    print(f"band_step_min = {min(min(s) for s in steps.values()):.4g}")
+    print(f"f_vdd_max_mhz = {f_vdd_max:.5g}")
+    print(f"div_top_mhz = {div_mhz:.5g}")
+    print(f"div_top_margin = {margin:.4g}")
     print(f"drift_ref_mhz = {fref:.5g}")
     print(f"drift_pct_max = {max(abs(d) for d in dgrid.values()):.4g}")
+    print(f"cost: {clock() - start:.0f} s of ngspice CPU")
     return 0
 
 

@@ -1,64 +1,78 @@
-* v2i: linear voltage-to-current converter for the ring, POISE-TILE
-*
-*   ITUNE = VCTRL / R1  +  (VDD/4) / R2 ,   R1 = rppd 1u x 75u (~20 k), R2 = 40u (0.533 R1)
-*         = (VCTRL + 0.469 VDD) / R1       (about 44 uA at VL, 60 uA at VM, 77 uA at VH, tt)
-*
-* ITUNE is SOURCED by this block INTO the ring's ITUNE port (the ring sinks it in an NMOS
-* diode at about 0.45..0.5 V), the same convention as the bias currents.
-* Servo 1 holds node Y at VCTRL with a rail-to-rail input OTA (NMOS and PMOS pairs summed,
-* since VCTRL spans 0.25..0.75 vdd) driving the PMOS MO1; MO1C copies MO1's current out.
-* Servo 2 holds node Z at VDD/4 (rppd divider) and adds the offset (VDD/4)/R2 the same way.
-* Both terms are a voltage over rppd of one kind and width and scale with vdd, so the current
-* ratio I(VH)/I(VL) = (0.75 + 0.469)/(0.25 + 0.469) = 1.70 holds over process, vdd and
-* temperature; the ring's f ~ I^0.7 turns it into f(VH)/f(VL) of about 1.38..1.49.
-* MO1C's copy grows a little above MO1 near VH (MO1's Vsd falls to 0.3 V): ITUNE's slope rises
-* ~15 % from VL to VH, which offsets part of the ring's compressive f(I).
-* VCTRL sees only four gates (no DC load on the loop filter).
-* BAND[3:0]: the upper half of the bands (BAND3 high), where the ring's f(I) bends more, gets a
-* wider current range: BAND3 low shorts R2's second segment (R2 = 0.533 R1), BAND3 high opens
-* it (R2 = 0.711 R1, offset 0.352 VDD / R1, current ratio 1.83). BAND2..BAND0 are not used.
-* IB_V2I: 20 uA sourced by the bias block, sunk in MB0; tails and the PMOS bias are mirrored from it.
+* v2i: ITUNE = (VCTRL + 0.469 VDD) / R1 (BAND3 low) or (VCTRL + 0.352 VDD) / 0.879 R1 (BAND3 high), R1 = rppd 1u x 75u
 .subckt v2i VDD VSS EN VCTRL IB_V2I BAND3 BAND2 BAND1 BAND0 ITUNE
 
-* ---------------------------------------------------------------- bias
+* enable
+XIENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ EN inverter: gates only, minimum
+XIENP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ EN inverter pull-up
+XOFF1 O1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: servo 1 output to VDD, MO1 and MO1C off
+XOFF2 O2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: servo 2 output to VDD
+XOFFG G EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: copy cascode off
+XOFFB VBPV EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: PMOS tails off
+XOFFI ITUNE ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ EN low: ITUNE to VSS, no current into the ring
+
+* bias
 XMB0 IB_V2I IB_V2I VSS VSS sg13_lv_nmos w=2u l=1u m=2 $ IB_V2I diode (20 uA); L = 1u for mirror accuracy
 XMB1 VBPV IB_V2I VSS VSS sg13_lv_nmos w=2u l=1u m=1 $ 10 uA into the PMOS bias diode
 XMB2 VBPV VBPV VDD VDD sg13_lv_pmos w=4u l=1u m=1 $ PMOS bias diode (10 uA)
 
-* ---------------------------------------------------------------- servo 1: Y = VCTRL, rail-to-rail input
-XMTN TN IB_V2I VSS VSS sg13_lv_nmos w=2u l=1u m=1 $ NMOS pair tail, 10 uA
-XMN1 NA Y TN VSS sg13_lv_nmos w=4u l=0.5u $ NMOS pair, Y side; weak inversion for gm, L 0.5u for offset
-XMN2 NB VCTRL TN VSS sg13_lv_nmos w=4u l=0.5u $ NMOS pair, VCTRL side
+* servo 1: Y = VCTRL, rail-to-rail input
+XMTN TN IB_V2I VSS VSS sg13_lv_nmos w=0.6u l=1u m=1 $ NMOS pair tail, 3 uA: with the switched PMOS tail the pairs' gm stays within 1.3x over VL..VH
+XMN1 NA Y TN VSS sg13_lv_nmos w=2u l=0.5u $ NMOS pair, Y side; small, as its gate loads Y
+XMN2 NB VCTRL TN VSS sg13_lv_nmos w=2u l=0.5u $ NMOS pair, VCTRL side
 XMTP TP VBPV VDD VDD sg13_lv_pmos w=4u l=1u m=1 $ PMOS pair tail, 10 uA
-XMP1 NC Y TP VDD sg13_lv_pmos w=8u l=0.5u $ PMOS pair, Y side: carries the loop when VCTRL is below the NMOS pair's range
-XMP2 ND VCTRL TP VDD sg13_lv_pmos w=8u l=0.5u $ PMOS pair, VCTRL side
-XMLA NA NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ load diode for NMOS-pair Y side (plus PMOS-pair VCTRL side via MLD2)
-XMLB NB NB VDD VDD sg13_lv_pmos w=2u l=0.5u $ load diode for NMOS-pair VCTRL side
-XMLC NC NC VSS VSS sg13_lv_nmos w=1u l=0.5u $ load diode for PMOS-pair Y side (plus NMOS-pair VCTRL side via MLB2)
-XMLD ND ND VSS VSS sg13_lv_nmos w=1u l=0.5u $ load diode for PMOS-pair VCTRL side
+XMSW SW KR TP VDD sg13_lv_pmos w=8u l=0.5u $ current switch: above VDD/2 it takes the PMOS tail as the PMOS pair turns off
+XMCS SW SW VSS VSS sg13_lv_nmos w=1u l=1u $ switched current diode
+XMCS2 TN SW VSS VSS sg13_lv_nmos w=1u l=1u $ adds the switched current to the NMOS tail
+XMP1 NC Y TP VDD sg13_lv_pmos w=4u l=0.5u $ PMOS pair, Y side: carries the loop below the NMOS pair's range
+XMP2 ND VCTRL TP VDD sg13_lv_pmos w=4u l=0.5u $ PMOS pair, VCTRL side
+XMLA NA NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ load diode, NMOS pair Y side
+XMLB NB NB VDD VDD sg13_lv_pmos w=2u l=0.5u $ load diode, NMOS pair VCTRL side
+XMLC NC NC VSS VSS sg13_lv_nmos w=1u l=0.5u $ load diode, PMOS pair Y side
+XMLD ND ND VSS VSS sg13_lv_nmos w=1u l=0.5u $ load diode, PMOS pair VCTRL side
 XMLB2 NC NB VDD VDD sg13_lv_pmos w=2u l=0.5u $ folds I(MN2) into NC
 XMLD2 NA ND VSS VSS sg13_lv_nmos w=1u l=0.5u $ folds I(MP2) into NA
-XMLA2 O1 NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ sources I(MN1)+I(MP2) into O1
-XMLC2 O1 NC VSS VSS sg13_lv_nmos w=1u l=0.5u $ sinks I(MP1)+I(MN2): O1 rises with Y, so MO1 backs off (negative feedback)
-XMO1 Y O1 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ drives R1; wide so Vsd stays in saturation at VH (0.3 V headroom); L 1u for copy accuracy
-XMO1C ITUNE O1 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ copy of MO1 into the ring: the VCTRL/R1 term
-XCM1 O1 Y cap_cmim w=14u l=14u $ Miller compensation (~0.3 pF): servo bandwidth ~50 MHz, far above the 2 MHz loop
-XR1 Y VSS VSS rppd w=1u l=75u b=0 $ R1 ~ 20 k: 1 um wide, the same width as R2 so their ratio holds over the rppd corners
+XMLA2 O1 NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ sources I(MN1) + I(MP2) into O1
+XMLC2 O1 NC VSS VSS sg13_lv_nmos w=1u l=0.5u $ sinks I(MP1) + I(MN2): O1 rises with Y, negative feedback
+XCO1 O1 VDD cap_cmim w=22u l=22u $ ~0.7 pF, dominant pole at O1; a Miller capacitor on Y would put its current into MO1's, and MO1C copies it (12.7 dB peaking before)
+XRS1 VDD S1 VSS rppd w=1u l=5.25u b=0 $ degeneration, 0.14 R1: with O1 at VSS, Y stops near 0.85 VDD, so ITUNE stays bounded to VCTRL = vdd
+XCB1 VDD S1 cap_cmim w=30u l=30u m=2 $ bypasses XRS1 above ~40 MHz, where the servo needs MO1's own gm
+XMO1 Y O1 S1 VDD sg13_lv_pmos w=32u l=0.5u m=2 $ drives R1 at twice ITUNE's term, so R1 is halved and the pole at Y doubled; W/L 64 for weak inversion, saturated at VH after XRS1's drop
+XR1 Y R1B VSS rppd w=1u l=37.5u b=0 $ R1 / 2 in the upper bands: same width as R2 so their ratio holds over the rppd corners
+XR1D R1B VSS VSS rppd w=1u l=5.15u b=0 $ R1's second segment, in series in the lower bands: 1.137 x, so ITUNE at VM is the same either side of BAND3
+XSW1 R1B BAND3 VSS VSS sg13_lv_nmos w=16u l=0.13u $ shorts XR1D in the upper bands; ~30 ohm against ~1.4 k
 
-* ---------------------------------------------------------------- servo 2: Z = VDD/4, the offset term
-XRD1 VDD K VSS rppd w=0.5u l=180u b=0 $ divider top, three units (~90 k): 10 uA at 1.2 V
-XRD2 K VSS VSS rppd w=0.5u l=60u b=0 $ divider bottom, one unit: K = VDD/4
+* copy into the ring at MO1's Vsd
+XRS1C VDD S1C VSS rppd w=1u l=10.5u b=0 $ MO1C's degeneration, twice XRS1 for the half copy
+XCB1C VDD S1C cap_cmim w=30u l=30u $ as XCB1, half
+XMO1C A O1 S1C VDD sg13_lv_pmos w=32u l=0.5u $ half of MO1: the VCTRL/R1 term
+XMK1C ITUNE G A VDD sg13_lv_pmos w=16u l=0.5u $ cascode, holds A at Y so MO1C copies MO1 where MO1 leaves saturation; 12u..16u keeps this loop under 1 dB peaking at ss_hot (20u rings)
+XMTA TA IB_V2I VSS VSS sg13_lv_nmos w=2u l=1u m=1 $ cascode amplifier tail, 10 uA
+XMA1 GA A TA VSS sg13_lv_nmos w=4u l=0.5u $ cascode amplifier, A side; NMOS pair, since it must work where Y is high
+XMA2 GB Y TA VSS sg13_lv_nmos w=4u l=0.5u $ cascode amplifier, Y side
+XMAA GA GA VDD VDD sg13_lv_pmos w=8u l=2u $ load diode, A side; L 2u: a systematic offset of 18 mV at ss_hot with 0.5u halved ITUNE's slope at VH
+XMAB GB GB VDD VDD sg13_lv_pmos w=8u l=2u $ load diode, Y side
+XMAB2 G GB VDD VDD sg13_lv_pmos w=8u l=2u $ sources the Y side's current into G
+XMAA2 GN GA VDD VDD sg13_lv_pmos w=8u l=2u $ A side's current into the NMOS mirror
+XMAN GN GN VSS VSS sg13_lv_nmos w=4u l=2u $ NMOS mirror diode
+XMAN2 G GN VSS VSS sg13_lv_nmos w=4u l=2u $ sinks the A side's current from G: G falls when A rises above Y
+XMAP G IB_V2I VSS VSS sg13_lv_nmos w=0.3u l=10u $ 0.15 uA pull-down: G to VSS (cascode fully on) where Y is below the pair's range
+
+* servo 2: Z = VDD/4, the offset term
+XRD1 VDD KR VSS rppd w=0.5u l=120u b=0 $ divider top, two units (~60 k)
+XRD1B KR K VSS rppd w=0.5u l=60u b=0 $ divider, one unit: KR = VDD/2 for the current switch
+XRD2 K KB VSS rppd w=0.5u l=60u b=0 $ divider bottom, one unit: K = VDD/4
+XMSD KB EN VSS VSS sg13_lv_nmos w=4u l=0.13u $ divider switch at the bottom: EN low lifts K and KR to VDD, so MQ2 and MSW are off (a top switch left K at VSS, and O2 pulled up fed 78 uA through MQ2 backwards); ~0.1 k against ~32 k
 XMTQ TQ VBPV VDD VDD sg13_lv_pmos w=4u l=1u m=1 $ tail, 10 uA; PMOS pair since K is low (0.3 V)
 XMQ1 NQ Z TQ VDD sg13_lv_pmos w=8u l=0.5u $ PMOS pair, Z side
 XMQ2 O2 K TQ VDD sg13_lv_pmos w=8u l=0.5u $ PMOS pair, K side
 XMQ3 NQ NQ VSS VSS sg13_lv_nmos w=1u l=0.5u $ mirror load diode
-XMQ4 O2 NQ VSS VSS sg13_lv_nmos w=1u l=0.5u $ mirror load output: O2 rises with Z (negative feedback through MO2)
-XMO2 Z O2 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ drives R2, same size as MO1
-XMO2C ITUNE O2 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ copy of MO2 into the ring: the offset term
-XCM2 O2 Z cap_cmim w=14u l=14u $ Miller compensation, as servo 1
-XR2 Z R2D VSS rppd w=1u l=40u b=0 $ R2: 40/75 of R1, same width: offset (VDD/4)/R2 = 0.469 VDD/R1
-XR2D R2D VSS VSS rppd w=1u l=13.3u b=0 $ R2's second segment: in series only in the upper bands (BAND3 high): R2 = 0.711 R1
-XSW3 R2D BAND3B VSS VSS sg13_lv_nmos w=8u l=0.13u $ shorts R2's second segment when BAND3 is low; ~60 ohm against ~11 k
+XMQ4 O2 NQ VSS VSS sg13_lv_nmos w=1u l=0.5u $ mirror load output: O2 rises with Z, negative feedback through MO2
+XCM2 O2 VDD cap_cmim w=12u l=12u $ ~0.2 pF, dominant pole at O2, as XCO1: ITUNE/K peaks under 0.1 dB at every corner (1.5..2.7 dB with a Miller capacitor)
+XMO2 Z O2 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ drives R2
+XMO2C ITUNE O2 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ copy of MO2 into the ring: the offset term; Vsd 0.7..0.9 V, both saturated at every VCTRL
+XR2 Z R2D VSS rppd w=1u l=45.5u b=0 $ R2 in the lower bands: 0.533 R1, offset (VDD/4)/R2 = 0.469 VDD/R1
+XR2D R2D VSS VSS rppd w=1u l=7.8u b=0 $ R2's second segment, in series in the upper bands: R2 = 0.711 x 75u
+XSW3 R2D BAND3B VSS VSS sg13_lv_nmos w=8u l=0.13u $ shorts XR2D in the lower bands; ~60 ohm against ~2 k
 XIN3N BAND3B BAND3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ BAND3 inverter, minimum
 XIN3P BAND3B BAND3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ BAND3 inverter
 .ends v2i
