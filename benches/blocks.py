@@ -665,7 +665,11 @@ def bench_blocks(rundir, plot=None):
     out.update(ref_spur.ref_spur(rundir / "ref_spur", word=INT_WORD, band=b_int, vctrl=vc_int,
                                  kvco=kv_int, code=code_int))
     lap("ref_spur")
-    curve = cp_charge.charge_curve(rundir / "charge", code=code)
+    # the charge bench's sequence, then cycles of alternating sign that reach every knot of the
+    # model's piecewise-linear curve (the modulator's 30 cycles leave those near zero empty)
+    knots = np.array([0.05, 0.15, 0.3, 0.7, 1.5, 2.5]) * 1e-9
+    phases = np.concatenate([cp_charge.phase_sequence(), np.ravel(np.column_stack([knots, -knots]))])
+    curve = cp_charge.charge_curve(rundir / "charge", code=code, phases=phases)
 
     def channel(word):
         b, rec = model.acquire(word)

@@ -166,6 +166,30 @@ Each written from the run that showed it; the block's bench names the deck.
 - vco bench too slow: seventeen rppd segments doubled each step's cost, and KLU failed with a singular matrix. Fix: single rppd instances, time steps seeded from the previous band's frequencies, the default solver. `alter` in .control does not evaluate {vdd}; each point has its own measurement names since a failed measure keeps its old value.
 - Misses against the architecture's internal targets (not rows): local slope 11.1 % at tt and 15.3 % at ss_hot against +-10 % (band 15 flattens at the top); band ratio 1.545 in band 0 at ff_cold against 1.50; half-window ratio 1.129 at ss_hot against 1.13. The vco bench feeds the oscillator from ideal 20/10 uA sources and ideal taps, not from the bias block.
 
+- The v2i's servos peaked 12.7 dB (ITUNE/VCTRL, L5), and 19..30 dB in the first new versions.
+  Cause: a Miller capacitor on Y sets a zero at 1/(2 pi R1 C_Y), about 15 MHz; MO1 supplies that
+  capacitor's current and the copy passes it into ITUNE. Fix: both servos take their dominant pole
+  at the output node (a capacitor to VDD) and the master runs at twice the current with R1 halved:
+  peaking 0.00 / 0.00 / 0.59 dB at tt / ss_hot / ff_cold (signoff sim v2i_ac).
+- Bounding ITUNE up to VCTRL = vdd (L1) costs lag: the degeneration (0.14 R1, bypassed above
+  40 MHz) that caps Y near 0.85 VDD leaves MO1 about 0.17 V from triode at VH at ss_hot, so the
+  loop gain falls 3..4x there and the lag at 2.5 MHz is 5.4 / 9.7 / 3.4 deg against the 2 deg
+  target. Less degeneration loosens the bound (Rs/R1 = 0.09 gave ITUNE(vdd)/ITUNE(VH) = 1.22
+  against 1.13). Open (signoff/pending, v2i_lag).
+- With 0.5 um mirrors the copy's cascode amplifier had an 18 mV systematic offset at ss_hot, which
+  halved ITUNE's slope at VH. Fix: 2 um mirrors (offset under 3 mV). A 20 um cascode rang at
+  ss_hot (3.5 dB); 12..16 um are clean.
+- EN low first drew 78 uA backwards through MQ2: with the divider's switch at its top, K sat at 0 V
+  while O2 was pulled to VDD. Fix: the switch at the divider's bottom, so K rises to VDD. The v2i
+  now draws 0.016 uA with EN low, but the analog top draws 122 uA at tt: with ITUNE off the ring's
+  stage nodes float at 0.58 V and its buffers, the MMD and retime conduct (ring 25.8, MMD 79.9,
+  retime 17.8 uA). Open (signoff/pending, en_low_current).
+- L4: R1 and R2 are switched at BAND3 so that ITUNE at VM is equal across it, and band 8 no longer
+  sits on band 7 (step 7 -> 8 at VM 1.070..1.079). The row's 1.05 is still missed at the top bands
+  (1.034..1.05, the ring's linear legs under f ~ I^0.7) and at 7 -> 8 at VL (1.045..1.050).
+- The vco bench's divider step first failed under signoff with "unknown subckt tspc23": the bench
+  listed only bias, v2i and ring. Fix: the divider's cells are in its cell list.
+
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).
 - Residue flatness was tight on binary-fraction words: 2.2 dB of the 3 dB limit at the 2^20 window, because the dither's second sum sweeps the band once every 2^21 edges (1.1 dB at 2^21). The window stays the limit's 2^20.
@@ -179,6 +203,21 @@ Each written from the run that showed it; the block's bench names the deck.
 - A false 45 % disagreement on the word step. Cause: a pattern of fifteen 8s and one 9 leads the ideal ramp by 7.5 cycles, and a whole-integer step is large-signal. Fix: small-signal agreement checked with a reference-frequency step (0.3 %), the word step by its final value.
 - Sampling delay: the exactly sampled edge model matches the linear loop with no sampling delay (0.09 %) rather than with Tref/2 (8.5 %). The phase margin keeps the architecture's definition (Tref/2 included), which reads about 3.4 deg low.
 - Design check (python -m model.linear, model figures, no corner): Kvco 300 MHz/V, N 8, Td 6.5 ns: Icp 29.8 uA for fc 1.9 MHz, pm 59.5 deg; RC x1.21 re-trimmed 58.2 deg; worst of RC +-21 % with fc +-12 %: 56.5 deg (the plan's 57.6 deg is short by 1.1 deg, still 1.5 deg above the 55 deg row).
+
+- Loop gain after trim: the trim took one code as 1 uA of loop gain, but the blocks bench measures
+  the pump's charge per phase error at 0.73..0.82 of the DC current (the detector's finite pulses
+  and the pump's switching take the rest), so fc after trim fell to 1.35..1.43 MHz at its lowest,
+  below the 1.5 MHz row at every corner. Fix: the trim takes 0.833 uA a code (numerator 34140 in
+  rtl/trim.sv and model/control.py).
+- Phase margin with the filter's neighbours (L2): read with the pump and v2i attached, the filter
+  carries 180..232 fF at VCP (the pump's new low-pass rppd adds about 90 fF) and 10..16 fF at VCTRL;
+  with the v2i's lag the worst margin fell 5.7 deg below the bare filter's, to 53.2 deg at ss_hot,
+  and the higher trim would take it to 50 deg. Fix: R3 and C3 at 0.6 of their size (50 k, 75 fF),
+  the third pole at 42 MHz; the reference spur's rejection is less, and the ref_spur bench shows
+  what is left.
+- The loaded filter's operating point at ff_cold, VM, failed gmin and source stepping with three
+  copies of the bias block in the deck (a singular matrix at the pump's buffer). Fix: every bias
+  block gets the loop bench's starting point.
 
 ### cp
 - Replica loop stuck at the rail, dummy buffer unbiased. Cause: the IB_UGB bias diode sat on an internal net name, not on the port. Fix: the diode is on the IB_UGB port node.
