@@ -219,6 +219,10 @@ def deck(cfg, vvp):
     v = cfg["vdd"]
     idle = dict(au=v, abu=0, su=v, qu=0, qbu=v, qru=0, ad=0, abd=v, sd=v, qd=0, qbd=v, qrd=0)
     L.append(".ic " + " ".join(f"v(xtop.xpfd.{n})={x:g}" for n, x in idle.items()))
+    # The ring's other nodes as N1 held low leaves them: without this the operating point at
+    # ff_cold failed gmin and source stepping and hung in ngspice's transient operating point.
+    L.append(f".nodeset v(xtop.xring.n2)={v:g} v(xtop.xring.n3)=0 v(xtop.xring.b2)=0 "
+             f"v(xtop.xring.b4)={v:g} v(xtop.vco)=0")
     step = cfg["period"] / STEPS
     # A 1 Tohm shunt on every node gives the dynamic logic's floating nodes a path at DC:
     # without it the operating point failed at ff_cold (gmin and source stepping both).

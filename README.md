@@ -15,57 +15,64 @@ with a reset delay drives a current-steering pump into a third-order passive fil
  bias feeds cp, v2i, ring; VL/VM/VH taps live while EN is high
 ```
 
-Status: first cuts of every analog block in transistors, the modulator in SystemVerilog inside the
-loop through ngspice's d_cosim, and the behavioural and linear loop models. The loop locks in the
-specification's two runs at every corner in CI: a settling run with detector, pump, filter, bias
-and v2i as transistors and the ring and divider behavioural, fitted at the corner
+Status: every analog block in transistors, the logic in SystemVerilog (sequencer, calibration,
+trim, lock detector with reference monitor, registers, word ramp and the modulator under
+poise_logic), and the linear, edge-by-edge and noise models. The loop locks in the
+specification's two runs at every corner: a settling run with detector, pump, filter, bias and
+v2i as transistors and the ring and divider behavioural, fitted at the corner
 (doc/plots/settle_tt.png), and ten reference cycles on every block in transistors, started in lock
-with REF 1 ns early and 1 ns late. The whole transistor loop costs about 2.6 s of CPU a
-nanosecond, so its own settled lock is `make lock-full`, by hand (a 3 us run at tt locked at
-820.0 MHz, doc/plots/lock_tt.png). Calibration, trim and the rest of the logic are not built yet
-(signoff/pending).
+with REF 1 ns early and 1 ns late. The logic closes its loop around the model under cocotb. Not
+met or not built yet: jitter, fractional spurs, two closed-loop logic cases, the pump's match, the
+v2i's lag, the power-down current, the band steps, the OpenROAD flow and the drawn ring
+(signoff/pending, printed by CI).
 
 ## Results
 
-Each figure names the run that made it. "signoff" means `signoff run signoff/poise.toml` (CI);
-"bench" means the named bench run by hand at the named corner.
+Each figure names the run that made it. "sim" means `signoff sim signoff/poise.toml BENCH
+--corner C` on this tree, one corner at a time; the same benches run in CI (`signoff run`), whose
+report is build/signoff/poise/report.json. Rows marked * are met at no corner or not at all and
+stand in signoff/pending.
 
 | row (specification) | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 329 / 1756 | 291 / 1382 | 377 / 2253 | bench vco (benches/vco.py, ideal bias currents) |
-| vco_band_overlap | least overlap, % | >= 3 | 15.7 | 12.8 | 17.4 | bench vco |
-| loop_bw_low / high | fc over the channel sweep, MHz | >= 1.5 / <= 2.5 | 1.88 / 1.97 | 1.78 / 1.86 | 2.01 / 2.11 | bench blocks (benches/loop.py --bench blocks; channels from start-up only) |
-| loop_phase_margin | least PM, deg | >= 55 | 59.1 | 58.3 | 59.3 | bench blocks |
-| mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | signoff sim mash |
-| mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | signoff sim mash |
-| logic_tests | failures | 0 | 0 (4 cocotb tests, modulator only) | | | signoff sim rtl |
-| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 1.77 | 4.73 | 8.74 | signoff, this session's second CI run on a clean clone (settling run, benches/loop.py; band 4 / 6 / 2, ICP 20 / 22 / 19); the same by signoff sim at each corner |
-| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 7.7 / 3.5 | 8.8 / 2.4 | 8.7 / 5.8 | signoff, the same CI run |
-| lock_tr_count / lock_tr_checked / lock_tr_sign | wrong counts / cycles checked / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | signoff, the same CI run (benches/loop_tr.py, every block in transistors; VCTRL moved +14.2 / -13.3, +15.6 / -18.6, +13.2 / -10.3 mV with REF early / late) |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.39 | | | signoff, the same CI run (benches/loop_tr.py --bench power at tt): the whole transistor loop (analog top; the logic is RTL) started in lock, 0.218 us, the last 0.1 us averaged, at 999.92 MHz |
-| lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | 2575 (a slip at 1.1 us inside the window; last 1 us: 54.7) | not run | not run | by hand, benches/loop.py --word 8.2 --tstop 3e-6, every block in transistors, from VM with uic (doc/plots/lock_tt.png) |
-| hop, jitter, spurs, flow | | | not built | | | signoff/pending |
+| vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 298 / 1734 | 267 / 1366 | 340 / 2223 | sim vco (ideal bias currents) |
+| vco_band_overlap | least overlap, % | >= 3 | 14.5 | 11.7 | 15.6 | sim vco |
+| loop_bw_low / high | fc over 180..266 channels, MHz | >= 1.5 / <= 2.5 | 1.66 / 1.95 | 1.74 / 2.10 | 1.63 / 1.89 | sim blocks (model on the corner's measured blocks, the RTL's trim) |
+| loop_phase_margin | least PM, deg | >= 55 | 60.2 | 56.9 | 60.5 | sim blocks |
+| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.10 / 0.35 | 4.43 / 0.34 | 3.76 / 0.36 | sim blocks (edge model, the RTL's ramp and re-trim) |
+| jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 30.9 | | | sim blocks (estimate from simulated sensitivities and .noise, doc/plots/phase_noise_tt.png) |
+| frac_spur * | worst of 16 words, dBc | <= -35 | -27.8 | -30.4 | -24.5 | sim blocks (edge model with the pump's measured charge curve) |
+| ref_spur | integer channel 10.0, dBc | <= -35 | -87.0 | -94.0 | -82.7 | sim blocks (transistor detector, pump, filter; the v2i's transfer at 100 MHz) |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.44 | | | sim power (the whole transistor loop started in lock, 0.236 us, the last 0.1 us averaged, 999.92 MHz) |
+| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 9.80 | 1.14 | 13.11 | sim loop (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19) |
+| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 13.2 / 6.0 | 10.3 / 5.4 | 14.3 / 7.9 | sim loop |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | see CI | 0 / 20 / 0 | see CI | sim loop_tr (every block in transistors; VCTRL +15.3 / -11.0 mV with REF early / late at ss_hot) |
+| mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | sim mash |
+| mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | sim mash |
+| logic_tests * | failures of 28 cocotb tests | 0 | 2 | | | sim rtl (the closed-loop lasting-error cases) |
+| flow_* * | | | not built | | | signoff/pending |
+| stretch: jitter_int, frac_spur_stretch | ps, dBc | <= 8, <= -40 | 25.2, -27.8 | -30.4 | -24.5 | sim blocks |
+| lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | not run on this tree | not run | not run | the last run, before this round's repairs, from VM with uic: 2575 ppm with a slip inside the window (doc/plots/lock_tt.png, doc/design-notes.md) |
 
 Blocks against the architecture's budgets (project rows in signoff/poise.toml):
 
 | block | figure | target | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| pfd | reset delay, ps | 150..300 | 212 | 235 | 185 | tools/ngrun benches/pfd.sp |
+| pfd | reset delay, ps (pump as load) | 150..300 | 211 | 234 | 185 | tools/ngrun benches/pfd.sp |
 | bias | IREF_CP R1 / vdd against tt | 0.95..1.05 | 1.000 | 1.003 | 1.001 | tools/ngrun benches/bias.sp |
 | bias | start-up after EN, us | <= 2 | 0.42 | 0.49 | 0.35 | tools/ngrun benches/bias.sp |
-| outbuf | duty into 200 fF, 1 GHz, % | 50 +- 5 | 50.2 | 50.5 | 50.1 | tools/ngrun benches/outbuf.sp |
+| ring | duty at the VCO port with its loads, error, % | <= 3 | 0.53 | 1.49 | 0.14 | sim outbuf (benches/ring_duty.py) |
+| outbuf | duty into 200 fF, ring driving, error, % | <= 5 | 0.08 | 1.20 | 0.29 | sim outbuf |
 | divider | wrong cycles of 186, 1.4 GHz | 0 | 0 | 0 | 0 | benches/divider.py |
 | retime | setup / hold at 1.4 GHz, ps | >= 100 | 399 / 306 | 267 / 434 | 472 / 222 | benches/divider.py |
 | cp | window trip against the live taps, mV (VHI / VLO) | <= 30 | 12.3 / 15.6 | 12.3 / 17.8 | 11.5 / 13.4 | tools/ngrun benches/cp_window.sp |
-| cp | Icp at code 32 (UP / DN), uA | 32 | 33.1 / 33.1 | 31.4 / 31.5 | 35.0 / 35.0 | benches/cp_meas.py |
-
-The transistor loop, block by block (tt, doc/design-notes.md): ideal blocks locked at 8.7 (12.8 ppm);
-with the transistor detector -4.5 ppm; with the transistor divider 8.1 ppm; with the transistor
-oscillator still settling after 3 us from a VM 4.3 % off (421 ppm); the whole transistor loop locked
-at 820.0 MHz in a 3 us run (doc/plots/lock_tt.png) and costs about 2.6 s of CPU a nanosecond.
-
-Not met or not built yet: signoff/pending (CI prints it). The specification's own table, with every
-row and corner, is written by each signoff run to build/signoff/poise/spec/table.md.
+| cp * | memory: a cycle's charge off its curve, % | <= 5 | 4.89 | 3.75 | 5.16 | signoff (CI on a clean clone, benches/cp_charge.py) |
+| cp * | UP/DN mismatch over VL-0.1..VH+0.1, % | <= 3 | 2.58 | 3.54 | 3.05 | tools/ngrun benches/cp.sp (ten mismatch samples at tt: 1.71..4.50) |
+| v2i | peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.59 | sim v2i_ac |
+| v2i * | lag at 2.5 MHz, deg | <= 2 | 5.40 | 9.66 | 3.43 | sim v2i_ac |
+| vco * | least band step f(b+1)/f(b) | >= 1.05 | 1.038 | 1.034 | 1.040 | sim vco |
+| vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.336 | 1.177 | 1.446 | sim vco |
+| analog top * | supply current with EN low, uA | <= 1 (tt) | 122 | 12.8 | 196 | sim en_low |
 
 ## Use
 
@@ -76,21 +83,15 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
                   # and power, each bench's figures as it ends and the table of the rows at the end;
                   # about an hour of CPU on one core (CORNER=ss_hot or ff_cold for the others)
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
-    make lock-full  # the settled lock with every block in transistors, one corner (hours)
+    make lock-full  # the settled lock with every block in transistors, one corner (hours):
+                    # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early
 
-`make test` is what CI runs (.ci/run). Its time on 8 cores, measured on clean clones with an
-empty HOME in this session: the first run of this tree ended in error after 3033 s of signoff's
-rows, since the settling run at ff_cold had not finished within its bench's 45-minute time-out.
-Beside the other benches on 8 cores the settling run costs 18..20 ms a point against about 13
-alone, 39..45 minutes a corner, and it sets the whole time; its time-out is now 75 minutes. The
-second run: venv and pytest 3 minutes, signoff's rows 2713 s (45 minutes, verdict OPEN: all that
-failed is pending), then the planted faults, over 19 minutes and still running when this was written.
-The whole CI is about 65..70 minutes, within CI's limit but over the 60-minute budget of the next
-issue; the lever is the settling run's time points (the d_osc's edges, which the analog solver
-steps to, set about 23 k points a microsecond).
+`make test` is what CI runs (.ci/run); it ends with the test count, signoff's verdict line and
+the number of pending entries. Its time on 8 cores with an empty HOME: CI_TIME_PLACEHOLDER
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
-blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp_window), or a plain deck: `tools/ngrun
+blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp, cp_window, cp_charge,
+v2i_ac, en_low), or a plain deck: `tools/ngrun
 benches/pfd.sp --corner ss_hot`. A loop with some blocks ideal: `.venv/bin/python benches/loop.py
 --word 8.7 --pfd tr --tstop 4e-6` (see `--help`). A wrong corner name, a word outside 7.0..10.0,
 a missing kit or tool each stop with an error and change nothing.
@@ -100,17 +101,18 @@ a missing kit or tool each stop with an error and change nothing.
 - `signoff`, the sign-off command of this machine. It is the project's sign-off: its last line is
   the verdict, and only SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on
   the pending list, which is not a sign-off).
-- ngspice 45 with XSPICE and d_cosim (Icarus's ivlng), Icarus Verilog 13, the IHP SG13G2 kit under
-  PDK_ROOT, Python 3.11 (numpy, scipy, numba, cocotb, matplotlib, pytest, pinned in requirements.txt).
+- ngspice 45 with XSPICE and d_cosim (Icarus's ivlng), Icarus Verilog 13, Verilator and yosys (the
+  RTL's lint test), the IHP SG13G2 kit under PDK_ROOT, Python 3.11 (numpy, scipy, numba, cocotb,
+  matplotlib, pytest, systemrdl-compiler, pinned in requirements.txt).
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | spice/ | one leaf block a file (bias, pfd, cp, lf, v2i, ring, tspc23, mmd_ext, retime, outbuf); mmd.sp and poise_analog.sp are the levels above |
-| rtl/ | mash111.sv (the modulator with its LFSR), mash_cosim.sv (its d_cosim wrapper) |
-| model/ | mash.py (bit-exact with the RTL), linear.py (fc, phase margin, responses), edge.py (edge-by-edge loop) |
-| benches/ | plain decks (pfd, bias, outbuf, cp_window, divider_cell), the clock driver of kit inverters (drivers.sp) and the command benches (vco, loop.py with blocks and the settling run, loop_tr.py with the ten-cycle and power runs, divider, mash, rtl) |
-| tests/ | pytest (modulator, models, the loop benches' measurements), cocotb (modulator against the model), faults/ (planted bugs, each a patch) |
+| rtl/ | poise_logic.sv and its parts (seq, cal, trim, lockdet, regs, ramp, mash111), poise_regs.rdl (the register map) and poise_regs_pkg.sv (generated from it by tools/regs_gen.py), mash_cosim.sv (the modulator's d_cosim wrapper) |
+| model/ | mash.py (bit-exact with the RTL), linear.py (fc, phase margin, responses), edge.py (edge-by-edge loop), control.py (the RTL's calibration, trim and ramp), noise.py (phase noise by source), spur.py (fractional spurs) |
+| benches/ | plain decks (pfd, bias, outbuf, cp, cp_window, v2i_ac, en_low, divider_cell), the clock driver of kit inverters (drivers.sp) and the command benches (vco, blocks with noise.py and ref_spur.py, loop.py with the settling run, loop_tr.py with the ten-cycle, power and lock-full runs, cp_charge, ring_duty, divider, mash, rtl) |
+| tests/ | pytest (modulator, models, every bench's measurements, the RTL's lint and reset test), cocotb (the logic closed around the model's plant, tests/cocotb/), cases/ (the plant's parameter sets), faults/ (planted bugs, each a patch) |
 | signoff/ | poise.toml, the locked limits' copy, pending |
-| doc/ | design-notes.md (failures, causes, fixes; loop closed block by block), review.md (findings R1..R14, L1..L16, P1..P5), design_review.rst (second review's cases), logic.md (the logic's rules), plots/ |
+| doc/ | design-notes.md (failures, causes, fixes; loop closed block by block), review.md (findings R1..R14, L1..L16, P1..P5), design_review.rst (second review's cases), logic.md (the logic's ports, registers and algorithms), plots/ |

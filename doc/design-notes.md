@@ -246,7 +246,8 @@ Each written from the run that showed it; the block's bench names the deck.
   a +3 ns block gave -10.9 up to -107 fC at tt. Fix: the amplifier reads VCP through a 1 Mohm
   rppd and 0.5 pF (500 ns), and its 1 uA tails limit the correction to +-25 %. The charge bench
   (benches/cp_charge.py) gives a memory of 4.75 / 3.69 / 4.97 % at tt / ss_hot / ff_cold against
-  55 % before at ss_hot.
+  55 % before at ss_hot. With R3 and C3 resized afterwards (50 k, 75 fF), the one change to the
+  bench's deck since, CI read 4.89 / 3.75 / 5.16 %: ff_cold misses the 5 % row (signoff/pending).
 - The pump's own junctions and gates at VCP (163..172 fF) discharge while VCP relaxes, which on its
   own reads as 10 % memory over a block of equal cycles. The bench fits that capacitance and counts
   it with the filter (L2's point), prints the figure at the pump's output beside it (13..15 %), and

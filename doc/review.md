@@ -1,7 +1,7 @@
 # The project's own review table
 
 One row for each finding of the design review of the plan (R1..R14), with the test or run that
-shows it fixed, or the issue part that will. "Shown" means the named run was made and its figure
+shows it fixed, or the part that will. "Shown" means the named run was made and its figure
 is the one quoted; "built" means the part is in the design but its test is not yet run; "open"
 means not built yet, and listed in signoff/pending.
 
@@ -14,36 +14,40 @@ means not built yet, and listed in signoff/pending.
 | R5 | the modulator's noise is 12..18 ps, not 2 | budget re-set; zero fc/5 (spice/lf.sp); fc target 1.9 MHz; the MASH 1-1-1's shaped noise in model/noise.py, checked against the bit-exact sequence's spectrum | `benches/noise.py --corner tt`: MASH 14.9 ps of 29.8 ps (estimate); tests/test_noise.py | shown (estimate); jitter_frac misses (signoff/pending) |
 | R6 | fc spread +-18..21 % with 44-count segments | the target's segment recounted over 8192 cycles (rtl/cal.sv), trim from the recount (rtl/trim.sv); the model's calibration and trim are the RTL's integers (model/control.py) | cocotb `cold_start` on five parameter sets; `blocks` bench: fc and PM over the channel sweep at every corner with the RTL's counts | shown |
 | R7 | an in-band change keeps the start-up ICP | seq re-trims ICP at each leg of at most 2.98 % along the ramp | cocotb `in_band_change_up_and_down` (ICP one code at a time, the trim formula at the end); blocks bench over channels reached by changes | shown |
-| R8 | ICP codes clamp at the low bands | the V-to-I range scales with BAND (BAND3 widens the upper eight bands' range) so each band keeps a ratio of 1.30..1.50 | `benches/vco.py` prints the ratio per band; `blocks` prints the code range | built; ratio 1.545 in band 0 at ff_cold (over 1.50) |
+| R8 | ICP codes clamp at the low bands | the V-to-I range scales with BAND (BAND3 widens the upper eight bands' range) so each band keeps a ratio of 1.30..1.50 | `benches/vco.py` prints the ratio per band (1.375..1.481 / 1.326..1.420 / 1.392..1.530); `blocks` prints the code range (19..29 / 19..33 / 17..26) | built; ratio 1.530 in band 0 at ff_cold and codes under 20 at ff_cold (signoff/pending) |
 | R9 | a stopped or extra REF edge goes unseen | reference monitor on CLK_DIV in lockdet, OE and FORCE straight from its CLK_DIV flop, relock when REF returns; outbuf clears OE within a period, or 3.2..7.4 ns with the clock stopped | cocotb `ref_stopped`, `ref_extra_edge`, `ref_runt`, `test_lockdet.monitor_sees_a_stopped_reference`: OE low within 100 ns, never above the word with OE high | shown; the monitor also takes a lasting error's slip for a fault (signoff/pending, ref_monitor) |
 | R10 | power-up: no reset, P = 0..3, zero LFSR, closing from VH | async reset with P = 15 (rtl/mash111.sv), release through a two-flop synchroniser on CLK_DIV (rtl/seq.sv), LFSR leaves zero, MMD takes P < 4 as 4, close from VM | `tests/test_mash.py`; `tests/test_rtl_reset.py` (Icarus, every input driven, no X or Z on any output after release, CLK_DIV running and dead); cocotb cold starts sampled every 100 ns; `benches/divider.py` with P = 0..3 | shown |
 | R11 | switching the modulator with OE high kicks the phase | mode changes only with OE low; integer words reached by a change stay fractional at F = 1; integer mode left with OE high from the cleared modulator at F = 1 (second review, case 3) | cocotb `integer_mode_enter_and_leave` | shown |
 | R12 | a word torn in the crossing | BUSY, PSLVERR and a sticky error bit (rtl/regs.sv), toggle and acknowledge on reaching the target (rtl/ramp.sv) | cocotb `writes_refused_while_busy`, `out_of_range_and_read_only` | shown |
-| R13 | the transistor loop costs too much CI time | the lock in the specification's two runs (architecture, "Benches and figures"): a settling run with the ring and divider behavioural and fitted at the corner, ten cycles on transistors alone, power on the whole transistor loop for 0.2 us; no fault on a loop row | signoff benches `loop` (5.07 us, 111..123 k points at 13.1..13.5 ms, 28..32 min of CPU a corner), `loop_tr` and `power`; each prints sim_time_us, sim_points and ms_per_point | shown: lock_typical and lock_corners met in CI (`signoff sim signoff/poise.toml loop` at tt, ss_hot, ff_cold: 1.77 / 4.73 / 8.74 ppm); the whole transistor loop still costs 2.6 s of CPU a ns, so the settled lock on it is `make lock-full`, by hand |
+| R13 | the transistor loop costs too much CI time | the lock in the specification's two runs (architecture, "Benches and figures"): a settling run with the ring and divider behavioural and fitted at the corner, ten cycles on transistors alone, power on the whole transistor loop for 0.2 us; no fault on a loop row | signoff benches `loop` (4.57 us, 83.6..87.7 k points at 21 ms under load, 35..37 min of CPU a corner), `loop_tr` and `power`; each prints sim_time_us, sim_points and ms_per_point | shown: lock_typical and lock_corners met at every corner (9.80 / 1.14 / 13.11 ppm); the whole CI is still over its 60-minute budget (README); the settled lock on every transistor is `make lock-full`, by hand |
 | R14 | VCTRL drifts with temperature after calibration | drift figure in the vco bench; VHI/VLO comparators in cp on live taps; seq watches them while a channel is held and through every ramp | `benches/vco.py` drift_pct_max (16.1..17.9 % over -40..125 C and +-5 % vdd at fixed VCTRL, band 8); cocotb `vhi_raised_mid_ramp` (OE low within 0.2 us, next band, BUSY high) | shown; the drift itself is L7 |
 
 ## Review of the first transistor loop
 
 Rows for the findings of the review of the first transistor loop (L1..L16) and of the changed plan
-(P1..P5). The repairs of L1..L7 and L10..L16 are not built yet; each is listed with the part that
-will build it.
+(P1..P5). Figures of the blocks, loop, loop_tr and power benches are from `signoff sim` at each
+corner on the tree of this round; the others name their runs.
 
 | id | finding (short) | what was done | test or run | status |
 |---|---|---|---|---|
-| L1 | the loop can latch above VH + 0.15 V (v2i copy leaves saturation) | not built | VCTRL-to-vdd bench per corner; model relock | open |
-| L2 | phase margin with the pump and v2i loading the filter | not built | blocks bench with the loaded filter | open |
-| L3 | pump charge with memory over the modulator's range | not built | cp charge-versus-phase bench | open |
-| L4 | bands not monotonic in code (8 on 7) | not built | vco bench f(b+1)/f(b) | open |
-| L5 | v2i servos peak 12.7 dB | not built | v2i AC row | open |
-| L6 | EN low leaves the oscillator biased | not built | EN-low bench | open |
-| L7 | drift at fixed VCTRL 16 % | not built | vco drift row | open |
-| L8 | the loop deck does not start from a preset state | the settling run starts from an operating point with `.ic` on the filter's nodes at the fitted VCTRL, no uic, RST_N low until 5 ns (benches/loop.py) | `loop` bench: start_phase_err_ps 1006.9 / 1015.3 / 997.2 at tt / ss_hot / ff_cold, lock 1.77 / 4.73 / 8.74 ppm | shown for the settling run; the ten-cycle and power runs use the same start (benches/loop_tr.py) |
-| L9 | no lock row can run in CI | the two runs in place of one | rows lock_typical, lock_corners, lock_tr_count, lock_tr_checked, lock_tr_sign in `signoff run` | see signoff/pending for the rows not met |
-| L10 | ideal REF and unloaded block benches | REF and CLK_DIV of the settling run come through a kit-inverter clock driver (benches/drivers.sp); the block benches are not changed yet | `loop` bench | open for the block benches |
-| L11..L15 | measurement repairs | known-answer tests for the settling run's measurements (tests/test_loop.py: cycle counts, window frequency, response error with a factor of 2 and a sign swap, the divider delay on a swapped edge, garbled inputs); the rest not built | pytest | open for the other benches |
-| L16 | oscillator margin at the crossings | not built | vco bench at the crossings | open |
-| P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches, 100 ns of each deck timed at each corner | doc/design-notes.md, "The lock in two runs" | shown |
+| L1 | the loop can latch above VH + 0.15 V (v2i copy leaves saturation) | ITUNE bounded: 0.14 R1 degeneration caps the servo node near 0.85 VDD and a cascode holds the copy at the master's Vsd (spice/v2i.sp); the vco bench measures the divider's top on transistors (a rising chirp through MMD and retime) against f(VCTRL = vdd) of every band calibration may select; the model relocks from VH + 0.1 V | `vco` bench: div_top_margin 1.336 / 1.177 / 1.446 (row vco_rail_margin, >= 1.15), band 15's f(vdd)/f(VH) 1.05..1.06; `v2i_ac`: ITUNE(vdd)/ITUNE(VH) 1.12..1.14; `blocks`: relock from VH + 0.1 V settled within 100 ppm in 3.17 / 3.31 / 2.71 us | shown |
+| L2 | phase margin with the pump and v2i loading the filter | the blocks bench reads R and C of spice/lf.sp as instantiated and C2, C3 from an AC probe of the filter with the pump, bias and v2i attached (pump 180..232 fF at VCP, v2i 10..16 fF at VCTRL); R3 and C3 resized to 50 k and 75 fF | `blocks`: pm_min_deg 60.2 / 56.9 / 60.5 at tt / ss_hot / ff_cold (53.2 at ss_hot before the resize) | shown |
+| L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns, correction limited to +-25 % (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 4.89 / 3.75 / 5.16 % in CI with the resized filter (4.75 / 3.69 / 4.97 % before it; 55 % before the repair at ss_hot); its curve feeds frac_spur in the blocks bench | built; ff_cold misses by 0.16 % and the repair costs UP/DN match (signoff/pending) |
+| L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040; step 7 -> 8 at VM 1.070..1.079 | built; the row misses at the top bands (signoff/pending) |
+| L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node; ref_spur uses the v2i's measured transfer at 100 MHz | `v2i_ac`: peaking 0.00 / 0.00 / 0.59 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 5.4 / 9.7 / 3.4 deg (row v2i_lag, <= 2); `blocks`: ref_spur -87.0 / -94.0 / -82.7 dBc | peaking shown; lag open (signoff/pending) |
+| L6 | EN low leaves the oscillator biased | EN into the v2i: servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom | `en_low` (row en_low_current, <= 1 uA at tt): the v2i 0.016 uA, the analog top 122 uA (ring, MMD and retime on floating stage nodes) | v2i shown; the ring's park open (signoff/pending) |
+| L7 | drift at fixed VCTRL 16 % | not built | vco drift row | open (the ring's part before it is drawn) |
+| L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
+| L9 | no lock row can run in CI | the two runs in place of one | `loop`, `loop_tr`, `power` at every corner | shown (README) |
+| L10 | ideal REF and unloaded block benches | REF and CLK_DIV of the settling run, the pfd benches' REF and FB, and the outbuf's OE through kit-inverter clock drivers; the pfd loaded by the transistor pump into the filter; the ring's output through three ratioed inverters from N2; the outbuf bench driven by the transistor ring with the MMD, retime and outbuf on the VCO port (benches/ring_duty.py) | `pfd` rows at every corner (reset delay 211 / 234 / 185 ps); `outbuf`: ring_duty 0.53 / 1.49 / 0.14 % (<= 3), outbuf_duty 0.08 / 1.20 / 0.29 % (<= 5), no runts | shown |
+| L11 | fc and PM ignore the sign of the loop gain | crossover, fc_pm, open and closed loop and icp_for_fc refuse a zero, negative or non-finite Icp, Kvco or N; the edge model refuses a negative Icp or Kvco or a falling table; power must be positive (benches/loop_tr.py) | tests/test_model.py, tests/test_loop_tr.py | shown |
+| L12 | measurement code without known-answer tests | tests for the cp (tests/test_cp.py: known pulses, a factor of 2, sign, the worst cycle in both orders; cp_meas's step judged against VCP), the vco bench's band steps, selection and divider top (tests/test_vco.py), duty and runts (tests/test_duty.py), the blocks bench (tests/test_blocks.py), spurs (tests/test_spur.py), noise (tests/test_noise.py), the plant (tests/test_plant.py), the loop runs (tests/test_loop.py, tests/test_loop_tr.py) | pytest | shown |
+| L13 | modulator measurement tests are loose | a known 1 %, 2x and 0.5x variance error, a notched spectrum, NaN and inf fail (benches/mash.py refuses a non-finite sequence) | tests/test_mash.py | shown |
+| L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's charge per phase error (0.73..0.82 of DC); the trim takes 0.833 uA a code | `blocks`: bw 1.66..1.95 / 1.74..2.10 / 1.63..1.89 MHz over 206 / 266 / 180 channels | shown |
+| L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree | README | shown |
+| L16 | oscillator margin at the crossings | not rerun since the repairs (signoff/pending, crossings) | vco bench at the crossings | open |
+| P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
-| P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the ring is fitted against its tuning current behind the v2i | `loop` bench | shown for the settling run; the model's G(s) with the v2i's measured transfer is open |
-| P4 | drift in the in-band guard breaks R3 | not built (seq) | | open |
+| P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
+| P4 | drift in the in-band guard breaks R3 | seq keeps the 3 % guard on the calibrated table and watches VHI/VLO while a channel is held | cocotb `vhi_raised_mid_ramp` | built; the drift itself is L7 |
 | P5 | no supply-independence option reaches 5 % | not built | | open |
