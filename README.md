@@ -40,7 +40,7 @@ stand in signoff/pending.
 | loop_bw_low / high | fc over 180..266 channels, MHz | >= 1.5 / <= 2.5 | 1.66 / 1.95 | 1.74 / 2.10 | 1.63 / 1.89 | sim blocks (model on the corner's measured blocks, the RTL's trim) |
 | loop_phase_margin | least PM, deg | >= 55 | 60.2 | 56.9 | 60.5 | sim blocks |
 | hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.10 / 0.35 | 4.43 / 0.34 | 3.76 / 0.36 | sim blocks (edge model, the RTL's ramp and re-trim) |
-| jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 30.9 | | | sim blocks (estimate from simulated sensitivities and .noise, doc/plots/phase_noise_tt.png) |
+| jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 30.9 | | | sim blocks (estimate from simulated sensitivities and .noise; doc/plots/phase_noise_tt.png is benches/noise.py --corner tt before the filter's resize, 29.8 ps) |
 | frac_spur * | worst of 16 words, dBc | <= -35 | -27.8 | -30.4 | -24.5 | sim blocks (edge model with the pump's measured charge curve) |
 | ref_spur | integer channel 10.0, dBc | <= -35 | -87.0 | -94.0 | -82.7 | sim blocks (transistor detector, pump, filter; the v2i's transfer at 100 MHz) |
 | power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.44 | | | sim power (the whole transistor loop started in lock, 0.236 us, the last 0.1 us averaged, 999.92 MHz) |
