@@ -29,9 +29,10 @@ v2i's lag, the power-down current, the band steps, the OpenROAD flow and the dra
 ## Results
 
 Each figure names the run that made it. "sim" means `signoff sim signoff/poise.toml BENCH
---corner C` on this tree, one corner at a time; the same benches run in CI (`signoff run`), whose
-report is build/signoff/poise/report.json. Rows marked * are met at no corner or not at all and
-stand in signoff/pending.
+--corner C` on this tree, one corner at a time; "signoff" means the CI run of this round on a clean
+clone (`signoff run`, report in build/signoff/poise/report.json), which gave the same figures for
+every row quoted from both. Rows marked * miss at one corner or more, or are not built, and stand
+in signoff/pending.
 
 | row (specification) | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
@@ -43,10 +44,10 @@ stand in signoff/pending.
 | jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 30.9 | | | sim blocks (estimate from simulated sensitivities and .noise; doc/plots/phase_noise_tt.png is benches/noise.py --corner tt before the filter's resize, 29.8 ps) |
 | frac_spur * | worst of 16 words, dBc | <= -35 | -27.8 | -30.4 | -24.5 | sim blocks (edge model with the pump's measured charge curve) |
 | ref_spur | integer channel 10.0, dBc | <= -35 | -87.0 | -94.0 | -82.7 | sim blocks (transistor detector, pump, filter; the v2i's transfer at 100 MHz) |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.44 | | | sim power (the whole transistor loop started in lock, 0.236 us, the last 0.1 us averaged, 999.92 MHz) |
-| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 9.80 | 1.14 | 13.11 | sim loop (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19) |
-| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 13.2 / 6.0 | 10.3 / 5.4 | 14.3 / 7.9 | sim loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | see CI | 0 / 20 / 0 | see CI | sim loop_tr (every block in transistors; VCTRL +15.3 / -11.0 mV with REF early / late at ss_hot) |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.44 | | | sim power and signoff (the whole transistor loop started in lock, 0.236 us, the last 0.1 us averaged, 999.92 MHz) |
+| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 9.80 | 1.14 | 13.11 | sim loop and signoff (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19) |
+| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 13.2 / 6.0 | 10.3 / 5.4 | 14.3 / 7.9 | sim loop and signoff |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | signoff (benches/loop_tr.py, every block in transistors; VCTRL +12.3 / -8.2, +15.3 / -11.0, +12.2 / -6.3 mV with REF early / late) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | sim mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | sim mash |
 | logic_tests * | failures of 28 cocotb tests | 0 | 2 | | | sim rtl (the closed-loop lasting-error cases) |
@@ -87,7 +88,13 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
                     # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early
 
 `make test` is what CI runs (.ci/run); it ends with the test count, signoff's verdict line and
-the number of pending entries. Its time on 8 cores with an empty HOME: CI_TIME_PLACEHOLDER
+the number of pending entries. Its time on 8 cores with an empty HOME: the run of this round (before loop_tr's time-out went from 30 to 45 minutes): venv and
+pytest about 3 minutes (281 passed), signoff's rows 2978 s with verdict OPEN for them (36 of 49
+items passed, every failing item on the pending list), then the planted faults, still running when
+this was written. The whole CI is over 70 minutes, over its 60-minute budget: the settling run
+(35..37 minutes of CPU a corner), the blocks bench (15..17 minutes a corner) and the ten-cycle runs
+(14..29 minutes a corner) set it. The run before it failed: the ten-cycle run's operating point at
+ff_cold hung (fixed by a nodeset on the ring's nodes) and cp_memory missed at ff_cold (pending).
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp, cp_window, cp_charge,
