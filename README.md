@@ -90,8 +90,11 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
 `make test` is what CI runs (.ci/run); it ends with the test count, signoff's verdict line and
 the number of pending entries. Its time on 8 cores with an empty HOME: the run of this round (before loop_tr's time-out went from 30 to 45 minutes): venv and
 pytest about 3 minutes (281 passed), signoff's rows 2978 s with verdict OPEN for them (36 of 49
-items passed, every failing item on the pending list), then the planted faults, still running when
-this was written. The whole CI is over 70 minutes, over its 60-minute budget: the settling run
+items passed, every failing item on the pending list), then the planted faults: the patch of
+mash_nint_undelayed no longer applied to rtl/mash111.sv (its p_next had changed), which fails that
+run; the patch is mended, and every patch was then applied to an export of the tree (the patched
+modulator fails tests/test_mash.py). The other faults were caught or still running when this was
+written. The whole CI is over 70 minutes, over its 60-minute budget: the settling run
 (35..37 minutes of CPU a corner), the blocks bench (15..17 minutes a corner) and the ten-cycle runs
 (14..29 minutes a corner) set it. The run before it failed: the ten-cycle run's operating point at
 ff_cold hung (fixed by a nodeset on the ring's nodes) and cp_memory missed at ff_cold (pending).
