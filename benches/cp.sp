@@ -39,17 +39,21 @@ echo cp_power_idle_uw = $&pw
 dc vcp $lov $hiv 0.01
 let offr = 1e3*vecmax(abs(v(xcp.dum)-v(vcp)))
 echo cp_ugb_offset_mv = $&offr
-* UP on, then DN on, over the range
+let iidle = vcp#branch
+let bleed = -1e6*iidle[length(iidle)/2]
+echo cp_bleed_ua_32 = $&bleed
+* UP on, then DN on, over the range; each against the idle sweep, so that the bleed's current
+* (drawn in every state) is in neither
 alter vup dc=$vsv
 alter vupb dc=0
 dc vcp $lov $hiv 0.01
-let iu = vcp#branch
+let iu = vcp#branch - dc1.iidle
 alter vup dc=0
 alter vupb dc=$vsv
 alter vdn dc=$vsv
 alter vdnb dc=0
 dc vcp $lov $hiv 0.01
-let idn = -vcp#branch
+let idn = dc1.iidle - vcp#branch
 let mm = 200*(dc2.iu - idn)/(dc2.iu + idn)
 let mmax = vecmax(abs(mm))
 let mid = 1e6*dc2.iu[length(idn)/2]
@@ -58,7 +62,9 @@ let mhi = mm[length(mm)-1]
 echo cp_mismatch_max_pct = $&mmax
 echo cp_mismatch_low_end_pct = $&mlo
 echo cp_mismatch_high_end_pct = $&mhi
+let bratio = dc1.bleed/mid
 echo cp_icp_up_ua_32 = $&mid
+echo cp_bleed_ratio = $&bratio
 quit
 .endc
 .end

@@ -115,13 +115,15 @@ def bench_dc(vdd, rundir, corner):
     body = cp_deck("cp dc bench", vdd, f"vcp vcp 0 {0.5 * vdd:g}", extra="\n".join(ctl))
     figs, _ = run(body, rundir, "cp_dc", corner)
     out = {}
-    mism_all, off_all, leak_all = [], [], []
+    mism_all, off_all = [], []
     for code in CODES:
         idle = load(rundir / f"dc_{code}_idle.txt")
         up = load(rundir / f"dc_{code}_up.txt")
         dn = load(rundir / f"dc_{code}_dn.txt")
         v = idle["v-sweep"]
-        iup, idn = up["i(vcp)"], -dn["i(vcp)"]
+        # each state against idle, so that the bleed (drawn in every state) is in neither
+        iup, idn = up["i(vcp)"] - idle["i(vcp)"], idle["i(vcp)"] - dn["i(vcp)"]
+        out[f"cp_bleed_ua_{code}"] = -idle["i(vcp)"][np.argmin(abs(v - 0.5 * vdd))] * 1e6
         mism = 100 * (iup - idn) / (0.5 * (iup + idn))
         k = np.argmin(abs(v - 0.5 * vdd))
         out[f"cp_icp_up_ua_{code}"] = iup[k] * 1e6
@@ -132,11 +134,9 @@ def bench_dc(vdd, rundir, corner):
         mism_all.append(np.max(abs(mism)))
         for st in (idle, up, dn):
             off_all.append(np.max(abs(st["v(xcp.dum)"] - v)) if st is idle else 0.0)
-        leak_all.append(np.max(abs(idle["i(vcp)"])))
         out[f"cp_ugb_offset_mv_{code}"] = 1e3 * np.max(abs(idle["v(xcp.dum)"] - v))
     out["cp_mismatch_max_pct"] = float(max(mism_all))
     out["cp_ugb_offset_mv"] = 1e3 * float(max(off_all))
-    out["cp_leak_idle_na"] = 1e9 * float(max(leak_all))
     out["cp_leak_na"] = 1e9 * float(np.max(abs(load(rundir / "dc_0_idle.txt")["i(vcp)"])))
 
     def trip(fname, rising_out):
@@ -327,10 +327,11 @@ def make_plots(corner, vdd, base, step, force, force_r1, curve, pdir):
     for code in CODES:
         up = load(base / f"dc_{code}_up.txt")
         dn = load(base / f"dc_{code}_dn.txt")
+        idle = load(base / f"dc_{code}_idle.txt")["i(vcp)"]
         v = up["v-sweep"]
-        ax[0].plot(v, up["i(vcp)"] * 1e6, label=f"up {code}")
-        ax[0].plot(v, -dn["i(vcp)"] * 1e6, "--", label=f"down {code}")
-        iu, idn = up["i(vcp)"], -dn["i(vcp)"]
+        iu, idn = up["i(vcp)"] - idle, idle - dn["i(vcp)"]
+        ax[0].plot(v, iu * 1e6, label=f"up {code}")
+        ax[0].plot(v, idn * 1e6, "--", label=f"down {code}")
         ax[1].plot(v, 200 * (iu - idn) / (iu + idn), label=f"code {code}")
     ax[0].set_xlabel("VCP (V)"); ax[0].set_ylabel("Icp (uA)"); ax[0].legend(fontsize=7, ncol=3)
     ax[1].set_xlabel("VCP (V)"); ax[1].set_ylabel("up - down (%)"); ax[1].legend(fontsize=7)

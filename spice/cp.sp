@@ -109,6 +109,18 @@ XMNL1 NG1 ENB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 XMNP0 NG0 EN0 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
 XMNL0 NG0 ENB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 
+* ---------------------------------------------------------------- bleed: 0.2 Icp always drawn from VCP
+* Each bit's bleed shares that bit's sink gate NGk, so it follows the code and the replica's
+* correction and goes off with the bit (ICPk low, FORCE high, or IREF_CP gone with EN).
+* The loop then locks with UP about 0.2 Tref long and DN for the reset overlap only, so every
+* cycle's charge comes from the UP units alone.
+XMBL5 VCP NG5 VSS VSS sg13_lv_nmos w=0.8u l=10u m=32 $ bit 5: 32 fifths of a sink unit; W/L 0.08 against the unit's 0.5 gives 0.198..0.204 of it over corners (a 0.4u/4u fifth spread 0.20..0.24 by its narrow width)
+XMBL4 VCP NG4 VSS VSS sg13_lv_nmos w=0.8u l=10u m=16 $ bit 4: 16 fifths; L = 10u for less DIBL than the units
+XMBL3 VCP NG3 VSS VSS sg13_lv_nmos w=0.8u l=10u m=8 $ bit 3: 8 fifths
+XMBL2 VCP NG2 VSS VSS sg13_lv_nmos w=0.8u l=10u m=4 $ bit 2: 4 fifths
+XMBL1 VCP NG1 VSS VSS sg13_lv_nmos w=0.8u l=10u m=2 $ bit 1: 2 fifths
+XMBL0 VCP NG0 VSS VSS sg13_lv_nmos w=0.8u l=10u $ bit 0: a fifth of the unit
+
 * ---------------------------------------------------------------- steering switches (transmission gates)
 * Shared by all bits: ~15 mV drop at 32 uA mid-rail (a TG's worst point), fast enough for 200 ps pulses.
 XMSU1 PS UP VCP VSS sg13_lv_nmos w=2.4u l=0.13u $ UP to VCP, NMOS half (conducts at low VCP)
