@@ -18,6 +18,14 @@ from spicelib import ROOT, SpiceError  # noqa: E402
 T_REF = 10e-9
 T0 = 5e-9                 # first REF edge at the source
 PHASE_MAX = 3e-9
+# The pump's bleed (0.2 Icp) holds the loop with FB about 2 ns late, so the modulator's +-3 ns
+# swing is centred on +3 ns: every cycle from 0 to 6 ns lies on the UP side.
+BLEED = 0.2
+LOCK = BLEED * T_REF
+CENTRE = 3e-9
+# A cycle's window opens this long before its REF edge, so that a DN pulse of a negative cycle
+# (the blocks bench's knots reach -2.5 ns) and the reset of a +6 ns one both stay inside it.
+WINDOW_LEAD = 3.2e-9
 HIGH = 3e-9               # REF and FB stay high 3 ns from each rising edge
 MAX_STEP = 50e-12
 WARMUP = 4                # cycles at zero phase error ahead of the measured ones
@@ -29,16 +37,17 @@ BIAS_NODESET = (".nodeset v(xcp.dum)=0.6 v(xbias.x)=0.6 v(xbias.vbn)=0.25 v(xbia
                 " v(xbias.g)=0.71 v(xbias.vpc)=0.62")
 
 
-def review_block(n=6, phase=PHASE_MAX):
-    """The review's case: a block of n cycles at +phase, then n at -phase."""
-    return np.concatenate([np.full(n, phase), np.full(n, -phase)])
+def review_block(n=6, phase=PHASE_MAX, centre=CENTRE):
+    """The review's case: a block of n cycles at centre + phase, then n at centre - phase."""
+    return centre + np.concatenate([np.full(n, phase), np.full(n, -phase)])
 
 
-def modulator_phases(n=N_MOD, word=WORD, phase_max=PHASE_MAX):
+def modulator_phases(n=N_MOD, word=WORD, phase_max=PHASE_MAX, centre=0.0):
     """Phase errors (s) of n reference cycles of a fractional word, from model/mash.py's P.
 
     The divided clock's edge moves by T_vco (P - N) a cycle, so its phase error is the running sum
-    of P - N in VCO periods; the sum is centred and scaled so its largest magnitude is phase_max."""
+    of P - N in VCO periods; the sum is centred on centre and scaled so that it swings by at most
+    phase_max either way."""
     from model import mash
     nint, frac = mash.split_word(word)
     lead = 64                      # edges after reset, so the modulator is past its start
@@ -48,12 +57,13 @@ def modulator_phases(n=N_MOD, word=WORD, phase_max=PHASE_MAX):
     s -= 0.5 * (s.max() + s.min())
     if not np.any(s):
         raise ValueError("the modulator's sequence has no phase error")
-    return phase_max * s / np.max(np.abs(s))
+    return centre + phase_max * s / np.max(np.abs(s))
 
 
 def phase_sequence(n_mod=N_MOD):
-    """Warm-up cycles at zero, the review's block, then the modulator's sequence."""
-    return np.concatenate([np.zeros(WARMUP), review_block(), modulator_phases(n_mod)])
+    """Warm-up cycles at the lock point, the review's block, then the modulator's sequence."""
+    return np.concatenate([np.full(WARMUP, LOCK), review_block(),
+                           modulator_phases(n_mod, centre=CENTRE)])
 
 
 def source_pwl(edges, vdd):
@@ -69,7 +79,7 @@ def deck(vdd, code, phases):
     the pump with its bias into the filter, FB's edge phases[n] after REF's edge n."""
     ref = T0 + T_REF * np.arange(len(phases))
     fb = ref + np.asarray(phases)
-    tstop = ref[-1] + 0.6 * T_REF
+    tstop = ref[-1] + T_REF - WINDOW_LEAD + 0.2e-9
     icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
     L = ["cp charge bench", f".include {ROOT}/benches/drivers.sp",
          "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
@@ -92,8 +102,8 @@ def deck(vdd, code, phases):
     return "\n".join(L) + "\n", ref
 
 
-def cycle_charges(t, i, edges, period=T_REF):
-    """Charge of each cycle: i integrated from half a period before each REF edge to half after."""
+def cycle_charges(t, i, edges, period=T_REF, lead=WINDOW_LEAD):
+    """Charge of each cycle: i integrated over one period from `lead` before each REF edge."""
     t = np.asarray(t, float)
     i = np.asarray(i, float)
     edges = np.asarray(edges, float)
@@ -103,7 +113,7 @@ def cycle_charges(t, i, edges, period=T_REF):
         raise ValueError("the waveform or the edges hold a NaN or inf")
     if np.any(np.diff(t) < 0):
         raise ValueError("time runs backwards")
-    lo, hi = edges - 0.5 * period, edges + 0.5 * period
+    lo, hi = edges - lead, edges - lead + period
     if lo[0] < t[0] or hi[-1] > t[-1]:
         raise ValueError("a cycle's window reaches outside the waveform")
     q = np.concatenate([[0.0], np.cumsum(0.5 * (i[1:] + i[:-1]) * np.diff(t))])
@@ -140,31 +150,42 @@ def fit_curve(phase, q, dv=None, degree=3):
     return x[:-1], float(x[-1])
 
 
-def figures(phase, q, dv=None, phase_max=PHASE_MAX):
-    """Gain, memory and nonlinearity of the charge-versus-phase points.
+def figures(phase, q, dv=None, phase_max=PHASE_MAX, centre=0.0):
+    """Gain, memory and nonlinearity of the charge-versus-phase points around centre.
 
     memory_pct: the worst cycle's distance from the curve at its phase error, in % of the curve's
-    charge at full scale (the larger of |q(+phase_max)| and |q(-phase_max)|).
-    nonlin_pct: the curve's worst distance from its straight line over +-phase_max, same unit."""
+    full-scale charge (the larger change of the curve from centre to centre +- phase_max).
+    nonlin_pct: the curve's worst distance from its straight line over centre +- phase_max, same
+    unit. lock_ns: where the curve crosses zero (NaN if it does not within the range)."""
     phase = np.asarray(phase, float)
     q = np.asarray(q, float)
     c, cap = fit_curve(phase, q, dv)
     if dv is not None:
         q = q + cap * np.asarray(dv, float)
     line = np.polyfit(phase, q, 1)
-    full = max(abs(np.polyval(c, phase_max)), abs(np.polyval(c, -phase_max)))
+    q_mid = np.polyval(c, centre)
+    full = max(abs(np.polyval(c, centre + phase_max) - q_mid),
+               abs(np.polyval(c, centre - phase_max) - q_mid))
     if not full > 0:
         raise ValueError("the curve has no charge at full scale")
-    grid = np.linspace(-phase_max, phase_max, 121)
+    grid = np.linspace(centre - phase_max, centre + phase_max, 601)
+    curve = np.polyval(c, grid)
+    cross = np.nonzero(np.diff(np.sign(curve)) != 0)[0]
+    lock = float("nan")
+    if cross.size:
+        k = cross[0]
+        lock = grid[k] - curve[k] * (grid[k + 1] - grid[k]) / (curve[k + 1] - curve[k])
     dev = q - np.polyval(c, phase)
     k = int(np.argmax(np.abs(dev)))
     return {"cp_gain_ua": line[0] * 1e6,
             "cp_gain_fc_per_ns": line[0] * 1e15 * 1e-9,
             "cp_q0_fc": np.polyval(c, 0.0) * 1e15,
+            "cp_q_centre_fc": q_mid * 1e15,
             "cp_q_full_fc": full * 1e15,
+            "cp_lock_ns": lock * 1e9,
             "cp_memory_pct": 100 * abs(dev[k]) / full,
             "cp_memory_worst_phase_ns": phase[k] * 1e9,
-            "cp_nonlin_pct": 100 * np.max(np.abs(np.polyval(c, grid) - np.polyval(line, grid))) / full,
+            "cp_nonlin_pct": 100 * np.max(np.abs(curve - np.polyval(line, grid))) / full,
             "cp_vcp_cap_ff": cap * 1e15}
 
 
@@ -184,7 +205,8 @@ def simulate(rundir, code, phases):
         raise SpiceError(f"{rundir / 'charge.raw'} holds no pump current (i(vq)) or VCP")
     t = w["time"]
     q = cycle_charges(t, w[name], ref)
-    dv = np.interp(ref + 0.5 * T_REF, t, w["v(vcp)"]) - np.interp(ref - 0.5 * T_REF, t, w["v(vcp)"])
+    lo = ref - WINDOW_LEAD
+    dv = np.interp(lo + T_REF, t, w["v(vcp)"]) - np.interp(lo, t, w["v(vcp)"])
     return ref, q, dv, wall, len(t)
 
 
@@ -204,14 +226,17 @@ def charge_curve(rundir, code=32, phases=None, skip=WARMUP):
 def bench(rundir, code=32):
     phases = phase_sequence()
     _, q, dv, wall, pts = simulate(rundir, code, phases)
-    out = figures(phases[WARMUP:], q[WARMUP:], dv[WARMUP:])
-    out["cp_memory_raw_pct"] = figures(phases[WARMUP:], q[WARMUP:])["cp_memory_pct"]
+    ph = phases[WARMUP:]
+    out = figures(ph, q[WARMUP:], dv[WARMUP:], centre=CENTRE)
+    out["cp_memory_raw_pct"] = figures(ph, q[WARMUP:], centre=CENTRE)["cp_memory_pct"]
     q = q + out["cp_vcp_cap_ff"] * 1e-15 * dv
     blk = q[WARMUP:WARMUP + 12]
-    out["cp_block_up_fc_min"] = blk[:6].min() * 1e15
-    out["cp_block_up_fc_max"] = blk[:6].max() * 1e15
-    out["cp_block_dn_fc_min"] = blk[6:].min() * 1e15
-    out["cp_block_dn_fc_max"] = blk[6:].max() * 1e15
+    out["cp_block_hi_fc_min"] = blk[:6].min() * 1e15
+    out["cp_block_hi_fc_max"] = blk[:6].max() * 1e15
+    out["cp_block_lo_fc_min"] = blk[6:].min() * 1e15
+    out["cp_block_lo_fc_max"] = blk[6:].max() * 1e15
+    out["cp_phase_min_ns"] = ph.min() * 1e9
+    out["cp_phase_max_ns"] = ph.max() * 1e9
     out["cp_charge_cycles"] = float(len(phases) - WARMUP)
     out["cp_charge_wall_s"] = wall
     out["cp_charge_points"] = float(pts)

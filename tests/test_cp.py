@@ -34,13 +34,16 @@ def test_cycle_charges_known_pulses():
 
 
 def test_cycle_charges_keeps_each_pulse_in_its_own_cycle():
-    # a pulse that starts 4 ns before its edge (a -3 ns cycle with its reset) stays in that cycle
-    edges = 5e-9 + T * np.arange(3)
-    t, i = pulses(edges - np.array([0, 4e-9, 0]), [0, -32e-6, 32e-6], [1e-9, 3.2e-9, 3.2e-9])
+    # a DN pulse from 3 ns before its edge (the blocks bench's -2.5 ns knot) and an UP pulse with
+    # its reset out to 6.5 ns after its edge (a +6 ns cycle) stay in their own cycles
+    edges = 5e-9 + T * np.arange(4)
+    t, i = pulses(edges - np.array([0, 3e-9, 0, 0]), [0, -32e-6, 32e-6, 0],
+                  [1e-9, 3.2e-9, 6.5e-9, 1e-9])
     q = cp_charge.cycle_charges(t, i, edges)
     assert q[0] == pytest.approx(0, abs=1e-18)
     assert q[1] == pytest.approx(-102.4e-15, rel=0.01)
-    assert q[2] == pytest.approx(102.4e-15, rel=0.01)
+    assert q[2] == pytest.approx(208e-15, rel=0.01)
+    assert q[3] == pytest.approx(0, abs=1e-18)
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "outside", "empty", "backwards"])
@@ -75,6 +78,30 @@ def test_figures_gain_and_no_memory_on_a_line():
     assert f["cp_q_full_fc"] == pytest.approx(96, rel=1e-6)
     assert f["cp_memory_pct"] < 1e-6
     assert f["cp_nonlin_pct"] < 1e-6
+
+
+@pytest.mark.parametrize("lock", [1.8e-9, 2.4e-9])
+def test_figures_around_the_bleed_s_lock_point(lock):
+    # the UP side alone, 0..6 ns: a bleed's constant charge moves the zero to the lock point
+    ph = np.random.default_rng(4).uniform(0, 6e-9, 40)
+    f = cp_charge.figures(ph, 32e-6 * (ph - lock), centre=3e-9)
+    assert f["cp_lock_ns"] == pytest.approx(lock * 1e9, rel=1e-4)
+    assert f["cp_q_full_fc"] == pytest.approx(96, rel=1e-6)
+    assert f["cp_q0_fc"] == pytest.approx(-32e-6 * lock * 1e15, rel=1e-6)
+    assert f["cp_memory_pct"] < 1e-6 and f["cp_nonlin_pct"] < 1e-6
+
+
+def test_figures_lock_is_nan_without_a_zero():
+    ph = np.linspace(0, 6e-9, 30)
+    assert np.isnan(cp_charge.figures(ph, 32e-6 * ph + 1e-15, centre=3e-9)["cp_lock_ns"])
+
+
+def test_phase_sequence_stays_on_the_up_side():
+    ph = cp_charge.phase_sequence()
+    assert np.all(ph[:cp_charge.WARMUP] == cp_charge.LOCK)
+    assert ph.min() == pytest.approx(0, abs=1e-15) and ph.max() == pytest.approx(6e-9)
+    mod = ph[cp_charge.WARMUP + 12:]
+    assert mod.min() < 1e-9 and mod.max() > 5e-9
 
 
 def test_figures_sign_of_the_gain():
