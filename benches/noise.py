@@ -252,9 +252,10 @@ def tuning_noise(rundir, band, vctrl, dv=10e-3):
 
 
 def pump_noise(rundir, vcp, code):
-    """The pump (with the bias block) at VCP held at vcp: UP and DN currents from operating points,
-    and .noise of its output current with UP and DN both on (the detector's reset overlap):
-    (f, S_white, S_flicker in A^2/Hz, i_up, i_dn)."""
+    """The pump (with the bias block) at VCP held at vcp: its currents from operating points and
+    .noise of its output current idle (the bleed alone), with UP on and with DN on. Returns
+    (f, spectra, currents): spectra[state] = (S_white, S_flicker) in A^2/Hz for idle, up and dn;
+    currents i_up, i_dn (each against idle) and i_bleed (drawn from VCP), in A."""
     vdd = spicelib.vdd()
     icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
     L = ["noise pump", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
@@ -265,25 +266,57 @@ def pump_noise(rundir, vcp, code):
          "vup UP 0 0", "vupb UPB 0 {vdd}", "vdn DN 0 0", "vdnb DNB 0 {vdd}"]
     L += [f"vicp{k} ICP{k} 0 {vdd if (code >> k) & 1 else 0:g}" for k in range(6)]
     on, off = f"{vdd:g}", "0"
-    L += [".nodeset " + BIAS_NODESET.format(p="xb"), ".option sparse", ".control",
-          "op", "let i_idle = vcp#branch", "print i_idle",
-          f"alter vup dc = {on}", f"alter vupb dc = {off}", "op", "let i_up = vcp#branch", "print i_up",
-          f"alter vup dc = {off}", f"alter vupb dc = {on}", f"alter vdn dc = {on}", f"alter vdnb dc = {off}",
-          "op", "let i_dn = vcp#branch", "print i_dn",
-          f"alter vup dc = {on}", f"alter vupb dc = {off}",
-          f"noise v(out) vcp {NOISE_SWEEP} 1", "setplot previous", "set filetype=binary",
-          "write pump.raw", ".endc", ".end"]
+    states = {"idle": (off, on, off, on), "up": (on, off, off, on), "dn": (off, on, on, off)}
+    L += [".nodeset " + BIAS_NODESET.format(p="xb"), ".option sparse", ".control"]
+    for name, (u, ub, d, db) in states.items():
+        L += [f"alter vup dc = {u}", f"alter vupb dc = {ub}", f"alter vdn dc = {d}",
+              f"alter vdnb dc = {db}", "op", f"let i_{name} = vcp#branch", f"print i_{name}",
+              f"noise v(out) vcp {NOISE_SWEEP} 1", "setplot previous", "set filetype=binary",
+              f"write pump_{name}.raw"]
+    L += [".endc", ".end"]
     figs, _ = spicelib.run(_text("\n".join(L) + "\n"), Path(rundir), "pump")
-    plot = read_raw_plots(Path(rundir) / "pump.raw")[0]
-    dev = device_densities(plot)
-    total = sum(v[0] for v in dev.values())
-    flick = sum(v[1] for v in dev.values())
-    # i(vcp) runs from the circuit into the source: up while UP sources
+    f, spectra = None, {}
+    for name in states:
+        plot = read_raw_plots(Path(rundir) / f"pump_{name}.raw")[0]
+        dev = device_densities(plot)
+        total = sum(v[0] for v in dev.values())
+        flick = sum(v[1] for v in dev.values())
+        f = plot["frequency"] if f is None else f
+        if plot["frequency"].size != f.size or not np.allclose(plot["frequency"], f):
+            raise SpiceError("the pump's noise runs have different frequency grids")
+        spectra[name] = (total - flick, flick)
+    # i(vcp) runs from the circuit into the source: up while UP sources, negative for the bleed
     i_up = figs["i_up"] - figs["i_idle"]
     i_dn = -(figs["i_dn"] - figs["i_idle"])
     if not (i_up > 0 and i_dn > 0):
         raise SpiceError(f"pump currents UP {i_up:.3g} A, DN {i_dn:.3g} A: both must be positive")
-    return plot["frequency"], total - flick, flick, i_up, i_dn
+    return f, spectra, dict(i_up=i_up, i_dn=i_dn, i_bleed=-figs["i_idle"])
+
+
+def pump_on_times(dt, t_reset):
+    """Mean on-time fractions of the UP and DN units a reference cycle: each on for the reset
+    overlap, and the leading one for the phase error dt (s, FB late positive: UP leads) as well."""
+    dt = np.asarray(dt, float)
+    if dt.size == 0 or not np.all(np.isfinite(dt)) or not (math.isfinite(t_reset) and t_reset > 0):
+        raise ValueError("pump_on_times needs finite phase errors and a positive reset overlap")
+    d_up = (t_reset + np.mean(np.maximum(dt, 0.0))) * FREF
+    d_dn = (t_reset + np.mean(np.maximum(-dt, 0.0))) * FREF
+    if not (d_up < 1 and d_dn < 1):
+        raise ValueError(f"on-time fractions {d_up:.3g} and {d_dn:.3g}: a unit on for a whole cycle")
+    return float(d_up), float(d_dn)
+
+
+def pump_si(f_cp, spectra, d_up, d_dn, grid=None):
+    """The pump's output noise current (A^2/Hz) over a cycle: the idle state's (the bleed and the
+    replica, always on) plus what UP and DN add while on, white by the on-time fraction and
+    flicker by its square. A state's excess below idle (numerical noise) counts as zero."""
+    grid = np.asarray(f_cp) if grid is None else grid
+    idle_w, idle_f = (noise.resample(f_cp, x, grid) for x in spectra["idle"])
+    out = idle_w + idle_f
+    for state, d in (("up", d_up), ("dn", d_dn)):
+        w, fl = (noise.resample(f_cp, x, grid) for x in spectra[state])
+        out = out + noise.pump_effective(np.maximum(w - idle_w, 0.0), np.maximum(fl - idle_f, 0.0), d)
+    return out
 
 
 def filter_noise(rundir):
@@ -381,30 +414,30 @@ def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_wor
     r_white, r_flicker, r_shared = ring_sphi(isf, f_sp, table)
     f_tu, s_itune, g_v2i = tuning_noise(rundir / "tuning", band, vctrl)
     code = max(1, int(round(icp / pump_unit)))
-    f_cp, cp_white, cp_flicker, i_up, i_dn = pump_noise(rundir / "pump", vctrl, code)
+    f_cp, spectra, cur = pump_noise(rundir / "pump", vctrl, code)
     f_lf, s_vctrl = filter_noise(rundir / "filter")
+    i_up, i_dn = cur["i_up"], cur["i_dn"]
     measured_mismatch = (i_up - i_dn) / (0.5 * (i_up + i_dn))
     mm = measured_mismatch if mismatch is None else mismatch
 
+    # the bleed holds the loop where UP gives back its charge: FB late by i_bleed / i_up of Tref
+    lock = cur["i_bleed"] / i_up / FREF
     theta = modulator_phase(word)
-    duty = (t_reset + np.mean(np.abs(theta))) * FREF
+    d_up, d_dn = pump_on_times(lock + theta - theta.mean(), t_reset)
     f_fold, s_fold = noise.folding_current(theta, mm * icp)
     ring = noise.resample(f_sp, r_white + r_flicker + r_shared, GRID)
     parts = dict(ring_sphi=ring, v2i_situne=noise.resample(f_tu, s_itune, GRID), v2i_gain=g_v2i,
                  r_svctrl=noise.resample(f_lf, s_vctrl, GRID),
-                 pump_si=noise.pump_effective(noise.resample(f_cp, cp_white, GRID),
-                                              noise.resample(f_cp, cp_flicker, GRID), duty),
+                 pump_si=pump_si(f_cp, spectra, d_up, d_dn, GRID),
                  mash_sphi=noise.mash_sphi(GRID), fold_si=noise.resample(f_fold, s_fold, GRID))
     frac = noise.output_sources(GRID, parts, icp, kvco, word, lf, td, v2i)
     jf = noise.jitter_table(GRID, frac, f0)
 
-    # integer channel: modulator off, the pump on for the reset overlap alone
+    # integer channel: modulator off, UP on for the lock point and the reset overlap
     f_int = int_word * FREF
     icp_int = icp * int_word / word if int_icp is None else int_icp
     parts_int = dict(parts, ring_sphi=ring * (f_int / f0) ** 2, mash_sphi=None, fold_si=None,
-                     pump_si=noise.pump_effective(noise.resample(f_cp, cp_white, GRID),
-                                                  noise.resample(f_cp, cp_flicker, GRID),
-                                                  t_reset * FREF))
+                     pump_si=pump_si(f_cp, spectra, *pump_on_times([lock], t_reset), GRID))
     kvco_int = kvco if int_kvco is None else int_kvco
     # the ring's dF/dITUNE stays the one measured at the fractional channel
     parts_int["v2i_gain"] = g_v2i * kvco_int / kvco
@@ -421,7 +454,8 @@ def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_wor
                ring_free_pn_1mhz_dbc=float(noise.dbc(ring[k1])),
                frac_pn_1mhz_dbc=float(noise.dbc(sum(frac.values())[k1])),
                isf_kicks=len(isf["h"]), isf_points=isf["points"], noise_isf_s=isf["wall"],
-               v2i_gain_ua_per_v=g_v2i * 1e6, pump_on_fraction=duty,
+               v2i_gain_ua_per_v=g_v2i * 1e6, pump_up_on_fraction=d_up, pump_dn_on_fraction=d_dn,
+               pump_bleed_ua=cur["i_bleed"] * 1e6, pump_lock_ns=lock * 1e9,
                pump_mismatch_pct=100 * mm, pump_mismatch_probe_pct=100 * measured_mismatch,
                noise_cost_s=time.time() - t0)
     if plot:

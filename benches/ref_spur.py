@@ -28,7 +28,8 @@ PROBE_CYCLES = 12          # cycles a run of the phase-offset search
 PROBE_SKIP = 6             # cycles left out before the search reads its charge
 SPUR_CYCLES = 26           # cycles of the spur run
 SPUR_SKIP = 16             # settling cycles before the ripple window (R3 C3 and R1 C2 are ~10 ns)
-PROBE_OFFSETS = (0.0, 40e-12)
+# either side of the bleed's lock point (FB about 0.2 Tref late), both on the UP side's straight line
+PROBE_OFFSETS = (1.7e-9, 2.3e-9)
 # the modulator's +-3 ns, alternating in sign, then the UP side out to 7 ns for a bleed's lock point
 CURVE_DT_NS = (0.0, 3.0, -3.0, 2.0, -2.0, 1.0, -1.0, 0.5, -0.5, 0.2, -0.2, 0.1, -0.1, 0.05, -0.05,
                4.0, 5.0, 6.0, 7.0)
@@ -251,7 +252,7 @@ def ref_spur(rundir, word=WORD, band=None, vctrl=None, kvco=None, code=None, off
                ref_spur_icp_code=code)
     if offset is None:
         offset, q, _ = static_offset(rundir / "probe", vdd, code, band, vctrl)
-        out.update(ref_spur_q0_fc=q[0] * 1e15, ref_spur_q40_fc=q[1] * 1e15)
+        out.update(ref_spur_q_lo_fc=q[0] * 1e15, ref_spur_q_hi_fc=q[1] * 1e15)
     out["ref_spur_offset_ps"] = offset * 1e12
 
     ref = [T_FIRST + k * TREF for k in range(SPUR_CYCLES)]
@@ -309,7 +310,8 @@ def main(argv=None):
     ap.add_argument("--frac", action="store_true",
                     help="also the pump's interim charge curve and the model's fractional spur sweep")
     ap.add_argument("--bleed", type=float, default=None,
-                    help="with --frac: the sweep again with this constant current drawn from VCP (x Icp)")
+                    help="with --frac: the sweep again with this further constant current drawn "
+                         "from VCP (x Icp), beside the pump's own bleed")
     a = ap.parse_args(argv)
     try:
         if a.corner:

@@ -17,7 +17,7 @@ NYQUIST_GUARD = 5                      # the flat-top lobe's half width, bins
 LIMIT_DBC = -35.0
 STRETCH_DBC = -40.0
 CURVE_SPAN = 20e-9                     # the measured curve is carried on by its end slopes to here
-KNOTS_NS = (-3.0, -2.0, -1.0, -0.5, -0.2, -0.1, 0.0, 0.1, 0.2, 0.5, 1.0, 2.0, 3.0)
+KNOTS_NS = (-3.0, -2.0, -1.0, -0.5, -0.2, -0.1, 0.0, 0.1, 0.2, 0.5, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0)
 FLATTOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
 
 
@@ -187,7 +187,8 @@ def spur_of_word(filt, nint, frac, kvco, icp, vctrl=0.6, table=None, mismatch=0.
     m = min(run.t_div.size, n_ref)
     dt = (run.t_div[:m] - run.t_ref[:m])[settle:]
     res.update(N=N, nint=nint, frac=frac, offset_hz=float(word_offset_hz(frac)),
-               dt_min_ns=float(dt.min() * 1e9), dt_max_ns=float(dt.max() * 1e9))
+               dt_min_ns=float(dt.min() * 1e9), dt_max_ns=float(dt.max() * 1e9),
+               dt_mean_ns=float(dt.mean() * 1e9), dn_side_pct=float(100 * np.mean(dt < 0)))
     if table is not None:
         lo, hi = table[2]
         res["outside_pct"] = float(100 * np.mean((dt < lo) | (dt > hi)))
@@ -238,6 +239,10 @@ def frac_spur(filt, channel, curve=None, curve_code=None, mismatch=0.0, t_rst=0.
            "frac_spur_words": len(rows), "frac_spur_cycles": settle + (n_cycles or record_cycles(band[0])),
            "frac_spur_floor_dbc": max(r["floor_dbc"] for r in rows),
            "frac_spur_dt_max_ns": max(max(abs(r["dt_min_ns"]), abs(r["dt_max_ns"])) for r in rows),
+           "frac_spur_dt_min_ns": min(r["dt_min_ns"] for r in rows),
+           "frac_spur_lock_ns_min": min(r["dt_mean_ns"] for r in rows),
+           "frac_spur_lock_ns_max": max(r["dt_mean_ns"] for r in rows),
+           "frac_spur_dn_side_pct": max(r["dn_side_pct"] for r in rows),
            "frac_spur_bleed_pct": 100 * bleed, "frac_spur_cpu_s": time.time() - t0})
     if base is not None:
         out["frac_spur_outside_pct"] = max(r["outside_pct"] for r in rows)

@@ -325,3 +325,35 @@ def test_kick_plan_keeps_kicks_apart_for_a_ring_off_its_estimate():
         kt = bench.kick_plan(705e6)
         assert kt.size == bench.KICKS
         assert np.min(np.diff(kt)) > 2.5 / f_ring
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pump_on_times_follow_the_leading_unit(sign):
+    # phase errors of 2 +- 1 ns: the leading unit is on for 2 ns and the reset, the other for the reset
+    dt = sign * (2e-9 + np.array([1e-9, -1e-9, 0.5e-9, -0.5e-9]))
+    d_up, d_dn = bench.pump_on_times(dt, 0.2e-9)
+    lead, lag = (d_up, d_dn) if sign > 0 else (d_dn, d_up)
+    assert lead == pytest.approx(0.22, rel=1e-9)
+    assert lag == pytest.approx(0.02, rel=1e-9)
+
+
+def test_pump_on_times_across_zero_and_bad_input():
+    up, dn = bench.pump_on_times(np.array([1e-9, -3e-9]), 0.2e-9)
+    assert up == pytest.approx(0.07) and dn == pytest.approx(0.17)
+    for dt, tr in (([np.nan], 0.2e-9), ([], 0.2e-9), ([1e-9], 0.0), ([20e-9], 0.2e-9)):
+        with pytest.raises(ValueError):
+            bench.pump_on_times(np.array(dt), tr)
+
+
+def test_pump_si_adds_each_unit_over_its_on_time():
+    f = np.logspace(3, 9, 13)
+    idle = (np.full(13, 1e-24), np.full(13, 4e-24))
+    up = (np.full(13, 11e-24), np.full(13, 24e-24))           # UP adds 10 white and 20 flicker
+    dn = (np.full(13, 3e-24), np.full(13, 4e-24))             # DN adds 2 white
+    s = bench.pump_si(f, {"idle": idle, "up": up, "dn": dn}, 0.3, 0.1)
+    assert np.allclose(s, 5e-24 + 0.3 * 10e-24 + 0.09 * 20e-24 + 0.1 * 2e-24)
+    # swapped on-times weigh the units the other way
+    s2 = bench.pump_si(f, {"idle": idle, "up": up, "dn": dn}, 0.1, 0.3)
+    assert np.allclose(s2, 5e-24 + 0.1 * 10e-24 + 0.01 * 20e-24 + 0.3 * 2e-24)
+    with pytest.raises(KeyError):
+        bench.pump_si(f, {"idle": idle, "up": up}, 0.3, 0.1)

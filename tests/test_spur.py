@@ -170,6 +170,12 @@ def test_frac_spur_short_sweep_and_the_bleed():
     # a bleed of 40 % of Icp holds the detector on the UP side (FB late) in every cycle
     b = spur.frac_spur(FILTER, ch, bleed=0.4, **kw)
     assert min(row["dt_min_ns"] for row in b.rows) > 0
+    assert r["frac_spur_dn_side_pct"] > 10 and b["frac_spur_dn_side_pct"] == 0
+    assert b["frac_spur_dt_min_ns"] == min(row["dt_min_ns"] for row in b.rows)
+    # the mean phase error is the bleed's lock point, 0.4 Tref, with either word first
+    assert b["frac_spur_lock_ns_min"] == pytest.approx(4.0, abs=0.05)
+    assert b["frac_spur_lock_ns_max"] == pytest.approx(4.0, abs=0.05)
+    assert abs(r["frac_spur_lock_ns_min"]) < 0.05
     with pytest.raises(ValueError):
         spur.frac_spur(FILTER, dict(kvco=-500e6, icp=28e-6), **kw)    # a sign swapped
     with pytest.raises(ValueError):
