@@ -21,6 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
+from cp_charge import LOCK  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 import numpy as np  # noqa: E402
@@ -218,10 +219,11 @@ def probe_filter(rundir):
     return blocks.probe_devices(blocks.lf_devices(spicelib.cells()), Path(rundir) / "lf_probe")
 
 
-def probe_pump(rundir, vcp, code=32):
+def probe_pump(rundir, vcp, code=32, bleed=False):
     """The transistor pump's UP and DN currents (A) at one code, VCP held at vcp, fed by the bias
     block: a transient from power-up (no operating point), 3 us to settle, then 1 us with UP on
-    and 1 us with DN on; each current is the mean over the last half of its window against idle."""
+    and 1 us with DN on; each current is the mean over the last half of its window against idle.
+    With bleed, the idle current drawn from VCP (the pump's bleed) follows as a third value."""
     icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
     lines = ["cp probe", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
              "xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias",
@@ -241,7 +243,8 @@ def probe_pump(rundir, vcp, code=32):
     text = "cp probe\n" + spicelib.header() + spicelib.cells(body) + body.split("\n", 1)[1]
     figs, _ = spicelib.run(text, Path(rundir) / "cp_probe", "cp_probe")
     # ngspice's i(vcp) runs from the circuit into the source's + terminal: up while UP sources
-    return figs["i_up"] - figs["i_idle"], -(figs["i_dn"] - figs["i_idle"])
+    up, dn = figs["i_up"] - figs["i_idle"], -(figs["i_dn"] - figs["i_idle"])
+    return (up, dn, -figs["i_idle"]) if bleed else (up, dn)
 
 
 def band_for_word(rundir, f_target):
@@ -290,7 +293,7 @@ SETTLE_WORD = 8.2          # F = 209715, far from 0 and 2^20
 WORD_STEP = 0.01           # the in-band word step, relative
 T_RELEASE = 5e-9           # RST_N released
 PREROLL = 3                # division cycles at P = 15 after the release (mash111's Nint pipeline)
-REF_LEAD = 1e-9            # the start's phase error: REF this much early
+REF_LEAD = 1e-9            # the start's phase error: REF this much earlier than at lock
 T_SETTLE = 1.5e-6
 T_WINDOW = 2e-6
 T_AFTER_STEP = 1.0e-6      # the step's response has settled within 0.7 us (fc 1.9 MHz)
@@ -597,7 +600,7 @@ def model_agreement(rec, par):
     from model import edge
     div, ref, mod = (np.asarray(rec[k], dtype=float) for k in ("div", "ref", "moduli"))
     loop_m = edge.EdgeLoop(filt=par["filter"], icp=par["icp"], mismatch=par["mismatch"],
-                           t_lat=par["t_lat"], f_table=par["f_table"])
+                           t_lat=par["t_lat"], f_table=par["f_table"], i_leak=par.get("bleed", 0.0))
     # the model's divider edge n ends the cycle of P[n]; the run's moduli[k] starts at edge k
     P = np.concatenate([[mod[0]], mod[:-1]])
     n_ref = min(ref.size, div.size) - 2
@@ -605,7 +608,9 @@ def model_agreement(rec, par):
     phase0 = div[0] - ref[0]
     kw = dict(ref_offset=offset, v_init=rec["v0"])
     run = edge.simulate(loop_m, P, n_ref, phase0=phase0, **kw)
-    base = edge.simulate(loop_m, P, n_ref, phase0=0.0, **kw)
+    # the base run starts at the model's own lock point, where UP returns the bleed's charge
+    lock = par.get("bleed", 0.0) / (par["icp"] * (1 + par["mismatch"] / 2)) / FREF
+    base = edge.simulate(loop_m, P, n_ref, phase0=lock, **kw)
     n_settle = rec["n_settle"]
     e_run = index_errors(div - ref[0], ref - ref[0])[:n_settle]
     e_mod = index_errors(run.t_div - run.t_ref[0], run.t_ref - run.t_ref[0])[:n_settle]
@@ -661,13 +666,13 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     d_cosim = delay - chain
     f_op = float(np.interp(w["v(osc_ctl)"][0], osc[0], osc[1]))
     t1 = e1[0] + (d_cosim - d0)
-    # REF pairs with the pre-roll's P = 15 cycles in phase, so that the pump stays idle, then
-    # runs every 10 ns from REF_LEAD ahead of the loop's first edge: a clean 1 ns phase step
+    # REF leads the pre-roll's P = 15 cycles by the bleed's lock point, so that UP returns the
+    # bleed's charge, then runs every 10 ns from REF_LEAD further ahead: a clean 1 ns phase step
     edges = [t1 + 15 * k / f_op for k in range(PREROLL + 1)]
     t_loop = edges[-1]
     n_ref = int((T_SETTLE + T_WINDOW + (T_AFTER_STEP if word_step else 0)) * FREF) + 2
-    ref = [e - (chain - 15e-12) for e in edges[:-1]] + \
-          [t_loop - REF_LEAD - (chain - 15e-12) + k / FREF for k in range(n_ref)]
+    ref = [e - LOCK - (chain - 15e-12) for e in edges[:-1]] + \
+          [t_loop - LOCK - REF_LEAD - (chain - 15e-12) + k / FREF for k in range(n_ref)]
     w0, w1 = t_loop + T_SETTLE, t_loop + T_SETTLE + T_WINDOW
     cfg["t_step"] = w1 + 5e-9 if word_step else 1.0
     cfg["tstop"] = (cfg["t_step"] + T_AFTER_STEP) if word_step else w1 + 5e-9
@@ -692,15 +697,16 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     # the model on the same configuration and modulator sequence
     from model.linear import LoopFilter
     flt = probe_filter(rundir)
-    iup, idn = probe_pump(rundir, vinit, cfg["icp_code"])
+    iup, idn, ibleed = probe_pump(rundir, vinit, cfg["icp_code"], bleed=True)
     par = dict(filter=LoopFilter(flt["r1"], flt["c1"], flt["c2"], flt["r3"], flt["c3"]),
                icp=0.5 * (iup + idn), mismatch=(iup - idn) / (0.5 * (iup + idn)), t_lat=delay,
-               f_table=(vfit, ffit))
+               f_table=(vfit, ffit), bleed=ibleed)
     rec = dict(div=edges[k0:], ref=refs[r0:], moduli=moduli[k0:], v0=float(np.interp(t_loop, t, w["v(vctrl)"])),
                n_settle=int(T_SETTLE * FREF), f_new=word2 * FREF,
                k_step=int(np.searchsorted(edges, cfg["t_step"])) - k0 if word_step else None)
     out.update(model_agreement(rec, par))
-    out.update(pump_ua=par["icp"] * 1e6, pump_mismatch_pct=100 * par["mismatch"])
+    out.update(pump_ua=par["icp"] * 1e6, pump_mismatch_pct=100 * par["mismatch"],
+               pump_bleed_ua=ibleed * 1e6)
     out.update(sim_time_us=cfg["tstop"] * 1e6, sim_points=len(t), ms_per_point=1e3 * wall / len(t),
                cosim_reversals=len(rev), cosim_reversal_max_ps=max(rev, default=0.0) * 1e12,
                cosim_reversals_over_20ps=sum(r > 20e-12 for r in rev),

@@ -5,9 +5,10 @@ Each run starts with the filter held at the word's control voltage by .ic (no ui
 servos and the pump's replica come up settled), one ring node preset and REF low. A short run
 of the same deck finds the first CLK_DIV edge and the oscillator's frequency before it; the
 control voltage is corrected until that frequency is the word's, and REF's first edge is then
-put against that CLK_DIV edge. loop_tr runs ten reference cycles twice on a fractional channel,
-REF 1 ns early and 1 ns late; power runs 0.2 us at 1000 MHz on an integer channel; lock-full
-(by hand, hours) runs the settling run's 1.5 us and 2 us window with REF 1 ns early.
+put against that CLK_DIV edge, at the lock point that the pump's bleed sets (REF 0.2 Tref ahead).
+loop_tr runs ten reference cycles twice on a fractional channel, REF 1 ns early and 1 ns late
+against the lock point; power runs 0.2 us at 1000 MHz on an integer channel from the lock point;
+lock-full (by hand, hours) runs the settling run's 1.5 us and 2 us window with REF 1 ns early.
 
 By hand:  .venv/bin/python benches/loop_tr.py --bench loop_tr [--corner ss_hot]
 """
@@ -26,13 +27,13 @@ import spicelib  # noqa: E402
 from spicelib import ROOT, SpiceError  # noqa: E402
 from loop import (split_word, compile_cosim, LF_INNER, REVERSAL_MAX,  # noqa: E402
                   choose_band, icp_code, top_lines, divider_cycles, window_frequency,
-                  T_SETTLE, T_WINDOW)
+                  T_SETTLE, T_WINDOW, LOCK)
 
 FREF = 100e6
 TREF = 1 / FREF
 EDGE = 50e-12              # REF source's rise and fall
 STEPS = 50                 # largest time step: this many a VCO period
-OFFSET = 1e-9              # REF against its CLK_DIV edge in the pair of runs
+OFFSET = 1e-9              # REF against its lock point (LOCK ahead of CLK_DIV) in the pair of runs
 CYCLES = 10                # reference cycles a run
 P_SETUP = 1.75e-9          # P is held this long before the CLK_DIV edge that starts its cycle
 RELEASE = 30e-12
@@ -41,7 +42,7 @@ FREQ_TOL = 5e-4            # start frequency against the word's
 FREQ_TRIES = 3
 SKIP_START = 2e-9          # ring start-up left out of the frequency
 OFFSET_TOL = 0.1e-9        # REF's first edge against its target
-PAIR_MAX = 4.5e-9          # REF to CLK_DIV within a pair: the modulator wanders 2 VCO periods
+PAIR_MAX = 4.5e-9          # REF to CLK_DIV against the lock point: the modulator wanders 2 VCO periods
 # The sign is judged on a difference of at least this: the two runs end 23..34 mV apart over
 # the corners, so one under a millivolt means the pump did not answer.
 SIGN_FLOOR = 1e-3
@@ -413,7 +414,7 @@ def bench_loop_tr(base, jobs=1):
     cfg, first, delay = set_up(WORD_TR, True, runs)
     # CLK_DIV edge CYCLES + 1 falls within two VCO periods of its REF edge
     tstop = first + CYCLES * TREF + 2 * cfg["period"] + 0.5e-9
-    cases = {"early": -OFFSET, "late": OFFSET}
+    cases = {"early": -LOCK - OFFSET, "late": -LOCK + OFFSET}
     cfgs = {k: dict(cfg, ref_delay=source_delay(first, off, delay), tstop=tstop)
             for k, off in cases.items()}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -423,7 +424,7 @@ def bench_loop_tr(base, jobs=1):
     out = {}
     checked = errors = 0
     change = {}
-    r0 = first - OFFSET
+    r0 = first - LOCK - OFFSET
     for k, w in waves.items():
         t = w["time"]
         ref = edges(t, w["v(ref)"], v / 2)
@@ -434,8 +435,9 @@ def bench_loop_tr(base, jobs=1):
         if abs(pairs[0] - cases[k]) > OFFSET_TOL:
             raise SpiceError(f"{k} run: REF's first edge is {pairs[0] * 1e9:+.3f} ns from its "
                              f"CLK_DIV edge, {cases[k] * 1e9:+.1f} ns was set")
-        if np.max(np.abs(pairs)) > PAIR_MAX:
-            raise SpiceError(f"{k} run: REF and CLK_DIV parted by {np.max(np.abs(pairs)) * 1e9:.2f} ns")
+        if np.max(np.abs(pairs + LOCK)) > PAIR_MAX:
+            raise SpiceError(f"{k} run: REF and CLK_DIV parted by {np.max(np.abs(pairs + LOCK)) * 1e9:.2f} "
+                             "ns from the lock point")
         n, e = count_cycles(t, w["v(xtop.vco)"], w["v(clk_div)"],
                             [w[f"v(p{b})"] for b in (3, 2, 1, 0)], v / 2,
                             valid_from=PRE_CLOCKS[-1] + 0.2e-9)
@@ -446,7 +448,7 @@ def bench_loop_tr(base, jobs=1):
         change[k] = mean_over(t, w["v(vctrl)"], t[-1] - TREF, t[-1]) - before
         out[f"count_errors_{k}"] = e
         out[f"phase_first_{k}_ns"] = pairs[0] * 1e9
-        out[f"phase_max_{k}_ns"] = np.max(np.abs(pairs)) * 1e9
+        out[f"phase_max_{k}_ns"] = np.max(np.abs(pairs + LOCK)) * 1e9
 
     out = {"cycles": checked, "count_errors": errors,
            "sign_errors": sign_errors(change["early"], change["late"]),
@@ -462,7 +464,7 @@ def bench_power(base):
     runs = Runs(base)
     v = spicelib.vdd()
     cfg, first, delay = set_up(WORD_POWER, False, runs)
-    w = runs.run(dict(cfg, ref_delay=source_delay(first, 0.0, delay), tstop=POWER_RUN), "power")
+    w = runs.run(dict(cfg, ref_delay=source_delay(first, -LOCK, delay), tstop=POWER_RUN), "power")
     t = w["time"]
     t0 = t[-1] - POWER_AVERAGE
     out = {"power_mw": supply_power(t, w["i(vsup)"], v, t0, t[-1]) * 1e3,
@@ -481,7 +483,7 @@ def bench_lock_full(base):
     v = spicelib.vdd()
     cfg, first, delay = set_up(WORD_TR, True, runs)
     tstop = first + T_SETTLE + T_WINDOW
-    w = runs.run(dict(cfg, ref_delay=source_delay(first, -OFFSET, delay), tstop=tstop), "lock")
+    w = runs.run(dict(cfg, ref_delay=source_delay(first, -LOCK - OFFSET, delay), tstop=tstop), "lock")
     t = w["time"]
     div, moduli = divider_cycles(t, w["v(clk_div)"], [w[f"v(p{b})"] for b in (3, 2, 1, 0)], v / 2)
     f = window_frequency(div, moduli, tstop - T_WINDOW, tstop)
