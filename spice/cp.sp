@@ -144,14 +144,14 @@ XCR REP VSS cap_cmim w=20u l=20u $ 0.6 pF: dominant pole of the replica loop wit
 * NBR: NMOS diode of 4 units fed by I0 (4 source units) plus the amplifier's correction current
 XMNB NBR NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=4 $ sink-unit diode, 4 units: NBR for every sink unit
 XMI0 NBR PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=4 $ nominal diode current, 4 source units: the amplifier only trims DIBL
-* RA reads VCP through a 500 ns low-pass, and its tails of 1 uA limit the correction to +-25 % of
-* NBR's 4 uA. On raw VCP, which swings +-90 mV within a cycle, the loop carried one cycle's error
-* into the sink current of the next ones (charge with memory).
+* RA reads VCP through a 500 ns low-pass, and its tails limit the correction to +-25 % of NBR's
+* 4 uA below ~0.6 V and +-50 % above. On raw VCP, which swings +-90 mV within a cycle, the loop
+* carried one cycle's error into the sink current of the next ones (charge with memory).
 XRLP VCP VCPF VSS rppd w=0.5u l=1900u b=0 $ ~1 M: draws at most 0.1 uA from VCP while VCPF lags a 100 mV move
 XCLP VCPF VSS cap_cmim w=18u l=18u $ 0.5 pF: RC ~500 ns (400 ns at ff_cold), settled within the 3 us of a pump probe
 * RA: rail-to-rail transconductor, zero output at balance in every input range;
 * net current into NBR = I(RP2) + I(RN1) - I(RP1) - I(RN2): REP above VCP -> more sink current
-XMRNT RNT IB_UGB VSS VSS sg13_lv_nmos w=1u l=1u $ NMOS pair tail, 1 uA: alone above ~0.6 V, the correction's limit there
+XMRNT RNT IB_UGB VSS VSS sg13_lv_nmos w=1u l=1u m=2 $ NMOS pair tail, 2 uA: alone above ~0.6 V, where the PMOS units near triode need the most correction (UP/DN 3.5 -> 3.0 % at ss_hot); the memory that 2 uA once cost is gone with the loop on UP alone
 XMRN1 RPD1 REP RNT VSS sg13_lv_nmos w=2u l=1u $ NMOS pair, REP side; works for VCP above ~0.45 V
 XMRN2 RPD2 VCPF RNT VSS sg13_lv_nmos w=2u l=1u $ NMOS pair, filtered-VCP side
 XMRPD1 RPD1 RPD1 VDD VDD sg13_lv_pmos w=2u l=1u $ PMOS diode of the REP side
