@@ -116,7 +116,7 @@ XMNL0 NG0 ENB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 * The loop then locks with UP about 0.2 Tref long and DN for the reset overlap only, so every
 * cycle's charge comes from the UP units alone.
 XMBLI NBL PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=4 $ 4 source units (4 uA): the bleed follows Icp over codes and corners
-XMBLD NBL NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=22 $ diode of 22 fifths: at VCP a fifth carries 8 % more than here at 0.3 V (DIBL), so 0.2 uA a fifth; the on bits. gates (about 2 pF at code 32) low-pass its noise near 10 MHz
+XMBLD NBL NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=22 $ diode of 22 fifths: at VCP a fifth carries 8 % more than here at 0.3 V (DIBL), so 0.2 uA a fifth; the on bits' gates (about 2 pF at code 32) low-pass its noise near 10 MHz
 XMKP5 NL5 EN5 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
 XMKN5 NL5 ENB5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 XMKP4 NL4 EN4 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
