@@ -599,8 +599,14 @@ def model_agreement(rec, par):
     par: filter (LoopFilter), icp, mismatch, t_lat, f_table (VCTRL, Hz)."""
     from model import edge
     div, ref, mod = (np.asarray(rec[k], dtype=float) for k in ("div", "ref", "moduli"))
+    # The bleed enters as each cycle's charge, as the measured curve would carry it: a constant
+    # current drawn from t = 0 would droop the filter a whole cycle before the model's first edge.
+    bleed = par.get("bleed", 0.0)
+    iup, idn = par["icp"] * (1 + par["mismatch"] / 2), par["icp"] * (1 - par["mismatch"] / 2)
+    dt = np.array([-20e-9, 0.0, 20e-9])
+    table = (dt, np.where(dt > 0, iup, idn) * dt - bleed / FREF) if bleed else None
     loop_m = edge.EdgeLoop(filt=par["filter"], icp=par["icp"], mismatch=par["mismatch"],
-                           t_lat=par["t_lat"], f_table=par["f_table"], i_leak=par.get("bleed", 0.0))
+                           t_lat=par["t_lat"], f_table=par["f_table"], cp_table=table)
     # the model's divider edge n ends the cycle of P[n]; the run's moduli[k] starts at edge k
     P = np.concatenate([[mod[0]], mod[:-1]])
     n_ref = min(ref.size, div.size) - 2
@@ -609,7 +615,7 @@ def model_agreement(rec, par):
     kw = dict(ref_offset=offset, v_init=rec["v0"])
     run = edge.simulate(loop_m, P, n_ref, phase0=phase0, **kw)
     # the base run starts at the model's own lock point, where UP returns the bleed's charge
-    lock = par.get("bleed", 0.0) / (par["icp"] * (1 + par["mismatch"] / 2)) / FREF
+    lock = bleed / iup / FREF
     base = edge.simulate(loop_m, P, n_ref, phase0=lock, **kw)
     n_settle = rec["n_settle"]
     e_run = index_errors(div - ref[0], ref - ref[0])[:n_settle]
