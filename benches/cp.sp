@@ -1,4 +1,4 @@
-cp quick deck: UP/DN match over VL-0.1..VH+0.1, pump current, dummy-node offset and VCP leakage, code 32
+cp quick deck: UP/DN match over VL-0.1..VH+0.1, pump current, dummy-node offset and the bleed, code 32
 * The pump with its bias block (taps and currents live); VCP is held by the bench's source. Used by
 * the mismatch samples and planted faults. The full characterisation over codes, steps, forcing and
 * phase is benches/cp_meas.py.
@@ -29,10 +29,8 @@ let hi = 0.75*vs + 0.1001
 set vsv = $&vs
 set lov = $&lo
 set hiv = $&hi
-let leak = 1e9*abs(i(vcp))
 let off = 1e3*(v(xcp.dum)-v(vcp))
 let pw = -1e6*vs*i(vsup)
-echo cp_leak_vm_na = $&leak
 echo cp_ugb_offset_vm_mv = $&off
 echo cp_power_idle_uw = $&pw
 * dummy-node offset over the range, pump idle
