@@ -28,8 +28,8 @@ PROBE_CYCLES = 12          # cycles a run of the phase-offset search
 PROBE_SKIP = 6             # cycles left out before the search reads its charge
 SPUR_CYCLES = 26           # cycles of the spur run
 SPUR_SKIP = 16             # settling cycles before the ripple window (R3 C3 and R1 C2 are ~10 ns)
-# either side of the bleed's lock point (FB about 0.2 Tref late), both on the UP side's straight line
-PROBE_OFFSETS = (1.7e-9, 2.3e-9)
+# either side of the bleed's lock point (FB about 0.3 Tref late), both on the UP side's straight line
+PROBE_OFFSETS = (2.7e-9, 3.3e-9)
 # the modulator's +-3 ns, alternating in sign, then the UP side out to 7 ns for a bleed's lock point
 CURVE_DT_NS = (0.0, 3.0, -3.0, 2.0, -2.0, 1.0, -1.0, 0.5, -0.5, 0.2, -0.2, 0.1, -0.1, 0.05, -0.05,
                4.0, 5.0, 6.0, 7.0)

@@ -138,10 +138,17 @@ def curve_table(dt, q, knots_ns=KNOTS_NS, span=CURVE_SPAN):
     if np.any(np.diff(dt) <= 0) or np.any(np.diff(q) <= 0):
         x = np.array([k * 1e-9 for k in knots_ns if dt[0] <= k * 1e-9 <= dt[-1]])
         x = np.unique(np.concatenate([[dt[0]], x, [dt[-1]]]))
-        basis = np.column_stack([np.interp(dt, x, np.eye(x.size)[j]) for j in range(x.size)])
-        if np.linalg.matrix_rank(basis) < x.size:
-            raise ValueError("the charge curve's points leave a knot interval empty")
-        y = np.linalg.lstsq(basis, q, rcond=None)[0]
+        while True:
+            basis = np.column_stack([np.interp(dt, x, np.eye(x.size)[j]) for j in range(x.size)])
+            if np.linalg.matrix_rank(basis) < x.size:
+                raise ValueError("the charge curve's points leave a knot interval empty")
+            y = np.linalg.lstsq(basis, q, rcond=None)[0]
+            # a flat stretch that the scatter tips over: its inner knot goes, the ends stay
+            fall = np.nonzero(np.diff(y) <= 0)[0]
+            inner = [j for j in np.concatenate([fall, fall + 1]) if 0 < j < x.size - 1]
+            if not fall.size or not inner or x.size <= 3:
+                break
+            x = np.delete(x, inner[0])
     else:
         x, y = dt, q
     if np.any(np.diff(y) <= 0):
