@@ -275,3 +275,18 @@ def test_curve_edges_are_valid_and_windows_take_whole_pulses():
     assert q == pytest.approx([140e-15, -60e-15], rel=2e-3)
     with pytest.raises(ValueError):
         ref_spur.window_charges(t, i, [13.5e-9, 0.5e-9])
+
+
+def test_curve_table_drops_a_knot_where_a_flat_stretch_tips_over():
+    # the DN side near zero (ss_hot's curve): -0.2 ns reads 0.4 fC below -0.1 ns
+    dt = np.array([-2.5, -1.5, -0.7, -0.3, -0.2, -0.15, -0.1, -0.05, 0.0, 0.0, 0.05, 0.15, 0.3,
+                   0.5, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]) * 1e-9
+    q = np.array([-106, -84, -66, -56, -51.0, -51.4, -51.4, -49, -47.6, -47.6, -46.5, -44.2, -40.7,
+                  -37, -25, -1.6, 21, 43, 67, 89]) * 1e-15
+    x, y, span = spur.curve_table(dt, q)
+    assert np.all(np.diff(y) > 0) and np.all(np.diff(x) > 0)
+    assert span == (dt[0], dt[-1])
+    inside = (x >= dt[0]) & (x <= dt[-1])
+    assert np.interp(-2.5e-9, x, y) == pytest.approx(-106e-15, abs=2e-15)
+    assert np.interp(6e-9, x, y) == pytest.approx(89e-15, abs=2e-15)
+    assert -0.2e-9 not in x[inside]
