@@ -183,6 +183,24 @@ def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None):
     return figures(log), log
 
 
+def jobs():
+    """Worker count for a bench's independent runs: POISE_JOBS, default 4."""
+    text = os.environ.get("POISE_JOBS", "4")
+    if not text.isdigit() or int(text) < 1:
+        raise SpiceError(f"POISE_JOBS = '{text}' is not a worker count")
+    return int(text)
+
+
+def pool_map(fn, items):
+    """fn over items on jobs() threads (each call runs its own ngspice in its own folder);
+    results in the items' order, and the first error raised as it would be in a plain loop."""
+    from concurrent.futures import ThreadPoolExecutor
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=min(jobs(), max(1, len(items)))) as pool:
+        futures = [pool.submit(fn, x) for x in items]
+        return [f.result() for f in futures]
+
+
 def figures(log):
     """Every 'name = number' line of a log, last one wins."""
     out = {}

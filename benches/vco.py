@@ -8,6 +8,7 @@ For each of the 16 bands, one deck holds VCTRL at five points from VL to VH (0.2
 0.5, 0.625, 0.75 of vdd) and runs one transient per point: the ring starts from a kicked
 operating point, 4 cycles are skipped, and the frequency is 12 cycles over their time, with the
 time step held to 1/50 of the band's shortest period (a short coarse run per band finds it).
+The bands, and the runs after the table, go side by side on POISE_JOBS workers (default 4).
 Bias: IB_V2I = 20 uA and IB_RING = 10 uA are ideal sources (the bias block is not used here).
 
 The divider's top is measured on transistors too: MMD and retime at P = 15, clocked through the
@@ -27,6 +28,7 @@ import os
 import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -171,16 +173,13 @@ def measure_band(band, vctrl_list, rundir, vdd=None, temp=None, power=False, hin
 
 
 def band_table(rundir):
-    """{band: {'vctrl': [...], 'f': [...MHz]}} at the corner in force, VL..VH in five points."""
+    """{band: {'vctrl': [...], 'f': [...MHz]}} at the corner in force, VL..VH in five points.
+
+    The bands run side by side (spicelib.jobs()), each from its own coarse run."""
     vdd = spicelib.vdd()
     vlist = [p * vdd for p in POINTS]
-    table, hints = {}, None
-    for b in BANDS:
-        f = measure_band(b, vlist, Path(rundir) / f"b{b}", hints=hints)
-        table[b] = {"vctrl": vlist, "f": f}
-        # next band: one more leg unit over 3 + b, f ~ I^0.7
-        hints = [x * ((4 + b) / (3 + b)) ** 0.7 for x in f]
-    return table
+    freqs = spicelib.pool_map(lambda b: measure_band(b, vlist, Path(rundir) / f"b{b}"), BANDS)
+    return {b: {"vctrl": vlist, "f": f} for b, f in zip(BANDS, freqs)}
 
 
 def band_steps(table):
@@ -349,21 +348,27 @@ rusage tranpoints
     return top / 1e6, failed, int(m.group(1)) if m else 0
 
 
-def power_at(table, target_mhz, rundir):
-    """Ring and v2i power at target_mhz: the band whose VL..VH holds it nearest VM."""
+def power_band(table, target_mhz):
+    """The band whose VL..VH holds target_mhz nearest VM, and its VCTRL there; None if no band
+    reaches it."""
     vdd = spicelib.vdd()
     best = None
     for b, t in table.items():
         f, v = t["f"], t["vctrl"]
-        if f[0] <= target_mhz <= f[-1]:
-            for k in range(len(f) - 1):
-                if f[k] <= target_mhz <= f[k + 1]:
-                    vc = v[k] + (target_mhz - f[k]) / (f[k + 1] - f[k]) * (v[k + 1] - v[k])
-                    if best is None or abs(vc - 0.5 * vdd) < abs(best[1] - 0.5 * vdd):
-                        best = (b, vc)
+        for k in range(len(f) - 1):
+            if f[k] <= target_mhz <= f[k + 1]:
+                vc = v[k] + (target_mhz - f[k]) / (f[k + 1] - f[k]) * (v[k + 1] - v[k])
+                if best is None or abs(vc - 0.5 * vdd) < abs(best[1] - 0.5 * vdd):
+                    best = (b, vc)
+    return best
+
+
+def power_at(table, target_mhz, rundir):
+    """Ring and v2i power at target_mhz (band, f, ring W, v2i W), or None if no band reaches it."""
+    best = power_band(table, target_mhz)
     if best is None:
-        raise spicelib.SpiceError(f"no band reaches {target_mhz} MHz")
-    freqs, ring, v2i = _measure(best[0], [(best[1], vdd, target_mhz)], rundir, "power",
+        return None
+    freqs, ring, v2i = _measure(best[0], [(best[1], spicelib.vdd(), target_mhz)], rundir, "power",
                                 power=True)
     return best[0], freqs[0], ring[0], v2i[0]
 
@@ -377,12 +382,16 @@ def drift(table, rundir, band=8):
     mid = POINTS.index(0.5)
     ref = table[band]["f"][mid]
     temp0 = float(re.search(r"^\s*\.temp\s+(\S+)", spicelib.header(), re.M | re.I).group(1))
+    temps = (-40.0, temp0, 125.0)
+    scales = {t: (0.95, 1.05) if t == temp0 else (0.95, 1.0, 1.05) for t in temps}
+
+    def at(temp):
+        return _measure(band, [(vm, vdd * x, ref) for x in scales[temp]],
+                        Path(rundir) / f"t{temp:g}", f"drift_t{temp:g}", temp)
+
     grid = {(temp0, 1.0): 0.0}
-    for temp in (-40.0, temp0, 125.0):
-        scales = (0.95, 1.05) if temp == temp0 else (0.95, 1.0, 1.05)
-        f = _measure(band, [(vm, vdd * s, ref) for s in scales],
-                     Path(rundir) / f"t{temp:g}", f"drift_t{temp:g}", temp)
-        grid.update({(temp, s): 100 * (x / ref - 1) for s, x in zip(scales, f)})
+    for temp, f in zip(temps, spicelib.pool_map(at, temps)):
+        grid.update({(temp, x): 100 * (y / ref - 1) for x, y in zip(scales[temp], f)})
     return ref, grid
 
 
@@ -390,31 +399,37 @@ def main():
     corner = spicelib.corner_name()
     base = Path(os.environ.get("SIGNOFF_DIR") or spicelib.ROOT / "build") / "vco" / corner
     vdd = spicelib.vdd()
+
     def clock():
         return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    start = clock()
+    start, wall = clock(), time.time()
     try:
         table = band_table(base / "table")
         figs, kvco = figures(table, vdd)
         steps = band_steps(table)
         f_vh = max(t["f"][-1] for t in table.values())
-        cpu = -clock()
-        div_mhz, div_failed, div_points = divider_top(base / "divtop", 1e6 * f_vh,
-                                                      CHIRP_TOP * 1e6 * f_vh)
-        cpu += clock()
+
+        # divider top, power at 1000 MHz and drift are independent of each other
+        tasks = [lambda: divider_top(base / "divtop", 1e6 * f_vh, CHIRP_TOP * 1e6 * f_vh),
+                 lambda: power_at(table, 1000.0, base / "power"),
+                 lambda: drift(table, base / "drift")]
+        (div_mhz, div_failed, div_points), power, (fref, dgrid) = spicelib.pool_map(
+            lambda task: task(), tasks)
         chosen = selectable(table, div_mhz)
+
         # f at VCTRL = vdd grows with the code (band_steps): the two highest selectable bands
         # and the top of the lower half are run there
         rail = sorted({chosen[-1], chosen[max(0, len(chosen) - 2)], min(7, chosen[-1])})
-        f_vdd = {b: measure_band(b, [vdd], base / "rail" / f"b{b}",
-                                 hints=[1.1 * table[b]["f"][-1]])[0] for b in rail}
+        f_rail = spicelib.pool_map(
+            lambda b: measure_band(b, [vdd], base / "rail" / f"b{b}",
+                                   hints=[1.1 * table[b]["f"][-1]])[0], rail)
+        f_vdd = dict(zip(rail, f_rail))
         f_vdd_max, margin = rail_margin(f_vdd, div_mhz)
-        pb, pf, pring, pv2i = power_at(table, 1000.0, base / "power")
-        fref, dgrid = drift(table, base / "drift")
     except (spicelib.SpiceError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+
     print(f"vco bench, corner {corner}, vdd {vdd:g} V; ideal bias 20 uA / 10 uA")
     print("band   f(VL)    f(.375)  f(VM)    f(.625)  f(VH)    MHz   ratio  kvco@VM MHz/V")
     for b in BANDS:
@@ -422,32 +437,38 @@ def main():
         print(f"{b:4d} " + " ".join(f"{x:8.1f}" for x in f)
               + f"   {f[-1] / f[0]:6.3f}  {kvco[b]:8.1f}")
     print("f(b+1)/f(b) in code order at VL, VM, VH")
-    for b, s in steps.items():
-        print(f"{b:4d}->{b + 1:<3d}" + " ".join(f"{x:7.3f}" for x in s))
+    for b, x in steps.items():
+        print(f"{b:4d}->{b + 1:<3d}" + " ".join(f"{y:7.3f}" for y in x))
     print("f at VCTRL = vdd: " + ", ".join(f"band {b} {f:.1f} MHz" for b, f in f_vdd.items()))
     print(f"divider (MMD + retime, P = {DIV_MODULUS}) on a chirp to {CHIRP_TOP * f_vh:.0f} MHz: "
           + (f"last whole division at {div_mhz:.0f} MHz" if div_failed
              else f"no division failed (top above {div_mhz:.0f} MHz)")
-          + f", {div_points} points, {cpu:.0f} s of CPU")
+          + f", {div_points} points")
     print(f"bands calibration may select: {chosen[0]}..{chosen[-1]}")
     print("drift at VM, band 8 (temp C, vdd x): "
-          + ", ".join(f"{t:g}/{s:g}: {d:+.2f} %" for (t, s), d in sorted(dgrid.items())))
+          + ", ".join(f"{t:g}/{x:g}: {d:+.2f} %" for (t, x), d in sorted(dgrid.items())))
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
     print(f"kvco_vm_min_mhz_per_v = {min(kvco.values()):.4g}")
     print(f"kvco_vm_max_mhz_per_v = {max(kvco.values()):.4g}")
-    print(f"power_band = {pb}")
-    print(f"power_f_mhz = {pf:.4g}")
-    print(f"ring_power_mw = {pring * 1e3:.4g}")
-    print(f"v2i_power_mw = {pv2i * 1e3:.4g}")
-    print(f"vco_power_mw = {(pring + pv2i) * 1e3:.4g}")
-    print(f"band_step_min = {min(min(s) for s in steps.values()):.4g}")
+    if power is None:
+        # a finding, not a failed run
+        print("power at 1000 MHz: no band reaches 1000 MHz, so no power figure")
+    else:
+        pb, pf, pring, pv2i = power
+        print(f"power_band = {pb}")
+        print(f"power_f_mhz = {pf:.4g}")
+        print(f"ring_power_mw = {pring * 1e3:.4g}")
+        print(f"v2i_power_mw = {pv2i * 1e3:.4g}")
+        print(f"vco_power_mw = {(pring + pv2i) * 1e3:.4g}")
+    print(f"band_step_min = {min(min(x) for x in steps.values()):.4g}")
     print(f"f_vdd_max_mhz = {f_vdd_max:.5g}")
     print(f"div_top_mhz = {div_mhz:.5g}")
     print(f"div_top_margin = {margin:.4g}")
     print(f"drift_ref_mhz = {fref:.5g}")
     print(f"drift_pct_max = {max(abs(d) for d in dgrid.values()):.4g}")
-    print(f"cost: {clock() - start:.0f} s of ngspice CPU")
+    print(f"cost: {clock() - start:.0f} s of ngspice CPU, {time.time() - wall:.0f} s of wall time "
+          f"on {spicelib.jobs()} workers")
     return 0
 
 

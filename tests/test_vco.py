@@ -136,3 +136,28 @@ def test_division_top_fails_on_garbled_input():
         vco.division_top(vco_e, div_e[:2], 15)
     with pytest.raises(ValueError):
         vco.division_top([], div_e, 15)
+
+
+# power_band
+
+def test_power_band_picks_the_band_nearest_vm_in_either_order(monkeypatch):
+    monkeypatch.setattr(vco.spicelib, "vdd", lambda: 1.2)
+    v = [0.3, 0.45, 0.6, 0.75, 0.9]
+    near_vl = {"vctrl": v, "f": [950, 1000, 1050, 1100, 1150]}
+    near_vm = {"vctrl": v, "f": [900, 950, 1000, 1050, 1100]}
+    for table in ({3: near_vl, 4: near_vm}, {4: near_vm, 3: near_vl}):
+        band, vc = vco.power_band(table, 1000.0)
+        assert band == 4 and abs(vc - 0.6) < 1e-9
+
+
+def test_power_band_interpolates_between_points(monkeypatch):
+    monkeypatch.setattr(vco.spicelib, "vdd", lambda: 1.2)
+    table = {0: {"vctrl": [0.3, 0.45, 0.6, 0.75, 0.9], "f": [900, 950, 1000, 1100, 1200]}}
+    assert abs(vco.power_band(table, 1050.0)[1] - 0.675) < 1e-9
+
+
+def test_power_band_none_when_no_band_reaches_the_target(monkeypatch):
+    monkeypatch.setattr(vco.spicelib, "vdd", lambda: 1.2)
+    table = {0: {"vctrl": [0.3, 0.45, 0.6, 0.75, 0.9], "f": [600, 700, 800, 900, 990]}}
+    assert vco.power_band(table, 1000.0) is None
+    assert vco.power_at(table, 1000.0, "unused") is None
