@@ -2,7 +2,7 @@
 #   make         the main job at the typical corner: the settling run (lock, word step, model
 #                agreement) with its plot, the ten-cycle transistor runs and power
 #   make lock-full  the settled lock with every block in transistors, one corner (hours)
-#   make test    every test, then `signoff run signoff/poise.toml`, then the pending list
+#   make test    every test beside `signoff run signoff/poise.toml`, then the pending list
 # Needs on the machine: ngspice (45, with d_cosim and Icarus's ivlng), iverilog, the IHP kit under
 # PDK_ROOT, and `signoff`. Python packages come from requirements.txt into .venv.
 
@@ -63,9 +63,12 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*#' signoff/pending | grep .
 
+# pytest runs beside signoff (its five minutes hide under the benches); its log follows signoff's
 test: venv check-tools
-	@$(PY) -m pytest -q tests | tee build-pytest.log; test $${PIPESTATUS[0]} -eq 0
-	signoff run signoff/poise.toml | tee build-signoff.log; test $${PIPESTATUS[0]} -eq 0
+	@$(PY) -m pytest -q tests > build-pytest.log 2>&1 & tests=$$!; \
+	  signoff run signoff/poise.toml | tee build-signoff.log; run=$${PIPESTATUS[0]}; \
+	  wait $$tests; passed=$$?; echo "== pytest"; cat build-pytest.log; \
+	  test $$passed -eq 0 && test $$run -eq 0
 	@$(MAKE) --no-print-directory pending
 	@{ tail -n 1 build-pytest.log | sed -n 's/^=* *\([0-9]* passed\).*/tests: \1, 0 failed/p'; \
 	  echo "signoff: $$(grep . build-signoff.log | tail -n 1)"; \
