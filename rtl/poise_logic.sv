@@ -3,8 +3,8 @@
 // seq, cal, trim, regs and the reference half of lockdet run on CLK_REF; ramp, mash111 and the
 // counting half of lockdet run on CLK_DIV, whose reset seq asserts at once and releases through
 // two flops on CLK_DIV. The words cross by toggle and acknowledge, the counts as Gray codes.
-// OE and FORCE also take the reference monitor's fault straight from CLK_DIV, so they act with
-// CLK_REF stopped.
+// OE takes the reference monitor's alarm, and FORCE its fault, straight from CLK_DIV, so they act
+// with CLK_REF stopped.
 
 module poise_logic (
     input  logic        CLK_REF,
@@ -69,7 +69,7 @@ module poise_logic (
     logic        cal_err, div_dead, lock_timeout, int_mode;
 
     logic [3:0]  div_inc;
-    logic        lock, acquire, fault_div, fault_ref;
+    logic        lock, acquire, alarm_div, fault_div, fault_ref, slip_ref;
 
     logic        cal_start, recount_start, recount_seg, choose_start;
     logic [3:0]  recount_band;
@@ -120,7 +120,7 @@ module poise_logic (
     seq u_seq (
         .clk (CLK_REF), .rst_n (rst_ref_n),
         .ctrl_en, .ctrl_int, .start, .change, .mode_change, .word, .rate,
-        .div_inc, .lock, .fault (fault_ref), .vhi (VHI), .vlo (VLO),
+        .div_inc, .lock, .slip (slip_ref), .fault (fault_ref), .vhi (VHI), .vlo (VLO),
         .cal_start, .recount_start, .recount_band, .recount_seg, .choose_start,
         .cal_done, .cal_dead, .cal_measuring, .cal_band, .cal_fsel,
         .found, .chosen_band, .chosen_seg, .bands,
@@ -154,7 +154,7 @@ module poise_logic (
 
     lockdet u_lockdet (
         .clk_ref (CLK_REF), .rst_ref_n, .clk_div (CLK_DIV), .rst_div_n,
-        .acquire, .div_inc, .lock, .fault_div, .fault_ref
+        .acquire, .div_inc, .lock, .alarm_div, .fault_div, .fault_ref, .slip_ref
     );
 
     ramp u_ramp (
@@ -169,13 +169,13 @@ module poise_logic (
     );
 
     // ---- outputs --------------------------------------------------------------------------
-    // The fault comes straight from CLK_DIV so that OE drops and VCP is held with REF gone.
+    // The monitor acts straight from CLK_DIV so that OE drops and VCP is held with REF gone.
     assign EN    = seq_en;
     assign BAND  = ctrl_ovr ? override_band : seq_band;
     assign ICP   = ctrl_ovr ? override_icp : seq_icp;
     assign FORCE = seq_force || fault_div;
     assign FSEL  = fault_div ? FSEL_VM : seq_fsel;
-    assign OE    = seq_oe && !fault_div;
+    assign OE    = seq_oe && !alarm_div;
     assign LOCK  = lock;
 
 endmodule

@@ -23,6 +23,7 @@ module seq (
     // loop state
     input  logic [3:0]  div_inc,
     input  logic        lock,
+    input  logic        slip,            // the monitor's slip of a lasting error, synchronised
     input  logic        fault,           // reference fault, synchronised
     input  logic        vhi,             // asynchronous
     input  logic        vlo,
@@ -274,8 +275,8 @@ module seq (
                 force_reg <= 1'b1;
                 fsel_reg  <= FSEL_VM;
                 acquire   <= 1'b0;
-            end else if (!lock && (state == HOLD || state == RAMP || state == RETRIM
-                                   || state == SETTLE)) begin
+            end else if ((!lock || slip) && (state == HOLD || state == RAMP || state == RETRIM
+                                             || state == SETTLE)) begin
                 // loss of lock: relock in the best band
                 state       <= DRAIN;
                 timer       <= '0;
@@ -549,7 +550,6 @@ module seq (
 
                     FAULT: begin
                         // the monitor clears once LOCK is low in the CLK_DIV domain
-                        // a slip of half a reference period looks the same, so the band is chosen again
                         if (!fault) begin
                             state       <= DRAIN;
                             timer       <= '0;

@@ -113,7 +113,7 @@ CLK_DIV dead the domain simply stays in reset, and P stays 15.
 | CLK_DIV cycle count | CLK_DIV | CLK_REF | 4-bit Gray count through two flops |
 | REF falling-edge count | CLK_REF (falling edge) | CLK_DIV | 2-bit Gray count through two flops |
 | LOCK (arms the monitor) | CLK_REF | CLK_DIV | two flops |
-| reference fault | CLK_DIV | CLK_REF | two flops; OE and FORCE also take it directly |
+| reference fault, slip | CLK_DIV | CLK_REF | two flops each; OE takes the alarm and FORCE the fault directly |
 | VHI, VLO | asynchronous | CLK_REF | two flops each |
 
 A request is never issued while the previous one is unanswered, so the held data are stable for at
@@ -165,7 +165,8 @@ In HOLD and through every ramp leg, the re-trim and the settle time, seq watches
 every cycle, in this order:
 - a reference fault: OE low, FORCE at VM, the lock detector cleared (FAULT); when the monitor has
   cleared, acquisition with a new band choice (which keeps the band when only REF failed);
-- loss of LOCK: OE low, acquisition with a new band choice;
+- loss of LOCK, or a slip reported by the monitor (section "lockdet"): OE low, acquisition with a
+  new band choice;
 - VHI or VLO (synchronised): OE low, acquisition in the adjacent band (VHI up, VLO down), or with a
   new band choice if there is none (second review, case 4);
 - a change, as above (HOLD only).
@@ -244,19 +245,56 @@ two windows.
 The reference monitor counts REF's falling edges (a 2-bit Gray count on CLK_REF's falling edge) in
 the CLK_DIV domain. In lock every CLK_DIV rising edge sits on a REF rising edge, within the
 modulator's few VCO periods (under 3 ns), so every division cycle holds exactly one REF falling edge
-and the sampled count is never taken near its change. While LOCK holds (through two flops on
-CLK_DIV), a division cycle with no REF falling edge (REF stopped or missing an edge) or with two or
-more (an extra edge or a runt that toggles the count) sets the fault (R9). The fault clears OE and
-forces VCP to VM directly from the CLK_DIV flop, so it acts with CLK_REF stopped; it reaches seq
-through two flops and clears when LOCK is low again in the CLK_DIV domain. A lasting frequency error
-that the loop cannot correct (a held pump, a drifting oscillator) slips CLK_DIV against REF and
-reaches half a period long before the running difference reaches 4 (about 170 cycles at 0.3 %), so
-the monitor sees it first and reports it as a reference fault; OE, FORCE and the relock are the same
-as for a loss of lock, which is why the relock after a fault chooses the band again. The margin is
-the distance from a CLK_DIV edge to the nearest REF falling edge: 5 ns with a 50 % duty, less the
-modulator's phase excursion (+-2 VCO periods, 2.9 ns at 700 MHz) and the loop's tracking error
-during a ramp (about 1.3 ns for 10 % in 2 us), so about 0.8 ns is left at 700 MHz. A REF duty cycle
-away from 50 % takes from it directly.
+and the sampled count is never taken near its change. The monitor is armed while LOCK holds (through
+two flops on CLK_DIV). The margin is the distance from a CLK_DIV edge to the nearest REF falling
+edge: 5 ns with a 50 % duty, less the modulator's phase excursion (+-2 VCO periods, 2.9 ns at
+700 MHz) and the loop's tracking error during a ramp (about 1.3 ns for 10 % in 2 us), so about
+0.8 ns is left at 700 MHz. A REF duty cycle away from 50 % takes from it directly.
+
+A division cycle with no REF falling edge, or with two or more, raises the alarm at once. The
+alarm clears OE straight from its CLK_DIV flop, so it acts with CLK_REF stopped (R9), and the
+outbuf's asynchronous clear takes the output low within a period. What happens next tells a faulty
+REF from a lasting frequency error. A REF edge added or lost (an extra pulse, a runt, one missing
+pulse) leaves the net count of REF falls against division cycles one off, and then it stays there,
+because the tri-state detector takes the odd edge as one long pulse and the loop keeps its phase. A
+lasting error that the loop cannot correct (a held pump, a drifting oscillator) moves CLK_DIV
+against REF at a steady rate, so the count steps at the half period and then steps again, the same
+way, one period of phase later. A count that comes back (the modulator's excursion carrying the
+edge back and forth over the half period, or the loop's answer to an odd edge) is a step and its
+undoing, and counts as neither.
+
+The monitor therefore watches the 512 division cycles that follow the alarm:
+
+| seen | verdict | action |
+|---|---|---|
+| a second odd cycle the same way within 4 cycles of the last one, or three REF falls in one cycle | reference fault (REF stopped, or a burst of edges) | FORCE at VM at once, REF_FAULT, seq in FAULT |
+| the net count two off within the watch, otherwise | slip of a lasting frequency error | seq relocks as for a loss of LOCK, no REF_FAULT |
+| neither by the end of the watch | reference fault (an isolated edge added or lost) | FORCE at VM, REF_FAULT, seq in FAULT |
+
+The first row stays active after a slip, so REF stopping later still forces VCP. Both verdicts hold
+until LOCK is low again in the CLK_DIV domain, which clears the monitor. FORCE waits for the verdict
+of an isolated step because a forced VCP would move the oscillator and slip the phase itself. With
+an isolated edge the loop has taken one detector pulse of at most a period and runs on, so only the
+output needs protecting, and the alarm has done that.
+
+With a frequency error e (CLK_DIV against REF), the count steps every (1 + e) / |e| division cycles.
+The verdict is a slip when that spacing is between 5 and 512 cycles, so for 0.2 % <= e <= 25 % and
+-16.7 % <= e <= -0.2 %. A smaller error is reported as a reference fault at the end of the watch,
+and so is a larger one at its second step. Two REF faults 5 to 512 cycles apart look like a slip and
+are relocked as one. Each of these ends in the same relock with OE low, and only STATUS differs.
+
+| event | OE low | verdict | in STATUS and seq |
+|---|---|---|---|
+| REF stopped | at most 3 division cycles after the first missing fall (30 ns) | 4 cycles (40 ns), FORCE at once | 3 CLK_REF cycles after REF returns |
+| edge added or lost, runt | at most 3 division cycles (30 ns) | 514 cycles (5.14 us) | 5.2 us |
+| lasting error in the slip range | at the first step | the second step, at most 1.5 / abs(e) division cycles after the error began | LOCK falls 4 CLK_REF cycles later (by 5.0 us at 0.3 %, 1.5 us at 1 %) |
+| lasting error under 0.2 % | at the first step, at most 0.5 / abs(e) cycles | 511 cycles after the alarm | REF_FAULT at most 0.5 / abs(e) + 517 cycles after the error began |
+
+Division cycles average exactly a REF period in lock, so the watch is 5.12 us. A slip verdict
+reaches seq through two flops, and seq then treats it as a loss of lock, so LOCK falls with
+acquisition cleared. The running difference's own loss rule (a move of 4) would come at about
+4 / abs(e) cycles (13 us at 0.3 %). It stays behind the monitor as a second rule, and it is what a
+lasting error meets on lockdet alone, where nothing acts on the slip.
 
 ## ramp (CLK_DIV)
 
