@@ -194,6 +194,8 @@ class Plant:
         self.ref_level = 0
         self.ref_stops = []                   # (t_from, t_to): no REF edges
         self.ref_extra = []                   # (t_rise, t_fall) extra pulses, sorted
+        self.extra_after_div = None           # (delay, width, lead): a pulse after a leading CLK_DIV
+        self.extra_placed = None              # when that pulse rises
         self.ref_fall_at = math.inf
         self.vhi = self.vlo = 0
         self.div_dead = False                 # the divider gives no edge
@@ -353,6 +355,7 @@ class Plant:
             self.div_edges += 1
             pins.append(("CLK_DIV", 1))
             self._pfd(dn=True)
+            self._place_after_div(t)
         elif kind == DIV_FALL:
             self.pending.pop(0)
             pins.append(("CLK_DIV", 0))
@@ -376,6 +379,17 @@ class Plant:
             self.vlo = vlo
             pins.append(("VLO", vlo))
         return pins
+
+    def _place_after_div(self, t):
+        """The pulse asked for by extra_after_div, once a CLK_DIV edge leads REF's next rise by
+        `lead` with REF low."""
+        if self.extra_after_div is None or self.ref_level:
+            return
+        delay, width, lead = self.extra_after_div
+        if self.k_ref * TREF - t >= lead:
+            self.extra_ref(t + delay, width)
+            self.extra_placed = t + delay
+            self.extra_after_div = None
 
     def _ref_rise(self, t):
         pins = []

@@ -3,9 +3,12 @@ reference monitor (R9), with clean clocks of set periods."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 WINDOW = 256
 SYNC = 8                           # cycles of synchroniser and pipeline allowed beyond a window
+WATCH = 512                        # the monitor's watch after its first odd division cycle
+ALARM_NS = 40                      # from a REF fall added or lost to the alarm, as seen here
 
 
 async def setup(dut, div_ps=10000, div_phase_ps=3000):
@@ -49,15 +52,16 @@ async def locked(dut, **kw):
 async def change_period(dut, div, period_ps):
     await RisingEdge(dut.clk_div)
     div.stop()
-    Clock(dut.clk_div, period_ps, unit="ps", impl="gpi").start(start_high=False)
+    Clock(dut.clk_div, period_ps, unit="ps", impl="gpi", period_high=period_ps // 2).start(start_high=False)
 
 
 @cocotb.test()
 async def holds_lock_with_clean_clocks(dut):
     """LOCK after four windows and kept for 20 more; no reference fault."""
     await locked(dut)
-    k = await cycles_until(dut, lambda: dut.lock.value == 0 or dut.fault_div.value == 1, 20 * WINDOW)
-    assert k is None, f"LOCK or the monitor dropped after {k} cycles with clean clocks"
+    k = await cycles_until(dut, lambda: dut.lock.value == 0 or dut.alarm_div.value == 1
+                           or dut.slip_ref.value == 1, 20 * WINDOW)
+    assert k is None, f"LOCK dropped or the monitor spoke after {k} cycles with clean clocks"
 
 
 async def lasting_error(dut, period_ps, windows):
@@ -102,3 +106,142 @@ async def monitor_sees_a_stopped_reference(dut):
         if dut.fault_div.value == 1:
             break
     assert dut.fault_div.value == 1, "no reference fault with REF stopped"
+    assert dut.slip_div.value == 0, "REF stopped taken for a slip"
+
+
+# ---------------------------------------------------------------- the monitor's verdict
+
+async def watch_monitor(dut, limit):
+    """Division cycles from now to the alarm and to the verdict ('fault' or 'slip'), within limit;
+    a verdict is read in CLK_DIV, before its synchroniser. The alarm's time (ns) goes into
+    dut._alarm_ns."""
+    alarm = None
+    for k in range(1, limit + 1):
+        await RisingEdge(dut.clk_div)
+        if alarm is None and dut.alarm_div.value == 1:
+            alarm = k
+            dut._alarm_ns = get_sim_time("ns")
+        fault, slip = int(dut.fault_div.value), int(dut.slip_div.value)
+        if fault or slip:
+            assert not (fault and slip), f"fault and slip together after {k} cycles"
+            return alarm, k, "fault" if fault else "slip"
+    return alarm, None, None
+
+
+async def reference_glitch(dut, changes):
+    """From a REF rising edge (time 0 here), REF is driven by the (time_ns, level) changes of one
+    period pair instead of the clock, which takes over again at 20 ns on its own grid."""
+    await RisingEdge(dut.clk_ref)
+    dut._ref_clock.stop()
+    dut._glitch_ns = get_sim_time("ns")
+    t = 0.0
+    for when, level in changes:
+        await Timer(round((when - t) * 1000), unit="ps")
+        dut.clk_ref.value = level
+        t = when
+    await Timer(round((20 - t) * 1000), unit="ps")
+    dut._ref_clock = Clock(dut.clk_ref, 10, unit="ns", impl="gpi")
+    dut._ref_clock.start(start_high=True)
+
+
+async def isolated_fault(dut, changes, fall_ns):
+    """changes as for reference_glitch; fall_ns is when the REF fall added or lost comes."""
+    await locked(dut)
+    await ClockCycles(dut.clk_ref, 8)
+    cocotb.start_soon(reference_glitch(dut, changes))
+    alarm, k, kind = await watch_monitor(dut, WATCH + 3 * SYNC)
+    assert alarm is not None, "no alarm (OE stays high)"
+    late = dut._alarm_ns - dut._glitch_ns - fall_ns
+    assert 0 < late <= ALARM_NS, f"alarm {late:.1f} ns after the REF fall added or lost"
+    assert kind == "fault", f"verdict {kind} after {k} cycles for a REF edge added or lost"
+    assert WATCH - SYNC <= k - alarm <= WATCH + SYNC, \
+        f"fault {k - alarm} cycles after the alarm, not at the end of the {WATCH}-cycle watch"
+    for _ in range(4):
+        await RisingEdge(dut.clk_ref)
+    assert dut.fault_ref.value == 1 and dut.slip_ref.value == 0 and dut.lock.value == 1
+
+
+@cocotb.test()
+async def extra_edge_is_a_fault(dut):
+    """R9: one extra REF pulse (2 ns, mid-cycle) raises the alarm at once and is a reference fault
+    at the end of the watch, since the count then stays one ahead."""
+    await isolated_fault(dut, [(5, 0), (6, 1), (8, 0), (10, 1), (15, 0)], 8)
+
+
+@cocotb.test()
+async def extra_edge_just_before_a_division_edge(dut):
+    """R9: the extra fall 0.1 ns before a CLK_DIV edge (CLK_DIV 3 ns after REF), the closest it can
+    come to the edge that samples it."""
+    await isolated_fault(dut, [(5, 0), (10, 1), (12.9, 0), (13.0, 1), (15, 0)], 12.9)
+
+
+@cocotb.test()
+async def runt_is_a_fault(dut):
+    """R9: a 0.3 ns runt on REF, mid-cycle."""
+    await isolated_fault(dut, [(5, 0), (7, 1), (7.3, 0), (10, 1), (15, 0)], 7.3)
+
+
+@cocotb.test()
+async def missing_edge_is_a_fault(dut):
+    """R9: one REF pulse missing, so one division cycle holds no REF fall."""
+    await isolated_fault(dut, [(5, 0)], 15)
+
+
+async def lasting_slip(dut, period_ps, kind):
+    """LOCK with clean clocks, then CLK_DIV at period_ps: the monitor's verdict must be kind."""
+    div = await locked(dut)
+    await change_period(dut, div, period_ps)
+    step = 10000 / abs(10000 - period_ps)                 # division cycles a slip
+    alarm, k, seen = await watch_monitor(dut, int(1.2 * step) + WATCH + 4 * SYNC)
+    err = 1e4 / period_ps - 1
+    assert alarm is not None, f"no alarm with a lasting {err * 100:+.2f} % error"
+    assert seen == kind, f"{err * 100:+.2f} %: verdict {seen} after {k} cycles, not {kind}"
+    dut._log.info("%+.2f %%: alarm after %d division cycles, %s %d cycles later", err * 100, alarm,
+                  seen, k - alarm)
+    return k - alarm, step
+
+
+@cocotb.test()
+async def slip_at_0p2_pct(dut):
+    """A lasting +0.2 % error slips every 500 division cycles, inside the 512-cycle watch: a slip,
+    found at the second step, not a reference fault."""
+    delay, step = await lasting_slip(dut, 9980, "slip")
+    assert abs(delay - step) <= SYNC
+
+
+@cocotb.test()
+async def slip_at_minus_0p2_pct(dut):
+    """The same error the other way (CLK_DIV slow, two REF falls in the slipping cycle)."""
+    delay, step = await lasting_slip(dut, 10020, "slip")
+    assert abs(delay - step) <= SYNC
+
+
+@cocotb.test()
+async def slip_rate_below_the_watch_is_a_fault(dut):
+    """+0.19 % slips every 526 division cycles, beyond the watch: the monitor's path (a reference
+    fault at the end of the watch), the rule's lower edge."""
+    delay, _ = await lasting_slip(dut, 9981, "fault")
+    assert abs(delay - WATCH) <= SYNC
+
+
+@cocotb.test()
+async def slip_rate_below_the_watch_is_a_fault_slow(dut):
+    """-0.19 %, the other sign."""
+    delay, _ = await lasting_slip(dut, 10019, "fault")
+    assert abs(delay - WATCH) <= SYNC
+
+
+@cocotb.test()
+async def slip_at_25_pct(dut):
+    """+25 % (CLK_DIV at 8 ns) steps every 5 division cycles, one more than the stopped
+    reference's gap of 4: still a slip, the rule's upper edge."""
+    delay, step = await lasting_slip(dut, 8000, "slip")
+    assert delay == step
+
+
+@cocotb.test()
+async def steps_every_fourth_cycle_are_a_fault(dut):
+    """+33 % (CLK_DIV at 7.5 ns) steps every 4 division cycles, as a bursting or stopped REF
+    would: a fault at the second step."""
+    delay, step = await lasting_slip(dut, 7500, "fault")
+    assert delay == step

@@ -237,6 +237,8 @@ async def lasting_error(dut, error, windows):
         await bench.wait_us(0.1)
     lost = [t for t, v in bench.lock_changes if t >= t0 and v == 0]
     assert lost, f"LOCK held {limit * 1e6:.1f} us with a lasting {error * 100:g} % error"
+    fell = oe_fell(bench, t0)
+    assert fell and fell[0] <= lost[0], "OE still high when LOCK fell"
     dut._log.info("LOCK lost %.2f us (%.2f windows) after a %g %% error", (lost[0] - t0) * 1e6,
                   (lost[0] - t0) / WINDOW_S, error * 100)
     s = await bench.status()
@@ -258,16 +260,66 @@ async def lasting_error_1_pct_loses_lock(dut):
     await lasting_error(dut, 0.01, 2)
 
 
+@cocotb.test()
+async def lasting_error_minus_0p3_pct_loses_lock(dut):
+    """Case 2 the other way: the oscillator 0.3 % slow, so the slipping division cycle holds two
+    REF falls, as an extra REF edge would: a loss of lock, not a reference fault."""
+    await lasting_error(dut, -0.003, 6)
+
+
+@cocotb.test()
+async def lasting_error_minus_1_pct_loses_lock(dut):
+    """Case 2 the other way at 1 %."""
+    await lasting_error(dut, -0.01, 2)
+
+
+@cocotb.test()
+async def lasting_error_below_the_slip_rate_is_a_fault(dut):
+    """0.17 % slips every 590 division cycles, beyond the monitor's 512-cycle watch, so the first
+    slip stands alone: OE low at once, REF_FAULT at the end of the watch (the monitor's path), and
+    a relock once the oscillator is freed."""
+    bench = await on_loop(dut)
+    p = bench.plant
+    t0 = bench.now()
+    p.pump_held = True
+    p.f_scale = 1.0017
+    while not oe_fell(bench, t0) and bench.now() - t0 < 12e-6:
+        await bench.wait_us(0.1)
+    fell = oe_fell(bench, t0)
+    assert fell, "OE still high 12 us after a lasting 0.17 % error (no slip seen)"
+    s, ok = await bench.wait_for(lambda s: s & lb.S_REF_FAULT or not s & lb.S_LOCK, 12, poll_us=0.2)
+    p.pump_held, p.f_scale = False, 1.0
+    assert ok and s & lb.S_REF_FAULT, f"no REF_FAULT after a lone slip (STATUS 0x{s:08x})"
+    t_fault = bench.now()
+    assert t_fault - fell[0] >= 5.0e-6, \
+        f"REF_FAULT {(t_fault - fell[0]) * 1e6:.2f} us after the slip, before the watch ended"
+    dut._log.info("0.17 %%: OE low %.2f us after the error began, REF_FAULT seen %.2f us later",
+                  (fell[0] - t0) * 1e6, (t_fault - fell[0]) * 1e6)
+    s, ok = await bench.wait_for(lambda s: lb.state_of(s) == lb.STATE["HOLD"] and s & lb.S_LOCK
+                                 and s & lb.S_OE and not s & lb.S_BUSY, CHANGE_US)
+    assert ok, f"no relock after the lone slip (STATUS 0x{s:08x})"
+    await check_held(bench, START_WORD, s)
+
+
 # ---------------------------------------------------------------- reference monitor (R9)
+
+def division_phase(bench, t1, t2):
+    """Earliest and latest CLK_DIV rise against the nearest nominal REF rise, ns, within t1..t2."""
+    lat = bench.corner.t_lat
+    phases = [((t + lat + pl.TREF / 2) % pl.TREF - pl.TREF / 2) * 1e9
+              for t, _ in bench.plant.loads if t1 <= t + lat < t2]
+    return min(phases), max(phases)
+
 
 async def reference_fault(dut, disturb):
     bench = await on_loop(dut)
     f_word = START_WORD * 100e6
     await bench.take_ref()
     t0 = bench.now()
-    await disturb(bench)
+    t_fault = await disturb(bench) or t0
     fell = oe_fell(bench, t0)
-    assert fell and fell[0] - t0 < 100e-9, f"OE not cleared within 100 ns of the fault ({fell[:1]})"
+    assert fell and t_fault <= fell[0] < t_fault + 100e-9, \
+        f"OE not cleared within 100 ns of the fault at {t_fault} ({fell[:1]})"
     s, ok = await bench.wait_for(lambda s: s & lb.S_REF_FAULT, 20)
     assert ok, f"no REF_FAULT in STATUS (0x{s:08x})"
     s, ok = await bench.wait_for(lambda s: lb.state_of(s) == lb.STATE["HOLD"] and s & lb.S_LOCK
@@ -311,6 +363,42 @@ async def ref_runt(dut):
         bench.plant.extra_ref(t + 7e-9, 0.3e-9)
         await bench.wait_us(0.2)
         await bench.give_ref()
+    await reference_fault(dut, disturb)
+
+
+@cocotb.test()
+async def ref_extra_edge_worst_phase(dut):
+    """R9 at the worst phase: a 1 ns extra REF pulse 0.2 ns after a CLK_DIV edge that leads REF by
+    1.5 ns or more, so the detector's UP runs for nearly a whole period, the largest kick one edge
+    gives the loop, and it pushes the phase back toward the half period where the monitor counts.
+    Still a reference fault."""
+    async def disturb(bench):
+        p = bench.plant
+        p.extra_placed = None
+        p.extra_after_div = (0.2e-9, 1e-9, 1.5e-9)
+        t = bench.now()
+        while p.extra_placed is None and bench.now() - t < 20e-6:
+            await bench.wait_us(0.05)
+        assert p.extra_placed is not None, "no CLK_DIV edge led REF by 1.5 ns within 20 us"
+        await bench.wait_us(3.0)
+        await bench.give_ref()
+        t = p.extra_placed
+        before, after = (division_phase(bench, t + a, t + b) for a, b in ((-3e-6, 0), (0, 3e-6)))
+        dut._log.info("CLK_DIV against REF's rise: %.2f..%.2f ns before the pulse, %.2f..%.2f ns "
+                      "in the 3 us after it (the REF fall at +-5 ns)", *before, *after)
+        return t
+    await reference_fault(dut, disturb)
+
+
+@cocotb.test()
+async def ref_missing_edge(dut):
+    """R9: one REF pulse missing."""
+    async def disturb(bench):
+        t = (bench.plant.k_ref + 2) * pl.TREF
+        bench.plant.stop_ref(t - 1e-9, t + 1e-9)
+        await bench.wait_us(0.2)
+        await bench.give_ref()
+        return t + pl.TREF / 2
     await reference_fault(dut, disturb)
 
 
