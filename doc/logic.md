@@ -255,13 +255,14 @@ A division cycle with no REF falling edge, or with two or more, raises the alarm
 alarm clears OE straight from its CLK_DIV flop, so it acts with CLK_REF stopped (R9), and the
 outbuf's asynchronous clear takes the output low within a period. What happens next tells a faulty
 REF from a lasting frequency error. A REF edge added or lost (an extra pulse, a runt, one missing
-pulse) leaves the net count of REF falls against division cycles one off, and then it stays there,
-because the tri-state detector takes the odd edge as one long pulse and the loop keeps its phase. A
-lasting error that the loop cannot correct (a held pump, a drifting oscillator) moves CLK_DIV
-against REF at a steady rate, so the count steps at the half period and then steps again, the same
-way, one period of phase later. A count that comes back (the modulator's excursion carrying the
-edge back and forth over the half period, or the loop's answer to an odd edge) is a step and its
-undoing, and counts as neither.
+pulse) puts the net count of REF falls against division cycles one off. The tri-state detector then
+either takes the odd edge as one long pulse, so the loop keeps its phase and the count stays one
+off, or it pairs the next edges a period apart, so the loop slips one cycle to pair them again and
+the count comes back. It never steps twice the same way. A lasting error that the loop cannot
+correct (a held pump, a drifting oscillator) moves CLK_DIV against REF at a steady rate, so the
+count steps at the half period and then steps again, the same way, one period of phase later. A
+count that comes back (the modulator's excursion carrying the edge back and forth over the half
+period, or the loop's slip after an odd edge) is a step and its undoing, and counts as neither.
 
 The monitor therefore watches the 512 division cycles that follow the alarm:
 
@@ -273,12 +274,12 @@ The monitor therefore watches the 512 division cycles that follow the alarm:
 
 The first row stays active after a slip, so REF stopping later still forces VCP. Both verdicts hold
 until LOCK is low again in the CLK_DIV domain, which clears the monitor. FORCE waits for the verdict
-of an isolated step because a forced VCP would move the oscillator and slip the phase itself. With
-an isolated edge the loop has taken one detector pulse of at most a period and runs on, so only the
-output needs protecting, and the alarm has done that.
+of an isolated step because a forced VCP would move the oscillator and slip the phase itself. After
+an isolated edge the loop runs on, or slips back by one cycle, with the output already low, so the
+alarm has done what is urgent.
 
-With a frequency error e (CLK_DIV against REF), the count steps every (1 + e) / |e| division cycles.
-The verdict is a slip when that spacing is between 5 and 512 cycles, so for 0.2 % <= e <= 25 % and
+With a frequency error e (CLK_DIV against REF), the count steps every (1 + e) / abs(e) division
+cycles. The verdict is a slip when that spacing is 5 to 511 cycles, so for 0.2 % <= e <= 25 % and
 -16.7 % <= e <= -0.2 %. A smaller error is reported as a reference fault at the end of the watch,
 and so is a larger one at its second step. Two REF faults 5 to 512 cycles apart look like a slip and
 are relocked as one. Each of these ends in the same relock with OE low, and only STATUS differs.
@@ -287,9 +288,11 @@ are relocked as one. Each of these ends in the same relock with OE low, and only
 |---|---|---|---|
 | REF stopped | at most 3 division cycles after the first missing fall (30 ns) | 4 cycles (40 ns), FORCE at once | 3 CLK_REF cycles after REF returns |
 | edge added or lost, runt | at most 3 division cycles (30 ns) | 514 cycles (5.14 us) | 5.2 us |
-| lasting error in the slip range | at the first step | the second step, at most 1.5 / abs(e) division cycles after the error began | LOCK falls 4 CLK_REF cycles later (by 5.0 us at 0.3 %, 1.5 us at 1 %) |
+| lasting error in the slip range | at the first step | the second step, 1.1 / abs(e) to 1.6 / abs(e) division cycles after the error began | LOCK falls 4 CLK_REF cycles later (3.7 to 5.4 us at 0.3 %, 1.1 to 1.6 us at 1 %) |
 | lasting error under 0.2 % | at the first step, at most 0.5 / abs(e) cycles | 511 cycles after the alarm | REF_FAULT at most 0.5 / abs(e) + 517 cycles after the error began |
 
+The spread of the slip verdict's time comes from the loop's static phase (up to 0.1 of a period)
+and the modulator's excursion (0.2 to 0.3 of a period), which bring the first step forward.
 Division cycles average exactly a REF period in lock, so the watch is 5.12 us. A slip verdict
 reaches seq through two flops, and seq then treats it as a loss of lock, so LOCK falls with
 acquisition cleared. The running difference's own loss rule (a move of 4) would come at about
