@@ -60,6 +60,13 @@ async def on_loop(dut, n=START_WORD):
     return bench
 
 
+async def clear_flags(bench):
+    """CTRL.CLR, so that a sticky REF_FAULT left by an earlier test is not taken for a new one."""
+    assert await bench.write(lb.CTRL, lb.C_EN | lb.C_CLR) == 0
+    s = await bench.status()
+    assert not s & (lb.S_REF_FAULT | lb.S_WR_ERR), f"CLR left STATUS 0x{s:08x}"
+
+
 async def change(bench, n, timeout_us=CHANGE_US):
     """Writes WORD (accepted), waits until BUSY falls; returns the STATUS words polled, the last
     one with BUSY low."""
@@ -228,6 +235,7 @@ async def integer_mode_enter_and_leave(dut):
 
 async def lasting_error(dut, error, windows):
     bench = await on_loop(dut)
+    await clear_flags(bench)
     p = bench.plant
     t0 = bench.now()
     p.pump_held = True
@@ -279,6 +287,7 @@ async def lasting_error_below_the_slip_rate_is_a_fault(dut):
     slip stands alone: OE low at once, REF_FAULT at the end of the watch (the monitor's path), and
     a relock once the oscillator is freed."""
     bench = await on_loop(dut)
+    await clear_flags(bench)
     p = bench.plant
     t0 = bench.now()
     p.pump_held = True
@@ -313,6 +322,7 @@ def division_phase(bench, t1, t2):
 
 async def reference_fault(dut, disturb):
     bench = await on_loop(dut)
+    await clear_flags(bench)
     f_word = START_WORD * 100e6
     await bench.take_ref()
     t0 = bench.now()
@@ -396,8 +406,11 @@ async def ref_missing_edge(dut):
     async def disturb(bench):
         t = (bench.plant.k_ref + 2) * pl.TREF
         bench.plant.stop_ref(t - 1e-9, t + 1e-9)
-        await bench.wait_us(0.2)
+        await bench.wait_us(3.0)
         await bench.give_ref()
+        before, after = (division_phase(bench, t + a, t + b) for a, b in ((-3e-6, 0), (0, 3e-6)))
+        dut._log.info("CLK_DIV against REF's rise: %.2f..%.2f ns before the missing pulse, "
+                      "%.2f..%.2f ns in the 3 us after it", *before, *after)
         return t + pl.TREF / 2
     await reference_fault(dut, disturb)
 
