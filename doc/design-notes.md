@@ -287,15 +287,17 @@ Each written from the run that showed it; the block's bench names the deck.
   P read X with CLK_DIV dead. Fix: the reset test drives RST_N from X to 0 at 1 ns.
 - Two interleaved register arrays overlap in SystemRDL. Fix: one regfile array, CAL[16] at 0x80
   with a stride of 8.
-- The reference monitor counts REF falling edges in each division cycle and takes a count other
-  than one as a missing or extra edge. A lasting frequency error slips the phase by half a period
-  (about 170 cycles at 0.3 %) long before lockdet's running difference reaches 4 (about 1300
-  cycles), so in the closed loop the monitor fires first: REF_FAULT, OE low, FORCE at VM, relock.
-  By counts alone a slip cannot be told from one extra REF edge. The cocotb cases
-  lasting_error_0p3_pct_loses_lock and lasting_error_1_pct_loses_lock, which expect lockdet's
-  loss of lock, fail and stay in as listed misses; lockdet's own running difference is shown on
-  lockdet alone (test_lockdet), where the planted fault is aimed. Telling the two apart needs
-  REF's period measured on a faster clock, an architecture change.
+- The reference monitor first took a count other than one REF falling edge in a division cycle
+  for a missing or extra edge. A lasting frequency error slips the phase by half a period (about
+  170 cycles at 0.3 %) long before lockdet's running difference reaches 4 (about 1300 cycles), so
+  the monitor fired first and STATUS read REF_FAULT; lasting_error_0p3_pct_loses_lock and
+  lasting_error_1_pct_loses_lock failed. Cause: one count can't tell the two apart, but the cycles
+  after it can, since a lasting error steps the count again the same way one period of phase
+  later, and an odd edge never does. Fix (doc/logic.md, lockdet): the alarm clears OE at once;
+  two steps within 4 cycles are a reference fault with FORCE at once; a net step of 2 within a
+  512-cycle watch is a slip, which seq takes as a loss of lock; anything else is a reference fault
+  at the watch's end (5.14 us). This covers errors of 0.2..25 % (0.2..16.7 % slow). In the rtl
+  bench the worst-phase extra edge moved CLK_DIV by 0.6 ns at 820 MHz; all 43 cases pass.
 - The cocotb plant (tests/cocotb/plant.py) moves event by event: the band table at five VCTRL
   points, a tri-state detector with the pfd bench's reset delay, the pump at the code times the
   blocks bench's unit, the third-order filter solved in its modes, FORCE through a 1 kohm buffer,

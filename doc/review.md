@@ -15,7 +15,7 @@ means not built yet, and listed in signoff/pending.
 | R6 | fc spread +-18..21 % with 44-count segments | the target's segment recounted over 8192 cycles (rtl/cal.sv), trim from the recount (rtl/trim.sv); the model's calibration and trim are the RTL's integers (model/control.py) | cocotb `cold_start` on five parameter sets; `blocks` bench: fc and PM over the channel sweep at every corner with the RTL's counts | shown |
 | R7 | an in-band change keeps the start-up ICP | seq re-trims ICP at each leg of at most 2.98 % along the ramp | cocotb `in_band_change_up_and_down` (ICP one code at a time, the trim formula at the end); blocks bench over channels reached by changes | shown |
 | R8 | ICP codes clamp at the low bands | the V-to-I range scales with BAND (BAND3 widens the upper eight bands' range) so each band keeps a ratio of 1.30..1.50 | `benches/vco.py` prints the ratio per band (1.375..1.481 / 1.326..1.420 / 1.392..1.530); `blocks` prints the code range (19..29 / 19..33 / 17..26) | built; ratio 1.530 in band 0 at ff_cold and codes under 20 at ff_cold (signoff/pending) |
-| R9 | a stopped or extra REF edge goes unseen | reference monitor on CLK_DIV in lockdet, OE and FORCE straight from its CLK_DIV flop, relock when REF returns; outbuf clears OE within a period, or 3.2..7.4 ns with the clock stopped | cocotb `ref_stopped`, `ref_extra_edge`, `ref_runt`, `test_lockdet.monitor_sees_a_stopped_reference`: OE low within 100 ns, never above the word with OE high | shown; the monitor also takes a lasting error's slip for a fault (signoff/pending, ref_monitor) |
+| R9 | a stopped or extra REF edge goes unseen | reference monitor on CLK_DIV in lockdet: an alarm clears OE from its CLK_DIV flop; two odd cycles within 4 are a fault with FORCE at once; a net count of 2 within a 512-cycle watch is a lasting error's slip (loss of lock), anything else a fault at the watch's end; outbuf clears OE within a period, or 3.2..7.4 ns with the clock stopped | cocotb `ref_stopped`, `ref_extra_edge`, `ref_extra_edge_worst_phase`, `ref_runt`, `ref_missing_edge`, `lasting_error_*`, the monitor cases of test_lockdet: OE low within 100 ns | shown (signoff sim rtl: 43 tests, 0 failures) |
 | R10 | power-up: no reset, P = 0..3, zero LFSR, closing from VH | async reset with P = 15 (rtl/mash111.sv), release through a two-flop synchroniser on CLK_DIV (rtl/seq.sv), LFSR leaves zero, MMD takes P < 4 as 4, close from VM | `tests/test_mash.py`; `tests/test_rtl_reset.py` (Icarus, every input driven, no X or Z on any output after release, CLK_DIV running and dead); cocotb cold starts sampled every 100 ns; `benches/divider.py` with P = 0..3 | shown |
 | R11 | switching the modulator with OE high kicks the phase | mode changes only with OE low; integer words reached by a change stay fractional at F = 1; integer mode left with OE high from the cleared modulator at F = 1 (second review, case 3) | cocotb `integer_mode_enter_and_leave` | shown |
 | R12 | a word torn in the crossing | BUSY, PSLVERR and a sticky error bit (rtl/regs.sv), toggle and acknowledge on reaching the target (rtl/ramp.sv) | cocotb `writes_refused_while_busy`, `out_of_range_and_read_only` | shown |
