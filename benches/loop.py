@@ -246,18 +246,19 @@ def probe_pump(rundir, vcp, code=32):
 
 def band_for_word(rundir, f_target):
     """The band table at VL, VM and VH, measured only where the choice needs it: every band at
-    VM first, then VL and VH of the three bands nearest the target at VM."""
+    VM first, then VL and VH of the three bands nearest the target at VM (side by side on
+    spicelib.jobs() workers)."""
     import vco
     v = spicelib.vdd()
     pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    mid, hint = {}, None
-    for b in range(16):
-        mid[b] = vco.measure_band(b, [pts[1]], Path(rundir) / f"vm{b}", hints=hint)[0]
-        hint = [mid[b] * ((4 + b) / (3 + b)) ** 0.7]
+    bands = range(16)
+    mid = dict(zip(bands, spicelib.pool_map(
+        lambda b: vco.measure_band(b, [pts[1]], Path(rundir) / f"vm{b}")[0], bands)))
     near = sorted(mid, key=lambda b: abs(math.log(f_target / (mid[b] * 1e6))))[:3]
-    table = {b: vco.measure_band(b, pts, Path(rundir) / f"band{b}",
-                                 hints=[mid[b] / 1.2, mid[b], mid[b] * 1.18]) for b in near}
-    return table, pts
+    rows = spicelib.pool_map(
+        lambda b: vco.measure_band(b, pts, Path(rundir) / f"band{b}",
+                                   hints=[mid[b] / 1.2, mid[b], mid[b] * 1.18]), near)
+    return dict(zip(near, rows)), pts
 
 
 def choose_band(table, pts, f_target):
@@ -629,18 +630,21 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     v = spicelib.vdd()
     rundir = Path(rundir)
     out = {}
-    t_cpu = time.time()
-    table, pts = band_for_word(rundir / "bands", word * FREF)
-    b, _, kv = choose_band(table, pts, word * FREF)
-    vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
+    t_wall = time.time()
+    nint, frac, en = split_word(word)
     target = word * FREF
+
+    # the divider's latency does not depend on the band: it runs beside the band search
+    (table, pts), delay = spicelib.pool_map(lambda task: task(), [
+        lambda: band_for_word(rundir / "bands", target),
+        lambda: divider_delay(target, nint, rundir / "delay")])
+    b, _, kv = choose_band(table, pts, target)
+    vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
     vinit = float(np.interp(target, ffit, vfit))
     kv = float(np.interp(vinit, 0.5 * (vfit[1:] + vfit[:-1]), np.diff(ffit) / np.diff(vfit)))
     osc = osc_table(ifit, ffit)
-    nint, frac, en = split_word(word)
     word2 = word * (1 + WORD_STEP) if word_step else word
     nint2, frac2, _ = split_word(word2)
-    delay = divider_delay(target, nint, rundir / "delay")
     ring_lines = ring_input(spicelib.cells())
     cfg = dict(vdd=v, band=b, icp_code=icp_code(word, kv), nint=nint, frac=frac, nint2=nint2,
                frac2=frac2, vinit=vinit, t_step=1.0)
@@ -704,7 +708,7 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     out.update(sim_time_us=cfg["tstop"] * 1e6, sim_points=len(t), ms_per_point=1e3 * wall / len(t),
                cosim_reversals=len(rev), cosim_reversal_max_ps=max(rev, default=0.0) * 1e12,
                cosim_reversals_over_20ps=sum(r > 20e-12 for r in rev),
-               bench_cpu_min=(time.time() - t_cpu) / 60)
+               bench_wall_min=(time.time() - t_wall) / 60)
     if plot:
         plot_settle(w, edges, moduli, target, t_loop, (w0, w1), cfg, plot,
                     step=(cfg["t_step"], word2 * FREF) if word_step else None)
