@@ -7,6 +7,7 @@ import math
 import os
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -215,21 +216,29 @@ def channel(rundir, word):
     return dict(band=band, vctrl=vctrl, kvco=kvco, table=table, pts=pts)
 
 
-def static_offset(rundir, vdd, code, band, vctrl):
+def one_by_one(calls):
+    return [c() for c in calls]
+
+
+def static_offset(rundir, vdd, code, band, vctrl, run_all=one_by_one):
     """FB's lateness at the source for zero net charge a cycle (the loop's static phase offset),
-    from two runs at PROBE_OFFSETS through the line of their mean charge."""
+    from two runs at PROBE_OFFSETS through the line of their mean charge. run_all takes the runs
+    as a list of calls and returns their results in order (the blocks bench runs them side by side)."""
     ref = [T_FIRST + k * TREF for k in range(PROBE_CYCLES)]
     tstop = T_FIRST + PROBE_CYCLES * TREF
+    runs = run_all([partial(run_pump, Path(rundir) / f"probe{k}", vdd, code, band, vctrl, ref,
+                            [e + off for e in ref], tstop, f"probe{k}")
+                    for k, off in enumerate(PROBE_OFFSETS)])
     q, cpu = [], 0.0
-    for k, off in enumerate(PROBE_OFFSETS):
-        w = run_pump(rundir, vdd, code, band, vctrl, ref, [e + off for e in ref], tstop, f"probe{k}")
+    for w in runs:
         starts = np.array(ref[PROBE_SKIP:-1]) - 2e-9
         q.append(float(np.mean(cycle_charges(w["time"], w["i_pump"], starts))))
         cpu += w["cpu_s"]
     return zero_crossing(PROBE_OFFSETS, q), q, cpu
 
 
-def ref_spur(rundir, word=WORD, band=None, vctrl=None, kvco=None, code=None, offset=None):
+def ref_spur(rundir, word=WORD, band=None, vctrl=None, kvco=None, code=None, offset=None,
+             run_all=one_by_one):
     """ref_spur_dbc and what it measured, on the integer channel `word` at the corner in force.
 
     band, vctrl (V) and kvco (Hz/V) default to this bench's own band measurement; code (ICP, 1 uA
@@ -250,18 +259,19 @@ def ref_spur(rundir, word=WORD, band=None, vctrl=None, kvco=None, code=None, off
     out.update(ref_spur_band=band, ref_spur_vctrl_v=vctrl, ref_spur_kvco_mhz_per_v=kvco / 1e6,
                ref_spur_icp_code=code)
     if offset is None:
-        offset, q, _ = static_offset(rundir / "probe", vdd, code, band, vctrl)
+        offset, q, _ = static_offset(rundir / "probe", vdd, code, band, vctrl, run_all)
         out.update(ref_spur_q0_fc=q[0] * 1e15, ref_spur_q40_fc=q[1] * 1e15)
     out["ref_spur_offset_ps"] = offset * 1e12
 
     ref = [T_FIRST + k * TREF for k in range(SPUR_CYCLES)]
     tstop = T_FIRST + SPUR_CYCLES * TREF
-    w = run_pump(rundir / "spur", vdd, code, band, vctrl, ref, [e + offset for e in ref], tstop, "spur")
+    w, (h, h0) = run_all([partial(run_pump, rundir / "spur", vdd, code, band, vctrl, ref,
+                                  [e + offset for e in ref], tstop, "spur"),
+                          partial(v2i_transfer, rundir / "v2i", band, vctrl)])
     t0 = ref[SPUR_SKIP] - 2e-9
     cycles = SPUR_CYCLES - SPUR_SKIP - 1
     amps, slope = ripple(w["time"], w["v(vctrl)"], FREF, t0, cycles)
     q = cycle_charges(w["time"], w["i_pump"], t0 + np.arange(cycles) * TREF)
-    h, h0 = v2i_transfer(rundir / "v2i", band, vctrl)
     spurs = [spur_dbc(kvco, a, hk, k + 1) for k, (a, hk) in enumerate(zip(amps, h))]
     out["ref_spur_dbc"] = max(spurs)
     for k, (s, a, hk) in enumerate(zip(spurs, amps, h), 1):
