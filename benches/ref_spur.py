@@ -27,8 +27,10 @@ HIGH = 3e-9                # a source pulse's width: the curve's +3 ns and -3 ns
 T_FIRST = 5e-9             # the first REF edge at the source
 PROBE_CYCLES = 12          # cycles a run of the phase-offset search
 PROBE_SKIP = 6             # cycles left out before the search reads its charge
-SPUR_CYCLES = 26           # cycles of the spur run
-SPUR_SKIP = 16             # settling cycles before the ripple window (R3 C3 and R1 C2 are ~10 ns)
+SPUR_CYCLES = 16           # cycles of the spur run
+# settling cycles before the ripple window (R3 C3 and R1 C2 are ~10 ns); in a 26-cycle run at tt
+# the 9-cycle windows from cycle 4 to 16 read every harmonic within 0.02 dB of each other
+SPUR_SKIP = 6
 PROBE_OFFSETS = (0.0, 40e-12)
 # the modulator's +-3 ns, alternating in sign, then the UP side out to 7 ns for a bleed's lock point
 CURVE_DT_NS = (0.0, 3.0, -3.0, 2.0, -2.0, 1.0, -1.0, 0.5, -0.5, 0.2, -0.2, 0.1, -0.1, 0.05, -0.05,
