@@ -13,6 +13,7 @@ import os
 import re
 import sys
 import time
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -332,9 +333,30 @@ def modulator_phase(word, n=SEQUENCE):
     return cycles / (word * FREF)
 
 
+def one_by_one(calls):
+    return [c() for c in calls]
+
+
+def ring_runs(rundir, band, vctrl, f_est):
+    """The ring's ISF, then its device noise at the ISF run's frozen bias points."""
+    isf = measure_isf(Path(rundir) / "isf", band, vctrl, f_est)
+    return isf, ring_noise(Path(rundir) / "frozen", band, vctrl, isf["frozen"])
+
+
+def transistor_runs(rundir, band, vctrl, word, code, run_all=one_by_one):
+    """The runs of jitter_figures, which need only the channel's band, VCTRL and pump code: the
+    ring's, v2i's, pump's and filter's. run_all takes the runs as a list of calls and returns their
+    results in order (the blocks bench runs them side by side, and before its model is built)."""
+    rundir = Path(rundir)
+    return run_all([partial(ring_runs, rundir, band, vctrl, word * FREF),
+                    partial(tuning_noise, rundir / "tuning", band, vctrl),
+                    partial(pump_noise, rundir / "pump", vctrl, code),
+                    partial(filter_noise, rundir / "filter")])
+
+
 def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_word=INT_WORD,
                    int_icp=None, int_kvco=None, pump_unit=1e-6, mismatch=None,
-                   t_latency=linear.T_LATENCY, t_reset=T_RESET, v2i=None, plot=None):
+                   t_latency=linear.T_LATENCY, t_reset=T_RESET, v2i=None, plot=None, measured=None):
     """Jitter by source at the fractional channel (word) and the integer one (int_word), in ps.
 
     band, vctrl (V), kvco (Hz/V), icp (A): the channel's band, control voltage, oscillator gain and
@@ -345,7 +367,8 @@ def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_wor
     t_latency (s): the divider's measured latency; t_reset (s): the detector's reset overlap;
     v2i: the v2i's fitted (zeros, poles) as model/linear.py takes them. The ring, v2i, pump and
     filter noise come from the transistors here; the ring is measured once, at the fractional
-    channel (700 and 705 MHz differ by 0.7 %)."""
+    channel (700 and 705 MHz differ by 0.7 %). measured: transistor_runs' result for this band,
+    VCTRL, word and code, when the caller has run them already."""
     for name, v in (("kvco", kvco), ("icp", icp), ("pump_unit", pump_unit), ("word", word),
                     ("int_word", int_word), ("t_reset", t_reset), ("vctrl", vctrl),
                     ("t_latency", t_latency)):
@@ -376,13 +399,12 @@ def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_wor
     print("noise: jitter figures are estimates from simulated sensitivities and .noise (ngspice's "
           "devices are silent in a transient), not from a noisy run", flush=True)
 
-    isf = measure_isf(rundir / "isf", band, vctrl, f0)
-    f_sp, table = ring_noise(rundir / "frozen", band, vctrl, isf["frozen"])
-    r_white, r_flicker, r_shared = ring_sphi(isf, f_sp, table)
-    f_tu, s_itune, g_v2i = tuning_noise(rundir / "tuning", band, vctrl)
     code = max(1, int(round(icp / pump_unit)))
-    f_cp, cp_white, cp_flicker, i_up, i_dn = pump_noise(rundir / "pump", vctrl, code)
-    f_lf, s_vctrl = filter_noise(rundir / "filter")
+    if measured is None:
+        measured = transistor_runs(rundir, band, vctrl, word, code)
+    ((isf, (f_sp, table)), (f_tu, s_itune, g_v2i), (f_cp, cp_white, cp_flicker, i_up, i_dn),
+     (f_lf, s_vctrl)) = measured
+    r_white, r_flicker, r_shared = ring_sphi(isf, f_sp, table)
     measured_mismatch = (i_up - i_dn) / (0.5 * (i_up + i_dn))
     mm = measured_mismatch if mismatch is None else mismatch
 
