@@ -1,6 +1,7 @@
 """Fractional spurs of the loop: the edge model over a sweep of words, read in the output's phase spectrum."""
 import math
 import time
+from functools import partial
 
 import numpy as np
 
@@ -196,7 +197,7 @@ def spur_of_word(filt, nint, frac, kvco, icp, vctrl=0.6, table=None, mismatch=0.
 
 def frac_spur(filt, channel, curve=None, curve_code=None, mismatch=0.0, t_rst=0.0,
               t_lat=T_LATENCY, bleed=0.0, words=None, n_cycles=None, settle=SETTLE_CYCLES,
-              band=BAND_HZ):
+              band=BAND_HZ, run_all=None):
     """frac_spur_dbc over the sweep of words, the worst word, and the count of words swept.
 
     filt: LoopFilter, or the blocks bench's dict r1 c1 c2 r3 c3 (ohm, F).
@@ -207,6 +208,8 @@ def frac_spur(filt, channel, curve=None, curve_code=None, mismatch=0.0, t_rst=0.
       curve_code. Without a curve the pump is ideal with the given mismatch ((Iup - Idn) / Icp).
     t_rst: the detector's reset delay (s); t_lat: the divider's latency (s).
     bleed: a constant current drawn from VCP, as a fraction of Icp (the one-sided fix).
+    run_all: takes the words' runs as a list of calls and returns their results in order (the
+      blocks bench runs them side by side); by default they run one after another.
     Returns Figures (frac_spur_dbc, frac_spur_word, frac_spur_offset_khz, frac_spur_words, ...),
     with .rows, one dict a word."""
     t0 = time.time()
@@ -215,7 +218,7 @@ def frac_spur(filt, channel, curve=None, curve_code=None, mismatch=0.0, t_rst=0.
     if not words:
         raise ValueError("no words to sweep")
     base = curve_table(*curve) if curve is not None else None
-    rows = []
+    calls, extra = [], []
     for nint, frac in words:
         N = nint + frac / M
         ch = channel(N) if callable(channel) else channel
@@ -227,10 +230,12 @@ def frac_spur(filt, channel, curve=None, curve_code=None, mismatch=0.0, t_rst=0.
             code = ch.get("code", icp / ICP_UNIT)
             scale = code / curve_code if curve_code else 1.0
             table = (base[0], base[1] * scale, base[2])
-        r = spur_of_word(filt, nint, frac, kvco, icp, ch.get("vctrl", 0.6), table, mismatch,
-                         t_rst, t_lat, bleed, n_cycles, settle, band)
-        r.update(kvco=kvco, icp=icp, band=ch.get("band", -1))
-        rows.append(r)
+        calls.append(partial(spur_of_word, filt, nint, frac, kvco, icp, ch.get("vctrl", 0.6), table,
+                             mismatch, t_rst, t_lat, bleed, n_cycles, settle, band))
+        extra.append(dict(kvco=kvco, icp=icp, band=ch.get("band", -1)))
+    rows = run_all(calls) if run_all is not None else [c() for c in calls]
+    for r, x in zip(rows, extra):
+        r.update(x)
     worst = worst_row(rows)
     out = Figures({"frac_spur_dbc": worst["dbc"], "frac_spur_word": worst["N"],
            "frac_spur_word_offset_khz": worst["offset_hz"] / 1e3,
