@@ -4,9 +4,14 @@ By hand:  .venv/bin/python benches/blocks.py --corner tt
 """
 import argparse
 import math
+import multiprocessing
 import os
+import resource
 import sys
+import threading
 import time
+from concurrent.futures import Future, ProcessPoolExecutor, ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +33,8 @@ OVERDRIVE = 0.1            # the pump's range past VH, V
 START_BAND = 8
 GUARD = 1.03               # the band plan's guard to VL and VH, for the walk over bands
 SKIP, CYCLES, STEPS = 1, 6, 40   # the oscillator's points: cycles skipped, measured, steps a cycle
+# a band's six points in two decks of three: a deck's start-up (models, netlist) costs about one point
+BAND_DECKS = 2
 LF_PORTS = ("VCP", "VCTRL", "VSS")
 AC_POINTS = (0.25, 0.5, 0.75)   # VCTRL of the loaded filter's probe, fractions of vdd
 R_BIAS = 1e6               # holds the loaded filter's DC level; its current is taken out exactly
@@ -45,24 +52,123 @@ SETTLE_CYCLES = 100        # the 1 us centred mean
 OVERSHOOT_CYCLES = 10      # the 100 ns mean
 RELOCK_CYCLES = 1200
 INT_WORD = 10.0            # the reference spur's integer channel
+JOBS_MAX = 4
+
+
+# ---------------------------------------------------------------- runs side by side
+
+def job_count(text=None):
+    """Worker processes for the bench's runs: POISE_JOBS (default 4), a whole number 1..4."""
+    text = os.environ.get("POISE_JOBS", str(JOBS_MAX)) if text is None else text
+    try:
+        n = int(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"POISE_JOBS = {text!r} is not a whole number") from None
+    if not 1 <= n <= JOBS_MAX:
+        raise ValueError(f"POISE_JOBS = {n}: the bench runs 1..{JOBS_MAX} workers")
+    return n
+
+
+def _timed(fn, args, kwargs):
+    t0 = time.time()
+    return fn(*args, **kwargs), time.time() - t0
+
+
+class Inline:
+    """The runs one after another in the caller's thread, with Runs' interface."""
+
+    def __init__(self):
+        self.cost = {}
+        self.lock = threading.Lock()
+
+    def _charge(self, stage, seconds):
+        with self.lock:
+            self.cost[stage] = self.cost.get(stage, 0.0) + seconds
+
+    def submit(self, stage, fn, *args, **kwargs):
+        out = Future()
+        try:
+            value, seconds = _timed(fn, args, kwargs)
+        except Exception as e:
+            out.set_exception(e)
+            return out
+        self._charge(stage, seconds)
+        out.set_result(value)
+        return out
+
+    def run_all(self, stage, calls):
+        """Each call (a picklable function of no arguments) run, the results in the calls' order."""
+        futures = [self.submit(stage, c) for c in calls]
+        return [f.result() for f in futures]
+
+    def stage(self, name):
+        return partial(self.run_all, name)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+class Runs(Inline):
+    """A pool of worker processes, each running one ngspice job (one thread) at a time. Results
+    are read in the order the bench asks for them, never in the order they finish."""
+
+    def __init__(self, workers):
+        super().__init__()
+        self.pool = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork"))
+        # every worker is forked at the first submit; do it here, before the bench starts threads
+        self.pool.submit(os.getpid).result()
+
+    def submit(self, stage, fn, *args, **kwargs):
+        out = Future()
+
+        def done(f):
+            try:
+                value, seconds = f.result()
+            except BaseException as e:
+                out.set_exception(e)
+                return
+            self._charge(stage, seconds)
+            out.set_result(value)
+        self.pool.submit(_timed, fn, args, kwargs).add_done_callback(done)
+        return out
+
+    def __exit__(self, *exc):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+        return False
 
 
 # ---------------------------------------------------------------- measurements
 
-def band_points(band, vlist, hints, rundir):
-    """f (Hz) of one band at each VCTRL: the vco bench's deck (v2i and ring, ideal bias) with
-    6 cycles after 1 at >= 38 steps a cycle. A point far from its hint is run again on its
-    measured frequency, a point that did not oscillate within the run on a lower hint."""
+def points_run(band, vdd, points, rundir):
+    """Some VCTRL points of a band, one after another in one deck: the vco bench's figures ta_, tb_."""
     import vco
+    figs, _ = vco._run(vco._points_deck(band, vdd, points, skip=SKIP, cycles=CYCLES), Path(rundir),
+                       f"band{band}")
+    return figs
+
+
+def band_points(band, vlist, hints, rundir, runs=None):
+    """f (Hz) of one band at each VCTRL: the vco bench's deck (v2i and ring, ideal bias) with
+    6 cycles after 1 at >= 38 steps a cycle, the points split over BAND_DECKS decks. A point far
+    from its hint is run again on its measured frequency, a point that did not oscillate within
+    the run on a lower hint; each try runs every point again."""
+    runs = Inline() if runs is None else runs
     v = spicelib.vdd()
     hints = np.asarray(hints, float)
     for _ in range(4):
-        runs = [(f"p{k}", vc, v, 1 / (STEPS * 1.05 * h), (SKIP + CYCLES + 1) * 1.15 / h)
-                for k, (vc, h) in enumerate(zip(vlist, hints))]
-        body = vco._points_deck(band, v, runs, skip=SKIP, cycles=CYCLES)
-        figs, _ = vco._run(body, Path(rundir), f"band{band}")
-        ta = np.array([figs.get(f"ta_p{k}", np.nan) for k in range(len(vlist))])
-        tb = np.array([figs.get(f"tb_p{k}", np.nan) for k in range(len(vlist))])
+        points = [(f"p{k}", vc, v, 1 / (STEPS * 1.05 * h), (SKIP + CYCLES + 1) * 1.15 / h)
+                  for k, (vc, h) in enumerate(zip(vlist, hints))]
+        parts = [x for x in np.array_split(np.arange(len(points)), BAND_DECKS) if x.size]
+        figs = {}
+        for x in runs.run_all("bands", [partial(points_run, band, v, [points[k] for k in part],
+                                                Path(rundir) / f"p{part[0]}_{part[-1]}")
+                                        for part in parts]):
+            figs.update(x)
+        ta = np.array([figs.get(f"ta_p{k}", np.nan) for k in range(len(points))])
+        tb = np.array([figs.get(f"tb_p{k}", np.nan) for k in range(len(points))])
         f = CYCLES / (tb - ta)
         dead = ~(np.isfinite(f) & (f > 0))
         if dead.any():
@@ -74,32 +180,49 @@ def band_points(band, vlist, hints, rundir):
     raise SpiceError(f"band {band}: no settled frequency at {np.round(np.asarray(vlist), 3)} V")
 
 
-def oscillator_bands(rundir):
+def oscillator_bands(rundir, runs=None, after_up=None):
     """f at VL..VH (five points) and VH + 0.1 V of every band that may hold a word of
-    700..1000 MHz, walking out from START_BAND: {band: f array (Hz)}, and the VCTRL points."""
+    700..1000 MHz, walking out from START_BAND, down and up side by side: {band: f array (Hz)},
+    and the VCTRL points. after_up(vlist, curves) is called once the walk up has ended, with
+    the bands measured so far."""
     import vco
+    runs = Inline() if runs is None else runs
     v = spicelib.vdd()
     vlist = [p * v for p in POINTS] + [POINTS[-1] * v + OVERDRIVE]
     curves = {}
+    lock = threading.Lock()
 
     def measure(b, hints):
-        f = band_points(b, vlist, hints, Path(rundir) / f"band{b}")
+        f = band_points(b, vlist, hints, Path(rundir) / f"band{b}", runs)
         if np.any(np.diff(f) <= 0):
             raise SpiceError(f"band {b}: frequency does not rise with VCTRL: {f / 1e6}")
-        curves[b] = f
+        with lock:
+            curves[b] = f
 
-    top = vco._band_fmax(START_BAND, vlist[-1], Path(rundir) / "coarse", v) * 1e6
+    def down():
+        b = START_BAND
+        while b > 0 and curves[b][4] / GUARD >= F_LO:
+            # one leg unit less over 3 + b, f ~ I^0.7 (as benches/vco.py)
+            measure(b - 1, curves[b] * ((2 + b) / (3 + b)) ** 0.7)
+            b -= 1
+
+    def up():
+        b = START_BAND
+        while b < 15 and curves[b][0] * GUARD <= F_HI:
+            measure(b + 1, curves[b] * ((4 + b) / (3 + b)) ** 0.7)
+            b += 1
+        if after_up is not None:
+            with lock:
+                seen = dict(curves)
+            after_up(np.array(vlist), seen)
+
+    top = runs.submit("bands", vco._band_fmax, START_BAND, vlist[-1], Path(rundir) / "coarse", v).result() * 1e6
     measure(START_BAND, top * 1.45 ** (-(vlist[-1] - np.array(vlist)) / (0.5 * v)))
-    b = START_BAND
-    while b > 0 and curves[b][4] / GUARD >= F_LO:
-        # one leg unit less over 3 + b, f ~ I^0.7 (as benches/vco.py)
-        measure(b - 1, curves[b] * ((2 + b) / (3 + b)) ** 0.7)
-        b -= 1
-    b = START_BAND
-    while b < 15 and curves[b][0] * GUARD <= F_HI:
-        measure(b + 1, curves[b] * ((4 + b) / (3 + b)) ** 0.7)
-        b += 1
-    return np.array(vlist), curves
+    with ThreadPoolExecutor(2) as walks:
+        legs = [walks.submit(down), walks.submit(up)]
+        for leg in legs:
+            leg.result()
+    return np.array(vlist), {b: curves[b] for b in sorted(curves)}
 
 
 def lf_devices(text):
@@ -330,13 +453,11 @@ def v2i_fit(f, h, band=V2I_FIT):
     return (zeros, poles), lag, peak, err
 
 
-def pump_gain(code, vcp, rundir):
-    """The pump's DC unit and mismatch (loop.probe_pump), and its charge per phase error (A):
-    the transistor pfd and pump with the bias into the filter (benches/cp_charge.py's deck),
-    REF and FB through the clock drivers, a few phase errors after four cycles at zero."""
+def pump_charges(code, rundir):
+    """The pump's charge per phase error (A) and its charge at zero (C): the transistor pfd and
+    pump with the bias into the filter (benches/cp_charge.py's deck), REF and FB through the clock
+    drivers, a few phase errors after four cycles at zero."""
     import cp_charge
-    import loop
-    iup, idn = loop.probe_pump(rundir, vcp, code)
     phases = np.array(PHASES)
     body, ref = cp_charge.deck(spicelib.vdd(), code, phases)
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
@@ -346,7 +467,7 @@ def pump_gain(code, vcp, rundir):
     if "i(vq)" not in w:
         raise SpiceError("the charge run saved no pump current (i(vq))")
     q = cp_charge.cycle_charges(w["time"], w["i(vq)"], ref)
-    return {"iup": iup, "idn": idn, "kpd": charge_slope(phases[4:], q[4:]), "q0": float(np.mean(q[:4]))}
+    return {"kpd": charge_slope(phases[4:], q[4:]), "q0": float(np.mean(q[:4]))}
 
 
 def charge_slope(phase, q):
@@ -584,119 +705,179 @@ def relock(model, band):
 
 # ---------------------------------------------------------------- the bench
 
-def bench_blocks(rundir, plot=None):
-    """blocks: the blocks measured at the corner, then the model with the RTL's calibration and trim."""
-    import loop
-    rundir = Path(rundir)
-    v = spicelib.vdd()
-    cost, t0 = {}, time.time()
+def lf_probe(rundir):
+    return probe_devices(lf_devices(spicelib.cells()), rundir)
 
-    def lap(name):
-        nonlocal t0
-        cost[f"cost_{name}_s"] = time.time() - t0
-        t0 = time.time()
 
-    vlist, curves = oscillator_bands(rundir / "bands")
-    lap("bands")
+def word_channel(vlist, curves, word):
+    """Band, VCTRL, Kvco and trim code of a word's acquisition on the measured bands (as
+    Loop.acquire, code and point)."""
     f3 = {b: (f[0], f[2], f[4]) for b, f in curves.items()}
     counts = control.calibrate(f3)
-    start = []
-    for w in WORDS:
-        b = control.choose_band(counts, w)
-        rec = control.recount(f3[b], counts[b], w)
-        start.append((b, control.trim_code(w, control.count_difference(counts[b], rec, w))))
-    code = int(np.median([c for _, c in start]))
-    band = int(np.median([b for b, _ in start]))
-    dev = probe_devices(lf_devices(spicelib.cells()), rundir / "lf_devices")
-    loaded = loaded_filter(v, code, band, dev, rundir / "lf_loaded")
-    f_ac, h_ac = loaded["v2i"][1]
-    v2i, lag, peak, v2i_err = v2i_fit(f_ac, h_ac)
-    lap("filter")
-    pump = pump_gain(code, 0.5 * v, rundir / "pump")
-    lap("pump")
-    delay = loop.divider_delay(DELAY_WORD * FREF, int(DELAY_WORD), rundir / "delay")
-    lap("divider")
+    band = control.choose_band(counts, word)
+    rec = control.recount(f3[band], counts[band], word)
+    code = control.trim_code(word, control.count_difference(counts[band], rec, word))
+    osc = Oscillator(vlist, curves[band])
+    vc = osc.vctrl(word * FREF)
+    return band, vc, osc.kvco(vc), code
 
-    dc = 0.5 * (pump["iup"] + pump["idn"])
-    model = Loop(vlist, curves, dev, loaded, v2i, pump["kpd"] / code, (pump["iup"] - pump["idn"]) / dc, delay)
-    rows, worst = sweep(model)
-    lap("sweep")
-    out = {"bw_min_mhz": min(r["fc"] for r in rows) / 1e6,
-           "bw_max_mhz": max(r["fc"] for r in rows) / 1e6,
-           "pm_min_deg": worst["pm"],
-           "pm_min_word": worst["word"], "pm_min_band": worst["band"],
-           "pm_min_bare_deg": min(r["pm_bare"] for r in rows),
-           "icp_code_min": min(r["code"] for r in rows), "icp_code_max": max(r["code"] for r in rows),
-           "channels": len(rows),
-           "bands_measured": len(curves), "band_lo": min(curves), "band_hi": max(curves)}
-    for kind in ("start", "reached"):
-        sel = [r for r in rows if r["kind"].startswith(kind)]
-        out[f"pm_min_{kind}_deg"] = min(r["pm"] for r in sel)
-        out[f"bw_min_{kind}_mhz"] = min(r["fc"] for r in sel) / 1e6
-        out[f"bw_max_{kind}_mhz"] = max(r["fc"] for r in sel) / 1e6
 
-    settles, overs = [], []
-    cases = hop_cases(model.counts)
-    for label, w1, w2, b in cases:
-        _, rec = model.acquire(w1, b)
-        for way, a, z in (("up", w1, w2), ("dn", w2, w1)):
-            s, o, (c_lo, c_hi) = hop(model, a, z, b, rec)
-            settles.append(s)
-            overs.append(o)
-            out[f"hop_{label}_{way}_settle_us"] = s
-            out[f"hop_{label}_{way}_overshoot_pct"] = o
-            out["icp_code_min"] = min(out["icp_code_min"], c_lo)
-            out["icp_code_max"] = max(out["icp_code_max"], c_hi)
-        out[f"hop_{label}_from"], out[f"hop_{label}_to"], out[f"hop_{label}_band"] = w1, w2, b
-    out["hop_settle_us"] = max(settles)
-    out["hop_overshoot_pct"] = max(overs)
-    out["relock_recover_us"], out["relock_vctrl_max_v"], out["relock_word"] = relock(model, cases[0][3])
-    out["relock_vctrl_start_v"] = float(vlist[-1])
-    lap("edge")
+class Channel:
+    """A word's band, VCTRL, Kvco and pump current on the model, as the spur sweep asks for them."""
 
-    # spurs: the reference spur on an integer channel in transistors, the fractional sweep on the
-    # edge model with the pump's charge curve
-    import cp_charge
-    import ref_spur
+    def __init__(self, model):
+        self.model = model
+
+    def __call__(self, word):
+        m = self.model
+        b, rec = m.acquire(word)
+        c = m.code(word, b, rec)
+        _, _, vc, kv = m.point(word, b, c)
+        return dict(kvco=kv, icp=c * m.kpd_unit, vctrl=vc, band=b, code=c)
+
+
+def frac_spur_sweep(model, curve, code, vcp, run_all):
     from model import spur
-    b_int, rec_int = model.acquire(INT_WORD)
-    code_int = model.code(INT_WORD, b_int, rec_int)
-    _, _, vc_int, kv_int = model.point(INT_WORD, b_int, code_int)
-    out.update(ref_spur.ref_spur(rundir / "ref_spur", word=INT_WORD, band=b_int, vctrl=vc_int,
-                                 kvco=kv_int, code=code_int))
-    lap("ref_spur")
-    # the charge bench's sequence, then cycles of alternating sign that reach every knot of the
-    # model's piecewise-linear curve (the modulator's 30 cycles leave those near zero empty)
-    knots = np.array([0.05, 0.15, 0.3, 0.7, 1.5, 2.5]) * 1e-9
-    phases = np.concatenate([cp_charge.phase_sequence(), np.ravel(np.column_stack([knots, -knots]))])
-    curve = cp_charge.charge_curve(rundir / "charge", code=code, phases=phases)
+    return dict(spur.frac_spur(model.filter_at(vcp), Channel(model), curve=curve, curve_code=code,
+                               t_lat=model.latency(DELAY_WORD), run_all=run_all))
 
-    def channel(word):
-        b, rec = model.acquire(word)
-        c = model.code(word, b, rec)
-        _, _, vc, kv = model.point(word, b, c)
-        return dict(kvco=kv, icp=c * model.kpd_unit, vctrl=vc, band=b, code=c)
 
-    out.update(spur.frac_spur(model.filter_at(0.5 * v), channel, curve=curve, curve_code=code,
-                              t_lat=model.latency(DELAY_WORD)))
-    lap("frac_spur")
+def ref_spur_integer(rundir, channel, run_all):
+    import ref_spur
+    band, vc, kv, code = channel
+    return ref_spur.ref_spur(rundir, word=INT_WORD, band=band, vctrl=vc, kvco=kv, code=code,
+                             run_all=run_all)
 
-    # jitter, at the typical corner only (the rows are stated there)
-    if spicelib.corner_name() == "tt":
-        import noise
-        w = noise.FRAC_WORD
-        b, rec = model.acquire(w)
-        c = model.code(w, b, rec)
-        _, _, vc, kv = model.point(w, b, c)
-        b7, rec7 = model.acquire(noise.INT_WORD)
-        c7 = model.code(noise.INT_WORD, b7, rec7)
-        kv7 = model.point(noise.INT_WORD, b7, c7)[3]
-        out.update(noise.jitter_figures(rundir / "noise", band=b, vctrl=vc, kvco=kv, icp=c * model.kpd_unit,
-                                        filt=model.filter_at(vc), word=w, int_word=noise.INT_WORD,
-                                        int_icp=c7 * model.kpd_unit, int_kvco=kv7,
-                                        pump_unit=model.kpd_unit, mismatch=model.mismatch,
-                                        t_latency=model.latency(w), v2i=model.v2i, plot=plot))
-        lap("noise")
+
+def bench_blocks(rundir, plot=None, jobs=None):
+    """blocks: the blocks measured at the corner, then the model with the RTL's calibration and trim.
+
+    Independent runs go side by side on `jobs` workers (POISE_JOBS). The reference spur starts
+    as soon as the walk up over the bands has ended, on the integer channel of the bands measured
+    by then; it is run again if the whole table chooses another channel. The noise runs start
+    once the bands are measured, since they need only the channel's band, VCTRL and code."""
+    import cp_charge
+    import loop
+    import noise
+    rundir = Path(rundir)
+    v = spicelib.vdd()
+    jobs = job_count() if jobs is None else jobs
+    wall0 = time.time()
+    with Runs(jobs) as runs, ThreadPoolExecutor(4) as branches:
+        delay_job = runs.submit("divider", loop.divider_delay, DELAY_WORD * FREF, int(DELAY_WORD),
+                                rundir / "delay")
+        dev_job = runs.submit("filter", lf_probe, rundir / "lf_devices")
+        early = {}
+
+        def after_up(vlist, seen):
+            try:
+                ch = word_channel(vlist, seen, INT_WORD)
+            except ValueError:
+                return
+            early["channel"] = ch
+            early["job"] = branches.submit(ref_spur_integer, rundir / "ref_spur", ch, runs.stage("ref_spur"))
+
+        vlist, curves = oscillator_bands(rundir / "bands", runs, after_up)
+
+        # jitter, at the typical corner only (the rows are stated there)
+        noise_job = None
+        if spicelib.corner_name() == "tt":
+            noise_channel = word_channel(vlist, curves, noise.FRAC_WORD)
+            b, vc, _, c = noise_channel
+            noise_job = branches.submit(noise.transistor_runs, rundir / "noise", b, vc, noise.FRAC_WORD, c,
+                                        runs.stage("noise"))
+
+        f3 = {b: (f[0], f[2], f[4]) for b, f in curves.items()}
+        counts = control.calibrate(f3)
+        start = []
+        for w in WORDS:
+            b = control.choose_band(counts, w)
+            rec = control.recount(f3[b], counts[b], w)
+            start.append((b, control.trim_code(w, control.count_difference(counts[b], rec, w))))
+        code = int(np.median([c for _, c in start]))
+        band = int(np.median([b for b, _ in start]))
+
+        # the pump and filter at the median code; the charge curve for the fractional spur
+        probe_job = runs.submit("pump", loop.probe_pump, rundir / "pump", 0.5 * v, code)
+        charge_job = runs.submit("pump", pump_charges, code, rundir / "pump")
+        knots = np.array([0.05, 0.15, 0.3, 0.7, 1.5, 2.5]) * 1e-9
+        # the charge bench's sequence, then cycles of alternating sign that reach every knot of the
+        # model's piecewise-linear curve (the modulator's 30 cycles leave those near zero empty)
+        phases = np.concatenate([cp_charge.phase_sequence(), np.ravel(np.column_stack([knots, -knots]))])
+        curve_job = runs.submit("frac_spur", cp_charge.charge_curve, rundir / "charge", code=code, phases=phases)
+        dev = dev_job.result()
+        loaded_job = runs.submit("filter", loaded_filter, v, code, band, dev, rundir / "lf_loaded")
+
+        channel = word_channel(vlist, curves, INT_WORD)
+        if early.get("channel") == channel:
+            ref_job = early["job"]
+        else:
+            ref_job = branches.submit(ref_spur_integer, rundir / "ref_spur_all_bands", channel,
+                                      runs.stage("ref_spur"))
+
+        loaded = loaded_job.result()
+        f_ac, h_ac = loaded["v2i"][1]
+        v2i, lag, peak, v2i_err = v2i_fit(f_ac, h_ac)
+        iup, idn = probe_job.result()
+        pump = dict(charge_job.result(), iup=iup, idn=idn)
+        delay = delay_job.result()
+        dc = 0.5 * (pump["iup"] + pump["idn"])
+        model = Loop(vlist, curves, dev, loaded, v2i, pump["kpd"] / code, (pump["iup"] - pump["idn"]) / dc, delay)
+        frac_job = branches.submit(frac_spur_sweep, model, curve_job.result(), code, 0.5 * v,
+                                   runs.stage("frac_spur"))
+
+        t0 = time.time()
+        rows, worst = sweep(model)
+        out = {"bw_min_mhz": min(r["fc"] for r in rows) / 1e6,
+               "bw_max_mhz": max(r["fc"] for r in rows) / 1e6,
+               "pm_min_deg": worst["pm"],
+               "pm_min_word": worst["word"], "pm_min_band": worst["band"],
+               "pm_min_bare_deg": min(r["pm_bare"] for r in rows),
+               "icp_code_min": min(r["code"] for r in rows), "icp_code_max": max(r["code"] for r in rows),
+               "channels": len(rows),
+               "bands_measured": len(curves), "band_lo": min(curves), "band_hi": max(curves)}
+        for kind in ("start", "reached"):
+            sel = [r for r in rows if r["kind"].startswith(kind)]
+            out[f"pm_min_{kind}_deg"] = min(r["pm"] for r in sel)
+            out[f"bw_min_{kind}_mhz"] = min(r["fc"] for r in sel) / 1e6
+            out[f"bw_max_{kind}_mhz"] = max(r["fc"] for r in sel) / 1e6
+
+        settles, overs = [], []
+        cases = hop_cases(model.counts)
+        for label, w1, w2, b in cases:
+            _, rec = model.acquire(w1, b)
+            for way, a, z in (("up", w1, w2), ("dn", w2, w1)):
+                s, o, (c_lo, c_hi) = hop(model, a, z, b, rec)
+                settles.append(s)
+                overs.append(o)
+                out[f"hop_{label}_{way}_settle_us"] = s
+                out[f"hop_{label}_{way}_overshoot_pct"] = o
+                out["icp_code_min"] = min(out["icp_code_min"], c_lo)
+                out["icp_code_max"] = max(out["icp_code_max"], c_hi)
+            out[f"hop_{label}_from"], out[f"hop_{label}_to"], out[f"hop_{label}_band"] = w1, w2, b
+        out["hop_settle_us"] = max(settles)
+        out["hop_overshoot_pct"] = max(overs)
+        out["relock_recover_us"], out["relock_vctrl_max_v"], out["relock_word"] = relock(model, cases[0][3])
+        out["relock_vctrl_start_v"] = float(vlist[-1])
+        runs._charge("model", time.time() - t0)
+
+        # spurs: the reference spur on an integer channel in transistors, the fractional sweep on
+        # the edge model with the pump's charge curve
+        out.update(ref_job.result())
+        out.update(frac_job.result())
+        if noise_job is not None:
+            w = noise.FRAC_WORD
+            b, vc, kv, c = noise_channel
+            b7, rec7 = model.acquire(noise.INT_WORD)
+            c7 = model.code(noise.INT_WORD, b7, rec7)
+            kv7 = model.point(noise.INT_WORD, b7, c7)[3]
+            out.update(noise.jitter_figures(rundir / "noise", band=b, vctrl=vc, kvco=kv, icp=c * model.kpd_unit,
+                                            filt=model.filter_at(vc), word=w, int_word=noise.INT_WORD,
+                                            int_icp=c7 * model.kpd_unit, int_kvco=kv7,
+                                            pump_unit=model.kpd_unit, mismatch=model.mismatch,
+                                            t_latency=model.latency(w), v2i=model.v2i, plot=plot,
+                                            measured=noise_job.result()))
+    wall = time.time() - wall0
 
     out.update({"r1_kohm": dev["r1"] / 1e3, "c1_pf": dev["c1"] * 1e12, "c2_pf": dev["c2"] * 1e12,
                 "r3_kohm": dev["r3"] / 1e3, "c3_pf": dev["c3"] * 1e12,
@@ -711,8 +892,13 @@ def bench_blocks(rundir, plot=None):
                 "pump_kpd_ua_per_code": pump["kpd"] / code * 1e6, "pump_kpd_over_dc": pump["kpd"] / dc,
                 "pump_updn_mismatch_pct": 100 * model.mismatch, "pump_q0_fc": pump["q0"] * 1e15,
                 "divider_latency_ps": delay * 1e12, "divider_t_cq_ps": model.t_cq * 1e12})
-    out.update(cost)
-    out["cost_total_s"] = sum(cost.values())
+    # each stage's cost is the sum of its runs' times, as on one core
+    out.update({f"cost_{k}_s": runs.cost[k] for k in sorted(runs.cost)})
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cost_total_s"] = sum(runs.cost.values())
+    out["cost_jobs"] = jobs
+    out["cost_wall_s"] = wall
+    out["cost_cpu_s"] = own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
     return out, rows
 
 
@@ -727,7 +913,7 @@ def main(argv=None):
             spicelib.corner(a.corner)
             os.environ["POISE_CORNER"] = a.corner
         rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / spicelib.corner_name())
-        figs, rows = bench_blocks(rundir, a.plot)
+        figs, rows = bench_blocks(rundir, a.plot, job_count())
         if a.rows:
             for r in rows:
                 print(f"# {r['kind']:7s} N {r['word']:.4f} band {r['band']:2d} code {r['code']:2d} "

@@ -248,7 +248,7 @@ def test_band_walk_stops_outside_the_channel_range(monkeypatch, tmp_path):
     span = np.array([0.8, 0.9, 1.0, 1.1, 1.2, 1.25])
     seen = []
 
-    def fake(band, vlist, hints, rundir):
+    def fake(band, vlist, hints, rundir, runs=None):
         seen.append(band)
         return 500e6 * 1.12 ** band * span
     monkeypatch.setattr(blocks, "band_points", fake)
@@ -258,3 +258,134 @@ def test_band_walk_stops_outside_the_channel_range(monkeypatch, tmp_path):
     assert len(vlist) == 6 and abs(vlist[-1] - vlist[-2] - blocks.OVERDRIVE) < 1e-12
     assert sorted(curves) == list(range(1, 9)) and seen[0] == 4
     assert np.array_equal(curves[3], 500e6 * 1.12 ** 3 * span)
+
+
+def test_walk_up_reports_its_bands_once(monkeypatch, tmp_path):
+    import vco
+    span = np.array([0.8, 0.9, 1.0, 1.1, 1.2, 1.25])
+    monkeypatch.setattr(blocks, "band_points", lambda band, *a, **k: 500e6 * 1.12 ** band * span)
+    monkeypatch.setattr(vco, "_band_fmax", lambda *a, **k: 600.0)
+    monkeypatch.setattr(blocks, "START_BAND", 4)
+    calls = []
+    blocks.oscillator_bands(tmp_path, after_up=lambda v, c: calls.append(sorted(c)))
+    assert len(calls) == 1 and {4, 5, 6, 7, 8} <= set(calls[0])
+
+
+# ---------------------------------------------------------------- runs side by side
+
+def test_job_count_default_and_refusals(monkeypatch):
+    monkeypatch.delenv("POISE_JOBS", raising=False)
+    assert blocks.job_count() == 4
+    monkeypatch.setenv("POISE_JOBS", "2")
+    assert blocks.job_count() == 2
+    for bad in ("0", "5", "-1", "two", "", "nan", "2.5"):
+        with pytest.raises(ValueError):
+            blocks.job_count(bad)
+
+
+def _late(k, seconds):
+    import time
+    time.sleep(seconds)
+    if k < 0:
+        raise SpiceError(f"run {k} failed")
+    return k * k
+
+
+def test_runs_return_in_the_calls_order_not_the_finishing_order():
+    from functools import partial
+    with blocks.Runs(3) as runs:
+        got = runs.run_all("x", [partial(_late, k, 0.3 - 0.1 * k) for k in range(3)])
+        assert got == [0, 1, 4]
+        assert runs.submit("y", _late, 5, 0.0).result() == 25
+        with pytest.raises(SpiceError, match="run -1"):
+            runs.run_all("x", [partial(_late, 2, 0.0), partial(_late, -1, 0.0)])
+    assert 0.55 < runs.cost["x"] < 2 and "y" in runs.cost
+
+
+def test_inline_runs_keep_the_order_and_raise():
+    from functools import partial
+    runs = blocks.Inline()
+    assert runs.stage("x")([partial(_late, k, 0.0) for k in (3, 1, 2)]) == [9, 1, 4]
+    with pytest.raises(SpiceError):
+        runs.run_all("x", [partial(_late, -2, 0.0)])
+
+
+def test_band_points_order_and_rerun_of_a_dead_point(monkeypatch, tmp_path):
+    # point k runs at f_k = 600 MHz + k x 50 MHz; point 2 does not start on its first try
+    tries, decks = [], []
+
+    def fake(band, vdd, points, rundir):
+        decks.append(Path(rundir).name)
+        out = {}
+        for tag, vc, _, tmax, tstop in points:
+            k = int(tag[1:])
+            tries.append(k)
+            if k == 2 and tries.count(2) == 1:
+                continue
+            f = 600e6 + 50e6 * k
+            out.update({f"ta_{tag}": 1e-9, f"tb_{tag}": 1e-9 + blocks.CYCLES / f})
+        return out
+    monkeypatch.setattr(blocks, "points_run", fake)
+    monkeypatch.setattr(blocks, "BAND_DECKS", 2)
+    f = blocks.band_points(3, [0.3, 0.45, 0.6, 0.75, 0.9], [600e6, 650e6, 700e6, 750e6, 800e6], tmp_path)
+    assert np.allclose(f, 600e6 + 50e6 * np.arange(5), rtol=1e-12)
+    # the dead point is tried again on 0.7 of its hint, then once more on its measured frequency
+    assert tries == [0, 1, 2, 3, 4] * 3
+    assert decks == ["p0_2", "p3_4"] * 3
+
+
+def test_integer_channel_as_the_model_acquires_it():
+    m = synthetic_loop()
+    band, vc, kv, code = blocks.word_channel(VLIST, {b: m.tables[b][1] for b in m.tables}, 8.0)
+    b, rec = m.acquire(8.0)
+    c = m.code(8.0, b, rec)
+    _, _, vc_m, kv_m = m.point(8.0, b, c)
+    assert (band, code) == (b, c) and vc == vc_m and kv == kv_m
+    # the chosen band alone gives the same channel; without it another band is chosen
+    assert blocks.word_channel(VLIST, {b: m.tables[b][1]}, 8.0) == (band, vc, kv, code)
+    others = {k: m.tables[k][1] for k in m.tables if k != b}
+    assert blocks.word_channel(VLIST, others, 8.0)[0] != band
+
+
+def test_channel_survives_the_trip_to_a_worker():
+    import pickle
+    m = synthetic_loop()
+    here = blocks.Channel(m)(8.3)
+    there = pickle.loads(pickle.dumps(blocks.Channel(m)))(8.3)
+    assert here == there and here["icp"] == here["code"] * m.kpd_unit
+
+
+def test_noise_runs_in_order_each_in_its_folder(monkeypatch, tmp_path):
+    import noise
+    monkeypatch.setattr(noise, "measure_isf", lambda d, b, v, f: {"frozen": (Path(d).name, b, v, f)})
+    monkeypatch.setattr(noise, "ring_noise", lambda d, b, v, fr: (Path(d).name, fr))
+    monkeypatch.setattr(noise, "tuning_noise", lambda d, b, v: (Path(d).name, b, v))
+    monkeypatch.setattr(noise, "pump_noise", lambda d, v, c: (Path(d).name, v, c))
+    monkeypatch.setattr(noise, "filter_noise", lambda d: Path(d).name)
+    seen = []
+
+    def backwards(calls):
+        seen.append(len(calls))
+        return [c() for c in calls[::-1]][::-1]
+    got = noise.transistor_runs(tmp_path, 5, 0.61, 7.05, 23, backwards)
+    assert seen == [4]
+    isf, ring = got[0]
+    assert isf["frozen"] == ("isf", 5, 0.61, 705e6) and ring[0] == "frozen"
+    assert got[1:] == [("tuning", 5, 0.61), ("pump", 0.61, 23), "filter"]
+
+
+def test_frac_spur_words_side_by_side_as_one_by_one(monkeypatch):
+    from model import spur
+
+    def fake(filt, nint, frac, kvco, icp, *a):
+        return dict(N=nint + frac / spur.M, dbc=-60.0 + 10 * (frac % 3) - nint, offset_hz=1e6,
+                    f_hz=1e6, floor_dbc=-90.0, dt_min_ns=-1.0, dt_max_ns=1.0)
+    monkeypatch.setattr(spur, "spur_of_word", fake)
+    flt = L.LoopFilter(11e3, 40e-12, 1e-12, 50e3, 75e-15)
+    ch = dict(kvco=600e6, icp=25e-6, band=3)
+    serial = spur.frac_spur(flt, ch)
+    runs = blocks.Inline()
+    pooled = spur.frac_spur(flt, ch, run_all=runs.stage("frac_spur"))
+    assert [r["N"] for r in pooled.rows] == [r["N"] for r in serial.rows]
+    assert pooled["frac_spur_dbc"] == serial["frac_spur_dbc"] and pooled["frac_spur_word"] == serial["frac_spur_word"]
+    assert all(r["band"] == 3 and r["kvco"] == 600e6 for r in pooled.rows)
