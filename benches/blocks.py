@@ -3,6 +3,8 @@
 By hand:  .venv/bin/python benches/blocks.py --corner tt
 """
 import argparse
+import heapq
+import itertools
 import math
 import multiprocessing
 import os
@@ -53,6 +55,8 @@ OVERSHOOT_CYCLES = 10      # the 100 ns mean
 RELOCK_CYCLES = 1200
 INT_WORD = 10.0            # the reference spur's integer channel
 JOBS_MAX = 4
+# the bands first (every stage waits for them), then the long chains that follow them
+PRIORITY = {"bands": 0, "frac_spur": 1, "ref_spur": 1, "noise": 1, "divider": 1, "pump": 2, "filter": 2}
 
 
 # ---------------------------------------------------------------- runs side by side
@@ -112,30 +116,55 @@ class Inline:
 
 
 class Runs(Inline):
-    """A pool of worker processes, each running one ngspice job (one thread) at a time. Results
-    are read in the order the bench asks for them, never in the order they finish."""
+    """A pool of worker processes, each running one ngspice job (one thread) at a time. Waiting
+    runs start by their stage's PRIORITY, then in the order given, and results are read in the
+    order the bench asks for them, never in the order they finish."""
 
     def __init__(self, workers):
         super().__init__()
+        self.workers, self.busy, self.closed = workers, 0, False
+        self.waiting, self.order = [], itertools.count()
         self.pool = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork"))
         # every worker is forked at the first submit; do it here, before the bench starts threads
         self.pool.submit(os.getpid).result()
 
     def submit(self, stage, fn, *args, **kwargs):
         out = Future()
-
-        def done(f):
-            try:
-                value, seconds = f.result()
-            except BaseException as e:
-                out.set_exception(e)
-                return
-            self._charge(stage, seconds)
-            out.set_result(value)
-        self.pool.submit(_timed, fn, args, kwargs).add_done_callback(done)
+        with self.lock:
+            if self.closed:
+                raise SpiceError(f"a {stage} run was asked for after the pool closed")
+            heapq.heappush(self.waiting, (PRIORITY.get(stage, len(PRIORITY)), next(self.order),
+                                          stage, fn, args, kwargs, out))
+        self._start()
         return out
 
+    def _start(self):
+        while True:
+            with self.lock:
+                if self.closed or self.busy >= self.workers or not self.waiting:
+                    return
+                _, _, stage, fn, args, kwargs, out = heapq.heappop(self.waiting)
+                self.busy += 1
+            self.pool.submit(_timed, fn, args, kwargs).add_done_callback(partial(self._done, stage, out))
+
+    def _done(self, stage, out, f):
+        with self.lock:
+            self.busy -= 1
+        try:
+            value, seconds = f.result()
+        except BaseException as e:
+            out.set_exception(e)
+        else:
+            self._charge(stage, seconds)
+            out.set_result(value)
+        self._start()
+
     def __exit__(self, *exc):
+        with self.lock:
+            self.closed = True
+            left, self.waiting = self.waiting, []
+        for item in left:
+            item[-1].set_exception(SpiceError(f"the {item[2]} run never started: the bench stopped"))
         self.pool.shutdown(wait=True, cancel_futures=True)
         return False
 
@@ -779,14 +808,6 @@ def bench_blocks(rundir, plot=None, jobs=None):
 
         vlist, curves = oscillator_bands(rundir / "bands", runs, after_up)
 
-        # jitter, at the typical corner only (the rows are stated there)
-        noise_job = None
-        if spicelib.corner_name() == "tt":
-            noise_channel = word_channel(vlist, curves, noise.FRAC_WORD)
-            b, vc, _, c = noise_channel
-            noise_job = branches.submit(noise.transistor_runs, rundir / "noise", b, vc, noise.FRAC_WORD, c,
-                                        runs.stage("noise"))
-
         f3 = {b: (f[0], f[2], f[4]) for b, f in curves.items()}
         counts = control.calibrate(f3)
         start = []
@@ -797,14 +818,23 @@ def bench_blocks(rundir, plot=None, jobs=None):
         code = int(np.median([c for _, c in start]))
         band = int(np.median([b for b, _ in start]))
 
-        # the pump and filter at the median code; the charge curve for the fractional spur
-        probe_job = runs.submit("pump", loop.probe_pump, rundir / "pump", 0.5 * v, code)
-        charge_job = runs.submit("pump", pump_charges, code, rundir / "pump")
+        # the charge curve for the fractional spur, then the pump and filter at the median code
         knots = np.array([0.05, 0.15, 0.3, 0.7, 1.5, 2.5]) * 1e-9
         # the charge bench's sequence, then cycles of alternating sign that reach every knot of the
         # model's piecewise-linear curve (the modulator's 30 cycles leave those near zero empty)
         phases = np.concatenate([cp_charge.phase_sequence(), np.ravel(np.column_stack([knots, -knots]))])
         curve_job = runs.submit("frac_spur", cp_charge.charge_curve, rundir / "charge", code=code, phases=phases)
+
+        # jitter, at the typical corner only (the rows are stated there)
+        noise_job = None
+        if spicelib.corner_name() == "tt":
+            noise_channel = word_channel(vlist, curves, noise.FRAC_WORD)
+            b, vc, _, c = noise_channel
+            noise_job = branches.submit(noise.transistor_runs, rundir / "noise", b, vc, noise.FRAC_WORD, c,
+                                        runs.stage("noise"))
+
+        probe_job = runs.submit("pump", loop.probe_pump, rundir / "pump", 0.5 * v, code)
+        charge_job = runs.submit("pump", pump_charges, code, rundir / "pump")
         dev = dev_job.result()
         loaded_job = runs.submit("filter", loaded_filter, v, code, band, dev, rundir / "lf_loaded")
 

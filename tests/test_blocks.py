@@ -302,6 +302,23 @@ def test_runs_return_in_the_calls_order_not_the_finishing_order():
     assert 0.55 < runs.cost["x"] < 2 and "y" in runs.cost
 
 
+def _started(seconds):
+    import time
+    t = time.time()
+    time.sleep(seconds)
+    return t
+
+
+def test_waiting_runs_start_by_their_stage_priority():
+    with blocks.Runs(1) as runs:
+        first = runs.submit("other", _started, 0.5)
+        late = runs.submit("filter", _started, 0.0)
+        soon = runs.submit("bands", _started, 0.0)
+        assert first.result() < soon.result() < late.result()
+    with pytest.raises(SpiceError):
+        runs.submit("bands", _started, 0.0)
+
+
 def test_inline_runs_keep_the_order_and_raise():
     from functools import partial
     runs = blocks.Inline()
