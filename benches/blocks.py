@@ -209,17 +209,23 @@ def band_points(band, vlist, hints, rundir, runs=None):
     raise SpiceError(f"band {band}: no settled frequency at {np.round(np.asarray(vlist), 3)} V")
 
 
-def oscillator_bands(rundir, runs=None, after_up=None):
+def oscillator_bands(rundir, runs=None, on_band=None):
     """f at VL..VH (five points) and VH + 0.1 V of every band that may hold a word of
     700..1000 MHz, walking out from START_BAND, down and up side by side: {band: f array (Hz)},
-    and the VCTRL points. after_up(vlist, curves) is called once the walk up has ended, with
-    the bands measured so far."""
+    and the VCTRL points. on_band(vlist, curves, ended) is called after each band and at each
+    walk's end, with the bands measured so far and the walks that have ended ({"down", "up"})."""
     import vco
     runs = Inline() if runs is None else runs
     v = spicelib.vdd()
     vlist = [p * v for p in POINTS] + [POINTS[-1] * v + OVERDRIVE]
-    curves = {}
+    curves, ended = {}, set()
     lock = threading.Lock()
+
+    def tell():
+        if on_band is not None:
+            with lock:
+                seen, done = dict(curves), set(ended)
+            on_band(np.array(vlist), seen, done)
 
     def measure(b, hints):
         f = band_points(b, vlist, hints, Path(rundir) / f"band{b}", runs)
@@ -227,31 +233,44 @@ def oscillator_bands(rundir, runs=None, after_up=None):
             raise SpiceError(f"band {b}: frequency does not rise with VCTRL: {f / 1e6}")
         with lock:
             curves[b] = f
+        tell()
 
-    def down():
+    def walk(way):
         b = START_BAND
-        while b > 0 and curves[b][4] / GUARD >= F_LO:
-            # one leg unit less over 3 + b, f ~ I^0.7 (as benches/vco.py)
-            measure(b - 1, curves[b] * ((2 + b) / (3 + b)) ** 0.7)
-            b -= 1
-
-    def up():
-        b = START_BAND
-        while b < 15 and curves[b][0] * GUARD <= F_HI:
-            measure(b + 1, curves[b] * ((4 + b) / (3 + b)) ** 0.7)
-            b += 1
-        if after_up is not None:
-            with lock:
-                seen = dict(curves)
-            after_up(np.array(vlist), seen)
+        if way == "down":
+            while b > 0 and curves[b][4] / GUARD >= F_LO:
+                # one leg unit less over 3 + b, f ~ I^0.7 (as benches/vco.py)
+                measure(b - 1, curves[b] * ((2 + b) / (3 + b)) ** 0.7)
+                b -= 1
+        else:
+            while b < 15 and curves[b][0] * GUARD <= F_HI:
+                measure(b + 1, curves[b] * ((4 + b) / (3 + b)) ** 0.7)
+                b += 1
+        with lock:
+            ended.add(way)
+        tell()
 
     top = runs.submit("bands", vco._band_fmax, START_BAND, vlist[-1], Path(rundir) / "coarse", v).result() * 1e6
     measure(START_BAND, top * 1.45 ** (-(vlist[-1] - np.array(vlist)) / (0.5 * v)))
     with ThreadPoolExecutor(2) as walks:
-        legs = [walks.submit(down), walks.submit(up)]
+        legs = [walks.submit(walk, "down"), walks.submit(walk, "up")]
         for leg in legs:
             leg.result()
     return np.array(vlist), {b: curves[b] for b in sorted(curves)}
+
+
+def settled_channel(vlist, curves, ended, word):
+    """The word's channel on the bands measured so far, once both neighbours of its band are
+    measured or beyond a walk's end (None before): the bands further out are then taken to
+    hold the word no better. The bench checks this against the whole table."""
+    try:
+        ch = word_channel(vlist, curves, word)
+    except ValueError:
+        return None
+    b = ch[0]
+    below = b - 1 in curves or b == 0 or "down" in ended
+    above = b + 1 in curves or b == 15 or "up" in ended
+    return ch if below and above else None
 
 
 def lf_devices(text):
@@ -782,8 +801,8 @@ def bench_blocks(rundir, plot=None, jobs=None):
     """blocks: the blocks measured at the corner, then the model with the RTL's calibration and trim.
 
     Independent runs go side by side on `jobs` workers (POISE_JOBS). The reference spur starts
-    as soon as the walk up over the bands has ended, on the integer channel of the bands measured
-    by then; it is run again if the whole table chooses another channel. The noise runs start
+    as soon as the integer channel's band and its neighbours are measured; it is run again if the
+    whole table chooses another channel. The noise runs start
     once the bands are measured, since they need only the channel's band, VCTRL and code."""
     import cp_charge
     import loop
@@ -796,17 +815,17 @@ def bench_blocks(rundir, plot=None, jobs=None):
         delay_job = runs.submit("divider", loop.divider_delay, DELAY_WORD * FREF, int(DELAY_WORD),
                                 rundir / "delay")
         dev_job = runs.submit("filter", lf_probe, rundir / "lf_devices")
-        early = {}
+        early, once = {}, threading.Lock()
 
-        def after_up(vlist, seen):
-            try:
-                ch = word_channel(vlist, seen, INT_WORD)
-            except ValueError:
-                return
-            early["channel"] = ch
-            early["job"] = branches.submit(ref_spur_integer, rundir / "ref_spur", ch, runs.stage("ref_spur"))
+        def on_band(vlist, seen, ended):
+            ch = settled_channel(vlist, seen, ended, INT_WORD)
+            with once:
+                if ch is None or "job" in early:
+                    return
+                early["channel"] = ch
+                early["job"] = branches.submit(ref_spur_integer, rundir / "ref_spur", ch, runs.stage("ref_spur"))
 
-        vlist, curves = oscillator_bands(rundir / "bands", runs, after_up)
+        vlist, curves = oscillator_bands(rundir / "bands", runs, on_band)
 
         f3 = {b: (f[0], f[2], f[4]) for b, f in curves.items()}
         counts = control.calibrate(f3)

@@ -260,15 +260,33 @@ def test_band_walk_stops_outside_the_channel_range(monkeypatch, tmp_path):
     assert np.array_equal(curves[3], 500e6 * 1.12 ** 3 * span)
 
 
-def test_walk_up_reports_its_bands_once(monkeypatch, tmp_path):
+def test_walks_report_each_band_and_their_ends(monkeypatch, tmp_path):
     import vco
     span = np.array([0.8, 0.9, 1.0, 1.1, 1.2, 1.25])
     monkeypatch.setattr(blocks, "band_points", lambda band, *a, **k: 500e6 * 1.12 ** band * span)
     monkeypatch.setattr(vco, "_band_fmax", lambda *a, **k: 600.0)
     monkeypatch.setattr(blocks, "START_BAND", 4)
     calls = []
-    blocks.oscillator_bands(tmp_path, after_up=lambda v, c: calls.append(sorted(c)))
-    assert len(calls) == 1 and {4, 5, 6, 7, 8} <= set(calls[0])
+    blocks.oscillator_bands(tmp_path, on_band=lambda v, c, e: calls.append((sorted(c), sorted(e))))
+    # bands 4, 3, 2, 1 and 5, 6, 7, 8, then one call at each walk's end
+    assert len(calls) == 8 + 2 and calls[0] == ([4], [])
+    assert calls[-1] == (list(range(1, 9)), ["down", "up"])
+    # the set of ended walks only grows, and holds both only at the last call
+    sizes = [len(e) for _, e in calls]
+    assert sizes == sorted(sizes) and sizes.count(2) == 1 and 1 in sizes
+
+
+def test_settled_channel_waits_for_both_neighbours():
+    m = synthetic_loop()
+    tables = {b: m.tables[b][1] for b in m.tables}
+    band = blocks.word_channel(VLIST, tables, 8.0)[0]
+    alone = {band: tables[band]}
+    assert blocks.settled_channel(VLIST, alone, set(), 8.0) is None
+    assert blocks.settled_channel(VLIST, alone, {"down", "up"}, 8.0) == blocks.word_channel(VLIST, alone, 8.0)
+    near = {b: tables[b] for b in (band - 1, band, band + 1)}
+    assert blocks.settled_channel(VLIST, near, set(), 8.0) == blocks.word_channel(VLIST, tables, 8.0)
+    assert blocks.settled_channel(VLIST, {b: tables[b] for b in (band - 1, band)}, {"down"}, 8.0) is None
+    assert blocks.settled_channel(VLIST, near, set(), 20.0) is None
 
 
 # ---------------------------------------------------------------- runs side by side
