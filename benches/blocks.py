@@ -54,24 +54,11 @@ SETTLE_CYCLES = 100        # the 1 us centred mean
 OVERSHOOT_CYCLES = 10      # the 100 ns mean
 RELOCK_CYCLES = 1200
 INT_WORD = 10.0            # the reference spur's integer channel
-JOBS_MAX = 4
 # the bands first (every stage waits for them), then the long chains that follow them
 PRIORITY = {"bands": 0, "frac_spur": 1, "ref_spur": 1, "noise": 1, "divider": 1, "pump": 2, "filter": 2}
 
 
 # ---------------------------------------------------------------- runs side by side
-
-def job_count(text=None):
-    """Worker processes for the bench's runs: POISE_JOBS (default 4), a whole number 1..4."""
-    text = os.environ.get("POISE_JOBS", str(JOBS_MAX)) if text is None else text
-    try:
-        n = int(text)
-    except (TypeError, ValueError):
-        raise ValueError(f"POISE_JOBS = {text!r} is not a whole number") from None
-    if not 1 <= n <= JOBS_MAX:
-        raise ValueError(f"POISE_JOBS = {n}: the bench runs 1..{JOBS_MAX} workers")
-    return n
-
 
 def _timed(fn, args, kwargs):
     t0 = time.time()
@@ -809,7 +796,7 @@ def bench_blocks(rundir, plot=None, jobs=None):
     import noise
     rundir = Path(rundir)
     v = spicelib.vdd()
-    jobs = job_count() if jobs is None else jobs
+    jobs = spicelib.jobs() if jobs is None else jobs
     wall0 = time.time()
     with Runs(jobs) as runs, ThreadPoolExecutor(4) as branches:
         delay_job = runs.submit("divider", loop.divider_delay, DELAY_WORD * FREF, int(DELAY_WORD),
@@ -962,7 +949,7 @@ def main(argv=None):
             spicelib.corner(a.corner)
             os.environ["POISE_CORNER"] = a.corner
         rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / spicelib.corner_name())
-        figs, rows = bench_blocks(rundir, a.plot, job_count())
+        figs, rows = bench_blocks(rundir, a.plot, spicelib.jobs())
         if a.rows:
             for r in rows:
                 print(f"# {r['kind']:7s} N {r['word']:.4f} band {r['band']:2d} code {r['code']:2d} "

@@ -183,11 +183,14 @@ def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None):
     return figures(log), log
 
 
-def jobs():
-    """Worker count for a bench's independent runs: POISE_JOBS, default 4."""
-    text = os.environ.get("POISE_JOBS", "4")
-    if not text.isdigit() or int(text) < 1:
-        raise SpiceError(f"POISE_JOBS = '{text}' is not a worker count")
+JOBS_MAX = 4
+
+
+def jobs(text=None):
+    """Worker count for a bench's independent runs: POISE_JOBS, a whole number 1..4, default 4."""
+    text = os.environ.get("POISE_JOBS", str(JOBS_MAX)) if text is None else text
+    if not text.isdigit() or not 1 <= int(text) <= JOBS_MAX:
+        raise ValueError(f"POISE_JOBS = {text!r}: a bench runs 1..{JOBS_MAX} workers")
     return int(text)
 
 

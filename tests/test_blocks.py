@@ -291,16 +291,6 @@ def test_settled_channel_waits_for_both_neighbours():
 
 # ---------------------------------------------------------------- runs side by side
 
-def test_job_count_default_and_refusals(monkeypatch):
-    monkeypatch.delenv("POISE_JOBS", raising=False)
-    assert blocks.job_count() == 4
-    monkeypatch.setenv("POISE_JOBS", "2")
-    assert blocks.job_count() == 2
-    for bad in ("0", "5", "-1", "two", "", "nan", "2.5"):
-        with pytest.raises(ValueError):
-            blocks.job_count(bad)
-
-
 def _late(k, seconds):
     import time
     time.sleep(seconds)

@@ -16,11 +16,13 @@ def test_jobs_reads_the_worker_count(monkeypatch):
     assert spicelib.jobs() == 4
 
 
-@pytest.mark.parametrize("text", ["0", "-2", "two", "", "1.5"])
+@pytest.mark.parametrize("text", ["0", "5", "-2", "two", "", "nan", "1.5"])
 def test_jobs_refuses_a_garbled_count(monkeypatch, text):
     monkeypatch.setenv("POISE_JOBS", text)
-    with pytest.raises(spicelib.SpiceError):
+    with pytest.raises(ValueError):
         spicelib.jobs()
+    with pytest.raises(ValueError):
+        spicelib.jobs(text)
 
 
 def test_pool_map_keeps_the_items_order_when_they_finish_out_of_order(monkeypatch):
