@@ -105,7 +105,7 @@ def deck(cfg, vvp):
     if cfg["vco"] == "tr":
         band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
         L.append(f"xv2i VDD 0 EN VCTRL IB_V2I {band} ITUNE v2i")
-        L.append(f"xring VDD 0 ITUNE IB_RING {band} VCO ring")
+        L.append(f"xring VDD 0 EN ITUNE IB_RING {band} VCO ring")
         for name, b in bits("BAND", cfg["band"], 4):
             L.append(f"v{name} {name} 0 {'{vdd}' if b else 0}")
         L += ["avco_in [VCO] [vco_d] to_d"]
@@ -361,7 +361,7 @@ vc VCTRL 0 {vlist[0]:g}
 {band_src}
 xv2i VDD 0 EN VCTRL IB_V2I B3 B2 B1 B0 ITUNE v2i
 vsense ITUNE ITUNE_R 0
-xring VDD 0 ITUNE_R IB_RING B3 B2 B1 B0 VCO ring
+xring VDD 0 EN ITUNE_R IB_RING B3 B2 B1 B0 VCO ring
 cl VCO 0 20f
 .ic v(xring.n1)=0
 {BIAS_NODESET}

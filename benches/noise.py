@@ -101,7 +101,7 @@ def _oscillator(tag, vctrl_node):
     """Bias, v2i and ring of one copy (tag), loaded as in the oscillator bench."""
     return [f"xb{tag} VDD 0 EN IBV{tag} IBU{tag} IBR{tag} IREF{tag} VL{tag} VM{tag} VH{tag} bias",
             f"xv{tag} VDD 0 EN {vctrl_node} IBV{tag} B3 B2 B1 B0 IT{tag} v2i",
-            f"xr{tag} VDD 0 IT{tag} IBR{tag} B3 B2 B1 B0 VCO{tag} ring",
+            f"xr{tag} VDD 0 EN IT{tag} IBR{tag} B3 B2 B1 B0 VCO{tag} ring",
             f"cl{tag} VCO{tag} 0 20f"]
 
 

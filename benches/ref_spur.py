@@ -173,7 +173,7 @@ def v2i_transfer(rundir, band, vctrl, freqs=tuple(k * FREF for k in range(1, HAR
          f"vc VCTRL 0 dc {vctrl:.6g} ac 1",
          f"xv2i VDD 0 EN VCTRL IB_V2I {band_nodes} ITUNE v2i",
          "vmeter ITUNE ITUNE_R 0",
-         f"xring VDD 0 ITUNE_R IB_RING {band_nodes} VCO ring",
+         f"xring VDD 0 EN ITUNE_R IB_RING {band_nodes} VCO ring",
          "cl VCO 0 20f"]
     L += [f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("BAND", band, 4)]
     L += [BIAS_NODESET, ".control", f"ac lin 1 {f_dc:g} {f_dc:g}", "let h_0 = mag(vmeter#branch)",

@@ -226,7 +226,7 @@ VC vc 0 {vc:.6g}
 {_bits(band, vdd)}
 Xbias vdd 0 en ibv ibu ibr iref vl vm vh bias
 Xv2i vdd 0 en vc ibv b3 b2 b1 b0 itune v2i
-Xr vdd 0 itune ibr b3 b2 b1 b0 vco ring
+Xr vdd 0 en itune ibr b3 b2 b1 b0 vco ring
 RU ibu 0 10k
 RI iref 0 10k
 .ic v(xr.n1)=0

@@ -18,7 +18,7 @@ XDugb ibugb ibugb 0 0 sg13_lv_nmos w=2u l=1u
 XDicp icp icp 0 0 sg13_lv_nmos w=2u l=1u
 XV vdd 0 en vctrl ibv2i b3 b2 b1 b0 itune v2i
 VIT itune itr 0
-XR vdd 0 itr ibring b3 b2 b1 b0 vco ring
+XR vdd 0 en itr ibring b3 b2 b1 b0 vco ring
 CL vco 0 20f
 * the bias loop's ladder is singular at the zero-current start without a nodeset
 .nodeset v(xb.x)=0.6 v(xb.vbn)=0.25 v(xb.vbp)=0.71 v(xb.g)=0.71 v(xb.vpc)=0.62

@@ -53,7 +53,7 @@ IBV vddb ibv dc {IB_V2I:g}
 IBR vddb ibr dc {IB_RING:g}
 {bits}
 XV vddv 0 vddv vc ibv b3 b2 b1 b0 itune v2i
-XR vddr 0 itune ibr b3 b2 b1 b0 vco ring
+XR vddr 0 vddr itune ibr b3 b2 b1 b0 vco ring
 CL vco 0 {C_LOAD:g}
 .ic v(xr.n1)=0
 .option method=trap

@@ -12,7 +12,7 @@ xcp VDD VSS UP UPB DN DNB IREF_CP IB_UGB ICP5 ICP4 ICP3 ICP2 ICP1 ICP0 FORCE FSE
 + VCP VHI VLO cp
 xlf VCP VCTRL VSS lf
 xv2i VDD VSS EN VCTRL IB_V2I BAND3 BAND2 BAND1 BAND0 ITUNE v2i
-xring VDD VSS ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO ring
+xring VDD VSS EN ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO ring
 xmmd VDD VSS VCO P3 P2 P1 P0 MMD_OUT mmd
 xrt VDD VSS VCO MMD_OUT CLK_DIV retime
 xob VDD VSS VCO OE CLK_OUT outbuf

@@ -1,5 +1,6 @@
 * ring: three-stage current-starved ring oscillator with 16 bands, POISE-TILE
 *
+* EN:    high runs the ring; low parks it with every node at a rail (park, at the end).
 * ITUNE: the tuning current, SOURCED by v2i INTO this port and sunk here in the NMOS diode MND
 *        (the bias currents' convention). About 46..80 uA at tt over VL..VH; the port sits at
 *        one NMOS Vgs (about 0.45..0.5 V).
@@ -20,7 +21,7 @@
 * Unit leg: NMOS 0.5u/0.26u, PMOS 1u/0.26u: L = 2 x minimum (flicker, mirror matching), narrow
 * so the legs' drain capacitance on the stage's internal nodes stays small. The switching
 * devices keep minimum L: the top band needs their speed (1.7 GHz at tt, 1.33 GHz at ss_hot).
-.subckt ring VDD VSS ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO
+.subckt ring VDD VSS EN ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO
 
 * ---------------------------------------------------------------- bias: reference diodes
 XMND ITUNE ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=6 $ reference diode, 6 units: base leg (3 units) carries I_ref/2, so I_stage = I_ref (3+BAND)/6
@@ -115,4 +116,17 @@ XB4N B4 B2 VSS VSS sg13_lv_nmos w=1u l=0.13u $ second buffer, fan-out 2; 1.5u pu
 XB4P B4 B2 VDD VDD sg13_lv_pmos w=2u l=0.13u $ Wp/Wn 2: equal rise and fall delays
 XO1N VCO B4 VSS VSS sg13_lv_nmos w=3u l=0.13u $ output inverter, fan-out 3, into ~28 fF (MMD cell 0, retime, outbuf): 30..37 ps fall (20-80 %)
 XO1P VCO B4 VDD VDD sg13_lv_pmos w=6u l=0.13u $ Wp/Wn 2: duty 49.4..51.5 % at every corner and band; 1.5u/1u from N3 gave 43 % (38 % at ss_hot)
+
+* ---------------------------------------------------------------- park (EN low)
+* EN low holds N1 low and turns stages 2 and 3 into plain inverters, so N2 is high, N3 and VCO
+* are low, and the buffers, the MMD, retime and outbuf see rails (the v2i holds ITUNE at VSS).
+* Only N1 carries a park drain, since every drain on a stage node slows the ring: one minimum
+* device on each of the three nodes cost 0.66 % in f.
+XIENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ EN inverter: gates only, minimum
+XIENP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ EN inverter pull-up
+XPKBP VBP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ PMOS legs hard off; on 0.3 pF of decap, so no speed needed
+XPKFP VPF EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ floor PMOS off, no current into ITUNE
+XPK1N N1 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ N1 low; minimum, it only holds N1 against the off legs' leakage
+XPK2P SP2 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ stage 2 pulls N2 high; minimum, on SP2's 18 leg drains
+XPK3N SN3 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ stage 3 pulls N3 low; minimum, on SN3's 18 leg drains
 .ends ring
