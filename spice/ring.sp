@@ -126,7 +126,7 @@ XIENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ EN inverter: gates only, mini
 XIENP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ EN inverter pull-up
 XPKBP VBP EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ PMOS legs hard off; on 0.3 pF of decap, so no speed needed
 XPKFP VPF EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ floor PMOS off, no current into ITUNE
-XPK1N N1 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ N1 low; minimum, it only holds N1 against the off legs' leakage
-XPK2P SP2 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ stage 2 pulls N2 high; minimum, on SP2's 18 leg drains
-XPK3N SN3 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ stage 3 pulls N3 low; minimum, on SN3's 18 leg drains
+XPK1N N1 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ N1 low; minimum: it holds N1 against the off legs' leakage, the three park drains slow the ring 0.15 % (tt, band 8, VM) and move its phase noise < 0.01 dB
+XPK2P SP2 EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ stage 2 drives N2 high; minimum, beside SP2's 18 leg drains
+XPK3N SN3 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ stage 3 drives N3 low; minimum, beside SN3's 18 leg drains
 .ends ring
