@@ -20,7 +20,7 @@ XM10 Z CK z1 VSS sg13_lv_nmos w=1.0u l=0.13u $ stage 3 pull-down stack, clock ne
 XM11 z1 Y VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ same as the stack
 XM12 ZN Z VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ buffer 1 (fan-out ~3)
 XM13 ZN Z VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ 2:1
-XM16 Z ZN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ weak keeper: Z is dynamic while CK rests low (EN low parks the VCO low)
+XM16 Z ZN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ weak keeper: with the VCO parked low nothing drives Z, which leaked to 0.28 V (tt)
 XM17 Z ZN VDD VDD sg13_lv_pmos w=0.15u l=0.6u $ weak keeper, loses to the stage-3 stack
 XM14 Q ZN VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ buffer 2 into ~30 fF
 XM15 Q ZN VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ 2:1, clean ~40 ps rising edge
