@@ -328,6 +328,20 @@ Each written from the run that showed it; the block's bench names the deck.
   flicker is taken as coherent over the cycle, the pump's on-time noise is taken with both units
   on, and folding ignores the static offset that the mismatch causes.
 
+### power-down (L6)
+- With EN low the analog top drew 122 uA at tt and 196 uA at ff_cold. The v2i held ITUNE at VSS,
+  so every starving leg was off and the ring's stage nodes floated near 0.58 V, and the ring's
+  buffers, the MMD (79.9 uA) and retime (17.8 uA) conducted. Fix: an EN port on the ring. EN low
+  holds N1 low through a minimum NMOS and ties SP2 to VDD and SN3 to VSS, so stages 2 and 3 act as
+  plain inverters (N2 high, N3 and VCO low), and ties VBP and VPF to VDD. The top now draws
+  0.201 uA at tt (1.21 uA at ss_hot, 0.130 uA at ff_cold).
+- The first park put one minimum device on each stage node, and the ring ran 0.66 % slow with EN
+  high, since every drain on a stage node adds to what the starved stage charges. Two of the three
+  moved onto SP2 and SN3, where 18 leg drains already sit: -0.15 % at tt, -0.17 % at ss_hot.
+- With the VCO parked low, retime's output node Z had both stage-3 paths off and no keeper. It
+  leaked to 263 mV in 1.5 us and 281 mV after 2 ms at tt. A weak keeper like the MMD cells' own
+  (0.15 / 0.6 um from ZN) holds it (benches/park_check.py checks every gate node at a rail).
+
 ### spurs (model/spur.py, benches/ref_spur.py)
 - Near-integer words reach -24..-33 dBc at the word's own offset in the model with the pump's
   measured curve. Cause: the curve's offset at zero (-0.3..-0.7 fC) and its two gains within

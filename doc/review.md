@@ -35,7 +35,7 @@ corner on the tree of this round; the others name their runs.
 | L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns, correction limited to +-25 % (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 4.89 / 3.75 / 5.16 % in CI with the resized filter (4.75 / 3.69 / 4.97 % before it; 55 % before the repair at ss_hot); its curve feeds frac_spur in the blocks bench | built; ff_cold misses by 0.16 % and the repair costs UP/DN match (signoff/pending) |
 | L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040; step 7 -> 8 at VM 1.070..1.079 | built; the row misses at the top bands (signoff/pending) |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node; ref_spur uses the v2i's measured transfer at 100 MHz | `v2i_ac`: peaking 0.00 / 0.00 / 0.59 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 5.4 / 9.7 / 3.4 deg (row v2i_lag, <= 2); `blocks`: ref_spur -87.0 / -94.0 / -82.7 dBc | peaking shown; lag open (signoff/pending) |
-| L6 | EN low leaves the oscillator biased | EN into the v2i: servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom | `en_low` (row en_low_current, <= 1 uA at tt): the v2i 0.016 uA, the analog top 122 uA (ring, MMD and retime on floating stage nodes) | v2i shown; the ring's park open (signoff/pending) |
+| L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
 | L7 | drift at fixed VCTRL 16 % | not built | vco drift row | open (the ring's part before it is drawn) |
 | L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
 | L9 | no lock row can run in CI | the two runs in place of one | `loop`, `loop_tr`, `power` at every corner | shown (README) |
