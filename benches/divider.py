@@ -200,10 +200,11 @@ def main(argv=None):
     base = Path(os.environ.get("SIGNOFF_DIR") or spicelib.ROOT / "build" / "divider" / corner)
     figs = {}
     try:
-        if a.only in (None, "1g4"):
-            figs.update(case("1g4", 1.4e9, sequence_1g4(), base))
-        if a.only in (None, "1g0"):
-            figs.update(case("1g0", 1.0e9, sequence_1g0() + [8] * 10, base, quiet_tail=11))
+        cases = {"1g4": lambda: case("1g4", 1.4e9, sequence_1g4(), base),
+                 "1g0": lambda: case("1g0", 1.0e9, sequence_1g0() + [8] * 10, base, quiet_tail=11)}
+        chosen = [cases[n] for n in cases if a.only in (None, n)]
+        for out in spicelib.pool_map(lambda run: run(), chosen):
+            figs.update(out)
     except (spicelib.SpiceError, OSError, ValueError, IndexError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
