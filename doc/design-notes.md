@@ -356,3 +356,15 @@ Each written from the run that showed it; the block's bench names the deck.
   pump, so the resolution is part of the figure.
 - The first interim charge curve read +130 fC at -3 ns: 5 ns source pulses overlapped when a +3 ns
   cycle followed a -3 ns one. Fix: 3 ns pulses, and overlapping edges are refused.
+- Attempt 2 on the fractional spur: a bleed of 0.3 Icp built in the pump, each ICP bit's 2^k
+  devices (0.8u / 10u, which spread 0.198..0.204 of a sink unit over the corners where 0.4u / 4u
+  spread 0.20..0.24) from VCP through switches gated like that bit's sinks, mirrored from a diode of
+  their own. Its first cut took the gates from each bit's sink gate, which carries the replica's
+  correction, so the bleed followed the low-passed VCP and VCP saw 472 fF at 2 MHz against 184 fF
+  without it; the own diode gives 240 fF. At 0.2 Icp the 700 MHz words still put 1 % of cycles on
+  the DN side (the modulator swings the phase by +-2.8 ns there, -34.4 dBc at tt), so 0.3 Icp.
+  Figures in signoff sim blocks on that circuit: frac_spur -39.8 / -42.7 / -39.6 dBc, met, but
+  ref_spur -34.7 dBc at ff_cold from the bleed's ripple and the least PM 53.1 deg at ss_hot, since
+  the pump's charge slope fell 7 % (0.748 to 0.698 uA a code) and the trim still aims at the old
+  slope. Two met rows would miss, so the bleed is not in the product yet; the next attempt is
+  about 0.25 Icp with the trim's constant re-targeted to the slope with the bleed.
