@@ -21,10 +21,10 @@ poise_logic), and the linear, edge-by-edge and noise models. The loop locks in t
 specification's two runs at every corner: a settling run with detector, pump, filter, bias and
 v2i as transistors and the ring and divider behavioural, fitted at the corner
 (doc/plots/settle_tt.png), and ten reference cycles on every block in transistors, started in lock
-with REF 1 ns early and 1 ns late. The logic closes its loop around the model under cocotb. Not
-met or not built yet: jitter, fractional spurs, two closed-loop logic cases, the pump's match, the
-v2i's lag, the power-down current, the band steps, the OpenROAD flow and the drawn ring
-(signoff/pending, printed by CI).
+with REF 1 ns early and 1 ns late. The logic closes its loop around the model under cocotb, and
+with EN low the analog top parks every node at a rail. Not met or not built yet: jitter,
+fractional spurs, the pump's match, the v2i's lag, the band steps, the OpenROAD flow and the drawn
+ring (signoff/pending, printed by CI).
 
 ## Results
 
