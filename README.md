@@ -28,29 +28,28 @@ ring (signoff/pending, printed by CI).
 
 ## Results
 
-Each figure names the run that made it. "sim" means `signoff sim signoff/poise.toml BENCH
---corner C` on this tree, one corner at a time; "signoff" means the CI run of this round on a clean
-clone (`signoff run`, report in build/signoff/poise/report.json), which gave the same figures for
-every row quoted from both. Rows marked * miss at one corner or more, or are not built, and stand
-in signoff/pending.
+Each figure names the run that made it. "signoff" and "sim" both mean the CI run of this round on
+a clean clone (`signoff run signoff/poise.toml`, its report in build/signoff/poise/report.json and
+its table in build/signoff/poise/spec/table.md); a "sim" row names the bench, which
+`signoff sim signoff/poise.toml BENCH --corner C` runs alone, one corner at a time. Rows marked * miss at one corner or more, or are not built, and stand in signoff/pending.
 
 | row (specification) | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 298 / 1734 | 267 / 1366 | 340 / 2223 | sim vco (ideal bias currents) |
+| vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 298 / 1731 | 267 / 1364 | 340 / 2220 | sim vco (ideal bias currents) |
 | vco_band_overlap | least overlap, % | >= 3 | 14.5 | 11.7 | 15.6 | sim vco |
-| loop_bw_low / high | fc over 180..266 channels, MHz | >= 1.5 / <= 2.5 | 1.66 / 1.95 | 1.74 / 2.10 | 1.63 / 1.89 | sim blocks (model on the corner's measured blocks, the RTL's trim) |
+| loop_bw_low / high | fc over 180..266 channels, MHz | >= 1.5 / <= 2.5 | 1.66 / 1.96 | 1.73 / 2.09 | 1.63 / 1.89 | sim blocks (model on the corner's measured blocks, the RTL's trim) |
 | loop_phase_margin | least PM, deg | >= 55 | 60.2 | 56.9 | 60.5 | sim blocks |
-| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.10 / 0.35 | 4.43 / 0.34 | 3.76 / 0.36 | sim blocks (edge model, the RTL's ramp and re-trim) |
+| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.13 / 0.35 | 4.36 / 0.34 | 3.81 / 0.35 | sim blocks (edge model, the RTL's ramp and re-trim) |
 | jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 30.9 | | | sim blocks (estimate from simulated sensitivities and .noise; doc/plots/phase_noise_tt.png is benches/noise.py --corner tt before the filter's resize, 29.8 ps) |
 | frac_spur * | worst of 16 words, dBc | <= -35 | -27.8 | -30.4 | -24.5 | sim blocks (edge model with the pump's measured charge curve) |
 | ref_spur | integer channel 10.0, dBc | <= -35 | -87.0 | -94.0 | -82.7 | sim blocks (transistor detector, pump, filter; the v2i's transfer at 100 MHz) |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.44 | | | sim power and signoff (the whole transistor loop started in lock, 0.236 us, the last 0.1 us averaged, 999.92 MHz) |
-| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 9.80 | 1.14 | 13.11 | sim loop and signoff (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19) |
-| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 13.2 / 6.0 | 10.3 / 5.4 | 14.3 / 7.9 | sim loop and signoff |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | signoff (benches/loop_tr.py, every block in transistors; VCTRL +12.3 / -8.2, +15.3 / -11.0, +12.2 / -6.3 mV with REF early / late) |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.45 | | | sim power and signoff (the whole transistor loop started in lock, 0.236 us, the last 0.1 us averaged, 999.92 MHz) |
+| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 9.29 | 2.56 | 13.29 | sim loop and signoff (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19) |
+| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 13.2 / 6.0 | 11.7 / 5.8 | 14.3 / 7.9 | sim loop and signoff |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | signoff (benches/loop_tr.py, every block in transistors; VCTRL +12.5 / -8.1, +15.4 / -11.0, +12.2 / -6.3 mV with REF early / late) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | sim mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | sim mash |
-| logic_tests * | failures of 28 cocotb tests | 0 | 2 | | | sim rtl (the closed-loop lasting-error cases) |
+| logic_tests | failures of 43 cocotb tests | 0 | 0 | | | signoff (rtl bench) |
 | flow_* * | | | not built | | | signoff/pending |
 | stretch: jitter_int, frac_spur_stretch | ps, dBc | <= 8, <= -40 | 25.2, -27.8 | -30.4 | -24.5 | sim blocks |
 | lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | not run on this tree | not run | not run | the last run, before this round's repairs, from VM with uic: 2575 ppm with a slip inside the window (doc/plots/lock_tt.png, doc/design-notes.md) |
@@ -59,13 +58,13 @@ Blocks against the architecture's budgets (project rows in signoff/poise.toml):
 
 | block | figure | target | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| pfd | reset delay, ps (pump as load) | 150..300 | 211 | 234 | 185 | tools/ngrun benches/pfd.sp |
+| pfd | reset delay, ps (pump as load) | 150..300 | 211 | 234 | 185 | signoff (benches/pfd.sp) |
 | bias | IREF_CP R1 / vdd against tt | 0.95..1.05 | 1.000 | 1.003 | 1.001 | tools/ngrun benches/bias.sp |
 | bias | start-up after EN, us | <= 2 | 0.42 | 0.49 | 0.35 | tools/ngrun benches/bias.sp |
 | ring | duty at the VCO port with its loads, error, % | <= 3 | 0.53 | 1.49 | 0.14 | sim outbuf (benches/ring_duty.py) |
 | outbuf | duty into 200 fF, ring driving, error, % | <= 5 | 0.08 | 1.20 | 0.29 | sim outbuf |
 | divider | wrong cycles of 186, 1.4 GHz | 0 | 0 | 0 | 0 | benches/divider.py |
-| retime | setup / hold at 1.4 GHz, ps | >= 100 | 399 / 306 | 267 / 434 | 472 / 222 | benches/divider.py |
+| retime | setup / hold at 1.4 GHz, ps | >= 100 | 399 / 302 | 267 / 430 | 476 / 222 | benches/divider.py |
 | cp | window trip against the live taps, mV (VHI / VLO) | <= 30 | 12.3 / 15.6 | 12.3 / 17.8 | 11.5 / 13.4 | tools/ngrun benches/cp_window.sp |
 | cp * | memory: a cycle's charge off its curve, % | <= 5 | 4.89 | 3.75 | 5.16 | signoff (CI on a clean clone, benches/cp_charge.py) |
 | cp * | UP/DN mismatch over VL-0.1..VH+0.1, % | <= 3 | 2.58 | 3.54 | 3.05 | tools/ngrun benches/cp.sp (ten mismatch samples at tt: 1.71..4.50) |
@@ -73,7 +72,7 @@ Blocks against the architecture's budgets (project rows in signoff/poise.toml):
 | v2i * | lag at 2.5 MHz, deg | <= 2 | 5.40 | 9.66 | 3.43 | sim v2i_ac |
 | vco * | least band step f(b+1)/f(b) | >= 1.05 | 1.038 | 1.034 | 1.040 | sim vco |
 | vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.336 | 1.177 | 1.446 | sim vco |
-| analog top * | supply current with EN low, uA | <= 1 (tt) | 122 | 12.8 | 196 | sim en_low |
+| analog top | supply current with EN low, uA | <= 1 (tt) | 0.201 | | | signoff (benches/en_low.sp; 1.21 at ss_hot and 0.130 at ff_cold by sim en_low, printed) |
 
 ## Use
 
@@ -87,17 +86,15 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
     make lock-full  # the settled lock with every block in transistors, one corner (hours):
                     # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early
 
-`make test` is what CI runs (.ci/run); it ends with the test count, signoff's verdict line and
-the number of pending entries. Its time on 8 cores with an empty HOME: the run of this round (before loop_tr's time-out went from 30 to 45 minutes): venv and
-pytest about 3 minutes (281 passed), signoff's rows 2978 s with verdict OPEN for them (36 of 49
-items passed, every failing item on the pending list), then the planted faults: the patch of
-mash_nint_undelayed no longer applied to rtl/mash111.sv (its p_next had changed), which fails that
-run; the patch is mended, and every patch was then applied to an export of the tree (the patched
-modulator fails tests/test_mash.py). The other faults were caught or still running when this was
-written. The whole CI is over 70 minutes, over its 60-minute budget: the settling run
-(35..37 minutes of CPU a corner), the blocks bench (15..17 minutes a corner) and the ten-cycle runs
-(14..29 minutes a corner) set it. The run before it failed: the ten-cycle run's operating point at
-ff_cold hung (fixed by a nodeset on the ring's nodes) and cp_memory missed at ff_cold (pending).
+`make test` is what CI runs (.ci/run); pytest runs beside signoff, and the run ends with the test
+count, signoff's verdict line and the number of pending entries. The run of this round on a clean
+clone with an empty HOME took 4369 s on 8 cores: pytest 315 passed (166 s beside signoff),
+signoff's rows 3209 s with verdict OPEN (38 of 49 items passed, every failing item on the pending
+list), then the six planted faults in 1115 s, each caught (verdict PASS for faults). That is over
+issue 6's 60 minutes (signoff/pending, ci_time). The settling run sets it: 39..47 minutes a corner
+under the load of the other benches, and its third corner starts only when a first bench ends (13
+to 17 minutes in). The vco, blocks and divider benches run their ngspice runs side by side on
+POISE_JOBS workers (default 4), which took the planted-fault stage from 2653 s to 1115 s.
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp, cp_window, cp_charge,

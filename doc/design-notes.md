@@ -368,3 +368,18 @@ Each written from the run that showed it; the block's bench names the deck.
   the pump's charge slope fell 7 % (0.748 to 0.698 uA a code) and the trim still aims at the old
   slope. Two met rows would miss, so the bleed is not in the product yet; the next attempt is
   about 0.25 Icp with the trim's constant re-targeted to the slope with the bleed.
+
+### CI time
+- The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the
+  three corners one after another with one job (`-j 1`), and the vco bench cost 12..15 minutes a
+  corner. Fix: the vco, blocks and divider benches run their independent ngspice runs side by side
+  on POISE_JOBS workers (default 4, each run in its own folder, results taken in a fixed order so
+  no figure depends on the pool), so the stage took 1115 s with the new blocks fault beside it.
+- The same pools do not shorten the rows stage. signoff starts the first eight benches at once
+  (vco, blocks and two corners of the settling run), whose pools then share 8 cores among about 26
+  threads, and the settling run's third corner waits for a slot: it started 15 minutes in and ran
+  39 minutes. The rows stage is bound by the settling run's CPU (83.6 k points), not by the pools.
+- A bench that finds a figure unmeasurable (no band reaching 1000 MHz, under the stuck band switch
+  at ff_cold) stopped with exit 2, which voids every row of the bench and so hid the overlap row
+  that the fault must fail. Fix: the vco bench prints its other figures and leaves out the power
+  ones; a failed simulation still exits 2.

@@ -19,7 +19,7 @@ means not built yet, and listed in signoff/pending.
 | R10 | power-up: no reset, P = 0..3, zero LFSR, closing from VH | async reset with P = 15 (rtl/mash111.sv), release through a two-flop synchroniser on CLK_DIV (rtl/seq.sv), LFSR leaves zero, MMD takes P < 4 as 4, close from VM | `tests/test_mash.py`; `tests/test_rtl_reset.py` (Icarus, every input driven, no X or Z on any output after release, CLK_DIV running and dead); cocotb cold starts sampled every 100 ns; `benches/divider.py` with P = 0..3 | shown |
 | R11 | switching the modulator with OE high kicks the phase | mode changes only with OE low; integer words reached by a change stay fractional at F = 1; integer mode left with OE high from the cleared modulator at F = 1 (second review, case 3) | cocotb `integer_mode_enter_and_leave` | shown |
 | R12 | a word torn in the crossing | BUSY, PSLVERR and a sticky error bit (rtl/regs.sv), toggle and acknowledge on reaching the target (rtl/ramp.sv) | cocotb `writes_refused_while_busy`, `out_of_range_and_read_only` | shown |
-| R13 | the transistor loop costs too much CI time | the lock in the specification's two runs (architecture, "Benches and figures"): a settling run with the ring and divider behavioural and fitted at the corner, ten cycles on transistors alone, power on the whole transistor loop for 0.2 us; no fault on a loop row | signoff benches `loop` (4.57 us, 83.6..87.7 k points at 21 ms under load, 35..37 min of CPU a corner), `loop_tr` and `power`; each prints sim_time_us, sim_points and ms_per_point | shown: lock_typical and lock_corners met at every corner (9.80 / 1.14 / 13.11 ppm); the whole CI is still over its 60-minute budget (README); the settled lock on every transistor is `make lock-full`, by hand |
+| R13 | the transistor loop costs too much CI time | the lock in the specification's two runs (architecture, "Benches and figures"): a settling run with the ring and divider behavioural and fitted at the corner, ten cycles on transistors alone, power on the whole transistor loop for 0.2 us; no fault on a loop row; the vco, blocks and divider benches and the settling run's set-up run side by side on POISE_JOBS workers; pytest beside signoff | signoff benches `loop` (4.57 us, 83.6 k points, 39..47 minutes a corner under load), `loop_tr` and `power`; each prints sim_time_us, sim_points and ms_per_point; the CI run of this round: 4369 s (rows 3209 s, faults 1115 s against 2653 s before) | shown: lock_typical and lock_corners met at every corner (9.29 / 2.56 / 13.29 ppm); the whole CI is still over its 60-minute budget (signoff/pending, ci_time) |
 | R14 | VCTRL drifts with temperature after calibration | drift figure in the vco bench; VHI/VLO comparators in cp on live taps; seq watches them while a channel is held and through every ramp | `benches/vco.py` drift_pct_max (16.1..17.9 % over -40..125 C and +-5 % vdd at fixed VCTRL, band 8); cocotb `vhi_raised_mid_ramp` (OE low within 0.2 us, next band, BUSY high) | shown; the drift itself is L7 |
 
 ## Review of the first transistor loop
