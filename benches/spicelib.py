@@ -183,6 +183,27 @@ def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None):
     return figures(log), log
 
 
+JOBS_MAX = 4
+
+
+def jobs(text=None):
+    """Worker count for a bench's independent runs: POISE_JOBS, a whole number 1..4, default 4."""
+    text = os.environ.get("POISE_JOBS", str(JOBS_MAX)) if text is None else text
+    if not text.isdigit() or not 1 <= int(text) <= JOBS_MAX:
+        raise ValueError(f"POISE_JOBS = {text!r}: a bench runs 1..{JOBS_MAX} workers")
+    return int(text)
+
+
+def pool_map(fn, items):
+    """fn over items on jobs() threads (each call runs its own ngspice in its own folder);
+    results in the items' order, and the first error raised as it would be in a plain loop."""
+    from concurrent.futures import ThreadPoolExecutor
+    items = list(items)
+    with ThreadPoolExecutor(max_workers=min(jobs(), max(1, len(items)))) as pool:
+        futures = [pool.submit(fn, x) for x in items]
+        return [f.result() for f in futures]
+
+
 def figures(log):
     """Every 'name = number' line of a log, last one wins."""
     out = {}

@@ -287,15 +287,17 @@ Each written from the run that showed it; the block's bench names the deck.
   P read X with CLK_DIV dead. Fix: the reset test drives RST_N from X to 0 at 1 ns.
 - Two interleaved register arrays overlap in SystemRDL. Fix: one regfile array, CAL[16] at 0x80
   with a stride of 8.
-- The reference monitor counts REF falling edges in each division cycle and takes a count other
-  than one as a missing or extra edge. A lasting frequency error slips the phase by half a period
-  (about 170 cycles at 0.3 %) long before lockdet's running difference reaches 4 (about 1300
-  cycles), so in the closed loop the monitor fires first: REF_FAULT, OE low, FORCE at VM, relock.
-  By counts alone a slip cannot be told from one extra REF edge. The cocotb cases
-  lasting_error_0p3_pct_loses_lock and lasting_error_1_pct_loses_lock, which expect lockdet's
-  loss of lock, fail and stay in as listed misses; lockdet's own running difference is shown on
-  lockdet alone (test_lockdet), where the planted fault is aimed. Telling the two apart needs
-  REF's period measured on a faster clock, an architecture change.
+- The reference monitor first took a count other than one REF falling edge in a division cycle
+  for a missing or extra edge. A lasting frequency error slips the phase by half a period (about
+  170 cycles at 0.3 %) long before lockdet's running difference reaches 4 (about 1300 cycles), so
+  the monitor fired first and STATUS read REF_FAULT; lasting_error_0p3_pct_loses_lock and
+  lasting_error_1_pct_loses_lock failed. Cause: one count can't tell the two apart, but the cycles
+  after it can, since a lasting error steps the count again the same way one period of phase
+  later, and an odd edge never does. Fix (doc/logic.md, lockdet): the alarm clears OE at once;
+  two steps within 4 cycles are a reference fault with FORCE at once; a net step of 2 within a
+  512-cycle watch is a slip, which seq takes as a loss of lock; anything else is a reference fault
+  at the watch's end (5.14 us). This covers errors of 0.2..25 % (0.2..16.7 % slow). In the rtl
+  bench the worst-phase extra edge moved CLK_DIV by 0.6 ns at 820 MHz; all 43 cases pass.
 - The cocotb plant (tests/cocotb/plant.py) moves event by event: the band table at five VCTRL
   points, a tri-state detector with the pfd bench's reset delay, the pump at the code times the
   blocks bench's unit, the third-order filter solved in its modes, FORCE through a 1 kohm buffer,
@@ -326,6 +328,20 @@ Each written from the run that showed it; the block's bench names the deck.
   flicker is taken as coherent over the cycle, the pump's on-time noise is taken with both units
   on, and folding ignores the static offset that the mismatch causes.
 
+### power-down (L6)
+- With EN low the analog top drew 122 uA at tt and 196 uA at ff_cold. The v2i held ITUNE at VSS,
+  so every starving leg was off and the ring's stage nodes floated near 0.58 V, and the ring's
+  buffers, the MMD (79.9 uA) and retime (17.8 uA) conducted. Fix: an EN port on the ring. EN low
+  holds N1 low through a minimum NMOS and ties SP2 to VDD and SN3 to VSS, so stages 2 and 3 act as
+  plain inverters (N2 high, N3 and VCO low), and ties VBP and VPF to VDD. The top now draws
+  0.201 uA at tt (1.21 uA at ss_hot, 0.130 uA at ff_cold).
+- The first park put one minimum device on each stage node, and the ring ran 0.66 % slow with EN
+  high, since every drain on a stage node adds to what the starved stage charges. Two of the three
+  moved onto SP2 and SN3, where 18 leg drains already sit: -0.15 % at tt, -0.17 % at ss_hot.
+- With the VCO parked low, retime's output node Z had both stage-3 paths off and no keeper. It
+  leaked to 263 mV in 1.5 us and 281 mV after 2 ms at tt. A weak keeper like the MMD cells' own
+  (0.15 / 0.6 um from ZN) holds it (benches/park_check.py checks every gate node at a rail).
+
 ### spurs (model/spur.py, benches/ref_spur.py)
 - Near-integer words reach -24..-33 dBc at the word's own offset in the model with the pump's
   measured curve. Cause: the curve's offset at zero (-0.3..-0.7 fC) and its two gains within
@@ -340,3 +356,30 @@ Each written from the run that showed it; the block's bench names the deck.
   pump, so the resolution is part of the figure.
 - The first interim charge curve read +130 fC at -3 ns: 5 ns source pulses overlapped when a +3 ns
   cycle followed a -3 ns one. Fix: 3 ns pulses, and overlapping edges are refused.
+- Attempt 2 on the fractional spur: a bleed of 0.3 Icp built in the pump, each ICP bit's 2^k
+  devices (0.8u / 10u, which spread 0.198..0.204 of a sink unit over the corners where 0.4u / 4u
+  spread 0.20..0.24) from VCP through switches gated like that bit's sinks, mirrored from a diode of
+  their own. Its first cut took the gates from each bit's sink gate, which carries the replica's
+  correction, so the bleed followed the low-passed VCP and VCP saw 472 fF at 2 MHz against 184 fF
+  without it; the own diode gives 240 fF. At 0.2 Icp the 700 MHz words still put 1 % of cycles on
+  the DN side (the modulator swings the phase by +-2.8 ns there, -34.4 dBc at tt), so 0.3 Icp.
+  Figures in signoff sim blocks on that circuit: frac_spur -39.8 / -42.7 / -39.6 dBc, met, but
+  ref_spur -34.7 dBc at ff_cold from the bleed's ripple and the least PM 53.1 deg at ss_hot, since
+  the pump's charge slope fell 7 % (0.748 to 0.698 uA a code) and the trim still aims at the old
+  slope. Two met rows would miss, so the bleed is not in the product yet; the next attempt is
+  about 0.25 Icp with the trim's constant re-targeted to the slope with the bleed.
+
+### CI time
+- The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the
+  three corners one after another with one job (`-j 1`), and the vco bench cost 12..15 minutes a
+  corner. Fix: the vco, blocks and divider benches run their independent ngspice runs side by side
+  on POISE_JOBS workers (default 4, each run in its own folder, results taken in a fixed order so
+  no figure depends on the pool), so the stage took 1115 s with the new blocks fault beside it.
+- The same pools do not shorten the rows stage. signoff starts the first eight benches at once
+  (vco, blocks and two corners of the settling run), whose pools then share 8 cores among about 26
+  threads, and the settling run's third corner waits for a slot: it started 15 minutes in and ran
+  39 minutes. The rows stage is bound by the settling run's CPU (83.6 k points), not by the pools.
+- A bench that finds a figure unmeasurable (no band reaching 1000 MHz, under the stuck band switch
+  at ff_cold) stopped with exit 2, which voids every row of the bench and so hid the overlap row
+  that the fault must fail. Fix: the vco bench prints its other figures and leaves out the power
+  ones; a failed simulation still exits 2.

@@ -15,11 +15,11 @@ means not built yet, and listed in signoff/pending.
 | R6 | fc spread +-18..21 % with 44-count segments | the target's segment recounted over 8192 cycles (rtl/cal.sv), trim from the recount (rtl/trim.sv); the model's calibration and trim are the RTL's integers (model/control.py) | cocotb `cold_start` on five parameter sets; `blocks` bench: fc and PM over the channel sweep at every corner with the RTL's counts | shown |
 | R7 | an in-band change keeps the start-up ICP | seq re-trims ICP at each leg of at most 2.98 % along the ramp | cocotb `in_band_change_up_and_down` (ICP one code at a time, the trim formula at the end); blocks bench over channels reached by changes | shown |
 | R8 | ICP codes clamp at the low bands | the V-to-I range scales with BAND (BAND3 widens the upper eight bands' range) so each band keeps a ratio of 1.30..1.50 | `benches/vco.py` prints the ratio per band (1.375..1.481 / 1.326..1.420 / 1.392..1.530); `blocks` prints the code range (19..29 / 19..33 / 17..26) | built; ratio 1.530 in band 0 at ff_cold and codes under 20 at ff_cold (signoff/pending) |
-| R9 | a stopped or extra REF edge goes unseen | reference monitor on CLK_DIV in lockdet, OE and FORCE straight from its CLK_DIV flop, relock when REF returns; outbuf clears OE within a period, or 3.2..7.4 ns with the clock stopped | cocotb `ref_stopped`, `ref_extra_edge`, `ref_runt`, `test_lockdet.monitor_sees_a_stopped_reference`: OE low within 100 ns, never above the word with OE high | shown; the monitor also takes a lasting error's slip for a fault (signoff/pending, ref_monitor) |
+| R9 | a stopped or extra REF edge goes unseen | reference monitor on CLK_DIV in lockdet: an alarm clears OE from its CLK_DIV flop; two odd cycles within 4 are a fault with FORCE at once; a net count of 2 within a 512-cycle watch is a lasting error's slip (loss of lock), anything else a fault at the watch's end; outbuf clears OE within a period, or 3.2..7.4 ns with the clock stopped | cocotb `ref_stopped`, `ref_extra_edge`, `ref_extra_edge_worst_phase`, `ref_runt`, `ref_missing_edge`, `lasting_error_*`, the monitor cases of test_lockdet: OE low within 100 ns | shown (signoff sim rtl: 43 tests, 0 failures) |
 | R10 | power-up: no reset, P = 0..3, zero LFSR, closing from VH | async reset with P = 15 (rtl/mash111.sv), release through a two-flop synchroniser on CLK_DIV (rtl/seq.sv), LFSR leaves zero, MMD takes P < 4 as 4, close from VM | `tests/test_mash.py`; `tests/test_rtl_reset.py` (Icarus, every input driven, no X or Z on any output after release, CLK_DIV running and dead); cocotb cold starts sampled every 100 ns; `benches/divider.py` with P = 0..3 | shown |
 | R11 | switching the modulator with OE high kicks the phase | mode changes only with OE low; integer words reached by a change stay fractional at F = 1; integer mode left with OE high from the cleared modulator at F = 1 (second review, case 3) | cocotb `integer_mode_enter_and_leave` | shown |
 | R12 | a word torn in the crossing | BUSY, PSLVERR and a sticky error bit (rtl/regs.sv), toggle and acknowledge on reaching the target (rtl/ramp.sv) | cocotb `writes_refused_while_busy`, `out_of_range_and_read_only` | shown |
-| R13 | the transistor loop costs too much CI time | the lock in the specification's two runs (architecture, "Benches and figures"): a settling run with the ring and divider behavioural and fitted at the corner, ten cycles on transistors alone, power on the whole transistor loop for 0.2 us; no fault on a loop row | signoff benches `loop` (4.57 us, 83.6..87.7 k points at 21 ms under load, 35..37 min of CPU a corner), `loop_tr` and `power`; each prints sim_time_us, sim_points and ms_per_point | shown: lock_typical and lock_corners met at every corner (9.80 / 1.14 / 13.11 ppm); the whole CI is still over its 60-minute budget (README); the settled lock on every transistor is `make lock-full`, by hand |
+| R13 | the transistor loop costs too much CI time | the lock in the specification's two runs (architecture, "Benches and figures"): a settling run with the ring and divider behavioural and fitted at the corner, ten cycles on transistors alone, power on the whole transistor loop for 0.2 us; no fault on a loop row; the vco, blocks and divider benches and the settling run's set-up run side by side on POISE_JOBS workers; pytest beside signoff | signoff benches `loop` (4.57 us, 83.6 k points, 39..47 minutes a corner under load), `loop_tr` and `power`; each prints sim_time_us, sim_points and ms_per_point; the CI run of this round: 4369 s (rows 3209 s, faults 1115 s against 2653 s before) | shown: lock_typical and lock_corners met at every corner (9.29 / 2.56 / 13.29 ppm); the whole CI is still over its 60-minute budget (signoff/pending, ci_time) |
 | R14 | VCTRL drifts with temperature after calibration | drift figure in the vco bench; VHI/VLO comparators in cp on live taps; seq watches them while a channel is held and through every ramp | `benches/vco.py` drift_pct_max (16.1..17.9 % over -40..125 C and +-5 % vdd at fixed VCTRL, band 8); cocotb `vhi_raised_mid_ramp` (OE low within 0.2 us, next band, BUSY high) | shown; the drift itself is L7 |
 
 ## Review of the first transistor loop
@@ -35,7 +35,7 @@ corner on the tree of this round; the others name their runs.
 | L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns, correction limited to +-25 % (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 4.89 / 3.75 / 5.16 % in CI with the resized filter (4.75 / 3.69 / 4.97 % before it; 55 % before the repair at ss_hot); its curve feeds frac_spur in the blocks bench | built; ff_cold misses by 0.16 % and the repair costs UP/DN match (signoff/pending) |
 | L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040; step 7 -> 8 at VM 1.070..1.079 | built; the row misses at the top bands (signoff/pending) |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node; ref_spur uses the v2i's measured transfer at 100 MHz | `v2i_ac`: peaking 0.00 / 0.00 / 0.59 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 5.4 / 9.7 / 3.4 deg (row v2i_lag, <= 2); `blocks`: ref_spur -87.0 / -94.0 / -82.7 dBc | peaking shown; lag open (signoff/pending) |
-| L6 | EN low leaves the oscillator biased | EN into the v2i: servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom | `en_low` (row en_low_current, <= 1 uA at tt): the v2i 0.016 uA, the analog top 122 uA (ring, MMD and retime on floating stage nodes) | v2i shown; the ring's park open (signoff/pending) |
+| L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
 | L7 | drift at fixed VCTRL 16 % | not built | vco drift row | open (the ring's part before it is drawn) |
 | L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
 | L9 | no lock row can run in CI | the two runs in place of one | `loop`, `loop_tr`, `power` at every corner | shown (README) |
@@ -44,8 +44,8 @@ corner on the tree of this round; the others name their runs.
 | L12 | measurement code without known-answer tests | tests for the cp (tests/test_cp.py: known pulses, a factor of 2, sign, the worst cycle in both orders; cp_meas's step judged against VCP), the vco bench's band steps, selection and divider top (tests/test_vco.py), duty and runts (tests/test_duty.py), the blocks bench (tests/test_blocks.py), spurs (tests/test_spur.py), noise (tests/test_noise.py), the plant (tests/test_plant.py), the loop runs (tests/test_loop.py, tests/test_loop_tr.py) | pytest | shown |
 | L13 | modulator measurement tests are loose | a known 1 %, 2x and 0.5x variance error, a notched spectrum, NaN and inf fail (benches/mash.py refuses a non-finite sequence) | tests/test_mash.py | shown |
 | L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's charge per phase error (0.73..0.82 of DC); the trim takes 0.833 uA a code | `blocks`: bw 1.66..1.95 / 1.74..2.10 / 1.63..1.89 MHz over 206 / 266 / 180 channels | shown |
-| L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree | README | shown |
-| L16 | oscillator margin at the crossings | not rerun since the repairs (signoff/pending, crossings) | vco bench at the crossings | open |
+| L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree; the circuit fault that moves a model row is tests/faults/lf_r1_length_slip.patch (R1 typed 32.6 um for 42.6 um in spice/lf.sp) | README; `blocks` on the patched copy: bw_min_mhz 1.340 / 1.386 / 1.341 MHz at tt / ss_hot / ff_cold against >= 1.5, the other loop rows still met | shown |
+| L16 | oscillator margin at the crossings | the vco bench rerun at two crossings on this round's tree | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14`: cover 212.6..1281 MHz (under 1333), overlap 16.7 %, rail margin 1.37; `--corner ff_cold --at temp=125 --at vdd=1.14`: the bench stops, the divider dividing no whole cycle from its chirp's start | open (signoff/pending, crossings) |
 | P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
