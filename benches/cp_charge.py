@@ -18,9 +18,9 @@ from spicelib import ROOT, SpiceError  # noqa: E402
 T_REF = 10e-9
 T0 = 5e-9                 # first REF edge at the source
 PHASE_MAX = 3e-9
-# The pump's bleed (0.3 Icp) holds the loop with FB about 3 ns late, so the modulator's +-3 ns
-# swing is centred there: every cycle from 0 to 6 ns lies on the UP side.
-BLEED = 0.3
+# The pump's bleed (0.25 Icp) holds the loop with FB about 2.5 ns late. The modulator's +-3 ns
+# swing is measured from 0 to 6 ns, all on the UP side, and the lock point lies inside it.
+BLEED = 0.25
 LOCK = BLEED * T_REF
 CENTRE = 3e-9
 # A cycle's window opens this long before its REF edge, so that a DN pulse of a negative cycle

@@ -5,7 +5,7 @@ Each run starts with the filter held at the word's control voltage by .ic (no ui
 servos and the pump's replica come up settled), one ring node preset and REF low. A short run
 of the same deck finds the first CLK_DIV edge and the oscillator's frequency before it; the
 control voltage is corrected until that frequency is the word's, and REF's first edge is then
-put against that CLK_DIV edge, at the lock point that the pump's bleed sets (REF 0.3 Tref ahead).
+put against that CLK_DIV edge, at the lock point that the pump's bleed sets (REF 0.25 Tref ahead).
 loop_tr runs ten reference cycles twice on a fractional channel, REF 1 ns early and 1 ns late
 against the lock point; power runs 0.2 us at 1000 MHz on an integer channel from the lock point;
 lock-full (by hand, hours) runs the settling run's 1.5 us and 2 us window with REF 1 ns early.

@@ -31,8 +31,8 @@ SPUR_CYCLES = 16           # cycles of the spur run
 # settling cycles before the ripple window (R3 C3 and R1 C2 are ~10 ns); in a 26-cycle run at tt
 # the 9-cycle windows from cycle 4 to 16 read every harmonic within 0.02 dB of each other
 SPUR_SKIP = 6
-# either side of the bleed's lock point (FB about 0.3 Tref late), both on the UP side's straight line
-PROBE_OFFSETS = (2.7e-9, 3.3e-9)
+# either side of the bleed's lock point (FB about 0.25 Tref late), both on the UP side's straight line
+PROBE_OFFSETS = (2.2e-9, 2.8e-9)
 # the modulator's +-3 ns, alternating in sign, then the UP side out to 7 ns for a bleed's lock point
 CURVE_DT_NS = (0.0, 3.0, -3.0, 2.0, -2.0, 1.0, -1.0, 0.5, -0.5, 0.2, -0.2, 0.1, -0.1, 0.05, -0.05,
                4.0, 5.0, 6.0, 7.0)

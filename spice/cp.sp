@@ -109,15 +109,15 @@ XMNL1 NG1 ENB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 XMNP0 NG0 EN0 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
 XMNL0 NG0 ENB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 
-* ---------------------------------------------------------------- bleed: 0.3 Icp always drawn from VCP
+* ---------------------------------------------------------------- bleed: 0.25 Icp always drawn from VCP
 * The bleed mirrors six source units through its own diode, not NBR: on NBR the replica's
 * correction, which follows the low-passed VCP, made the bleed an extra 290 fF at VCP near fc.
 * Each bit's bleed is gated like that bit's sink (off with ICPk low, FORCE high, or EN low).
-* The loop then locks with UP about 0.3 Tref long and DN for the reset overlap only, so every
+* The loop then locks with UP about 0.25 Tref long and DN for the reset overlap only, so every
 * cycle's charge comes from the UP units alone: the modulator swings the phase by up to 2.8 ns
 * at 700 MHz, and 0.2 Tref left 1 % of its cycles on DN, about 6 dB of frac_spur at tt.
-XMBLI NBL PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=6 $ 6 source units (6 uA): the bleed follows Icp over codes and corners
-XMBLD NBL NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=22 $ diode of 22 devices: at VCP a device carries 8 % more than here at 0.3 V (DIBL), so about 0.29 uA each; the on bits' gates (about 2 pF at code 32) low-pass its noise near 10 MHz
+XMBLI NBL PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=5 $ 5 source units (5 uA): the bleed follows Icp over codes and corners
+XMBLD NBL NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=22 $ diode of 22 devices: at VCP a device carries 8 % more than here at 0.3 V (DIBL), so about 0.25 uA each; the on bits' gates (about 2 pF at code 32) low-pass its noise near 10 MHz
 XMKP5 NL5 EN5 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
 XMKN5 NL5 ENB5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 XMKP4 NL4 EN4 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
@@ -130,12 +130,12 @@ XMKP1 NL1 EN1 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
 XMKN1 NL1 ENB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
 XMKP0 NL0 EN0 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
 XMKN0 NL0 ENB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMBL5 VCP NL5 VSS VSS sg13_lv_nmos w=0.8u l=10u m=32 $ bit 5: 32 x 0.3 uA; L = 10u for little DIBL between the diode's 0.3 V and VCP, 0.8 um wide (a 0.4u/4u device spread 0.20..0.24 of a unit over corners by its narrow width)
-XMBL4 VCP NL4 VSS VSS sg13_lv_nmos w=0.8u l=10u m=16 $ bit 4: 16 x 0.3 uA
-XMBL3 VCP NL3 VSS VSS sg13_lv_nmos w=0.8u l=10u m=8 $ bit 3: 8 x 0.3 uA
-XMBL2 VCP NL2 VSS VSS sg13_lv_nmos w=0.8u l=10u m=4 $ bit 2: 4 x 0.3 uA
-XMBL1 VCP NL1 VSS VSS sg13_lv_nmos w=0.8u l=10u m=2 $ bit 1: 2 x 0.3 uA
-XMBL0 VCP NL0 VSS VSS sg13_lv_nmos w=0.8u l=10u $ bit 0: 0.3 uA
+XMBL5 VCP NL5 VSS VSS sg13_lv_nmos w=0.8u l=10u m=32 $ bit 5: 32 x 0.25 uA; L = 10u for little DIBL between the diode's 0.3 V and VCP, 0.8 um wide (a 0.4u/4u device spread 0.20..0.24 of a unit over corners by its narrow width)
+XMBL4 VCP NL4 VSS VSS sg13_lv_nmos w=0.8u l=10u m=16 $ bit 4: 16 x 0.25 uA
+XMBL3 VCP NL3 VSS VSS sg13_lv_nmos w=0.8u l=10u m=8 $ bit 3: 8 x 0.25 uA
+XMBL2 VCP NL2 VSS VSS sg13_lv_nmos w=0.8u l=10u m=4 $ bit 2: 4 x 0.25 uA
+XMBL1 VCP NL1 VSS VSS sg13_lv_nmos w=0.8u l=10u m=2 $ bit 1: 2 x 0.25 uA
+XMBL0 VCP NL0 VSS VSS sg13_lv_nmos w=0.8u l=10u $ bit 0: 0.25 uA
 
 * ---------------------------------------------------------------- steering switches (transmission gates)
 * Shared by all bits: ~15 mV drop at 32 uA mid-rail (a TG's worst point), fast enough for 200 ps pulses.
