@@ -40,6 +40,7 @@ BAND_DECKS = 2
 LF_PORTS = ("VCP", "VCTRL", "VSS")
 AC_POINTS = (0.25, 0.5, 0.75)   # VCTRL of the loaded filter's probe, fractions of vdd
 R_BIAS = 1e6               # holds the loaded filter's DC level; its current is taken out exactly
+VCP_DC_TOL = 5e-3          # the loaded filter's VCP against its point, V
 Z_BAND = (1e5, 2e7)        # where the loaded filter is compared with the model's Z(s), Hz
 V2I_FIT = (1e5, 3e7)       # where the v2i's transfer is fitted, Hz
 V2I_LAG_AT = 2.5e6
@@ -375,9 +376,13 @@ def loaded_deck(vdd, code, band, ring_lines):
     # every bias block gets the loop bench's starting point: without it the operating point at
     # ff_cold, VM fails in gmin and source stepping (a singular matrix at the pump's buffer)
     L += [BIAS_NODESET.replace("xbias", f"xb{c}") for c in "abc"] + [".control"]
+    # The pump's bleed draws several uA from VCP, which would pull VCPC far below the point
+    # through R_BIAS, so VOPC is raised by the idle current that circuit A draws at the same VCP.
     for k, p in enumerate(AC_POINTS):
         x = p * vdd
-        L += [f"alter vpa dc = {x:.6g}", f"alter vpb dc = {x:.6g}", f"alter vop dc = {x:.6g}",
+        L += [f"alter vpa dc = {x:.6g}", f"alter vpb dc = {x:.6g}", f"alter vop dc = {x:.6g}", "op",
+              f"let vop_dc = {x:.6g} - vpa#branch * {R_BIAS:g}", "alter vop dc = $&vop_dc", "op",
+              f"let vcp_dc{k} = v(vcpc)", f"print vcp_dc{k}", "destroy all",
               "ac dec 20 1e5 2e8",
               f"wrdata ac{k}.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch", "destroy all"]
     L += [".endc", ".end"]
@@ -434,7 +439,11 @@ def loaded_filter(vdd, code, band, dev, rundir):
     body = loaded_deck(vdd, code, band, ring_lines)
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
         "\n".join(body.splitlines()[1:]) + "\n"
-    spicelib.run(text, Path(rundir), "lf_loaded")
+    figs, _ = spicelib.run(text, Path(rundir), "lf_loaded")
+    for k, p in enumerate(AC_POINTS):
+        vcp_dc = figs.get(f"vcp_dc{k}", math.nan)
+        if not abs(vcp_dc - p * vdd) <= VCP_DC_TOL:
+            raise SpiceError(f"the loaded filter's VCP sits at {vcp_dc:.4g} V, not at {p * vdd:.4g} V")
     out = {k: [] for k in ("vctrl", "c_pump", "g_pump", "c_v2i", "filter", "z_err_pct", "v2i")}
     for k, p in enumerate(AC_POINTS):
         f, (ia, ib, vcp, vctrl, itune) = read_wrdata(Path(rundir) / f"ac{k}.txt", 5)

@@ -415,3 +415,27 @@ def test_frac_spur_words_side_by_side_as_one_by_one(monkeypatch):
     assert [r["N"] for r in pooled.rows] == [r["N"] for r in serial.rows]
     assert pooled["frac_spur_dbc"] == serial["frac_spur_dbc"] and pooled["frac_spur_word"] == serial["frac_spur_word"]
     assert all(r["band"] == 3 and r["kvco"] == 600e6 for r in pooled.rows)
+
+
+def test_loaded_deck_raises_vopc_by_the_idle_current():
+    text = blocks.loaded_deck(1.2, 27, 8, [])
+    lines = text.splitlines()
+    k = lines.index("let vop_dc = 0.3 - vpa#branch * 1e+06")
+    assert lines[k - 1] == "op" and lines[k + 1] == "alter vop dc = $&vop_dc" and lines[k + 2] == "op"
+    assert "print vcp_dc0" in lines and "print vcp_dc2" in lines
+    assert lines.index("print vcp_dc0") < lines.index("wrdata ac0.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch")
+
+
+@pytest.mark.parametrize("figs, error", [
+    (dict(vcp_dc0=0.3, vcp_dc1=0.6, vcp_dc2=0.9), OSError),          # on its points: reads the record
+    (dict(vcp_dc0=0.3 - 0.02, vcp_dc1=0.6, vcp_dc2=0.9), SpiceError),
+    (dict(vcp_dc0=0.3, vcp_dc1=0.6, vcp_dc2=0.9 + 0.02), SpiceError),
+    (dict(vcp_dc1=0.6, vcp_dc2=0.9), SpiceError),
+    (dict(vcp_dc0=math.nan, vcp_dc1=0.6, vcp_dc2=0.9), SpiceError)])
+def test_loaded_filter_refuses_vcp_off_its_point(monkeypatch, tmp_path, figs, error):
+    import loop
+    import spicelib
+    monkeypatch.setattr(loop, "ring_input", lambda cells: [])
+    monkeypatch.setattr(spicelib, "run", lambda text, rundir, name: (dict(figs), ""))
+    with pytest.raises(error):
+        blocks.loaded_filter(1.2, 27, 8, {}, tmp_path)
