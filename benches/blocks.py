@@ -39,7 +39,9 @@ SKIP, CYCLES, STEPS = 1, 6, 40   # the oscillator's points: cycles skipped, meas
 BAND_DECKS = 2
 LF_PORTS = ("VCP", "VCTRL", "VSS")
 AC_POINTS = (0.25, 0.5, 0.75)   # VCTRL of the loaded filter's probe, fractions of vdd
-R_BIAS = 1e6               # holds the loaded filter's DC level; its current is taken out exactly
+# Holds the loaded filter's DC level, its AC current taken out exactly. An inductor, since the
+# pump's bleed draws several uA from VCP, which a resistor would pull far below the point.
+L_BIAS = 1e3
 VCP_DC_TOL = 5e-3          # the loaded filter's VCP against its point, V
 Z_BAND = (1e5, 2e7)        # where the loaded filter is compared with the model's Z(s), Hz
 V2I_FIT = (1e5, 3e7)       # where the v2i's transfer is fitted, Hz
@@ -370,18 +372,15 @@ def loaded_deck(vdd, code, band, ring_lines):
     L += [f"vpb VCTRLB 0 dc {v0:g} ac 1",
           "xlfc VCPC VCTRLC 0 lf",
           "iin 0 VCPC dc 0 ac 1",
-          f"rdc VCPC VOPC {R_BIAS:g}",
+          f"ldc VCPC VOPC {L_BIAS:g}",
           f"vop VOPC 0 {v0:g}"]
     from loop import BIAS_NODESET
     # every bias block gets the loop bench's starting point: without it the operating point at
     # ff_cold, VM fails in gmin and source stepping (a singular matrix at the pump's buffer)
     L += [BIAS_NODESET.replace("xbias", f"xb{c}") for c in "abc"] + [".control"]
-    # The pump's bleed draws several uA from VCP, which would pull VCPC far below the point
-    # through R_BIAS, so VOPC is raised by the idle current that circuit A draws at the same VCP.
     for k, p in enumerate(AC_POINTS):
         x = p * vdd
         L += [f"alter vpa dc = {x:.6g}", f"alter vpb dc = {x:.6g}", f"alter vop dc = {x:.6g}", "op",
-              f"let vop_dc = {x:.6g} - vpa#branch * {R_BIAS:g}", "alter vop dc = $&vop_dc", "op",
               f"let vcp_dc{k} = v(vcpc)", f"print vcp_dc{k}", "destroy all",
               "ac dec 20 1e5 2e8",
               f"wrdata ac{k}.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch", "destroy all"]
@@ -449,7 +448,7 @@ def loaded_filter(vdd, code, band, dev, rundir):
         f, (ia, ib, vcp, vctrl, itune) = read_wrdata(Path(rundir) / f"ac{k}.txt", 5)
         cp_, gp = neighbour_caps(f, -ia)
         cv, _ = neighbour_caps(f, -ib)
-        i_net = 1 - vcp / R_BIAS
+        i_net = 1 - vcp / (2j * np.pi * f * L_BIAS)
         flt, err = loaded_caps(f, vcp / i_net, vctrl / i_net, dev)
         out["vctrl"].append(p * vdd)
         out["c_pump"].append(cp_)

@@ -417,11 +417,10 @@ def test_frac_spur_words_side_by_side_as_one_by_one(monkeypatch):
     assert all(r["band"] == 3 and r["kvco"] == 600e6 for r in pooled.rows)
 
 
-def test_loaded_deck_raises_vopc_by_the_idle_current():
+def test_loaded_deck_holds_vcp_by_an_inductor():
     text = blocks.loaded_deck(1.2, 27, 8, [])
     lines = text.splitlines()
-    k = lines.index("let vop_dc = 0.3 - vpa#branch * 1e+06")
-    assert lines[k - 1] == "op" and lines[k + 1] == "alter vop dc = $&vop_dc" and lines[k + 2] == "op"
+    assert "ldc VCPC VOPC 1000" in lines and not any(x.startswith("rdc ") for x in lines)
     assert "print vcp_dc0" in lines and "print vcp_dc2" in lines
     assert lines.index("print vcp_dc0") < lines.index("wrdata ac0.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch")
 
