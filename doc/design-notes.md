@@ -383,3 +383,13 @@ Each written from the run that showed it; the block's bench names the deck.
   at ff_cold) stopped with exit 2, which voids every row of the bench and so hid the overlap row
   that the fault must fail. Fix: the vco bench prints its other figures and leaves out the power
   ones; a failed simulation still exits 2.
+- The settling run misses its 25-minute budget (39..47 minutes a corner in CI). Measured on
+  250 ns pieces of its deck at tt and ff_cold: every Newton iteration evaluates all 446 devices
+  (the pump alone 214) at about 5 ms, 88..89 % of the CPU, and the run takes 69..72 k iterations
+  a us; d_osc and the co-simulation take 0.2 %. 43 % of the points come from the 100 ps maximum
+  step and most of the rest from the detector's and pump's switching after each edge. A 150 ps
+  maximum step with vntol 10 uV saves 10..11 % with CLK_DIV edges within 1 ps and VCTRL within
+  11 uV, inside the run's own error (3..3.5 ps and about 40 uV against reltol 1e-3); no solver
+  setting saves more within it (a 200 ps step with reltol 5e-3 saves a quarter but moves edges by
+  twice that error, and lets a co-simulation reversal reach 82 ps at ff_cold). The budget needs a
+  shorter simulated span or fewer pump devices in the deck. Not applied yet.
