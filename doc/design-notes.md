@@ -364,10 +364,16 @@ Each written from the run that showed it; the block's bench names the deck.
   without it; the own diode gives 240 fF. At 0.2 Icp the 700 MHz words still put 1 % of cycles on
   the DN side (the modulator swings the phase by +-2.8 ns there, -34.4 dBc at tt), so 0.3 Icp.
   Figures in signoff sim blocks on that circuit: frac_spur -39.8 / -42.7 / -39.6 dBc, met, but
-  ref_spur -34.7 dBc at ff_cold from the bleed's ripple and the least PM 53.1 deg at ss_hot, since
-  the pump's charge slope fell 7 % (0.748 to 0.698 uA a code) and the trim still aims at the old
-  slope. Two met rows would miss, so the bleed is not in the product yet; the next attempt is
-  about 0.25 Icp with the trim's constant re-targeted to the slope with the bleed.
+  ref_spur -34.7 dBc at ff_cold from the bleed's ripple and the least PM 53.1 deg at ss_hot.
+- Attempt 3: 0.25 Icp (five source units into the bleed's diode). The PM miss of attempt 2 came
+  mostly from the blocks bench: it held the loaded filter's VCP through 1 Mohm, so with the bleed
+  drawing 7..10 uA VCP sat near ground and C2 and C3 were read with the pump in triode (model
+  error 228..438 %). An inductor now holds VCP at its set point and the bench fails beyond 5 mV
+  (a second operating point raised by the idle current hit a singular matrix at tt). On that
+  circuit: frac_spur -39.7 / -41.7 / -37.9 dBc, ref_spur -39.5 / -46.8 / -35.8 dBc, least PM
+  60.1 / 57.2 / 60.3 deg, with the trim's constant unchanged; 0.03..0.09 % of the 700 MHz cycles
+  reach the DN side, by at most 0.32 ns. Not in the product yet: the settling run, ten-cycle and
+  power runs have not run with it.
 
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the
