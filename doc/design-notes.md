@@ -349,7 +349,7 @@ Each written from the run that showed it; the block's bench names the deck.
   units and folds the modulator's noise down to the offset. A constant bleed of 0.20 Icp from VCP
   keeps the phase error on the UP side and brings the worst word to -45.0 / -40.9 / -39.3 dBc in
   the model (tt / ss_hot / ff_cold); larger bleeds do worse because the pump's gain rises above
-  +3 ns. The bleed is not built: it moves the static phase offset to about 2.3 ns, which the pump's
+  +3 ns. The bleed is not in the product yet (attempts 2 and 3 below): it moves the static phase offset to about 2.3 ns, which the pump's
   charge curve and the jitter estimate must then cover.
 - The quarter fraction (7.25) carries a tone at fref/8 from the modulator itself (its dither's
   second sum drifts slowly): -39 dBc in a 1.25 kHz bin and -43 dBc in a 312 Hz bin with an ideal
