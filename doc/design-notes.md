@@ -389,6 +389,15 @@ Each written from the run that showed it; the block's bench names the deck.
   at ff_cold) stopped with exit 2, which voids every row of the bench and so hid the overlap row
   that the fault must fail. Fix: the vco bench prints its other figures and leaves out the power
   ones; a failed simulation still exits 2.
+- signoff does not start the benches in the order of their [[bench]] entries: with the loop benches
+  moved first, it still started vco, blocks and two corners of the settling run together, so the
+  order in signoff/poise.toml is not a lever.
+- The pools measure each band from a coarse run of its own (the sequential benches took the
+  neighbour's frequency as the hint), which adds about a quarter to the band table's runs in the
+  vco bench and 16 short runs to the settling run's set-up. Since the rows stage is bound by CPU,
+  hints from band 0 with the coarse run as the fallback are the next saving. The blocks bench has
+  its own process pool with stage priorities (benches/blocks.py, Runs) beside spicelib.pool_map;
+  the two could become one.
 - The settling run misses its 25-minute budget (39..47 minutes a corner in CI). Measured on
   250 ns pieces of its deck at tt and ff_cold: every Newton iteration evaluates all 446 devices
   (the pump alone 214) at about 5 ms, 88..89 % of the CPU, and the run takes 69..72 k iterations
