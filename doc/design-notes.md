@@ -349,7 +349,7 @@ Each written from the run that showed it; the block's bench names the deck.
   units and folds the modulator's noise down to the offset. A constant bleed of 0.20 Icp from VCP
   keeps the phase error on the UP side and brings the worst word to -45.0 / -40.9 / -39.3 dBc in
   the model (tt / ss_hot / ff_cold); larger bleeds do worse because the pump's gain rises above
-  +3 ns. The bleed is not built: it moves the static phase offset to about 2.3 ns, which the pump's
+  +3 ns. The bleed is not in the product yet (attempts 2 and 3 below): it moves the static phase offset to about 2.3 ns, which the pump's
   charge curve and the jitter estimate must then cover.
 - The quarter fraction (7.25) carries a tone at fref/8 from the modulator itself (its dither's
   second sum drifts slowly): -39 dBc in a 1.25 kHz bin and -43 dBc in a 312 Hz bin with an ideal
@@ -364,10 +364,16 @@ Each written from the run that showed it; the block's bench names the deck.
   without it; the own diode gives 240 fF. At 0.2 Icp the 700 MHz words still put 1 % of cycles on
   the DN side (the modulator swings the phase by +-2.8 ns there, -34.4 dBc at tt), so 0.3 Icp.
   Figures in signoff sim blocks on that circuit: frac_spur -39.8 / -42.7 / -39.6 dBc, met, but
-  ref_spur -34.7 dBc at ff_cold from the bleed's ripple and the least PM 53.1 deg at ss_hot, since
-  the pump's charge slope fell 7 % (0.748 to 0.698 uA a code) and the trim still aims at the old
-  slope. Two met rows would miss, so the bleed is not in the product yet; the next attempt is
-  about 0.25 Icp with the trim's constant re-targeted to the slope with the bleed.
+  ref_spur -34.7 dBc at ff_cold from the bleed's ripple and the least PM 53.1 deg at ss_hot.
+- Attempt 3: 0.25 Icp (five source units into the bleed's diode). The PM miss of attempt 2 came
+  mostly from the blocks bench: it held the loaded filter's VCP through 1 Mohm, so with the bleed
+  drawing 7..10 uA VCP sat near ground and C2 and C3 were read with the pump in triode (model
+  error 228..438 %). An inductor now holds VCP at its set point and the bench fails beyond 5 mV
+  (a second operating point raised by the idle current hit a singular matrix at tt). On that
+  circuit: frac_spur -39.7 / -41.7 / -37.9 dBc, ref_spur -39.5 / -46.8 / -35.8 dBc, least PM
+  60.1 / 57.2 / 60.3 deg, with the trim's constant unchanged; 0.03..0.09 % of the 700 MHz cycles
+  reach the DN side, by at most 0.32 ns. Not in the product yet: the settling run, ten-cycle and
+  power runs have not run with it.
 
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the
@@ -383,3 +389,22 @@ Each written from the run that showed it; the block's bench names the deck.
   at ff_cold) stopped with exit 2, which voids every row of the bench and so hid the overlap row
   that the fault must fail. Fix: the vco bench prints its other figures and leaves out the power
   ones; a failed simulation still exits 2.
+- signoff does not start the benches in the order of their [[bench]] entries: with the loop benches
+  moved first, it still started vco, blocks and two corners of the settling run together, so the
+  order in signoff/poise.toml is not a lever.
+- The pools measure each band from a coarse run of its own (the sequential benches took the
+  neighbour's frequency as the hint), which adds about a quarter to the band table's runs in the
+  vco bench and 16 short runs to the settling run's set-up. Since the rows stage is bound by CPU,
+  hints from band 0 with the coarse run as the fallback are the next saving. The blocks bench has
+  its own process pool with stage priorities (benches/blocks.py, Runs) beside spicelib.pool_map;
+  the two could become one.
+- The settling run misses its 25-minute budget (39..47 minutes a corner in CI). Measured on
+  250 ns pieces of its deck at tt and ff_cold: every Newton iteration evaluates all 446 devices
+  (the pump alone 214) at about 5 ms, 88..89 % of the CPU, and the run takes 69..72 k iterations
+  a us; d_osc and the co-simulation take 0.2 %. 43 % of the points come from the 100 ps maximum
+  step and most of the rest from the detector's and pump's switching after each edge. A 150 ps
+  maximum step with vntol 10 uV saves 10..11 % with CLK_DIV edges within 1 ps and VCTRL within
+  11 uV, inside the run's own error (3..3.5 ps and about 40 uV against reltol 1e-3); no solver
+  setting saves more within it (a 200 ps step with reltol 5e-3 saves a quarter but moves edges by
+  twice that error, and lets a co-simulation reversal reach 82 ps at ff_cold). The budget needs a
+  shorter simulated span or fewer pump devices in the deck. Not applied yet.
