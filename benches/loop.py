@@ -299,11 +299,13 @@ T_SETTLE = 1.5e-6
 T_WINDOW = 2e-6
 T_AFTER_STEP = 1.0e-6      # the step's response has settled within 0.7 us (fc 1.9 MHz)
 FREQ_SPAN = 10             # division cycles a frequency point of the word step's response
-MAX_STEP = 100e-12         # the detector's and pump's edges set the step, not the VCO
+MAX_STEP = 150e-12         # the detector's and pump's edges set the step, not the VCO
 # reltol 3e-3 takes a quarter off the run's CPU and moves CLK_DIV edges by up to 5 ps against
-# 1e-3 (0.3 us of the ff_cold deck, doc/design-notes.md); a larger MAX_STEP lets shim reversals
-# grow to 240 ps
+# 1e-3 (0.3 us of the ff_cold deck, doc/design-notes.md). A 150 ps step with vntol 10 uV takes
+# a tenth more off and moves CLK_DIV edges by 1 ps against 100 ps and 1 uV; 300 ps let shim
+# reversals grow to 240 ps.
 RELTOL = 3e-3
+VNTOL = 10e-6
 # A rejected time step leaves the co-simulation up to one step ahead, so an input event (a VCO
 # edge into the behavioural divider) may land up to MAX_STEP late: one CLK_DIV edge moved by
 # that much, once. The run allows such reversals up to MAX_STEP and prints their count and size.
@@ -511,7 +513,8 @@ def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
     # operating point with the filter at the table's VCTRL: bias, servos and replica start settled
     L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:.6g}" for n in
                                ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))
-    L += [BIAS_NODESET, f".option method=trap reltol={RELTOL:g}", ".control", f"save {save}",
+    L += [BIAS_NODESET, f".option method=trap reltol={RELTOL:g} vntol={VNTOL:g}", ".control",
+          f"save {save}",
           f"tran {MAX_STEP:g} {cfg['tstop']:.6e} 0 {MAX_STEP:g}",
           "set filetype=binary", "write settle.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"
