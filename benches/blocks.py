@@ -377,7 +377,10 @@ def loaded_deck(vdd, code, band, ring_lines):
     from loop import BIAS_NODESET
     # every bias block gets the loop bench's starting point: without it the operating point at
     # ff_cold, VM fails in gmin and source stepping (a singular matrix at the pump's buffer)
-    L += [BIAS_NODESET.replace("xbias", f"xb{c}") for c in "abc"] + [".control"]
+    L += [BIAS_NODESET.replace("xbias", f"xb{c}") for c in "abc"]
+    # at ff_cold the first operating point met a singular matrix in circuit A's buffer (UZ) and
+    # came through gmin stepping; 1 Tohm on every node moves the responses by under 0.05 %
+    L += [".option rshunt=1e12", ".control"]
     for k, p in enumerate(AC_POINTS):
         x = p * vdd
         L += [f"alter vpa dc = {x:.6g}", f"alter vpb dc = {x:.6g}", f"alter vop dc = {x:.6g}", "op",

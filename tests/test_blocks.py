@@ -421,6 +421,7 @@ def test_loaded_deck_holds_vcp_by_an_inductor():
     text = blocks.loaded_deck(1.2, 27, 8, [])
     lines = text.splitlines()
     assert "ldc VCPC VOPC 1000" in lines and not any(x.startswith("rdc ") for x in lines)
+    assert lines.index(".option rshunt=1e12") < lines.index(".control")
     assert "print vcp_dc0" in lines and "print vcp_dc2" in lines
     assert lines.index("print vcp_dc0") < lines.index("wrdata ac0.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch")
 
