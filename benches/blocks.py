@@ -836,11 +836,8 @@ def bench_blocks(rundir, plot=None, jobs=None):
         band = int(np.median([b for b, _ in start]))
 
         # the charge curve for the fractional spur, then the pump and filter at the median code
-        knots = np.array([0.05, 0.15, 0.3, 0.7, 1.5, 2.5]) * 1e-9
-        # the charge bench's sequence, then cycles of alternating sign that reach every knot of the
-        # model's piecewise-linear curve (the modulator's 30 cycles leave those near zero empty)
-        phases = np.concatenate([cp_charge.phase_sequence(), np.ravel(np.column_stack([knots, -knots]))])
-        curve_job = runs.submit("frac_spur", cp_charge.charge_curve, rundir / "charge", code=code, phases=phases)
+        curve_job = runs.submit("frac_spur", cp_charge.charge_curve, rundir / "charge", code=code,
+                                phases=cp_charge.model_phases())
 
         # jitter, at the typical corner only (the rows are stated there)
         noise_job = None

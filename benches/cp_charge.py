@@ -66,6 +66,14 @@ def phase_sequence(n_mod=N_MOD):
                            modulator_phases(n_mod, centre=CENTRE)])
 
 
+def model_phases(n_mod=N_MOD):
+    """phase_sequence, then cycles of alternating sign that reach every knot of the model's
+    piecewise-linear curve near zero (the modulator's cycles around the lock point leave them
+    empty)."""
+    knots = np.array([0.05, 0.15, 0.3, 0.7, 1.5, 2.5]) * 1e-9
+    return np.concatenate([phase_sequence(n_mod), np.ravel(np.column_stack([knots, -knots]))])
+
+
 def source_pwl(edges, vdd):
     pts = ["0 0"]
     for e in edges:

@@ -503,7 +503,7 @@ def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
     L.append("xddiv VDD 0 CLK_DIVS CLK_DIV clock_driver")
     L.append("cw CLK_DIV 0 30f")
     L.append("aout [p3_d p2_d p1_d p0_d] [P3 P2 P1 P0] to_a")
-    save = "v(clk_div) v(ref) v(vctrl) v(vcp) v(osc_ctl) v(p3) v(p2) v(p1) v(p0)"
+    save = "v(clk_div) v(ref) v(vctrl) v(vcp) v(xlf.nz) v(osc_ctl) v(p3) v(p2) v(p1) v(p0)"
     if save_probe:
         L.append("aprobe [vco_d] [VCO_PROBE] to_a")
         save += " v(vco_probe)"
@@ -599,33 +599,46 @@ def model_agreement(rec, par):
 
     rec: the run's edges from the loop's start: div (CLK_DIV), ref (REF, same count or more),
          moduli (the cycle each divider edge starts), k_step (the first division cycle of the
-         new word, or None), v0 (VCTRL at the start).
-    par: filter (LoopFilter), icp, mismatch, t_lat, f_table (VCTRL, Hz)."""
-    from model import edge
+         new word, or None), v0 (the filter's voltage, or its C1, VCP and VCTRL, one period
+         before the first REF edge).
+    par: filter (LoopFilter), icp, mismatch, t_lat, f_table (VCTRL, Hz), curve (phase s, charge C;
+         the pump's measured charge per cycle, the bleed in it, or None for the ideal pump),
+         bleed (the pump's idle current drawn from VCP, A)."""
+    from model import edge, spur
     div, ref, mod = (np.asarray(rec[k], dtype=float) for k in ("div", "ref", "moduli"))
-    # The bleed enters as each cycle's charge, as the measured curve would carry it: a constant
-    # current drawn from t = 0 would droop the filter a whole cycle before the model's first edge.
+    # The pump's measured charge per cycle against phase: the lock point is where it crosses zero
+    # (the currents' ratio alone put it 0.2..0.3 ns early, since switching and the reset overlap
+    # take part of each UP pulse's charge). The bleed is drawn all through the cycle, as in the
+    # run: taken as part of each cycle's charge, it moved VCTRL's mean over the cycle by tens of
+    # mV and the model settled from another state (37 % against 9 % at tt).
     bleed = par.get("bleed", 0.0)
-    iup, idn = par["icp"] * (1 + par["mismatch"] / 2), par["icp"] * (1 - par["mismatch"] / 2)
-    dt = np.array([-20e-9, 0.0, 20e-9])
-    table = (dt, np.where(dt > 0, iup, idn) * dt - bleed / FREF) if bleed else None
+    table = None
+    lock = 0.0
+    if par.get("curve") is not None:
+        dt, q, _ = spur.curve_table(*par["curve"])
+        table = (dt, q + bleed / FREF)
+        lock = float(np.interp(0.0, q, dt))
     loop_m = edge.EdgeLoop(filt=par["filter"], icp=par["icp"], mismatch=par["mismatch"],
-                           t_lat=par["t_lat"], f_table=par["f_table"], cp_table=table)
+                           t_lat=par["t_lat"], f_table=par["f_table"], cp_table=table,
+                           i_leak=bleed)
     # the model's divider edge n ends the cycle of P[n]; the run's moduli[k] starts at edge k
     P = np.concatenate([[mod[0]], mod[:-1]])
     n_ref = min(ref.size, div.size) - 2
     offset = (ref[:n_ref] - ref[0]) - np.arange(n_ref) / FREF
-    phase0 = div[0] - ref[0]
     kw = dict(ref_offset=offset, v_init=rec["v0"])
+    # phase0 places the first edge at a constant frequency; the bleed's droop over the first
+    # cycle moves it, so one correction puts the model's first edge on the run's
+    phase0 = div[0] - ref[0]
+    run = edge.simulate(loop_m, P, n_ref, phase0=phase0, **kw)
+    phase0 -= (run.t_div[0] - run.t_ref[0]) - (div[0] - ref[0])
     run = edge.simulate(loop_m, P, n_ref, phase0=phase0, **kw)
     # the base run starts at the model's own lock point, where UP returns the bleed's charge
-    lock = bleed / iup / FREF
     base = edge.simulate(loop_m, P, n_ref, phase0=lock, **kw)
     n_settle = rec["n_settle"]
     e_run = index_errors(div - ref[0], ref - ref[0])[:n_settle]
     e_mod = index_errors(run.t_div - run.t_ref[0], run.t_ref - run.t_ref[0])[:n_settle]
     e_base = index_errors(base.t_div - base.t_ref[0], base.t_ref - base.t_ref[0])[:n_settle]
-    out = {"phase_step_err_pct": response_error_pct(e_run, e_mod, e_base)}
+    out = {"phase_step_err_pct": response_error_pct(e_run, e_mod, e_base), "model_lock_ns": lock * 1e9}
     k = rec.get("k_step")
     if k is not None:
         f_run = index_frequency(div, mod, FREQ_SPAN)
@@ -664,6 +677,13 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
                frac2=frac2, vinit=vinit, t_step=1.0)
     out.update(lock_band=b, lock_icp_code=cfg["icp_code"], vinit_v=vinit, kvco_mhz_per_v=kv / 1e6,
                divider_delay_ps=delay * 1e12)
+
+    # the pump's charge curve for the model, beside the placement and settling runs
+    import cp_charge
+    from concurrent.futures import ThreadPoolExecutor
+    side = ThreadPoolExecutor(max_workers=1)
+    curve_job = side.submit(cp_charge.charge_curve, rundir / "charge", code=cfg["icp_code"],
+                            phases=cp_charge.model_phases())
 
     # placement: where CLK_DIV's first edge falls, and the driver chain behind the cosim's delay
     d0 = delay - 40e-12
@@ -713,8 +733,12 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     iup, idn, ibleed = probe_pump(rundir, vinit, cfg["icp_code"], bleed=True)
     par = dict(filter=LoopFilter(flt["r1"], flt["c1"], flt["c2"], flt["r3"], flt["c3"]),
                icp=0.5 * (iup + idn), mismatch=(iup - idn) / (0.5 * (iup + idn)), t_lat=delay,
-               f_table=(vfit, ffit), bleed=ibleed)
-    rec = dict(div=edges[k0:], ref=refs[r0:], moduli=moduli[k0:], v0=float(np.interp(t_loop, t, w["v(vctrl)"])),
+               f_table=(vfit, ffit), curve=curve_job.result(), bleed=ibleed)
+    side.shutdown()
+    # the model's start is one period before the first REF edge: the filter's state there
+    t_start = refs[r0] - 1 / FREF
+    v_start = tuple(float(np.interp(t_start, t, w[n])) for n in ("v(xlf.nz)", "v(vcp)", "v(vctrl)"))
+    rec = dict(div=edges[k0:], ref=refs[r0:], moduli=moduli[k0:], v0=v_start,
                n_settle=int(T_SETTLE * FREF), f_new=word2 * FREF,
                k_step=int(np.searchsorted(edges, cfg["t_step"])) - k0 if word_step else None)
     out.update(model_agreement(rec, par))

@@ -265,7 +265,8 @@ def _run(t_ref, P, z0, theta0, lam, w, beta, iup_k, idn_k, i_leak, t_rst, t_lat,
 def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps=None):
     """Run the loop over n_ref reference cycles with divide ratios P[n] (integer array).
 
-    v_init: filter voltage at t = 0 (every capacitor); default where f = mean(P) Fref.
+    v_init: filter voltage at t = 0, one for every capacitor or (C1, C2, C3); default where
+      f = mean(P) Fref.
     phase0: the first divider edge's lateness at the detector against the first reference edge, s.
     ref_offset: per-edge reference displacement, s (a phase step, jitter, ...).
     icp_steps: the pump current in force after each reference edge, A (a re-trim along a ramp);
@@ -284,12 +285,15 @@ def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps
         t_ref = t_ref + np.asarray(ref_offset, dtype=float)
     if v_init is None:
         v_init = loop.v_of_f(P[:max(1, min(P.size, 4096))].mean() * loop.fref)
-    f_init = float(loop.f_of_v(v_init))
+    v_caps = np.broadcast_to(np.asarray(v_init, dtype=float), (3,)).copy()
+    if not np.all(np.isfinite(v_caps)):
+        raise ValueError(f"v_init = {v_init!r}: the filter's voltages must be finite")
+    f_init = float(loop.f_of_v(v_caps[2]))
     theta0 = P[0] - f_init * (tref + phase0 - loop.t_lat)
     lam, V, Vinv = loop.modes()
     w = V[2].copy()
     beta = Vinv[:, 1] / loop.filt.C2
-    z0 = Vinv @ np.full(3, float(v_init))
+    z0 = Vinv @ v_caps
     if icp_steps is None:
         icp_k = np.full(n_ref, float(loop.icp))
     else:

@@ -146,22 +146,30 @@ def test_model_agreement_on_its_own_run_is_zero_and_sees_a_gain_error():
     assert half["phase_step_err_pct"] > 20.0
 
 
-def test_model_agreement_with_the_bleed_starts_from_its_lock_point():
+def test_model_agreement_with_the_bleed_drawn_all_through_the_cycle():
     from model import edge
     filt = L.LoopFilter(11e3, 40e-12, 1e-12, 84e3, 0.125e-12)
     f_table = (np.array([0.3, 0.6, 0.9]), np.array([690e6, 820e6, 950e6]))
     bleed = 5e-6                                          # 0.2 Icp: the lock 2 ns late
-    par = dict(filter=filt, icp=25e-6, mismatch=0.0, t_lat=1.4e-9, f_table=f_table, bleed=bleed)
+    pts = np.linspace(-3e-9, 6e-9, 19)
+    curve = (pts, 25e-6 * pts - bleed * 10e-9)            # as the charge bench measures it
+    par = dict(filter=filt, icp=25e-6, mismatch=0.0, t_lat=1.4e-9, f_table=f_table, curve=curve,
+               bleed=bleed)
     rng = np.random.default_rng(2)
     n = 400
     P = 8 + (rng.random(n + 10) < 0.2).astype(float)
+    P[0] = P[1]                                           # the record starts with the second cycle
     dt = np.array([-20e-9, 20e-9])
     truth = edge.EdgeLoop(filt=filt, icp=25e-6, t_lat=1.4e-9, f_table=f_table,
-                          cp_table=(dt, 25e-6 * dt - bleed * 10e-9))
+                          cp_table=(dt, 25e-6 * dt), i_leak=bleed)
     ref = (np.arange(n) + 1.0) / L.FREF
-    run = edge.simulate(truth, P, n, phase0=3e-9, v_init=0.6)
-    rec = dict(div=run.t_div, ref=ref, moduli=P[1:run.t_div.size + 1], v0=0.6, n_settle=150,
+    start = (0.601, 0.57, 0.575)                          # C1, VCP, VCTRL: VCP drooped by the bleed
+    run = edge.simulate(truth, P, n, phase0=3e-9, v_init=start)
+    rec = dict(div=run.t_div, ref=ref, moduli=P[1:run.t_div.size + 1], v0=start, n_settle=150,
                k_step=None, f_new=None)
-    assert loop.model_agreement(rec, par)["phase_step_err_pct"] < 1.0
-    # a model without the bleed settles 2 ns away from the run
-    assert loop.model_agreement(rec, dict(par, bleed=0.0))["phase_step_err_pct"] > 20.0
+    got = loop.model_agreement(rec, par)
+    assert got["phase_step_err_pct"] < 1.0 and got["model_lock_ns"] == pytest.approx(2.0, abs=1e-3)
+    # the bleed taken as each cycle's charge settles from another state
+    assert loop.model_agreement(rec, dict(par, bleed=0.0))["phase_step_err_pct"] > 10.0
+    # every capacitor at VCTRL's voltage misses the drooped VCP
+    assert loop.model_agreement(dict(rec, v0=0.575), par)["phase_step_err_pct"] > 20.0

@@ -335,3 +335,18 @@ def test_ramp_codes_change_after_each_leg():
     assert codes[-1][1] == C.trim_code(8.8, C.count_difference(row, rec, 8.8))
     ends = [k + 1 for k in range(len(steps)) if k + 1 == len(steps) or steps[k + 1][2] != steps[k][2]]
     assert [k for k, _ in codes[1:]] == [e + C.ACK_DELAY + C.RETRIM_DELAY for e in ends]
+
+
+def test_filter_start_per_capacitor():
+    loop = E.EdgeLoop(filt=FILT, icp=25e-6, kvco=400e6, f0=800e6, v0=0.6)
+    P = np.full(40, 8)
+    same = E.simulate(loop, P, 30, v_init=0.6)
+    each = E.simulate(loop, P, 30, v_init=(0.6, 0.6, 0.6))
+    assert np.allclose(same.t_div, each.t_div, rtol=0, atol=1e-15)
+    # VCP drooped below C1 and VCTRL: the loop pumps up and the VCO runs slow at first
+    low = E.simulate(loop, P, 30, v_init=(0.6, 0.55, 0.6))
+    assert low.vctrl[1] < same.vctrl[1] - 1e-3
+    with pytest.raises(ValueError):
+        E.simulate(loop, P, 30, v_init=(0.6, float("nan"), 0.6))
+    with pytest.raises(ValueError):
+        E.simulate(loop, P, 30, v_init=(0.6, 0.6))
