@@ -156,29 +156,31 @@ XMRS2 RPS VSS REP VDD sg13_lv_pmos w=0.3u l=0.13u $ replica TG, PMOS half
 XMRS3 RNS VDD REP VSS sg13_lv_nmos w=0.15u l=0.13u $ replica TG, NMOS half
 XMRS4 RNS VSS REP VDD sg13_lv_pmos w=0.3u l=0.13u $ replica TG, PMOS half
 XMNR RNS NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=2 $ replica sink, 2 units
-XCR REP VSS cap_cmim w=20u l=20u $ 0.6 pF: dominant pole of the replica loop with RA's 1 uA tails, below the NBR node pole (~3 MHz)
+XCR REP VSS cap_cmim w=40u l=40u $ 2.4 pF: dominant pole of the replica loop, below the NBR node pole (~3 MHz); sized with RA's gain, which it keeps at 1..4 dB of peaking from VCPF to REP
 * NBR: NMOS diode of 4 units fed by I0 (4 source units) plus the amplifier's correction current
 XMNB NBR NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=4 $ sink-unit diode, 4 units: NBR for every sink unit
 XMI0 NBR PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=4 $ nominal diode current, 4 source units: the amplifier only trims DIBL
-* RA reads VCP through a 500 ns low-pass, and its tails limit the correction to +-25 % of NBR's
-* 4 uA below ~0.6 V and +-50 % above. On raw VCP, which swings +-90 mV within a cycle, the loop
-* carried one cycle's error into the sink current of the next ones (charge with memory).
+* RA reads VCP through a 500 ns low-pass. On raw VCP, which swings +-90 mV within a cycle, the
+* loop carried one cycle's error into the sink current of the next ones (charge with memory).
+* REP's standing error against VCPF turns into UP/DN mismatch wherever the units' currents slope
+* with VCP, so RA's gain sets the match at the ends of the range (-37 mV at VH + 0.1 V, ss_hot,
+* with 2 uA tails and 1:1 mirrors; -12 mV now).
 XRLP VCP VCPF VSS rppd w=0.5u l=1900u b=0 $ ~1 M: draws at most 0.1 uA from VCP while VCPF lags a 100 mV move
 XCLP VCPF VSS cap_cmim w=18u l=18u $ 0.5 pF: RC ~500 ns (400 ns at ff_cold), settled within the 3 us of a pump probe
 * RA: rail-to-rail transconductor, zero output at balance in every input range;
 * net current into NBR = I(RP2) + I(RN1) - I(RP1) - I(RN2): REP above VCP -> more sink current
-XMRNT RNT IB_UGB VSS VSS sg13_lv_nmos w=1u l=1u m=2 $ NMOS pair tail, 2 uA: alone above ~0.6 V, where the PMOS units near triode need the most correction (UP/DN 3.5 -> 3.0 % at ss_hot); the memory that 2 uA once cost is gone with the loop on UP alone
-XMRN1 RPD1 REP RNT VSS sg13_lv_nmos w=2u l=1u $ NMOS pair, REP side; works for VCP above ~0.45 V
-XMRN2 RPD2 VCPF RNT VSS sg13_lv_nmos w=2u l=1u $ NMOS pair, filtered-VCP side
-XMRPD1 RPD1 RPD1 VDD VDD sg13_lv_pmos w=2u l=1u $ PMOS diode of the REP side
-XMRPD2 RPD2 RPD2 VDD VDD sg13_lv_pmos w=2u l=1u $ PMOS diode of the VCP side
-XMRPM1 NBR RPD1 VDD VDD sg13_lv_pmos w=2u l=1u $ REP-side copy sourced into NBR, 1:1
-XMRPM2 RND1 RPD2 VDD VDD sg13_lv_pmos w=2u l=1u $ VCP-side copy flipped through RND1, 1:1
-XMRPT RPT PB_U VDD VDD sg13_lv_pmos w=2u l=1u $ PMOS pair tail, 1 uA: the correction's limit below ~0.6 V
-XMRP1 RND1 REP RPT VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, REP side: works for VCP below ~0.6 V
-XMRP2 NBR VCPF RPT VDD sg13_lv_pmos w=4u l=1u $ PMOS pair, filtered-VCP side, straight into NBR
-XMRND RND1 RND1 VSS VSS sg13_lv_nmos w=1u l=1u $ NMOS diode summing RP1 and the flipped RN2
-XMRNM NBR RND1 VSS VSS sg13_lv_nmos w=1u l=1u $ sinks that sum from NBR, 1:1 at matched Vds (both ~0.3 V)
+XMRNT RNT IB_UGB VSS VSS sg13_lv_nmos w=1u l=1u m=4 $ NMOS pair tail, 4 uA: alone above ~0.6 V, where the PMOS units near triode need the most correction
+XMRN1 RPD1 REP RNT VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, REP side; works for VCP above ~0.45 V, wide for gm
+XMRN2 RPD2 VCPF RNT VSS sg13_lv_nmos w=4u l=1u $ NMOS pair, filtered-VCP side
+XMRPD1 RPD1 RPD1 VDD VDD sg13_lv_pmos w=8u l=1u $ PMOS diode of the REP side, wide for a low Vsg: at 2u the NMOS pair sat in triode at VH + 0.1 V at ss_hot
+XMRPD2 RPD2 RPD2 VDD VDD sg13_lv_pmos w=8u l=1u $ PMOS diode of the VCP side
+XMRPM1 NBR RPD1 VDD VDD sg13_lv_pmos w=8u l=1u m=3 $ REP-side copy sourced into NBR, 1:3 for RA's gain
+XMRPM2 RND1 RPD2 VDD VDD sg13_lv_pmos w=8u l=1u m=3 $ VCP-side copy flipped through RND1, 1:3 like RPM1 so that the output is zero at balance
+XMRPT RPT PB_U VDD VDD sg13_lv_pmos w=2u l=1u m=2 $ PMOS pair tail, 2 uA: the correction's limit below ~0.6 V
+XMRP1 RND1 REP RPT VDD sg13_lv_pmos w=8u l=1u $ PMOS pair, REP side: works for VCP below ~0.6 V
+XMRP2 NBR VCPF RPT VDD sg13_lv_pmos w=8u l=1u $ PMOS pair, filtered-VCP side, straight into NBR
+XMRND RND1 RND1 VSS VSS sg13_lv_nmos w=2u l=1u $ NMOS diode summing RP1 and the flipped RN2 (up to 14 uA)
+XMRNM NBR RND1 VSS VSS sg13_lv_nmos w=2u l=1u $ sinks that sum from NBR, 1:1 at matched Vds (both ~0.3 V)
 
 * ---------------------------------------------------------------- buffer bias from IB_UGB
 XMBN IB_UGB IB_UGB VSS VSS sg13_lv_nmos w=1u l=1u m=10 $ IB_UGB diode, 10 uA: 1 uA per m for the tails below
