@@ -156,7 +156,7 @@ XMRS2 RPS VSS REP VDD sg13_lv_pmos w=0.3u l=0.13u $ replica TG, PMOS half
 XMRS3 RNS VDD REP VSS sg13_lv_nmos w=0.15u l=0.13u $ replica TG, NMOS half
 XMRS4 RNS VSS REP VDD sg13_lv_pmos w=0.3u l=0.13u $ replica TG, PMOS half
 XMNR RNS NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=2 $ replica sink, 2 units
-XCR REP VSS cap_cmim w=40u l=40u $ 2.4 pF: dominant pole of the replica loop, below the NBR node pole (~3 MHz); sized with RA's gain, which it keeps at 1..4 dB of peaking from VCPF to REP
+XCR REP VSS cap_cmim w=40u l=40u $ 2.4 pF: dominant pole of the replica loop, below the NBR node pole (~3 MHz); sized with RA's gain: at most 3.8 dB of peaking from VCPF to REP over corners and the range (4.9 dB with 0.6 pF and the weaker RA)
 * NBR: NMOS diode of 4 units fed by I0 (4 source units) plus the amplifier's correction current
 XMNB NBR NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=4 $ sink-unit diode, 4 units: NBR for every sink unit
 XMI0 NBR PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=4 $ nominal diode current, 4 source units: the amplifier only trims DIBL
