@@ -55,7 +55,7 @@ foreach band 7 8
     meas ac m100 find hdb at=100meg
     let lagp = abs(lag)
     let g0 = abs(i(vit)[0]) * 1e6
-    echo "point band $band vctrl $vcs: $&g0 uA/V at 10 kHz, peak $&pk dB, lag $&lagp deg at 2.5 MHz, $&m100 dB at 100 MHz"
+    echo "point band $band vctrl $vcs: $&g0 uA/V at 10 kHz, peak $&pk dB, lag $&lagp deg at 2.5 MHz (phase $&lag), $&m100 dB at 100 MHz"
     let acc = pk
     if pk < $pkmax
       let acc = $pkmax
