@@ -70,7 +70,8 @@ def test_piece_deck_applies_each_knob_and_fails_on_a_missing_pattern(monkeypatch
     monkeypatch.setattr(sc.spicelib, "header", lambda: "* header\n")
     monkeypatch.setattr(sc.spicelib, "cells", lambda body=None: "* cells\n")
     base = sc.piece_deck(st, "x.vvp", 250e-9, "base")
-    assert "tran 1e-10 2.500000e-07 0 1e-10" in base and "rusage everything" in base
+    step = f"{sc.loop.MAX_STEP:g}"
+    assert f"tran {step} 2.500000e-07 0 {step}" in base and "rusage everything" in base
     assert "9.975000e-09" in base and "8.999750e-07" not in base
     deck = sc.piece_deck(st, "x.vvp", 250e-9, "step_200p")
     assert "tran 2e-10 2.500000e-07 0 2e-10" in deck

@@ -101,6 +101,22 @@ Failures met on the way:
 - Cost: with those, 83.7 k points for 4.57 us at tt (`signoff sim loop --corner tt` on a host at
   load 12..16, 24.7 ms a point, 42 minutes of bench CPU; it was 123 k points and 13.5 ms a point
   alone before).
+- A 150 ps maximum step with vntol 10 uV takes about a tenth of the Newton iterations off and
+  moves no CLK_DIV edge by more than 1 ps against 100 ps and 1 uV (Cost of the settling run,
+  "The knobs": pieces of 250 ns at tt and ff_cold); the settling run uses it since the bleed's
+  round.
+- With the pump's bleed the lock point moved to REF 2.5..2.7 ns ahead, and the first settling runs
+  read phase_step_err 37 / 48 / 31 % against the model (tt / ss_hot / ff_cold) while lock and the
+  word step agreed. Causes, found on the runs' own records: the model took the bleed as part of
+  each cycle's charge at the edge, where the run draws it all through the cycle, so VCTRL's mean
+  over a cycle differed by tens of mV and the model settled from another state; and its filter
+  started with every capacitor at VCTRL's voltage, where the bleed had drained VCP (1 pF) and
+  VCTRL by about 20 mV before the first REF edge. The lock point from the currents' ratio was
+  also 0.2..0.3 ns early against the measured one. Fix: the loop bench measures the pump's charge
+  curve at its code beside the settling run (benches/cp_charge.py's deck), the model takes it
+  with the bleed as a steady current (the edge model's leak) and starts from the run's C1, VCP
+  and VCTRL one period before the first REF edge, with its first edge put on the run's. On the
+  tt run's record that gave about 9 %.
 
 ## Failures
 
@@ -189,6 +205,30 @@ Each written from the run that showed it; the block's bench names the deck.
   (1.034..1.05, the ring's linear legs under f ~ I^0.7) and at 7 -> 8 at VL (1.045..1.050).
 - The vco bench's divider step first failed under signoff with "unknown subckt tspc23": the bench
   listed only bias, v2i and ring. Fix: the divider's cells are in its cell list.
+- v2i lag, attempt 2. Opened at the gates of the Y-side pair (benches/v2i_loop.py), servo 1
+  crosses at 14..36 MHz at ss_hot, 27..57 MHz at tt and 42..85 MHz at ff_cold with 77..92 deg of
+  margin, so the lag is about atan(2.5 MHz / fc); at ss_hot VH the loop gain at 2.5 MHz is 14.8 dB
+  where 2 deg needs 29 dB. The crossover spreads 6x because the pairs' tails do not follow
+  IB_V2I and sit near triode at VM, and because MO1 is at the edge of triode at VH. A servo fast
+  enough at ss_hot VH would cross near 400 MHz at ff_cold VM, and faster versions peaked: ITUNE
+  copies MO1's whole current, Y's capacitive current included, and at VH the copy's cascode loop
+  rang (6.7 dB at node A). Feeding 0.6 of the first stage's error current forward into ITUNE
+  (branch v2i-lag-ff, not in the product) gave 1.21 / 3.90 / 1.41 deg but peaking 1.49 / 1.15 /
+  2.53 dB and ITUNE(vdd)/ITUNE(VH) 1.16..1.17, since the feedforward's gain follows gm1 R1
+  (0.68..1.34). It would need a first stage whose gm follows 1/R1 at every point, switched with
+  BAND3, and cut off when the servo saturates at the rail. Open (signoff/pending, v2i_lag).
+- Band steps, attempt 2 (branch ring-bands, not in the product). Linear legs end each range at
+  (N + 1) / N in current, and f ~ I^0.58..0.70 at the top, so no linear DAC reaches 1.05 there.
+  BAND1..0 now switch 2- and 4-unit legs beside a 12-unit base (12, 14, 16, 18 units) and BAND3..2
+  choose the reference diode (6, 12, 23 or 41 units) for each quarter, so each lower quarter runs
+  the same legs at about half the density. signoff sim vco: band_step_min 1.081 / 1.073 / 1.083,
+  overlap 25.7 / 22.8 / 25.9 %, every other vco row met, en_low and the duty rows met. It is kept
+  out of this round for two reasons. The ring's jitter share at 705 MHz rose from 20.4 to 23.6 ps
+  (benches/noise.py --corner tt), since that channel now runs on 57 uA a stage in a half-density
+  band with Kvco 507 MHz/V against 356, and jitter already misses. And the settling run's ring
+  input (loop.ring_input) keeps only the devices on the ring's bias nodes, so it drops the switched
+  diode segments and sits 50..160 mV off the ring's ITUNE node in quarters 0..2; it must take the
+  band first. The band plan and the ring's noise are one redesign for the next round.
 
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).
@@ -257,6 +297,17 @@ Each written from the run that showed it; the block's bench names the deck.
   memory at tt. Ten fixed-seed mismatch samples at tt give 1.71..4.50 %, five over 3 %: the
   replica's units set every sink unit, so their random mismatch reaches UP/DN directly. A larger
   replica or a trim is the lever for both.
+- UP/DN match, attempt 2. The larger part of the error was systematic: the replica amplifier
+  held REP at the low-passed VCP only to within its input error, 40 mV low at tt and 37 mV at
+  ss_hot near VH + 0.1 V, where the units' currents slope steeply (sources near triode, sinks with
+  DIBL); at ss_hot its NMOS pair was also in triode under 2u PMOS load diodes. Fix, by widths and
+  m alone (the pump keeps its 214 devices): NMOS tail 4 uA with a 4u pair, 8u load diodes copied
+  1:3 into NBR on both sides so the output stays zero at balance, PMOS tail 2 uA with an 8u pair,
+  and 2.4 pF at REP to hold the faster loop's peaking at 3.8 dB or less. REP is now within 12 mV
+  of VCP; signoff sim cp 0.44 / 1.34 / 0.37 % at tt / ss_hot / ff_cold, ten samples at tt
+  0.39..2.55 % (1.49..3.25 % before, on the bleed's circuit). The rest is the 2-unit replica's
+  random mismatch (sigma about 1.2 %). Costs: 16 uW of idle power at tt, and memory at ff_cold
+  4.40 % (3.51 % before; cause not examined).
 
 ### ring: output duty (L10)
 - The VCO port ran at 44.2 % duty at tt and 43.0 % at ss_hot (band 8, VM), and the outbuf's output
@@ -372,8 +423,10 @@ Each written from the run that showed it; the block's bench names the deck.
   (a second operating point raised by the idle current hit a singular matrix at tt). On that
   circuit: frac_spur -39.7 / -41.7 / -37.9 dBc, ref_spur -39.5 / -46.8 / -35.8 dBc, least PM
   60.1 / 57.2 / 60.3 deg, with the trim's constant unchanged; 0.03..0.09 % of the 700 MHz cycles
-  reach the DN side, by at most 0.32 ns. Not in the product yet: the settling run, ten-cycle and
-  power runs have not run with it.
+  reach the DN side, by at most 0.32 ns. At ff_cold the loaded filter's first operating point
+  then met a singular matrix in the pump's buffer and came through gmin stepping, which the
+  bench refuses; 1 Tohm on every node of that deck moves its responses by under 0.05 % and
+  removes it.
 
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the

@@ -83,6 +83,9 @@ off, but it moves CLK_DIV edges by up to twice today's own error, and it needs a
 corner, compared figure by figure with today's, before it is taken. The rest must come from the
 simulated span (4.57 us) or from the pump's 214 devices, which are half of every iteration.
 
+The settling run has used the 150 ps step with vntol 10 uV since the pump's bleed went in, so
+the tool's "today" is now that setting; the table above was measured against the 100 ps step.
+
 ## Reproducing
 
 ```
