@@ -299,8 +299,10 @@ def figures(table, vdd):
 
 
 DIV_MODULUS = 15          # every cell of the MMD in its divide-by-3 state, as in calibration
-DIV_CYCLES = 16           # division cycles along the chirp
+DIV_CYCLES = 28           # division cycles along the chirp: about 4 % of f(VH) a cycle
 DIV_STEPS = 15            # time steps a cycle at the chirp's top
+CHIRP_START = 0.5        # chirp's start over the highest f(VH): at ff, 125 C, 1.14 V the divider
+#                          stops below f(VH), so a chirp from f(VH) divides no whole cycle
 CHIRP_TOP = 1.7          # chirp's end over the highest f(VH): past 1.15 x f(VCTRL = vdd)
 
 
@@ -411,7 +413,8 @@ def main():
         f_vh = max(t["f"][-1] for t in table.values())
 
         # divider top, power at 1000 MHz and drift are independent of each other
-        tasks = [lambda: divider_top(base / "divtop", 1e6 * f_vh, CHIRP_TOP * 1e6 * f_vh),
+        tasks = [lambda: divider_top(base / "divtop", CHIRP_START * 1e6 * f_vh,
+                                     CHIRP_TOP * 1e6 * f_vh),
                  lambda: power_at(table, 1000.0, base / "power"),
                  lambda: drift(table, base / "drift")]
         (div_mhz, div_failed, div_points), power, (fref, dgrid) = spicelib.pool_map(
@@ -440,7 +443,8 @@ def main():
     for b, x in steps.items():
         print(f"{b:4d}->{b + 1:<3d}" + " ".join(f"{y:7.3f}" for y in x))
     print("f at VCTRL = vdd: " + ", ".join(f"band {b} {f:.1f} MHz" for b, f in f_vdd.items()))
-    print(f"divider (MMD + retime, P = {DIV_MODULUS}) on a chirp to {CHIRP_TOP * f_vh:.0f} MHz: "
+    print(f"divider (MMD + retime, P = {DIV_MODULUS}) on a chirp from {CHIRP_START * f_vh:.0f} "
+          f"to {CHIRP_TOP * f_vh:.0f} MHz: "
           + (f"last whole division at {div_mhz:.0f} MHz" if div_failed
              else f"no division failed (top above {div_mhz:.0f} MHz)")
           + f", {div_points} points")
