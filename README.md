@@ -22,9 +22,11 @@ specification's two runs at every corner: a settling run with detector, pump, fi
 v2i as transistors and the ring and divider behavioural, fitted at the corner
 (doc/plots/settle_tt.png), and ten reference cycles on every block in transistors, started in lock
 with REF 1 ns early and 1 ns late. The logic closes its loop around the model under cocotb, and
-with EN low the analog top parks every node at a rail. Not met or not built yet: jitter,
-fractional spurs, the pump's match, the v2i's lag, the band steps, the OpenROAD flow and the drawn
-ring (signoff/pending, printed by CI).
+with EN low the analog top parks every node at a rail. The pump draws a bleed of a quarter of its
+current from VCP, so the loop locks with REF about 2.6 ns ahead of CLK_DIV and every cycle's
+charge comes from the UP units alone (the fractional spur's fix). Not met or not built yet:
+jitter, the v2i's lag, the band steps, the OpenROAD flow and the drawn ring (signoff/pending,
+printed by CI).
 
 ## Results
 
@@ -37,21 +39,21 @@ its table in build/signoff/poise/spec/table.md); a "sim" row names the bench, wh
 |---|---|---|---|---|---|---|
 | vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 298 / 1731 | 267 / 1364 | 340 / 2220 | sim vco (ideal bias currents) |
 | vco_band_overlap | least overlap, % | >= 3 | 14.5 | 11.7 | 15.6 | sim vco |
-| loop_bw_low / high | fc over 180..266 channels, MHz | >= 1.5 / <= 2.5 | 1.66 / 1.96 | 1.73 / 2.09 | 1.63 / 1.89 | sim blocks (model on the corner's measured blocks, the RTL's trim) |
-| loop_phase_margin | least PM, deg | >= 55 | 60.2 | 56.9 | 60.5 | sim blocks |
-| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.13 / 0.35 | 4.36 / 0.34 | 3.81 / 0.35 | sim blocks (edge model, the RTL's ramp and re-trim) |
-| jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 30.9 | | | sim blocks (estimate from simulated sensitivities and .noise; doc/plots/phase_noise_tt.png is benches/noise.py --corner tt before the filter's resize, 29.8 ps) |
-| frac_spur * | worst of 16 words, dBc | <= -35 | -27.8 | -30.4 | -24.5 | sim blocks (edge model with the pump's measured charge curve) |
-| ref_spur | integer channel 10.0, dBc | <= -35 | -87.0 | -94.0 | -82.7 | sim blocks (transistor detector, pump, filter; the v2i's transfer at 100 MHz) |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.45 | | | sim power and signoff (the whole transistor loop started in lock, 0.236 us, the last 0.1 us averaged, 999.92 MHz) |
-| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 9.29 | 2.56 | 13.29 | sim loop and signoff (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19) |
-| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 13.2 / 6.0 | 11.7 / 5.8 | 14.3 / 7.9 | sim loop and signoff |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | signoff (benches/loop_tr.py, every block in transistors; VCTRL +12.5 / -8.1, +15.4 / -11.0, +12.2 / -6.3 mV with REF early / late) |
+| loop_bw_low / high | fc over 180..266 channels, MHz | >= 1.5 / <= 2.5 | 1.68 / 1.98 | 1.71 / 2.06 | 1.67 / 1.93 | sim blocks (model on the corner's measured blocks, the RTL's trim) |
+| loop_phase_margin | least PM, deg | >= 55 | 59.7 | 56.7 | 60.3 | sim blocks |
+| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.13 / 0.35 | 4.36 / 0.34 | 3.90 / 0.35 | sim blocks (edge model, the RTL's ramp and re-trim) |
+| jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 31.1 | | | sim blocks (estimate from simulated sensitivities and .noise: ring 21.9, v2i 12.2, MASH 16.8, pump 7.1, R 2.8 ps; doc/plots/phase_noise_tt.png is benches/noise.py --corner tt before the bleed, 29.8 ps) |
+| frac_spur | worst of 16 words, dBc | <= -35 | -39.7 | -41.9 | -35.8 | sim blocks (edge model with the pump's measured charge curve, the bleed in it) |
+| ref_spur | integer channel 10.0, dBc | <= -35 | -39.5 | -46.8 | -35.8 | sim blocks (transistor detector, pump with its bleed, filter; the v2i's transfer at 100 MHz) |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.46 | | | sim power (the whole transistor loop started in lock, the last 0.1 us averaged, 1001.1 MHz), on the pump before its match repair, which adds about 16 uW at idle |
+| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 6.23 | 2.81 | 6.23 | sim loop (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19; 37.9 / 36.2 / 40.2 minutes a corner under load) |
+| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 12.7 / 4.8 | 15.4 / 5.1 | 12.2 / 4.8 | sim loop |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | sim loop_tr (benches/loop_tr.py, every block in transistors; VCTRL +30.5 / +9.3, +36.8 / +9.9, +31.4 / +12.3 mV with REF early / late, on the pump before its match repair) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | sim mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | sim mash |
 | logic_tests | failures of 43 cocotb tests | 0 | 0 | | | signoff (rtl bench) |
 | flow_* * | | | not built | | | signoff/pending |
-| stretch: jitter_int, frac_spur_stretch | ps, dBc | <= 8, <= -40 | 25.2, -27.8 | -30.4 | -24.5 | sim blocks |
+| stretch: jitter_int, frac_spur_stretch | ps, dBc | <= 8, <= -40 | 26.0, -39.7 | -41.9 | -35.8 | sim blocks |
 | lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | not run on this tree | not run | not run | the last run, before this round's repairs, from VM with uic: 2575 ppm with a slip inside the window (doc/plots/lock_tt.png, doc/design-notes.md) |
 
 Blocks against the architecture's budgets (project rows in signoff/poise.toml):
@@ -66,8 +68,8 @@ Blocks against the architecture's budgets (project rows in signoff/poise.toml):
 | divider | wrong cycles of 186, 1.4 GHz | 0 | 0 | 0 | 0 | benches/divider.py |
 | retime | setup / hold at 1.4 GHz, ps | >= 100 | 399 / 302 | 267 / 430 | 476 / 222 | benches/divider.py |
 | cp | window trip against the live taps, mV (VHI / VLO) | <= 30 | 12.3 / 15.6 | 12.3 / 17.8 | 11.5 / 13.4 | tools/ngrun benches/cp_window.sp |
-| cp * | memory: a cycle's charge off its curve, % | <= 5 | 4.89 | 3.75 | 5.16 | signoff (CI on a clean clone, benches/cp_charge.py) |
-| cp * | UP/DN mismatch over VL-0.1..VH+0.1, % | <= 3 | 2.58 | 3.54 | 3.05 | tools/ngrun benches/cp.sp (ten mismatch samples at tt: 1.71..4.50) |
+| cp | memory: a cycle's charge off its curve, % | <= 5 | 3.35 | 1.40 | 4.40 | sim cp_charge (benches/cp_charge.py; lock point 2.65 / 2.56 / 2.72 ns) |
+| cp | UP/DN mismatch over VL-0.1..VH+0.1, % | <= 3 | 0.44 | 1.34 | 0.37 | sim cp (ten mismatch samples at tt: 0.39..2.55) |
 | v2i | peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.59 | sim v2i_ac |
 | v2i * | lag at 2.5 MHz, deg | <= 2 | 5.40 | 9.66 | 3.43 | sim v2i_ac |
 | vco * | least band step f(b+1)/f(b) | >= 1.05 | 1.038 | 1.034 | 1.040 | sim vco |

@@ -400,8 +400,9 @@ Each written from the run that showed it; the block's bench names the deck.
   units and folds the modulator's noise down to the offset. A constant bleed of 0.20 Icp from VCP
   keeps the phase error on the UP side and brings the worst word to -45.0 / -40.9 / -39.3 dBc in
   the model (tt / ss_hot / ff_cold); larger bleeds do worse because the pump's gain rises above
-  +3 ns. The bleed is not in the product yet (attempts 2 and 3 below): it moves the static phase offset to about 2.3 ns, which the pump's
-  charge curve and the jitter estimate must then cover.
+  +3 ns. The bleed of attempt 3 below is in the product: it moves the lock point to REF about
+  2.6 ns ahead, which the pump's charge curve, the settling run's model and the jitter estimate
+  cover.
 - The quarter fraction (7.25) carries a tone at fref/8 from the modulator itself (its dither's
   second sum drifts slowly): -39 dBc in a 1.25 kHz bin and -43 dBc in a 312 Hz bin with an ideal
   pump, so the resolution is part of the figure.
@@ -427,6 +428,36 @@ Each written from the run that showed it; the block's bench names the deck.
   then met a singular matrix in the pump's buffer and came through gmin stepping, which the
   bench refuses; 1 Tohm on every node of that deck moves its responses by under 0.05 % and
   removes it.
+- In the product with the pump's match repair: frac_spur -39.7 / -41.9 / -35.8 dBc, ref_spur
+  -39.5 / -46.8 / -35.8 dBc, least PM 59.7 / 56.7 / 60.3 deg (signoff sim blocks). The match
+  repair took the worst word at ff_cold (7.01, 1 MHz offset) from -37.9 to -35.8 dBc, with the
+  pump's memory there from 3.51 to 4.40 %; the margin is 0.8 dB. The pump's on-time noise now
+  counts for a quarter of every cycle, 7.1 ps of the jitter estimate at tt (4.1 before).
+
+### crossings
+Each block's shortest bench ran once on the bleed's tree at ss, -40 C (1.14 V) and at ff, 125 C,
+1.14 V (`signoff sim BENCH --corner ss_hot --at temp=-40`, `--corner ff_cold --at temp=125
+--at vdd=1.14`):
+
+| bench | ss, -40 C | ff, 125 C, 1.14 V | row |
+|---|---|---|---|
+| bias | start-up 0.64 us, Icp R1 0.999 | 0.35 us, 1.005 | met |
+| pfd | reset delay 250 ps | 183 ps | met |
+| cp_window | 10.7 / 13.9 mV | 13.6 / 17.6 mV | met |
+| cp_charge | memory 2.67 % | 3.23 % | met |
+| cp | UP/DN 3.16 % | 3.55 % | misses 3 % |
+| v2i_ac | lag 6.53 deg, peaking 0.00 dB | 8.38 deg, 0.00 dB | lag misses, as at the corners |
+| en_low | 0.077 uA | 10.0 uA | the row is stated at tt; junction leakage at 125 C |
+| vco | cover 212.6..1281 MHz (the last round's tree) | cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 | ss: cover under 1333 (L16); ff: rail margin under 1.15 |
+
+- The vco bench stopped at ff, 125 C, 1.14 V: its divider chirp started at the highest f(VH) and
+  the divider divided no whole cycle from there. Fix: the chirp starts at half of it, over 28
+  division cycles (about 4 % of f(VH) a cycle, as before); at tt the divider's top moved from
+  2458 to 2447 MHz and the rail margin from 1.336 to 1.332.
+- At that crossing the divider's top is 2430 MHz against band 15's 2214 MHz at VCTRL = vdd, a
+  margin of 1.097. The pump's match misses at both crossings (the replica's error at the ends of
+  the range grows with the temperature spread). Both are listed (signoff/pending, crossings);
+  outbuf, divider and the passives against transistors were not run.
 
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the

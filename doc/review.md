@@ -32,9 +32,9 @@ corner on the tree of this round; the others name their runs.
 |---|---|---|---|---|
 | L1 | the loop can latch above VH + 0.15 V (v2i copy leaves saturation) | ITUNE bounded: 0.14 R1 degeneration caps the servo node near 0.85 VDD and a cascode holds the copy at the master's Vsd (spice/v2i.sp); the vco bench measures the divider's top on transistors (a rising chirp through MMD and retime) against f(VCTRL = vdd) of every band calibration may select; the model relocks from VH + 0.1 V | `vco` bench: div_top_margin 1.336 / 1.177 / 1.446 (row vco_rail_margin, >= 1.15), band 15's f(vdd)/f(VH) 1.05..1.06; `v2i_ac`: ITUNE(vdd)/ITUNE(VH) 1.12..1.14; `blocks`: relock from VH + 0.1 V settled within 100 ppm in 3.17 / 3.31 / 2.71 us | shown |
 | L2 | phase margin with the pump and v2i loading the filter | the blocks bench reads R and C of spice/lf.sp as instantiated and C2, C3 from an AC probe of the filter with the pump, bias and v2i attached (pump 180..232 fF at VCP, v2i 10..16 fF at VCTRL); R3 and C3 resized to 50 k and 75 fF | `blocks`: pm_min_deg 60.2 / 56.9 / 60.5 at tt / ss_hot / ff_cold (53.2 at ss_hot before the resize) | shown |
-| L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns, correction limited to +-25 % (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 4.89 / 3.75 / 5.16 % in CI with the resized filter (4.75 / 3.69 / 4.97 % before it; 55 % before the repair at ss_hot); its curve feeds frac_spur in the blocks bench | built; ff_cold misses by 0.16 % and the repair costs UP/DN match (signoff/pending) |
-| L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040; step 7 -> 8 at VM 1.070..1.079 | built; the row misses at the top bands (signoff/pending) |
-| L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node; ref_spur uses the v2i's measured transfer at 100 MHz | `v2i_ac`: peaking 0.00 / 0.00 / 0.59 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 5.4 / 9.7 / 3.4 deg (row v2i_lag, <= 2); `blocks`: ref_spur -87.0 / -94.0 / -82.7 dBc | peaking shown; lag open (signoff/pending) |
+| L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns, correction limited to +-25 %; a bleed of 0.25 Icp from VCP, so every cycle's charge comes from the UP units alone; the replica amplifier strengthened for the UP/DN match (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 3.35 / 1.40 / 4.40 % (signoff sim cp_charge; 4.89 / 3.75 / 5.16 % in the last CI before the bleed); `cp` (row cp_updn_match): 0.44 / 1.34 / 0.37 %, ten samples at tt 0.39..2.55 %; the curve feeds frac_spur in the blocks bench and the settling run's model | shown |
+| L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it; attempt 2 on branch ring-bands (the ring's reference diode chosen per quarter by BAND3..2, 2- and 4-unit legs for BAND1..0), not in the product | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040 in the product, 1.081 / 1.073 / 1.083 on ring-bands (its ring jitter share 20.4 -> 23.6 ps at tt) | built; the row misses in the product (signoff/pending) |
+| L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node; ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff | `v2i_ac`: peaking 0.00 / 0.00 / 0.59 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 5.4 / 9.7 / 3.4 deg (row v2i_lag, <= 2); loop gain at 2.5 MHz 14.8 dB at ss_hot VH against 29 dB needed; feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -39.5 / -46.8 / -35.8 dBc with the bleed | peaking shown; lag open after two attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
 | L7 | drift at fixed VCTRL 16 % | not built | vco drift row | open (the ring's part before it is drawn) |
 | L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
@@ -45,7 +45,7 @@ corner on the tree of this round; the others name their runs.
 | L13 | modulator measurement tests are loose | a known 1 %, 2x and 0.5x variance error, a notched spectrum, NaN and inf fail (benches/mash.py refuses a non-finite sequence) | tests/test_mash.py | shown |
 | L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's charge per phase error (0.73..0.82 of DC); the trim takes 0.833 uA a code | `blocks`: bw 1.66..1.95 / 1.74..2.10 / 1.63..1.89 MHz over 206 / 266 / 180 channels | shown |
 | L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree; the circuit fault that moves a model row is tests/faults/lf_r1_length_slip.patch (R1 typed 32.6 um for 42.6 um in spice/lf.sp) | README; `blocks` on the patched copy: bw_min_mhz 1.340 / 1.386 / 1.341 MHz at tt / ss_hot / ff_cold against >= 1.5, the other loop rows still met | shown |
-| L16 | oscillator margin at the crossings | the vco bench rerun at two crossings on this round's tree | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14`: cover 212.6..1281 MHz (under 1333), overlap 16.7 %, rail margin 1.37; `--corner ff_cold --at temp=125 --at vdd=1.14`: the bench stops, the divider dividing no whole cycle from its chirp's start | open (signoff/pending, crossings) |
+| L16 | oscillator margin at the crossings | the vco bench at two crossings; its divider chirp now starts at half the highest f(VH), so it runs at ff, 125 C, 1.14 V | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` (the last round's tree): cover 212.6..1281 MHz (under 1333), overlap 16.7 %, rail margin 1.37; `--corner ff_cold --at temp=125 --at vdd=1.14` (this tree): cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 (under 1.15) | open (signoff/pending, crossings) |
 | P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
