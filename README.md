@@ -45,10 +45,10 @@ its table in build/signoff/poise/spec/table.md); a "sim" row names the bench, wh
 | jitter_frac * | worst fractional channel (705 MHz), ps rms | <= 25 | 31.1 | | | sim blocks (estimate from simulated sensitivities and .noise: ring 21.9, v2i 12.2, MASH 16.8, pump 7.1, R 2.8 ps; doc/plots/phase_noise_tt.png is benches/noise.py --corner tt before the bleed, 29.8 ps) |
 | frac_spur | worst of 16 words, dBc | <= -35 | -39.7 | -41.9 | -35.8 | sim blocks (edge model with the pump's measured charge curve, the bleed in it) |
 | ref_spur | integer channel 10.0, dBc | <= -35 | -39.5 | -46.8 | -35.8 | sim blocks (transistor detector, pump with its bleed, filter; the v2i's transfer at 100 MHz) |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.46 | | | sim power (the whole transistor loop started in lock, the last 0.1 us averaged, 1001.1 MHz), on the pump before its match repair, which adds about 16 uW at idle |
-| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 6.23 | 2.81 | 6.23 | sim loop (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19; 37.9 / 36.2 / 40.2 minutes a corner under load) |
-| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 12.7 / 4.8 | 15.4 / 5.1 | 12.2 / 4.8 | sim loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | sim loop_tr (benches/loop_tr.py, every block in transistors; VCTRL +30.5 / +9.3, +36.8 / +9.9, +31.4 / +12.3 mV with REF early / late, on the pump before its match repair) |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 1.48 | | | signoff (the whole transistor loop started in lock, the last 0.1 us averaged, 1001.1 MHz) |
+| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 6.23 | 2.81 | 6.23 | sim loop and signoff (settling run; band 5 / 7 / 3, ICP 19 / 22 / 19; 48.3 / 46.8 / 36.0 minutes a corner in CI) |
+| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 12.7 / 4.8 | 15.4 / 5.1 | 12.2 / 4.8 | sim loop and signoff |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | 0 / 20 / 0 | signoff (benches/loop_tr.py, every block in transistors; VCTRL +30.7 / +9.2, +36.9 / +9.7, +31.5 / +12.2 mV with REF early / late: both rise, since REF 1 ns late still leads CLK_DIV by about 1.6 ns with the bleed, and the row judges the pair against each other) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | sim mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | sim mash |
 | logic_tests | failures of 43 cocotb tests | 0 | 0 | | | signoff (rtl bench) |
@@ -73,8 +73,8 @@ Blocks against the architecture's budgets (project rows in signoff/poise.toml):
 | v2i | peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.59 | sim v2i_ac |
 | v2i * | lag at 2.5 MHz, deg | <= 2 | 5.40 | 9.66 | 3.43 | sim v2i_ac |
 | vco * | least band step f(b+1)/f(b) | >= 1.05 | 1.038 | 1.034 | 1.040 | sim vco |
-| vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.336 | 1.177 | 1.446 | sim vco |
-| analog top | supply current with EN low, uA | <= 1 (tt) | 0.201 | | | signoff (benches/en_low.sp; 1.21 at ss_hot and 0.130 at ff_cold by sim en_low, printed) |
+| vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.332 | 1.174 | 1.450 | sim vco (the chirp from half the highest f(VH)) |
+| analog top | supply current with EN low, uA | <= 1 (tt) | 0.215 | | | signoff (benches/en_low.sp; with the bleed's round; 1.21 at ss_hot and 0.130 at ff_cold by sim en_low on the last round's tree, printed) |
 
 ## Use
 
@@ -90,13 +90,12 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
 
 `make test` is what CI runs (.ci/run); pytest runs beside signoff, and the run ends with the test
 count, signoff's verdict line and the number of pending entries. The run of this round on a clean
-clone with an empty HOME took 4369 s on 8 cores: pytest 315 passed (166 s beside signoff),
-signoff's rows 3209 s with verdict OPEN (38 of 49 items passed, every failing item on the pending
-list), then the six planted faults in 1115 s, each caught (verdict PASS for faults). That is over
-issue 6's 60 minutes (signoff/pending, ci_time). The settling run sets it: 39..47 minutes a corner
-under the load of the other benches, and its third corner starts only when a first bench ends (13
-to 17 minutes in). The vco, blocks and divider benches run their ngspice runs side by side on
-POISE_JOBS workers (default 4), which took the planted-fault stage from 2653 s to 1115 s.
+clone with an empty HOME took 4429 s on 8 cores: pytest 357 passed beside signoff, signoff's rows
+3186 s with verdict OPEN (42 of 49 items passed, every failing item on the pending list), then the
+six planted faults in 1191 s, each caught (verdict PASS for faults). That is over issue 6's 60
+minutes (signoff/pending, ci_time). The settling run sets it: 36..48 minutes a corner under the
+load of the other benches, and its third corner starts only when a first bench ends. The vco,
+blocks and divider benches run their ngspice runs side by side on POISE_JOBS workers (default 4).
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp, cp_window, cp_charge,

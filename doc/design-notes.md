@@ -482,6 +482,12 @@ Each block's shortest bench ran once on the bleed's tree at ss, -40 C (1.14 V) a
   hints from band 0 with the coarse run as the fallback are the next saving. The blocks bench has
   its own process pool with stage priorities (benches/blocks.py, Runs) beside spicelib.pool_map;
   the two could become one.
+- This round's CI (4429 s): the settling run took 48.3 / 46.8 / 36.0 minutes at tt / ss_hot /
+  ff_cold with the 150 ps step, against 39..47 before it; the bleed's run has fewer points
+  (69..76 k against 83.6 k) but the measured charge curve now runs beside it, and the host was
+  loaded as before. tools/settle_cost.py repeats the settling run's set-up and still places REF
+  without the bleed's lock point, so its pieces start about 2.6 ns off lock; it needs the bench's
+  own set-up before it is used again.
 - The settling run misses its 25-minute budget (39..47 minutes a corner in CI). Measured on
   250 ns pieces of its deck at tt and ff_cold: every Newton iteration evaluates all 446 devices
   (the pump alone 214) at about 5 ms, 88..89 % of the CPU, and the run takes 69..72 k iterations
