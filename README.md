@@ -54,7 +54,7 @@ its table in build/signoff/poise/spec/table.md); a "sim" row names the bench, wh
 | logic_tests | failures of 43 cocotb tests | 0 | 0 | | | signoff (rtl bench) |
 | flow_* * | | | not built | | | signoff/pending |
 | stretch: jitter_int, frac_spur_stretch | ps, dBc | <= 8, <= -40 | 26.0, -39.7 | -41.9 | -35.8 | sim blocks |
-| lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | not run on this tree | not run | not run | the last run, before this round's repairs, from VM with uic: 2575 ppm with a slip inside the window (doc/plots/lock_tt.png, doc/design-notes.md) |
+| lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | 1.20 | not run | not run | benches/loop_tr.py --bench lock-full --corner tt by hand on commit 54d2743 (the bleed, before the pump's match repair): every block in transistors from an operating point, REF 1 ns early, band 5, ICP 19, 820.001 MHz, 3.56 us in 217 k points, about 4 hours on one core; the run before it (from VM with uic, before the first review's repairs) read 2575 ppm with a slip (doc/plots/lock_tt.png) |
 
 Blocks against the architecture's budgets (project rows in signoff/poise.toml):
 

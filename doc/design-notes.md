@@ -118,6 +118,11 @@ Failures met on the way:
   and VCTRL one period before the first REF edge, with its first edge put on the run's. On the
   tt run's record that gave about 9 %.
 
+- The settled lock with every block in transistors (`make lock-full`, tt, by hand on the bleed's
+  circuit before the pump's match repair): 1.20 ppm over the last 2 us at 820.001 MHz, from an
+  operating point with REF 1 ns early, 3.56 us in 217 k points at 66 ms a point; the co-simulation's
+  reversals stayed under 7.4 ps (618 of them).
+
 ## Failures
 
 - Loop deck, first run: VCTRL started at 0 V although `.ic` set VCP and VCTRL. Cause: each
