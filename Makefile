@@ -1,6 +1,7 @@
 # POISE-TILE: fractional-N clock generator IP on IHP SG13G2.
 #   make         the main job at the typical corner: the settling run (lock, word step, model
-#                agreement) with its plot, the ten-cycle transistor runs and power
+#                agreement) with its plot, the ten-cycle transistor runs and power, all into build/
+#   make plots   redraws the committed plots in doc/plots/ (settling run, phase noise, tuning curves)
 #   make lock-full  the settled lock with every block in transistors, one corner (hours)
 #   make test    every test beside `signoff run signoff/poise.toml`, then the pending list
 # Needs on the machine: ngspice (45, with d_cosim and Icarus's ivlng), iverilog, the IHP kit under
@@ -12,7 +13,7 @@ CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv check-tools loop lock-full test pytest signoff pending clean
+.PHONY: all venv check-tools loop plots lock-full test pytest signoff pending clean
 
 all: loop
 
@@ -34,7 +35,7 @@ MAIN := build/main/$(CORNER)
 loop: venv check-tools
 	@mkdir -p $(MAIN)
 	@echo "== loop: settling run at $(CORNER), about 30 minutes"
-	$(PY) benches/loop.py --bench loop --corner $(CORNER) --plot doc/plots/settle_$(CORNER).png \
+	$(PY) benches/loop.py --bench loop --corner $(CORNER) --plot $(MAIN)/settle.png \
 	  | tee $(MAIN)/loop.txt; test $${PIPESTATUS[0]} -eq 0
 	@echo "== loop_tr: ten reference cycles on transistors, REF early and late, at $(CORNER), about 15 minutes"
 	$(PY) benches/loop_tr.py --bench loop_tr --corner $(CORNER) | tee $(MAIN)/loop_tr.txt; \
@@ -45,6 +46,13 @@ loop: venv check-tools
 	@for f in loop:lock_err_ppm loop:phase_step_err_pct loop:freq_step_err_pct loop_tr:cycles \
 	  loop_tr:count_errors loop_tr:sign_errors power:power_mw; do \
 	  printf '%-10s %-22s %s\n' $${f%%:*} $${f#*:} "$$(sed -n "s/^$${f#*:} = //p" $(MAIN)/$${f%%:*}.txt)"; done
+
+# The committed plots, each from its run at tt (about an hour of CPU in all).
+plots: venv check-tools
+	@mkdir -p build/plots
+	$(PY) benches/loop.py --bench loop --corner tt --plot doc/plots/settle_tt.png > build/plots/loop.txt
+	$(PY) benches/noise.py --corner tt --plot doc/plots/phase_noise_tt.png > build/plots/noise.txt
+	$(PY) benches/plot_vco.py > build/plots/vco.txt
 
 # The settled lock with every block in transistors, from an operating point, REF 1 ns early
 # (hours of CPU).

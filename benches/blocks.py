@@ -24,6 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 from model import control  # noqa: E402
 from model import linear  # noqa: E402
+from corner import (lf_devices, probe_devices, loaded_filter, v2i_fit, pump_charges,  # noqa: E402
+                    divider_delay, probe_pump)
 
 FREF = 100e6
 TREF = 1 / FREF
@@ -37,16 +39,6 @@ GUARD = 1.03               # the band plan's guard to VL and VH, for the walk ov
 SKIP, CYCLES, STEPS = 1, 6, 40   # the oscillator's points: cycles skipped, measured, steps a cycle
 # a band's six points in two decks of three: a deck's start-up (models, netlist) costs about one point
 BAND_DECKS = 2
-LF_PORTS = ("VCP", "VCTRL", "VSS")
-AC_POINTS = (0.25, 0.5, 0.75)   # VCTRL of the loaded filter's probe, fractions of vdd
-# Holds the loaded filter's DC level, its AC current taken out exactly. An inductor, since the
-# pump's bleed draws several uA from VCP, which a resistor would pull far below the point.
-L_BIAS = 1e3
-VCP_DC_TOL = 5e-3          # the loaded filter's VCP against its point, V
-Z_BAND = (1e5, 2e7)        # where the loaded filter is compared with the model's Z(s), Hz
-V2I_FIT = (1e5, 3e7)       # where the v2i's transfer is fitted, Hz
-V2I_LAG_AT = 2.5e6
-PHASES = [0.0] * 4 + [e * s for e in (0.25e-9, 0.5e-9, 1.0e-9) for s in (1, -1)]
 DELAY_WORD = 8.5
 HOP = 0.10
 PRE_CYCLES = 150           # reference cycles locked at the old word before the request
@@ -261,272 +253,6 @@ def settled_channel(vlist, curves, ended, word):
     below = b - 1 in curves or b == 0 or "down" in ended
     above = b + 1 in curves or b == 15 or "up" in ended
     return ch if below and above else None
-
-
-def lf_devices(text):
-    """The filter's devices as instantiated in its subcircuit: {role: [(model, params)]} for
-    R1, C1, C2, R3, C3, read from the ports they join (R1 runs from VCP to C1's node)."""
-    from loop import subckt_text
-    lines = subckt_text(text, "lf")
-    ports = [t.upper() for t in lines[0].split()[2:]]
-    if tuple(ports) != LF_PORTS:
-        raise SpiceError(f"lf's ports are {ports}, expected {list(LF_PORTS)}")
-    devs = []
-    for line in lines[1:-1]:
-        tok = line.split("$")[0].split(";")[0].split()
-        if not tok or tok[0][0] in "*.":
-            continue
-        model = next((k for k, t in enumerate(tok) if t.lower() in ("rppd", "cap_cmim")), None)
-        if model is None:
-            raise SpiceError(f"lf: device line not understood: {line.strip()}")
-        devs.append((tok[0], tok[1:model], tok[model].lower(), " ".join(tok[model + 1:])))
-    roles = {k: [] for k in ("R1", "C1", "C2", "R3", "C3")}
-    inner, shunt = None, {}
-    for name, nodes, model, params in devs:
-        ends = {n.upper() for n in nodes[:2]}
-        if model == "rppd" and ends == {"VCP", "VCTRL"}:
-            roles["R3"].append((model, params))
-        elif model == "rppd" and "VCP" in ends and not ends & {"VCTRL", "VSS"}:
-            other = (ends - {"VCP"}).pop()
-            if inner not in (None, other):
-                raise SpiceError(f"lf: two R1 nodes ({inner}, {other})")
-            inner = other
-            roles["R1"].append((model, params))
-        elif model == "cap_cmim" and ends == {"VCP", "VSS"}:
-            roles["C2"].append((model, params))
-        elif model == "cap_cmim" and ends == {"VCTRL", "VSS"}:
-            roles["C3"].append((model, params))
-        elif model == "cap_cmim" and "VSS" in ends and len(ends) == 2:
-            shunt.setdefault((ends - {"VSS"}).pop(), []).append((model, params))
-        else:
-            raise SpiceError(f"lf: {name} ({model} on {nodes}) has no place in the third-order filter")
-    for node, items in shunt.items():
-        if node != inner:
-            raise SpiceError(f"lf: a capacitor on {node}, which is not R1's node")
-        roles["C1"] += items
-    missing = [k for k, v in roles.items() if not v]
-    if missing:
-        raise SpiceError(f"lf: no {', '.join(missing)} found")
-    return roles
-
-
-def probe_devices(roles, rundir):
-    """R (DC) and C (AC, 1 MHz) of the filter's devices at the corner: {r1, c1, c2, r3, c3}."""
-    body, names = ["lf devices"], []
-    for role, items in roles.items():
-        for k, (model, params) in enumerate(items):
-            tag = f"{role.lower()}_{k}"
-            names.append((role, tag))
-            if model == "rppd":
-                body += [f"vp_{tag} p_{tag} 0 1", f"xd_{tag} p_{tag} 0 0 rppd {params}"]
-            else:
-                body += [f"vp_{tag} p_{tag} 0 dc 0 ac 1", f"xd_{tag} p_{tag} 0 cap_cmim {params}"]
-    ctl = [".control", "op"]
-    ctl += [f"let g_{t} = -vp_{t}#branch" for r, t in names if r[0] == "R"]
-    ctl += [f"print g_{t}" for r, t in names if r[0] == "R"]
-    ctl += ["ac lin 1 1e6 1e6"]
-    ctl += [f"let c_{t} = -imag(vp_{t}#branch)/(2*pi*1e6)" for r, t in names if r[0] == "C"]
-    ctl += [f"print c_{t}" for r, t in names if r[0] == "C"]
-    ctl += [".endc", ".end"]
-    text = "lf devices\n" + spicelib.header() + "\n".join(body[1:] + ctl) + "\n"
-    figs, _ = spicelib.run(text, Path(rundir), "lf_devices")
-    out = {}
-    for role in roles:
-        vals = [figs.get(("g_" if role[0] == "R" else "c_") + t) for r, t in names if r == role]
-        if any(x is None or not np.isfinite(x) or x <= 0 for x in vals):
-            raise SpiceError(f"lf devices: {role} probe gave {vals}")
-        # parallel devices: conductances and capacitances add
-        out[role.lower()] = 1 / sum(vals) if role[0] == "R" else sum(vals)
-    return out
-
-
-def bits_lines(prefix, value, n, vdd):
-    return [f"v{prefix}{k} {prefix}{k} 0 {vdd if (value >> k) & 1 else 0:g}" for k in range(n - 1, -1, -1)]
-
-
-def loaded_deck(vdd, code, band, ring_lines):
-    """Three circuits beside each other, each with its own bias block: (A) the pump alone with
-    VCP held by an AC source, (B) the v2i with the ring's tuning input, VCTRL held by an AC
-    source, (C) the filter with both attached, fed an AC current at VCP."""
-    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
-    bnd = " ".join(f"BAND{k}" for k in range(3, -1, -1))
-    v0 = 0.5 * vdd
-    L = ["lf loaded", f".include {ROOT}/benches/drivers.sp", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
-         "vlo DLO 0 0", "vhi DHI 0 {vdd}",
-         "vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}"]
-    L += bits_lines("ICP", code, 6, vdd) + bits_lines("BAND", band, 4, vdd)
-    L += ring_lines
-    for c in ("a", "c"):
-        L += [f"xb{c} VDD 0 EN {c}_ibv {c}_ibu {c}_ibr {c}_iref {c}_vl {c}_vm {c}_vh bias",
-              f"xdu{c} VDD 0 DLO {c}_up clock_driver", f"xdub{c} VDD 0 DHI {c}_upb clock_driver",
-              f"xdd{c} VDD 0 DLO {c}_dn clock_driver", f"xddb{c} VDD 0 DHI {c}_dnb clock_driver",
-              f"xcp{c} VDD 0 {c}_up {c}_upb {c}_dn {c}_dnb {c}_iref {c}_ibu {icp} FORCE FSEL1 FSEL0 "
-              f"{c}_vl {c}_vm {c}_vh VCP{c.upper()} {c}_vhi {c}_vlo cp"]
-    L += [f"vpa VCPA 0 dc {v0:g} ac 1"]
-    for c in ("b", "c"):
-        if c == "b":
-            L.append(f"xb{c} VDD 0 EN {c}_ibv {c}_ibu {c}_ibr {c}_iref {c}_vl {c}_vm {c}_vh bias")
-        L += [f"xv2i{c} VDD 0 EN VCTRL{c.upper()} {c}_ibv {bnd} {c}_itune v2i",
-              f"vs{c} {c}_itune {c}_itr 0",
-              f"xri{c} VDD 0 {c}_itr {c}_ibr ring_input"]
-    L += [f"vpb VCTRLB 0 dc {v0:g} ac 1",
-          "xlfc VCPC VCTRLC 0 lf",
-          "iin 0 VCPC dc 0 ac 1",
-          f"ldc VCPC VOPC {L_BIAS:g}",
-          f"vop VOPC 0 {v0:g}"]
-    from loop import BIAS_NODESET
-    # every bias block gets the loop bench's starting point: without it the operating point at
-    # ff_cold, VM fails in gmin and source stepping (a singular matrix at the pump's buffer)
-    L += [BIAS_NODESET.replace("xbias", f"xb{c}") for c in "abc"]
-    # at ff_cold the first operating point met a singular matrix in circuit A's buffer (UZ) and
-    # came through gmin stepping; 1 Tohm on every node moves the responses by under 0.05 %
-    L += [".option rshunt=1e12", ".control"]
-    for k, p in enumerate(AC_POINTS):
-        x = p * vdd
-        L += [f"alter vpa dc = {x:.6g}", f"alter vpb dc = {x:.6g}", f"alter vop dc = {x:.6g}", "op",
-              f"let vcp_dc{k} = v(vcpc)", f"print vcp_dc{k}", "destroy all",
-              "ac dec 20 1e5 2e8",
-              f"wrdata ac{k}.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch", "destroy all"]
-    L += [".endc", ".end"]
-    return "\n".join(L) + "\n"
-
-
-def read_wrdata(path, n):
-    """ngspice's wrdata of n complex vectors: (frequency, [n complex arrays])."""
-    a = np.loadtxt(path, ndmin=2)
-    if a.shape[1] != 3 * n or not np.all(np.isfinite(a)):
-        raise SpiceError(f"{path}: {a.shape[1]} columns where {3 * n} were expected, or a NaN")
-    return a[:, 0], [a[:, 3 * k + 1] + 1j * a[:, 3 * k + 2] for k in range(n)]
-
-
-def neighbour_caps(f, y, band=(1e6, 2e7)):
-    """Capacitance (F) and conductance (S) of an admittance's mean over a band of frequencies."""
-    sel = (f >= band[0]) & (f <= band[1])
-    if sel.sum() < 3:
-        raise ValueError("fewer than three frequencies inside the band")
-    w = 2 * np.pi * f[sel]
-    return float(np.mean(y[sel].imag / w)), float(np.mean(y[sel].real))
-
-
-def loaded_caps(f, z_vcp, z_vctrl, dev, band=(1e6, 2e7)):
-    """C2 and C3 of the loaded filter from its measured node voltages per ampere into VCP: at
-    VCTRL all of R3's current charges C3 and the v2i; at VCP the current left after R1 + C1 and
-    R3 charges C2 and the pump. R1, C1 and R3 are the probed devices'. Returns the model's
-    LoopFilter and its worst |Z_model / Z_measured - 1| at VCTRL over Z_BAND, in %."""
-    f = np.asarray(f, float)
-    z_vcp, z_vctrl = np.asarray(z_vcp, complex), np.asarray(z_vctrl, complex)
-    if f.size != z_vcp.size or f.size != z_vctrl.size or not (
-            np.all(np.isfinite(f)) and np.all(np.isfinite(z_vcp)) and np.all(np.isfinite(z_vctrl))):
-        raise ValueError("the loaded filter's record is ragged or not finite")
-    s = 2j * np.pi * f
-    i_r3 = (z_vcp - z_vctrl) / dev["r3"]
-    y3 = i_r3 / z_vctrl
-    y1 = 1 / (dev["r1"] + 1 / (s * dev["c1"]))
-    y2 = (1 - z_vcp * y1 - i_r3) / z_vcp
-    c2, _ = neighbour_caps(f, y2, band)
-    c3, _ = neighbour_caps(f, y3, band)
-    if not (c2 > 0 and c3 > 0):
-        raise ValueError(f"the loaded filter gives C2 = {c2:.3g} F, C3 = {c3:.3g} F")
-    flt = linear.LoopFilter(dev["r1"], dev["c1"], c2, dev["r3"], c3)
-    sel = (f >= Z_BAND[0]) & (f <= Z_BAND[1])
-    return flt, 100 * float(np.max(np.abs(flt.z(s[sel]) / z_vctrl[sel] - 1)))
-
-
-def loaded_filter(vdd, code, band, dev, rundir):
-    """The filter with its neighbours at VL, VM and VH: the pump's and the v2i's capacitance
-    alone, the model's filter read from the loaded filter's measured impedances, and the v2i's
-    transfer ITUNE / VCTRL."""
-    import loop
-    ring_lines = loop.ring_input(spicelib.cells())
-    body = loaded_deck(vdd, code, band, ring_lines)
-    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
-        "\n".join(body.splitlines()[1:]) + "\n"
-    figs, _ = spicelib.run(text, Path(rundir), "lf_loaded")
-    for k, p in enumerate(AC_POINTS):
-        vcp_dc = figs.get(f"vcp_dc{k}", math.nan)
-        if not abs(vcp_dc - p * vdd) <= VCP_DC_TOL:
-            raise SpiceError(f"the loaded filter's VCP sits at {vcp_dc:.4g} V, not at {p * vdd:.4g} V")
-    out = {k: [] for k in ("vctrl", "c_pump", "g_pump", "c_v2i", "filter", "z_err_pct", "v2i")}
-    for k, p in enumerate(AC_POINTS):
-        f, (ia, ib, vcp, vctrl, itune) = read_wrdata(Path(rundir) / f"ac{k}.txt", 5)
-        cp_, gp = neighbour_caps(f, -ia)
-        cv, _ = neighbour_caps(f, -ib)
-        i_net = 1 - vcp / (2j * np.pi * f * L_BIAS)
-        flt, err = loaded_caps(f, vcp / i_net, vctrl / i_net, dev)
-        out["vctrl"].append(p * vdd)
-        out["c_pump"].append(cp_)
-        out["g_pump"].append(gp)
-        out["c_v2i"].append(cv)
-        out["filter"].append(flt)
-        out["z_err_pct"].append(err)
-        out["v2i"].append((f, itune))
-    return out
-
-
-def v2i_fit(f, h, band=V2I_FIT):
-    """The v2i's transfer ITUNE / VCTRL normalised to its size at the lowest frequency, fitted by
-    (1 + c s) / (1 + a s + b s^2) over a band: ((zeros, poles) in rad/s, the measured lag at
-    2.5 MHz in deg, the peak over the whole sweep in dB, the fit's worst error in the band in %)."""
-    from scipy import optimize
-    f, h = np.asarray(f, float), np.asarray(h, complex)
-    if f.size < 5 or f.size != h.size or not (np.all(np.isfinite(f)) and np.all(np.isfinite(h))):
-        raise ValueError("the v2i's transfer needs five or more finite points")
-    if not h[0].real > 0:
-        raise ValueError("ITUNE does not rise with VCTRL: the oscillator's gain has the wrong sign")
-    h = h / abs(h[0])
-    lag = -float(np.degrees(np.interp(np.log(V2I_LAG_AT), np.log(f), np.unwrap(np.angle(h)))))
-    peak = float(20 * np.log10(np.max(np.abs(h))))
-    sel = (f >= band[0]) & (f <= band[1])
-    if sel.sum() < 5:
-        raise ValueError("fewer than five points in the v2i's fitting band")
-    s = 2j * np.pi * f[sel]
-    tau = 1 / (2 * np.pi * band[1])
-
-    def model(x):
-        a, b, c = x[0] * tau, x[1] * tau * tau, x[2] * tau
-        return (1 + c * s) / (1 + a * s + b * s * s)
-
-    def resid(x):
-        e = np.log(model(x) / h[sel])
-        return np.concatenate([e.real, e.imag])
-    fit = optimize.least_squares(resid, [1.0, 0.1, 0.5], bounds=([0, 0, -10], [100, 100, 100]))
-    a, b, c = fit.x[0] * tau, fit.x[1] * tau * tau, fit.x[2] * tau
-    poles = np.roots([b, a, 1.0]) if b > 0 else np.array([-1 / a])
-    if np.any(poles.real >= 0):
-        raise ValueError(f"the v2i's fit is unstable (poles {poles})")
-    zeros = np.array([-1 / c]) if abs(c) > 0 else np.array([])
-    err = 100 * float(np.max(np.abs(model(fit.x) / h[sel] - 1)))
-    return (zeros, poles), lag, peak, err
-
-
-def pump_charges(code, rundir):
-    """The pump's charge per phase error (A) and its charge at zero (C): the transistor pfd and
-    pump with the bias into the filter (benches/cp_charge.py's deck), REF and FB through the clock
-    drivers, a few phase errors after four cycles at zero."""
-    import cp_charge
-    phases = np.array(PHASES)
-    body, ref = cp_charge.deck(spicelib.vdd(), code, phases)
-    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
-        "\n".join(body.splitlines()[1:]) + "\n"
-    spicelib.run(text, Path(rundir) / "charge", "cp_charge")
-    w = spicelib.read_raw(Path(rundir) / "charge" / "charge.raw")
-    if "i(vq)" not in w:
-        raise SpiceError("the charge run saved no pump current (i(vq))")
-    q = cp_charge.cycle_charges(w["time"], w["i(vq)"], ref)
-    return {"kpd": charge_slope(phases[4:], q[4:]), "q0": float(np.mean(q[:4]))}
-
-
-def charge_slope(phase, q):
-    """Least-squares slope of charge against phase error (A): the pump's gain; it must be positive."""
-    phase, q = np.asarray(phase, float), np.asarray(q, float)
-    if phase.size < 3 or phase.size != q.size or not (np.all(np.isfinite(phase)) and np.all(np.isfinite(q))):
-        raise ValueError("the charge curve needs three or more finite points")
-    if np.ptp(phase) <= 0:
-        raise ValueError("the charge curve has one phase error only")
-    slope = float(np.polyfit(phase, q, 1)[0])
-    if not slope > 0:
-        raise ValueError(f"the pump's charge falls with phase error ({slope:.3g} A): UP and DN swapped")
-    return slope
 
 
 # ---------------------------------------------------------------- the model on the measured blocks
@@ -803,14 +529,13 @@ def bench_blocks(rundir, plot=None, jobs=None):
     whole table chooses another channel. The noise runs start
     once the bands are measured, since they need only the channel's band, VCTRL and code."""
     import cp_charge
-    import loop
     import noise
     rundir = Path(rundir)
     v = spicelib.vdd()
     jobs = spicelib.jobs() if jobs is None else jobs
     wall0 = time.time()
     with Runs(jobs) as runs, ThreadPoolExecutor(4) as branches:
-        delay_job = runs.submit("divider", loop.divider_delay, DELAY_WORD * FREF, int(DELAY_WORD),
+        delay_job = runs.submit("divider", divider_delay, DELAY_WORD * FREF, int(DELAY_WORD),
                                 rundir / "delay")
         dev_job = runs.submit("filter", lf_probe, rundir / "lf_devices")
         early, once = {}, threading.Lock()
@@ -847,7 +572,7 @@ def bench_blocks(rundir, plot=None, jobs=None):
             noise_job = branches.submit(noise.transistor_runs, rundir / "noise", b, vc, noise.FRAC_WORD, c,
                                         runs.stage("noise"))
 
-        probe_job = runs.submit("pump", loop.probe_pump, rundir / "pump", 0.5 * v, code)
+        probe_job = runs.submit("pump", probe_pump, rundir / "pump", 0.5 * v, code)
         charge_job = runs.submit("pump", pump_charges, code, rundir / "pump")
         dev = dev_job.result()
         loaded_job = runs.submit("filter", loaded_filter, v, code, band, dev, rundir / "lf_loaded")

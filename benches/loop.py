@@ -1,15 +1,4 @@
-"""POISE-TILE's loop bench: the closed loop in ngspice.
-
---bench loop is the settling run at the corner (bench_loop): detector, pump, filter, bias and
-v2i as transistors, the ring and divider behavioural and fitted at the corner, the modulator's RTL
-under ngspice's d_cosim (Icarus); then the word step and the edge model on the same sequence.
-Without --bench, one loop run with each of detector, pump, oscillator and divider 'ideal'
-(benches/ideal_blocks.sp, benches/loop_cosim.sv) or 'tr' (the spice/ cells). Figures are printed
-as 'name = number'.
-
-By hand:  .venv/bin/python benches/loop.py --bench loop --corner tt
-          .venv/bin/python benches/loop.py --corner tt --word 8.7 [--pfd tr ...]
-"""
+"""The loop bench: the settling run at a corner, the word step and the model's agreement."""
 import argparse
 import math
 import os
@@ -25,12 +14,11 @@ from cp_charge import LOCK  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 import numpy as np  # noqa: E402
+from corner import (LF_INNER, OSC_GAIN, BIAS_NODESET, bits, icp_code, probe_filter,  # noqa: E402
+                    probe_pump, band_for_word, choose_band, ring_input, fit_points, osc_table,
+                    divider_delay)
 
 FREF = 100e6
-R1 = 11.0e3          # the filter's R1 (spice/lf.sp), for the pump code
-FC_TARGET = 1.9e6    # the architecture's trim target
-# each cap_cmim of the filter holds its charge on an inner node behind its series resistance
-LF_INNER = ["nz", "xc1.1", "xc2.1", "xc3.1"]
 # The co-simulation's inputs may land up to this late after a rejected time step (the Icarus
 # shim's "time reversal"): far inside P's 1.75 ns set-up window, and small against a VCO period.
 REVERSAL_MAX = 20e-12
@@ -51,12 +39,6 @@ def split_word(word, fractional=True):
     return nint, max(frac, 1), 1
 
 
-def icp_code(word, kv_hz_per_v, fc=FC_TARGET, r1=R1):
-    """The pump code (1 uA units) for fc: Icp = 2 pi fc N / (R1 Kvco), within 20..50."""
-    icp = 2 * math.pi * fc * word / (r1 * kv_hz_per_v)
-    return min(63, max(1, int(round(icp / 1e-6))))
-
-
 def compile_cosim(rundir, wrapper):
     """Icarus build of the logic for d_cosim, in the run folder: the modulator's own wrapper
     (rtl/mash_cosim.sv) with the transistor divider, benches/loop_cosim.sv with the ideal one."""
@@ -67,10 +49,6 @@ def compile_cosim(rundir, wrapper):
     if p.returncode != 0:
         raise SpiceError("iverilog failed: " + p.stderr.strip())
     return vvp
-
-
-def bits(prefix, value, n):
-    return [(f"{prefix}{k}", (value >> k) & 1) for k in range(n - 1, -1, -1)]
 
 
 def deck(cfg, vvp):
@@ -212,78 +190,6 @@ def measure_lock(cfg, w, wall):
     return out
 
 
-def probe_filter(rundir):
-    """The filter's R1, C1, C2, R3, C3 at the corner, its devices as spice/lf.sp instantiates them
-    (benches/blocks.py reads and probes them)."""
-    import blocks
-    return blocks.probe_devices(blocks.lf_devices(spicelib.cells()), Path(rundir) / "lf_probe")
-
-
-def probe_pump(rundir, vcp, code=32, bleed=False):
-    """The transistor pump's UP and DN currents (A) at one code, VCP held at vcp, fed by the bias
-    block: a transient from power-up (no operating point), 3 us to settle, then 1 us with UP on
-    and 1 us with DN on; each current is the mean over the last half of its window against idle.
-    With bleed, the idle current drawn from VCP (the pump's bleed) follows as a third value."""
-    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
-    lines = ["cp probe", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
-             "xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias",
-             f"xcp VDD 0 UP UPB DN DNB IREF_CP IB_UGB {icp} FORCE FSEL1 FSEL0 VL VM VH VCP VHI VLO cp",
-             f"vcp VCP 0 {vcp:g}", "vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 0",
-             "vup UP 0 pwl(0 0 3u 0 3.01u {vdd} 4u {vdd} 4.01u 0)",
-             "vupb UPB 0 pwl(0 {vdd} 3u {vdd} 3.01u 0 4u 0 4.01u {vdd})",
-             "vdn DN 0 pwl(0 0 4u 0 4.01u {vdd} 5u {vdd} 5.01u 0)",
-             "vdnb DNB 0 pwl(0 {vdd} 4u {vdd} 4.01u 0 5u 0 5.01u {vdd})"]
-    lines += [f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("ICP", code, 6)]
-    lines += [".option method=trap", ".control", "tran 1n 5u 0 5n uic",
-              "meas tran i_idle avg i(vcp) from=2.5u to=3u",
-              "meas tran i_up avg i(vcp) from=3.5u to=4u",
-              "meas tran i_dn avg i(vcp) from=4.5u to=5u",
-              ".endc", ".end"]
-    body = "\n".join(lines) + "\n"
-    text = "cp probe\n" + spicelib.header() + spicelib.cells(body) + body.split("\n", 1)[1]
-    figs, _ = spicelib.run(text, Path(rundir) / "cp_probe", "cp_probe")
-    # ngspice's i(vcp) runs from the circuit into the source's + terminal: up while UP sources
-    up, dn = figs["i_up"] - figs["i_idle"], -(figs["i_dn"] - figs["i_idle"])
-    return (up, dn, -figs["i_idle"]) if bleed else (up, dn)
-
-
-def band_for_word(rundir, f_target):
-    """The band table at VL, VM and VH, measured only where the choice needs it: every band at
-    VM first, then VL and VH of the three bands nearest the target at VM (side by side on
-    spicelib.jobs() workers)."""
-    import vco
-    v = spicelib.vdd()
-    pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    bands = range(16)
-    mid = dict(zip(bands, spicelib.pool_map(
-        lambda b: vco.measure_band(b, [pts[1]], Path(rundir) / f"vm{b}")[0], bands)))
-    near = sorted(mid, key=lambda b: abs(math.log(f_target / (mid[b] * 1e6))))[:3]
-    rows = spicelib.pool_map(
-        lambda b: vco.measure_band(b, pts, Path(rundir) / f"band{b}",
-                                   hints=[mid[b] / 1.2, mid[b], mid[b] * 1.18]), near)
-    return dict(zip(near, rows)), pts
-
-
-def choose_band(table, pts, f_target):
-    """The band whose VL..VH holds the target with 3 % guard, nearest its VM; and VCTRL, local Kvco."""
-    import numpy as np
-    best = None
-    for b, f in table.items():
-        lo, mid, hi = (x * 1e6 for x in f)
-        if lo * 1.03 <= f_target <= hi / 1.03:
-            score = abs(math.log(f_target / mid))
-            if best is None or score < best[0]:
-                best = (score, b)
-    if best is None:
-        raise SpiceError(f"no band holds {f_target / 1e6:.1f} MHz with 3 % guard")
-    b = best[1]
-    f = np.array(table[b]) * 1e6
-    vc = float(np.interp(f_target, f, pts))
-    k = 0 if vc < pts[1] else 1
-    kv = (f[k + 1] - f[k]) / (pts[k + 1] - pts[k])
-    return b, vc, kv
-
-
 # ---------------------------------------------------------------- settling run (bench loop)
 # Detector, pump, filter, bias and v2i as transistors; the ring as its own tuning input (the
 # reference diode and floor mirror of spice/ring.sp) with a d_osc fitted to the transistor ring's
@@ -309,151 +215,6 @@ VNTOL = 10e-6
 # A rejected time step leaves the co-simulation up to one step ahead, so an input event (a VCO
 # edge into the behavioural divider) may land up to MAX_STEP late: one CLK_DIV edge moved by
 # that much, once. The run allows such reversals up to MAX_STEP and prints their count and size.
-OSC_GAIN = 1e4             # V/A: the d_osc reads the tuning current as a voltage
-# the bias block's operating point from its tt values: without them the DC solution can hit a
-# singular matrix in the ladder (doc/design-notes.md, bias)
-BIAS_NODESET = ".nodeset v(xbias.x)=0.6 v(xbias.vbn)=0.25 v(xbias.vbp)=0.71 v(xbias.g)=0.71 v(xbias.vpc)=0.62"
-RING_BIAS_NODES = {"VDD", "VSS", "ITUNE", "IB_RING", "VPF", "VBP"}
-DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
-
-
-def subckt_text(text, name):
-    """One subcircuit's lines (continuations joined) from a netlist."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    out, inside = [], False
-    for line in lines:
-        low = line.strip().lower()
-        if low.startswith(".subckt") and low.split()[1] == name:
-            inside = True
-        if inside:
-            out.append(line)
-            if low.startswith(".ends"):
-                return out
-    raise SpiceError(f"subcircuit {name} not found in the netlist")
-
-
-def ring_input(text):
-    """The ring's tuning input alone: its devices whose every node is a supply, ITUNE, IB_RING or
-    one of the ring's bias nodes (the reference diode, floor mirror, PMOS diode and decaps)."""
-    keep = []
-    for line in subckt_text(text, "ring")[1:-1]:
-        tok = line.split()
-        if not tok or tok[0][0].lower() not in "xmcr":
-            continue
-        model = next((k for k, t in enumerate(tok) if t.lower() in DEVICE_MODELS), None)
-        if model is None:
-            continue
-        nodes = {t.upper() for t in tok[1:model]}
-        if nodes <= RING_BIAS_NODES:
-            keep.append(line.split("$")[0].split(";")[0].rstrip())
-    if not any(l.split()[1:3] == ["ITUNE", "ITUNE"] for l in keep):
-        raise SpiceError("the ring's reference diode on ITUNE was not found")
-    return [".subckt ring_input VDD VSS ITUNE IB_RING"] + keep + [".ends ring_input"]
-
-
-def fit_points(band, vdd, table_row, rundir):
-    """The transistor oscillator (bias, v2i, ring) of one band at VCTRL from VL - 0.1 V to
-    VH + 0.1 V: frequency (Hz) and tuning current (A) at each point, 20 cycles after 2."""
-    vl, vh = 0.25 * vdd, 0.75 * vdd
-    vlist = [vl - 0.1] + list(np.linspace(vl, vh, 5)) + [vh + 0.1]
-    hint_v = [0.25 * vdd, 0.5 * vdd, 0.75 * vdd]
-    hints = np.exp(np.polyval(np.polyfit(hint_v, np.log(np.array(table_row) * 1e6), 1), vlist))
-    band_src = "\n".join(f"vb{k} B{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(4))
-    body = f"""osc fit
-vsup VDD 0 {{vdd}}
-ven EN 0 {{vdd}}
-xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias
-vc VCTRL 0 {vlist[0]:g}
-{band_src}
-xv2i VDD 0 EN VCTRL IB_V2I B3 B2 B1 B0 ITUNE v2i
-vsense ITUNE ITUNE_R 0
-xring VDD 0 EN ITUNE_R IB_RING B3 B2 B1 B0 VCO ring
-cl VCO 0 20f
-.ic v(xring.n1)=0
-{BIAS_NODESET}
-.option method=trap
-"""
-    ctl = []
-    for k, (vc, h) in enumerate(zip(vlist, hints)):
-        tmax = 1 / (50 * 1.15 * h)
-        ctl += [f"alter vc dc = {vc:.6g}",
-                f"tran {tmax:.4g} {25 / (0.85 * h):.4g} 0 {tmax:.4g}",
-                f"meas tran ta{k} when v(vco)={vdd / 2:g} rise=2",
-                f"meas tran tb{k} when v(vco)={vdd / 2:g} rise=22",
-                f"meas tran it{k} avg i(vsense) from=ta{k} to=tb{k}",
-                "destroy all"]
-    text = "osc fit\n" + spicelib.header() + spicelib.cells(body) + "\n" + body.split("\n", 1)[1] + \
-        ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-    figs, _ = spicelib.run(text, Path(rundir), "osc_fit")
-    f = np.array([20 / (figs[f"tb{k}"] - figs[f"ta{k}"]) for k in range(len(vlist))])
-    i = np.array([figs[f"it{k}"] for k in range(len(vlist))])
-    if np.any(np.diff(f) <= 0) or np.any(np.diff(i) <= 0):
-        raise SpiceError(f"band {band}: frequency or current not rising with VCTRL: {f}, {i}")
-    return np.array(vlist), f, i
-
-
-def osc_table(i, f):
-    """d_osc's control (V = OSC_GAIN x current) and frequency arrays: the measured points with
-    each end carried on by its last slope, so that a wander past the points stays defined."""
-    c = np.asarray(i) * OSC_GAIN
-    f = np.asarray(f)
-    lo = c[0] - 0.5 * (c[-1] - c[0])
-    hi = c[-1] + 0.5 * (c[-1] - c[0])
-    f_lo = max(f[0] + (lo - c[0]) * (f[1] - f[0]) / (c[1] - c[0]), 0.2 * f[0])
-    f_hi = f[-1] + (hi - c[-1]) * (f[-1] - f[-2]) / (c[-1] - c[-2])
-    return np.concatenate([[lo], c, [hi]]), np.concatenate([[f_lo], f, [f_hi]])
-
-
-def divider_delay(freq, nint, rundir):
-    """The transistor divider's delay (MMD with its P register, and retime) from the VCO edge
-    that starts a division cycle to CLK_DIV, at freq, P = nint held: one VCO period plus the
-    retime flop's clock-to-output (spice/mmd.sp). The VCO comes through a kit clock driver and
-    loads the MMD, retime and outbuf; CLK_DIV loads a pfd and 30 fF of wiring."""
-    period = 1 / freq
-    cycles = 6
-    pbits = "\n".join(f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("P", nint, 4))
-    body = f"""divider delay
-.include {ROOT}/benches/drivers.sp
-vsup VDD 0 {{vdd}}
-vck CKS 0 pulse(0 {{vdd}} 0.2n 40p 40p {period / 2 - 40e-12:.5g} {period:.5g})
-xdrv VDD 0 CKS VCO clock_driver
-xmmd VDD 0 VCO P3 P2 P1 P0 MMD_OUT mmd
-xrt VDD 0 VCO MMD_OUT CLK_DIV retime
-xob VDD 0 VCO VDD CLK_OUT outbuf
-cob CLK_OUT 0 200f
-xpfd VDD 0 0 CLK_DIV UP UPB DN DNB pfd
-cw CLK_DIV 0 30f
-{pbits}
-.option method=trap
-.control
-tran {period / 50:.4g} {(cycles + 1) * nint * period + 1e-9:.5g} 0 {period / 50:.4g}
-set filetype=binary
-write delay.raw v(vco) v(clk_div) v(xmmd.mod0)
-.endc
-.end
-"""
-    text = "divider delay\n" + spicelib.header() + spicelib.cells(body) + "\n" + body.split("\n", 1)[1]
-    spicelib.run(text, Path(rundir), "delay")
-    w = spicelib.read_raw(Path(rundir) / "delay.raw")
-    return cycle_start_delay(w["time"], w["v(vco)"], w["v(xmmd.mod0)"], w["v(clk_div)"],
-                             spicelib.vdd() / 2)
-
-
-def cycle_start_delay(t, vco, mod0, clk_div, level):
-    """Mean delay from each division cycle's first VCO edge (the last VCO rising edge before
-    MOD0 rises) to the CLK_DIV rising edge that follows, over the cycles after the first two."""
-    ev = spicelib.crossings(t, vco, level)
-    em = spicelib.crossings(t, mod0, level)
-    ed = spicelib.crossings(t, clk_div, level)
-    out = []
-    for m in em[2:]:
-        start = ev[ev < m]
-        after = ed[ed > m]
-        if start.size and after.size:
-            out.append(after[0] - start[-1])
-    if len(out) < 3:
-        raise SpiceError(f"divider delay: only {len(out)} division cycles seen")
-    return float(np.mean(out))
 
 
 def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
@@ -533,7 +294,8 @@ def run_settle(cfg, rundir, delay_ps, ring_lines, osc, ref_edges, save_probe=Fal
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
         "\n".join(body.splitlines()[1:]) + "\n"
     t0 = time.time()
-    _, log = spicelib.run(text, rundir, "settle", reversal_max=MAX_STEP)
+    _, log = spicelib.run(text, rundir, "settle", reversal_max=MAX_STEP,
+                          progress=(f"loop: {rundir.name} run", cfg["tstop"]))
     wall = time.time() - t0
     w = spicelib.read_raw(rundir / "settle.raw")
     rev = spicelib.reversals(log)
@@ -652,16 +414,13 @@ def model_agreement(rec, par):
     return out
 
 
-def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
-    """loop: the settling run at the corner (see the section's head), and the word step."""
+def settle_setup(rundir, word=SETTLE_WORD, word_step=True):
+    """The settling run's set-up at the corner: band, pump code, the ring's fit and input, and the
+    divider's delay (its latency does not depend on the band, so it runs beside the band search)."""
     v = spicelib.vdd()
     rundir = Path(rundir)
-    out = {}
-    t_wall = time.time()
-    nint, frac, en = split_word(word)
+    nint, frac, _ = split_word(word)
     target = word * FREF
-
-    # the divider's latency does not depend on the band: it runs beside the band search
     (table, pts), delay = spicelib.pool_map(lambda task: task(), [
         lambda: band_for_word(rundir / "bands", target),
         lambda: divider_delay(target, nint, rundir / "delay")])
@@ -669,26 +428,24 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
     vinit = float(np.interp(target, ffit, vfit))
     kv = float(np.interp(vinit, 0.5 * (vfit[1:] + vfit[:-1]), np.diff(ffit) / np.diff(vfit)))
-    osc = osc_table(ifit, ffit)
     word2 = word * (1 + WORD_STEP) if word_step else word
     nint2, frac2, _ = split_word(word2)
-    ring_lines = ring_input(spicelib.cells())
     cfg = dict(vdd=v, band=b, icp_code=icp_code(word, kv), nint=nint, frac=frac, nint2=nint2,
                frac2=frac2, vinit=vinit, t_step=1.0)
-    out.update(lock_band=b, lock_icp_code=cfg["icp_code"], vinit_v=vinit, kvco_mhz_per_v=kv / 1e6,
-               divider_delay_ps=delay * 1e12)
+    return dict(cfg=cfg, osc=osc_table(ifit, ffit), ring_lines=ring_input(spicelib.cells()),
+                delay=delay, vfit=vfit, ffit=ffit, kv=kv, word=word, word2=word2)
 
-    # the pump's charge curve for the model, beside the placement and settling runs
-    import cp_charge
-    from concurrent.futures import ThreadPoolExecutor
-    side = ThreadPoolExecutor(max_workers=1)
-    curve_job = side.submit(cp_charge.charge_curve, rundir / "charge", code=cfg["icp_code"],
-                            phases=cp_charge.model_phases())
 
-    # placement: where CLK_DIV's first edge falls, and the driver chain behind the cosim's delay
+def place_ref(st, rundir, n_ref, lead=REF_LEAD):
+    """A short run to the first CLK_DIV edge after the release, which places REF: its edges lead
+    the pre-roll's P = 15 cycles by the bleed's lock point, so that UP returns the bleed's charge,
+    then run every 10 ns from `lead` further ahead (a clean phase step). Returns the REF edges,
+    the loop's start, the driver chain behind the co-simulation's delay and that delay."""
+    cfg, osc, delay, v = dict(st["cfg"]), st["osc"], st["delay"], st["cfg"]["vdd"]
     d0 = delay - 40e-12
     cfg["tstop"] = T_RELEASE + 2 * delay + 2e-9
-    w, _, _ = run_settle(cfg, rundir / "place", d0 * 1e12, ring_lines, osc, [], save_probe=True)
+    w, _, _ = run_settle(cfg, Path(rundir) / "place", d0 * 1e12, st["ring_lines"], osc, [],
+                         save_probe=True)
     t = w["time"]
     e1 = spicelib.crossings(t, w["v(clk_div)"], v / 2)
     ev = spicelib.crossings(t, w["v(vco_probe)"], v / 2)
@@ -699,17 +456,43 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
     d_cosim = delay - chain
     f_op = float(np.interp(w["v(osc_ctl)"][0], osc[0], osc[1]))
     t1 = e1[0] + (d_cosim - d0)
-    # REF leads the pre-roll's P = 15 cycles by the bleed's lock point, so that UP returns the
-    # bleed's charge, then runs every 10 ns from REF_LEAD further ahead: a clean 1 ns phase step
     edges = [t1 + 15 * k / f_op for k in range(PREROLL + 1)]
     t_loop = edges[-1]
-    n_ref = int((T_SETTLE + T_WINDOW + (T_AFTER_STEP if word_step else 0)) * FREF) + 2
     ref = [e - LOCK - (chain - 15e-12) for e in edges[:-1]] + \
-          [t_loop - LOCK - REF_LEAD - (chain - 15e-12) + k / FREF for k in range(n_ref)]
+          [t_loop - LOCK - lead - (chain - 15e-12) + k / FREF for k in range(n_ref)]
+    return dict(ref=ref, t_loop=t_loop, chain=chain, d_cosim=d_cosim, f_op=f_op)
+
+
+def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
+    """loop: the settling run at the corner (see the section's head), and the word step."""
+    rundir = Path(rundir)
+    out = {}
+    t_wall = time.time()
+    target = word * FREF
+    st = settle_setup(rundir, word, word_step)
+    cfg, osc, ring_lines, delay = st["cfg"], st["osc"], st["ring_lines"], st["delay"]
+    v, b, kv, vinit, word2 = cfg["vdd"], cfg["band"], st["kv"], cfg["vinit"], st["word2"]
+    vfit, ffit = st["vfit"], st["ffit"]
+    out.update(lock_band=b, lock_icp_code=cfg["icp_code"], vinit_v=vinit, kvco_mhz_per_v=kv / 1e6,
+               divider_delay_ps=delay * 1e12)
+    spicelib.say(f"loop: set-up done: band {b}, ICP {cfg['icp_code']}, VCTRL {vinit:.4f} V, "
+                 f"Kvco {kv / 1e6:.0f} MHz/V, divider delay {delay * 1e12:.0f} ps")
+
+    # the pump's charge curve for the model, beside the placement and settling runs
+    import cp_charge
+    from concurrent.futures import ThreadPoolExecutor
+    side = ThreadPoolExecutor(max_workers=1)
+    curve_job = side.submit(cp_charge.charge_curve, rundir / "charge", code=cfg["icp_code"],
+                            phases=cp_charge.model_phases())
+
+    n_ref = int((T_SETTLE + T_WINDOW + (T_AFTER_STEP if word_step else 0)) * FREF) + 2
+    pl = place_ref(st, rundir, n_ref)
+    ref, t_loop, chain, d_cosim = pl["ref"], pl["t_loop"], pl["chain"], pl["d_cosim"]
     w0, w1 = t_loop + T_SETTLE, t_loop + T_SETTLE + T_WINDOW
     cfg["t_step"] = w1 + 5e-9 if word_step else 1.0
     cfg["tstop"] = (cfg["t_step"] + T_AFTER_STEP) if word_step else w1 + 5e-9
-    out.update(divider_chain_ps=chain * 1e12, cosim_delay_ps=d_cosim * 1e12, f_op_mhz=f_op / 1e6)
+    out.update(divider_chain_ps=chain * 1e12, cosim_delay_ps=d_cosim * 1e12, f_op_mhz=pl["f_op"] / 1e6)
+    spicelib.say(f"loop: REF placed; the settling run goes to {cfg['tstop'] * 1e6:.2f} us")
 
     w, wall, rev = run_settle(cfg, rundir / "settle", d_cosim * 1e12, ring_lines, osc, ref)
     t = w["time"]
@@ -726,6 +509,8 @@ def bench_loop(rundir, plot=None, word=SETTLE_WORD, word_step=True):
         f2 = window_frequency(edges, moduli, cfg["tstop"] - 1e-6, cfg["tstop"])
         out["step_freq_mhz"] = f2 / 1e6
         out["step_err_ppm"] = (f2 / (word2 * FREF) - 1) * 1e6
+
+    spicelib.say(f"loop: settling run done: {out['lock_err_ppm']:.2f} ppm; the model follows")
 
     # the model on the same configuration and modulator sequence
     from model.linear import LoopFilter

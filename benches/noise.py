@@ -230,9 +230,9 @@ def ring_noise(rundir, band, vctrl, frozen):
 def tuning_noise(rundir, band, vctrl, dv=10e-3):
     """The v2i's output current noise into the ring's tuning input (bias, v2i and the ring's input
     devices), and its gain dITUNE/dVCTRL from two operating points: (f, S_itune A^2/Hz, g A/V)."""
-    import loop
+    import corner
     vdd = spicelib.vdd()
-    ring_lines = loop.ring_input(spicelib.cells())
+    ring_lines = corner.ring_input(spicelib.cells())
     L = ["noise tuning", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}", f"vc VCTRL 0 dc {vctrl:.6g} ac 1"]
     L += _band_lines(band, vdd)
     L += ["xb VDD 0 EN IBV IBU IBR IREF VL VM VH bias",
@@ -512,14 +512,14 @@ def draw(path, f, sources, title, total_ps):
 def measure_channel(rundir, word):
     """What the blocks bench measures for one channel: band, VCTRL and Kvco from the band table,
     the filter, the pump's unit current and mismatch, and the trimmed pump current."""
-    import loop
+    import corner
     v = spicelib.vdd()
-    table, pts = loop.band_for_word(Path(rundir) / "bands", word * FREF)
-    band, vctrl, kvco = loop.choose_band(table, pts, word * FREF)
-    flt = loop.probe_filter(rundir)
-    i_up, i_dn = loop.probe_pump(rundir, 0.5 * v)
+    table, pts = corner.band_for_word(Path(rundir) / "bands", word * FREF)
+    band, vctrl, kvco = corner.choose_band(table, pts, word * FREF)
+    flt = corner.probe_filter(rundir)
+    i_up, i_dn = corner.probe_pump(rundir, 0.5 * v)
     unit = 0.5 * (i_up + i_dn) / 32
-    code = loop.icp_code(word, kvco)
+    code = corner.icp_code(word, kvco)
     return dict(band=band, vctrl=vctrl, kvco=kvco, icp=code * unit, filt=flt, pump_unit=unit,
                 mismatch=(i_up - i_dn) / (0.5 * (i_up + i_dn)))
 

@@ -124,7 +124,7 @@ def edge_pwl(edges, vdd, high=HIGH):
 def pump_deck(vdd, code, band, vctrl, ref_edges, fb_edges, tstop, raw="pump.raw"):
     """Bias, detector, pump, filter and v2i (into the ring's tuning input) as transistors; REF and FB
     from pwl edges through kit-inverter drivers; a 0 V meter between the pump and the filter."""
-    from loop import BIAS_NODESET, LF_INNER, bits, ring_input
+    from corner import BIAS_NODESET, LF_INNER, bits, ring_input
     icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
     band_nodes = " ".join(f"BAND{k}" for k in range(3, -1, -1))
     L = ["ref spur pump run", f".include {ROOT}/benches/drivers.sp",
@@ -170,7 +170,7 @@ def v2i_transfer(rundir, band, vctrl, freqs=tuple(k * FREF for k in range(1, HAR
                  f_dc=1e3):
     """|ITUNE / VCTRL| at each of freqs over its value at f_dc: the v2i (with the bias block) into
     the whole ring's tuning input, from the operating point at vctrl (AC runs)."""
-    from loop import BIAS_NODESET, bits
+    from corner import BIAS_NODESET, bits
     band_nodes = " ".join(f"BAND{k}" for k in range(3, -1, -1))
     L = ["v2i transfer", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
          "xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias",
@@ -213,7 +213,7 @@ def band_table(rundir):
 def channel(rundir, word):
     """Band, VCTRL and Kvco of an integer channel: the band table from vco.measure_band (VM of every
     band, then VL..VH of the three nearest), the band that holds the target with 3 % guard."""
-    from loop import band_for_word, choose_band
+    from corner import band_for_word, choose_band
     table, pts = band_for_word(Path(rundir) / "bands", word * FREF)
     band, vctrl, kvco = choose_band(table, pts, word * FREF)
     return dict(band=band, vctrl=vctrl, kvco=kvco, table=table, pts=pts)
@@ -248,7 +248,7 @@ def ref_spur(rundir, word=WORD, band=None, vctrl=None, kvco=None, code=None, off
     units) to the trim formula; offset (FB's lateness, s) to the zero-charge search. The spur is
     the worst of the ripple's harmonics 1..HARMONICS, each through the v2i's transfer at its
     frequency: 20 log10(Kvco v_k |H(k fref) / H(0)| / (2 k fref))."""
-    from loop import icp_code
+    from corner import icp_code
     rundir = Path(rundir)
     vdd = spicelib.vdd()
     t_cpu = time.time()
@@ -333,7 +333,7 @@ def main(argv=None):
             raise ValueError(f"word {a.word}: the reference spur is read on an integer channel 7..10")
         rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ref_spur" / spicelib.corner_name())
         if a.frac:
-            from loop import choose_band
+            from corner import choose_band
             table, pts = band_table(rundir / "table")
             band, vctrl, kvco = choose_band(table, pts, a.word * FREF)
         else:
@@ -353,7 +353,7 @@ def main(argv=None):
 def frac_from_bench(rundir, ref, table, pts, bleed=None):
     """The model's fractional spur sweep on this corner's blocks: the filter probed, the band
     table, ICP by the trim formula, the interim charge curve at the reference channel's code."""
-    from loop import choose_band, icp_code, probe_filter
+    from corner import choose_band, icp_code, probe_filter
     from model import spur
     from model.linear import LoopFilter
     t0 = time.time()

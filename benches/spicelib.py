@@ -12,6 +12,7 @@ cells are the project's spice/ leaf files.
 import os
 import re
 import subprocess
+import time
 import sys
 import tomllib
 from pathlib import Path
@@ -128,9 +129,10 @@ def vdd():
     return float(v) if v else corner(corner_name())["vdd"]
 
 
-def spiceinit():
+def spiceinit(refvalue=False):
     osdi = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+    return ("set num_threads=1\nset ng_nomodcheck\n" + ("" if refvalue else "set norefvalue\n")
+            + "set numdgt=10\n"
             + "".join(f"osdi {osdi}/{m}.osdi\n" for m in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
             + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
@@ -151,7 +153,46 @@ def reversals(log):
     return [float(a) - float(b) for a, b in REVERSAL.findall(log)]
 
 
-def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None):
+PROGRESS_EVERY = 180       # s of wall time between a long run's progress lines
+_STARTED = time.time()
+
+
+def say(message):
+    """A progress line on stderr, with the minutes since the bench started (never a figure)."""
+    print(f"[{(time.time() - _STARTED) / 60:5.1f} min] {message}", file=sys.stderr, flush=True)
+REFVALUE = re.compile(r"Reference value\s*:\s*([-+.\deE]+)\s*")
+
+
+def _stream(cmd, rundir, env, label, tstop):
+    """ngspice with its simulated time printed to stderr now and then: it reports the time it
+    has reached on stdout ("Reference value"), which is kept out of the returned log."""
+    import threading
+    import time as clock
+    # bytes, decoded here: text mode would turn ngspice's carriage returns into newlines
+    p = subprocess.Popen(cmd, cwd=rundir, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    err = []
+    reader = threading.Thread(target=lambda: err.append(p.stderr.read().decode("latin-1")), daemon=True)
+    reader.start()
+    out, reached, last, rest = [], 0.0, clock.time(), ""
+    for chunk in iter(lambda: p.stdout.read1(4096).decode("latin-1"), ""):
+        # whole lines only, so that no report is cut in two
+        text = rest + chunk
+        cut = max(text.rfind("\r"), text.rfind("\n")) + 1
+        text, rest = text[:cut], text[cut:]
+        for m in REFVALUE.finditer(text):
+            reached = float(m.group(1))
+        out.append(REFVALUE.sub("", text))
+        if clock.time() - last >= PROGRESS_EVERY:
+            last = clock.time()
+            span = f" of {tstop * 1e6:.2f}" if tstop else ""
+            say(f"{label}: {reached * 1e6:.3f}{span} us simulated")
+    out.append(rest)
+    p.wait()
+    reader.join()
+    return p.returncode, "".join(out).replace("\r", "\n") + "".join(err)
+
+
+def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None, progress=None):
     """Write deck_text (complete) into rundir and run ngspice -b there.
 
     Returns (figures, log). Raises SpiceError if ngspice fails, prints an error, or
@@ -162,13 +203,16 @@ def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None):
     """
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(spiceinit())
+    (rundir / ".spiceinit").write_text(spiceinit(refvalue=progress is not None))
     deck = rundir / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
-                       capture_output=True, text=True, timeout=timeout)
-    log = p.stdout + p.stderr
+    if progress is None:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
+                           capture_output=True, text=True, timeout=timeout)
+        code, log = p.returncode, p.stdout + p.stderr
+    else:
+        code, log = _stream(["ngspice", "-b", deck.name], rundir, env, *progress)
     (rundir / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|could not find|"
@@ -177,8 +221,8 @@ def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None):
            and "no error" not in l.lower()
            and not (reversal_max is not None and REVERSAL.search(l)
                     and reversals(l)[0] <= reversal_max)]
-    if p.returncode != 0 or bad:
-        raise SpiceError(f"ngspice failed in {deck} (exit {p.returncode}): "
+    if code != 0 or bad:
+        raise SpiceError(f"ngspice failed in {deck} (exit {code}): "
                          + "; ".join(bad[:5]))
     return figures(log), log
 

@@ -1,37 +1,4 @@
-"""Linear (small-signal) model of the POISE-TILE loop.
-
-Phases are in radians at the detector, frequencies in Hz, times in seconds.
-
-    Filter (VCP -> R3 -> VCTRL):   R1 in series with C1, C2 from VCP to VSS, R3 from VCP to
-                                   VCTRL, C3 from VCTRL to VSS.  Z(s) = VCTRL / Icp.
-
-        Z(s) = (1 + s R1 C1) / ( s Ct (1 + s b1 + s^2 b2) )
-        Ct = C1 + C2 + C3
-        b1 = ( R1 C1 (C2 + C3) + R3 C3 (C1 + C2) ) / Ct
-        b2 = R1 C1 C2 R3 C3 / Ct
-
-    Open loop:   G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * V(s) * exp(-s Td)
-                      = Icp Kvco Z(s) V(s) / (N s) * exp(-s Td)      (Kvco in Hz/V)
-                 Td = Ts + Tlat, Ts = Tref / 2 (sampling), Tlat = divider and retiming latency.
-                 V(s) = prod(1 - s / z) / prod(1 - s / p): the v2i's measured transfer ITUNE / VCTRL
-                 fitted, unity at DC (1 without a fit).
-                 The gain is signed: Icp, Kvco and N must be positive, or the loop is not one.
-
-    fc: |G(j 2 pi fc)| = 1 (root search on log|G|, which falls monotonically);
-    pm = 180 deg + angle G(j 2 pi fc), the angle summed factor by factor (never wrapped).
-
-    Closed loop:
-      divider phase at the detector for a reference phase step, and VCO frequency for a
-      word step (entering at the divider):             H(s)  = G / (1 + G)
-      VCO frequency for a reference frequency step:    Hr(s) = Gf / (1 + G),  Gf = G exp(+s Tlat)
-    Time responses use a Pade (n, n) form of each delay and the residues of the closed-loop poles.
-
-    The edge model (edge.py) is the sampled loop. Its response at the detector's edges is that of
-    H with Ts = 0 (the sampled loop gain is sum_k G(s + j k 2 pi Fref), whose k = 0 term has no
-    sampling delay) with the input referred half a reference period earlier: a step sampled at its
-    first edge acts as a continuous step Tref / 2 before it. Ts = Tref / 2 in the phase margin is
-    the plan's conservative reading; tests/test_model.py shows the difference.
-"""
+"""Linear model of the loop: Z(s), G(s), fc, phase margin and closed-loop responses."""
 
 from dataclasses import dataclass, replace
 from math import factorial

@@ -1,25 +1,4 @@
-"""MASH 1-1-1 with first-order shaped LSB dither: the bit-exact model of rtl/mash111.sv.
-
-One call of the clock edge n (CLK_DIV rising) takes the word sampled there (nint[n],
-frac[n], en[n], rst[n]) and gives the P the register holds after the edge:
-
-    x[n]  = F[n] + d[n] - d[n-1]                       dither shaped by V(z) = 1 - z^-1
-    M c1  = x - (1 - z^-1) e1                          s1 = e1[n-1] + x[n], 21 bits
-    M c2  = z^-1 e1 - (1 - z^-1) e2                    s2 = e2[n-1] + e1[n-1]
-    M c3  = z^-1 e2 - (1 - z^-1) e3                    s3 = e3[n-1] + e2[n-1]
-    y     = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3
-          = z^-2 x / M - (1 - z^-1)^3 e3 / M           y in [-3, +4]
-    P[n]  = Nint[n - L] + y[n]  (mod 16),  L = 2
-
-d is the top bit of a 23-bit Fibonacci LFSR (x^23 + x^18 + 1, seed SEED), which leaves the
-all-zero state at the next edge. Reset (rst true at an edge) and integer mode (en false)
-restart from the cleared state with d[n-1] = 0 and the LFSR at its seed; reset sets P and
-the Nint delay line to 15.
-
-The final residue e3 is what the reference paper's Theorem 2 speaks of: with
-H(z) = z^-2 (1 - z^-1)^-2 it is white and uniform, mean (M-1)/2, variance (M^2-1)/12.
-The MASH 1-1 with the same dither has H(z) = z^-1 (1 - z^-1)^-1 and keeps spikes.
-"""
+"""MASH 1-1-1 with first-order shaped LSB dither, bit-exact with rtl/mash111.sv."""
 import numpy as np
 from numba import njit
 

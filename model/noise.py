@@ -1,24 +1,4 @@
-"""Phase noise of the POISE-TILE loop by source, and its rms jitter.
-
-Every density here is one-sided: S_phi in rad^2/Hz of VCO phase, L = S_phi / 2 in dBc/Hz.
-
-    ring (ISF):   dphi/dt = h(w0 t) i(t),  h in rad/C from charge kicks on a stage node
-                  white part of a stage device:    S = <h^2 S_w>
-                  flicker part (slow, coherent):   S = <h sqrt(S_f)>^2
-                  summed over the stage's devices and the three stages; a device common to the
-                  stages (the tuning mirror) reaches all three, a third of a period apart:
-                  white <(sum_k h_k sqrt(S_k))^2>, flicker (3 <h sqrt(S_f)>)^2
-                  S_phi = S_dphi/dt / (2 pi f)^2
-    v2i:          S_phi = S_itune (Kvco / g_v2i)^2 / f^2        (g_v2i = dITUNE / dVCTRL)
-    filter R:     S_phi = S_vctrl |V(j 2 pi f)|^2 Kvco^2 / f^2   (V the v2i's fitted transfer, if given)
-    pump:         S_phi = N^2 (2 pi / Icp)^2 (S_w d + S_f d^2),  d the pump's on-time per cycle
-    MASH 1-1-1:   S_phi = (2 pi)^2 / (6 Fref) (2 sin(pi f / Fref))^4    (the residue e3 / 2^20
-                  white, variance 1/12, shaped by (1 - z^-1)^3 and summed once by the divider)
-    folding:      q[n] = (Iup - Idn) / 2 |theta[n]| on the modulator's phase error theta:
-                  S_i = Fref^2 S_q, referred as the pump's own noise
-    loop:         ring, v2i and R by |1 / (1 + G)|^2; pump, MASH and folding by |G / (1 + G)|^2
-    jitter:       sigma_t = sqrt(int S_phi df) / (2 pi f0), 10 kHz..50 MHz
-"""
+"""Phase noise of the loop by source, and its rms jitter."""
 import numpy as np
 
 from . import linear

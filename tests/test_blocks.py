@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import blocks                           # noqa: E402
+import corner                           # noqa: E402
 from spicelib import SpiceError         # noqa: E402
 from model import control as C          # noqa: E402
 from model import linear as L           # noqa: E402
@@ -29,15 +30,15 @@ XC3 VCTRL VSS cap_cmim w=9.1u l=9.1u $ C3
 # ---------------------------------------------------------------- the filter as instantiated
 
 def test_lf_devices_by_topology_in_any_order():
-    roles = blocks.lf_devices(LF)
+    roles = corner.lf_devices(LF)
     assert roles["R1"] == [("rppd", "w=1u l=42.6u b=0")]
     assert roles["C1"] == [("cap_cmim", "w=81.6u l=81.6u m=4")]
     assert roles["R3"] == [("rppd", "w=0.5u l=165u b=0")]
     lines = LF.splitlines()
     shuffled = "\n".join(lines[:2] + lines[2:7][::-1] + lines[7:])
-    assert blocks.lf_devices(shuffled) == roles
+    assert corner.lf_devices(shuffled) == roles
     two_c2 = LF.replace("XC3 VCTRL", "XC2B VCP VSS cap_cmim w=5u l=5u\nXC3 VCTRL")
-    assert len(blocks.lf_devices(two_c2)["C2"]) == 2
+    assert len(corner.lf_devices(two_c2)["C2"]) == 2
 
 
 @pytest.mark.parametrize("edit", [
@@ -49,7 +50,7 @@ def test_lf_devices_by_topology_in_any_order():
 ])
 def test_lf_devices_refuses_a_garbled_filter(edit):
     with pytest.raises(SpiceError):
-        blocks.lf_devices(LF.replace(*edit))
+        corner.lf_devices(LF.replace(*edit))
 
 
 def test_read_wrdata_columns_and_nan(tmp_path):
@@ -57,22 +58,22 @@ def test_read_wrdata_columns_and_nan(tmp_path):
     a = np.column_stack([f, [1, 2], [3, 4], f, [5, 6], [7, 8]])
     p = tmp_path / "ac.txt"
     np.savetxt(p, a)
-    ff, (x, y) = blocks.read_wrdata(p, 2)
+    ff, (x, y) = corner.read_wrdata(p, 2)
     assert np.array_equal(ff, f) and np.array_equal(x, [1 + 3j, 2 + 4j]) and np.array_equal(y, [5 + 7j, 6 + 8j])
     with pytest.raises(SpiceError):
-        blocks.read_wrdata(p, 3)
+        corner.read_wrdata(p, 3)
     a[1, 4] = np.nan
     np.savetxt(p, a)
     with pytest.raises(SpiceError):
-        blocks.read_wrdata(p, 2)
+        corner.read_wrdata(p, 2)
 
 
 def test_neighbour_caps_known_admittance():
     f = np.logspace(5, 8, 61)
-    c, g = blocks.neighbour_caps(f, 2e-6 + 2j * np.pi * f * 110e-15)
+    c, g = corner.neighbour_caps(f, 2e-6 + 2j * np.pi * f * 110e-15)
     assert abs(c / 110e-15 - 1) < 1e-9 and abs(g / 2e-6 - 1) < 1e-9
     with pytest.raises(ValueError):
-        blocks.neighbour_caps(f, np.ones_like(f), band=(1e9, 2e9))
+        corner.neighbour_caps(f, np.ones_like(f), band=(1e9, 2e9))
 
 
 DEV = dict(r1=11e3, c1=40e-12, c2=1.0e-12, r3=84e3, c3=0.125e-12)
@@ -90,13 +91,13 @@ def loaded_record(c2, c3, f=np.logspace(5, 8, 61)):
 @pytest.mark.parametrize("c2,c3", [(1.15e-12, 0.15e-12), (1.3e-12, 0.14e-12)])
 def test_loaded_caps_reads_the_neighbours_back(c2, c3):
     f, z_vcp, z_vctrl = loaded_record(c2, c3)
-    flt, err = blocks.loaded_caps(f, z_vcp, z_vctrl, DEV)
+    flt, err = corner.loaded_caps(f, z_vcp, z_vctrl, DEV)
     assert abs(flt.C2 / c2 - 1) < 1e-6 and abs(flt.C3 / c3 - 1) < 1e-6 and err < 1e-4
     assert flt.R1 == DEV["r1"] and flt.R3 == DEV["r3"] and flt.C1 == DEV["c1"]
     bad = z_vctrl.copy()
     bad[5] = np.nan
     with pytest.raises(ValueError):
-        blocks.loaded_caps(f, z_vcp, bad, DEV)
+        corner.loaded_caps(f, z_vcp, bad, DEV)
 
 
 # ---------------------------------------------------------------- v2i and pump
@@ -105,32 +106,32 @@ def test_v2i_fit_one_pole_and_lead():
     f = np.logspace(5, np.log10(2e8), 67)
     fp = 20e6
     h = 3e-4 / (1 + 1j * f / fp)
-    (zeros, poles), lag, peak, err = blocks.v2i_fit(f, h)
+    (zeros, poles), lag, peak, err = corner.v2i_fit(f, h)
     assert abs(lag - math.degrees(math.atan(2.5 / 20))) < 0.05
     assert peak < 0.01 and err < 1.0
     assert abs(L._v2i_phase(2 * np.pi * 2.5e6, (zeros, poles)) + math.atan(2.5 / 20)) < math.radians(0.3)
     fz = 15e6
     h2 = (1 + 1j * f / fz) / (1 + 1j * f / 60e6) ** 2
-    (_, _), lag2, _, err2 = blocks.v2i_fit(f, h2)
+    (_, _), lag2, _, err2 = corner.v2i_fit(f, h2)
     assert lag2 < 0 and err2 < 2.0                     # a lead at 2.5 MHz reads as a negative lag
     with pytest.raises(ValueError):
-        blocks.v2i_fit(f, -h)                           # ITUNE falling with VCTRL
+        corner.v2i_fit(f, -h)                           # ITUNE falling with VCTRL
     h[3] = np.nan
     with pytest.raises(ValueError):
-        blocks.v2i_fit(f, h)
+        corner.v2i_fit(f, h)
 
 
 def test_charge_slope_known_sign_and_gain():
-    ph = np.array(blocks.PHASES[4:])
+    ph = np.array(corner.PHASES[4:])
     q = 28e-6 * ph + 5e-15
-    assert abs(blocks.charge_slope(ph, q) / 28e-6 - 1) < 1e-9
-    assert abs(blocks.charge_slope(ph[::-1], q[::-1]) / 28e-6 - 1) < 1e-9
+    assert abs(corner.charge_slope(ph, q) / 28e-6 - 1) < 1e-9
+    assert abs(corner.charge_slope(ph[::-1], q[::-1]) / 28e-6 - 1) < 1e-9
     with pytest.raises(ValueError):
-        blocks.charge_slope(ph, -q)                     # UP and DN swapped
+        corner.charge_slope(ph, -q)                     # UP and DN swapped
     with pytest.raises(ValueError):
-        blocks.charge_slope(ph, np.r_[q[:-1], np.nan])
+        corner.charge_slope(ph, np.r_[q[:-1], np.nan])
     with pytest.raises(ValueError):
-        blocks.charge_slope(np.zeros(4), q[:4])
+        corner.charge_slope(np.zeros(4), q[:4])
 
 
 # ---------------------------------------------------------------- hop figures
@@ -418,7 +419,7 @@ def test_frac_spur_words_side_by_side_as_one_by_one(monkeypatch):
 
 
 def test_loaded_deck_holds_vcp_by_an_inductor():
-    text = blocks.loaded_deck(1.2, 27, 8, [])
+    text = corner.loaded_deck(1.2, 27, 8, [])
     lines = text.splitlines()
     assert "ldc VCPC VOPC 1000" in lines and not any(x.startswith("rdc ") for x in lines)
     assert lines.index(".option rshunt=1e12") < lines.index(".control")
@@ -433,9 +434,8 @@ def test_loaded_deck_holds_vcp_by_an_inductor():
     (dict(vcp_dc1=0.6, vcp_dc2=0.9), SpiceError),
     (dict(vcp_dc0=math.nan, vcp_dc1=0.6, vcp_dc2=0.9), SpiceError)])
 def test_loaded_filter_refuses_vcp_off_its_point(monkeypatch, tmp_path, figs, error):
-    import loop
     import spicelib
-    monkeypatch.setattr(loop, "ring_input", lambda cells: [])
+    monkeypatch.setattr(corner, "ring_input", lambda cells: [])
     monkeypatch.setattr(spicelib, "run", lambda text, rundir, name: (dict(figs), ""))
     with pytest.raises(error):
-        blocks.loaded_filter(1.2, 27, 8, {}, tmp_path)
+        corner.loaded_filter(1.2, 27, 8, {}, tmp_path)

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import loop                             # noqa: E402
+import corner                           # noqa: E402
 from spicelib import SpiceError         # noqa: E402
 from model import linear as L           # noqa: E402
 
@@ -91,19 +92,19 @@ def test_cycle_start_delay_known_answer():
     starts = vco_edges[::8]
     mod0 = square(t, starts + 0.2e-9, 2 * period)      # rises 200 ps after the cycle's first edge
     clk_div = square(t, starts + period + 0.18e-9, period)
-    d = loop.cycle_start_delay(t, vco, mod0, clk_div, VDD / 2)
+    d = corner.cycle_start_delay(t, vco, mod0, clk_div, VDD / 2)
     assert d == pytest.approx(period + 0.18e-9, abs=2e-12)
     # CLK_DIV taken on the falling edge would be half a period off
-    d_fall = loop.cycle_start_delay(t, vco, mod0, VDD - clk_div, VDD / 2)
+    d_fall = corner.cycle_start_delay(t, vco, mod0, VDD - clk_div, VDD / 2)
     assert abs(d_fall - d) > 0.4e-9
 
 
 def test_osc_table_monotonic_and_through_points():
     i = np.array([40e-6, 50e-6, 60e-6, 70e-6])
     f = np.array([600e6, 700e6, 790e6, 870e6])
-    c, fr = loop.osc_table(i, f)
+    c, fr = corner.osc_table(i, f)
     assert np.all(np.diff(c) > 0) and np.all(np.diff(fr) > 0)
-    assert np.allclose(np.interp(i * loop.OSC_GAIN, c, fr), f)
+    assert np.allclose(np.interp(i * corner.OSC_GAIN, c, fr), f)
 
 
 RING = """.subckt ring VDD VSS ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO
@@ -118,12 +119,12 @@ XN1I N1 N3 SN1 VSS
 
 
 def test_ring_input_keeps_the_tuning_input_only():
-    lines = loop.ring_input(RING)
+    lines = corner.ring_input(RING)
     assert lines[0].startswith(".subckt ring_input")
     names = [l.split()[0] for l in lines[1:-1]]
     assert names == ["XMND", "XMPF2"]
     with pytest.raises(SpiceError):
-        loop.ring_input(RING.replace("XMND ITUNE ITUNE", "XMND ITUNE X"))
+        corner.ring_input(RING.replace("XMND ITUNE ITUNE", "XMND ITUNE X"))
 
 
 def test_model_agreement_on_its_own_run_is_zero_and_sees_a_gain_error():

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import numpy as np  # noqa: E402
 import spicelib  # noqa: E402
 import loop  # noqa: E402
+import corner  # noqa: E402
 from spicelib import SpiceError  # noqa: E402
 
 # knob: (description, edits on the deck text as (pattern, replacement), maximum step)
@@ -56,43 +57,12 @@ RUSAGE = {"points": r"Accepted timepoints\s*=\s*(\d+)", "rejected": r"Rejected t
 
 
 def setup(rundir, word=loop.SETTLE_WORD):
-    """bench_loop's steps ahead of the settling run: band, divider delay, fit and placement."""
-    v = spicelib.vdd()
-    nint, frac, _ = loop.split_word(word)
-    target = word * loop.FREF
-    (table, pts), delay = spicelib.pool_map(lambda task: task(), [
-        lambda: loop.band_for_word(rundir / "bands", target),
-        lambda: loop.divider_delay(target, nint, rundir / "delay")])
-    b, _, kv = loop.choose_band(table, pts, target)
-    vfit, ffit, ifit = loop.fit_points(b, v, table[b], rundir / "fit")
-    vinit = float(np.interp(target, ffit, vfit))
-    kv = float(np.interp(vinit, 0.5 * (vfit[1:] + vfit[:-1]), np.diff(ffit) / np.diff(vfit)))
-    osc = loop.osc_table(ifit, ffit)
-    word2 = word * (1 + loop.WORD_STEP)
-    nint2, frac2, _ = loop.split_word(word2)
-    ring_lines = loop.ring_input(spicelib.cells())
-    cfg = dict(vdd=v, band=b, icp_code=loop.icp_code(word, kv), nint=nint, frac=frac, nint2=nint2,
-               frac2=frac2, vinit=vinit, t_step=1.0)
-    d0 = delay - 40e-12
-    cfg["tstop"] = loop.T_RELEASE + 2 * delay + 2e-9
-    w, _, _ = loop.run_settle(cfg, rundir / "place", d0 * 1e12, ring_lines, osc, [], save_probe=True)
-    t = w["time"]
-    e1 = spicelib.crossings(t, w["v(clk_div)"], v / 2)
-    ev = spicelib.crossings(t, w["v(vco_probe)"], v / 2)
-    if not e1.size:
-        raise SpiceError("placement run: no CLK_DIV edge after the release")
-    start = ev[ev < e1[0] - d0]
-    chain = e1[0] - start[-1] - d0
-    d_cosim = delay - chain
-    f_op = float(np.interp(w["v(osc_ctl)"][0], osc[0], osc[1]))
-    t1 = e1[0] + (d_cosim - d0)
-    edges = [t1 + 15 * k / f_op for k in range(loop.PREROLL + 1)]
-    t_loop = edges[-1]
+    """bench_loop's steps ahead of the settling run: its own set-up and placement."""
+    st = loop.settle_setup(rundir, word)
     n_ref = int((loop.T_SETTLE + loop.T_WINDOW + loop.T_AFTER_STEP) * loop.FREF) + 2
-    ref = [e - (chain - 15e-12) for e in edges[:-1]] + \
-          [t_loop - loop.REF_LEAD - (chain - 15e-12) + k / loop.FREF for k in range(n_ref)]
-    return dict(cfg=cfg, osc=[list(osc[0]), list(osc[1])], ref=ref, ring_lines=ring_lines,
-                d_cosim_ps=d_cosim * 1e12, t_loop=t_loop)
+    pl = loop.place_ref(st, rundir, n_ref)
+    return dict(cfg=st["cfg"], osc=[list(st["osc"][0]), list(st["osc"][1])], ref=pl["ref"],
+                ring_lines=st["ring_lines"], d_cosim_ps=pl["d_cosim"] * 1e12, t_loop=pl["t_loop"])
 
 
 def piece_deck(st, vvp, piece, knob):
@@ -185,7 +155,7 @@ def block_devices(netlist):
             name = None
         elif name and low[0][0] == "x":
             args = [t for t in low[1:] if "=" not in t]
-            if any(t in loop.DEVICE_MODELS for t in args):
+            if any(t in corner.DEVICE_MODELS for t in args):
                 own[name] += 1
             elif args:
                 calls[name].append(args[-1])

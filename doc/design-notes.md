@@ -123,6 +123,118 @@ Failures met on the way:
   operating point with REF 1 ns early, 3.56 us in 217 k points at 66 ms a point; the co-simulation's
   reversals stayed under 7.4 ps (618 of them).
 
+## The model and the loop benches
+
+The equations each model module implements and the runs each loop bench makes; the modules
+themselves carry a one-line summary.
+
+### The loop bench (benches/loop.py)
+
+`--bench loop` is the settling run at the corner: detector, pump, filter, bias and v2i as
+transistors, the ring and divider behavioural and fitted at the corner, the modulator's RTL under
+ngspice's d_cosim (Icarus), then the word step and the edge model on the same sequence. Its
+set-up (band, pump code, the ring's fit and input, the divider's delay) comes from
+benches/corner.py, the corner's measured set-up that blocks, noise and ref_spur use too. Without
+`--bench` it runs one loop with each of detector, pump, oscillator and divider ideal
+(benches/ideal_blocks.sp, benches/loop_cosim.sv) or in transistors, for bring-up by hand:
+`.venv/bin/python benches/loop.py --corner tt --word 8.7 --pfd tr`.
+
+### The ten-cycle and power runs (benches/loop_tr.py)
+
+Both run the whole transistor loop (spice/poise_analog.sp, with the modulator's RTL under
+d_cosim) for a few reference cycles, started in lock from an operating point. Each run starts
+with the filter held at the word's control voltage by `.ic` (no uic, so bias, servos and the
+pump's replica come up settled), one ring node preset and REF low. A short run of the same deck
+finds the first CLK_DIV edge and the oscillator's frequency before it; the control voltage is
+corrected until that frequency is the word's, and REF's first edge is then put against that
+CLK_DIV edge at the lock point that the pump's bleed sets (REF 0.25 Tref ahead). loop_tr runs ten
+reference cycles twice on a fractional channel, REF 1 ns early and 1 ns late against the lock
+point; power runs 0.2 us at 1000 MHz on an integer channel from the lock point; lock-full (by
+hand, hours) runs the settling run's 1.5 us and 2 us window with REF 1 ns early.
+
+### Linear model (model/linear.py)
+
+```
+Phases are in radians at the detector, frequencies in Hz, times in seconds.
+
+    Filter (VCP -> R3 -> VCTRL):   R1 in series with C1, C2 from VCP to VSS, R3 from VCP to
+                                   VCTRL, C3 from VCTRL to VSS.  Z(s) = VCTRL / Icp.
+
+        Z(s) = (1 + s R1 C1) / ( s Ct (1 + s b1 + s^2 b2) )
+        Ct = C1 + C2 + C3
+        b1 = ( R1 C1 (C2 + C3) + R3 C3 (C1 + C2) ) / Ct
+        b2 = R1 C1 C2 R3 C3 / Ct
+
+    Open loop:   G(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * V(s) * exp(-s Td)
+                      = Icp Kvco Z(s) V(s) / (N s) * exp(-s Td)      (Kvco in Hz/V)
+                 Td = Ts + Tlat, Ts = Tref / 2 (sampling), Tlat = divider and retiming latency.
+                 V(s) = prod(1 - s / z) / prod(1 - s / p): the v2i's measured transfer ITUNE / VCTRL
+                 fitted, unity at DC (1 without a fit).
+                 The gain is signed: Icp, Kvco and N must be positive, or the loop is not one.
+
+    fc: |G(j 2 pi fc)| = 1 (root search on log|G|, which falls monotonically);
+    pm = 180 deg + angle G(j 2 pi fc), the angle summed factor by factor (never wrapped).
+
+    Closed loop:
+      divider phase at the detector for a reference phase step, and VCO frequency for a
+      word step (entering at the divider):             H(s)  = G / (1 + G)
+      VCO frequency for a reference frequency step:    Hr(s) = Gf / (1 + G),  Gf = G exp(+s Tlat)
+    Time responses use a Pade (n, n) form of each delay and the residues of the closed-loop poles.
+
+    The edge model (edge.py) is the sampled loop. Its response at the detector's edges is that of
+    H with Ts = 0 (the sampled loop gain is sum_k G(s + j k 2 pi Fref), whose k = 0 term has no
+    sampling delay) with the input referred half a reference period earlier: a step sampled at its
+    first edge acts as a continuous step Tref / 2 before it. Ts = Tref / 2 in the phase margin is
+    the plan's conservative reading; tests/test_model.py shows the difference.
+```
+
+### Modulator (model/mash.py)
+
+```
+One call of the clock edge n (CLK_DIV rising) takes the word sampled there (nint[n],
+frac[n], en[n], rst[n]) and gives the P the register holds after the edge:
+
+    x[n]  = F[n] + d[n] - d[n-1]                       dither shaped by V(z) = 1 - z^-1
+    M c1  = x - (1 - z^-1) e1                          s1 = e1[n-1] + x[n], 21 bits
+    M c2  = z^-1 e1 - (1 - z^-1) e2                    s2 = e2[n-1] + e1[n-1]
+    M c3  = z^-1 e2 - (1 - z^-1) e3                    s3 = e3[n-1] + e2[n-1]
+    y     = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3
+          = z^-2 x / M - (1 - z^-1)^3 e3 / M           y in [-3, +4]
+    P[n]  = Nint[n - L] + y[n]  (mod 16),  L = 2
+
+d is the top bit of a 23-bit Fibonacci LFSR (x^23 + x^18 + 1, seed SEED), which leaves the
+all-zero state at the next edge. Reset (rst true at an edge) and integer mode (en false)
+restart from the cleared state with d[n-1] = 0 and the LFSR at its seed; reset sets P and
+the Nint delay line to 15.
+
+The final residue e3 is what the reference paper's Theorem 2 speaks of: with
+H(z) = z^-2 (1 - z^-1)^-2 it is white and uniform, mean (M-1)/2, variance (M^2-1)/12.
+The MASH 1-1 with the same dither has H(z) = z^-1 (1 - z^-1)^-1 and keeps spikes.
+```
+
+### Noise by source (model/noise.py)
+
+```
+Every density here is one-sided: S_phi in rad^2/Hz of VCO phase, L = S_phi / 2 in dBc/Hz.
+
+    ring (ISF):   dphi/dt = h(w0 t) i(t),  h in rad/C from charge kicks on a stage node
+                  white part of a stage device:    S = <h^2 S_w>
+                  flicker part (slow, coherent):   S = <h sqrt(S_f)>^2
+                  summed over the stage's devices and the three stages; a device common to the
+                  stages (the tuning mirror) reaches all three, a third of a period apart:
+                  white <(sum_k h_k sqrt(S_k))^2>, flicker (3 <h sqrt(S_f)>)^2
+                  S_phi = S_dphi/dt / (2 pi f)^2
+    v2i:          S_phi = S_itune (Kvco / g_v2i)^2 / f^2        (g_v2i = dITUNE / dVCTRL)
+    filter R:     S_phi = S_vctrl |V(j 2 pi f)|^2 Kvco^2 / f^2   (V the v2i's fitted transfer, if given)
+    pump:         S_phi = N^2 (2 pi / Icp)^2 (S_w d + S_f d^2),  d the pump's on-time per cycle
+    MASH 1-1-1:   S_phi = (2 pi)^2 / (6 Fref) (2 sin(pi f / Fref))^4    (the residue e3 / 2^20
+                  white, variance 1/12, shaped by (1 - z^-1)^3 and summed once by the divider)
+    folding:      q[n] = (Iup - Idn) / 2 |theta[n]| on the modulator's phase error theta:
+                  S_i = Fref^2 S_q, referred as the pump's own noise
+    loop:         ring, v2i and R by |1 / (1 + G)|^2; pump, MASH and folding by |G / (1 + G)|^2
+    jitter:       sigma_t = sqrt(int S_phi df) / (2 pi f0), 10 kHz..50 MHz
+```
+
 ## Failures
 
 - Loop deck, first run: VCTRL started at 0 V although `.ic` set VCP and VCTRL. Cause: each
@@ -454,6 +566,19 @@ Each block's shortest bench ran once on the bleed's tree at ss, -40 C (1.14 V) a
 | v2i_ac | lag 6.53 deg, peaking 0.00 dB | 8.38 deg, 0.00 dB | lag misses, as at the corners |
 | en_low | 0.077 uA | 10.0 uA | the row is stated at tt; junction leakage at 125 C |
 | vco | cover 212.6..1281 MHz (the last round's tree) | cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 | ss: cover under 1333 (L16); ff: rail margin under 1.15 |
+
+Passives against transistors ran once on the tree of commit 00f60e7 (the plain decks by hand,
+`SIGNOFF_HEADER=HDR SIGNOFF_CORNER=C SIGNOFF_VDD=V python3 benches/spicelib.py benches/DECK.sp`,
+with a header of the kit's corner libraries: ss transistors with bcs resistors and capacitors at
+1.14 V, 125 C, and ff transistors with wcs passives at 1.26 V, -40 C):
+
+| bench | ss with bcs passives | ff with wcs passives | row |
+|---|---|---|---|
+| bias | the deck's first operating point (EN low) stops on a singular matrix at an rppd's inner node | Icp R1 1.001 | ss: not run (listed) |
+| pfd | reset delay 198 ps; 50 ps offset read as 55.7 ps (pfd_gain_ok 0, a printed figure) | 217 ps | met |
+| cp_window | 11.9 / 17.9 mV | 11.7 / 14.4 mV | met |
+| cp | UP/DN 1.59 % | 0.37 % | met |
+| v2i_ac | peaking 8.36 dB, lag 8.94 deg | 1.57 dB, 3.91 deg | both miss (the v2i's local loops, T1) |
 
 - The vco bench stopped at ff, 125 C, 1.14 V: its divider chirp started at the highest f(VH) and
   the divider divided no whole cycle from there. Fix: the chirp starts at half of it, over 28

@@ -36,7 +36,7 @@ nodes cost more than 2 %.
 ## The knobs
 
 Each piece is 250 ns of the settling deck from its operating point, one ngspice thread, on a host
-shared with another helper's runs (load 5..8). Iterations a us do not depend on the load and are
+shared with other runs (load 5..8). Iterations a us do not depend on the load and are
 the figure to compare. The shifts are the largest change of a CLK_DIV edge over the piece and of
 VCTRL at its end, against today's settings. Today's own error is its shift against reltol 1e-3:
 3.0 ps and 2 uV at ff_cold, 3.5 ps and 3 uV at tt. A 50 ps maximum step moves VCTRL by 20..44 uV,
