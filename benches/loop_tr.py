@@ -1,17 +1,4 @@
-"""Benches loop_tr and power: the whole transistor loop (spice/poise_analog.sp, the modulator's RTL
-under d_cosim) for a few reference cycles, started in lock from an operating point.
-
-Each run starts with the filter held at the word's control voltage by .ic (no uic, so bias,
-servos and the pump's replica come up settled), one ring node preset and REF low. A short run
-of the same deck finds the first CLK_DIV edge and the oscillator's frequency before it; the
-control voltage is corrected until that frequency is the word's, and REF's first edge is then
-put against that CLK_DIV edge, at the lock point that the pump's bleed sets (REF 0.25 Tref ahead).
-loop_tr runs ten reference cycles twice on a fractional channel, REF 1 ns early and 1 ns late
-against the lock point; power runs 0.2 us at 1000 MHz on an integer channel from the lock point;
-lock-full (by hand, hours) runs the settling run's 1.5 us and 2 us window with REF 1 ns early.
-
-By hand:  .venv/bin/python benches/loop_tr.py --bench loop_tr [--corner ss_hot]
-"""
+"""Benches loop_tr and power: the whole transistor loop for a few reference cycles, started in lock."""
 import argparse
 import os
 import sys
@@ -25,9 +12,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 from spicelib import ROOT, SpiceError  # noqa: E402
-from loop import (split_word, compile_cosim, LF_INNER, REVERSAL_MAX,  # noqa: E402
-                  choose_band, icp_code, top_lines, divider_cycles, window_frequency,
-                  T_SETTLE, T_WINDOW, LOCK)
+from loop import (split_word, compile_cosim, REVERSAL_MAX, top_lines,  # noqa: E402
+                  divider_cycles, window_frequency, T_SETTLE, T_WINDOW, LOCK)
+from corner import LF_INNER, choose_band, icp_code  # noqa: E402
 
 FREF = 100e6
 TREF = 1 / FREF
@@ -43,9 +30,11 @@ FREQ_TRIES = 3
 SKIP_START = 2e-9          # ring start-up left out of the frequency
 OFFSET_TOL = 0.1e-9        # REF's first edge against its target
 PAIR_MAX = 4.5e-9          # REF to CLK_DIV against the lock point: the modulator wanders 2 VCO periods
-# The sign is judged on a difference of at least this: the two runs end 23..34 mV apart over
-# the corners, so one under a millivolt means the pump did not answer.
+PREROLL_TR = 3             # reference cycles at the lock point before REF steps early or late
+# Each run's sign is judged on C1, the filter's integrating node, by at least this: ten cycles of
+# 1 ns at 20 uA move C1 by about 5 mV, so a change under a millivolt means the pump did not answer.
 SIGN_FLOOR = 1e-3
+C1_NODE = "v(xtop.xlf.nz)"
 WORD_TR = 8.2
 WORD_POWER = 10.0
 POWER_RUN = 0.2e-6
@@ -128,12 +117,40 @@ def supply_power(t, i_supply, vdd, t0, t1):
 
 
 def sign_errors(change_early, change_late, floor=SIGN_FLOOR):
-    """Runs whose control voltage moved against the phase error: 0 or 2.
-
-    REF early lengthens UP, so the early run's change must exceed the late run's by floor."""
+    """Runs whose integrating node moved against their own phase error, 0..2: REF early
+    lengthens UP, so the early run must rise by more than floor and the late run fall by more."""
     if not (np.isfinite(change_early) and np.isfinite(change_late)):
         raise ValueError("a control-voltage change is missing")
-    return 0 if change_early - change_late > floor else 2
+    return int(not change_early > floor) + int(not change_late < -floor)
+
+
+def step_change(t, v, ref_edges, k_step):
+    """v's change after REF's step at edge k_step: its mean over the last whole reference cycle
+    of the run against its mean over the whole cycle before the step."""
+    ref = np.asarray(ref_edges, float)
+    if not np.all(np.isfinite(ref)) or np.any(np.diff(ref) <= 0):
+        raise ValueError("REF's edges must be finite and rising")
+    if not 1 <= k_step < ref.size - 1:
+        raise ValueError(f"{ref.size} REF edges leave no whole cycle on both sides of edge {k_step}")
+    return mean_over(t, v, ref[-2], ref[-1]) - mean_over(t, v, ref[k_step - 1], ref[k_step])
+
+
+def ref_source(delay, tstop, step=None, edge=EDGE):
+    """REF's source: a pulse train from delay, every TREF; with step = (k, shift) the edges from
+    the k-th on move by shift (a PWL)."""
+    if step is None:
+        return f"pulse(0 {{vdd}} {delay:.6g} {edge:g} {edge:g} {TREF / 2 - edge:g} {TREF:g})"
+    k_step, shift = step
+    pts = ["0 0"]
+    k = 0
+    while True:
+        t0 = delay + k * TREF + (shift if k >= k_step else 0.0)
+        if t0 > tstop:
+            break
+        pts.append(f"{t0:.6e} 0 {t0 + edge:.6e} {{vdd}} {t0 + TREF / 2:.6e} {{vdd}} "
+                   f"{t0 + TREF / 2 + edge:.6e} 0")
+        k += 1
+    return "pwl(" + " ".join(pts) + ")"
 
 
 def source_delay(first_edge, offset, driver_delay, edge=EDGE):
@@ -173,7 +190,7 @@ def deck(cfg, vvp):
     """The deck's body (title line first): the analog top, REF's driver, the logic, the start.
 
     cfg: nint, frac, en, band, icp_code, vinit, vdd, period (the VCO's), ref_delay (None: REF
-    held low), tstop, save."""
+    held low), ref_step (None, or REF's step as ref_source takes it), tstop, save."""
     L = ["poise loop_tr", "* written by benches/loop_tr.py",
          "vsup VDD 0 {vdd}",
          "ven EN 0 {vdd}"]
@@ -182,8 +199,7 @@ def deck(cfg, vvp):
     if cfg.get("ref_delay") is None:
         L.append("vref_src REF_SRC 0 0")
     else:
-        L.append(f"vref_src REF_SRC 0 pulse(0 {{vdd}} {cfg['ref_delay']:.6g} {EDGE:g} {EDGE:g} "
-                 f"{TREF / 2 - EDGE:g} {TREF:g})")
+        L.append("vref_src REF_SRC 0 " + ref_source(cfg["ref_delay"], cfg["tstop"], cfg.get("ref_step")))
     L += driver_lines()
 
     # analog top, its static inputs and the word
@@ -243,8 +259,8 @@ def driver_lines():
             "xref VDD_REF 0 REF_SRC REF clock_driver"]
 
 
-SAVE = ["v(xtop.vco)", "v(clk_div)", "v(ref)", "v(vctrl)", "v(p3)", "v(p2)", "v(p1)", "v(p0)",
-        "v(clk_out)", "i(vsup)"]
+SAVE = ["v(xtop.vco)", "v(clk_div)", "v(ref)", "v(vctrl)", C1_NODE, "v(p3)", "v(p2)", "v(p1)",
+        "v(p0)", "v(clk_out)", "i(vsup)"]
 
 
 class Runs:
@@ -268,7 +284,8 @@ class Runs:
         text = (lines[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n"
                 + "\n".join(lines[1:]) + "\n")
         t0 = time.time()
-        _, log = spicelib.run(text, rundir, "run", reversal_max=REVERSAL_MAX)
+        _, log = spicelib.run(text, rundir, "run", reversal_max=REVERSAL_MAX,
+                              progress=(f"{self.base.name}: {name} run", cfg["tstop"]))
         wall = time.time() - t0
         w = spicelib.read_raw(rundir / "run.raw")
         if w["time"][-1] < 0.999 * cfg["tstop"]:
@@ -403,20 +420,25 @@ def set_up(word, fractional, runs):
     cfg = dict(nint=nint, frac=frac, en=en, band=band, icp_code=icp_code(word, kv), vinit=vc,
                vdd=v, period=1 / f_target)
     cfg, first = start(runs, cfg, kv, f_target)
+    spicelib.say(f"set-up done: band {band}, ICP {cfg['icp_code']}, VCTRL {cfg['vinit']:.4f} V, "
+                 f"first CLK_DIV edge at {first * 1e9:.2f} ns")
     return cfg, first, driver_delay(runs.base)
 
 
 # ---------------------------------------------------------------- benches
 
 def bench_loop_tr(base, jobs=1):
+    """Two runs from the bleed's periodic state: PREROLL_TR reference cycles at the lock point,
+    then CYCLES with REF 1 ns early (late); each judged by its own change on C1."""
     runs = Runs(base)
     v = spicelib.vdd()
     cfg, first, delay = set_up(WORD_TR, True, runs)
-    # CLK_DIV edge CYCLES + 1 falls within two VCO periods of its REF edge
-    tstop = first + CYCLES * TREF + 2 * cfg["period"] + 0.5e-9
-    cases = {"early": -LOCK - OFFSET, "late": -LOCK + OFFSET}
-    cfgs = {k: dict(cfg, ref_delay=source_delay(first, off, delay), tstop=tstop)
-            for k, off in cases.items()}
+    # CLK_DIV edge PREROLL_TR + CYCLES + 1 falls within two VCO periods of its REF edge
+    tstop = first + (PREROLL_TR + CYCLES) * TREF + 2 * cfg["period"] + 0.5e-9
+    cases = {"early": -OFFSET, "late": OFFSET}
+    cfgs = {k: dict(cfg, ref_delay=source_delay(first, -LOCK, delay), ref_step=(PREROLL_TR, shift),
+                    tstop=tstop)
+            for k, shift in cases.items()}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = {k: pool.submit(runs.run, c, k) for k, c in cfgs.items()}
         waves = {k: f.result() for k, f in done.items()}
@@ -424,36 +446,36 @@ def bench_loop_tr(base, jobs=1):
     out = {}
     checked = errors = 0
     change = {}
-    r0 = first - LOCK - OFFSET
     for k, w in waves.items():
         t = w["time"]
         ref = edges(t, w["v(ref)"], v / 2)
         div = edges(t, w["v(clk_div)"], v / 2)
         pairs = pair_offsets(ref, div)
-        if len(ref) < CYCLES + 1:
-            raise SpiceError(f"{k} run: {len(ref)} REF edges, {CYCLES + 1} needed")
-        if abs(pairs[0] - cases[k]) > OFFSET_TOL:
+        if len(ref) < PREROLL_TR + CYCLES + 1:
+            raise SpiceError(f"{k} run: {len(ref)} REF edges, {PREROLL_TR + CYCLES + 1} needed")
+        if abs(pairs[0] + LOCK) > OFFSET_TOL:
             raise SpiceError(f"{k} run: REF's first edge is {pairs[0] * 1e9:+.3f} ns from its "
-                             f"CLK_DIV edge, {cases[k] * 1e9:+.1f} ns was set")
+                             f"CLK_DIV edge, {-LOCK * 1e9:+.2f} ns (the lock point) was set")
         if np.max(np.abs(pairs + LOCK)) > PAIR_MAX:
             raise SpiceError(f"{k} run: REF and CLK_DIV parted by {np.max(np.abs(pairs + LOCK)) * 1e9:.2f} "
                              "ns from the lock point")
         n, e = count_cycles(t, w["v(xtop.vco)"], w["v(clk_div)"],
                             [w[f"v(p{b})"] for b in (3, 2, 1, 0)], v / 2,
                             valid_from=PRE_CLOCKS[-1] + 0.2e-9)
-        if n < CYCLES:
-            raise SpiceError(f"{k} run checked {n} division cycles, fewer than {CYCLES}: void")
+        if n < PREROLL_TR + CYCLES:
+            raise SpiceError(f"{k} run checked {n} division cycles, fewer than "
+                             f"{PREROLL_TR + CYCLES}: void")
         checked, errors = checked + n, errors + e
-        before = mean_over(t, w["v(vctrl)"], max(0.0, r0 - 0.5 * TREF), r0)
-        change[k] = mean_over(t, w["v(vctrl)"], t[-1] - TREF, t[-1]) - before
+        change[k] = step_change(t, w[C1_NODE.lower()], ref, PREROLL_TR)
         out[f"count_errors_{k}"] = e
         out[f"phase_first_{k}_ns"] = pairs[0] * 1e9
+        out[f"phase_step_{k}_ns"] = pairs[PREROLL_TR] * 1e9
         out[f"phase_max_{k}_ns"] = np.max(np.abs(pairs + LOCK)) * 1e9
 
     out = {"cycles": checked, "count_errors": errors,
            "sign_errors": sign_errors(change["early"], change["late"]),
-           "vctrl_change_early_mv": change["early"] * 1e3,
-           "vctrl_change_late_mv": change["late"] * 1e3, **out,
+           "c1_change_early_mv": change["early"] * 1e3,
+           "c1_change_late_mv": change["late"] * 1e3, **out,
            "band": cfg["band"], "icp_code": cfg["icp_code"], "vctrl_start": cfg["vinit"],
            "start_err_ppm": cfg["start_err_ppm"], "first_edge_ns": first * 1e9}
     out.update(runs.figures())

@@ -144,7 +144,7 @@ def test_garbled_waveforms_raise(broken):
 
 # ---------------------------------------------------------------- sign
 
-def test_sign_early_above_late_passes():
+def test_sign_early_up_late_down_passes():
     assert L.sign_errors(6e-3, -5e-3) == 0
 
 
@@ -152,9 +152,14 @@ def test_swapped_sign_fails_both_runs():
     assert L.sign_errors(-5e-3, 6e-3) == 2
 
 
-def test_difference_below_floor_fails():
-    assert L.sign_errors(0.2e-3, 0.0) == 2
-    assert L.sign_errors(2e-3, 2e-3) == 2
+def test_each_run_judged_by_itself():
+    # both rising (the review's reading of the old bench) fails the late run alone
+    assert L.sign_errors(30e-3, 9e-3) == 1
+    assert L.sign_errors(-9e-3, -30e-3) == 1
+    # a change under the floor is no answer
+    assert L.sign_errors(0.5e-3, -5e-3) == 1
+    assert L.sign_errors(5e-3, -0.5e-3) == 1
+    assert L.sign_errors(0.0, 0.0) == 2
 
 
 @pytest.mark.parametrize("pair", [(math.nan, 1e-3), (1e-3, math.nan), (math.inf, 0.0)])
@@ -163,17 +168,72 @@ def test_missing_change_raises(pair):
         L.sign_errors(*pair)
 
 
-def test_control_voltage_change_from_waveforms():
-    # a pump that adds charge on every early reference edge: the early run's change is positive
-    t = np.linspace(0, 100e-9, 10001)
-    steps = np.floor(t / 10e-9)
-    early, late = 0.6 + 1e-3 * steps, 0.6 - 1e-3 * steps
-    change = {k: L.mean_over(t, v, 90e-9, 100e-9) - L.mean_over(t, v, 0, 5e-9)
-              for k, v in (("early", early), ("late", late))}
-    assert change["early"] == pytest.approx(9e-3, abs=1e-5)
-    assert change["late"] == pytest.approx(-9e-3, abs=1e-5)
+def filter_run(shift, bleed=True, icp=20e-6, cycles=L.PREROLL_TR + L.CYCLES, dt=5e-12):
+    """C1 of the loop filter (R1 11 k, C1 40 pF, C2 1 pF, R3 50 k, C3 75 fF) driven by UP pulses
+    from each REF edge and a bleed of a quarter of Icp drawn all through the cycle; the UP pulse
+    is a quarter period long at the lock point and `shift` longer after the step."""
+    r1, c1, c2, r3, c3 = 11e3, 40e-12, 1e-12, 50e3, 75e-15
+    lock = 0.25 * L.TREF
+    t = np.arange(0, (cycles + 0.5) * L.TREF, dt)
+    ref = np.arange(cycles + 1) * L.TREF + 0.2 * L.TREF
+    width = np.where(np.arange(ref.size) >= L.PREROLL_TR, lock + shift, lock)
+    v1 = vcp = vctrl = 0.6
+    out = np.empty_like(t)
+    for n, x in enumerate(t):
+        k = np.searchsorted(ref, x, side="right") - 1
+        i = (icp if k >= 0 and x - ref[k] < width[k] else 0.0) - (0.25 * icp if bleed else 0.0)
+        i1, i3 = (vcp - v1) / r1, (vcp - vctrl) / r3
+        v1 += dt * i1 / c1
+        vcp += dt * (i - i1 - i3) / c2
+        vctrl += dt * i3 / c3
+        out[n] = v1
+    return t, out, ref
+
+
+def test_c1_change_known_answer():
+    change = {}
+    for case, shift in (("early", 1e-9), ("late", -1e-9), ("lock", 0.0)):
+        t, c1, ref = filter_run(shift)
+        change[case] = L.step_change(t, c1, ref, L.PREROLL_TR)
+    # ten cycles of 1 ns at 20 uA into about 41 pF: near 5 mV either way
+    assert change["early"] == pytest.approx(20e-6 * 1e-9 * 9.5 / 41e-12, rel=0.25)
+    assert change["late"] == pytest.approx(-change["early"], rel=0.1)
+    assert abs(change["lock"]) < 0.1 * change["early"]
     assert L.sign_errors(change["early"], change["late"]) == 0
     assert L.sign_errors(change["late"], change["early"]) == 2
+
+
+def test_pump_without_its_bleed_fails():
+    # without the bleed the loop locks with no UP pulse; runs placed against the bleed's lock
+    # point both pump up, and the late run cannot fall
+    change = {}
+    for case, shift in (("early", 1e-9), ("late", -1e-9)):
+        t, c1, ref = filter_run(shift, bleed=False)
+        change[case] = L.step_change(t, c1, ref, L.PREROLL_TR)
+    assert change["late"] > 0
+    assert L.sign_errors(change["early"], change["late"]) == 1
+
+
+def test_step_change_needs_whole_cycles():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.ones_like(t)
+    for ref, k in (([10e-9, 20e-9, 30e-9], 0), ([10e-9, 20e-9, 30e-9], 2), ([10e-9, np.nan, 30e-9, 40e-9], 1),
+                   ([10e-9, 30e-9, 20e-9, 40e-9], 1)):
+        with pytest.raises(ValueError):
+            L.step_change(t, v, ref, k)
+    with pytest.raises(ValueError):
+        L.step_change(t, v, [10e-9, 20e-9, 30e-9, 120e-9], 1)   # past the run's end
+
+
+def test_ref_source_steps_after_its_preroll():
+    src = L.ref_source(1e-9, 60e-9, step=(3, -1e-9))
+    nums = [float(x) for x in src[4:-1].replace("{vdd}", "1").split()]
+    times = nums[0::2]
+    assert times == sorted(times)
+    rises = times[1::4]
+    assert rises[:3] == pytest.approx([1e-9, 11e-9, 21e-9])
+    assert rises[3:6] == pytest.approx([30e-9, 40e-9, 50e-9])
+    assert L.ref_source(1e-9, 60e-9).startswith("pulse(")
 
 
 def test_mean_over_window_checks():
