@@ -11,6 +11,7 @@ from .linear import FREF, T_LATENCY, ICP_UNIT, LoopFilter
 M = mash.M
 LSB_HZ = FREF / M                      # one step of F moves the fractional spur by 95.37 Hz
 OFFSETS_HZ = (10e3, 30e3, 100e3, 300e3, 1e6, 3e6)
+INNER_OFFSETS_HZ = (10e3, FREF / 2**10)  # beside 8 and 9: the nearest offset and 2^-10 (97.7 kHz)
 BAND_HZ = (10e3, 50e6)                 # spurs counted over this offset range
 RESOLUTION_BINS = 8                    # the band's lowest offset sits this many bins above DC
 SETTLE_CYCLES = 4000                   # 40 us: the loop's start and the modulator's fill are over
@@ -39,14 +40,18 @@ def frac_for_offset(offset_hz, fref=FREF):
     return int(round(offset_hz * M / fref))
 
 
-def sweep_words(offsets=OFFSETS_HZ):
+def sweep_words(offsets=OFFSETS_HZ, inner=INNER_OFFSETS_HZ):
     """(nint, F) of the sweep: near 700 MHz (7 + F) and near 1000 MHz (10 - F, as 9 + 2^20 - F) at
-    each offset, then the quarter and half fractions at both ends (725, 750, 950, 975 MHz)."""
+    each offset, the quarter and half fractions at both ends (725, 750, 950, 975 MHz), then words
+    within 2^-10 above and below 8 and 9 at the inner offsets."""
     words = []
     for off in offsets:
         f = frac_for_offset(off)
         words += [(7, f), (9, M - f)]
     words += [(7, M // 4), (7, M // 2), (9, M // 2), (9, 3 * M // 4)]
+    for off in inner:
+        f = frac_for_offset(off)
+        words += [(8, f), (7, M - f), (9, f), (8, M - f)]
     return words
 
 

@@ -101,13 +101,18 @@ def test_word_offsets():
 
 def test_sweep_table():
     words = spur.sweep_words()
-    assert len(words) == 16
+    assert len(words) == 24
     n = [a + f / spur.M for a, f in words]
     assert min(n) == pytest.approx(7.0001, abs=1e-4) and max(n) == pytest.approx(9.9999, abs=1e-4)
     offs = sorted({round(float(spur.word_offset_hz(f)), -1) for _, f in words})
-    assert offs == [10010, 30040, 100040, 300030, 1000020, 2999970, 25000000, 50000000]
+    assert offs == [10010, 30040, 97660, 100040, 300030, 1000020, 2999970, 25000000, 50000000]
     assert all(7.0 <= x <= 10.0 for x in n)
     assert sum(1 for x in n if x < 7.1) == 6 and sum(1 for x in n if x > 9.9) == 6
+    # within 2^-10 above and below 8 and 9, two of each
+    for whole in (8, 9):
+        above = [x for x in n if whole < x <= whole + 2**-10]
+        below = [x for x in n if whole - 2**-10 <= x < whole]
+        assert len(above) == 2 and len(below) == 2
     # the near-integer word's first accumulator wraps every 2^20 / F cycles: the record holds 8
     assert spur.record_cycles() == 80000
     assert spur.record_cycles() / (spur.M / 105) > 8
