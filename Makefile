@@ -71,10 +71,15 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*#' signoff/pending | grep .
 
-# pytest runs beside signoff (its five minutes hide under the benches); its log follows signoff's
+# pytest runs beside signoff (its five minutes hide under the benches); its log follows signoff's.
+# signoff takes its runs in the order of the rows, so with one worker a core the settling run's
+# third corner waited for a slot. With SIGNOFF_JOBS workers every run starts at once, the
+# settling runs keep their cores (benches/spicelib.py runs the rest at a lower priority), and
+# each planted fault gets SIGNOFF_JOBS / 6 workers for its bench's three corners.
+SIGNOFF_JOBS ?= 24
 test: venv check-tools
 	@$(PY) -m pytest -q tests > build-pytest.log 2>&1 & tests=$$!; \
-	  signoff run signoff/poise.toml | tee build-signoff.log; run=$${PIPESTATUS[0]}; \
+	  signoff run -j $(SIGNOFF_JOBS) signoff/poise.toml | tee build-signoff.log; run=$${PIPESTATUS[0]}; \
 	  wait $$tests; passed=$$?; echo "== pytest"; cat build-pytest.log; \
 	  test $$passed -eq 0 && test $$run -eq 0
 	@$(MAKE) --no-print-directory pending

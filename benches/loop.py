@@ -295,7 +295,7 @@ def run_settle(cfg, rundir, delay_ps, ring_lines, osc, ref_edges, save_probe=Fal
         "\n".join(body.splitlines()[1:]) + "\n"
     t0 = time.time()
     _, log = spicelib.run(text, rundir, "settle", reversal_max=MAX_STEP,
-                          progress=(f"loop: {rundir.name} run", cfg["tstop"]))
+                          progress=(f"loop: {rundir.name} run", cfg["tstop"]), first=True)
     wall = time.time() - t0
     w = spicelib.read_raw(rundir / "settle.raw")
     rev = spicelib.reversals(log)

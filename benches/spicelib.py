@@ -192,14 +192,20 @@ def _stream(cmd, rundir, env, label, tstop):
     return p.returncode, "".join(out).replace("\r", "\n") + "".join(err)
 
 
-def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None, progress=None):
+# Every run but the settling run's goes at a lower priority, so that when signoff starts every
+# bench at once the settling run, the longest, keeps a whole core (CI's hour).
+NICE = 5
+
+
+def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None, progress=None, first=False):
     """Write deck_text (complete) into rundir and run ngspice -b there.
 
     Returns (figures, log). Raises SpiceError if ngspice fails, prints an error, or
     does not reach the end of its control block. With reversal_max (s), the Icarus shim's
     "time reversal" lines are allowed up to that size: when ngspice rejects a time step after
     the co-simulation has advanced, the shim applies the new inputs that much late and says so
-    as an error; the caller bounds it and reports the count and the largest.
+    as an error; the caller bounds it and reports the count and the largest. progress = (label,
+    tstop) prints the simulated time now and then; first runs it at normal priority.
     """
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -207,12 +213,12 @@ def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None, progres
     deck = rundir / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
+    cmd = ["ngspice", "-b", deck.name] if first else ["nice", "-n", str(NICE), "ngspice", "-b", deck.name]
     if progress is None:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=rundir, env=env,
-                           capture_output=True, text=True, timeout=timeout)
+        p = subprocess.run(cmd, cwd=rundir, env=env, capture_output=True, text=True, timeout=timeout)
         code, log = p.returncode, p.stdout + p.stderr
     else:
-        code, log = _stream(["ngspice", "-b", deck.name], rundir, env, *progress)
+        code, log = _stream(cmd, rundir, env, *progress)
     (rundir / f"{name}.log").write_text(log)
     bad = [l for l in log.splitlines()
            if re.search(r"\berror\b|singular matrix|timestep too small|could not find|"
