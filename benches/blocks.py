@@ -25,7 +25,7 @@ from spicelib import ROOT, SpiceError  # noqa: E402
 from model import control  # noqa: E402
 from model import linear  # noqa: E402
 from corner import (lf_devices, probe_devices, loaded_filter, v2i_fit, pump_charges,  # noqa: E402
-                    divider_delay, probe_pump)
+                    divider_delay, probe_pump, v2i_transfers, V2iTable)
 
 FREF = 100e6
 TREF = 1 / FREF
@@ -331,7 +331,7 @@ class Loop:
         kv = self.osc[band].kvco(vc)
         fc, pm = linear.crossover(code * self.kpd_unit, kv, word, self.filter_at(vc, loaded),
                                   linear.delay(TREF / 2, self.latency(word)),
-                                  v2i=self.v2i if loaded else None)
+                                  v2i=self.v2i.at(band, vc) if loaded else None)
         return fc, pm, vc, kv
 
     def edge_loop(self, word, band, code):
@@ -572,6 +572,10 @@ def bench_blocks(rundir, plot=None, jobs=None):
             noise_job = branches.submit(noise.transistor_runs, rundir / "noise", b, vc, noise.FRAC_WORD, c,
                                         runs.stage("noise"))
 
+        # the v2i's transfer in every band a channel may use, at five points and past VH
+        used = sorted({b for _, b, _ in channels(counts)})
+        v2i_jobs = {b: runs.submit("filter", v2i_transfers, v, b, rundir / f"v2i_band{b}") for b in used}
+
         probe_job = runs.submit("pump", probe_pump, rundir / "pump", 0.5 * v, code)
         charge_job = runs.submit("pump", pump_charges, code, rundir / "pump")
         dev = dev_job.result()
@@ -585,8 +589,17 @@ def bench_blocks(rundir, plot=None, jobs=None):
                                       runs.stage("ref_spur"))
 
         loaded = loaded_job.result()
-        f_ac, h_ac = loaded["v2i"][1]
-        v2i, lag, peak, v2i_err = v2i_fit(f_ac, h_ac)
+        v2i_fits, v2i_rows = {}, []
+        for b, job in v2i_jobs.items():
+            vpts, items = job.result()
+            fits = []
+            for vc, (f_ac, h_ac) in zip(vpts, items):
+                fit, lag, peak, err = v2i_fit(f_ac, h_ac)
+                fits.append(fit)
+                v2i_rows.append(dict(band=b, vc=vc, lag=lag, peak=peak, err=err, fit=fit))
+            v2i_fits[b] = (vpts, fits)
+        v2i = V2iTable(v2i_fits)
+        worst_lag = max(v2i_rows, key=lambda r: r["lag"])
         iup, idn = probe_job.result()
         pump = dict(charge_job.result(), iup=iup, idn=idn)
         delay = delay_job.result()
@@ -644,7 +657,7 @@ def bench_blocks(rundir, plot=None, jobs=None):
                                             filt=model.filter_at(vc), word=w, int_word=noise.INT_WORD,
                                             int_icp=c7 * model.kpd_unit, int_kvco=kv7,
                                             pump_unit=model.kpd_unit, mismatch=model.mismatch,
-                                            t_latency=model.latency(w), v2i=model.v2i, plot=plot,
+                                            t_latency=model.latency(w), v2i=model.v2i.at(b, vc), plot=plot,
                                             measured=noise_job.result()))
     wall = time.time() - wall0
 
@@ -653,10 +666,12 @@ def bench_blocks(rundir, plot=None, jobs=None):
                 "c_pump_ff_min": min(loaded["c_pump"]) * 1e15, "c_pump_ff_max": max(loaded["c_pump"]) * 1e15,
                 "c_v2i_ff_min": min(loaded["c_v2i"]) * 1e15, "c_v2i_ff_max": max(loaded["c_v2i"]) * 1e15,
                 "z_model_err_pct": max(loaded["z_err_pct"]),
-                "v2i_lag_deg_2p5mhz": lag, "v2i_peak_db": peak,
-                "v2i_fit_err_pct": v2i_err,
-                "v2i_pole_mhz": float(np.min(np.abs(v2i[1]))) / (2 * np.pi * 1e6),
-                "v2i_zero_mhz": float(np.min(np.abs(v2i[0]), initial=np.inf)) / (2 * np.pi * 1e6),
+                "v2i_lag_deg_2p5mhz": worst_lag["lag"], "v2i_lag_band": worst_lag["band"],
+                "v2i_lag_vctrl_v": worst_lag["vc"], "v2i_peak_db": max(r["peak"] for r in v2i_rows),
+                "v2i_fit_err_pct": max(r["err"] for r in v2i_rows), "v2i_points": len(v2i_rows),
+                "v2i_pole_mhz": min(float(np.min(np.abs(r["fit"][1]))) for r in v2i_rows) / (2 * np.pi * 1e6),
+                "v2i_zero_mhz": min(float(np.min(np.abs(r["fit"][0]), initial=np.inf)) for r in v2i_rows)
+                / (2 * np.pi * 1e6),
                 "pump_code": code, "pump_unit_dc_ua": dc / code * 1e6,
                 "pump_kpd_ua_per_code": pump["kpd"] / code * 1e6, "pump_kpd_over_dc": pump["kpd"] / dc,
                 "pump_updn_mismatch_pct": 100 * model.mismatch, "pump_q0_fc": pump["q0"] * 1e15,

@@ -32,6 +32,8 @@ VCP_DC_TOL = 5e-3          # the loaded filter's VCP against its point, V
 Z_BAND = (1e5, 2e7)        # where the loaded filter is compared with the model's Z(s), Hz
 V2I_FIT = (1e5, 3e7)       # where the v2i's transfer is fitted, Hz
 V2I_LAG_AT = 2.5e6
+V2I_POINTS = (0.25, 0.375, 0.5, 0.625, 0.75)   # the v2i's transfer, VCTRL as fractions of vdd
+V2I_OVERDRIVE = 0.1                           # and this far above VH, V
 PHASES = [0.0] * 4 + [e * s for e in (0.25e-9, 0.5e-9, 1.0e-9) for s in (1, -1)]
 
 
@@ -39,6 +41,17 @@ PHASES = [0.0] * 4 + [e * s for e in (0.25e-9, 0.5e-9, 1.0e-9) for s in (1, -1)]
 
 def bits(prefix, value, n):
     return [(f"{prefix}{k}", (value >> k) & 1) for k in range(n - 1, -1, -1)]
+
+
+def trim_icp(word, row_mhz):
+    """The pump code the logic trims for word on a band measured at VL, VM and VH (MHz): its
+    calibration counts, the acquisition's recount of the word's segment and the trim, as the RTL
+    computes them (model/control.py)."""
+    from model import control
+    f3 = tuple(x * 1e6 for x in row_mhz)
+    row = control.calibrate({0: f3})[0]
+    rec = control.recount(f3, row, word)
+    return control.trim_code(word, control.count_difference(row, rec, word))
 
 
 def icp_code(word, kv_hz_per_v, fc=FC_TARGET, r1=R1):
@@ -362,7 +375,7 @@ def loaded_deck(vdd, code, band, ring_lines):
         L += [f"alter vpa dc = {x:.6g}", f"alter vpb dc = {x:.6g}", f"alter vop dc = {x:.6g}", "op",
               f"let vcp_dc{k} = v(vcpc)", f"print vcp_dc{k}", "destroy all",
               "ac dec 20 1e5 2e8",
-              f"wrdata ac{k}.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch", "destroy all"]
+              f"wrdata ac{k}.txt vpa#branch vpb#branch v(vcpc) v(vctrlc)", "destroy all"]
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -410,8 +423,7 @@ def loaded_caps(f, z_vcp, z_vctrl, dev, band=(1e6, 2e7)):
 
 def loaded_filter(vdd, code, band, dev, rundir):
     """The filter with its neighbours at VL, VM and VH: the pump's and the v2i's capacitance
-    alone, the model's filter read from the loaded filter's measured impedances, and the v2i's
-    transfer ITUNE / VCTRL."""
+    alone, and the model's filter read from the loaded filter's measured impedances."""
     ring_lines = ring_input(spicelib.cells())
     body = loaded_deck(vdd, code, band, ring_lines)
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
@@ -421,9 +433,9 @@ def loaded_filter(vdd, code, band, dev, rundir):
         vcp_dc = figs.get(f"vcp_dc{k}", math.nan)
         if not abs(vcp_dc - p * vdd) <= VCP_DC_TOL:
             raise SpiceError(f"the loaded filter's VCP sits at {vcp_dc:.4g} V, not at {p * vdd:.4g} V")
-    out = {k: [] for k in ("vctrl", "c_pump", "g_pump", "c_v2i", "filter", "z_err_pct", "v2i")}
+    out = {k: [] for k in ("vctrl", "c_pump", "g_pump", "c_v2i", "filter", "z_err_pct")}
     for k, p in enumerate(AC_POINTS):
-        f, (ia, ib, vcp, vctrl, itune) = read_wrdata(Path(rundir) / f"ac{k}.txt", 5)
+        f, (ia, ib, vcp, vctrl) = read_wrdata(Path(rundir) / f"ac{k}.txt", 4)
         cp_, gp = neighbour_caps(f, -ia)
         cv, _ = neighbour_caps(f, -ib)
         i_net = 1 - vcp / (2j * np.pi * f * L_BIAS)
@@ -434,7 +446,6 @@ def loaded_filter(vdd, code, band, dev, rundir):
         out["c_v2i"].append(cv)
         out["filter"].append(flt)
         out["z_err_pct"].append(err)
-        out["v2i"].append((f, itune))
     return out
 
 
@@ -472,6 +483,75 @@ def v2i_fit(f, h, band=V2I_FIT):
     zeros = np.array([-1 / c]) if abs(c) > 0 else np.array([])
     err = 100 * float(np.max(np.abs(model(fit.x) / h[sel] - 1)))
     return (zeros, poles), lag, peak, err
+
+
+def v2i_deck(vdd, band, ring_lines, vlist):
+    """The v2i into the ring's tuning input, fed by the bias block, VCTRL held by an AC source at
+    each of vlist in turn: ITUNE / VCTRL from 100 kHz to 200 MHz at each point."""
+    L = ["v2i transfer", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
+         "xb VDD 0 EN ibv ibu ibr iref vl vm vh bias",
+         "xdu ibu ibu 0 0 sg13_lv_nmos w=2u l=1u", "xdi iref iref 0 0 sg13_lv_nmos w=2u l=1u",
+         f"vct VCTRL 0 dc {vlist[0]:.6g} ac 1"]
+    L += bits_lines("BAND", band, 4, vdd) + ring_lines
+    L += ["xv2i VDD 0 EN VCTRL ibv BAND3 BAND2 BAND1 BAND0 itune v2i", "vs itune itr 0",
+          "xri VDD 0 itr ibr ring_input", BIAS_NODESET.replace("xbias", "xb"), ".control"]
+    for k, x in enumerate(vlist):
+        L += [f"alter vct dc = {x:.6g}", "ac dec 20 1e5 2e8", f"wrdata v2i{k}.txt vs#branch", "destroy all"]
+    L += [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def v2i_transfers(vdd, band, rundir):
+    """The v2i's transfer of one band at V2I_POINTS and VH + V2I_OVERDRIVE: (VCTRL list, [(f, h)])."""
+    vlist = [x * vdd for x in V2I_POINTS] + [V2I_POINTS[-1] * vdd + V2I_OVERDRIVE]
+    body = v2i_deck(vdd, band, ring_input(spicelib.cells()), vlist)
+    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
+        "\n".join(body.splitlines()[1:]) + "\n"
+    spicelib.run(text, Path(rundir), "v2i")
+    out = []
+    for k in range(len(vlist)):
+        f, (h,) = read_wrdata(Path(rundir) / f"v2i{k}.txt", 1)
+        out.append((f, h))
+    return vlist, out
+
+
+def v2i_coefficients(zeros, poles):
+    """(a, b, c) of (1 + c s) / (1 + a s + b s^2) from a fit's zero and one or two poles."""
+    poles, zeros = np.atleast_1d(poles), np.atleast_1d(zeros)
+    if poles.size == 2:
+        a, b = float(np.real(-(1 / poles[0] + 1 / poles[1]))), float(np.real(1 / (poles[0] * poles[1])))
+    elif poles.size == 1:
+        a, b = float(np.real(-1 / poles[0])), 0.0
+    else:
+        raise ValueError(f"a fit with {poles.size} poles")
+    c = float(np.real(-1 / zeros[0])) if zeros.size else 0.0
+    return a, b, c
+
+
+def v2i_roots(a, b, c):
+    """(zeros, poles) in rad/s of (1 + c s) / (1 + a s + b s^2)."""
+    if not (a > 0 and b >= 0):
+        raise ValueError(f"the v2i's denominator 1 + {a:.3g} s + {b:.3g} s^2 is not stable")
+    poles = np.roots([b, a, 1.0]) if b > 0 else np.array([-1 / a])
+    zeros = np.array([-1 / c]) if c != 0 else np.array([])
+    return zeros, poles
+
+
+class V2iTable:
+    """The v2i's fitted transfer at each band's points, read at a channel's VCTRL by linear
+    interpolation of the fit's coefficients between the two points around it."""
+
+    def __init__(self, fits):
+        self.fits = {}
+        for band, (vlist, items) in fits.items():
+            if len(vlist) < 5 or len(vlist) != len(items) or np.any(np.diff(vlist) <= 0):
+                raise ValueError(f"band {band}: the v2i needs five or more rising points")
+            self.fits[band] = (np.asarray(vlist, float),
+                               np.array([v2i_coefficients(*fit) for fit in items]))
+
+    def at(self, band, vc):
+        vlist, coef = self.fits[band]
+        return v2i_roots(*(float(np.interp(vc, vlist, coef[:, k])) for k in range(3)))
 
 
 # ---------------------------------------------------------------- divider

@@ -14,7 +14,7 @@ import spicelib  # noqa: E402
 from spicelib import ROOT, SpiceError  # noqa: E402
 from loop import (split_word, compile_cosim, REVERSAL_MAX, top_lines,  # noqa: E402
                   divider_cycles, window_frequency, T_SETTLE, T_WINDOW, LOCK)
-from corner import LF_INNER, choose_band, icp_code  # noqa: E402
+from corner import LF_INNER, choose_band, trim_icp  # noqa: E402
 
 FREF = 100e6
 TREF = 1 / FREF
@@ -309,7 +309,8 @@ class Runs:
 # ---------------------------------------------------------------- set-up
 
 def find_band(f_target, rundir):
-    """Band, VCTRL and local gain for f_target from the oscillator's measured bands.
+    """Band, VCTRL, local gain and the band's VL, VM, VH frequencies (MHz) for f_target from the
+    oscillator's measured bands.
 
     Bands are measured outward from the one the first measurement points to, until two in a
     row on each side lie wholly beyond the target (with choose_band's 3 % guard). Every band
@@ -335,7 +336,8 @@ def find_band(f_target, rundir):
             past = lo > f_target if step == 1 else hi < f_target
             beyond = beyond + 1 if past else 0
             b += step
-    return choose_band(table, pts, f_target)
+    band, vc, kv = choose_band(table, pts, f_target)
+    return band, vc, kv, table[band]
 
 
 def driver_delay(rundir):
@@ -415,9 +417,9 @@ def start(runs, cfg, kv, f_target):
 def set_up(word, fractional, runs):
     v = spicelib.vdd()
     f_target = word * FREF
-    band, vc, kv = find_band(f_target, runs.base / "bands")
+    band, vc, kv, row = find_band(f_target, runs.base / "bands")
     nint, frac, en = split_word(word, fractional=fractional)
-    cfg = dict(nint=nint, frac=frac, en=en, band=band, icp_code=icp_code(word, kv), vinit=vc,
+    cfg = dict(nint=nint, frac=frac, en=en, band=band, icp_code=trim_icp(word, row), vinit=vc,
                vdd=v, period=1 / f_target)
     cfg, first = start(runs, cfg, kv, f_target)
     spicelib.say(f"set-up done: band {band}, ICP {cfg['icp_code']}, VCTRL {cfg['vinit']:.4f} V, "

@@ -519,7 +519,7 @@ def measure_channel(rundir, word):
     flt = corner.probe_filter(rundir)
     i_up, i_dn = corner.probe_pump(rundir, 0.5 * v)
     unit = 0.5 * (i_up + i_dn) / 32
-    code = corner.icp_code(word, kvco)
+    code = corner.trim_icp(word, table[band])
     return dict(band=band, vctrl=vctrl, kvco=kvco, icp=code * unit, filt=flt, pump_unit=unit,
                 mismatch=(i_up - i_dn) / (0.5 * (i_up + i_dn)))
 

@@ -178,11 +178,25 @@ def test_modulus_sequence_mean_and_ramp():
 VLIST = np.array([0.3, 0.45, 0.6, 0.75, 0.9, 1.0])
 
 
-def synthetic_loop(kv=600e6, f_vm=850e6):
+def v2i_table(pole_hz=lambda vc: 150e6, bands=range(2, 7)):
+    """A v2i of one real pole at each of VLIST's points in every band."""
+    fits = [(np.array([]), np.array([-2 * np.pi * pole_hz(vc)])) for vc in VLIST]
+    return corner.V2iTable({b: (VLIST, fits) for b in bands})
+
+
+def synthetic_loop(kv=600e6, f_vm=850e6, v2i=None):
     curves = {b: f_vm * 1.07 ** (b - 4) + kv * (VLIST - 0.6) * 1.07 ** (b - 4) for b in range(2, 7)}
     flt = L.LoopFilter(DEV["r1"], DEV["c1"], 1.12e-12, DEV["r3"], 0.15e-12)
     loaded = dict(vctrl=[0.3, 0.6, 0.9], filter=[flt] * 3)
-    return blocks.Loop(VLIST, curves, DEV, loaded, None, 0.9e-6, 0.01, 1 / 850e6 + 200e-12)
+    return blocks.Loop(VLIST, curves, DEV, loaded, v2i or v2i_table(), 0.9e-6, 0.01, 1 / 850e6 + 200e-12)
+
+
+def test_each_channel_takes_the_lag_at_its_own_vctrl():
+    _, flat = blocks.sweep(synthetic_loop())
+    # the v2i slows toward VH: the least margin falls and moves to a channel high in its band
+    _, slow = blocks.sweep(synthetic_loop(v2i=v2i_table(lambda vc: 150e6 if vc < 0.7 else 15e6)))
+    assert slow["pm"] < flat["pm"] - 3
+    assert slow["vc"] > 0.7
 
 
 def test_oscillator_inverse_and_slope():
@@ -424,7 +438,7 @@ def test_loaded_deck_holds_vcp_by_an_inductor():
     assert "ldc VCPC VOPC 1000" in lines and not any(x.startswith("rdc ") for x in lines)
     assert lines.index(".option rshunt=1e12") < lines.index(".control")
     assert "print vcp_dc0" in lines and "print vcp_dc2" in lines
-    assert lines.index("print vcp_dc0") < lines.index("wrdata ac0.txt vpa#branch vpb#branch v(vcpc) v(vctrlc) vsb#branch")
+    assert lines.index("print vcp_dc0") < lines.index("wrdata ac0.txt vpa#branch vpb#branch v(vcpc) v(vctrlc)")
 
 
 @pytest.mark.parametrize("figs, error", [
@@ -439,3 +453,59 @@ def test_loaded_filter_refuses_vcp_off_its_point(monkeypatch, tmp_path, figs, er
     monkeypatch.setattr(spicelib, "run", lambda text, rundir, name: (dict(figs), ""))
     with pytest.raises(error):
         corner.loaded_filter(1.2, 27, 8, {}, tmp_path)
+
+
+# ---------------------------------------------------------------- the v2i over its points
+
+def test_v2i_coefficients_round_trip():
+    w = 2 * np.pi
+    pair = np.array([-w * 30e6 + 1j * w * 20e6, -w * 30e6 - 1j * w * 20e6])
+    for zeros, poles in ((np.array([-w * 50e6]), pair), (np.array([]), np.array([-w * 40e6]))):
+        z2, p2 = corner.v2i_roots(*corner.v2i_coefficients(zeros, poles))
+        assert np.allclose(np.sort_complex(p2), np.sort_complex(poles), rtol=1e-9)
+        assert np.allclose(z2, zeros, rtol=1e-9) and z2.size == zeros.size
+    with pytest.raises(ValueError):
+        corner.v2i_roots(-1e-9, 0.0, 0.0)                  # a right-half-plane pole
+
+
+def test_v2i_table_reads_each_channel_between_its_points():
+    w = 2 * np.pi
+    vlist = [0.30, 0.45, 0.60, 0.75, 0.90, 1.00]
+    poles = [w * f for f in (80e6, 70e6, 60e6, 50e6, 40e6, 30e6)]
+    table = corner.V2iTable({8: (vlist, [(np.array([]), np.array([-p])) for p in poles])})
+    _, p = table.at(8, 0.60)
+    assert p[0] == pytest.approx(-poles[2], rel=1e-9)
+    # halfway between 60 and 50 MHz in time constant, not in frequency
+    _, p = table.at(8, 0.675)
+    assert -1 / p[0].real == pytest.approx(0.5 * (1 / poles[2] + 1 / poles[3]), rel=1e-9)
+    # past the ends: the end point's fit
+    assert table.at(8, 1.2)[1][0] == pytest.approx(-poles[-1], rel=1e-9)
+    with pytest.raises(KeyError):
+        table.at(9, 0.6)
+    with pytest.raises(ValueError):
+        corner.V2iTable({8: (vlist[:4], [(np.array([]), np.array([-p])) for p in poles[:4]])})
+    with pytest.raises(ValueError):
+        corner.V2iTable({8: (vlist[::-1], [(np.array([]), np.array([-p])) for p in poles])})
+
+
+def test_v2i_transfers_reads_every_point(monkeypatch, tmp_path):
+    import spicelib
+    f = np.logspace(5, np.log10(2e8), 50)
+    written = []
+
+    def fake(text, rundir, name):
+        assert "alter vct dc = 0.3" in text and "alter vct dc = 1" in text
+        for k in range(6):
+            h = (k + 1) * 1e-4 / (1 + 1j * f / 50e6)
+            np.savetxt(Path(rundir) / f"v2i{k}.txt", np.column_stack([f, h.real, h.imag]))
+        written.append(rundir)
+        return {}, ""
+    monkeypatch.setattr(spicelib, "run", fake)
+    monkeypatch.setattr(spicelib, "vdd", lambda: 1.2)
+    vlist, items = corner.v2i_transfers(1.2, 8, tmp_path)
+    assert vlist == pytest.approx([0.3, 0.45, 0.6, 0.75, 0.9, 1.0])
+    assert len(items) == 6 and items[3][1][0].real == pytest.approx(4e-4, rel=1e-3)
+    (tmp_path / "v2i5.txt").unlink()
+    monkeypatch.setattr(spicelib, "run", lambda text, rundir, name: ({}, ""))
+    with pytest.raises(OSError):
+        corner.v2i_transfers(1.2, 8, tmp_path)
