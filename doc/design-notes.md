@@ -628,3 +628,15 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   setting saves more within it (a 200 ps step with reltol 5e-3 saves a quarter but moves edges by
   twice that error, and lets a co-simulation reversal reach 82 ps at ff_cold). The budget needs a
   shorter simulated span or fewer pump devices in the deck. Not applied yet.
+- signoff takes its runs in the order of the rows they feed, and the locked rows come first in the
+  order vco, blocks, loop (tt, then ss_hot and ff_cold), loop_tr, power. With one worker a core
+  the first eight runs were the vco and blocks benches at three corners and two corners of the
+  settling run, so the third settling run waited about 15 minutes for a slot, and the rows stage
+  ended with it. Each planted fault gets the workers divided by the number of faults (one each on
+  8 cores), so the vco fault ran its three corners one after another. Fix: `make test` runs
+  `signoff run -j 24`, so every run starts at once and each fault gets four workers; every ngspice
+  run but the settling run's goes at nice 5 (benches/spicelib.py), so the three settling runs keep
+  their cores while the rest share what is left. The benches' time-outs were raised to match.
+- The settling run alone at tt took 11 minutes (this round, `signoff sim loop --corner tt`, load
+  about 9 on 8 cores from other runs) against 48 minutes in the last CI, where it shared the
+  machine with about 26 threads of the pools.
