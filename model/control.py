@@ -14,7 +14,9 @@ CAL_CYCLES = 1024
 RECOUNT_CYCLES = 8192
 CAL_MAX = 4095                # the table's counts saturate here
 RECOUNT_MAX = 65535
-TOP_COUNT = 956               # a band whose VL count reaches this (1400 MHz) ends calibration
+TOP_COUNT = 956               # a band whose VL count reaches this (1400 MHz) holds no channel
+DIV_TOP_MHZ = 2430            # DIVTOP's reset: the divider bench's worst top (ff, 125 C, 1.14 V)
+TOP_PER_COUNT = 483           # a VH count x 1.15 x 1.12, in 1/256 MHz (1.4648 MHz a count)
 FRAC_BITS = 20
 TRIM_NUMERATOR = 34140        # 2133.75 x 16: ICP = 2133.75 N / dc
 CODE_MIN, CODE_MAX = 1, 63
@@ -23,6 +25,7 @@ LEG_SHIFT, LEG_MULT = 11, 61  # a leg moves W by (W x 61) >> 11, 2.98 % of W
 LEG_PAUSE = 7                 # CLK_DIV cycles the word rests between legs (the handshake)
 ACK_DELAY = 3                 # reference cycles from a leg's end until seq sees its acknowledge
 RETRIM_DELAY = 10             # reference cycles from the acknowledge to the new code
+STEP_GAP = 32                 # reference cycles between one-code steps along a ramp
 
 
 def count(f_vco, cycles=CAL_CYCLES, fref=FREF):
@@ -76,13 +79,19 @@ def segment(row, word):
     return 1 if target(word) >= MODULUS * row[1] else 0
 
 
-def choose_band(counts, word):
-    """Bands from 0 up to the first whose VL count reaches the divider's top: the one that holds
-    the word nearest its VM, |T - 15 cM|, the lower band on a tie."""
+def refused(row, top_mhz=DIV_TOP_MHZ):
+    """A band that ends calibration: its VL count reaches TOP_COUNT, or its 1.15 x 1.12 x f(VH)
+    passes the divider's top (483 cH > 256 top)."""
+    return row[0] >= TOP_COUNT or TOP_PER_COUNT * row[2] > 256 * top_mhz
+
+
+def choose_band(counts, word, top_mhz=DIV_TOP_MHZ):
+    """Bands from 0 up to the first that calibration refuses: the one that holds the word nearest
+    its VM, |T - 15 cM|, the lower band on a tie."""
     best = None
     for b in sorted(counts):
         row = counts[b]
-        if row[0] >= TOP_COUNT:
+        if refused(row, top_mhz):
             break
         if holds(row, word):
             d = abs(target(word) - MODULUS * row[1])
@@ -159,12 +168,26 @@ def ramp(word_old, word_new, rate=RAMP_RATE, pause=LEG_PAUSE):
 
 def ramp_codes(steps, word_old, dc_for):
     """The pump code along a ramp: [(cycle from the ramp's first step, code)], the start's code
-    first, then each leg's end word's, driven ACK_DELAY + RETRIM_DELAY cycles after the leg's
-    last step. dc_for(word) gives the count difference seq uses for a word."""
-    out = [(0, trim_code(word_old, dc_for(word_old)))]
+    first. Each leg's end word is trimmed and the code moves toward it ACK_DELAY + RETRIM_DELAY
+    cycles after the leg's last step, one code at a time and at most one step in STEP_GAP cycles
+    (an entry at each leg's end even when the code stays). dc_for(word) gives the count
+    difference seq uses for a word."""
+    code = trim_code(word_old, dc_for(word_old))
+    out = [(0, code)]
+    goals = []
     for k, (nint, frac, leg) in enumerate(steps):
-        last = k + 1 == len(steps) or steps[k + 1][2] != leg
-        if last:
+        if k + 1 == len(steps) or steps[k + 1][2] != leg:
             w = word_value((nint << FRAC_BITS) + frac)
-            out.append((k + 1 + ACK_DELAY + RETRIM_DELAY, trim_code(w, dc_for(w))))
+            goals.append((k + 1 + ACK_DELAY + RETRIM_DELAY, trim_code(w, dc_for(w))))
+    free = 0
+    for i, (at, goal) in enumerate(goals):
+        until = goals[i + 1][0] if i + 1 < len(goals) else math.inf
+        t = max(at, free)
+        if code == goal or t > at:
+            out.append((at, code))
+        while code != goal and t < until:
+            code += 1 if goal > code else -1
+            out.append((t, code))
+            free = t + STEP_GAP
+            t = free
     return out

@@ -2,7 +2,9 @@
 //
 // A calibration forces VL, VM and VH in each band from 0 up and counts CLK_DIV (at modulus 15)
 // over 1024 CLK_REF cycles after a 256-cycle settle; it stops at the first band whose VL count
-// reaches the divider's top. A recount measures the two ends of one segment over 8192 cycles.
+// reaches 1400 MHz, or whose VH count times 1.15 x 1.12 (VH to the rail, and the divider's
+// margin) passes the divider's top. A recount measures the two ends of one segment over 8192
+// cycles.
 // The choice scans the table for the band that holds the word with a 3 % guard and whose VM is
 // nearest; a query port gives seq the same tests and the trim's count difference for any word.
 
@@ -10,6 +12,7 @@ module cal (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  div_inc,
+    input  logic [11:0] div_top,           // the divider's top, MHz
 
     // jobs, one at a time
     input  logic        cal_start,
@@ -52,6 +55,7 @@ module cal (
     localparam int          SHORT_WINDOW = 1024;
     localparam int          LONG_WINDOW = 8192;
     localparam logic [15:0] TOP_COUNT = 16'd956;     // 1400 MHz at modulus 15, 1024 cycles
+    localparam logic [8:0]  TOP_PER_COUNT = 9'd483;  // 1.288 x 1.4648 MHz a count = 483 / 256
     localparam logic [15:0] LIVE_SHORT = 16'd16;
     localparam logic [15:0] LIVE_LONG = 16'd128;
     localparam logic [1:0]  FSEL_VL = 2'd0, FSEL_VM = 2'd1, FSEL_VH = 2'd2;
@@ -69,17 +73,17 @@ module cal (
                                    input logic [13:0] t);
         logic [31:0] t100;
         t100 = 32'(t) * 32'd100;
-        return (32'(vl) * 32'd1545 <= t100) && (t100 <= 32'(vh) * 32'd1455);
+        holds = (32'(vl) * 32'd1545 <= t100) && (t100 <= 32'(vh) * 32'd1455);
     endfunction
 
     function automatic logic [15:0] distance(input logic [11:0] vm, input logic [13:0] t);
         logic [15:0] m;
         m = 16'(vm) * 16'd15;
-        return (16'(t) >= m) ? 16'(t) - m : m - 16'(t);
+        distance = (16'(t) >= m) ? 16'(t) - m : m - 16'(t);
     endfunction
 
     function automatic logic upper(input logic [11:0] vm, input logic [13:0] t);
-        return 16'(t) >= 16'(vm) * 16'd15;
+        upper = 16'(t) >= 16'(vm) * 16'd15;
     endfunction
 
     // ---- queries --------------------------------------------------------------------------
@@ -132,6 +136,7 @@ module cal (
     logic [15:0] total;
     logic [16:0] total_sum;
     logic [11:0] total_12;
+    logic        over_top;
     logic [3:0]  scan_band;
     logic [15:0] best;
     logic [13:0] scan_word;
@@ -141,6 +146,7 @@ module cal (
 
     assign total_sum = {1'b0, total} + 17'(div_inc);
     assign total_12  = (total[15:12] != '0) ? 12'hFFF : total[11:0];
+    assign over_top  = 21'(total_12) * 21'(TOP_PER_COUNT) > {1'b0, div_top, 8'b0};
     assign measuring = (phase == SETTLING) || (phase == COUNTING) || (phase == STORE);
     assign measure_fsel = point;
 
@@ -261,8 +267,14 @@ module cal (
                         done  <= 1'b1;
                         phase <= IDLE;
                     end else if (point == FSEL_VL && total >= TOP_COUNT) begin
-                        // above the divider's top: this band and those above are not used
+                        // above every channel: this band and those above are not used
                         count_vl[measure_band] <= total_12;
+                        valid <= 1'b1;
+                        done  <= 1'b1;
+                        phase <= IDLE;
+                    end else if (point == FSEL_VH && over_top) begin
+                        // too near the divider's top: this band and those above are not used
+                        count_vh[measure_band] <= total_12;
                         valid <= 1'b1;
                         done  <= 1'b1;
                         phase <= IDLE;

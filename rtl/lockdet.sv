@@ -3,10 +3,10 @@
 // CLK_DIV cycles are counted in their own domain as a Gray code, and CLK_REF takes one
 // increment a cycle from it; the running difference of the two counts, kept from the start of
 // acquisition, gives LOCK after four 256-cycle windows within +-1 and loses it on a move of 4.
-// The reference monitor counts REF falling edges (Gray code on CLK_REF's falling edge) in each
-// CLK_DIV cycle while LOCK holds. Any count other than one raises the alarm at once; the cycles
-// after it tell a faulty REF (an isolated step, or steps in a row) from the repeating slip of a
-// lasting frequency error.
+// The reference monitor counts REF's half periods (both edges, Gray coded on REF itself) in the
+// CLK_DIV domain while LOCK holds. Their count less two a division cycle, centred on the lock
+// point, stays within +-1 at any phase the loop can take; leaving it raises the alarm at once,
+// and the cycles after it tell a faulty REF from the repeating slip of a lasting frequency error.
 
 module lockdet (
     input  logic       clk_ref,
@@ -16,7 +16,8 @@ module lockdet (
     input  logic       acquire,      // high while lock is sought and held; low clears
     output logic [3:0] div_inc,      // CLK_DIV cycles seen in the last CLK_REF cycle
     output logic       lock,
-    output logic       alarm_div,    // a division cycle without exactly one REF fall (drives OE)
+    output logic       alarm_div,    // REF's count outside the lock point's window (drives OE)
+    output logic       alarm_ref,    // the same, synchronised into CLK_REF
     output logic       fault_div,    // reference fault, CLK_DIV domain (drives FORCE)
     output logic       fault_ref,    // the same, synchronised into CLK_REF
     output logic       slip_ref      // a lasting frequency error's slip, in CLK_REF
@@ -109,115 +110,177 @@ module lockdet (
     end
 
     // ---- reference monitor ----------------------------------------------------------------
-    // REF falling edges are counted because in lock the CLK_DIV rising edges sit on the REF
-    // rising edges (within the modulator's few VCO periods), half a period from the falling ones.
-    logic [1:0] ref_gray;
+    // Both REF edges are counted, so that one count step is half a period: the window of three
+    // half periods then covers the lock point's whole range with a quarter period to spare.
+    function automatic logic [2:0] gray_next(input logic [2:0] gray);
+        logic [2:0] bin;
+        bin = gray ^ (gray >> 1) ^ (gray >> 2);
+        bin = bin + 3'd1;
+        gray_next = bin ^ (bin >> 1);
+    endfunction
+
+    function automatic logic [2:0] gray_to_bin(input logic [2:0] gray);
+        gray_to_bin = gray ^ (gray >> 1) ^ (gray >> 2);
+    endfunction
+
+    logic [2:0] rise_gray, fall_gray;
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n)
+            rise_gray <= '0;
+        else
+            rise_gray <= gray_next(rise_gray);
+    end
 
     always_ff @(negedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n)
-            ref_gray <= '0;
+            fall_gray <= '0;
         else
-            ref_gray <= {ref_gray[0], ~ref_gray[1]};
+            fall_gray <= gray_next(fall_gray);
     end
 
-    logic [1:0] ref_gray_meta, ref_gray_sync, ref_seen, ref_seen_prev, ref_inc;
+    // into CLK_DIV
+    logic [2:0] rise_meta, rise_sync, fall_meta, fall_sync, rise_prev, fall_prev;
     logic       lock_meta, armed;
 
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            ref_gray_meta <= '0;
-            ref_gray_sync <= '0;
-            ref_seen_prev <= '0;
-            lock_meta     <= 1'b0;
-            armed         <= 1'b0;
+            rise_meta <= '0;
+            rise_sync <= '0;
+            fall_meta <= '0;
+            fall_sync <= '0;
+            rise_prev <= '0;
+            fall_prev <= '0;
+            lock_meta <= 1'b0;
+            armed     <= 1'b0;
         end else begin
-            ref_gray_meta <= ref_gray;
-            ref_gray_sync <= ref_gray_meta;
-            ref_seen_prev <= ref_seen;
-            lock_meta     <= lock;
-            armed         <= lock_meta;
+            rise_meta <= rise_gray;
+            rise_sync <= rise_meta;
+            fall_meta <= fall_gray;
+            fall_sync <= fall_meta;
+            rise_prev <= gray_to_bin(rise_sync);
+            fall_prev <= gray_to_bin(fall_sync);
+            lock_meta <= lock;
+            armed     <= lock_meta;
         end
     end
 
-    assign ref_seen = {ref_gray_sync[1], ref_gray_sync[1] ^ ref_gray_sync[0]};
-    assign ref_inc  = ref_seen - ref_seen_prev;
+    logic [2:0] rises, falls;
+    logic [3:0] halves;                              // REF half periods in the last division cycle
+
+    assign rises  = gray_to_bin(rise_sync) - rise_prev;
+    assign falls  = gray_to_bin(fall_sync) - fall_prev;
+    assign halves = {1'b0, rises} + {1'b0, falls};
+
+    // ---- the count's level against the lock point ------------------------------------------
+    // The level is the half periods seen less two a division cycle since arming. Its mean over
+    // the first 8 cycles, taken at the lock point, is the centre; from then on the level is
+    // held against the centre, and any value outside -1..+1 is out.
+    localparam int CENTRE_CYCLES = 8;
+    localparam logic signed [7:0] LEVEL_TOP = 8'sd63;
+
+    logic signed [7:0]  level, level_sum, level_next;
+    logic signed [11:0] centre_sum, centre_sum_next;
+    logic [3:0]         centring;
+    logic               centred;
+
+    assign level_sum  = level + $signed({4'b0, halves}) - 8'sd2;
+    assign level_next = level_sum > LEVEL_TOP ? LEVEL_TOP
+                      : level_sum < -LEVEL_TOP ? -LEVEL_TOP : level_sum;
+    assign centred    = centring == 4'(CENTRE_CYCLES);
+    assign centre_sum_next = centre_sum + 12'(level_next);
 
     // ---- verdict: reference fault or slip ---------------------------------------------------
-    // The first division cycle without exactly one REF fall raises the alarm, which clears OE.
-    // A second step the same way within STOP_GAP cycles is a stopped or bursting REF. A second
-    // step of the net count within WATCH cycles is a lasting frequency error, since its phase
-    // keeps moving, while an edge added or lost leaves the count one off and then still.
-    localparam logic [2:0] STOP_GAP = 3'd4;
-    localparam logic [8:0] WATCH_LAST = 9'd511;         // a watch of 512 division cycles
+    // Out raises the alarm, which clears OE. REF stopped (two division cycles without an edge)
+    // or bursting (six half periods in one cycle), or the level three beyond the window within
+    // FAST_LAST cycles of the alarm, is a fault at once. Three beyond it later in the watch is a
+    // lasting frequency error, whose phase keeps moving: a slip. An edge added or lost moves the
+    // level by two at most, and the loop's answer moves it back, so the watch ends in a fault.
+    localparam logic [8:0] FAST_LAST = 9'd2;
+    localparam logic [8:0] WATCH_LAST = 9'd511;      // a watch of 512 division cycles
 
-    logic              odd, ahead, last_ahead, same_way, stopped, alarm_next, verdict;
-    logic [2:0]        gap;
-    logic [8:0]        watch;
-    logic signed [2:0] excess, excess_next;
-    logic              slip_div;
+    logic       out, far, stopped, burst, quiet, high, verdict, slip_div;
+    logic [8:0] since;
 
-    assign odd         = ref_inc != 2'd1;
-    assign ahead       = ref_inc[1];
-    assign same_way    = alarm_div && ahead == last_ahead && gap < STOP_GAP;
-    assign stopped     = odd && (ref_inc == 2'd3 || same_way);
-    assign excess_next = (alarm_div ? excess : 3'sd0) + $signed({1'b0, ref_inc}) - 3'sd1;
-    assign verdict     = fault_div || slip_div;
-    assign alarm_next  = alarm_div || odd;
+    assign out     = centred && (level_next > 8'sd1 || level_next < -8'sd1);
+    assign far     = high ? level_next >= 8'sd4 : level_next <= -8'sd4;
+    assign stopped = halves == 4'd0 && quiet;
+    assign burst   = halves >= 4'd6;
+    assign verdict = fault_div || slip_div;
 
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
+            level      <= '0;
+            centre_sum <= '0;
+            centring   <= '0;
+            quiet      <= 1'b0;
             alarm_div  <= 1'b0;
             fault_div  <= 1'b0;
             slip_div   <= 1'b0;
-            last_ahead <= 1'b0;
-            gap        <= '0;
-            watch      <= '0;
-            excess     <= '0;
+            high       <= 1'b0;
+            since      <= '0;
         end else if (!armed) begin
+            level      <= '0;
+            centre_sum <= '0;
+            centring   <= '0;
+            quiet      <= 1'b0;
             alarm_div  <= 1'b0;
             fault_div  <= 1'b0;
             slip_div   <= 1'b0;
-            last_ahead <= 1'b0;
-            gap        <= '0;
-            watch      <= '0;
-            excess     <= '0;
+            high       <= 1'b0;
+            since      <= '0;
         end else begin
-            alarm_div <= alarm_next;
+            quiet <= halves == 4'd0;
 
-            if (odd) begin
-                last_ahead <= ahead;
-                gap        <= '0;
-            end else if (gap != STOP_GAP) begin
-                gap <= gap + 1'b1;
-            end
-
-            // stopped or bursting REF
-            if (stopped)
+            if (stopped || burst)
                 fault_div <= 1'b1;
 
-            if (alarm_next && !verdict) begin
-                excess <= excess_next;
-                watch  <= watch + 1'b1;
-                if (!stopped) begin
-                    if (excess_next >= 3'sd2 || excess_next <= -3'sd2)
-                        slip_div <= 1'b1;
-                    else if (watch == WATCH_LAST)
+            if (!centred) begin
+                centring   <= centring + 4'd1;
+                centre_sum <= centre_sum_next;
+                level      <= level_next;
+                if (centring == 4'(CENTRE_CYCLES - 1))
+                    level <= level_next - 8'((centre_sum_next + 12'sd4) >>> 3);
+            end else if (!verdict) begin
+                level <= level_next;
+                if (!alarm_div) begin
+                    if (out) begin
+                        alarm_div <= 1'b1;
+                        high      <= level_next > 8'sd0;
+                        since     <= '0;
+                    end
+                end else begin
+                    since <= since + 9'd1;
+                    if (far) begin
+                        if (since < FAST_LAST)
+                            fault_div <= 1'b1;
+                        else
+                            slip_div <= 1'b1;
+                    end else if (since == WATCH_LAST) begin
                         fault_div <= 1'b1;
+                    end
                 end
             end
+
+            if (stopped || burst)
+                alarm_div <= 1'b1;
         end
     end
 
     // verdicts into CLK_REF
-    logic fault_meta, slip_meta;
+    logic alarm_meta, fault_meta, slip_meta;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) begin
+            alarm_meta <= 1'b0;
+            alarm_ref  <= 1'b0;
             fault_meta <= 1'b0;
             fault_ref  <= 1'b0;
             slip_meta  <= 1'b0;
             slip_ref   <= 1'b0;
         end else begin
+            alarm_meta <= alarm_div;
+            alarm_ref  <= alarm_meta;
             fault_meta <= fault_div;
             fault_ref  <= fault_meta;
             slip_meta  <= slip_div;

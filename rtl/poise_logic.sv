@@ -4,7 +4,7 @@
 // counting half of lockdet run on CLK_DIV, whose reset seq asserts at once and releases through
 // two flops on CLK_DIV. The words cross by toggle and acknowledge, the counts as Gray codes.
 // OE takes the reference monitor's alarm, and FORCE its fault, straight from CLK_DIV, so they act
-// with CLK_REF stopped.
+// with CLK_REF stopped; the registers read the copies synchronised into CLK_REF.
 
 module poise_logic (
     input  logic        CLK_REF,
@@ -65,11 +65,14 @@ module poise_logic (
     logic [15:0] rate;
     logic [3:0]  override_band;
     logic [5:0]  override_icp;
+    logic [11:0] div_top;
     logic [4:0]  state;
     logic        cal_err, div_dead, lock_timeout, int_mode;
 
     logic [3:0]  div_inc;
-    logic        lock, acquire, alarm_div, fault_div, fault_ref, slip_ref;
+    logic        lock, acquire, alarm_div, alarm_ref, fault_div, fault_ref, slip_ref;
+    logic        oe_seen, force_seen;
+    logic [1:0]  fsel_seen;
 
     logic        cal_start, recount_start, recount_seg, choose_start;
     logic [3:0]  recount_band;
@@ -110,10 +113,10 @@ module poise_logic (
         .psel (PSEL), .penable (PENABLE), .pwrite (PWRITE), .paddr (PADDR), .pwdata (PWDATA),
         .prdata (PRDATA), .pready (PREADY), .pslverr (PSLVERR),
         .ctrl_en, .ctrl_int, .ctrl_ovr, .start, .change, .mode_change, .word, .rate,
-        .override_band, .override_icp,
-        .seq_busy, .held, .state, .lock, .oe (OE), .cal_err, .int_mode, .div_dead,
+        .override_band, .override_icp, .div_top,
+        .seq_busy, .held, .state, .lock, .oe (oe_seen), .cal_err, .int_mode, .div_dead,
         .lock_timeout, .ref_fault (fault_ref),
-        .en_out (EN), .band_out (BAND), .icp_out (ICP), .fsel_out (FSEL), .force_out (FORCE),
+        .en_out (EN), .band_out (BAND), .icp_out (ICP), .fsel_out (fsel_seen), .force_out (force_seen),
         .seg_lo, .seg_hi, .chosen_band, .chosen_seg, .bands, .valid, .cal_index, .cal_data
     );
 
@@ -134,7 +137,7 @@ module poise_logic (
     );
 
     cal u_cal (
-        .clk (CLK_REF), .rst_n (rst_ref_n), .div_inc,
+        .clk (CLK_REF), .rst_n (rst_ref_n), .div_inc, .div_top,
         .cal_start, .recount_start, .recount_band, .recount_seg,
         .choose_start, .choose_word (word[23:10]),
         .done (cal_done), .dead (cal_dead),
@@ -154,7 +157,7 @@ module poise_logic (
 
     lockdet u_lockdet (
         .clk_ref (CLK_REF), .rst_ref_n, .clk_div (CLK_DIV), .rst_div_n,
-        .acquire, .div_inc, .lock, .alarm_div, .fault_div, .fault_ref, .slip_ref
+        .acquire, .div_inc, .lock, .alarm_div, .alarm_ref, .fault_div, .fault_ref, .slip_ref
     );
 
     ramp u_ramp (
@@ -177,5 +180,10 @@ module poise_logic (
     assign FSEL  = fault_div ? FSEL_VM : seq_fsel;
     assign OE    = seq_oe && !alarm_div;
     assign LOCK  = lock;
+
+    // as read in STATUS and TUNE, two CLK_REF cycles later
+    assign oe_seen    = seq_oe && !alarm_ref;
+    assign force_seen = seq_force || fault_ref;
+    assign fsel_seen  = fault_ref ? FSEL_VM : seq_fsel;
 
 endmodule

@@ -114,6 +114,13 @@ package poise_regs_pkg;
     localparam logic [31:0] CALINFO_RESET = 32'h00000000;
     localparam bit          CALINFO_WRITABLE = 1'b0;
 
+    // DIVTOP
+    localparam logic [7:0]  ADDR_DIVTOP = 8'h24;
+    localparam int          DIVTOP_MHZ_LSB = 0;
+    localparam int          DIVTOP_MHZ_WIDTH = 12;
+    localparam logic [31:0] DIVTOP_RESET = 32'h0000097E;
+    localparam bit          DIVTOP_WRITABLE = 1'b1;
+
     // CAL_LM
     localparam logic [7:0]  ADDR_CAL_LM = 8'h80;
     localparam int          CAL_LM_COUNT = 16;

@@ -94,6 +94,7 @@ module seq (
     localparam logic [19:0] LONG_WAIT     = 20'hFFFFF;     // a leg at RATE = 1 takes 3.1 ms
     localparam logic [23:0] CAL_WORD      = 24'hF00000;    // modulus 15, integer
     localparam logic [1:0]  FSEL_VM       = 2'd1;
+    localparam logic [4:0]  STEP_GAP      = 5'd31;         // one code a step, 32 cycles apart
 
     typedef enum logic [4:0] {
         OFF = 5'd0, BIAS = 5'd1, ALIVE = 5'd2, CAL = 5'd3, CHOOSE = 5'd4, RECOUNT = 5'd5,
@@ -151,9 +152,9 @@ module seq (
         product = 30'(from) * 30'd61;
         step = 24'(product >> 11);
         if (to >= from)
-            return (to - from <= step) ? to : from + step;
+            next_leg = (to - from <= step) ? to : from + step;
         else
-            return (from - to <= step) ? to : from - step;
+            next_leg = (from - to <= step) ? to : from - step;
     endfunction
 
     logic [23:0] leg_first, leg_after;
@@ -184,6 +185,17 @@ module seq (
     logic integer_word;
     assign integer_word = ctrl_int && (word[19:0] == '0);
 
+    // ---- pump code along a change: one code a step toward the last trim -------------------
+    // A ramp's re-trim can ask for more than one code (a leg across VM changes the count
+    // difference), so with OE high ICP walks to it one code at a time (5 % at code 20).
+    logic [5:0] icp_goal, goal_now;
+    logic [4:0] step_wait;
+    logic       stepping, step_now;
+
+    assign stepping = state == RAMP || state == RETRIM || state == SETTLE;
+    assign goal_now = trim_done ? trim_icp : icp_goal;
+    assign step_now = stepping && icp != goal_now && step_wait == '0;
+
     // ---- sequencer ------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -203,6 +215,8 @@ module seq (
             change_held   <= 1'b0;
             mode_held     <= 1'b0;
             icp           <= '0;
+            icp_goal      <= '0;
+            step_wait     <= '0;
             en            <= 1'b0;
             oe            <= 1'b0;
             rst_div       <= 1'b1;
@@ -229,8 +243,19 @@ module seq (
             trim_start    <= 1'b0;
             timer         <= timer + 20'd1;
 
-            if (trim_done)
-                icp <= trim_icp;
+            if (step_wait != '0)
+                step_wait <= step_wait - 5'd1;
+
+            if (trim_done) begin
+                icp_goal <= trim_icp;
+                if (!stepping)
+                    icp <= trim_icp;
+            end
+
+            if (step_now) begin
+                icp       <= goal_now > icp ? icp + 6'd1 : icp - 6'd1;
+                step_wait <= STEP_GAP;
+            end
 
             if (state != HOLD) begin
                 change_held <= 1'b0;
@@ -250,6 +275,7 @@ module seq (
                 int_mode   <= 1'b1;
                 band_reg   <= '0;
                 icp        <= '0;
+                icp_goal   <= '0;
             end else if (start || state == OFF) begin
                 // start-up from the beginning
                 state        <= BIAS;
@@ -544,7 +570,7 @@ module seq (
                     end
 
                     SETTLE: begin
-                        if (timer == CHANGE_SETTLE - 20'd1)
+                        if (timer >= CHANGE_SETTLE - 20'd1 && icp == icp_goal)
                             state <= HOLD;
                     end
 

@@ -64,6 +64,7 @@ module rtl_reset_tb;
             8'h10:   return 32'h00000040;
             8'h14:   return 32'h00010000;
             8'h18:   return 32'h00002000;
+            8'h24:   return 32'h0000097E;
             default: return 32'h00000000;
         endcase
     endfunction

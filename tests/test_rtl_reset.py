@@ -50,7 +50,8 @@ def test_bench_sees_an_unreset_flop(tmp_path):
     for path in SOURCES:
         if path.name == "regs.sv":
             text = path.read_text()
-            line = "            ctrl_ovr       <= CTRL_RESET[CTRL_OVR_LSB];\n"
+            line = ("            ctrl_ovr       <= "
+                    "poise_regs_pkg::CTRL_RESET[poise_regs_pkg::CTRL_OVR_LSB];\n")
             assert line in text
             copy = tmp_path / "regs.sv"
             copy.write_text(text.replace(line, ""))

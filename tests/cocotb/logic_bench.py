@@ -10,7 +10,7 @@ import plant as pl
 
 # register map (doc/logic.md, "Registers")
 ID, CTRL, WORD, RAMP, STATUS = 0x00, 0x04, 0x08, 0x0C, 0x10
-TUNE, OVERRIDE, SEG, CALINFO = 0x14, 0x18, 0x1C, 0x20
+TUNE, OVERRIDE, SEG, CALINFO, DIVTOP = 0x14, 0x18, 0x1C, 0x20, 0x24
 CAL_LM, CAL_H, CAL_STRIDE = 0x80, 0x84, 8
 C_EN, C_START, C_INT, C_OVR, C_CLR = 1, 2, 4, 8, 16
 S_LOCK, S_BUSY, S_OE, S_CAL_ERR, S_REF_FAULT, S_WR_ERR, S_INT, S_DIV_DEAD, S_LOCK_TO = \

@@ -19,6 +19,7 @@ TREF = 1.0 / FREF
 POINTS = (0.25, 0.375, 0.5, 0.625, 0.75)       # band table's VCTRL points, x vdd
 VL, VM, VH = 0.25, 0.5, 0.75
 DIV_HIGH_CYCLES = 2                            # CLK_DIV high for two VCO periods, as the MMD's output
+BLEED = 0.25                                   # the pump's bleed from VCP, x Icp, drawn all the time
 
 REQUIRED = ("vdd", "icp_unit_a", "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "divider_latency_s",
             "divider_top_hz", "bias_startup_s", "pfd_reset_s", "force_r_ohm", "bands_mhz")
@@ -37,6 +38,7 @@ class Corner:
     t_bias: float
     t_rst: float
     r_force: float
+    bleed: float = BLEED
 
     @property
     def v_points(self):
@@ -78,7 +80,8 @@ def load_case(path):
                   icp_unit=raw["icp_unit_a"], mismatch=raw.get("icp_mismatch", 0.0),
                   filt=LoopFilter(raw["r1_ohm"], raw["c1_f"], raw["c2_f"], raw["r3_ohm"], raw["c3_f"]),
                   t_lat=raw["divider_latency_s"], div_top=raw["divider_top_hz"],
-                  t_bias=raw["bias_startup_s"], t_rst=raw["pfd_reset_s"], r_force=raw["force_r_ohm"])
+                  t_bias=raw["bias_startup_s"], t_rst=raw["pfd_reset_s"], r_force=raw["force_r_ohm"],
+                  bleed=raw.get("icp_bleed", BLEED))
 
 
 # ---------------------------------------------------------------- filter in its modes
@@ -165,7 +168,9 @@ class Log:
 
 
 class Plant:
-    """Bands, pump, filter, divider and comparators, advanced from event to event.
+    """Bands, pump, filter, divider and comparators, advanced from event to event. The pump draws
+    its bleed (a fraction of Icp) from VCP all the time, so in lock UP is on for that fraction of a
+    period and REF leads CLK_DIV by it.
 
     The caller (the cocotb driver, or a test) asks next_event() for the time and kind of the next
     event, sets the logic's outputs into `ctrl` (and `p_in` before a LOAD), and calls fire(),
@@ -195,6 +200,7 @@ class Plant:
         self.ref_stops = []                   # (t_from, t_to): no REF edges
         self.ref_extra = []                   # (t_rise, t_fall) extra pulses, sorted
         self.extra_after_div = None           # (delay, width, lead): a pulse after a leading CLK_DIV
+        self._extra_at_fall = False           # lead None: that pulse waits for REF's next fall
         self.extra_placed = None              # when that pulse rises
         self.ref_fall_at = math.inf
         self.vhi = self.vlo = 0
@@ -250,9 +256,10 @@ class Plant:
         if ctrl.en and ctrl.force:
             return self.m_force, (0.0, self.c.tap(ctrl.fsel) / self.c.r_force, 0.0)
         i = 0.0
-        if self._on and ctrl.icp and (self.up or self.dn) and not self.pump_held:
+        if self._on and ctrl.icp and not self.pump_held:
             icp = ctrl.icp * self.c.icp_unit
-            i = icp * (1 + self.c.mismatch / 2) * self.up - icp * (1 - self.c.mismatch / 2) * self.dn
+            i = icp * (1 + self.c.mismatch / 2) * self.up - icp * (1 - self.c.mismatch / 2) * self.dn \
+                - icp * self.c.bleed
             if (i > 0 and self.x[1] >= self.c.vdd - 0.05) or (i < 0 and self.x[1] <= 0.05):
                 i = 0.0                       # the pump's compliance at the rails
         return self.m_free, (0.0, i, 0.0)
@@ -341,6 +348,8 @@ class Plant:
             self.ref_level = 0
             if self.ref_pins:
                 pins.append(("CLK_REF", 0))
+            if self._extra_at_fall and self.extra_after_div is not None:
+                self._place_extra(t)
         elif kind == LOAD:
             self.theta = self.target
             p = self.p_in if self.p_in >= 4 else 4
@@ -382,14 +391,25 @@ class Plant:
 
     def _place_after_div(self, t):
         """The pulse asked for by extra_after_div, once a CLK_DIV edge leads REF's next rise by
-        `lead` with REF low."""
-        if self.extra_after_div is None or self.ref_level:
+        `lead` with REF low; with lead None, right after REF's first fall after a CLK_DIV edge."""
+        if self.extra_after_div is None:
             return
         delay, width, lead = self.extra_after_div
-        if self.k_ref * TREF - t >= lead:
-            self.extra_ref(t + delay, width)
-            self.extra_placed = t + delay
-            self.extra_after_div = None
+        if lead is None:
+            if self.ref_level:
+                self._extra_at_fall = True
+            else:
+                self._place_extra(t)
+            return
+        if not self.ref_level and self.k_ref * TREF - t >= lead:
+            self._place_extra(t)
+
+    def _place_extra(self, t):
+        delay, width, _ = self.extra_after_div
+        self.extra_ref(t + delay, width)
+        self.extra_placed = t + delay
+        self.extra_after_div = None
+        self._extra_at_fall = False
 
     def _ref_rise(self, t):
         pins = []

@@ -8,6 +8,7 @@ and of failures and each failed test; raises RuntimeError if they cannot run. --
 when a test failed (a planted fault's command).
 """
 import argparse
+import os
 import sys
 import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
@@ -38,7 +39,7 @@ TESTS = [
     ("start_beyond_slow", "tb_poise_logic", "test_logic_start", "plant_beyond_slow.toml"),
     ("start_beyond_fast", "tb_poise_logic", "test_logic_start", "plant_beyond_fast.toml"),
 ]
-JOBS = 2                                       # simulations side by side
+JOBS = int(os.environ.get("POISE_JOBS", "2"))  # simulations side by side
 
 
 def build(top, work, always):
@@ -88,7 +89,7 @@ def run(build_dir, only=None, test_filter=None):
         raise RuntimeError(f"no test entry named {only}")
     for top in dict.fromkeys(e[1] for e in entries):
         build(top, build_dir / top, True)
-    with ThreadPoolExecutor(JOBS) as pool:
+    with ThreadPoolExecutor(max(JOBS, 1)) as pool:
         results = list(pool.map(lambda e: run_one(e, build_dir, test_filter), entries))
     for (name, *_), (n, f, names) in zip(entries, results):
         print(f"{name}: {n} tests, {f} failed")

@@ -1,6 +1,7 @@
 """lockdet alone: LOCK from the running count difference (second review, case 2) and the
 reference monitor (R9), with clean clocks of set periods."""
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -8,7 +9,9 @@ from cocotb.utils import get_sim_time
 WINDOW = 256
 SYNC = 8                           # cycles of synchroniser and pipeline allowed beyond a window
 WATCH = 512                        # the monitor's watch after its first odd division cycle
-ALARM_NS = 40                      # from a REF fall added or lost to the alarm, as seen here
+ALARM_NS = 45                      # from the last REF edge added or lost to the alarm: three
+                                   # division cycles, and one more for an edge on a division edge
+CENTRE = 12                        # division cycles from LOCK to the monitor's centred level
 
 
 async def setup(dut, div_ps=10000, div_phase_ps=3000):
@@ -46,6 +49,7 @@ async def locked(dut, **kw):
     k = await cycles_until(dut, lambda: dut.lock.value == 1, 4 * WINDOW + 2 * SYNC)
     assert k is not None, "no LOCK within four windows of clean clocks"
     assert k >= 4 * WINDOW - SYNC, f"LOCK after {k} cycles, before four whole windows"
+    await ClockCycles(dut.clk_div, CENTRE)
     return div
 
 
@@ -144,15 +148,15 @@ async def reference_glitch(dut, changes):
     dut._ref_clock.start(start_high=True)
 
 
-async def isolated_fault(dut, changes, fall_ns):
-    """changes as for reference_glitch; fall_ns is when the REF fall added or lost comes."""
+async def isolated_fault(dut, changes, edge_ns):
+    """changes as for reference_glitch; edge_ns is when the last REF edge added or lost comes."""
     await locked(dut)
     await ClockCycles(dut.clk_ref, 8)
     cocotb.start_soon(reference_glitch(dut, changes))
     alarm, k, kind = await watch_monitor(dut, WATCH + 3 * SYNC)
     assert alarm is not None, "no alarm (OE stays high)"
-    late = dut._alarm_ns - dut._glitch_ns - fall_ns
-    assert 0 < late <= ALARM_NS, f"alarm {late:.1f} ns after the REF fall added or lost"
+    late = dut._alarm_ns - dut._glitch_ns - edge_ns
+    assert 0 < late <= ALARM_NS, f"alarm {late:.1f} ns after the REF edge added or lost"
     assert kind == "fault", f"verdict {kind} after {k} cycles for a REF edge added or lost"
     assert WATCH - SYNC <= k - alarm <= WATCH + SYNC, \
         f"fault {k - alarm} cycles after the alarm, not at the end of the {WATCH}-cycle watch"
@@ -172,7 +176,7 @@ async def extra_edge_is_a_fault(dut):
 async def extra_edge_just_before_a_division_edge(dut):
     """R9: the extra fall 0.1 ns before a CLK_DIV edge (CLK_DIV 3 ns after REF), the closest it can
     come to the edge that samples it."""
-    await isolated_fault(dut, [(5, 0), (10, 1), (12.9, 0), (13.0, 1), (15, 0)], 12.9)
+    await isolated_fault(dut, [(5, 0), (10, 1), (12.9, 0), (13.0, 1), (15, 0)], 13.0)
 
 
 @cocotb.test()
@@ -183,7 +187,7 @@ async def runt_is_a_fault(dut):
 
 @cocotb.test()
 async def missing_edge_is_a_fault(dut):
-    """R9: one REF pulse missing, so one division cycle holds no REF fall."""
+    """R9: one REF pulse missing, so the count falls two half periods behind."""
     await isolated_fault(dut, [(5, 0)], 15)
 
 
@@ -240,8 +244,166 @@ async def slip_at_25_pct(dut):
 
 
 @cocotb.test()
-async def steps_every_fourth_cycle_are_a_fault(dut):
-    """+33 % (CLK_DIV at 7.5 ns) steps every 4 division cycles, as a bursting or stopped REF
-    would: a fault at the second step."""
-    delay, step = await lasting_slip(dut, 7500, "fault")
-    assert delay == step
+async def steps_every_cycle_are_a_fault(dut):
+    """+100 % (CLK_DIV at 5 ns) moves the level a half period every division cycle, as a stopped
+    or bursting REF would: three beyond the window within two cycles of the alarm is a fault."""
+    delay, _ = await lasting_slip(dut, 5000, "fault")
+    assert delay <= 3
+
+
+# ---------------------------------------------------------------- every phase the loop takes (T8, Q3)
+
+LOCK_POINT_NS = 2.6                # REF ahead of CLK_DIV in lock: the pump's bleed of 0.25 Icp
+RAMP_LAG_NS = 2.4                  # a ramp's lag either way, so the mean runs 0.2..5.0 ns
+WORST_WORD = 7.01                  # the modulator's widest swing, +-2 VCO periods at 700 MHz
+
+
+def modulator_phase_ns(word, cycles):
+    """CLK_DIV's phase against its mean from the bit-exact modulator: the running sum of P - N,
+    in VCO periods of 10 ns / N."""
+    import sys
+    from pathlib import Path
+    root = str(Path(__file__).resolve().parents[2])
+    if root not in sys.path:
+        sys.path.insert(0, root)
+    from model import mash
+    nint, frac = mash.split_word(word)
+    p, _ = mash.mash111(int(nint), int(frac), n=cycles)
+    phase = np.cumsum(p - word) * 10.0 / word
+    return phase - phase.mean()
+
+
+async def drive_division(dut, offset_ns):
+    """CLK_DIV rises at each REF period plus the lock point plus offset_ns(k), high for 2.8 ns."""
+    t0 = get_sim_time("ps")
+    k = 0
+    while True:
+        at = t0 + round((10.0 * k + LOCK_POINT_NS + offset_ns(k)) * 1e3)
+        await Timer(max(at - get_sim_time("ps"), 1), unit="ps")
+        dut.clk_div.value = 1
+        await Timer(2800, unit="ps")
+        dut.clk_div.value = 0
+        k += 1
+
+
+async def phase_locked(dut, mean_ns, jitter=True):
+    """lockdet locked with CLK_DIV at the lock point, the modulator's swing of WORST_WORD and the
+    mean phase mean_ns(k) from the start of the swing (k division cycles)."""
+    dut.acquire.value = 0
+    dut.rst_ref_n.value = 0
+    dut.rst_div_n.value = 0
+    dut.clk_div.value = 0
+    dut._ref_clock = Clock(dut.clk_ref, 10, unit="ns", impl="gpi")
+    dut._ref_clock.start(start_high=True)
+    await RisingEdge(dut.clk_ref)
+    start = 4 * WINDOW + 200
+    swing = modulator_phase_ns(WORST_WORD, 4096) if jitter else np.zeros(1)
+
+    def phase(k):
+        return 0.0 if k < start else mean_ns(k - start)
+
+    def jitter_at(k):
+        return 0.0 if k < start else swing[(k - start) % len(swing)]
+
+    cocotb.start_soon(drive_division(dut, lambda k: phase(k) + jitter_at(k)))
+    await Timer(50, unit="ns")
+    await FallingEdge(dut.clk_ref)
+    dut.rst_ref_n.value = 1
+    dut.rst_div_n.value = 1
+    await ClockCycles(dut.clk_ref, 4)
+    dut.acquire.value = 1
+    k = await cycles_until(dut, lambda: dut.lock.value == 1, start - 50)
+    assert k is not None, "no LOCK at the lock point"
+    await ClockCycles(dut.clk_ref, start - k)
+
+
+def ramp_lag(k):
+    """The mean phase over a ramp up, a hold, a ramp down and back: 2.6 -> 5.0 -> 0.2 -> 2.6 ns."""
+    legs = [(300, 0.0), (400, RAMP_LAG_NS), (800, RAMP_LAG_NS), (1200, -RAMP_LAG_NS),
+            (1700, -RAMP_LAG_NS), (2000, 0.0)]
+    last_k, last_v = 0, 0.0
+    for end, v in legs:
+        if k < end:
+            return last_v + (v - last_v) * (k - last_k) / (end - last_k)
+        last_k, last_v = end, v
+    return 0.0
+
+
+@cocotb.test()
+async def holds_at_every_phase_the_loop_takes(dut):
+    """T8, Q3: CLK_DIV swung by the modulator at 7.01 (+-2.8 ns) on a mean that runs from the lock
+    point to 5.0 ns and to 0.2 ns, as ramps up and down move it: no alarm, LOCK kept."""
+    await phase_locked(dut, ramp_lag)
+    k = await cycles_until(dut, lambda: dut.lock.value == 0 or dut.alarm_div.value == 1
+                           or dut.fault_ref.value == 1 or dut.slip_ref.value == 1, 2200)
+    assert k is None, f"the monitor spoke {k} cycles into the phase sweep"
+
+
+async def caught_at(dut, mean, changes, edge_ns, stop=False):
+    """At a held mean phase with the modulator's swing, a REF disturbance raises the alarm within
+    100 ns of its last edge, and the verdict is a fault."""
+    await phase_locked(dut, lambda k: mean)
+    await ClockCycles(dut.clk_ref, 100)
+    assert dut.alarm_div.value == 0, "alarm before the disturbance"
+    if stop:
+        await FallingEdge(dut.clk_ref)
+        t0 = get_sim_time("ns")
+        dut._ref_clock.stop()
+        dut._glitch_ns = t0
+    else:
+        cocotb.start_soon(reference_glitch(dut, changes))
+    alarm, k, kind = await watch_monitor(dut, WATCH + 4 * SYNC)
+    assert alarm is not None, "no alarm"
+    late = dut._alarm_ns - dut._glitch_ns - edge_ns
+    assert late <= 100, f"alarm {late:.1f} ns after the disturbance"
+    assert kind == "fault", f"verdict {kind} after {k} cycles"
+    dut._log.info("mean %.1f ns: alarm %.1f ns after the disturbance, fault %d cycles later",
+                  LOCK_POINT_NS + mean, late, k - alarm)
+
+
+@cocotb.test()
+async def extra_edge_caught_at_the_early_extreme(dut):
+    """Q3: one extra 2 ns REF pulse with the mean at 0.2 ns and the modulator's swing."""
+    await caught_at(dut, -RAMP_LAG_NS, [(5, 0), (6, 1), (8, 0), (10, 1), (15, 0)], 8)
+
+
+@cocotb.test()
+async def extra_edge_caught_at_the_late_extreme(dut):
+    """Q3: the same with the mean at 5.0 ns."""
+    await caught_at(dut, RAMP_LAG_NS, [(5, 0), (6, 1), (8, 0), (10, 1), (15, 0)], 8)
+
+
+@cocotb.test()
+async def runt_caught_at_the_early_extreme(dut):
+    """Q3: a 0.3 ns runt with the mean at 0.2 ns."""
+    await caught_at(dut, -RAMP_LAG_NS, [(5, 0), (7, 1), (7.3, 0), (10, 1), (15, 0)], 7.3)
+
+
+@cocotb.test()
+async def runt_caught_at_the_late_extreme(dut):
+    """Q3: a 0.3 ns runt with the mean at 5.0 ns."""
+    await caught_at(dut, RAMP_LAG_NS, [(5, 0), (7, 1), (7.3, 0), (10, 1), (15, 0)], 7.3)
+
+
+@cocotb.test()
+async def missing_edge_caught_at_the_early_extreme(dut):
+    """Q3: one REF pulse missing with the mean at 0.2 ns."""
+    await caught_at(dut, -RAMP_LAG_NS, [(5, 0)], 15)
+
+
+@cocotb.test()
+async def missing_edge_caught_at_the_late_extreme(dut):
+    """Q3: one REF pulse missing with the mean at 5.0 ns."""
+    await caught_at(dut, RAMP_LAG_NS, [(5, 0)], 15)
+
+
+@cocotb.test()
+async def stop_caught_at_the_early_extreme(dut):
+    """Q3: REF stopped low with the mean at 0.2 ns."""
+    await caught_at(dut, -RAMP_LAG_NS, None, 0, stop=True)
+
+
+@cocotb.test()
+async def stop_caught_at_the_late_extreme(dut):
+    """Q3: REF stopped low with the mean at 5.0 ns."""
+    await caught_at(dut, RAMP_LAG_NS, None, 0, stop=True)

@@ -5,7 +5,7 @@ import numpy as np
 
 import logic_bench as lb
 import plant as pl
-from checks import check_held, check_trim
+from checks import cal_table, check_held, check_trim, holds
 
 START_WORD = 8.2
 CHANGE_US = 300                   # a change or relock ends within this (BUSY low again)
@@ -23,7 +23,7 @@ async def locked(dut, n=START_WORD, ctrl=lb.C_EN | lb.C_START, case=None):
     return bench
 
 
-RW = (lb.CTRL, lb.WORD, lb.RAMP, lb.OVERRIDE)
+RW = (lb.CTRL, lb.WORD, lb.RAMP, lb.OVERRIDE, lb.DIVTOP)
 
 
 async def snapshot(bench):
@@ -114,6 +114,25 @@ async def cal_word_outside_every_band(dut):
     assert await bench.write(lb.CTRL, lb.C_EN | lb.C_START) == 0, "START refused in ERROR"
     s = await bench.status()
     assert s & lb.S_BUSY and lb.state_of(s) != lb.STATE["ERROR"], "no new start from ERROR"
+    bench.stop()
+
+
+@cocotb.test()
+async def cal_refuses_bands_near_the_divider_top(dut):
+    """T5, Q4: with DIVTOP written to 1500 MHz before the start, calibration refuses band 7 at tt
+    (1.15 x 1.12 x f(VH) = 1594 MHz) and stops there; BANDS reads 7, band 7's VH count is kept,
+    and 8.2 is held in a band below it."""
+    from test_logic_start import check_table
+    bench = lb.LogicBench(dut, "plant_tt.toml")
+    await bench.start()
+    assert await bench.read(lb.DIVTOP) == 2430, "DIVTOP's reset is not 2430 MHz"
+    assert await bench.write(lb.DIVTOP, 1500) == 0, "DIVTOP refused"
+    s = await bench.start_up(8.2)
+    await check_held(bench, 8.2, s)
+    nb = ((await bench.read(lb.CALINFO)) >> 8) & 0x1F
+    assert nb == 7, f"{nb} bands calibrated with the divider's top at 1500 MHz, not 7"
+    await check_table(bench, top_mhz=1500)
+    assert await bench.read(lb.DIVTOP) == 1500
     bench.stop()
 
 
@@ -283,7 +302,7 @@ async def lasting_error_minus_1_pct_loses_lock(dut):
 
 @cocotb.test()
 async def lasting_error_below_the_slip_rate_is_a_fault(dut):
-    """0.17 % slips every 590 division cycles, beyond the monitor's 512-cycle watch, so the first
+    """0.12 % slips every 830 division cycles, beyond the monitor's 512-cycle watch, so the first
     slip stands alone: OE low at once, REF_FAULT at the end of the watch (the monitor's path), and
     a relock once the oscillator is freed."""
     bench = await on_loop(dut)
@@ -291,18 +310,18 @@ async def lasting_error_below_the_slip_rate_is_a_fault(dut):
     p = bench.plant
     t0 = bench.now()
     p.pump_held = True
-    p.f_scale = 1.0017
+    p.f_scale = 1.0012
     while not oe_fell(bench, t0) and bench.now() - t0 < 12e-6:
         await bench.wait_us(0.1)
     fell = oe_fell(bench, t0)
-    assert fell, "OE still high 12 us after a lasting 0.17 % error (no slip seen)"
+    assert fell, "OE still high 12 us after a lasting 0.12 % error (no slip seen)"
     s, ok = await bench.wait_for(lambda s: s & lb.S_REF_FAULT or not s & lb.S_LOCK, 12, poll_us=0.2)
     p.pump_held, p.f_scale = False, 1.0
     assert ok and s & lb.S_REF_FAULT, f"no REF_FAULT after a lone slip (STATUS 0x{s:08x})"
     t_fault = bench.now()
     assert t_fault - fell[0] >= 5.0e-6, \
         f"REF_FAULT {(t_fault - fell[0]) * 1e6:.2f} us after the slip, before the watch ended"
-    dut._log.info("0.17 %%: OE low %.2f us after the error began, REF_FAULT seen %.2f us later",
+    dut._log.info("0.12 %%: OE low %.2f us after the error began, REF_FAULT seen %.2f us later",
                   (fell[0] - t0) * 1e6, (t_fault - fell[0]) * 1e6)
     s, ok = await bench.wait_for(lambda s: lb.state_of(s) == lb.STATE["HOLD"] and s & lb.S_LOCK
                                  and s & lb.S_OE and not s & lb.S_BUSY, CHANGE_US)
@@ -311,6 +330,15 @@ async def lasting_error_below_the_slip_rate_is_a_fault(dut):
 
 
 # ---------------------------------------------------------------- reference monitor (R9)
+
+def division_lag(bench, t1, t2):
+    """CLK_DIV rises against REF's rise, ns, taken within -2.5..7.5 ns (around the bleed's lock
+    point): earliest, mean and latest within t1..t2."""
+    lat = bench.corner.t_lat
+    lags = [((t + lat + pl.TREF / 4) % pl.TREF - pl.TREF / 4) * 1e9
+            for t, _ in bench.plant.loads if t1 <= t + lat < t2]
+    return min(lags), sum(lags) / len(lags), max(lags)
+
 
 def division_phase(bench, t1, t2):
     """Earliest and latest CLK_DIV rise against the nearest nominal REF rise, ns, within t1..t2."""
@@ -378,18 +406,18 @@ async def ref_runt(dut):
 
 @cocotb.test()
 async def ref_extra_edge_worst_phase(dut):
-    """R9 at the worst phase: a 1 ns extra REF pulse 0.2 ns after a CLK_DIV edge that leads REF by
-    1.5 ns or more, so the detector's UP runs for nearly a whole period, the largest kick one edge
-    gives the loop, and it pushes the phase back toward the half period where the monitor counts.
-    Still a reference fault."""
+    """R9 at the worst phase: a 1 ns extra REF pulse 0.2 ns after the REF fall that follows a
+    CLK_DIV edge. With the bleed's lock point CLK_DIV lags REF's rise by about 2.5 ns, so the
+    detector's UP then runs from the pulse to the next CLK_DIV edge, about three quarters of a
+    period, the largest kick one edge gives the loop. Still a reference fault."""
     async def disturb(bench):
         p = bench.plant
         p.extra_placed = None
-        p.extra_after_div = (0.2e-9, 1e-9, 1.5e-9)
+        p.extra_after_div = (0.2e-9, 1e-9, None)
         t = bench.now()
         while p.extra_placed is None and bench.now() - t < 20e-6:
             await bench.wait_us(0.05)
-        assert p.extra_placed is not None, "no CLK_DIV edge led REF by 1.5 ns within 20 us"
+        assert p.extra_placed is not None, "no REF fall after a CLK_DIV edge within 20 us"
         await bench.wait_us(3.0)
         await bench.give_ref()
         t = p.extra_placed
@@ -521,3 +549,93 @@ async def ramps_across_integers(dut):
         worst = float(np.max(np.abs(s - offset)))
         assert worst <= 2, f"{a} <-> {b}: running sum of P - N reaches {worst:.2f}"
         dut._log.info("%s <-> %s: %d cycles, running sum within %.2f", a, b, p.size, worst)
+
+
+# ---------------------------------------------------------------- the monitor at every lock phase (T8, Q3)
+
+async def held_quietly(dut, n, us):
+    """n held for `us` with the pump's bleed: OE never falls, LOCK stays, REF_FAULT stays clear."""
+    bench = await on_loop(dut, n)
+    await clear_flags(bench)
+    t0 = bench.now()
+    await bench.wait_us(us)
+    t1 = bench.now()
+    dut._log.info("%.2f held %.0f us: CLK_DIV %.2f / %.2f / %.2f ns after REF's rise (least, mean, "
+                  "most)", n, us, *division_lag(bench, t0, t1))
+    assert not oe_fell(bench, t0), f"OE fell {(oe_fell(bench, t0)[0] - t0) * 1e6:.1f} us into the hold at {n}"
+    assert not [t for t, v in bench.lock_changes if t >= t0 and v == 0], f"LOCK fell holding {n}"
+    s = await bench.status()
+    assert not s & lb.S_REF_FAULT, f"REF_FAULT holding {n} (STATUS 0x{s:08x})"
+    await check_held(bench, n, s)
+
+
+@cocotb.test()
+async def holds_7p01_for_100_us(dut):
+    """T8: at 7.01 the modulator swings CLK_DIV by +-2.8 ns around the bleed's lock point (REF
+    about 2.5 ns ahead), across REF's fall: held 100 us with OE high and no reference fault."""
+    await held_quietly(dut, 7.01, 100)
+
+
+@cocotb.test()
+async def holds_7p1_for_100_us(dut):
+    """T8: the same at 7.1."""
+    await held_quietly(dut, 7.1, 100)
+
+
+@cocotb.test()
+async def ramps_10_pct_from_7_up_and_back(dut):
+    """Q3: 7.0 -> 7.7 -> 7.0 with OE high: the ramp's lag moves the mean lock point by about 2 ns
+    either way, on top of the modulator's swing; OE never falls and REF_FAULT stays clear."""
+    bench = await on_loop(dut, 7.0)
+    await clear_flags(bench)
+    band = lb.value(dut.BAND)
+    t0 = bench.now()
+    for n in (7.7, 7.0):
+        t1 = bench.now()
+        await change(bench, n)
+        dut._log.info("ramp to %.1f: CLK_DIV %.2f / %.2f / %.2f ns after REF's rise (least, mean, "
+                      "most)", n, *division_lag(bench, t1, bench.now()))
+        await check_held(bench, n)
+    assert not oe_fell(bench, t0), "OE fell in the ramps 7.0 <-> 7.7"
+    assert lb.value(dut.BAND) == band, "band switched in the ramps 7.0 <-> 7.7"
+    s = await bench.status()
+    assert not s & lb.S_REF_FAULT, f"REF_FAULT in the ramps (STATUS 0x{s:08x})"
+
+
+@cocotb.test()
+async def ramp_across_vm_steps_icp_one_code(dut):
+    """Q5: ramps 3.5 % below to 3.5 % above the band's VM and back, where the trim's count
+    difference changes from one segment to the other: ICP still moves one code at a time (5 % at
+    code 20), at least 32 reference cycles apart, and ends at the trim formula's code."""
+    bench = await on_loop(dut)
+    band = lb.value(dut.BAND)
+    _, table, _, _ = await cal_table(bench)
+    n_vm = 15 * table[band][1] / 1024
+    low, high = round(0.965 * n_vm, 4), round(1.035 * n_vm, 4)
+    assert holds(lb.word_of(low), table[band]) and holds(lb.word_of(high), table[band])
+    await change(bench, low)
+    assert lb.value(dut.BAND) == band
+    for a, b in ((low, high), (high, low)):
+        t0 = bench.now()
+        steps = []
+        watch = cocotb.start_soon(icp_steps(bench, steps))
+        await change(bench, b)
+        watch.cancel()
+        codes = [c for _, c in steps]
+        dut._log.info("%.4f -> %.4f across VM (%.4f) in band %d: ICP %s", a, b, n_vm, band, codes)
+        assert all(abs(x - y) == 1 for x, y in zip(codes, codes[1:])), \
+            f"ICP along the ramp {a} -> {b}: {codes}"
+        gaps = [t2 - t1 for (t1, _), (t2, _) in zip(steps, steps[1:])]
+        assert all(g >= 32 * pl.TREF - 1e-12 for g in gaps), f"ICP steps {gaps} s apart"
+        assert not oe_fell(bench, t0), f"OE fell in the change {a} -> {b}"
+        assert lb.value(dut.BAND) == band, "band switched in an in-band change"
+        await check_held(bench, b)
+        await check_trim(bench, lb.word_of(b))
+
+
+async def icp_steps(bench, steps):
+    """(time, code) of ICP as driven, from now on."""
+    steps.append((bench.now(), lb.value(bench.dut.ICP)))
+    while True:
+        await bench.dut.ICP.value_change
+        steps.append((bench.now(), lb.value(bench.dut.ICP)))

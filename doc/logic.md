@@ -47,11 +47,12 @@ package rtl/poise_regs_pkg.sv from it (addresses, field positions and resets), w
 | 0x04 | CTRL | RW | 0x00000000 | [0] EN, [1] START (write 1, reads 0), [2] INT (integer-mode request), [3] OVR (BAND and ICP from OVERRIDE), [4] CLR (write 1, reads 0: clears REF_FAULT and WR_ERR) |
 | 0x08 | WORD | RW | 0x00800000 | [23:20] NINT, [19:0] FRAC (N = NINT + FRAC / 2^20) |
 | 0x0C | RAMP | RW | 0x00001000 | [15:0] RATE, the ramp's step in word LSBs per CLK_DIV cycle |
-| 0x10 | STATUS | RO | 0x00000040 | [0] LOCK, [1] BUSY, [2] OE, [3] CAL_ERR, [4] REF_FAULT (sticky), [5] WR_ERR (sticky), [6] INT (modulator off, so also 1 in OFF and until a fractional word is loaded), [7] DIV_DEAD, [8] LOCK_TO, [20:16] STATE |
-| 0x14 | TUNE | RO | 0x00010000 | the outputs as driven: [3:0] BAND, [13:8] ICP, [17:16] FSEL, [18] FORCE, [19] EN |
+| 0x10 | STATUS | RO | 0x00000040 | [0] LOCK, [1] BUSY, [2] OE (with the monitor's alarm through two flops), [3] CAL_ERR, [4] REF_FAULT (sticky), [5] WR_ERR (sticky), [6] INT (modulator off, so also 1 in OFF and until a fractional word is loaded), [7] DIV_DEAD, [8] LOCK_TO, [20:16] STATE |
+| 0x14 | TUNE | RO | 0x00010000 | the outputs as driven: [3:0] BAND, [13:8] ICP, [17:16] FSEL, [18] FORCE, [19] EN (FSEL and FORCE as the reference monitor's fault reaches CLK_REF, two cycles after the pins) |
 | 0x18 | OVERRIDE | RW | 0x00002000 | [3:0] BAND, [13:8] ICP (applied while CTRL.OVR is set) |
 | 0x1C | SEG | RO | 0x00000000 | the last segment recount: [15:0] count at its low end, [31:16] at its high end |
 | 0x20 | CALINFO | RO | 0x00000000 | [3:0] BAND chosen, [4] SEG (0 = VL..VM, 1 = VM..VH), [12:8] BANDS calibrated (0..16), [16] VALID |
+| 0x24 | DIVTOP | RW | 0x0000097E | [11:0] the divider's top in MHz (2430), against which calibration refuses bands (section "cal") |
 | 0x80 + 8 b | CAL_LM[b] | RO | 0x00000000 | band b (0..15): [11:0] count at VL, [27:16] count at VM |
 | 0x84 + 8 b | CAL_H[b] | RO | 0x00000000 | band b: [11:0] count at VH |
 
@@ -111,13 +112,14 @@ CLK_DIV dead the domain simply stays in reset, and P stays 15.
 | ramp request (word, rate, mode, jump) | CLK_REF | CLK_DIV | data held by seq, toggle through two flops |
 | ramp acknowledge | CLK_DIV | CLK_REF | toggle through two flops |
 | CLK_DIV cycle count | CLK_DIV | CLK_REF | 4-bit Gray count through two flops |
-| REF falling-edge count | CLK_REF (falling edge) | CLK_DIV | 2-bit Gray count through two flops |
+| REF rising and falling edge counts | CLK_REF (each edge) | CLK_DIV | 3-bit Gray count each through two flops |
 | LOCK (arms the monitor) | CLK_REF | CLK_DIV | two flops |
-| reference fault, slip | CLK_DIV | CLK_REF | two flops each; OE takes the alarm and FORCE the fault directly |
+| reference alarm, fault, slip | CLK_DIV | CLK_REF | two flops each; the OE and FORCE pins take the alarm and the fault directly, STATUS and TUNE read the synchronised copies (T10) |
 | VHI, VLO | asynchronous | CLK_REF | two flops each |
 
 A request is never issued while the previous one is unanswered, so the held data are stable for at
-least two CLK_DIV cycles before they are copied.
+least two CLK_DIV cycles before they are copied. No CLK_DIV flop reaches PRDATA except through two
+CLK_REF flops in a row; the lint test walks the netlist to show it.
 
 ## seq (CLK_REF)
 
@@ -147,9 +149,13 @@ whole change does, and VHI and VLO are clear; otherwise OE goes low and the chan
 acquisition in the band chosen for the new word. A ramp runs in legs. From the word W that the ramp
 holds, the next leg ends at the target or at W +- ((W x 61) >> 11), 2.98 % of W, whichever is
 nearer. When a leg's acknowledge comes back the next leg is issued at once and ICP is re-trimmed for
-the word just reached (R7); the new code is driven 21 CLK_REF cycles after the acknowledge is seen.
-After the last leg ICP is trimmed for the target, and 500 cycles (5 us) after that trim seq is back
-in HOLD. Between legs the word rests for the handshake and ramp's two cycles of distance, 5 to 8
+the word just reached (R7). With OE high ICP moves toward the trim's code one code at a time, at
+most one step every 32 CLK_REF cycles (Q5: one code is at most 5 % at code 20), and the first step
+is driven 21 CLK_REF cycles after the acknowledge is seen. A leg across the band's VM changes the
+trim's count difference from one segment to the other, which can ask for two codes or more. After
+the last leg ICP is trimmed for the target, and seq is back in HOLD once 500 cycles (5 us) have
+passed since that trim and ICP has reached its code. In acquisition, with OE low, the trim's code
+is driven at once. Between legs the word rests for the handshake and ramp's two cycles of distance, 5 to 8
 CLK_DIV cycles with both clocks at 100 MHz (the exact number depends on the clocks' phase, so a
 model should take it as a parameter).
 
@@ -184,9 +190,18 @@ key `drift`).
 
 A calibration point forces VCP to VL, VM or VH (FSEL 0, 1, 2) in one band, waits 256 cycles, then
 adds the CLK_DIV cycles seen in each of the next 1024 CLK_REF cycles, with the divider at modulus
-15. Bands go from 0 up, each VL, VM, VH. The calibration stops at the first band whose VL count
-reaches 956 (1400 MHz, the divider's top); that band's VL count is stored but the band is not
-counted in BANDS and is never chosen. A count below 16 means CLK_DIV is dead (DIV_DEAD).
+15. Bands go from 0 up, each VL, VM, VH. A count below 16 means CLK_DIV is dead (DIV_DEAD).
+
+Calibration stops at the first band it refuses, and that band is neither counted in BANDS nor
+chosen (its counts taken so far are stored). It refuses a band whose 1.15 x 1.12 x f(VH) exceeds
+the divider's top: 1.12 is about f(vdd)/f(VH), the highest a relock can drive the band to (L1), and
+1.15 is the divider's margin (row vco_rail_margin). The logic cannot measure the divider, so its
+top is the register DIVTOP, in MHz, whose reset is the divider bench's worst measured top (2430
+MHz at ff, 125 C, 1.14 V; 2447 MHz at tt). In counts of 1.4648 MHz the test is 483 cH > 256 DIVTOP
+(483 / 256 = 1.288 x 1.4648). It also refuses a band whose VL count reaches 956 (1400 MHz), which
+holds no channel. With the plant's ff_cold table the VH rule stops calibration at band 11, where
+the VL rule alone would stop at 13 (Q4 found that the VL rule never fires at the real corners,
+since band 15's f(vdd) is 1.45..1.7 x its f(VL)).
 
 The segment recount measures the two ends of one half of a band (VL and VM, or VM and VH) in the
 same way over 8192 cycles each (one count is 0.0122 % of 1500 MHz, R6); a count below 128 is dead.
@@ -242,62 +257,78 @@ bits, signed) follows d <- d + inc - 1 every cycle (second review, case 2):
 A lasting 0.3 % or 1 % frequency error moves d by 0.77 or 2.6 a window and loses lock within six or
 two windows.
 
-The reference monitor counts REF's falling edges (a 2-bit Gray count on CLK_REF's falling edge) in
-the CLK_DIV domain. In lock every CLK_DIV rising edge sits on a REF rising edge, within the
-modulator's few VCO periods (under 3 ns), so every division cycle holds exactly one REF falling edge
-and the sampled count is never taken near its change. The monitor is armed while LOCK holds (through
-two flops on CLK_DIV). The margin is the distance from a CLK_DIV edge to the nearest REF falling
-edge: 5 ns with a 50 % duty, less the modulator's phase excursion (+-2 VCO periods, 2.9 ns at
-700 MHz) and the loop's tracking error during a ramp (about 1.3 ns for 10 % in 2 us), so about
-0.8 ns is left at 700 MHz. A REF duty cycle away from 50 % takes from it directly.
+The reference monitor must hold quiet at any phase the loop can take. With the pump's bleed the
+loop locks with REF about 2.5 ns ahead of CLK_DIV; through ramps the mean lock point runs from 0.2
+to 5.0 ns, and the modulator swings CLK_DIV by about +-2.8 ns on top at 700 MHz, so CLK_DIV rises
+anywhere from 2.6 ns before REF's rise to 7.8 ns after it. That is more than a REF period, so no
+REF edge stays clear of CLK_DIV, and a count of one kind of REF edge in each division cycle (the
+first design) sees edges come and go with the phase alone. A faster clock to time REF's period
+and its high and low times does not exist here: CLK_DIV runs at about 100 MHz in lock, like REF
+itself, and the VCO does not reach the logic.
 
-A division cycle with no REF falling edge, or with two or more, raises the alarm at once. The
-alarm clears OE straight from its CLK_DIV flop, so it acts with CLK_REF stopped (R9), and the
-outbuf's asynchronous clear takes the output low within a period. What happens next tells a faulty
-REF from a lasting frequency error. A REF edge added or lost (an extra pulse, a runt, one missing
-pulse) puts the net count of REF falls against division cycles one off. The tri-state detector then
-either takes the odd edge as one long pulse, so the loop keeps its phase and the count stays one
-off, or it pairs the next edges a period apart, so the loop slips one cycle to pair them again and
-the count comes back. It never steps twice the same way. A lasting error that the loop cannot
-correct (a held pump, a drifting oscillator) moves CLK_DIV against REF at a steady rate, so the
-count steps at the half period and then steps again, the same way, one period of phase later. A
-count that comes back (the modulator's excursion carrying the edge back and forth over the half
-period, or the loop's slip after an odd edge) is a step and its undoing, and counts as neither.
+The monitor therefore counts both of REF's edges, each on its own edge of CLK_REF as a 3-bit Gray
+code, and takes the sum into the CLK_DIV domain through two flops. One step of that count is half
+a REF period. At each CLK_DIV cycle the level moves by the half periods seen less two, so it sits
+still while the two clocks keep pace and tells which half period of REF the CLK_DIV edge fell in.
+The monitor is armed while LOCK holds (through two flops on CLK_DIV). Over the first 8 division
+cycles after arming it takes the mean level, which is the lock point's half period, as its centre.
+From then on the level may take the centre and the half periods on either side of it, so the
+window runs from REF's previous fall to its next rise, 15 ns wide. The loop's whole range of 10.4
+ns fits in it with about 2.2 ns to spare on each side, and the verdict does not depend on where in
+that range the loop sits.
 
-The monitor therefore watches the 512 division cycles that follow the alarm:
+An edge added or lost moves the level by two (a pulse has two edges), so it leaves the window at
+the first division cycle whose edge lies in the centre's half period or beyond it, which at any
+mean phase in the range is most cycles. REF stopped leaves no edge at all, and the level falls by
+two a cycle. A level outside the window raises the alarm at once. The alarm clears OE straight
+from its CLK_DIV flop, so it acts with CLK_REF stopped (R9), and the outbuf's asynchronous clear
+takes the output low within a period. A lasting frequency error that the loop cannot correct (a
+held pump, a drifting oscillator) also moves the level, steadily and always the same way.
+
+What follows the alarm tells a faulty REF from a lasting frequency error. The loop's answer to an
+odd edge moves the phase back toward the centre (an extra REF edge gives UP, which brings CLK_DIV
+earlier), so the level of an odd edge never goes more than two beyond the window. A lasting error
+carries it on. The monitor therefore watches the 512 division cycles that follow the alarm:
 
 | seen | verdict | action |
 |---|---|---|
-| a second odd cycle the same way within 4 cycles of the last one, or three REF falls in one cycle | reference fault (REF stopped, or a burst of edges) | FORCE at VM at once, REF_FAULT, seq in FAULT |
-| the net count two off within the watch, otherwise | slip of a lasting frequency error | seq relocks as for a loss of LOCK, no REF_FAULT |
+| two division cycles in a row with no REF edge, or six half periods in one cycle, at any time while armed | reference fault (REF stopped, or a burst of edges) | FORCE at VM at once, REF_FAULT, seq in FAULT |
+| the level three beyond the window within 2 cycles of the alarm | reference fault (REF stopped or bursting) | the same |
+| the level three beyond the window later in the watch | slip of a lasting frequency error | seq relocks as for a loss of LOCK, no REF_FAULT |
 | neither by the end of the watch | reference fault (an isolated edge added or lost) | FORCE at VM, REF_FAULT, seq in FAULT |
 
 The first row stays active after a slip, so REF stopping later still forces VCP. Both verdicts hold
 until LOCK is low again in the CLK_DIV domain, which clears the monitor. FORCE waits for the verdict
-of an isolated step because a forced VCP would move the oscillator and slip the phase itself. After
+of an isolated edge because a forced VCP would move the oscillator and slip the phase itself. After
 an isolated edge the loop runs on, or slips back by one cycle, with the output already low, so the
 alarm has done what is urgent.
 
-With a frequency error e (CLK_DIV against REF), the count steps every (1 + e) / abs(e) division
-cycles. The verdict is a slip when that spacing is 5 to 511 cycles, so for 0.2 % <= e <= 25 % and
--16.7 % <= e <= -0.2 %. A smaller error is reported as a reference fault at the end of the watch,
-and so is a larger one at its second step. Two REF faults 5 to 512 cycles apart look like a slip and
-are relocked as one. Each of these ends in the same relock with OE low, and only STATUS differs.
+A lasting error e moves the level one step every (1 + e) / (2 abs(e)) division cycles, and from the
+alarm to three beyond the window it takes two steps, one REF period of phase. The verdict is a slip
+when that takes 3 to 511 cycles, so for about 0.2 % <= abs(e) <= 50 %; the modulator's swing
+spreads the lower edge from 0.16 to 0.2 %, since the alarm may come on a smaller excursion than
+the one that reaches the third step. A smaller error is reported as a reference fault at the end of
+the watch, and a larger one at once. Each of these ends in the same relock with OE low, and only
+STATUS differs.
 
 | event | OE low | verdict | in STATUS and seq |
 |---|---|---|---|
-| REF stopped | at most 3 division cycles after the first missing fall (30 ns) | 4 cycles (40 ns), FORCE at once | 3 CLK_REF cycles after REF returns |
-| edge added or lost, runt | at most 3 division cycles (30 ns) | 514 cycles (5.14 us) | 5.2 us |
-| lasting error in the slip range | at the first step | the second step, 1.1 / abs(e) to 1.6 / abs(e) division cycles after the error began | LOCK falls 4 CLK_REF cycles later (3.7 to 5.4 us at 0.3 %, 1.1 to 1.6 us at 1 %) |
-| lasting error under 0.2 % | at the first step, at most 0.5 / abs(e) cycles | 511 cycles after the alarm | REF_FAULT at most 0.5 / abs(e) + 517 cycles after the error began |
+| REF stopped | about 5 division cycles after the last edge (46..51 ns in the lockdet bench) | the cycle after the alarm, FORCE at once | 3 CLK_REF cycles after REF returns |
+| edge added or lost, runt | about 4 division cycles after the last odd edge (33..39 ns in the lockdet bench at mean phases of 0.2 and 5.0 ns with the modulator's swing) | 514 cycles (5.14 us) | 5.2 us |
+| lasting error in the slip range | at the first step out of the window | one REF period of phase later | LOCK falls 4 CLK_REF cycles later (about 5 us at 0.3 %, 1.7 us at 1 %, in the rtl bench) |
+| lasting error under 0.16 % | at the first step out of the window | 511 cycles after the alarm | REF_FAULT 517 cycles after the alarm |
 
-The spread of the slip verdict's time comes from the loop's static phase (up to 0.1 of a period)
-and the modulator's excursion (0.2 to 0.3 of a period), which bring the first step forward.
 Division cycles average exactly a REF period in lock, so the watch is 5.12 us. A slip verdict
 reaches seq through two flops, and seq then treats it as a loss of lock, so LOCK falls with
 acquisition cleared. The running difference's own loss rule (a move of 4) would come at about
 4 / abs(e) cycles (13 us at 0.3 %). It stays behind the monitor as a second rule, and it is what a
 lasting error meets on lockdet alone, where nothing acts on the slip.
+
+For the 8 division cycles of its centring (about 110 ns after LOCK reaches CLK_DIV) the monitor
+does not judge the level, and only the stopped and burst rules act. A REF duty cycle away from 50 %
+moves REF's fall inside the window. The window then still spans a whole period plus the longer half
+period, but the centring needs the lock point inside the centre's half period, so the duty must
+stay within about 40..60 %.
 
 ## ramp (CLK_DIV)
 
@@ -324,9 +355,10 @@ it differs from rtl/poise_regs.rdl.
 
 | check | how | what it shows |
 |---|---|---|
-| lint | tests/test_rtl_lint.py: `verilator --lint-only -Wall` with rtl/lint.vlt, `iverilog -g2012 -Wall`, yosys `read_slang` and `synth -top poise_logic` | no warning; the one waiver (mash111's 5-bit sum) has its reason in rtl/lint.vlt |
+| lint | tests/test_rtl_lint.py: `verilator --lint-only -Wall`, `iverilog -g2012 -Wall`, yosys `read_slang` (the flow's front end) and `synth -top poise_logic`, yosys's own `read_verilog -sv` | no warning, and both yosys front ends read the sources (T11) |
+| crossings | tests/test_rtl_lint.py: the netlist from `read_slang`, flattened, walked back from PRDATA | no CLK_DIV flop reaches PRDATA except through two CLK_REF flops in a row (T10); a planted one-flop read and a direct read are caught |
 | reset | tests/test_rtl_reset.py with tests/rtl_reset_tb.sv | no X or Z on any output from RST_N's release (inputs unknown before it), through register reads (checked against the reset values above), the first calibration points and VHI/VLO pulses, with CLK_DIV running and with it dead; the same bench fails on a copy with one flop unreset |
-| behaviour | the rtl bench (cocotb against the model) | the cases of R2, R7, R9..R12 and the second review's cases 2..5 |
+| behaviour | the rtl bench (cocotb against the model, the plant with the pump's bleed) | the cases of R2, R7, R9..R12, T5, T8, Q3, Q5 and the second review's cases 2..5 |
 
 The source list for every tool is rtl/poise_logic.f.
 
