@@ -39,7 +39,7 @@ TESTS = [
     ("start_beyond_slow", "tb_poise_logic", "test_logic_start", "plant_beyond_slow.toml"),
     ("start_beyond_fast", "tb_poise_logic", "test_logic_start", "plant_beyond_fast.toml"),
 ]
-JOBS = int(os.environ.get("POISE_JOBS", "2"))  # simulations side by side
+JOBS = min(2, int(os.environ.get("POISE_JOBS", "2")))   # simulations side by side, at most 2
 
 
 def build(top, work, always):

@@ -363,6 +363,57 @@ Each written from the run that showed it; the block's bench names the deck.
 - The bench dropped the pin changes that a divider-load event returned, so VHI's fall after a
   recount forced at VH never reached the logic, and a relock climbed to the adjacent band. Fix:
   every event's pins are written.
+- The reference monitor fired in lock once the plant had the pump's bleed (T8). With 0.25 Icp
+  drawn all through the cycle the loop locks with REF 2.5 ns ahead of CLK_DIV, and the modulator's
+  swing carries CLK_DIV across REF's fall, where the monitor counted. Run: the rtl bench's new
+  cases on a copy with the last round's rtl/ (commit 00f60e7) and this round's plant, `POISE_JOBS=1
+  .venv/bin/python tests/cocotb/run.py BUILD --only logic --filter "holds_7p01|holds_7p1|ramps_10"`:
+  holds_7p01_for_100_us failed (LOCK fell holding 7.01), holds_7p1_for_100_us failed (OE fell
+  2.4 us into the hold), ramps_10_pct_from_7_up_and_back failed (OE fell). Cause: in lock
+  CLK_DIV rises from 2.6 ns before REF's rise to 7.8 ns after it through ramps (Q3), more than a
+  period, and no faster clock than REF and CLK_DIV reaches the logic. Fix (doc/logic.md, lockdet):
+  both REF edges are counted, the level of half periods less two a cycle is centred on the lock
+  point over the first 8 cycles after arming, and the window of three half periods (15 ns) holds
+  the whole 10.4 ns range with 2.2 ns to spare. The same cases pass with it: CLK_DIV at -0.18 /
+  2.50 / 5.29 ns after REF's rise (least, mean, most) over 100 us at 7.01, -0.16 / 2.50 / 5.21 at
+  7.1, and 0.13 / 2.86 / 6.24 and -1.33 / 2.14 / 4.31 ns over the ramps to 7.7 and back. In the
+  lockdet bench with CLK_DIV swung by the modulator at 7.01 on a mean of 0.2 and 5.0 ns, an extra
+  edge, a runt and a missing pulse raise the alarm 33..39 ns after the edge and REF stopped 46..51
+  ns after its last edge; a sweep of the mean over 0.2..5.0 ns for 2000 cycles stays quiet.
+- The new monitor's first cut spoke after 6 cycles with clean clocks. Cause: `4'(a - b)` on 3-bit
+  Gray counts widens the subtraction to 4 bits, so a wrap read 15. Fix: the differences in 3-bit
+  nets, then added.
+- The lockdet bench's REF glitches came 8 cycles after LOCK, inside the monitor's first centring
+  window of 16 cycles, which took them in as the centre. Fix: 8 cycles of centring (documented as
+  the monitor's only blind time, with the stopped and burst rules still on), and the bench waits
+  12 division cycles after LOCK.
+- lasting_error_below_the_slip_rate_is_a_fault (0.17 %) ended as a slip in the whole module's run
+  and as a fault alone. Cause: the alarm can come on a smaller excursion of the modulator's swing
+  than the one that reaches the third step, so the slip verdict's lower edge spreads over 0.16..0.2
+  %. Fix: the case runs at 0.12 % (830 cycles a slip), and doc/logic.md gives the spread.
+- ref_extra_edge_worst_phase waited for a CLK_DIV edge leading REF by 1.5 ns, which the bleed's
+  lock point never gives. Fix: its pulse follows the REF fall after a CLK_DIV edge, so UP runs
+  about three quarters of a period, the largest kick one edge gives at this lock point.
+- STATUS.OE, TUNE.FORCE and TUNE.FSEL read CLK_DIV flops (T10). The netlist walk in
+  tests/test_rtl_lint.py failed on the last round's regs: `alarm_div -> PRDATA`, `fault_div ->
+  PRDATA`. Fix: the monitor's alarm, fault and slip go through two CLK_REF flops, and STATUS and
+  TUNE read those; the pins still take the CLK_DIV flops.
+- yosys's own parser stopped on regs.sv (the package import in the module header), seq.sv and
+  cal.sv (return of a conditional) (T11); an import at file scope made Verilator warn IMPORTSTAR.
+  Fix: regs names the package's items in full, the functions assign their own names.
+- Along a ramp across the band's VM seq drove the trim's code at once: 22 -> 24 on 7.9019 ->
+  8.4751 in band 4 at tt (ramp_across_vm_steps_icp_one_code on the last round's seq.sv), since the
+  count difference changes with the segment (Q5). Fix: with OE high ICP walks to the trim's code
+  one code at a time, at least 32 cycles apart, and SETTLE ends when it is there; model/control.py
+  (ramp_codes) does the same.
+- Calibration's stop at a VL count of 956 never fires at the real corners (Q4). Calibration now
+  refuses a band whose 1.15 x 1.12 x f(VH) exceeds DIVTOP (2430 MHz at reset, the divider bench's
+  worst top), as 483 cH > 256 DIVTOP; with the plant's ff_cold table it stops at band 11, and with
+  DIVTOP at 1500 MHz at tt at band 7 (cal_refuses_bands_near_the_divider_top). The VL rule stays
+  beside it, since tests/test_model.py checks it.
+- The rtl bench (57 cases) took 162 s with one job (`POISE_JOBS=1 signoff sim signoff/poise.toml
+  rtl --out build/so-rtl -j 1`, 0 failures); the 43 cases before took 141 s the same way
+  (tests/cocotb/run.py). tests/cocotb/run.py takes POISE_JOBS (at most 2) for its simulations.
 
 ### noise (model/noise.py, benches/noise.py)
 - The first `.noise` deck stopped with "Too many iterations without convergence" (KLU). Fix:
