@@ -139,9 +139,13 @@ module lockdet (
             fall_gray <= gray_next(fall_gray);
     end
 
-    // into CLK_DIV
-    logic [2:0] rise_meta, rise_sync, fall_meta, fall_sync, rise_prev, fall_prev;
+    // into CLK_DIV; the half periods of a cycle are registered to keep the level's adder short
+    logic [2:0] rise_meta, rise_sync, fall_meta, fall_sync, rise_prev, fall_prev, rises, falls;
+    logic [3:0] halves;                              // REF half periods in a division cycle
     logic       lock_meta, armed;
+
+    assign rises = gray_to_bin(rise_sync) - rise_prev;
+    assign falls = gray_to_bin(fall_sync) - fall_prev;
 
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
@@ -151,6 +155,7 @@ module lockdet (
             fall_sync <= '0;
             rise_prev <= '0;
             fall_prev <= '0;
+            halves    <= 4'd2;
             lock_meta <= 1'b0;
             armed     <= 1'b0;
         end else begin
@@ -160,17 +165,11 @@ module lockdet (
             fall_sync <= fall_meta;
             rise_prev <= gray_to_bin(rise_sync);
             fall_prev <= gray_to_bin(fall_sync);
+            halves    <= {1'b0, rises} + {1'b0, falls};
             lock_meta <= lock;
             armed     <= lock_meta;
         end
     end
-
-    logic [2:0] rises, falls;
-    logic [3:0] halves;                              // REF half periods in the last division cycle
-
-    assign rises  = gray_to_bin(rise_sync) - rise_prev;
-    assign falls  = gray_to_bin(fall_sync) - fall_prev;
-    assign halves = {1'b0, rises} + {1'b0, falls};
 
     // ---- the count's level against the lock point ------------------------------------------
     // The level is the half periods seen less two a division cycle since arming. Its mean over

@@ -9,7 +9,7 @@ from cocotb.utils import get_sim_time
 WINDOW = 256
 SYNC = 8                           # cycles of synchroniser and pipeline allowed beyond a window
 WATCH = 512                        # the monitor's watch after its first odd division cycle
-ALARM_NS = 45                      # from the last REF edge added or lost to the alarm: three
+ALARM_NS = 55                      # from the last REF edge added or lost to the alarm: four
                                    # division cycles, and one more for an edge on a division edge
 CENTRE = 12                        # division cycles from LOCK to the monitor's centred level
 
@@ -98,14 +98,14 @@ async def loses_lock_1_pct_slow(dut):
 
 @cocotb.test()
 async def monitor_sees_a_stopped_reference(dut):
-    """R9: with LOCK, REF stopped low sets the fault within six division cycles (two REF periods
-    missing and the two-flop synchroniser)."""
+    """R9: with LOCK, REF stopped low sets the fault within seven division cycles (two cycles
+    without an edge, the two-flop synchroniser and the registered count)."""
     await locked(dut)
     await ClockCycles(dut.clk_ref, 8)
     assert dut.fault_div.value == 0
     await FallingEdge(dut.clk_ref)
     dut._ref_clock.stop()          # REF stays low
-    for _ in range(6):
+    for _ in range(7):
         await RisingEdge(dut.clk_div)
         if dut.fault_div.value == 1:
             break

@@ -378,7 +378,7 @@ Each written from the run that showed it; the block's bench names the deck.
   2.50 / 5.29 ns after REF's rise (least, mean, most) over 100 us at 7.01, -0.16 / 2.50 / 5.21 at
   7.1, and 0.13 / 2.86 / 6.24 and -1.33 / 2.14 / 4.31 ns over the ramps to 7.7 and back. In the
   lockdet bench with CLK_DIV swung by the modulator at 7.01 on a mean of 0.2 and 5.0 ns, an extra
-  edge, a runt and a missing pulse raise the alarm 33..39 ns after the edge and REF stopped 46..51
+  edge, a runt and a missing pulse raise the alarm 41..46 ns after the edge and REF stopped 54..58
   ns after its last edge; a sweep of the mean over 0.2..5.0 ns for 2000 cycles stays quiet.
 - The new monitor's first cut spoke after 6 cycles with clean clocks. Cause: `4'(a - b)` on 3-bit
   Gray counts widens the subtraction to 4 bits, so a wrap read 15. Fix: the differences in 3-bit

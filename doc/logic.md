@@ -267,8 +267,9 @@ and its high and low times does not exist here: CLK_DIV runs at about 100 MHz in
 itself, and the VCO does not reach the logic.
 
 The monitor therefore counts both of REF's edges, each on its own edge of CLK_REF as a 3-bit Gray
-code, and takes the sum into the CLK_DIV domain through two flops. One step of that count is half
-a REF period. At each CLK_DIV cycle the level moves by the half periods seen less two, so it sits
+code, and brings both into the CLK_DIV domain through two flops. Each cycle's sum of their
+increments is registered once more, which keeps the level's adder short on CLK_DIV. One step of
+that count is half a REF period. At each CLK_DIV cycle the level moves by the half periods seen less two, so it sits
 still while the two clocks keep pace and tells which half period of REF the CLK_DIV edge fell in.
 The monitor is armed while LOCK holds (through two flops on CLK_DIV). Over the first 8 division
 cycles after arming it takes the mean level, which is the lock point's half period, as its centre.
@@ -313,8 +314,8 @@ STATUS differs.
 
 | event | OE low | verdict | in STATUS and seq |
 |---|---|---|---|
-| REF stopped | about 5 division cycles after the last edge (46..51 ns in the lockdet bench) | the cycle after the alarm, FORCE at once | 3 CLK_REF cycles after REF returns |
-| edge added or lost, runt | about 4 division cycles after the last odd edge (33..39 ns in the lockdet bench at mean phases of 0.2 and 5.0 ns with the modulator's swing) | 514 cycles (5.14 us) | 5.2 us |
+| REF stopped | about 6 division cycles after the last edge (54..58 ns in the lockdet bench) | the cycle after the alarm, FORCE at once | 3 CLK_REF cycles after REF returns |
+| edge added or lost, runt | about 5 division cycles after the last odd edge (41..46 ns in the lockdet bench at mean phases of 0.2 and 5.0 ns with the modulator's swing) | 514 cycles (5.14 us) | 5.2 us |
 | lasting error in the slip range | at the first step out of the window | one REF period of phase later | LOCK falls 4 CLK_REF cycles later (about 5 us at 0.3 %, 1.7 us at 1 %, in the rtl bench) |
 | lasting error under 0.16 % | at the first step out of the window | 511 cycles after the alarm | REF_FAULT 517 cycles after the alarm |
 
