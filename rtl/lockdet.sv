@@ -173,21 +173,20 @@ module lockdet (
 
     // ---- the count's level against the lock point ------------------------------------------
     // The level is the half periods seen less two a division cycle since arming. Its mean over
-    // the first 8 cycles, taken at the lock point, is the centre; from then on the level is
-    // held against the centre, and any value outside -1..+1 is out.
+    // the first 8 cycles, taken at the lock point, is the centre, taken off the level in the
+    // cycle after; from then on any value outside -1..+1 is out. The level stops at the first
+    // verdict and moves by at most 12 a cycle, so 8 bits hold it without saturation.
     localparam int CENTRE_CYCLES = 8;
-    localparam logic signed [7:0] LEVEL_TOP = 8'sd63;
 
-    logic signed [7:0]  level, level_sum, level_next;
-    logic signed [11:0] centre_sum, centre_sum_next;
+    logic signed [7:0]  level, level_next, centred_next, centre;
+    logic signed [11:0] centre_sum;
     logic [3:0]         centring;
     logic               centred;
 
-    assign level_sum  = level + $signed({4'b0, halves}) - 8'sd2;
-    assign level_next = level_sum > LEVEL_TOP ? LEVEL_TOP
-                      : level_sum < -LEVEL_TOP ? -LEVEL_TOP : level_sum;
-    assign centred    = centring == 4'(CENTRE_CYCLES);
-    assign centre_sum_next = centre_sum + 12'(level_next);
+    assign level_next   = level + $signed({4'b0, halves}) - 8'sd2;
+    assign centre       = 8'((centre_sum + 12'sd4) >>> 3);
+    assign centred_next = (level - centre) + $signed({4'b0, halves}) - 8'sd2;
+    assign centred      = centring == 4'(CENTRE_CYCLES + 1);
 
     // ---- verdict: reference fault or slip ---------------------------------------------------
     // Out raises the alarm, which clears OE. REF stopped (two division cycles without an edge)
@@ -234,13 +233,14 @@ module lockdet (
             if (stopped || burst)
                 fault_div <= 1'b1;
 
-            if (!centred) begin
-                centring   <= centring + 4'd1;
-                centre_sum <= centre_sum_next;
-                level      <= level_next;
-                if (centring == 4'(CENTRE_CYCLES - 1))
-                    level <= level_next - 8'((centre_sum_next + 12'sd4) >>> 3);
-            end else if (!verdict) begin
+            if (!centred && !verdict) begin
+                centring <= centring + 4'd1;
+                level    <= level_next;
+                if (centring != '0 && centring <= 4'(CENTRE_CYCLES))
+                    centre_sum <= centre_sum + 12'(level);
+                if (centring == 4'(CENTRE_CYCLES))
+                    level <= centred_next;
+            end else if (centred && !verdict) begin
                 level <= level_next;
                 if (!alarm_div) begin
                     if (out) begin

@@ -378,7 +378,7 @@ Each written from the run that showed it; the block's bench names the deck.
   2.50 / 5.29 ns after REF's rise (least, mean, most) over 100 us at 7.01, -0.16 / 2.50 / 5.21 at
   7.1, and 0.13 / 2.86 / 6.24 and -1.33 / 2.14 / 4.31 ns over the ramps to 7.7 and back. In the
   lockdet bench with CLK_DIV swung by the modulator at 7.01 on a mean of 0.2 and 5.0 ns, an extra
-  edge, a runt and a missing pulse raise the alarm 41..46 ns after the edge and REF stopped 54..58
+  edge, a runt and a missing pulse raise the alarm 41..51 ns after the edge and REF stopped 54..58
   ns after its last edge; a sweep of the mean over 0.2..5.0 ns for 2000 cycles stays quiet.
 - The new monitor's first cut spoke after 6 cycles with clean clocks. Cause: `4'(a - b)` on 3-bit
   Gray counts widens the subtraction to 4 bits, so a wrap read 15. Fix: the differences in 3-bit
@@ -411,9 +411,15 @@ Each written from the run that showed it; the block's bench names the deck.
   worst top), as 483 cH > 256 DIVTOP; with the plant's ff_cold table it stops at band 11, and with
   DIVTOP at 1500 MHz at tt at band 7 (cal_refuses_bands_near_the_divider_top). The VL rule stays
   beside it, since tests/test_model.py checks it.
-- The rtl bench (57 cases) took 162 s with one job (`POISE_JOBS=1 signoff sim signoff/poise.toml
-  rtl --out build/so-rtl -j 1`, 0 failures); the 43 cases before took 141 s the same way
-  (tests/cocotb/run.py). tests/cocotb/run.py takes POISE_JOBS (at most 2) for its simulations.
+- The new monitor's first cut needed 5.31 ns on CLK_DIV against 4.0 (-1.54 ns; yosys onto the
+  kit's slow library with abc -D 4000, OpenSTA, lockdet alone, no wires); the last round's
+  lockdet had +1.34 ns. Cause: the level's add, its saturation (a compare driving 18 loads) and the
+  centring's 12-bit sum and subtraction in series. Fix: the half periods registered, no
+  saturation (the level stops at the first verdict and moves by at most 12 a cycle), the centring
+  summed from the registered level and taken off a cycle later: +0.35 ns.
+- The rtl bench (57 cases) took 162..175 s with one job over three runs (`POISE_JOBS=1 signoff sim
+  signoff/poise.toml rtl --out build/so-rtl -j 1`, 0 failures); the 43 cases before took 141 s the
+  same way (tests/cocotb/run.py). tests/cocotb/run.py takes POISE_JOBS (at most 2) for its simulations.
 
 ### noise (model/noise.py, benches/noise.py)
 - The first `.noise` deck stopped with "Too many iterations without convergence" (KLU). Fix:

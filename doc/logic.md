@@ -269,10 +269,11 @@ itself, and the VCO does not reach the logic.
 The monitor therefore counts both of REF's edges, each on its own edge of CLK_REF as a 3-bit Gray
 code, and brings both into the CLK_DIV domain through two flops. Each cycle's sum of their
 increments is registered once more, which keeps the level's adder short on CLK_DIV. One step of
-that count is half a REF period. At each CLK_DIV cycle the level moves by the half periods seen less two, so it sits
-still while the two clocks keep pace and tells which half period of REF the CLK_DIV edge fell in.
-The monitor is armed while LOCK holds (through two flops on CLK_DIV). Over the first 8 division
-cycles after arming it takes the mean level, which is the lock point's half period, as its centre.
+that count is half a REF period. At each CLK_DIV cycle the level moves by the half periods seen
+less two, so it sits still while the two clocks keep pace and tells which half period of REF the
+CLK_DIV edge fell in. The monitor is armed while LOCK holds (through two flops on CLK_DIV). Over
+the first 8 division cycles after arming it takes the mean level, which is the lock point's half
+period, as its centre, and takes the centre off the level in the cycle after.
 From then on the level may take the centre and the half periods on either side of it, so the
 window runs from REF's previous fall to its next rise, 15 ns wide. The loop's whole range of 10.4
 ns fits in it with about 2.2 ns to spare on each side, and the verdict does not depend on where in
@@ -315,7 +316,7 @@ STATUS differs.
 | event | OE low | verdict | in STATUS and seq |
 |---|---|---|---|
 | REF stopped | about 6 division cycles after the last edge (54..58 ns in the lockdet bench) | the cycle after the alarm, FORCE at once | 3 CLK_REF cycles after REF returns |
-| edge added or lost, runt | about 5 division cycles after the last odd edge (41..46 ns in the lockdet bench at mean phases of 0.2 and 5.0 ns with the modulator's swing) | 514 cycles (5.14 us) | 5.2 us |
+| edge added or lost, runt | about 5 division cycles after the last odd edge (41..51 ns in the lockdet bench at mean phases of 0.2 and 5.0 ns with the modulator's swing) | 514 cycles (5.14 us) | 5.2 us |
 | lasting error in the slip range | at the first step out of the window | one REF period of phase later | LOCK falls 4 CLK_REF cycles later (about 5 us at 0.3 %, 1.7 us at 1 %, in the rtl bench) |
 | lasting error under 0.16 % | at the first step out of the window | 511 cycles after the alarm | REF_FAULT 517 cycles after the alarm |
 
@@ -325,7 +326,7 @@ acquisition cleared. The running difference's own loss rule (a move of 4) would 
 4 / abs(e) cycles (13 us at 0.3 %). It stays behind the monitor as a second rule, and it is what a
 lasting error meets on lockdet alone, where nothing acts on the slip.
 
-For the 8 division cycles of its centring (about 110 ns after LOCK reaches CLK_DIV) the monitor
+For the 9 division cycles of its centring (about 120 ns after LOCK reaches CLK_DIV) the monitor
 does not judge the level, and only the stopped and burst rules act. A REF duty cycle away from 50 %
 moves REF's fall inside the window. The window then still spans a whole period plus the longer half
 period, but the centring needs the lock point inside the centre's half period, so the duty must

@@ -61,7 +61,7 @@ signoff sim signoff/poise.toml rtl --out build/so-rtl -j 1` on this tree (57 tes
 | id | finding (short) | what was done | test or run | status |
 |---|---|---|---|---|
 | T8 | the reference monitor fires in lock at the bleed's lock point | the cocotb plant draws the pump's bleed of 0.25 Icp all through the cycle (REF 2.5 ns ahead in lock); the monitor counts both REF edges and keeps the level of half periods within a 15 ns window centred on the lock point (rtl/lockdet.sv, doc/logic.md) | cocotb `holds_7p01_for_100_us`, `holds_7p1_for_100_us` (OE never falls, REF_FAULT clear; both fail on the last round's lockdet with the bleed), the ref_* and lasting_error_* cases with the bleed | shown |
-| Q3 | ramps move the mean lock point over 0.2..5.0 ns, so no REF edge stays clear | the window's three half periods hold CLK_DIV from 2.6 ns before REF's rise to 7.8 ns after it with 2.2 ns to spare; no faster clock reaches the logic, so the level is judged at half-period resolution | cocotb `ramps_10_pct_from_7_up_and_back` (7.0 -> 7.7 -> 7.0, OE high); lockdet bench: a 2000-cycle sweep of the mean over 0.2..5.0 ns with the modulator's swing at 7.01 stays quiet, and at means of 0.2 and 5.0 ns an extra edge, a runt and a missing pulse raise the alarm in 41..46 ns, REF stopped in 54..58 ns | shown |
+| Q3 | ramps move the mean lock point over 0.2..5.0 ns, so no REF edge stays clear | the window's three half periods hold CLK_DIV from 2.6 ns before REF's rise to 7.8 ns after it with 2.2 ns to spare; no faster clock reaches the logic, so the level is judged at half-period resolution | cocotb `ramps_10_pct_from_7_up_and_back` (7.0 -> 7.7 -> 7.0, OE high); lockdet bench: a 2000-cycle sweep of the mean over 0.2..5.0 ns with the modulator's swing at 7.01 stays quiet, and at means of 0.2 and 5.0 ns an extra edge, a runt and a missing pulse raise the alarm in 41..51 ns, REF stopped in 54..58 ns | shown |
 | T10 | CLK_DIV flops reach PRDATA unsynchronised | the monitor's alarm, fault and slip through two CLK_REF flops; STATUS.OE, TUNE.FORCE and TUNE.FSEL read those | tests/test_rtl_lint.py `test_prdata_reads_clk_div_through_two_flops` (netlist from read_slang walked back from PRDATA; failed on the last round's regs with alarm_div and fault_div), with a planted known answer | shown |
 | T11 | yosys's own parser rejects regs, seq and cal | regs names the package's items in full; seq's and cal's functions assign their names | tests/test_rtl_lint.py: `test_yosys_synthesis` (read_slang, the flow's front end) and `test_yosys_own_parser_reads_it` (read_verilog -sv) | shown |
 | Q4 | the VL stop rule never fires; the divider must reach 1.15 x f(vdd) of every band calibration selects | calibration refuses a band whose 1.15 x 1.12 x f(VH) exceeds DIVTOP (2430 MHz at reset), 483 cH > 256 DIVTOP (rtl/cal.sv, model/control.py) | cocotb `cold_start` at ff_cold (stops at band 11), `cal_refuses_bands_near_the_divider_top` (DIVTOP 1500 MHz at tt: 7 bands) | logic shown; the divider's own margin is T5's |
