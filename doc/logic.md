@@ -59,6 +59,9 @@ package rtl/poise_regs_pkg.sv from it (addresses, field positions and resets), w
 CTRL.OVR is a test feature: seq does not see it, so calibration, the band choice and the trim work
 as if it were clear while BAND and ICP follow OVERRIDE.
 
+DIVTOP may be written at any time, and the next calibration (at a start-up) uses it. An integrator
+with the divider's measured top at its own supply and temperature range can write it before EN.
+
 Calibration counts are CLK_DIV cycles at modulus 15 over 1024 CLK_REF cycles (one count is 1.465 MHz
 of oscillator frequency), saturating at 4095; SEG's counts are over 8192 cycles (183.1 kHz a count),
 saturating at 65535. Unmapped addresses read 0.
