@@ -592,9 +592,10 @@ async def ramps_10_pct_from_7_up_and_back(dut):
     t0 = bench.now()
     for n in (7.7, 7.0):
         t1 = bench.now()
-        await change(bench, n)
-        dut._log.info("ramp to %.1f: CLK_DIV %.2f / %.2f / %.2f ns after REF's rise (least, mean, "
-                      "most)", n, *division_lag(bench, t1, bench.now()))
+        seen = await change(bench, n)
+        states = list(dict.fromkeys(lb.STATE_NAME.get(lb.state_of(x)) for x in seen))
+        dut._log.info("ramp to %.1f (%s): CLK_DIV %.2f / %.2f / %.2f ns after REF's rise (least, "
+                      "mean, most)", n, " ".join(states), *division_lag(bench, t1, bench.now()))
         await check_held(bench, n)
     assert not oe_fell(bench, t0), "OE fell in the ramps 7.0 <-> 7.7"
     assert lb.value(dut.BAND) == band, "band switched in the ramps 7.0 <-> 7.7"

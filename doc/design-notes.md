@@ -380,6 +380,14 @@ Each written from the run that showed it; the block's bench names the deck.
   lockdet bench with CLK_DIV swung by the modulator at 7.01 on a mean of 0.2 and 5.0 ns, an extra
   edge, a runt and a missing pulse raise the alarm 41..51 ns after the edge and REF stopped 54..58
   ns after its last edge; a sweep of the mean over 0.2..5.0 ns for 2000 cycles stays quiet.
+- The same three cases on the ss_hot and ff_cold plant sets (run by hand through
+  tests/cocotb/run.py's run_one with PLANT_CASE set): the holds at 7.01 and 7.1 pass at both, with
+  CLK_DIV -0.16 / 2.51 / 5.28 ns (ss_hot) and -0.19 / 2.50 / 5.31 ns (ff_cold) at 7.01; the ramps
+  pass at ff_cold. At ss_hot the change 7.0 -> 7.7 relocks (DRAIN, RECOUNT, VM, CLOSE): 7.0 is
+  chosen in band 4 (VM 680 MHz, nearer than band 5's 750), whose 0.97 f(VH) is 758 MHz, so 770 MHz
+  does not fit with the guard and seq takes OE low by design. That is the band plan's reach from a
+  word 3 % above VM (R3, vco_targets), not the monitor; the ramp back 7.7 -> 7.0 in band 5 keeps
+  OE high.
 - The new monitor's first cut spoke after 6 cycles with clean clocks. Cause: `4'(a - b)` on 3-bit
   Gray counts widens the subtraction to 4 bits, so a wrap read 15. Fix: the differences in 3-bit
   nets, then added.
