@@ -14,11 +14,14 @@
 //                   = z^-2 x / M - (1 - z^-1)^3 e3 / M,   y in [-3, +4]
 //   output    P[n]  = nint[n - L] + y[n],  L = 2          (R2: Nint waits for its fraction)
 //
-// The stages are pipelined (each adds the previous stage's registered residue), so the
-// longest path is one 20-bit carry plus the 4-bit sum into the P register; the z^-2 and
-// z^-1 on c1 and c2 restore the classic combination (see the reference paper, Theorem 2:
-// with V(z) = 1 - z^-1 the residue e3 sees H(z) = z^-2 (1 - z^-1)^-2, so it is white and
-// uniform with mean (M-1)/2 and variance (M^2-1)/12).
+// The stages are pipelined (each adds the previous stage's registered residue), and the z^-2 and
+// z^-1 on c1 and c2 restore the classic combination (see the reference paper, Theorem 2: with
+// V(z) = 1 - z^-1 the residue e3 sees H(z) = z^-2 (1 - z^-1)^-2, so it is white and uniform with
+// mean (M-1)/2 and variance (M^2-1)/12).
+//
+// CLK_DIV closes at 4.0 ns at the slow corner with one prefix adder between any two registers: the
+// dither enters the first adder through a carry-save row, every adder is Kogge-Stone, and P takes
+// c3 by carry-select from a base formed from the delayed carries beside it.
 //
 // en low (integer mode): x is not used, the accumulators are held cleared, the carry
 // pipeline empties, the LFSR rests at its seed and d[n-1] = 0; after L cycles P = nint
@@ -49,16 +52,38 @@ module mash111 (
     // the all-zero state (never on the sequence) is left at the next edge
     assign feedback = (lfsr[22] ^ lfsr[17]) | (lfsr == '0);
 
-    // ---- stage inputs and adders --------------------------------------------------------
+    // Kogge-Stone sum of two 21-bit words and a carry-in, modulo 2^21
+    function automatic logic [W:0] prefix_sum(input logic [W:0] a, input logic [W:0] b,
+                                               input logic carry_in);
+        logic [W:0] generates, propagates, half;
+        half       = a ^ b;
+        generates  = a & b;
+        propagates = half;
+        generates[0] = generates[0] | (half[0] & carry_in);
+        for (int span = 1; span <= W; span = span * 2) begin
+            for (int i = W; i >= span; i--) begin
+                generates[i] = generates[i] | (propagates[i] & generates[i - span]);
+                propagates[i] = propagates[i] & propagates[i - span];
+            end
+        end
+        return half ^ {generates[W-1:0], carry_in};
+    endfunction
+
+    // ---- stage adders -------------------------------------------------------------------
     logic [W-1:0] acc1, acc2, acc3;                 // residues e1, e2, e3
-    logic [W:0]   x;                                // F + d[n] - d[n-1], 0 .. 2^20
     logic [W:0]   s1, s2, s3;
     logic         c1, c2, c3;
 
-    assign x  = {1'b0, frac} + {{W{1'b0}}, d} - {{W{1'b0}}, d_prev};
-    assign s1 = {1'b0, acc1} + x;                   // first adder: 21 bits
-    assign s2 = {1'b0, acc2} + {1'b0, acc1};
-    assign s3 = {1'b0, acc3} + {1'b0, acc2};
+    // s1 = acc1 + frac + d - d[n-1] (mod 2^21), taken as acc1 + frac + (2^21 - 1) + d + ~d[n-1]:
+    // the all-ones word turns the carry-save row into XNOR and OR, ~d[n-1] fills the free LSB of
+    // the carry row and d is the carry-in.
+    logic [W:0] row_sum, row_carry;
+
+    assign row_sum   = {1'b1, ~(acc1 ^ frac)};
+    assign row_carry = {acc1 | frac, ~d_prev};
+    assign s1 = prefix_sum(row_sum, row_carry, d);
+    assign s2 = prefix_sum({1'b0, acc2}, {1'b0, acc1}, 1'b0);
+    assign s3 = prefix_sum({1'b0, acc3}, {1'b0, acc2}, 1'b0);
     assign c1 = en & s1[W];
     assign c2 = en & s2[W];
     assign c3 = en & s3[W];
@@ -68,13 +93,14 @@ module mash111 (
     logic       c2_d1, c2_d2;
     logic       c3_d1, c3_d2;
     logic [3:0] nint_d1, nint_d2;                    // Nint delayed by L = 2
-    logic signed [4:0] y;                            // -3 .. +4
+    logic [3:0] base, base_plus;                     // P without c3, and with it
     logic [3:0] p_next;
 
-    assign y = $signed({4'b0, c1_d2})
-             + $signed({4'b0, c2_d1}) - $signed({4'b0, c2_d2})
-             + $signed({4'b0, c3}) - $signed({3'b0, c3_d1, 1'b0}) + $signed({4'b0, c3_d2});
-    assign p_next = 4'({1'b0, nint_d2} + y);        // taken modulo 16
+    // y = c3 + (c1_d2 + c2_d1 - c2_d2 - 2 c3_d1 + c3_d2), the bracket in [-3, +3]
+    assign base      = nint_d2 + {3'b0, c1_d2} + {3'b0, c2_d1} - {3'b0, c2_d2}
+                     - {2'b0, c3_d1, 1'b0} + {3'b0, c3_d2};    // modulo 16
+    assign base_plus = base + 4'd1;
+    assign p_next    = c3 ? base_plus : base;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -31,26 +31,88 @@ module ramp (
     logic        frac_mode, up;
 
     // The accumulator and the distance left are kept as 8 high and 16 low bits with the carry
-    // (or borrow) between them registered, so no carry chain is longer than 17 bits and CLK_DIV
-    // meets 4 ns; the output register after them adds the pending carry.
+    // (or borrow) between them registered, so no carry chain is longer than 17 bits; the output
+    // register after them adds the pending carry. Every low-half add is a prefix adder with
+    // registered operands, and whether the next cycle takes a whole step is registered a cycle
+    // ahead (the distance against twice the rate), so no compare sits in front of the ~60 flops it
+    // enables.
     logic [7:0]  acc_hi, left_hi;
     logic [15:0] acc_lo, left_lo;
     logic        acc_carry, left_borrow;
+    logic [15:0] step;                 // rate going up, ~rate going down (carry-in 1)
+    logic        full_step;            // the distance left is at least the rate
 
-    // distance split: low halves and high-half compare in SPLIT, high halves in MEASURE
-    logic [16:0] diff_lo_up, diff_lo_down;
-    logic        hi_greater, hi_equal, lo_greater;
+    // Kogge-Stone carries of two 16-bit words and a carry-in: [i] is the carry out of bit i
+    function automatic logic [15:0] prefix_carries(input logic [15:0] a, input logic [15:0] b,
+                                                    input logic carry_in);
+        logic [15:0] generates, propagates;
+        generates  = a & b;
+        propagates = a ^ b;
+        generates[0] = generates[0] | (propagates[0] & carry_in);
+        for (int span = 1; span < 16; span = span * 2) begin
+            for (int i = 15; i >= span; i--) begin
+                generates[i] = generates[i] | (propagates[i] & generates[i - span]);
+                propagates[i] = propagates[i] & propagates[i - span];
+            end
+        end
+        return generates;
+    endfunction
 
-    // step
-    logic [16:0] acc_lo_next, left_lo_next;
-    logic        full_step;
+    // 16-bit sum with its carry out on top
+    function automatic logic [16:0] prefix_sum(input logic [15:0] a, input logic [15:0] b,
+                                                input logic carry_in);
+        logic [15:0] carries;
+        carries = prefix_carries(a, b, carry_in);
+        return {carries[15], a ^ b ^ {carries[14:0], carry_in}};
+    endfunction
+
+    // a >= b over 17 bits: the carry out of a + ~b + 1, by the same prefix tree
+    function automatic logic not_below(input logic [16:0] a, input logic [16:0] b);
+        logic [16:0] generates, propagates;
+        generates  = a & ~b;
+        propagates = ~(a ^ b);
+        generates[0] = generates[0] | propagates[0];
+        for (int span = 1; span <= 16; span = span * 2) begin
+            for (int i = 16; i >= span; i--) begin
+                generates[i] = generates[i] | (propagates[i] & generates[i - span]);
+                propagates[i] = propagates[i] & propagates[i - span];
+            end
+        end
+        return generates[16];
+    endfunction
+
+    // distance split: low and high differences in SPLIT, the distance in MEASURE
+    logic [16:0] diff_lo_up, diff_lo_down;          // [16]: borrow
+    logic [7:0]  diff_hi_up, diff_hi_down;
+    logic        hi_greater, hi_equal;
+    logic [16:0] lo_up_sum, lo_down_sum;
+
+    assign lo_up_sum   = prefix_sum(target[15:0], ~acc_lo, 1'b1);
+    assign lo_down_sum = prefix_sum(acc_lo, ~target[15:0], 1'b1);
+
+    // MEASURE: direction, distance, first step
+    logic        going_up, first_borrow, first_full;
+    logic [7:0]  first_hi;
+
+    assign going_up     = hi_greater || (hi_equal && diff_lo_down[16]);
+    assign first_hi     = going_up ? diff_hi_up : diff_hi_down;
+    assign first_borrow = going_up ? diff_lo_up[16] : diff_lo_down[16];
+    assign first_full   = (rate != '0)
+                       && ((first_hi > 8'd1) || (first_hi == 8'd1 && !first_borrow)
+                           || (going_up ? not_below({1'b0, diff_lo_up[15:0]}, {1'b0, rate})
+                                        : not_below({1'b0, diff_lo_down[15:0]}, {1'b0, rate})));
+
+    // RUN: step, and the look-ahead on the distance after it (left - rate >= rate)
+    logic [16:0] acc_sum, left_sum;
+    logic        hi_one, hi_two_up, next_full;
     logic [7:0]  word_hi;
 
-    assign full_step    = (rate != '0)
-                       && ((left_hi > 8'd1) || (left_hi == 8'd1 && !left_borrow) || (left_lo >= rate));
-    assign acc_lo_next  = up ? {1'b0, acc_lo} + {1'b0, rate} : {1'b0, acc_lo} - {1'b0, rate};
-    assign left_lo_next = {1'b0, left_lo} - {1'b0, rate};
-    assign word_hi      = !acc_carry ? acc_hi : up ? acc_hi + 8'd1 : acc_hi - 8'd1;
+    assign acc_sum   = prefix_sum(acc_lo, step, !up);
+    assign left_sum  = prefix_sum(left_lo, ~rate, 1'b1);
+    assign hi_one    = (left_hi == 8'd1 && !left_borrow) || (left_hi == 8'd2 && left_borrow);
+    assign hi_two_up = (left_hi > 8'd2) || (left_hi == 8'd2 && !left_borrow);
+    assign next_full = (rate != '0) && (hi_two_up || not_below({hi_one, left_lo}, {rate, 1'b0}));
+    assign word_hi   = !acc_carry ? acc_hi : up ? acc_hi + 8'd1 : acc_hi - 8'd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,9 +132,12 @@ module ramp (
             left_borrow    <= 1'b0;
             diff_lo_up     <= '0;
             diff_lo_down   <= '0;
+            diff_hi_up     <= '0;
+            diff_hi_down   <= '0;
             hi_greater     <= 1'b0;
             hi_equal       <= 1'b0;
-            lo_greater     <= 1'b0;
+            step           <= '0;
+            full_step      <= 1'b0;
             ack_toggle     <= 1'b0;
         end else begin
             toggle_meta <= req_toggle;
@@ -98,35 +163,34 @@ module ramp (
                 end
 
                 SPLIT: begin
-                    diff_lo_up     <= {1'b0, target[15:0]} - {1'b0, acc_lo};
-                    diff_lo_down   <= {1'b0, acc_lo} - {1'b0, target[15:0]};
-                    hi_greater     <= target[23:16] > acc_hi;
-                    hi_equal       <= target[23:16] == acc_hi;
-                    lo_greater     <= target[15:0] > acc_lo;
-                    phase          <= MEASURE;
+                    diff_lo_up   <= {!lo_up_sum[16], lo_up_sum[15:0]};
+                    diff_lo_down <= {!lo_down_sum[16], lo_down_sum[15:0]};
+                    diff_hi_up   <= target[23:16] - acc_hi;
+                    diff_hi_down <= acc_hi - target[23:16];
+                    hi_greater   <= target[23:16] > acc_hi;
+                    hi_equal     <= target[23:16] == acc_hi;
+                    phase        <= MEASURE;
                 end
 
                 MEASURE: begin
-                    up          <= hi_greater || (hi_equal && lo_greater);
+                    up          <= going_up;
+                    step        <= going_up ? rate : ~rate;
+                    left_lo     <= going_up ? diff_lo_up[15:0] : diff_lo_down[15:0];
+                    left_hi     <= first_hi - {7'b0, first_borrow};
                     left_borrow <= 1'b0;
-                    if (hi_greater || (hi_equal && lo_greater)) begin
-                        left_lo <= diff_lo_up[15:0];
-                        left_hi <= target[23:16] - acc_hi - {7'b0, diff_lo_up[16]};
-                    end else begin
-                        left_lo <= diff_lo_down[15:0];
-                        left_hi <= acc_hi - target[23:16] - {7'b0, diff_lo_down[16]};
-                    end
-                    phase <= RUN;
+                    full_step   <= first_full;
+                    phase       <= RUN;
                 end
 
                 RUN: begin
                     if (full_step) begin
-                        acc_lo      <= acc_lo_next[15:0];
-                        acc_carry   <= acc_lo_next[16];
+                        acc_lo      <= acc_sum[15:0];
+                        acc_carry   <= acc_sum[16] ^ !up;
                         acc_hi      <= word_hi;
-                        left_lo     <= left_lo_next[15:0];
-                        left_borrow <= left_lo_next[16];
+                        left_lo     <= left_sum[15:0];
+                        left_borrow <= !left_sum[16];
                         left_hi     <= left_hi - {7'b0, left_borrow};
+                        full_step   <= next_full;
                     end else begin
                         // less than a step left: the target itself
                         acc_hi    <= target[23:16];
