@@ -183,16 +183,8 @@ module ramp (
                 end
 
                 RUN: begin
-                    if (full_step) begin
-                        acc_lo      <= acc_sum[15:0];
-                        acc_carry   <= acc_sum[16] ^ !up;
-                        acc_hi      <= word_hi;
-                        left_lo     <= left_sum[15:0];
-                        left_borrow <= !left_sum[16];
-                        left_hi     <= left_hi - {7'b0, left_borrow};
-                        full_step   <= next_full;
-                    end else begin
-                        // less than a step left: the target itself
+                    // less than a step left: the target itself (a whole step is below)
+                    if (!full_step) begin
                         acc_hi    <= target[23:16];
                         acc_lo    <= target[15:0];
                         acc_carry <= 1'b0;
@@ -208,6 +200,18 @@ module ramp (
 
                 default: phase <= IDLE;
             endcase
+
+            // A whole step. full_step is set only in MEASURE and RUN and clears before FINAL, so
+            // it alone enables the step, and the adders' results pass one mux to their flops.
+            if (full_step) begin
+                acc_lo      <= acc_sum[15:0];
+                acc_carry   <= acc_sum[16] ^ !up;
+                acc_hi      <= word_hi;
+                left_lo     <= left_sum[15:0];
+                left_borrow <= !left_sum[16];
+                left_hi     <= left_hi - {7'b0, left_borrow};
+                full_step   <= next_full;
+            end
         end
     end
 
