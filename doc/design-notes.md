@@ -363,6 +363,53 @@ Each written from the run that showed it; the block's bench names the deck.
 - The bench dropped the pin changes that a divider-load event returned, so VHI's fall after a
   recount forced at VH never reached the logic, and a relock climbed to the adjacent band. Fix:
   every event's pins are written.
+- CLK_DIV missed 4.0 ns at the slow corner with the 5 % derate (T9). The review measured -1.55 ns
+  on acc2 + acc3 -> c3 -> y -> P, -1.27 ns on the dither add chained into the first accumulator
+  and -1.29 ns on the ramp's compare driving about 60 flops. Cause: two carry chains in series
+  in the modulator (frac + d - d[n-1], then the first accumulator), the 5-bit y sum behind c3,
+  and in the ramp a 16-bit compare and an up/down adder feeding the step's muxes in the same
+  cycle. Fix, with L = 2 and the bit-exact model kept: the dither enters the first adder through
+  a carry-save row (acc1 + frac + (2^21 - 1) + d + ~d[n-1], so the row is XNOR and OR, ~d[n-1]
+  fills the carry row's free LSB and d is the carry-in); every accumulator is a Kogge-Stone
+  adder; P takes c3 by carry-select between base and base + 1, where base is formed from Nint
+  and the delayed carries beside it. The ramp holds its step operand (rate or ~rate) in a
+  register from MEASURE, so each low-half add is one prefix adder on registers, and whether the
+  next cycle takes a whole step is registered a cycle ahead: the distance against twice the
+  rate while stepping, the first distance against the rate in MEASURE. That flop alone enables
+  the step, so each adder's result passes one mux to its flop.
+- The ramp's word sequence is the same cycle for cycle: the old and new ramp side by side in
+  Icarus, fed 6000 random requests (jumps, rate 0..3, rate at the distance and at half of it,
+  distances across the 16-bit boundary, resets; seed 20261222), gave 0 differences in nint,
+  frac, frac_en and ack_toggle over 853 027 CLK_DIV cycles. The same bench finds a look-ahead
+  against the rate instead of twice the rate (420 differences in 600 requests). The rtl bench
+  passes (`signoff sim signoff/poise.toml rtl --out build/so-rtl`: 43 tests, 0 failures), and
+  tests/test_mash.py, the cocotb mash111 cases and both planted mash faults behave as before.
+- The by-hand timing run is tools/logic_sta.sh: slang with the hierarchy kept, yosys's synth with
+  the flow's Kogge-Stone carry look-ahead, abc with the flow's speed script on each module
+  (buffering and sizing included), the slow Liberty (1.08 V, 125 C), then OpenSTA with CLK_REF at
+  10 ns, CLK_DIV at 4.0 ns, the clocks asynchronous, a 5 % derate, 2.5 ns input and output
+  delay on the register port, P due 1.75 ns before the next CLK_DIV edge and 10 fF on every
+  output. It has no placement, wires, clock or reset trees, and no buffering of flop outputs.
+  Worst setup slack in ns (`tools/logic_sta.sh build/sta-after`, and the same script on the
+  tree before the change):
+
+  | path | before | after |
+  |---|---|---|
+  | CLK_DIV, worst | -0.174 (ramp: up -> acc_lo) | +0.500 (acc2 -> c3 -> P) |
+  | acc2, acc3 -> c3 -> P | +0.328 | +0.500 |
+  | dither and frac -> acc1, c1 | +0.478 | +0.929 |
+  | acc1 -> acc2, c2 | +0.515 | +0.679 |
+  | acc2 -> acc3 | +0.695 | +0.927 |
+  | ramp, every flop | -0.174 | +0.690 |
+  | CLK_REF, worst | -3.158 (cal: phase[6], 601 loads) | -3.037 (the same net) |
+
+  The cells take 255 215 um2 before and 257 060 um2 after; the worst hold slack is +0.31 ns.
+- The same netlist flattened before abc, as the flow does by default, fails CLK_DIV by 3.37 ns
+  before and 2.75 ns after (`FLAT=1 tools/logic_sta.sh build/sta-after-flat`): abc sees one
+  network, relaxes every path to the depth of the CLK_REF logic and maps CLK_DIV's adders
+  as ripple chains. The first check of this section (-2.8 ns) was flat in the same way. Fix:
+  the flow must keep mash111 and ramp as their own modules through abc (SYNTH_HIERARCHICAL with
+  them kept), which tools/logic_sta.sh does for every module.
 
 ### noise (model/noise.py, benches/noise.py)
 - The first `.noise` deck stopped with "Too many iterations without convergence" (KLU). Fix:

@@ -51,3 +51,9 @@ corner on the tree of this round; the others name their runs.
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
 | P4 | drift in the in-band guard breaks R3 | seq keeps the 3 % guard on the calibrated table and watches VHI/VLO while a channel is held | cocotb `vhi_raised_mid_ramp` | built; the drift itself is L7 |
 | P5 | no supply-independence option reaches 5 % | not built | | open |
+
+## Review of the calibrated loop
+
+| id | finding (short) | what was done | test or run | status |
+|---|---|---|---|---|
+| T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
