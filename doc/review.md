@@ -66,3 +66,4 @@ signoff sim signoff/poise.toml rtl --out build/so-rtl -j 1` on this tree (57 tes
 | T11 | yosys's own parser rejects regs, seq and cal | regs names the package's items in full; seq's and cal's functions assign their names | tests/test_rtl_lint.py: `test_yosys_synthesis` (read_slang, the flow's front end) and `test_yosys_own_parser_reads_it` (read_verilog -sv) | shown |
 | Q4 | the VL stop rule never fires; the divider must reach 1.15 x f(vdd) of every band calibration selects | calibration refuses a band whose 1.15 x 1.12 x f(VH) exceeds DIVTOP (2430 MHz at reset), 483 cH > 256 DIVTOP (rtl/cal.sv, model/control.py) | cocotb `cold_start` at ff_cold (stops at band 11), `cal_refuses_bands_near_the_divider_top` (DIVTOP 1500 MHz at tt: 7 bands) | logic shown; the divider's own margin is T5's |
 | Q5 | ICP steps along a ramp | one code a step, at least 32 cycles apart, with OE high (rtl/seq.sv, model/control.py ramp_codes) | cocotb `ramp_across_vm_steps_icp_one_code` (21 -> 22 -> 23 -> 24 and back across VM in band 3 at tt; alone, from a loop in band 4, 22 -> 24 on the last round's seq and 22 -> 23 -> 24 -> 25 on this one), `in_band_change_up_and_down` | logic shown; the fc budget's code-step term is the blocks bench's |
+| T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
