@@ -66,7 +66,7 @@ module mash111 (
                 propagates[i] = propagates[i] & propagates[i - span];
             end
         end
-        return half ^ {generates[W-1:0], carry_in};
+        prefix_sum = half ^ {generates[W-1:0], carry_in};
     endfunction
 
     // ---- stage adders -------------------------------------------------------------------

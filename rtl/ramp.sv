@@ -55,7 +55,7 @@ module ramp (
                 propagates[i] = propagates[i] & propagates[i - span];
             end
         end
-        return generates;
+        prefix_carries = generates;
     endfunction
 
     // 16-bit sum with its carry out on top
@@ -63,7 +63,7 @@ module ramp (
                                                 input logic carry_in);
         logic [15:0] carries;
         carries = prefix_carries(a, b, carry_in);
-        return {carries[15], a ^ b ^ {carries[14:0], carry_in}};
+        prefix_sum = {carries[15], a ^ b ^ {carries[14:0], carry_in}};
     endfunction
 
     // a >= b over 17 bits: the carry out of a + ~b + 1, by the same prefix tree
@@ -78,7 +78,7 @@ module ramp (
                 propagates[i] = propagates[i] & propagates[i - span];
             end
         end
-        return generates[16];
+        not_below = generates[16];
     endfunction
 
     // distance split: low and high differences in SPLIT, the distance in MEASURE
