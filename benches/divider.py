@@ -2,8 +2,10 @@
 retime flop, counted cycle by cycle against the intended modulus sequence (design review R1,
 R10).
 
-An ideal rail-to-rail VCO clock (40 ps edges) drives the MMD and the retime flop. P follows
-the logic's contract around each CLK_DIV rising edge k, at both extremes in every cycle:
+The VCO clock reaches the MMD and the retime flop through a copy of the ring's output stage
+(benches/drivers.sp, ring_output) on the VCO net's wire and outbuf's input, and P through the
+kit's sg13g2_buf_1 (logic_driver) on its wires. P follows the logic's contract at the source
+around each CLK_DIV rising edge k, at both extremes in every cycle:
   - 100 ps after edge k, P jumps to a wrong word (the complement of the next word), so any
     read of P later than the contract allows breaks the count;
   - 1.75 ns before edge k+1 (as late as the contract allows), P takes the next word.
@@ -40,6 +42,7 @@ T_EARLY = 100e-12     # P leaves its word this long after a CLK_DIV rising edge
 T_LATE = 1.75e-9      # P holds the next word from this long before the next edge
 T_EDGE = 40e-12       # VCO and P edges
 C_LOAD = 30e-15       # CLK_DIV load: PFD and the logic's clock tree
+C_VCO = 9.7e-15       # VCO net beside the MMD and retime: outbuf's input 1.7 fF and 40 um of wire
 WARM = 3              # CLK_DIV edges at P = 15 in the warm-up run
 STEPS = 20            # largest time step: T_VCO / STEPS
 
@@ -74,11 +77,16 @@ def body(freq, events, tstop, tstep):
     """The deck without title: clock, P sources (PWL from events), MMD, retime."""
     v = spicelib.vdd()
     T = 1.0 / freq
+    # the ring's output stage inverts: the source runs half a period late so ck keeps its phase
     lines = [f"VDD vdd 0 {{vdd}}",
+             f"VDR vdr 0 {{vdd}}",
+             f".include {spicelib.ROOT / 'benches' / 'drivers.sp'}",
              # tanh of a sine: 0.8 T_EDGE from 10 to 90 %, as a 40 ps linear ramp, but with no
              # breakpoints, which would cost the run a third more time steps
-             f"BCK ck 0 v=vdd/2*(1+tanh({2.197 / (2 * np.pi * freq * 0.8 * T_EDGE):.4f}"
-             f"*sin({2 * np.pi * freq:.8e}*(time-{1.25 * T:.8e}))))"]
+             f"BCK cks 0 v=vdd/2*(1+tanh({2.197 / (2 * np.pi * freq * 0.8 * T_EDGE):.4f}"
+             f"*sin({2 * np.pi * freq:.8e}*(time-{0.75 * T:.8e}))))",
+             "XCK vdr 0 cks ck ring_output",
+             f"CVCO ck 0 {C_VCO:.3e}"]
     for bit in (3, 2, 1, 0):
         pts, old = [(0.0, v)], 1                       # P = 15 at start (the logic's reset value)
         for t, p in events:
@@ -87,18 +95,21 @@ def body(freq, events, tstop, tstep):
                 pts += [(t, old * v), (t + T_EDGE, new * v)]
                 old = new
         pwl = " ".join(f"{t:.6e} {x:.4g}" for t, x in pts)
-        lines.append(f"VP{bit} p{bit} 0 pwl({pwl})")
+        lines.append(f"VP{bit} ps{bit} 0 pwl({pwl})")
+        lines.append(f"XP{bit} vdr 0 ps{bit} p{bit} logic_driver")
     lines += ["Xmmd vdd 0 ck p3 p2 p1 p0 out mmd",
               "Xrt vdd 0 ck out clkdiv retime",
               f"Cl clkdiv 0 {C_LOAD:.3e}",
-              ".option method=trap",
-              ".save v(ck) v(out) v(clkdiv) v(xmmd.xext.ldi) v(xmmd.mod1) i(vdd)",
+              # the TSPC cells' dynamic nodes float at the operating point (vco bench, ss_hot)
+              ".option method=trap rshunt=1e12",
+              ".save v(ck) v(out) v(clkdiv) v(xmmd.xext.ldi) v(xmmd.mod1) i(vdd) v(p3) v(p2) v(p1) v(p0)",
               f".tran {tstep:.4e} {tstop:.6e}",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              "wrdata divider.dat v(ck) v(out) v(clkdiv) v(xmmd.xext.ldi) v(xmmd.mod1) i(vdd)",
+              "wrdata divider.dat v(ck) v(out) v(clkdiv) v(xmmd.xext.ldi) v(xmmd.mod1) i(vdd) "
+              "v(p3) v(p2) v(p1) v(p0)",
               "rusage tranpoints",
               ".endc",
               ".end"]
@@ -116,7 +127,8 @@ def simulate(name, freq, events, tstop, rundir):
     text = spicelib.assemble(body(freq, events, tstop, T / STEPS), title=f"divider {name}")
     spicelib.run(text, rundir, name="divider")
     d = np.loadtxt(Path(rundir) / "divider.dat", skiprows=1)
-    return dict(t=d[:, 0], ck=d[:, 1], out=d[:, 2], clkdiv=d[:, 3], ld=d[:, 4], mod1=d[:, 5], i=d[:, 6])
+    return dict(t=d[:, 0], ck=d[:, 1], out=d[:, 2], clkdiv=d[:, 3], ld=d[:, 4], mod1=d[:, 5], i=d[:, 6],
+                p=d[:, 7:11])
 
 
 def case(name, freq, seq, root, quiet_tail=0):
@@ -133,15 +145,13 @@ def case(name, freq, seq, root, quiet_tail=0):
     # schedule: intervals after e0 are 15, m(s1), m(s2), ...
     want = [15] + [modulus(p) for p in seq]
     edges = e0 + T * np.concatenate([[0], np.cumsum(want)])       # predicted CLK_DIV edges
-    events, changes = [], []
+    events = []
     n = len(seq)
     for j, p in enumerate(seq, start=1):
         quiet = j > n - quiet_tail
         if not quiet:
             events.append((edges[j - 1] + T_EARLY, (~p) & 15))       # wrong word, early
-            changes.append(edges[j - 1] + T_EARLY)
         events.append((edges[j] - T_LATE, p))                        # next word, late
-        changes.append(edges[j] - T_LATE)
     tstop = edges[-1] + 1.5 * T
     r = simulate(name, freq, events, tstop, root / name)
     t = r["t"]
@@ -165,9 +175,10 @@ def case(name, freq, seq, root, quiet_tail=0):
     m1 = m1[(m1 > ckr[0]) & (m1 < ckr[-1])]
     loop = ckr[np.searchsorted(ckr, m1)] - m1
     tcq = np.array([x - ckr[np.searchsorted(ckr, x) - 1] for x in e])
-    # P register: P pins against LD's rising edges (LD = xmmd.xext.ldi)
+    # P register: P pins (after their drivers) against LD's rising edges (LD = xmmd.xext.ldi)
     ld = crossings(t, r["ld"], half)
-    ch = np.array(sorted(c + T_EDGE / 2 for c in changes))
+    ch = np.sort(np.concatenate([crossings(t, r["p"][:, k], half, rising)
+                                 for k in range(4) for rising in (True, False)]))
     ld = ld[(ld > ch[0]) & (ld < ch[-1])]
     ps = [x - ch[np.searchsorted(ch, x) - 1] for x in ld]
     ph = [ch[np.searchsorted(ch, x)] - x for x in ld]

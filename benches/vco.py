@@ -9,18 +9,21 @@ For each of the 16 bands, one deck holds VCTRL at five points from VL to VH (0.2
 operating point, 4 cycles are skipped, and the frequency is 12 cycles over their time, with the
 time step held to 1/50 of the band's shortest period (a short coarse run per band finds it).
 The bands, and the runs after the table, go side by side on POISE_JOBS workers (default 4).
-Bias: IB_V2I = 20 uA and IB_RING = 10 uA are ideal sources (the bias block is not used here).
+The bias block feeds IB_V2I and IB_RING, and VCTRL is set from its VL and VH taps.
 
-The divider's top is measured on transistors too: MMD and retime at P = 15, clocked through the
-kit-inverter driver by a VCO chirp from the highest f(VH) to 1.7 times it; the last division
+The divider's top is measured on transistors too: MMD and retime at P = 15 (P from kit buffers),
+clocked through a copy of the ring's output stage by a VCO chirp from half the highest f(VH) to
+1.7 times it; the last division
 cycle of the right length gives div_top_mhz. The bands calibration may select (code order, up
 to the first whose f(VL) exceeds that top) set f_vdd_max_mhz, f at VCTRL = vdd of the two
 highest of them and of band 7 (f there rises with the code).
 
 Prints, as `name = number`: cover_lo_mhz cover_hi_mhz overlap_min_pct ratio_min ratio_max
 half_ratio_min slope_dev_max_pct vco_power_mw (ring + v2i at 1000 MHz) band_step_min
-(f(b+1)/f(b) in code order at VL, VM and VH) f_vdd_max_mhz div_top_mhz div_top_margin
-drift_pct_max, and plain-text tables of the bands (kvco at VM) and of the steps. Other benches
+(f(b+1)/f(b) in code order at VL, VM and VH) f_vdd_max_mhz div_top_mhz div_top_margin,
+drift_pct_max (band 8 at VM of each supply 1.14, 1.2 and 1.26 V, over -40 C, the corner's
+temperature and 125 C, against the corner's temperature at the same supply), kvdd_mhz_per_v
+(a 50 mV supply step at the corner's VM), and plain-text tables of the bands (kvco at VM) and of the steps. Other benches
 import measure_band() and band_table() (benches share no results: they call them again).
 """
 import math
@@ -39,23 +42,27 @@ POINTS = [0.25, 0.375, 0.5, 0.625, 0.75]   # VCTRL as fractions of vdd: VL .. VH
 SKIP = 4            # start-up cycles skipped (the ring starts from a kicked operating point)
 CYCLES = 12         # cycles measured: within 0.1 % of 20 cycles once 4 are skipped, at 0.7 the cost
 STEPS = 50          # time steps a cycle (at the band's highest frequency)
-IB_V2I = 20e-6
-IB_RING = 10e-6
-C_LOAD = 20e-15     # VCO port load: MMD input, retiming flop and outbuf
+C_LOAD = 28e-15     # VCO port load: MMD input, retiming flop, outbuf and 40 um of wire
 
 
 def _circuit(band, vdd):
+    # VCTRL follows the bias block's taps: VL + (VH - VL) (2 x - 0.5), x the point as a fraction of
+    # vdd (the kf node), so a point at x = 0.5 is VM and one at 1 is the rail
     bits = "\n".join(f"VB{k} b{k} 0 {vdd if (band >> k) & 1 else 0:g}" for k in range(4))
     return f"""
 VDDR vddr 0 {vdd:g}
 VDDV vddv 0 {vdd:g}
 VDDB vddb 0 {vdd:g}
-VC vc 0 {0.5 * vdd:g}
-IBV vddb ibv dc {IB_V2I:g}
-IBR vddb ibr dc {IB_RING:g}
+VKF kf 0 0.5
+BVC vc 0 v=v(vl)+(v(vh)-v(vl))*(2*v(kf)-0.5)
+VSNK snk 0 0.5
 {bits}
+XBI vddb 0 vddb ibv snk ibr snk vl vm vh bias
 XV vddv 0 vddv vc ibv b3 b2 b1 b0 itune v2i
 XR vddr 0 vddr itune ibr b3 b2 b1 b0 vco ring
+CWI itune 0 4f
+CWBV ibv 0 12f
+CWBR ibr 0 12f
 CL vco 0 {C_LOAD:g}
 .ic v(xr.n1)=0
 .option method=trap
@@ -78,7 +85,7 @@ def _points_deck(band, vdd, runs, power=False, skip=SKIP, cycles=CYCLES):
     """runs: list of (tag, vctrl, vdd_run, tmax, tstop)."""
     ctl = []
     for tag, vc, vrun, tmax, tstop in runs:
-        ctl.append(f"alter vc dc = {vc:.6g}")
+        ctl.append(f"alter vkf dc = {vc / vrun:.6g}")
         for src in ("vddr", "vddv", "vddb"):
             ctl.append(f"alter {src} dc = {vrun:.6g}")
         for k in range(4):
@@ -307,8 +314,9 @@ CHIRP_TOP = 1.7          # chirp's end over the highest f(VH): past 1.15 x f(VCT
 
 
 def divider_top(rundir, f_lo, f_hi):
-    """MMD and retime (transistors) on a VCO chirp f_lo -> f_hi (Hz) through the kit-inverter
-    clock driver, P = 15: division_top() of the run, and its cost."""
+    """MMD and retime (transistors) on a VCO chirp f_lo -> f_hi (Hz) through a copy of the ring's
+    output stage, on the VCO net's wire and outbuf's input, P = 15 from kit buffers:
+    division_top() of the run, and its cost."""
     import numpy as np
     vdd = spicelib.vdd()
     cycles = DIV_MODULUS * DIV_CYCLES
@@ -321,17 +329,23 @@ def divider_top(rundir, f_lo, f_hi):
     body = f"""
 VDD vdd 0 {{vdd}}
 VDR vddr 0 {{vdd}}
-BCK ck 0 v=vdd/2*(1+tanh({gain:.4f}*sin(2*pi*({f_lo:.6e}*time+{0.5 * rate:.6e}*time*time))))
-XDRV vddr 0 ck vco clock_driver
-VP3 p3 0 {p3}
-VP2 p2 0 {p2}
-VP1 p1 0 {p1}
-VP0 p0 0 {p0}
+BCK ck 0 v=vdd/2*(1+tanh(-{gain:.4f}*cos(2*pi*({f_lo:.6e}*time+{0.5 * rate:.6e}*time*time))))
+XDRV vddr 0 ck vco ring_output
+CVCO vco 0 9.7f
+VP3 ps3 0 {p3}
+VP2 ps2 0 {p2}
+VP1 ps1 0 {p1}
+VP0 ps0 0 {p0}
+XP3 vddr 0 ps3 p3 logic_driver
+XP2 vddr 0 ps2 p2 logic_driver
+XP1 vddr 0 ps1 p1 logic_driver
+XP0 vddr 0 ps0 p0 logic_driver
 Xmmd vdd 0 vco p3 p2 p1 p0 out mmd
 Xrt vdd 0 vco out clkdiv retime
 Cl clkdiv 0 30f
 .include {spicelib.ROOT / 'benches' / 'drivers.sp'}
-.option method=trap
+* the TSPC cells' dynamic nodes float at the operating point, which failed at ss_hot without rshunt
+.option method=trap rshunt=1e12
 .save v(vco) v(clkdiv)
 .tran {tstep:.4e} {tstop:.6e} 0 {tstep:.4e}
 .control
@@ -344,8 +358,10 @@ rusage tranpoints
     _, log = _run(body, rundir, "divtop")
     data = np.loadtxt(Path(rundir) / "divtop.dat")
     t, v_vco, v_div = data[:, 0], data[:, 1], data[:, 2]
+    # the P register starts from its operating point, which may hold P3 low: the first cycles
+    # can run at modulus 7 until P = 15 is loaded, so four edges are skipped
     top, failed = division_top(spicelib.crossings(t, v_vco, 0.5 * vdd),
-                               spicelib.crossings(t, v_div, 0.5 * vdd), DIV_MODULUS)
+                               spicelib.crossings(t, v_div, 0.5 * vdd), DIV_MODULUS, skip=4)
     m = re.search(r"timepoints\s*=\s*(\d+)", log)
     return top / 1e6, failed, int(m.group(1)) if m else 0
 
@@ -375,26 +391,53 @@ def power_at(table, target_mhz, rundir):
     return best[0], freqs[0], ring[0], v2i[0]
 
 
-def drift(table, rundir, band=8):
-    """Frequency change at fixed VCTRL = VM (this corner's vdd), -40..125 C and vdd +-5 %.
+SUPPLIES = (1.14, 1.2, 1.26)     # drift is judged at each supply on its own, never outside these
+KVDD_STEP = 0.05                 # supply step for Kvdd, taken down from 1.26 V
 
-    The reference (corner temperature, corner vdd) is the band table's own VM point."""
+
+def drift_figures(freqs, temp0):
+    """Drift at fixed VCTRL from {(temp, supply): MHz}: ({(temp, supply): % against the same
+    supply at temp0}, the largest magnitude)."""
+    grid = {}
+    for (temp, supply), f in freqs.items():
+        ref = freqs.get((temp0, supply))
+        if ref is None or not (math.isfinite(ref) and ref > 0 and math.isfinite(f) and f > 0):
+            raise ValueError(f"drift: no frequency at {temp0:g} C, {supply:g} V or {temp:g} C")
+        grid[(temp, supply)] = 100 * (f / ref - 1)
+    return grid, max(abs(d) for d in grid.values())
+
+
+def kvdd(vdd_a, f_a, vdd_b, f_b):
+    """Supply pushing (MHz/V) of a step from vdd_a to vdd_b at fixed VCTRL."""
+    if vdd_a == vdd_b:
+        raise ValueError("kvdd: the step has no size")
+    return (f_b - f_a) / (vdd_b - vdd_a)
+
+
+def drift(table, rundir, band=8):
+    """Band 8 at VCTRL = VM of each supply (1.14, 1.2, 1.26 V), at -40 C, the corner's
+    temperature and 125 C, and a 50 mV supply step at the corner's vdd and VM for Kvdd.
+
+    Returns ({(temp, supply): MHz}, temp0, (vdd_a, f_a, vdd_b, f_b))."""
     vdd = spicelib.vdd()
-    vm = 0.5 * vdd
     mid = POINTS.index(0.5)
     ref = table[band]["f"][mid]
     temp0 = float(re.search(r"^\s*\.temp\s+(\S+)", spicelib.header(), re.M | re.I).group(1))
-    temps = (-40.0, temp0, 125.0)
-    scales = {t: (0.95, 1.05) if t == temp0 else (0.95, 1.0, 1.05) for t in temps}
+    temps = sorted({-40.0, temp0, 125.0})
+    step = vdd + KVDD_STEP if vdd + KVDD_STEP <= max(SUPPLIES) + 1e-9 else vdd - KVDD_STEP
 
     def at(temp):
-        return _measure(band, [(vm, vdd * x, ref) for x in scales[temp]],
-                        Path(rundir) / f"t{temp:g}", f"drift_t{temp:g}", temp)
+        specs = [(0.5 * s, s, ref * s / vdd) for s in SUPPLIES]
+        if temp == temp0:
+            specs.append((0.5 * vdd, step, ref))
+        return _measure(band, specs, Path(rundir) / f"t{temp:g}", f"drift_t{temp:g}", temp)
 
-    grid = {(temp0, 1.0): 0.0}
+    freqs, push = {}, None
     for temp, f in zip(temps, spicelib.pool_map(at, temps)):
-        grid.update({(temp, x): 100 * (y / ref - 1) for x, y in zip(scales[temp], f)})
-    return ref, grid
+        freqs.update({(temp, s): x for s, x in zip(SUPPLIES, f)})
+        if temp == temp0:
+            push = (vdd, ref, step, f[-1])
+    return freqs, temp0, push
 
 
 def main():
@@ -417,8 +460,10 @@ def main():
                                      CHIRP_TOP * 1e6 * f_vh),
                  lambda: power_at(table, 1000.0, base / "power"),
                  lambda: drift(table, base / "drift")]
-        (div_mhz, div_failed, div_points), power, (fref, dgrid) = spicelib.pool_map(
+        (div_mhz, div_failed, div_points), power, (dfreq, temp0, push) = spicelib.pool_map(
             lambda task: task(), tasks)
+        dgrid, dmax = drift_figures(dfreq, temp0)
+        kvdd_mhz_v = kvdd(*push)
         chosen = selectable(table, div_mhz)
 
         # f at VCTRL = vdd grows with the code (band_steps): the two highest selectable bands
@@ -433,7 +478,7 @@ def main():
         print(f"error: {e}", file=sys.stderr)
         return 2
 
-    print(f"vco bench, corner {corner}, vdd {vdd:g} V; ideal bias 20 uA / 10 uA")
+    print(f"vco bench, corner {corner}, vdd {vdd:g} V; bias block")
     print("band   f(VL)    f(.375)  f(VM)    f(.625)  f(VH)    MHz   ratio  kvco@VM MHz/V")
     for b in BANDS:
         f = table[b]["f"]
@@ -449,7 +494,7 @@ def main():
              else f"no division failed (top above {div_mhz:.0f} MHz)")
           + f", {div_points} points")
     print(f"bands calibration may select: {chosen[0]}..{chosen[-1]}")
-    print("drift at VM, band 8 (temp C, vdd x): "
+    print(f"drift at VCTRL = VM, band 8, against {temp0:g} C at the same supply (temp C / vdd V): "
           + ", ".join(f"{t:g}/{x:g}: {d:+.2f} %" for (t, x), d in sorted(dgrid.items())))
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
@@ -469,8 +514,12 @@ def main():
     print(f"f_vdd_max_mhz = {f_vdd_max:.5g}")
     print(f"div_top_mhz = {div_mhz:.5g}")
     print(f"div_top_margin = {margin:.4g}")
-    print(f"drift_ref_mhz = {fref:.5g}")
-    print(f"drift_pct_max = {max(abs(d) for d in dgrid.values()):.4g}")
+    for s in SUPPLIES:
+        print(f"drift_pct_{round(1000 * s)}mv = "
+              f"{max(abs(d) for (_, x), d in dgrid.items() if x == s):.4g}")
+    print(f"drift_pct_max = {dmax:.4g}")
+    print(f"Kvdd step at fixed VCTRL: {push[0]:g} to {push[2]:g} V, {push[1]:.1f} to {push[3]:.1f} MHz")
+    print(f"kvdd_mhz_per_v = {kvdd_mhz_v:.4g}")
     print(f"cost: {clock() - start:.0f} s of ngspice CPU, {time.time() - wall:.0f} s of wall time "
           f"on {spicelib.jobs()} workers")
     return 0

@@ -1,18 +1,4 @@
-* mmd_ext: range extension (moduli 4..15, P < 4 -> 4) and the 4-bit P load register of the MMD.
-*
-* Load register: four static master-slave flops, loaded on the rising edge of MOD0 (cell 0's
-* MODOUT), which rises just after the VCO edge that starts each division cycle; every cell
-* then reads one P a cycle (design review R1). Static, because LD runs at CLK_DIV rate.
-* Decode (R = register, E = R3 | R2):
-*   PE2 = R2, PE1 = R1 & E, PE0 = R0 & E       P = 0..3 loads as 4 (R10)
-*   MODIN1 = MOD2 | !R3                        moduli 4..7: cell 1 is the last cell
-*   CK2 = CK2U & R3                             moduli 4..7: cell 2's clock rests low, the cell
-*                                              holds its end-of-cycle state (keepers) and starts
-*                                              aligned with the next 8..15 cycle
-* CK2's gate changes only while CK2U is low (R3 moves one VCO period before CK2U rises).
-* OUT: MOD0 through four inverters, so that OUT changes >= 100 ps after the VCO edge at every
-* corner: the retime flop samples it on the next VCO rising edge (hold >= 100 ps at ff_cold,
-* setup >= 100 ps at 1.4 GHz ss_hot).
+* mmd_ext: range extension (moduli 4..15) and P load register of the MMD
 .subckt mmd_ext VDD VSS MOD0 MOD2 CK2U CK2 MODIN1 PE2 PE1 PE0 OUT P3 P2 P1 P0
 * --- load clock: LD = MOD0; LDB, LDI shared by the four flops
 XMl1 LDB MOD0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ LDB drives 16 clock gates (~8 fF)
@@ -116,14 +102,33 @@ XMg3 CG CK2U VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ parallel pull-up
 XMg4 CG R3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u $ parallel pull-up
 XMg5 CK2 CG VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ drives cell 2's clock load (~12 fF)
 XMg6 CK2 CG VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ 2:1
-* --- OUT: MOD0 through four inverters, so that OUT moves >= 100 ps after the VCO edge at ff_cold
-* (cell 0's M flop, then these); with two the hold was 99 ps at ff_cold
-XMo1 o1 MOD0 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ delay stage: long L, about 20 ps at ff_cold
-XMo2 o1 MOD0 VDD VDD sg13_lv_pmos w=0.6u l=0.3u $ 2:1
-XMo3 o2 o1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ delay stage
-XMo4 o2 o1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u $ 2:1
-XMo5 o3 o2 VSS VSS sg13_lv_nmos w=0.3u l=0.3u $ delay stage
-XMo6 o3 o2 VDD VDD sg13_lv_pmos w=0.6u l=0.3u $ 2:1
-XMo7 OUT o3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ output stage, drives the retime D input
-XMo8 OUT o3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ 2:1
+* --- OUT: MOD0 through two inverters, so that OUT moves >= 100 ps after the VCO edge at ff_cold
+XMo1 o1 MOD0 VSS VSS sg13_lv_nmos w=0.4u l=0.2u $ OUT 114 ps after the VCO edge at ff_cold; four stages at l=0.3u put it 515 ps late at ss_hot with the wire loads
+XMo2 o1 MOD0 VDD VDD sg13_lv_pmos w=0.8u l=0.2u $ 2:1
+XMo3 OUT o1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ output stage, drives the retime D input and its wire
+XMo4 OUT o1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ 2:1
+
+* wire loads, 0.2 fF/um
+CWLDB LDB VSS 4f $ 20 um
+CWLDI LDI VSS 4f $ 20 um
+CWma3 ma3 VSS 0.4f $ 2 um
+CWmb3 mb3 VSS 0.4f $ 2 um
+CWRN3 RN3 VSS 1.2f $ 6 um
+CWR3 R3 VSS 1.6f $ 8 um
+CWma2 ma2 VSS 0.4f $ 2 um
+CWmb2 mb2 VSS 0.4f $ 2 um
+CWRN2 RN2 VSS 1.2f $ 6 um
+CWR2 R2 VSS 1.6f $ 8 um
+CWma1 ma1 VSS 0.4f $ 2 um
+CWmb1 mb1 VSS 0.4f $ 2 um
+CWRN1 RN1 VSS 1.2f $ 6 um
+CWR1 R1 VSS 1.6f $ 8 um
+CWma0 ma0 VSS 0.4f $ 2 um
+CWmb0 mb0 VSS 0.4f $ 2 um
+CWRN0 RN0 VSS 1.2f $ 6 um
+CWR0 R0 VSS 1.6f $ 8 um
+CWEN EN VSS 1.2f $ 6 um
+CWM2N M2N VSS 0.4f $ 2 um
+CWCG CG VSS 0.6f $ 3 um
+CWo1 o1 VSS 0.4f $ 2 um
 .ends

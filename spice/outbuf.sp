@@ -1,22 +1,4 @@
-* outbuf: POISE-TILE clock output buffer, VCO clock IN to the tile's 200 fF clock load OUT.
-*
-* OUT = G AND EN, where G is IN delayed by two inverters and EN is OE sampled on IN's
-* falling edge by a negative-edge master-slave flop. EN therefore changes only just after
-* G has gone low, half a period away from G's next rise: OE rising starts the output with a
-* whole high pulse, OE falling ends it after the high pulse in progress (the output is low
-* again within one VCO period), and no OE instant can cut or start a pulse part-way.
-* Backstop: OE held low for longer than 3.3..7.5 ns (ff_cold..ss_hot; RST = NOR(OEI, OED),
-* OED a copy of OE slowed on its fall) resets the flop asynchronously, so OUT is held low even
-* if IN has stopped high. With IN running (>= 400 MHz at ff_cold) the flop has cleared on an
-* IN fall before then, so the reset never cuts a pulse. A plain asynchronous clear on OE would
-* cut the high pulse in progress (a runt): see doc/design-notes.md.
-* Duty: every stage in the clock path has Wp/Wn set for equal rise and fall delays into its
-* own load; the NAND's pull-up (XMG1P) nulls the rest (skew IN->OUT 2.3 ps tt, 5.0 ss_hot,
-* 1.0 ff_cold).
-*
-* Nodes: A = IN inverted; G = gate clock (IN phase); CK/CKB = flop clocks (CK IN phase);
-* OEB/OEI = OE squared up; OED = OE delayed on its falling edge; RST/RSTB = backstop reset;
-* M1/M2 master, S1 slave, EN = flop output; X1..X3 = output chain.
+* outbuf: gated clock output buffer into the tile's 200 fF load
 .subckt outbuf VDD VSS IN OE OUT
 * --- input: the only gate IN sees (1.6..1.8 fF measured, budget 5 fF) ---
 XMI1N A IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small: IN sees 1.7 fF (budget 5 fF); drives I2 and I3
@@ -86,4 +68,23 @@ XMBN X3 X2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ fanout ~4
 XMBP X3 X2 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=2 $ balanced
 XMCN OUT X3 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=8 $ 68 ps fall (20-80 %) into 200 fF at tt, 99 ps at ss_hot
 XMCP OUT X3 VDD VDD sg13_lv_pmos w=14u l=0.13u ng=8 $ 76 ps rise (20-80 %) at tt; wider costs power for little
+
+* wire loads, 0.2 fF/um
+CWA A VSS 0.8f $ 4 um
+CWG G VSS 0.6f $ 3 um
+CWCK CK VSS 1.2f $ 6 um
+CWCKB CKB VSS 1.2f $ 6 um
+CWOEB OEB VSS 0.4f $ 2 um
+CWOEI OEI VSS 1.2f $ 6 um
+CWD1 D1 VSS 0.4f $ 2 um
+CWOED OED VSS 0.6f $ 3 um
+CWRST RST VSS 0.8f $ 4 um
+CWRSTB RSTB VSS 0.8f $ 4 um
+CWM1 M1 VSS 0.4f $ 2 um
+CWM2 M2 VSS 0.6f $ 3 um
+CWS1 S1 VSS 0.4f $ 2 um
+CWEN EN VSS 0.6f $ 3 um
+CWX1 X1 VSS 0.6f $ 3 um
+CWX2 X2 VSS 0.8f $ 4 um
+CWX3 X3 VSS 1.6f $ 8 um
 .ends

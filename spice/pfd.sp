@@ -1,24 +1,4 @@
-* pfd: tri-state phase-frequency detector, static NAND logic, with an RC reset delay
-*
-* Each side is a resettable rising-edge flop with D = 1, made of NAND latches:
-*   arm latch  A = nand(CK, AB), AB = nand(A, RSTB)   armed while CK is low, cleared by reset
-*   set gate   S = nand3(CK, A, RSTB)                 low on the first CK rise after arming
-*   out latch  Q = nand(S, QB),  QB = nand(Q, RSTB)   Q = 1 from that rise until reset
-*   reset copy QR = nand(S, QB)                       Q again, for the reset nand alone
-* QR keeps the reset nand's Miller charge off Q: on Q it slowed the later side's set by up to
-* 9 ps and bent the gain near zero offset.
-* Reset: RST0 = nand(QRU, QRD) -> rppd into a MOS gate capacitor -> inverter -> RST (active
-* high) -> inverter -> RSTB for the latches.
-* Pulse gate: N = nor(QB, RST). N rises one gate after QB falls (set) and falls one gate
-* after RST rises, so the UP/DN overlap (the reset delay the pump sees) is the RC and its
-* sensing inverter, with the set path's gates (QB, the nor's p stack) taken off the reset
-* path's (the reset nand, the nor's n pull-down). A gate's delay spreads about 1.8:1 from
-* ff_cold to ss_hot; the RC far less (rppd +-10 %, gate oxide +-4 % against the gates'
-* speed), so the overlap stays in 150..300 ps at every corner: 185 / 212 / 235 ps at
-* ff_cold / tt / ss_hot (benches/pfd.sp).
-* Outputs: X = inv(N); UP = inv(X); UPB = X through an always-on transmission gate that
-* matches the inverter's delay; a weak cross-coupled pair pulls the two crossings together
-* at mid-rail. Each output drives ~10 fF (a pump switch pair).
+* pfd: tri-state phase-frequency detector of NAND latches with an RC reset delay
 .subckt pfd VDD VSS REF FB UP UPB DN DNB
 
 * ---- REF side (UP) ----
@@ -122,4 +102,26 @@ XMD1 RST RCN VDD VDD sg13_lv_pmos w=6u l=0.13u $ senses the falling RC ramp: dri
 XMD2 RST RCN VSS VSS sg13_lv_nmos w=2u l=0.13u $ 3:1 p to n: trips early on the falling ramp
 XMD3 RSTB RST VDD VDD sg13_lv_pmos w=1.5u l=0.13u $ RSTB for the latches (12 gate inputs): only clears them, off the UP/DN overlap path
 XMD4 RSTB RST VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ as above
+
+* wire loads, 0.2 fF/um
+CWAU AU VSS 0.6f $ 3 um
+CWABU ABU VSS 0.6f $ 3 um
+CWSU SU VSS 0.6f $ 3 um
+CWQU QU VSS 0.6f $ 3 um
+CWQBU QBU VSS 1f $ 5 um
+CWQRU QRU VSS 0.8f $ 4 um
+CWNU NU VSS 0.8f $ 4 um
+CWXU XU VSS 0.8f $ 4 um
+CWAD AD VSS 0.6f $ 3 um
+CWABD ABD VSS 0.6f $ 3 um
+CWSD SD VSS 0.6f $ 3 um
+CWQD QD VSS 0.6f $ 3 um
+CWQBD QBD VSS 1f $ 5 um
+CWQRD QRD VSS 0.8f $ 4 um
+CWND ND VSS 0.8f $ 4 um
+CWXD XD VSS 0.8f $ 4 um
+CWRST0 RST0 VSS 0.8f $ 4 um
+CWRCN RCN VSS 0.6f $ 3 um
+CWRST RST VSS 3f $ 15 um
+CWRSTB RSTB VSS 4f $ 20 um
 .ends pfd

@@ -1,11 +1,4 @@
-* retime: CLK_DIV flop. CK = VCO, D = the MMD's OUT, Q = CLK_DIV.
-*
-* TSPC flip-flop on the VCO rising edge, with the true polarity on its dynamic output node:
-* D is high for one VCO period per division cycle, so that node is never re-sampled high and
-* the TSPC output glitch (a false CLK_DIV edge) cannot occur. D changes >= 100 ps after a VCO
-* rising edge (mmd_ext's delay chain) and is sampled on the next one: setup = T_VCO - t_OUT,
-* hold = t_OUT. Q is buffered by two inverters: rail-to-rail, ~40 ps rising edge into the
-* PFD and the logic's clock tree (~30 fF).
+* retime: TSPC flop on the VCO edge that makes CLK_DIV
 .subckt retime VDD VSS CK D Q
 XM1 DN D VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ input inverter: stage 1 needs D's complement
 XM2 DN D VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ 2:1
@@ -24,4 +17,11 @@ XM16 Z ZN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ weak keeper: with the VCO parked
 XM17 Z ZN VDD VDD sg13_lv_pmos w=0.15u l=0.6u $ weak keeper, loses to the stage-3 stack
 XM14 Q ZN VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ buffer 2 into ~30 fF
 XM15 Q ZN VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ 2:1, clean ~40 ps rising edge
+
+* wire loads, 0.2 fF/um
+CWDN DN VSS 0.4f $ 2 um
+CWX X VSS 0.4f $ 2 um
+CWY Y VSS 0.4f $ 2 um
+CWZ Z VSS 0.6f $ 3 um
+CWZN ZN VSS 0.6f $ 3 um
 .ends

@@ -1,28 +1,14 @@
-* tspc23: TSPC divide-by-2/3 cell of the multi-modulus divider (Vaucher-style chain cell).
-*
-* Three true-single-phase flip-flops, all on the rising edge of CKIN:
-*   A+ = NOR(A, B)                       output-cycle counter: A is high in the cycle's first period
-*   B+ = A & MODIN & P                   swallow: one extra CKIN period when MODIN and P are high
-*   M+ = MODIN & (B | A & !P)            M high during the last CKIN period of the output cycle
-*                                        in which MODIN is high (the windows nest down the chain)
-* States (A,B): 10 -> [01 when swallowing] -> 00 -> 10; CKOUT = A (divide by 2, or by 3 once
-* per MODIN window if P), MODOUT = M (the flop's own node, unbuffered: the MODIN loop of cell 0
-* must close in one VCO period). Every flop keeps the true polarity on its dynamic output
-* node, and A, B and M are never high on two consecutive edges, so the TSPC output stage's
-* glitch (when a high output node is re-sampled high) never happens on CKOUT or MODOUT.
-* A weak keeper on each output node makes the cell static while CKIN rests low: mmd_ext stops
-* the clock of the range-extension cell for moduli 4..7 and the cell must hold its state.
-* Sizes: cell 0 runs at 1.4 GHz ss_hot (357 ps clock-low half for the 3-high PMOS stacks).
+* tspc23: TSPC divide-by-2/3 cell of the multi-modulus divider
 .subckt tspc23 VDD VSS CKIN CKOUT MODIN MODOUT P
 * --- static input gates (settle once per output cycle; only MODIN moves, after CKOUT rises)
 XMi1 MODINN MODIN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ MODIN inverter, drives 2 small gates
 XMi2 MODINN MODIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ 2:1 for symmetric edges
 XMi3 PN P VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ P inverter, static per cycle
 XMi4 PN P VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ 2:1 for symmetric edges
-XMs1 SN MODIN s1 VSS sg13_lv_nmos w=0.6u l=0.13u $ SN = NAND(MODIN,P): 2-stack, double width
-XMs2 s1 P VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ second of the stack
-XMs3 SN MODIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
-XMs4 SN P VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
+XMs1 SN MODIN s1 VSS sg13_lv_nmos w=0.9u l=0.13u $ SN = NAND(MODIN,P): 2-stack; 0.9u so SN follows MODIN early in cell 0's loop
+XMs2 s1 P VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ second of the stack
+XMs3 SN MODIN VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up, as wide for SN's rise
+XMs4 SN P VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ parallel pull-up
 XMt1 TN MODIN t1 VSS sg13_lv_nmos w=0.6u l=0.13u $ TN = NAND(MODIN,!P): 2-stack, double width
 XMt2 t1 PN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ second of the stack
 XMt3 TN MODIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ parallel pull-up
@@ -34,9 +20,9 @@ XMa3 XA CKIN a2 VDD sg13_lv_pmos w=1.5u l=0.13u $ clocked PMOS next to XA limits
 XMa4 XA A VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ NOR pull-down; only one gate load on XA
 XMa5 XA B VSS VSS sg13_lv_nmos w=0.4u l=0.13u $ NOR pull-down
 XMa6 YA CKIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ precharge of YA in the clock-low half
-XMa7 YA XA a3 VSS sg13_lv_nmos w=1.2u l=0.13u $ fast YA discharge: wins the race with XA falling
-XMa8 a3 CKIN VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ same as the stack above
-XMa9 A YA VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ output pull-up: A starts the MODIN loop (critical)
+XMa7 YA XA a3 VSS sg13_lv_nmos w=1.6u l=0.13u $ fast YA discharge: A rises sooner, the start of cell 0's loop (1.2u with the wire loads left 1.70 GHz at ss_hot)
+XMa8 a3 CKIN VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ same as the stack above
+XMa9 A YA VDD VDD sg13_lv_pmos w=2.6u l=0.13u $ output pull-up: A starts the MODIN loop (critical), into CKN and its wire
 XMa10 A CKIN a4 VSS sg13_lv_nmos w=1.2u l=0.13u $ output pull-down stack, clock next to A
 XMa11 a4 YA VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ same as the stack
 XMa12 AN A VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ AN: drives stage-1 gates of B and M
@@ -70,9 +56,9 @@ XMm7 XM BN m4 VSS sg13_lv_nmos w=0.6u l=0.13u $ (AN | TN): 2-stack, 0.6u each
 XMm8 m4 AN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ lower pair of the series network
 XMm9 m4 TN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ lower pair of the series network
 XMm10 YM CKIN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ precharge
-XMm11 YM XM m5 VSS sg13_lv_nmos w=1.2u l=0.13u $ fast discharge
-XMm12 m5 CKIN VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ same as the stack
-XMm13 MODOUT YM VDD VDD sg13_lv_pmos w=1.4u l=0.13u $ drives the previous cell's MODIN gates (~4 fF)
+XMm11 YM XM m5 VSS sg13_lv_nmos w=1.6u l=0.13u $ fast discharge: MODOUT rises sooner, the return of cell 0's loop
+XMm12 m5 CKIN VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ same as the stack
+XMm13 MODOUT YM VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ drives the previous cell's MODIN gates (~4 fF) and 10 um of wire
 XMm14 MODOUT CKIN m6 VSS sg13_lv_nmos w=1.0u l=0.13u $ output pull-down stack
 XMm15 m6 YM VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ same as the stack
 XMm16 MN MODOUT VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ MN only drives the keeper: minimum
@@ -81,8 +67,26 @@ XMm18 MODOUT MN VSS VSS sg13_lv_nmos w=0.15u l=0.6u $ weak keeper
 XMm19 MODOUT MN VDD VDD sg13_lv_pmos w=0.15u l=0.6u $ weak keeper
 * --- CKOUT: own two-inverter driver from A, off the logic's load (VCO edge to next cell's clock
 * is the first half of the loop that must close in one VCO period: A, CKOUT, next cell, MODOUT)
-XMo1 CKN A VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ fan-out ~3 from A
-XMo2 CKN A VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ 2:1
-XMo3 CKOUT CKN VSS VSS sg13_lv_nmos w=1.6u l=0.13u $ next cell's clock, ~15 fF: ~40 ps edges at ss_hot
-XMo4 CKOUT CKN VDD VDD sg13_lv_pmos w=3.2u l=0.13u $ 2:1
+XMo1 CKN A VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ fan-out ~3 from A into the wider CKOUT stage
+XMo2 CKN A VDD VDD sg13_lv_pmos w=2.0u l=0.13u $ 2:1
+XMo3 CKOUT CKN VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ next cell's clock, ~15 fF and 10 um of wire: the first half of cell 0's loop
+XMo4 CKOUT CKN VDD VDD sg13_lv_pmos w=4.8u l=0.13u $ 2:1
+
+* wire loads, 0.2 fF/um
+CWMODINN MODINN VSS 0.8f $ 4 um
+CWPN PN VSS 0.6f $ 3 um
+CWSN SN VSS 0.8f $ 4 um
+CWTN TN VSS 0.8f $ 4 um
+CWXA XA VSS 0.4f $ 2 um
+CWYA YA VSS 0.4f $ 2 um
+CWA A VSS 1.6f $ 8 um
+CWAN AN VSS 1.2f $ 6 um
+CWXB XB VSS 0.4f $ 2 um
+CWYB YB VSS 0.4f $ 2 um
+CWB B VSS 1f $ 5 um
+CWBN BN VSS 0.8f $ 4 um
+CWXM XM VSS 0.6f $ 3 um
+CWYM YM VSS 0.4f $ 2 um
+CWMN MN VSS 0.4f $ 2 um
+CWCKN CKN VSS 0.6f $ 3 um
 .ends

@@ -161,3 +161,35 @@ def test_power_band_none_when_no_band_reaches_the_target(monkeypatch):
     table = {0: {"vctrl": [0.3, 0.45, 0.6, 0.75, 0.9], "f": [600, 700, 800, 900, 990]}}
     assert vco.power_band(table, 1000.0) is None
     assert vco.power_at(table, 1000.0, "unused") is None
+
+
+def test_drift_figures_known_answer():
+    freqs = {(-40.0, 1.14): 950.0, (27.0, 1.14): 1000.0, (125.0, 1.14): 1080.0,
+             (-40.0, 1.2): 1040.0, (27.0, 1.2): 1100.0, (125.0, 1.2): 1160.0,
+             (-40.0, 1.26): 1150.0, (27.0, 1.26): 1200.0, (125.0, 1.26): 1260.0}
+    grid, worst = vco.drift_figures(freqs, 27.0)
+    assert grid[(125.0, 1.14)] == pytest.approx(8.0)
+    assert grid[(-40.0, 1.2)] == pytest.approx(-100 * 60 / 1100)
+    assert grid[(27.0, 1.26)] == 0.0
+    assert worst == pytest.approx(8.0)
+
+
+def test_drift_figures_compares_each_supply_with_itself():
+    # the supply alone moves f by 20 %, the temperature by nothing: no drift
+    freqs = {(t, s): 1000.0 * s / 1.14 for t in (-40.0, 125.0) for s in (1.14, 1.2, 1.26)}
+    _, worst = vco.drift_figures(freqs, 125.0)
+    assert worst == pytest.approx(0.0)
+
+
+def test_drift_figures_fails_without_a_reference_or_on_nan():
+    with pytest.raises(ValueError):
+        vco.drift_figures({(-40.0, 1.2): 900.0, (125.0, 1.2): 1000.0}, 27.0)
+    with pytest.raises(ValueError):
+        vco.drift_figures({(27.0, 1.2): 1000.0, (125.0, 1.2): math.nan}, 27.0)
+
+
+def test_kvdd_known_answer_either_direction():
+    assert vco.kvdd(1.2, 1000.0, 1.25, 1040.0) == pytest.approx(800.0)
+    assert vco.kvdd(1.26, 1100.0, 1.21, 1060.0) == pytest.approx(800.0)
+    with pytest.raises(ValueError):
+        vco.kvdd(1.2, 1000.0, 1.2, 1010.0)
