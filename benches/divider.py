@@ -100,10 +100,11 @@ def body(freq, events, tstop, tstep):
     lines += ["Xmmd vdd 0 ck p3 p2 p1 p0 out mmd",
               "Xrt vdd 0 ck out clkdiv retime",
               f"Cl clkdiv 0 {C_LOAD:.3e}",
-              # the TSPC cells' dynamic nodes float at the operating point (vco bench, ss_hot)
-              ".option method=trap rshunt=1e12",
+              ".option method=trap",
               ".save v(ck) v(out) v(clkdiv) v(xmmd.xext.ldi) v(xmmd.mod1) i(vdd) v(p3) v(p2) v(p1) v(p0)",
-              f".tran {tstep:.4e} {tstop:.6e}",
+              # uic: the TSPC cells' floating dynamic nodes can fail the operating point (NaN at
+              # ss_hot in the vco bench); every node starts at 0 V, the same in both runs of a case
+              f".tran {tstep:.4e} {tstop:.6e} uic",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",

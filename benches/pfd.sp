@@ -28,6 +28,12 @@ VFBS fbs 0 PWL(0 0 2n 0 2.04n {vdd} 7n {vdd} 7.04n 0
 XDREF vdds 0 refs ref clock_driver
 XDFB vdds 0 fbs fb clock_driver
 X0 vdd0 0 ref fb up upb dn dnb pfd
+* joining nets' wires, as in spice/poise_analog.sp
+CWFB fb 0 6f
+CWUP up 0 4f
+CWUPB upb 0 4f
+CWDN dn 0 4f
+CWDNB dnb 0 4f
 
 * load: the pump with its bias, into the filter
 XBIAS vdds 0 en ib_v2i ib_ugb ib_ring iref_cp vl vm vh bias

@@ -20,6 +20,17 @@ XDFB1 vdds 0 fb1s fb1 clock_driver
 XDFB2 vdds 0 fb2s fb2 clock_driver
 X1 vdds 0 ref1 fb1 up1 upb1 dn1 dnb1 pfd
 X2 vdds 0 ref2 fb2 up2 upb2 dn2 dnb2 pfd
+* joining nets' wires, as in spice/poise_analog.sp
+CWfb1 fb1 0 6f
+CWup1 up1 0 4f
+CWupb1 upb1 0 4f
+CWdn1 dn1 0 4f
+CWdnb1 dnb1 0 4f
+CWfb2 fb2 0 6f
+CWup2 up2 0 4f
+CWupb2 upb2 0 4f
+CWdn2 dn2 0 4f
+CWdnb2 dnb2 0 4f
 
 * loads: a pump with its bias into the filter for each copy
 XBIAS1 vdds 0 en ib_v2i1 ib_ugb1 ib_ring1 iref_cp1 vl1 vm1 vh1 bias

@@ -344,10 +344,11 @@ Xmmd vdd 0 vco p3 p2 p1 p0 out mmd
 Xrt vdd 0 vco out clkdiv retime
 Cl clkdiv 0 30f
 .include {spicelib.ROOT / 'benches' / 'drivers.sp'}
-* the TSPC cells' dynamic nodes float at the operating point, which failed at ss_hot without rshunt
-.option method=trap rshunt=1e12
+* uic: the TSPC cells' floating dynamic nodes made the operating point fail at ss_hot (NaN
+* everywhere), so every node starts at 0 V and the first division cycles are skipped
+.option method=trap
 .save v(vco) v(clkdiv)
-.tran {tstep:.4e} {tstop:.6e} 0 {tstep:.4e}
+.tran {tstep:.4e} {tstop:.6e} 0 {tstep:.4e} uic
 .control
 set wr_singlescale
 run

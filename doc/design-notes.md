@@ -123,6 +123,168 @@ Failures met on the way:
   operating point with REF 1 ns early, 3.56 us in 217 k points at 66 ms a point; the co-simulation's
   reversals stayed under 7.4 ps (618 of them).
 
+## Blocks
+
+The operation of the blocks whose netlists carry only a title line. Each device's reason for its
+size stays beside it in the netlist.
+
+### Wire loads
+
+Every schematic carries estimated wire loads until it is drawn: a capacitor to VSS on each
+internal and joining net, named CW and the net, with the assumed length beside it. We take
+0.2 fF/um for a minimum-width metal wire over substrate, fringe included. Lengths are estimates
+from the device count of each cell: 2 to 3 um for a node inside one gate or flop stage, 4 to 8 um
+for a node that crosses a cell (A, AN and B in tspc23, the register outputs in mmd_ext), 15 to
+20 um for a net shared by a whole cell (the load clocks LDB and LDI, the pfd's RST and RSTB).
+Joining nets at the levels above:
+
+| net | from, to | length | load |
+|---|---|---|---|
+| CK1, MOD1, CK2U, CK2, MOD2, MODIN1, PE1 | between the MMD's cells | 10 um | 2 fF |
+| MOD0, PE0, PE2 | cell 0 or cell 2 to mmd_ext | 15 um | 3 fF |
+| OUT (MMD_OUT) | mmd_ext to retime | 10 um | 2 fF |
+| P3..P0 | the logic's P register to mmd_ext | 50 um | 10 fF each |
+| VCO | ring to MMD, retime and outbuf | 40 um | 8 fF |
+| CLK_DIV | retime to pfd and the logic's clock root | 30 um | 6 fF |
+| UP, UPB, DN, DNB | pfd to cp | 20 um | 4 fF each |
+| VCP | cp to lf | 40 um | 8 fF |
+| VCTRL | lf to v2i | 40 um | 8 fF |
+| ITUNE | v2i to ring | 20 um | 4 fF |
+| IB_V2I, IB_UGB, IB_RING, IREF_CP, VL, VM, VH | bias to the blocks | 60 um | 12 fF each |
+
+The MMD's nets and P sit in spice/mmd.sp, so every deck with the divider has them; the rest sit
+in spice/poise_analog.sp. A deck that joins blocks without the analog top adds the same
+capacitors itself (the divider and vco benches do). A drawn block loses its CW capacitors for its
+extraction.
+
+### pfd
+
+Each side is a resettable rising-edge flop with D = 1, made of NAND latches:
+
+| node | function | role |
+|---|---|---|
+| A | nand(CK, AB), AB = nand(A, RSTB) | armed while CK is low, cleared by reset |
+| S | nand3(CK, A, RSTB) | low on the first CK rise after arming |
+| Q | nand(S, QB), QB = nand(Q, RSTB) | high from that rise until reset |
+| QR | nand(S, QB) | a copy of Q for the reset nand alone |
+
+QR keeps the reset nand's Miller charge off Q, which otherwise slowed the later side's set by
+up to 9 ps and bent the gain near zero offset. The reset is RST0 = nand(QRU, QRD), then an rppd
+into a MOS gate capacitor, an inverter (RST, active high) and a second inverter (RSTB) for the
+latches. The pulse gate N = nor(QB, RST) rises one gate after QB falls and falls one gate after
+RST rises, so the UP/DN overlap that the pump sees is the RC and its sensing inverter, with the
+set path's gates taken off the reset path's. A gate's delay spreads about 1.8:1 from ff_cold to
+ss_hot and the RC far less (rppd +-10 %, gate oxide against the gates' speed), so the overlap
+stays in 150..300 ps at every corner. The outputs are X = inv(N), UP = inv(X) and UPB = X
+through an always-on transmission gate that matches the inverter's delay; a weak cross-coupled
+pair pulls the two crossings together at mid-rail. Each output drives a pump switch pair
+(about 10 fF) and 20 um of wire.
+
+### Divider (tspc23, mmd_ext, mmd)
+
+The MMD is three tspc23 cells in a Vaucher chain and mmd_ext (P load register and range
+extension). Its modulus is max(4, P): 8 + 4 p2 + 2 p1 + p0 for P >= 8, and with cell 2 stopped
+4 + 2 p1 + p0 for P = 4..7; P = 0..3 divides by 4. Nets: CK1 and CK2U are cell clocks, CK2 is
+CK2U gated by mmd_ext, MOD0..MOD2 are the mod signals down the chain, MODIN1 is cell 1's mod
+input (MOD2, or forced high for moduli 4..7); cell 2's CKOUT is unused.
+
+A tspc23 cell holds three true-single-phase flops, all on the rising edge of CKIN:
+
+| flop | next state | role |
+|---|---|---|
+| A | NOR(A, B) | output-cycle counter, high in the cycle's first period; CKOUT = A |
+| B | A & MODIN & P | swallow: one extra CKIN period when MODIN and P are high |
+| M | MODIN & (B \| A & !P) | high in the last CKIN period of the cycle in which MODIN is high; MODOUT = M |
+
+The states (A, B) run 10, then 01 when swallowing, then 00, then 10, so the cell divides by 2,
+or by 3 once in each MODIN window when P is high, and the windows nest down the chain. MODOUT is
+the M flop's own node, unbuffered, because the MODIN loop of cell 0 (VCO edge, A, CKOUT, cell 1,
+its MODOUT, cell 0's MODIN gates) must close in one VCO period. Every flop keeps the true
+polarity on its dynamic output node, and A, B and M are never high on two consecutive edges, so
+the TSPC output stage's glitch (a high output node sampled high again) never reaches CKOUT or
+MODOUT. A weak keeper on each output node makes the cell static while CKIN rests low, because
+mmd_ext stops cell 2's clock for moduli 4..7 and the cell must hold its state.
+
+mmd_ext loads P into four static master-slave flops on the rising edge of MOD0 (cell 0's
+MODOUT), which rises just after the VCO edge that starts each division cycle, so every cell reads
+one P a cycle. With R the register and E = R3 | R2, the decode is PE2 = R2, PE1 = R1 & E,
+PE0 = R0 & E (P = 0..3 loads as 4), MODIN1 = MOD2 | !R3 (cell 1 is the last cell for moduli
+4..7) and CK2 = CK2U & R3. CK2's gate changes only while CK2U is low, since R3 moves one VCO
+period before CK2U rises. OUT is MOD0 through two inverters, so that OUT changes at least
+100 ps after the VCO edge at every corner and is sampled by the retime flop on the next one.
+
+Timing of the divider (T the VCO period):
+
+- Division cycle k starts at the VCO rising edge S_k on which MOD0 rises. The register loads on
+  that edge and the cycle lasts max(4, P) periods: S_(k+1) = S_k + max(4, P) T.
+- The retime flop (CK = VCO, D = OUT, Q = CLK_DIV) samples OUT on the next VCO rising edge, so
+  CLK_DIV's rising edge k is S_k + T + t_cq, and CLK_DIV is high for one period.
+- A P that changes after CLK_DIV edge k and is stable from T + 0.15 ns before edge k+1 is loaded
+  at S_(k+1) and sets the interval from CLK_DIV edge k+1 to edge k+2. So the logic's P[n], made
+  on CLK_DIV edge n, sets interval n+1 to n+2.
+- P stable T + 0.15 ns ahead is 0.86 ns at 1.4 GHz and 1.15 ns at 1.0 GHz; the logic gives
+  1.75 ns. At 700 MHz it is 1.6 ns, and the modulus-4 cycle is then 5.7 ns long, so a P valid
+  2.25 ns after CLK_DIV (the logic's budget at 4 ns) still leaves 3.4 ns.
+
+### retime
+
+A TSPC flop on the VCO's rising edge with the true polarity on its dynamic output node. D is
+high for one VCO period in each division cycle, so that node is never sampled high twice and the
+TSPC output glitch (a false CLK_DIV edge) cannot occur. D changes at least 100 ps after a VCO
+rising edge and is sampled on the next one: setup = T - t_OUT, hold = t_OUT. Q is buffered by
+two inverters for a rail-to-rail, ~40 ps rising edge into the pfd and the logic's clock tree
+(about 30 fF).
+
+### outbuf
+
+OUT = G AND EN, where G is IN delayed by two inverters and EN is OE sampled on IN's falling edge
+by a negative-edge master-slave flop. EN therefore changes only just after G has gone low, half a
+period away from G's next rise: OE rising starts the output with a whole high pulse, OE falling
+ends it after the high pulse in progress (OUT is low again within one VCO period), and no OE
+instant can cut or start a pulse part-way. As a backstop, OE held low for longer than
+3.3..7.5 ns (ff_cold..ss_hot; RST = NOR(OEI, OED), OED a copy of OE slowed on its fall) resets
+the flop asynchronously, so OUT is held low even if IN has stopped high. With IN running
+(>= 400 MHz at ff_cold) the flop has cleared on an IN fall before then, so the reset never cuts
+a pulse. Every stage in the clock path has its Wp/Wn set for equal rise and fall delays into its
+own load, and the NAND's pull-up nulls the rest.
+
+| node | meaning |
+|---|---|
+| A | IN inverted |
+| G | gate clock, IN phase |
+| CK, CKB | flop clocks, CK in IN phase |
+| OEB, OEI | OE squared up |
+| OED | OE delayed on its falling edge |
+| RST, RSTB | backstop reset |
+| M1, M2, S1, EN | master, slave, flop output |
+| X1..X3 | output chain |
+
+### Loop filter (lf)
+
+VCP (the pump's output) feeds R1 in series with C1 (the zero) in parallel with C2 (the first
+pole), then R3 into VCTRL with C3 (the third pole). The values follow the architecture's loop
+plan (fc 1.9 MHz, zero at fc/5, C1/C2 about 40):
+
+| part | value | sets |
+|---|---|---|
+| R1, C1 | 11.0 k, 40 pF | zero at 362 kHz, about fc/5 |
+| C2 | 1.0 pF | pole at about 14.8 MHz |
+| R3, C3 | 50 k, 75 fF | pole at 42 MHz |
+
+C3 = C2/13 keeps the pump's load near C1 + C2. The plan's 8 fc pole left 53 deg of margin at
+ss_hot once the pump's 0.2 pF at VCP and the v2i's lag were counted (blocks bench). The kit's
+devices measured at tt by a DC and AC probe: rppd 264 ohm a square with heads, cap_cmim
+1.52 fF/um^2; the corners move R by +12 / -10 % and C by +10 / -10 % (ss_hot / ff_cold). R1's
+rppd is 1 um wide, the unit of the bias block's R_ref, so that Icp R1 tracks over corners. The
+wire loads on VCP and VCTRL (8 fF each at the top) add about 10 % to C3.
+
+### Analog top (poise_analog)
+
+REF, pfd, cp, lf (VCTRL), v2i, ring (VCO), then outbuf (CLK_OUT), and VCO through the MMD (P)
+and retime to CLK_DIV back into the pfd. The logic (modulator, sequencer, registers) sits outside
+and drives BAND, ICP, FORCE, FSEL, OE and P; it reads CLK_DIV, VHI and VLO. VCTRL is a port for
+observation only, a test pad's worth of load at most.
+
 ## Failures
 
 - Loop deck, first run: VCTRL started at 0 V although `.ic` set VCP and VCTRL. Cause: each
