@@ -161,11 +161,13 @@ def case(name, freq, seq, root, quiet_tail=0):
     got = np.diff(e) / T
     k = min(len(got), len(want))
     bad = int(np.sum(np.abs(got[:k] - np.array(want[:k])) > 0.25)) + abs(len(got) - len(want))
-    # retime: OUT transitions against the VCO rising edges around them
+    # retime: OUT transitions against the VCO rising edges around them. Every figure is taken
+    # after the warm-up's last CLK_DIV edge, since the run starts from 0 V on every node (uic)
+    start = e0 - T / 2
     ckr = crossings(t, r["ck"], half)
     outx = np.sort(np.concatenate([crossings(t, r["out"], half, True),
                                    crossings(t, r["out"], half, False)]))
-    outx = outx[outx > ckr[0]]
+    outx = outx[(outx > start) & (outx > ckr[0])]
     pos = np.searchsorted(ckr, outx)
     ok = pos < len(ckr)
     hold = outx[ok] - ckr[pos[ok] - 1]
@@ -173,13 +175,14 @@ def case(name, freq, seq, root, quiet_tail=0):
     # the MMD's critical loop: cell 1's MODOUT must reach cell 0 within one VCO period
     m1 = np.sort(np.concatenate([crossings(t, r["mod1"], half, True),
                                  crossings(t, r["mod1"], half, False)]))
-    m1 = m1[(m1 > ckr[0]) & (m1 < ckr[-1])]
+    m1 = m1[(m1 > start) & (m1 > ckr[0]) & (m1 < ckr[-1])]
     loop = ckr[np.searchsorted(ckr, m1)] - m1
     tcq = np.array([x - ckr[np.searchsorted(ckr, x) - 1] for x in e])
     # P register: P pins (after their drivers) against LD's rising edges (LD = xmmd.xext.ldi)
     ld = crossings(t, r["ld"], half)
     ch = np.sort(np.concatenate([crossings(t, r["p"][:, k], half, rising)
                                  for k in range(4) for rising in (True, False)]))
+    ch = ch[ch > start]
     ld = ld[(ld > ch[0]) & (ld < ch[-1])]
     ps = [x - ch[np.searchsorted(ch, x) - 1] for x in ld]
     ph = [ch[np.searchsorted(ch, x)] - x for x in ld]
