@@ -65,6 +65,9 @@ CWBV ibv 0 12f
 CWBR ibr 0 12f
 CL vco 0 {C_LOAD:g}
 .ic v(xr.n1)=0
+* the bias block's operating point, as in its own bench: without it one tt run stopped on a
+* singular matrix at the ladder
+.nodeset v(xbi.x)=0.6 v(xbi.vbn)=0.25 v(xbi.vbp)=0.71 v(xbi.g)=0.71 v(xbi.vpc)=0.62
 .option method=trap
 """
 

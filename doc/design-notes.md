@@ -339,6 +339,23 @@ Each written from the run that showed it; the block's bench names the deck.
 - Divider stopped at ss_hot, 1.4 GHz, after the first change from P = 15 to 4: the loop from the VCO edge through cell 0's CKOUT (a shared, loaded inverter, 190 ps), cell 1's M flop, its MODOUT buffer and cell 0's gate did not close in one VCO period. Fix: CKOUT has its own two-inverter driver from A, MODOUT is the M flop's node unbuffered; slack 360 ps at ss_hot.
 - Retime hold fell to 99 ps at ff_cold once MODOUT lost its buffer. Fix: four long-L inverters on OUT; hold 222 ps at ff_cold, setup 267 ps at ss_hot, at 1.4 GHz.
 - Miss: the divider bench takes about 11 minutes a corner (16 ms a step on ~310 transistors, ~1470 VCO cycles for every transition), not the 5 planned; larger steps moved the timing figures by 30-50 ps.
+- Wire loads (T5) and the ring's output stage as the VCO driver (T14) took the divider's top down
+  by 10 to 13 %: on the vco bench's chirp, by hand, from 1704 to about 1500 MHz at ss_hot and from
+  2428 to 2181 MHz at ff, 125 C, 1.14 V. Cause: OUT's four long-L inverters put OUT 515 ps after
+  the VCO edge at ss_hot, so the retime flop lost its setup from 1.52 GHz. Fix: two inverters, the
+  first at l = 0.2 um; OUT moves 114 ps after the edge at ff_cold and 242 ps at ss_hot.
+- Then cell 0's loop stopped the MMD at 1.70 GHz at ss_hot: CK1 263 ps and MOD1 388 ps after the
+  VCO edge, and cell 0's B and M stages need MODIN about 180 ps before the next one. Fix: YA and
+  YM discharge stacks 1.6 um, A's pull-up 2.6 um, MODOUT's 2.0 um, the CKOUT driver 1.0/2.0 and
+  2.4/4.8 um, SN's NAND 0.9/0.8 um (every cell, since the three share tspc23). The chirp's top
+  (by hand, P = 15): 2634 MHz at tt, 1880 at ss_hot, above 3518 at ff_cold, 1934 at ss, -40 C
+  and 3014 at ff, 125 C, 1.14 V.
+- The chirp's operating point failed at ss_hot after that resize (NaN on every node), and it
+  passed or failed with single unrelated size changes. Cause: the TSPC cells' dynamic nodes float
+  at DC. Fix: the chirp and the divider bench start with uic, every node at 0 V; the chirp judges
+  from the fifth CLK_DIV edge (the P register's start state can run the first cycles at modulus
+  7), and the divider bench takes its figures after the warm-up's last CLK_DIV edge (a start-up
+  OUT edge 0.4 ns into the run read as a 97.6 ps hold at tt).
 
 ### oscillator (v2i, ring)
 - Ring did not oscillate at low current: with 3u/6u switching devices, wide legs and 12 fF wire caps, oscillation died below ~40 uA or ran at reduced swing. Cause: stage load too large for the switching devices, wide legs loading the internal nodes. Fix: narrow legs (0.5u/1u), 2u/4u switching devices, wire caps sized by measurement to 0.6 of bare (8 fF).
