@@ -463,6 +463,32 @@ Each written from the run that showed it; the block's bench names the deck.
   bench trusted its neighbour's hint for the run length. Fix: a band whose hinted measurement fails
   is measured again from a coarse run of its own (benches/vco.py, measure_band).
 
+### vco bench: the bias block, drift and Kvdd (T14, L7)
+The vco bench now takes IB_V2I and IB_RING from the bias block, and VCTRL follows its taps
+(VL + (VH - VL)(2x - 0.5) for a point at x of vdd, so VM at 0.5 and the rail at 1), so cover and
+overlap include the bias block's spread. The divider chirp drives the MMD through a copy of the
+ring's output stage and P through kit buffers, as the divider bench does. Figures
+(`signoff sim signoff/poise.toml vco --corner C`):
+
+| figure | tt | ss_hot | ff_cold | ideal sources before (tt / ss_hot / ff_cold) |
+|---|---|---|---|---|
+| cover, MHz | 298..1730 | 268.5..1366 | 338.6..2216 | 298..1731 / 267..1364 / 340..2220 |
+| least overlap, % | 14.46 | 11.26 | 15.75 | 14.5 / 11.7 / 15.6 |
+| divider top, MHz | 2687 | 1903 | above 3680 | |
+| f at VCTRL = vdd, band 15, MHz | 1836.5 | 1439.1 | 2357.5 | |
+| div_top_margin | 1.463 | 1.323 | 1.561 | 1.332 / 1.174 / 1.450 |
+| drift_pct_max, % | 11.64 | 14.48 | 18.62 | 16.1 / 17.9 / 17.9 (with +-5 % vdd) |
+| Kvdd, MHz/V | 1046 | 992 | 1201 | |
+| ngspice CPU, s | 700 | 728 | 630 | 12..15 minutes a corner |
+
+Drift is band 8 at VCTRL = VM of each supply (1.14, 1.2 and 1.26 V, never outside), at -40 C,
+the corner's temperature and 125 C, against the corner's temperature at the same supply; the
+worst supply is 1.14 V at tt and ff_cold and 1.26 V at ss_hot. Kvdd is a 50 mV supply step at the
+corner's VM (down from 1.26 V at ff_cold). Both are printed only: the drift row comes with the
+temperature-compensated v2i. The ss_hot and ff_cold runs were made one commit before the bias
+block's nodeset was added to the bench (a tt band had stopped on a singular matrix at the
+ladder); the tt run is on the final tree.
+
 ### cp: charge with memory (L3)
 - With the real filter each pulse steps VCP by about 90 mV on C2, which then relaxes through R1,
   and over a block of equal cycles VCP's mean moves by about 110 mV. The replica amplifier read
