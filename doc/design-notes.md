@@ -485,9 +485,9 @@ Drift is band 8 at VCTRL = VM of each supply (1.14, 1.2 and 1.26 V, never outsid
 the corner's temperature and 125 C, against the corner's temperature at the same supply; the
 worst supply is 1.14 V at tt and ff_cold and 1.26 V at ss_hot. Kvdd is a 50 mV supply step at the
 corner's VM (down from 1.26 V at ff_cold). Both are printed only: the drift row comes with the
-temperature-compensated v2i. The ss_hot and ff_cold runs were made one commit before the bias
-block's nodeset was added to the bench (a tt band had stopped on a singular matrix at the
-ladder); the tt run is on the final tree.
+temperature-compensated v2i. A first tt run stopped on a singular matrix at the bias block's
+ladder, so the bench carries the nodeset of benches/pfd.sp; the figures above are from the
+final tree.
 
 ### cp: charge with memory (L3)
 - With the real filter each pulse steps VCP by about 90 mV on C2, which then relaxes through R1,
@@ -659,6 +659,9 @@ Each block's shortest bench ran once on the bleed's tree at ss, -40 C (1.14 V) a
 | v2i_ac | lag 6.53 deg, peaking 0.00 dB | 8.38 deg, 0.00 dB | lag misses, as at the corners |
 | en_low | 0.077 uA | 10.0 uA | the row is stated at tt; junction leakage at 125 C |
 | vco | cover 212.6..1281 MHz (the last round's tree) | cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 | ss: cover under 1333 (L16); ff: rail margin under 1.15 |
+| vco, wire loads and bias block (branch h-wires) | cover 208.7..1272 MHz, overlap 17.64 %, rail margin 1.433 | cover 361.4..2105 MHz, overlap 9.22 %, rail margin 1.336 | rail margin met at both (Q4); ss: cover under 1333 (L16); ff: band step 1.035 |
+| divider (branch h-wires) | 0 wrong of 186, setup 479.3 ps, hold 215.9 ps | 0 wrong of 186, setup 533.3 ps, hold 152.4 ps | met |
+| outbuf (branch h-wires) | stopped on its operating point (NaN, xbias.enb); with the bias block's nodeset, by hand: the ring reaches 1273 MHz, under the bench's 1400 MHz point | stopped on a singular matrix at xbias.nr3; with the nodeset, by hand: ring duty 0.57 %, outbuf duty 0.26 %, no runts | not measured by signoff: benches/ring_duty.py needs the nodeset |
 
 - The vco bench stopped at ff, 125 C, 1.14 V: its divider chirp started at the highest f(VH) and
   the divider divided no whole cycle from there. Fix: the chirp starts at half of it, over 28
@@ -668,6 +671,14 @@ Each block's shortest bench ran once on the bleed's tree at ss, -40 C (1.14 V) a
   margin of 1.097. The pump's match misses at both crossings (the replica's error at the ends of
   the range grows with the temperature spread). Both are listed (signoff/pending, crossings);
   outbuf, divider and the passives against transistors were not run.
+- On branch h-wires (wire loads, the faster cell 0, the bias block in the vco bench) the divider
+  ran at both crossings and met every row, and the rail margin is met at both (1.433 and 1.336).
+  The outbuf bench stopped on its operating point at both crossings, in its bias block (the
+  ladder's nr3 singular, NaN from xbias.enb); its deck has no nodeset for the bias block. The same
+  decks with the nodeset of benches/pfd.sp ran clean by hand (ring_duty.py copied with that one
+  line, under signoff's header and netlist of each crossing). The vco bench had met the same
+  stop at tt and carries that nodeset now. Drift at the crossings: 16.97 % (ss, -40 C) and
+  15.67 % (ff, 125 C, 1.14 V); Kvdd 592 and 1095 MHz/V.
 
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the
