@@ -479,7 +479,7 @@ ring's output stage and P through kit buffers, as the divider bench does. Figure
 | div_top_margin | 1.463 | 1.323 | 1.561 | 1.332 / 1.174 / 1.450 |
 | drift_pct_max, % | 11.64 | 14.48 | 18.62 | 16.1 / 17.9 / 17.9 (with +-5 % vdd) |
 | Kvdd, MHz/V | 1046 | 992 | 1201 | |
-| ngspice CPU, s | 700 | 728 | 630 | 12..15 minutes a corner |
+| ngspice CPU, s | 700 | 738 | 598 | 12..15 minutes a corner (CI, before the pools) |
 
 Drift is band 8 at VCTRL = VM of each supply (1.14, 1.2 and 1.26 V, never outside), at -40 C,
 the corner's temperature and 125 C, against the corner's temperature at the same supply; the
