@@ -235,6 +235,168 @@ Every density here is one-sided: S_phi in rad^2/Hz of VCO phase, L = S_phi / 2 i
     jitter:       sigma_t = sqrt(int S_phi df) / (2 pi f0), 10 kHz..50 MHz
 ```
 
+## Blocks
+
+The operation of the blocks whose netlists carry only a title line. Each device's reason for its
+size stays beside it in the netlist.
+
+### Wire loads
+
+Every schematic carries estimated wire loads until it is drawn: a capacitor to VSS on each
+internal and joining net, named CW and the net, with the assumed length beside it. We take
+0.2 fF/um for a minimum-width metal wire over substrate, fringe included. Lengths are estimates
+from the device count of each cell: 2 to 3 um for a node inside one gate or flop stage, 4 to 8 um
+for a node that crosses a cell (A, AN and B in tspc23, the register outputs in mmd_ext), 15 to
+20 um for a net shared by a whole cell (the load clocks LDB and LDI, the pfd's RST and RSTB).
+Joining nets at the levels above:
+
+| net | from, to | length | load |
+|---|---|---|---|
+| CK1, MOD1, CK2U, CK2, MOD2, MODIN1, PE1 | between the MMD's cells | 10 um | 2 fF |
+| MOD0, PE0, PE2 | cell 0 or cell 2 to mmd_ext | 15 um | 3 fF |
+| OUT (MMD_OUT) | mmd_ext to retime | 10 um | 2 fF |
+| P3..P0 | the logic's P register to mmd_ext | 50 um | 10 fF each |
+| VCO | ring to MMD, retime and outbuf | 40 um | 8 fF |
+| CLK_DIV | retime to pfd and the logic's clock root | 30 um | 6 fF |
+| UP, UPB, DN, DNB | pfd to cp | 20 um | 4 fF each |
+| VCP | cp to lf | 40 um | 8 fF |
+| VCTRL | lf to v2i | 40 um | 8 fF |
+| ITUNE | v2i to ring | 20 um | 4 fF |
+| IB_V2I, IB_UGB, IB_RING, IREF_CP, VL, VM, VH | bias to the blocks | 60 um | 12 fF each |
+
+The MMD's nets and P sit in spice/mmd.sp, so every deck with the divider has them; the rest sit
+in spice/poise_analog.sp. A deck that joins blocks without the analog top adds the same
+capacitors itself (the divider and vco benches do). A drawn block loses its CW capacitors for its
+extraction.
+
+### pfd
+
+Each side is a resettable rising-edge flop with D = 1, made of NAND latches:
+
+| node | function | role |
+|---|---|---|
+| A | nand(CK, AB), AB = nand(A, RSTB) | armed while CK is low, cleared by reset |
+| S | nand3(CK, A, RSTB) | low on the first CK rise after arming |
+| Q | nand(S, QB), QB = nand(Q, RSTB) | high from that rise until reset |
+| QR | nand(S, QB) | a copy of Q for the reset nand alone |
+
+QR keeps the reset nand's Miller charge off Q, which otherwise slowed the later side's set by
+up to 9 ps and bent the gain near zero offset. The reset is RST0 = nand(QRU, QRD), then an rppd
+into a MOS gate capacitor, an inverter (RST, active high) and a second inverter (RSTB) for the
+latches. The pulse gate N = nor(QB, RST) rises one gate after QB falls and falls one gate after
+RST rises, so the UP/DN overlap that the pump sees is the RC and its sensing inverter, with the
+set path's gates taken off the reset path's. A gate's delay spreads about 1.8:1 from ff_cold to
+ss_hot and the RC far less (rppd +-10 %, gate oxide against the gates' speed), so the overlap
+stays in 150..300 ps at every corner. The outputs are X = inv(N), UP = inv(X) and UPB = X
+through an always-on transmission gate that matches the inverter's delay; a weak cross-coupled
+pair pulls the two crossings together at mid-rail. Each output drives a pump switch pair
+(about 10 fF) and 20 um of wire.
+
+### Divider (tspc23, mmd_ext, mmd)
+
+The MMD is three tspc23 cells in a Vaucher chain and mmd_ext (P load register and range
+extension). Its modulus is max(4, P): 8 + 4 p2 + 2 p1 + p0 for P >= 8, and with cell 2 stopped
+4 + 2 p1 + p0 for P = 4..7; P = 0..3 divides by 4. Nets: CK1 and CK2U are cell clocks, CK2 is
+CK2U gated by mmd_ext, MOD0..MOD2 are the mod signals down the chain, MODIN1 is cell 1's mod
+input (MOD2, or forced high for moduli 4..7); cell 2's CKOUT is unused.
+
+A tspc23 cell holds three true-single-phase flops, all on the rising edge of CKIN:
+
+| flop | next state | role |
+|---|---|---|
+| A | NOR(A, B) | output-cycle counter, high in the cycle's first period; CKOUT = A |
+| B | A & MODIN & P | swallow: one extra CKIN period when MODIN and P are high |
+| M | MODIN & (B \| A & !P) | high in the last CKIN period of the cycle in which MODIN is high; MODOUT = M |
+
+The states (A, B) run 10, then 01 when swallowing, then 00, then 10, so the cell divides by 2,
+or by 3 once in each MODIN window when P is high, and the windows nest down the chain. MODOUT is
+the M flop's own node, unbuffered, because the MODIN loop of cell 0 (VCO edge, A, CKOUT, cell 1,
+its MODOUT, cell 0's MODIN gates) must close in one VCO period. Every flop keeps the true
+polarity on its dynamic output node, and A, B and M are never high on two consecutive edges, so
+the TSPC output stage's glitch (a high output node sampled high again) never reaches CKOUT or
+MODOUT. A weak keeper on each output node makes the cell static while CKIN rests low, because
+mmd_ext stops cell 2's clock for moduli 4..7 and the cell must hold its state.
+
+mmd_ext loads P into four static master-slave flops on the rising edge of MOD0 (cell 0's
+MODOUT), which rises just after the VCO edge that starts each division cycle, so every cell reads
+one P a cycle. With R the register and E = R3 | R2, the decode is PE2 = R2, PE1 = R1 & E,
+PE0 = R0 & E (P = 0..3 loads as 4), MODIN1 = MOD2 | !R3 (cell 1 is the last cell for moduli
+4..7) and CK2 = CK2U & R3. CK2's gate changes only while CK2U is low, since R3 moves one VCO
+period before CK2U rises. OUT is MOD0 through two inverters, so that OUT changes at least
+100 ps after the VCO edge at every corner and is sampled by the retime flop on the next one.
+
+Timing of the divider (T the VCO period):
+
+- Division cycle k starts at the VCO rising edge S_k on which MOD0 rises. The register loads on
+  that edge and the cycle lasts max(4, P) periods: S_(k+1) = S_k + max(4, P) T.
+- The retime flop (CK = VCO, D = OUT, Q = CLK_DIV) samples OUT on the next VCO rising edge, so
+  CLK_DIV's rising edge k is S_k + T + t_cq, and CLK_DIV is high for one period.
+- A P that changes after CLK_DIV edge k and is stable from T + 0.15 ns before edge k+1 is loaded
+  at S_(k+1) and sets the interval from CLK_DIV edge k+1 to edge k+2. So the logic's P[n], made
+  on CLK_DIV edge n, sets interval n+1 to n+2.
+- P stable T + 0.15 ns ahead is 0.86 ns at 1.4 GHz and 1.15 ns at 1.0 GHz; the logic gives
+  1.75 ns. At 700 MHz it is 1.6 ns, and the modulus-4 cycle is then 5.7 ns long, so a P valid
+  2.25 ns after CLK_DIV (the logic's budget at 4 ns) still leaves 3.4 ns.
+
+### retime
+
+A TSPC flop on the VCO's rising edge with the true polarity on its dynamic output node. D is
+high for one VCO period in each division cycle, so that node is never sampled high twice and the
+TSPC output glitch (a false CLK_DIV edge) cannot occur. D changes at least 100 ps after a VCO
+rising edge and is sampled on the next one: setup = T - t_OUT, hold = t_OUT. Q is buffered by
+two inverters for a rail-to-rail, ~40 ps rising edge into the pfd and the logic's clock tree
+(about 30 fF).
+
+### outbuf
+
+OUT = G AND EN, where G is IN delayed by two inverters and EN is OE sampled on IN's falling edge
+by a negative-edge master-slave flop. EN therefore changes only just after G has gone low, half a
+period away from G's next rise: OE rising starts the output with a whole high pulse, OE falling
+ends it after the high pulse in progress (OUT is low again within one VCO period), and no OE
+instant can cut or start a pulse part-way. As a backstop, OE held low for longer than
+3.3..7.5 ns (ff_cold..ss_hot; RST = NOR(OEI, OED), OED a copy of OE slowed on its fall) resets
+the flop asynchronously, so OUT is held low even if IN has stopped high. With IN running
+(>= 400 MHz at ff_cold) the flop has cleared on an IN fall before then, so the reset never cuts
+a pulse. Every stage in the clock path has its Wp/Wn set for equal rise and fall delays into its
+own load, and the NAND's pull-up nulls the rest.
+
+| node | meaning |
+|---|---|
+| A | IN inverted |
+| G | gate clock, IN phase |
+| CK, CKB | flop clocks, CK in IN phase |
+| OEB, OEI | OE squared up |
+| OED | OE delayed on its falling edge |
+| RST, RSTB | backstop reset |
+| M1, M2, S1, EN | master, slave, flop output |
+| X1..X3 | output chain |
+
+### Loop filter (lf)
+
+VCP (the pump's output) feeds R1 in series with C1 (the zero) in parallel with C2 (the first
+pole), then R3 into VCTRL with C3 (the third pole). The values follow the architecture's loop
+plan (fc 1.9 MHz, zero at fc/5, C1/C2 about 40):
+
+| part | value | sets |
+|---|---|---|
+| R1, C1 | 11.0 k, 40 pF | zero at 362 kHz, about fc/5 |
+| C2 | 1.0 pF | pole at about 14.8 MHz |
+| R3, C3 | 50 k, 75 fF | pole at 42 MHz |
+
+C3 = C2/13 keeps the pump's load near C1 + C2. The plan's 8 fc pole left 53 deg of margin at
+ss_hot once the pump's 0.2 pF at VCP and the v2i's lag were counted (blocks bench). The kit's
+devices measured at tt by a DC and AC probe: rppd 264 ohm a square with heads, cap_cmim
+1.52 fF/um^2; the corners move R by +12 / -10 % and C by +10 / -10 % (ss_hot / ff_cold). R1's
+rppd is 1 um wide, the unit of the bias block's R_ref, so that Icp R1 tracks over corners. The
+wire loads on VCP and VCTRL (8 fF each at the top) add about 10 % to C3.
+
+### Analog top (poise_analog)
+
+REF, pfd, cp, lf (VCTRL), v2i, ring (VCO), then outbuf (CLK_OUT), and VCO through the MMD (P)
+and retime to CLK_DIV back into the pfd. The logic (modulator, sequencer, registers) sits outside
+and drives BAND, ICP, FORCE, FSEL, OE and P; it reads CLK_DIV, VHI and VLO. VCTRL is a port for
+observation only, a test pad's worth of load at most.
+
 ## Failures
 
 - Loop deck, first run: VCTRL started at 0 V although `.ic` set VCP and VCTRL. Cause: each
@@ -289,6 +451,23 @@ Each written from the run that showed it; the block's bench names the deck.
 - Divider stopped at ss_hot, 1.4 GHz, after the first change from P = 15 to 4: the loop from the VCO edge through cell 0's CKOUT (a shared, loaded inverter, 190 ps), cell 1's M flop, its MODOUT buffer and cell 0's gate did not close in one VCO period. Fix: CKOUT has its own two-inverter driver from A, MODOUT is the M flop's node unbuffered; slack 360 ps at ss_hot.
 - Retime hold fell to 99 ps at ff_cold once MODOUT lost its buffer. Fix: four long-L inverters on OUT; hold 222 ps at ff_cold, setup 267 ps at ss_hot, at 1.4 GHz.
 - Miss: the divider bench takes about 11 minutes a corner (16 ms a step on ~310 transistors, ~1470 VCO cycles for every transition), not the 5 planned; larger steps moved the timing figures by 30-50 ps.
+- Wire loads (T5) and the ring's output stage as the VCO driver (T14) took the divider's top down
+  by 10 to 13 %: on the vco bench's chirp, by hand, from 1704 to about 1500 MHz at ss_hot and from
+  2428 to 2181 MHz at ff, 125 C, 1.14 V. Cause: OUT's four long-L inverters put OUT 515 ps after
+  the VCO edge at ss_hot, so the retime flop lost its setup from 1.52 GHz. Fix: two inverters, the
+  first at l = 0.2 um; OUT moves 114 ps after the edge at ff_cold and 242 ps at ss_hot.
+- Then cell 0's loop stopped the MMD at 1.70 GHz at ss_hot: CK1 263 ps and MOD1 388 ps after the
+  VCO edge, and cell 0's B and M stages need MODIN about 180 ps before the next one. Fix: YA and
+  YM discharge stacks 1.6 um, A's pull-up 2.6 um, MODOUT's 2.0 um, the CKOUT driver 1.0/2.0 and
+  2.4/4.8 um, SN's NAND 0.9/0.8 um (every cell, since the three share tspc23). The chirp's top
+  (by hand, P = 15): 2634 MHz at tt, 1880 at ss_hot, above 3518 at ff_cold, 1934 at ss, -40 C
+  and 3014 at ff, 125 C, 1.14 V.
+- The chirp's operating point failed at ss_hot after that resize (NaN on every node), and it
+  passed or failed with single unrelated size changes. Cause: the TSPC cells' dynamic nodes float
+  at DC. Fix: the chirp and the divider bench start with uic, every node at 0 V; the chirp judges
+  from the fifth CLK_DIV edge (the P register's start state can run the first cycles at modulus
+  7), and the divider bench takes its figures after the warm-up's last CLK_DIV edge (a start-up
+  OUT edge 0.4 ns into the run read as a 97.6 ps hold at tt).
 
 ### oscillator (v2i, ring)
 - Ring did not oscillate at low current: with 3u/6u switching devices, wide legs and 12 fF wire caps, oscillation died below ~40 uA or ran at reduced swing. Cause: stage load too large for the switching devices, wide legs loading the internal nodes. Fix: narrow legs (0.5u/1u), 2u/4u switching devices, wire caps sized by measurement to 0.6 of bare (8 fF).
@@ -395,6 +574,32 @@ Each written from the run that showed it; the block's bench names the deck.
   of the run ("meas ... out of interval") and the bench exited 2. A crash is no catch. Cause: the
   bench trusted its neighbour's hint for the run length. Fix: a band whose hinted measurement fails
   is measured again from a coarse run of its own (benches/vco.py, measure_band).
+
+### vco bench: the bias block, drift and Kvdd (T14, L7)
+The vco bench now takes IB_V2I and IB_RING from the bias block, and VCTRL follows its taps
+(VL + (VH - VL)(2x - 0.5) for a point at x of vdd, so VM at 0.5 and the rail at 1), so cover and
+overlap include the bias block's spread. The divider chirp drives the MMD through a copy of the
+ring's output stage and P through kit buffers, as the divider bench does. Figures
+(`signoff sim signoff/poise.toml vco --corner C`):
+
+| figure | tt | ss_hot | ff_cold | ideal sources before (tt / ss_hot / ff_cold) |
+|---|---|---|---|---|
+| cover, MHz | 298..1730 | 268.5..1366 | 338.6..2216 | 298..1731 / 267..1364 / 340..2220 |
+| least overlap, % | 14.46 | 11.26 | 15.75 | 14.5 / 11.7 / 15.6 |
+| divider top, MHz | 2687 | 1903 | above 3680 | |
+| f at VCTRL = vdd, band 15, MHz | 1836.5 | 1439.1 | 2357.5 | |
+| div_top_margin | 1.463 | 1.323 | 1.561 | 1.332 / 1.174 / 1.450 |
+| drift_pct_max, % | 11.64 | 14.48 | 18.62 | 16.1 / 17.9 / 17.9 (with +-5 % vdd) |
+| Kvdd, MHz/V | 1046 | 992 | 1201 | |
+| ngspice CPU, s | 700 | 738 | 598 | 12..15 minutes a corner (CI, before the pools) |
+
+Drift is band 8 at VCTRL = VM of each supply (1.14, 1.2 and 1.26 V, never outside), at -40 C,
+the corner's temperature and 125 C, against the corner's temperature at the same supply; the
+worst supply is 1.14 V at tt and ff_cold and 1.26 V at ss_hot. Kvdd is a 50 mV supply step at the
+corner's VM (down from 1.26 V at ff_cold). Both are printed only: the drift row comes with the
+temperature-compensated v2i. A first tt run stopped on a singular matrix at the bias block's
+ladder, so the bench carries the nodeset of benches/pfd.sp; the figures above are from the
+final tree.
 
 ### cp: charge with memory (L3)
 - With the real filter each pulse steps VCP by about 90 mV on C2, which then relaxes through R1,
@@ -678,6 +883,9 @@ Each block's shortest bench ran once on the bleed's tree at ss, -40 C (1.14 V) a
 | v2i_ac | lag 6.53 deg, peaking 0.00 dB | 8.38 deg, 0.00 dB | lag misses, as at the corners |
 | en_low | 0.077 uA | 10.0 uA | the row is stated at tt; junction leakage at 125 C |
 | vco | cover 212.6..1281 MHz (the last round's tree) | cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 | ss: cover under 1333 (L16); ff: rail margin under 1.15 |
+| vco, wire loads and bias block (branch h-wires) | cover 208.7..1272 MHz, overlap 17.64 %, rail margin 1.433 | cover 361.4..2105 MHz, overlap 9.22 %, rail margin 1.336 | rail margin met at both (Q4); ss: cover under 1333 (L16); ff: band step 1.035 |
+| divider (branch h-wires) | 0 wrong of 186, setup 479.3 ps, hold 215.9 ps | 0 wrong of 186, setup 533.3 ps, hold 152.4 ps | met |
+| outbuf (branch h-wires) | stopped on its operating point (NaN, xbias.enb); with the bias block's nodeset, by hand: the ring reaches 1273 MHz, under the bench's 1400 MHz point | stopped on a singular matrix at xbias.nr3; with the nodeset, by hand: ring duty 0.57 %, outbuf duty 0.26 %, no runts | not measured by signoff: benches/ring_duty.py needs the nodeset |
 
 Passives against transistors ran once on the tree of commit 00f60e7 (the plain decks by hand,
 `SIGNOFF_HEADER=HDR SIGNOFF_CORNER=C SIGNOFF_VDD=V python3 benches/spicelib.py benches/DECK.sp`,
@@ -700,6 +908,14 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   margin of 1.097. The pump's match misses at both crossings (the replica's error at the ends of
   the range grows with the temperature spread). Both are listed (signoff/pending, crossings);
   outbuf, divider and the passives against transistors were not run.
+- On branch h-wires (wire loads, the faster cell 0, the bias block in the vco bench) the divider
+  ran at both crossings and met every row, and the rail margin is met at both (1.433 and 1.336).
+  The outbuf bench stopped on its operating point at both crossings, in its bias block (the
+  ladder's nr3 singular, NaN from xbias.enb); its deck has no nodeset for the bias block. The same
+  decks with the nodeset of benches/pfd.sp ran clean by hand (ring_duty.py copied with that one
+  line, under signoff's header and netlist of each crossing). The vco bench had met the same
+  stop at tt and carries that nodeset now. Drift at the crossings: 16.97 % (ss, -40 C) and
+  15.67 % (ff, 125 C, 1.14 V); Kvdd 592 and 1095 MHz/V.
 
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the

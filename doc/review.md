@@ -67,3 +67,5 @@ signoff sim signoff/poise.toml rtl --out build/so-rtl -j 1` on this tree (57 tes
 | Q4 | the VL stop rule never fires; the divider must reach 1.15 x f(vdd) of every band calibration selects | calibration refuses a band whose 1.15 x 1.12 x f(VH) exceeds DIVTOP (2430 MHz at reset), 483 cH > 256 DIVTOP (rtl/cal.sv, model/control.py) | cocotb `cold_start` at ff_cold (stops at band 11), `cal_refuses_bands_near_the_divider_top` (DIVTOP 1500 MHz at tt: 7 bands) | logic shown; the divider's own margin is T5's |
 | Q5 | ICP steps along a ramp | one code a step, at least 32 cycles apart, with OE high (rtl/seq.sv, model/control.py ramp_codes) | cocotb `ramp_across_vm_steps_icp_one_code` (21 -> 22 -> 23 -> 24 and back across VM in band 3 at tt; alone, from a loop in band 4, 22 -> 24 on the last round's seq and 22 -> 23 -> 24 -> 25 on this one), `in_band_change_up_and_down` | logic shown; the fc budget's code-step term is the blocks bench's |
 | T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
+| T5 | only the ring carries wire loads; the divider's top margin is thin | a capacitor with its assumed length (0.2 fF/um) on every internal and joining net of pfd, tspc23, mmd_ext, retime, outbuf and lf, on the MMD's joining nets and P in spice/mmd.sp, and on the VCO net, CLK_DIV, UP/UPB/DN/DNB, VCP, VCTRL, ITUNE and the bias nets in spice/poise_analog.sp (design notes, wire loads); the loads cost the divider 10..13 % of its top, so OUT's chain went from four long-L inverters to two and cell 0's loop was sped up (tspc23 sizes with their reasons) | `signoff sim vco` (row vco_rail_margin, >= 1.15): div_top_margin 1.463 / 1.323 / 1.561 at tt / ss_hot / ff_cold (1.332 / 1.174 / 1.450 before); `signoff sim divider`: 0 wrong of 186 cycles, retime setup 538.9 / 473.6 / 582.1 ps, hold 164.3 / 227.1 / 119.2 ps | shown at the corners; crossings in the design notes |
+| T14 | ideal sources stand in for blocks in the vco and divider benches | the vco bench takes IB_V2I and IB_RING from the bias block and sets VCTRL from its VL and VH taps; the divider bench and the vco bench's chirp drive the MMD through a copy of the ring's output stage (benches/drivers.sp, ring_output) on the VCO net's wire and outbuf's input, and P through the kit's sg13g2_buf_1 (logic_driver) | `signoff sim vco`: cover 298 / 268.5 / 338.6 .. 1730 / 1366 / 2216 MHz, overlap 14.46 / 11.26 / 15.75 % at tt / ss_hot / ff_cold (ideal sources: 298 / 267 / 340 .. 1731 / 1364 / 2220, 14.5 / 11.7 / 15.6 %); divider rows as T5 | shown |
