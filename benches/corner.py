@@ -559,16 +559,21 @@ class V2iTable:
 def divider_delay(freq, nint, rundir):
     """The transistor divider's delay (MMD with its P register, and retime) from the VCO edge
     that starts a division cycle to CLK_DIV, at freq, P = nint held: one VCO period plus the
-    retime flop's clock-to-output (spice/mmd.sp). The VCO comes through a kit clock driver and
-    loads the MMD, retime and outbuf; CLK_DIV loads a pfd and 30 fF of wiring."""
+    retime flop's clock-to-output (spice/mmd.sp). The VCO comes through the ring's output stage
+    on the VCO net's wire and loads the MMD, retime and outbuf; P comes through the logic's
+    output buffers; CLK_DIV loads a pfd and 30 fF of wiring. The run starts from 0 V (uic), since
+    the TSPC cells' floating dynamic nodes can fail an operating point, and the first cycles are
+    left out."""
     period = 1 / freq
-    cycles = 6
-    pbits = "\n".join(f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("P", nint, 4))
+    cycles = 8
+    pbits = "\n".join(f"vs{n} S{n} 0 {'{vdd}' if b else 0}\nx{n} VDD 0 S{n} {n} logic_driver"
+                      for n, b in bits("P", nint, 4))
     body = f"""divider delay
 .include {ROOT}/benches/drivers.sp
 vsup VDD 0 {{vdd}}
 vck CKS 0 pulse(0 {{vdd}} 0.2n 40p 40p {period / 2 - 40e-12:.5g} {period:.5g})
-xdrv VDD 0 CKS VCO clock_driver
+xdrv VDD 0 CKS VCO ring_output
+cwvco VCO 0 8f
 xmmd VDD 0 VCO P3 P2 P1 P0 MMD_OUT mmd
 xrt VDD 0 VCO MMD_OUT CLK_DIV retime
 xob VDD 0 VCO VDD CLK_OUT outbuf
@@ -578,7 +583,7 @@ cw CLK_DIV 0 30f
 {pbits}
 .option method=trap
 .control
-tran {period / 50:.4g} {(cycles + 1) * nint * period + 1e-9:.5g} 0 {period / 50:.4g}
+tran {period / 50:.4g} {(cycles + 1) * nint * period + 1e-9:.5g} 0 {period / 50:.4g} uic
 set filetype=binary
 write delay.raw v(vco) v(clk_div) v(xmmd.mod0)
 .endc
@@ -593,12 +598,12 @@ write delay.raw v(vco) v(clk_div) v(xmmd.mod0)
 
 def cycle_start_delay(t, vco, mod0, clk_div, level):
     """Mean delay from each division cycle's first VCO edge (the last VCO rising edge before
-    MOD0 rises) to the CLK_DIV rising edge that follows, over the cycles after the first two."""
+    MOD0 rises) to the CLK_DIV rising edge that follows, over the cycles after the first three."""
     ev = spicelib.crossings(t, vco, level)
     em = spicelib.crossings(t, mod0, level)
     ed = spicelib.crossings(t, clk_div, level)
     out = []
-    for m in em[2:]:
+    for m in em[3:]:
         start = ev[ev < m]
         after = ed[ed > m]
         if start.size and after.size:

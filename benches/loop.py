@@ -210,6 +210,9 @@ MAX_STEP = 150e-12         # the detector's and pump's edges set the step, not t
 # 1e-3 (0.3 us of the ff_cold deck, doc/design-notes.md). A 150 ps step with vntol 10 uV takes
 # a tenth more off and moves CLK_DIV edges by 1 ps against 100 ps and 1 uV; 300 ps let shim
 # reversals grow to 240 ps.
+WIRES = [("UP", 4), ("UPB", 4), ("DN", 4), ("DNB", 4), ("VCP", 8), ("VCTRL", 8), ("ITUNE", 4),
+         ("IB_V2I", 12), ("IB_UGB", 12), ("IB_RING", 12), ("IREF_CP", 12), ("VL", 12), ("VM", 12),
+         ("VH", 12)]  # fF: 20, 40, 40, 20 and 60 um of wire
 RELTOL = 3e-3
 VNTOL = 10e-6
 # A rejected time step leaves the co-simulation up to one step ahead, so an input event (a VCO
@@ -263,6 +266,8 @@ def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
     L.append("adiv [div_d] [CLK_DIVS] to_a")
     L.append("xddiv VDD 0 CLK_DIVS CLK_DIV clock_driver")
     L.append("cw CLK_DIV 0 30f")
+    # the joining nets' wires, as spice/poise_analog.sp carries them (0.2 fF/um)
+    L += [f"cw_{n} {n} 0 {c}f" for n, c in WIRES]
     L.append("aout [p3_d p2_d p1_d p0_d] [P3 P2 P1 P0] to_a")
     save = "v(clk_div) v(ref) v(vctrl) v(vcp) v(xlf.nz) v(osc_ctl) v(p3) v(p2) v(p1) v(p0)"
     if save_probe:

@@ -230,6 +230,8 @@ Xr vdd 0 en itune ibr b3 b2 b1 b0 vco ring
 RU ibu 0 10k
 RI iref 0 10k
 .ic v(xr.n1)=0
+* the bias block's ladder is singular at the zero-current start without it (at the crossings)
+.nodeset v(xbias.x)=0.6 v(xbias.vbn)=0.25 v(xbias.vbp)=0.71 v(xbias.g)=0.71 v(xbias.vpc)=0.62
 .option method=trap
 """
 
