@@ -56,6 +56,8 @@ XMAA2 GN GA VDD VDD sg13_lv_pmos w=8u l=2u $ A side's current into the NMOS mirr
 XMAN GN GN VSS VSS sg13_lv_nmos w=4u l=2u $ NMOS mirror diode
 XMAN2 G GN VSS VSS sg13_lv_nmos w=4u l=2u $ sinks the A side's current from G: G falls when A rises above Y
 XMAP G IB_V2I VSS VSS sg13_lv_nmos w=0.3u l=10u $ 0.15 uA pull-down: G to VSS (cascode fully on) where Y is below the pair's range
+XRZ VDD GZ VSS rppd w=1u l=38u b=0 $ ~10 k: a zero near the copy loop's crossover (27 MHz with XCG), for 83 deg at ff_cold where the GA and GN diodes' poles sit nearest (55 deg and 2.2 dB in ITUNE without it)
+XCG G GZ cap_cmim w=20u l=20u $ ~0.6 pF, dominant pole at G: the copy's cascode loop crossed at 72..79 MHz with -16..-2 deg of margin at ss_hot above 0.78 V, where G had only MK1C's gate (T1)
 
 * servo 2: Z = VDD/4, the offset term
 XRD1 VDD KR VSS rppd w=0.5u l=120u b=0 $ divider top, two units (~60 k)

@@ -234,6 +234,22 @@ Each written from the run that showed it; the block's bench names the deck.
   input (loop.ring_input) keeps only the devices on the ring's bias nodes, so it drops the switched
   diode segments and sits 50..160 mV off the ring's ITUNE node in quarters 0..2; it must take the
   band first. The band plan and the ring's noise are one redesign for the next round.
+- The v2i oscillated inside its working range (T1): at ss_hot a 5 mV VCTRL step at band 7,
+  0.784 V set ITUNE ringing at 71 MHz, growing to 14 times the step after 400 ns, while the old
+  bench's six points read 0 dB. Cause: the copy's cascode loop (A through MA1, the GA and GN
+  mirrors, node G and MK1C back to A) had its pole at G on MK1C's gate alone, and the two mirror
+  diodes (L 2 um) sat near its crossover. Opened at MA1's gate (`benches/v2i_loop.py --loop copy`)
+  it crossed at 72..79 MHz with -16..-2 deg of margin from 0.78 V to VH at ss_hot, so the v2i
+  was unstable there. Fix: a dominant pole at G (XCG, 0.6 pF to VDD) with a 10 k zero resistor
+  (XRZ) for the nearer mirror poles at ff_cold. The loop now crosses at 11..25 MHz with 74..101
+  deg of margin. The v2i_ac bench now sweeps VCTRL in 10 mV steps from VL - 0.1 to VH + 0.1 for
+  bands 0, 7, 8 and 15 and steps VCTRL by 5 mV at the worst point (signoff sim v2i_ac): peaking
+  0.004 / 0.14 / 0.56 dB at tt / ss_hot / ff_cold, step overshoot 1.3 / 3.1 / 6.2 %, no ringing
+  after 400 ns. The cap alone (no zero) left 2.2 dB at 38 MHz at ff_cold above VH, and 1.3 pF
+  moved a 1.7 dB peak to 4 MHz at ss_hot, where the copy lags servo 1.
+- The grid also shows the lag's true extent: within VL..VH it is worst at VL (4.4 / 6.2 deg at
+  tt / ss_hot, band 8), and above VH, where MO1 leaves saturation and servo 1's gain collapses,
+  it reaches 19.7 / 31.8 / 11.7 deg at VH + 0.09 V. The v2i_lag row reads the whole grid.
 
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).

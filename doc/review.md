@@ -51,3 +51,4 @@ corner on the tree of this round; the others name their runs.
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
 | P4 | drift in the in-band guard breaks R3 | seq keeps the 3 % guard on the calibrated table and watches VHI/VLO while a channel is held | cocotb `vhi_raised_mid_ramp` | built; the drift itself is L7 |
 | P5 | no supply-independence option reaches 5 % | not built | | open |
+| T1 | the v2i rings inside its working range | the copy's cascode loop found unstable (opened at MA1's gate, `benches/v2i_loop.py --loop copy`: 72..79 MHz, -16..-2 deg at ss_hot above 0.78 V); a dominant pole at G (0.6 pF) with a 10 k zero resistor; the v2i_ac bench sweeps a 10 mV grid from VL - 0.1 to VH + 0.1 over bands 0, 7, 8, 15 and steps VCTRL by 5 mV at the worst point | `signoff sim v2i_ac` at tt / ss_hot / ff_cold: peaking 0.004 / 0.14 / 0.56 dB (row v2i_peaking, <= 1), step overshoot 1.2 / 3.1 / 6.2 %, no ringing after 400 ns; copy loop 11..25 MHz, 74..101 deg | shown at the three corners; crossings not run |
