@@ -19,16 +19,16 @@ GRID_MARGIN = 0.1
 F_LAG = 2.5e6
 F_REF = 100e6
 STEP_V = 5e-3
-STEP_AT = 50e-9
-STEP_END = 650e-9
-SETTLE_FROM = 450e-9
+STEP_AT = 150e-9
+STEP_END = 750e-9
+STEP_DT = 20e-12
+SETTLE_FROM = 550e-9
 
 # IB_V2I and IB_RING come from the bias block; ITUNE reaches the ring through a 0 V source that
 # reads the current.
 FIXTURE = """\
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
-VENR enr 0 {vdd}
 VCT vctrl vstep dc {0.5*vdd} ac 1
 VST vstep 0 dc 0
 VB3 b3 0 0
@@ -40,7 +40,7 @@ XDugb ibugb ibugb 0 0 sg13_lv_nmos w=2u l=1u
 XDicp icp icp 0 0 sg13_lv_nmos w=2u l=1u
 XV vdd 0 en vctrl ibv2i b3 b2 b1 b0 itune v2i
 VIT itune itr 0
-XR vdd 0 enr itr ibring b3 b2 b1 b0 vco ring
+XR vdd 0 en itr ibring b3 b2 b1 b0 vco ring
 CL vco 0 20f
 * the bias loop's ladder is singular at the zero-current start without a nodeset
 .nodeset v(xb.x)=0.6 v(xb.vbn)=0.25 v(xb.vbp)=0.71 v(xb.g)=0.71 v(xb.vpc)=0.62
@@ -115,27 +115,38 @@ def measure(f, h):
     return abs(h[0]) * 1e6, float(db[k]), float(f[k]), abs(lag), h100
 
 
+def period_means(t, vco, i, level):
+    """ITUNE averaged over each VCO period (rising crossings of level): (mid-times, means)."""
+    up = np.nonzero((vco[:-1] < level) & (vco[1:] >= level))[0]
+    if up.size < 3:
+        raise ValueError("the ring did not run in the step's transient")
+    edges = t[up] + (level - vco[up]) / (vco[up + 1] - vco[up]) * (t[up + 1] - t[up])
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
+    charge = np.interp(edges, t, area)
+    return (edges[1:] + edges[:-1]) / 2, np.diff(charge) / np.diff(edges)
+
+
 def step(out, band, vc):
-    """A 5 mV VCTRL step at one point. The ring is parked (EN low) so that it does not
-    oscillate: its tuning input (diodes, leg gates) stays on ITUNE, less the 2.5 uA floor."""
+    """A 5 mV VCTRL step at one point with the ring running: ITUNE averaged over each ring
+    period, so that its kickback drops out and only the v2i's own response is left."""
     vdd = spicelib.vdd()
     fixture = FIXTURE.replace("VST vstep 0 dc 0",
                               f"VST vstep 0 dc 0 pulse(0 {STEP_V:g} {STEP_AT:g} 10p 10p 1 2)")
-    body = [fixture, f".tran 0.05n {STEP_END:g} 0 0.05n", ".control", "set noaskquit",
-            "alter venr dc = 0", *band_lines(band, vdd), f"alter vct dc = {vc:g}", "run", "set wr_singlescale", "set wr_vecnames",
-            "let it = i(vit)", "wrdata step.txt it", ".endc", ".end"]
+    body = [fixture, ".ic v(xr.n1)=0", ".option method=trap", ".control", "set noaskquit",
+            *band_lines(band, vdd), f"alter vct dc = {vc:g}",
+            f"tran {STEP_DT:g} {STEP_END:g} 0 {STEP_DT:g}", "set wr_singlescale", "set wr_vecnames",
+            "let it = i(vit)", "let vout = v(vco)", "wrdata step.txt vout it", ".endc", ".end"]
     spicelib.run(deck(body), out / "step", "v2i_step")
     data = np.loadtxt(out / "step" / "step.txt", skiprows=1, ndmin=2)
-    t, i = data[:, 0], data[:, 1]
-    before = float(np.mean(i[(t > STEP_AT - 20e-9) & (t < STEP_AT)]))
+    t, i = period_means(data[:, 0], data[:, 1], data[:, 2], vdd / 2)
+    before = float(np.mean(i[(t > STEP_AT - 50e-9) & (t < STEP_AT)]))
     after = float(np.mean(i[t >= SETTLE_FROM]))
     size = after - before
     if size == 0:
         raise ValueError("the step left ITUNE unchanged")
     post = i[t > STEP_AT] - after
     overshoot = max(0.0, float(np.max(post / size)))
-    tail = i[t >= SETTLE_FROM]
-    ringing = float(np.ptp(tail)) / abs(size)
+    ringing = float(np.ptp(i[t >= SETTLE_FROM])) / abs(size)
     return size * 1e6, overshoot * 100, ringing * 100
 
 

@@ -1,20 +1,4 @@
-* bias: POISE-TILE reference currents and ladder taps.
-*
-* Three parts, all off while EN is low:
-*  1. Beta multiplier (M1, M2 = 4 x M1, Rs an rppd of w=1u) with a start-up leg. Its PMOS side
-*     is a low-voltage cascode mirror; IB_V2I, IB_UGB, IB_RING are copies of its 5 uA branch
-*     (x4, x2, x2), constant-gm currents: gm(M1) ~ 1/Rs over corners.
-*  2. IREF_CP = (VM / R_ref) x 10/9 = vdd / (10.8 R_u): an OTA forces the ladder tap
-*     VM = vdd/2 across R_ref = 6 R_u; R_u is the loop filter's R1 unit (rppd w=1u l=42.6u),
-*     so IREF_CP R1 / vdd = 1/10.8 whatever rsh and temperature do.
-*  3. Ladder of 12 R_u units (9.1 uA at tt): VL, VM, VH at 3/12, 6/12, 9/12 of vdd, live whenever
-*     EN is high (the pump's window comparators read VL and VH while the loop runs).
-* Every PMOS mirror finger is w=2u l=2u at ~1 uA (so one cascode bias VPC serves all), with a
-* cascode finger w=2u l=0.5u; the top devices of master and copy sit at the same VSD (set by VPC),
-* so a copy is exact whether or not the top device is saturated.
-* VPC = VDD - VSG(cascode) - I_b R_b: I_b R_b = (R_b/Rs) n VT ln4, PTAT like the weak-inversion
-* saturation voltage it must exceed.
-* Current at tt: outputs 50 uA + beta 10 + ladder 9 + R_ref 9 + OTA 2 + VPC 2 + start-up 0.5 = 83 uA.
+* bias: reference currents and ladder taps of POISE-TILE (design notes, oscillator)
 
 .subckt bias VDD VSS EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH
 

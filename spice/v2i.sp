@@ -1,4 +1,4 @@
-* v2i: ITUNE = (VCTRL + 0.469 VDD) / R1 (BAND3 low) or (VCTRL + 0.352 VDD) / 0.879 R1 (BAND3 high), R1 = rppd 1u x 75u
+* v2i: VCTRL to the ring's tuning current ITUNE, 8 (VCTRL + 0.469 VDD) / R1 with BAND3 low (design notes, oscillator)
 .subckt v2i VDD VSS EN VCTRL IB_V2I BAND3 BAND2 BAND1 BAND0 ITUNE
 
 * enable
@@ -6,6 +6,7 @@ XIENN ENB EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ EN inverter: gates only, mini
 XIENP ENB EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ EN inverter pull-up
 XOFF1 O1 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: servo 1 output to VDD, MO1 and MO1C off
 XOFF2 O2 EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: servo 2 output to VDD
+XOFF2C O2C EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: MO2C off at once, not through XRF
 XOFFG G EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: copy cascode off
 XOFFB VBPV EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ EN low: PMOS tails off
 XOFFI ITUNE ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ EN low: ITUNE to VSS, no current into the ring
@@ -33,7 +34,7 @@ XMLB2 NC NB VDD VDD sg13_lv_pmos w=2u l=0.5u $ folds I(MN2) into NC
 XMLD2 NA ND VSS VSS sg13_lv_nmos w=1u l=0.5u $ folds I(MP2) into NA
 XMLA2 O1 NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ sources I(MN1) + I(MP2) into O1
 XMLC2 O1 NC VSS VSS sg13_lv_nmos w=1u l=0.5u $ sinks I(MP1) + I(MN2): O1 rises with Y, negative feedback
-XCO1 O1 VDD cap_cmim w=22u l=22u $ ~0.7 pF, dominant pole at O1; a Miller capacitor on Y would put its current into MO1's, and MO1C copies it (12.7 dB peaking before)
+XCO1 O1 VDD cap_cmim w=8u l=8u $ ~0.1 pF: with MO1C's gates (~1 pF at the 4x copy) O1 carries about the 1.1 pF of the dominant pole as before; a Miller capacitor on Y would put its current into MO1's, and MO1C copies it (12.7 dB peaking before)
 XRS1 VDD S1 VSS rppd w=1u l=5.25u b=0 $ degeneration, 0.14 R1: with O1 at VSS, Y stops near 0.85 VDD, so ITUNE stays bounded to VCTRL = vdd
 XCB1 VDD S1 cap_cmim w=30u l=30u m=2 $ bypasses XRS1 above ~40 MHz, where the servo needs MO1's own gm
 XMO1 Y O1 S1 VDD sg13_lv_pmos w=32u l=0.5u m=2 $ drives R1 at twice ITUNE's term, so R1 is halved and the pole at Y doubled; W/L 64 for weak inversion, saturated at VH after XRS1's drop
@@ -42,10 +43,10 @@ XR1D R1B VSS VSS rppd w=1u l=5.15u b=0 $ R1's second segment, in series in the l
 XSW1 R1B BAND3 VSS VSS sg13_lv_nmos w=16u l=0.13u $ shorts XR1D in the upper bands; ~30 ohm against ~1.4 k
 
 * copy into the ring at MO1's Vsd
-XRS1C VDD S1C VSS rppd w=1u l=10.5u b=0 $ MO1C's degeneration, twice XRS1 for the half copy
-XCB1C VDD S1C cap_cmim w=30u l=30u $ as XCB1, half
-XMO1C A O1 S1C VDD sg13_lv_pmos w=32u l=0.5u $ half of MO1: the VCTRL/R1 term
-XMK1C ITUNE G A VDD sg13_lv_pmos w=16u l=0.5u $ cascode, holds A at Y so MO1C copies MO1 where MO1 leaves saturation; 12u..16u keeps this loop under 1 dB peaking at ss_hot (20u rings)
+XRS1C VDD S1C VSS rppd w=1u l=10.5u b=0 m=8 $ MO1C's degeneration, twice XRS1 for a half copy, 8 in parallel for the 4x copy
+XCB1C VDD S1C cap_cmim w=30u l=30u m=8 $ as XCB1, for the 4x copy: the copy's bypass corner stays the master's
+XMO1C A O1 S1C VDD sg13_lv_pmos w=32u l=0.5u m=8 $ 4x MO1: the VCTRL/R1 term, for a ring of 8x the old stage current (T4: ring noise as 1/sqrt(P))
+XMK1C ITUNE G A VDD sg13_lv_pmos w=16u l=0.5u m=8 $ 8 x 16u at MO1C's 8x current; cascode, holds A at Y so MO1C copies MO1 where MO1 leaves saturation; 12u..16u keeps this loop under 1 dB peaking at ss_hot (20u rings)
 XMTA TA IB_V2I VSS VSS sg13_lv_nmos w=2u l=1u m=1 $ cascode amplifier tail, 10 uA
 XMA1 GA A TA VSS sg13_lv_nmos w=4u l=0.5u $ cascode amplifier, A side; NMOS pair, since it must work where Y is high
 XMA2 GB Y TA VSS sg13_lv_nmos w=4u l=0.5u $ cascode amplifier, Y side
@@ -70,8 +71,12 @@ XMQ2 O2 K TQ VDD sg13_lv_pmos w=8u l=0.5u $ PMOS pair, K side
 XMQ3 NQ NQ VSS VSS sg13_lv_nmos w=1u l=0.5u $ mirror load diode
 XMQ4 O2 NQ VSS VSS sg13_lv_nmos w=1u l=0.5u $ mirror load output: O2 rises with Z, negative feedback through MO2
 XCM2 O2 VDD cap_cmim w=12u l=12u $ ~0.2 pF, dominant pole at O2, as XCO1: ITUNE/K peaks under 0.1 dB at every corner (1.5..2.7 dB with a Miller capacitor)
-XMO2 Z O2 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ drives R2
-XMO2C ITUNE O2 VDD VDD sg13_lv_pmos w=16u l=1u m=2 $ copy of MO2 into the ring: the offset term; Vsd 0.7..0.9 V, both saturated at every VCTRL
+XRS2 VDD S2 VSS rppd w=1u l=26u b=0 $ degeneration, ~7 k, 0.2 V at the offset current: MO2's channel noise reaches Z divided by 1 + gm Rs (about 7)
+XMO2 Z O2 S2 VDD sg13_lv_pmos w=16u l=1u m=2 $ drives R2
+XRF O2 O2C VSS rhigh w=0.5u l=50u b=0 $ ~140 k with XCF and MO2C's gates (~6 pF, 0.8 us, so the offset settles well inside seq's start-up waits): servo 2, K, R2 and MO2 reach ITUNE only below ~200 kHz, where the loop takes them out; no DC current
+XCF O2C VDD cap_cmim w=30u l=30u m=3 $ ~4 pF beside MO2C's gates (~2 pF): the filter's own noise above its corner falls as 1/C
+XRS2C VDD S2C VSS rppd w=1u l=26u b=0 m=8 $ XRS2 for the 8x copy: MO2 and MO2C were 40 % of ITUNE's noise at 1..10 MHz undegenerated
+XMO2C ITUNE O2C S2C VDD sg13_lv_pmos w=16u l=1u m=16 $ 8x MO2 into the ring: the offset term; Vsd 0.5..0.7 V after XRS2C, saturated at every VCTRL
 XR2 Z R2D VSS rppd w=1u l=45.5u b=0 $ R2 in the lower bands: 0.533 R1, offset (VDD/4)/R2 = 0.469 VDD/R1
 XR2D R2D VSS VSS rppd w=1u l=7.8u b=0 $ R2's second segment, in series in the upper bands: R2 = 0.711 x 75u
 XSW3 R2D BAND3B VSS VSS sg13_lv_nmos w=8u l=0.13u $ shorts XR2D in the lower bands; ~60 ohm against ~2 k

@@ -74,3 +74,22 @@ def test_measure_refuses_a_dead_or_garbled_transfer():
     bad[10] = np.nan
     with pytest.raises(ValueError):
         v2i_ac.measure(F, bad)
+
+
+# period_means
+
+def test_period_means_remove_the_ring_ripple_and_keep_the_step():
+    t = np.arange(0, 200e-9, 5e-12)
+    vco = 0.6 + 0.6 * np.sin(2 * np.pi * 1e9 * t)
+    level = np.where(t > 100e-9, 41e-6, 40e-6)
+    i = level + 5e-6 * np.sin(2 * np.pi * 1e9 * t + 0.3)
+    mid, mean = v2i_ac.period_means(t, vco, i, 0.6)
+    assert np.allclose(np.diff(mid), 1e-9, rtol=1e-3)
+    assert np.allclose(mean[mid < 99e-9], 40e-6, rtol=1e-4)
+    assert np.allclose(mean[mid > 101.5e-9], 41e-6, rtol=1e-4)
+
+
+def test_period_means_refuse_a_ring_that_stands_still():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(ValueError):
+        v2i_ac.period_means(t, np.full(t.shape, 0.3), np.full(t.shape, 40e-6), 0.6)

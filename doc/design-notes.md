@@ -179,6 +179,52 @@ Each written from the run that showed it; the block's bench names the deck.
 - Miss: the divider bench takes about 11 minutes a corner (16 ms a step on ~310 transistors, ~1470 VCO cycles for every transition), not the 5 planned; larger steps moved the timing figures by 30-50 ps.
 
 ### oscillator (v2i, ring)
+
+The ring is three current-starved inverters. Each stage's current is set by binary legs (1, 2,
+4 and 8 units) beside an always-on 3-unit base leg, on the NMOS and the PMOS side, so
+
+    I_stage = (ITUNE + I_floor) (3 + BAND) / 6 .
+
+The v2i sources ITUNE into the ring's NMOS reference diode (6 units), which sits at one NMOS Vgs
+(about 0.45..0.5 V). I_floor is a keep-alive current taken from IB_RING (a quarter of it, copied
+eight times), so the ring runs slowly before the v2i has settled. Bands are switched at the leg
+gates (gate to the bias node or to the rail), so the stack stays four devices deep. The
+frequency goes as I_stage^0.6..0.7, because the switching devices' crowbar current grows with the
+edge time, so the 3..18 units span about 3.5x. A unit leg is NMOS 0.5u/0.26u or PMOS 1u/0.26u
+(twice the minimum length, against flicker and for matching), narrow so the legs' drain
+capacitance on the stage's internal nodes stays small; the switching devices keep minimum length
+for the top band's speed. Every stage output carries one identical first buffer, so the three
+stages see the same load; the output (VCO) follows N3 through three inverters. With EN low N1 is
+held low, stages 2 and 3 become plain inverters, and every node downstream sits at a rail. The
+wire loads CWIRE1..3 stand in for the drawn ring's routing at 0.6 of bare, until it is drawn.
+
+Since T4 every device of the stages, the reference diodes, the decaps, the pass switches and the
+floor mirror is eight times the first ring's (as m), and ITUNE is eight times as large, so the
+ring's frequencies are those of the first ring (band 8 at VM, tt: 1049 against 1066 MHz) and its
+noise falls as 1/sqrt(8). The input pole (reference diode against the legs' gates) does not move.
+
+The v2i makes ITUNE = 8 (VCTRL + 0.469 VDD) / R1 with BAND3 low and 8 (VCTRL + 0.352 VDD) /
+0.879 R1 with BAND3 high (R1 = rppd 1u x 75u). Servo 1 holds Y = VCTRL across R1 / 2 with MO1,
+and MO1C (four times MO1, behind the cascode MK1C that holds its drain at Y) copies the VCTRL
+term into ITUNE. Servo 2 holds Z = VDD / 4 across R2 with MO2, and MO2C (eight times MO2) copies
+the offset term. Both master devices and their copies are degenerated in the same ratio. The
+offset term carries no tuning signal, so MO2C's gate is fed through a low-pass filter (XRF, XCF,
+0.8 us): servo 2, the divider K, R2 and MO2 reach ITUNE only below about 200 kHz, where the loop
+removes them.
+
+The bias block has three parts, all off while EN is low. A beta multiplier (M1, M2 = 4 M1, Rs an
+rppd of w = 1u) with a start-up leg gives constant-gm currents (gm(M1) about 1/Rs over corners);
+IB_V2I, IB_UGB and IB_RING are copies of its 5 uA branch (x4, x2, x2) through a low-voltage
+cascode mirror. IREF_CP = (VM / R_ref) x 10/9 = vdd / (10.8 R_u): an OTA forces the ladder tap VM
+= vdd / 2 across R_ref = 6 R_u, where R_u is the loop filter's R1 unit, so IREF_CP R1 / vdd =
+1 / 10.8 whatever the sheet resistance and temperature do. A ladder of 12 R_u units (9.1 uA at
+tt) gives VL, VM and VH at 3/12, 6/12 and 9/12 of vdd. Every PMOS mirror finger is 2u/2u at about
+1 uA with a 2u/0.5u cascode finger, and master and copies sit at the same Vsd (set by VPC), so a
+copy is exact whether or not its top device is saturated. VPC = VDD - Vsg(cascode) - I_b R_b,
+with I_b R_b = (R_b / Rs) n VT ln 4, PTAT like the weak-inversion saturation voltage it must
+exceed. The block draws 83 uA at tt (outputs 50, beta multiplier 10, ladder 9, R_ref 9, OTA 2,
+VPC 2 and start-up 0.5 uA).
+
 - Ring did not oscillate at low current: with 3u/6u switching devices, wide legs and 12 fF wire caps, oscillation died below ~40 uA or ran at reduced swing. Cause: stage load too large for the switching devices, wide legs loading the internal nodes. Fix: narrow legs (0.5u/1u), 2u/4u switching devices, wire caps sized by measurement to 0.6 of bare (8 fF).
 - Decoupling MOS capacitors on the bias nodes were wired as diodes (drain on gate) and stole reference current. Fix: drain, source and body on the rail, gate on the node.
 - The keep-alive floor pulled current out of the reference node (an NMOS mirror). Fix: a PMOS mirror sources the 2.5 uA.
