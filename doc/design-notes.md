@@ -296,6 +296,36 @@ VPC 2 and start-up 0.5 uA).
 - The grid also shows the lag's true extent: within VL..VH it is worst at VL (4.4 / 6.2 deg at
   tt / ss_hot, band 8), and above VH, where MO1 leaves saturation and servo 1's gain collapses,
   it reaches 19.7 / 31.8 / 11.7 deg at VH + 0.09 V. The v2i_lag row reads the whole grid.
+- jitter_frac missed (31.1 ps at tt: ring 21.9, v2i 12.2 ps) because the oscillator was starved
+  (T4). Fix, in two parts. The ring and ITUNE are scaled eight times together (every stage, bias
+  and decap device as m = 8, the wire loads and first buffers with them; MO1C, MK1C, MO2C and
+  their degeneration in the v2i), so the frequencies and the input pole stay where they were and
+  the ring's noise falls as 1/sqrt(8). The v2i's offset path, which carries no tuning signal,
+  made about 70 % of its white noise: by .noise at the jitter channel (band 4, 0.524 V, tt),
+  MO2 and MO2C gave 40 % of ITUNE's noise at 1..10 MHz, and once they were degenerated servo 2's
+  pair and mirror, the K divider, R2 and XRS2 gave half of the rest. MO2 and MO2C are now
+  degenerated (about 0.2 V), and MO2C's gate is fed through a 140 k / 6 pF low-pass (0.8 us, well
+  inside seq's start-up waits), so the whole offset path reaches ITUNE only below about 200 kHz.
+  MO1C's gates now give O1 most of its dominant-pole capacitance, so XCO1 shrinks from 0.7 to
+  0.1 pF and servo 1 keeps its speed (VM lag at ss_hot 4.6 against 4.3 deg before). signoff sim
+  blocks --corner tt: jitter_frac 20.9 ps (ring 9.8, v2i 7.3, MASH 15.0, pump 7.0, R 3.5 ps),
+  jitter_int 14.5 ps, PM 59.2 deg, fc 1.67..1.98 MHz, ref_spur -41.6 dBc. signoff sim vco
+  --corner tt: cover 288.5..1714 MHz, overlap 15.8 %, rail margin 1.331, band step 1.038 (as
+  before), ring 1.69 mW and v2i 0.73 mW at 1001 MHz. The ring's power stays below the 4.5 mW
+  budget, so a further scale is available if the ring's share must fall again.
+- A parked ring is no load for a step test with the v2i running: with EN low at the ring only,
+  XPKBP (minimum) cannot hold VBP against MNP at 8x ITUNE, stage 1 fights the N1 park device and
+  ITUNE wobbles by 1 uA. The v2i_ac step now keeps the ring running and averages ITUNE over each
+  ring period.
+- Drift at fixed VCTRL (L7) was not built in this round. From the kit's models, rppd's sheet
+  coefficient is +170 ppm/K, rsil's +3100 ppm/K and rhigh's -2300 ppm/K. The oscillator runs
+  about +700..1000 ppm/K faster at fixed VCTRL (first oscillator +10.3 % at 125 C and -5.7 % at
+  -40 C, tt), and f goes as ITUNE^0.65, so R1 and R2 need about 1500 ppm/K more than rppd gives: roughly half of each
+  in rsil, which at 7 ohm a square means about 1400 squares for R1's half. On the 8x oscillator
+  the vco bench's grid (signoff sim vco --corner tt, band 8, VCTRL = 0.6 V) gives, against 27 C at
+  the same supply, -5.9 / +7.8 % at 1.14 V, -5.1 / +6.4 % at 1.2 V and -4.3 / +5.1 % at 1.26 V for
+  -40 / 125 C, so every supply still misses 5 %; its drift_pct_max (supply and temperature mixed)
+  reads 11.1 % against 16.1 % before.
 
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).
