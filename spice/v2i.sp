@@ -82,4 +82,25 @@ XR2D R2D VSS VSS rppd w=1u l=7.8u b=0 $ R2's second segment, in series in the up
 XSW3 R2D BAND3B VSS VSS sg13_lv_nmos w=8u l=0.13u $ shorts XR2D in the lower bands; ~60 ohm against ~2 k
 XIN3N BAND3B BAND3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ BAND3 inverter, minimum
 XIN3P BAND3B BAND3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ BAND3 inverter
+
+* wire loads
+CW_Y Y VSS 6f $ wire load: ~60 um at 0.1 fF/um, R1 to MO1's drain and the three pairs' gates
+CW_O1 O1 VSS 8f $ wire load: ~80 um, servo 1's output to MO1 and the MO1C array
+CW_S1 S1 VSS 3f $ wire load: ~30 um, XRS1 to MO1's sources
+CW_S1C S1C VSS 6f $ wire load: ~60 um, XRS1C to the MO1C array's sources
+CW_A A VSS 6f $ wire load: ~60 um, MO1C's drains to MK1C and MA1's gate
+CW_G G VSS 4f $ wire load: ~40 um, the cascode amplifier to MK1C's gates
+CW_GA GA VSS 2f $ wire load: ~20 um, mirror node
+CW_GB GB VSS 2f $ wire load: ~20 um, mirror node
+CW_GN GN VSS 2f $ wire load: ~20 um, mirror node
+CW_NA NA VSS 2f $ wire load: ~20 um, servo 1 fold node
+CW_NB NB VSS 2f $ wire load: ~20 um, servo 1 fold node
+CW_NC NC VSS 2f $ wire load: ~20 um, servo 1 fold node
+CW_ND ND VSS 2f $ wire load: ~20 um, servo 1 fold node
+CW_O2 O2 VSS 6f $ wire load: ~60 um, servo 2's output to MO2 and XRF
+CW_O2C O2C VSS 6f $ wire load: ~60 um, XCF to the MO2C array's gates
+CW_S2C S2C VSS 6f $ wire load: ~60 um, XRS2C to the MO2C array's sources
+CW_Z Z VSS 4f $ wire load: ~40 um, R2 to MO2 and MQ1's gate
+CW_K K VSS 10f $ wire load: ~100 um along the divider to MQ2's gate
+CW_KR KR VSS 6f $ wire load: ~60 um, divider tap to MSW's gate
 .ends v2i

@@ -326,6 +326,18 @@ VPC 2 and start-up 0.5 uA).
   the same supply, -5.9 / +7.8 % at 1.14 V, -5.1 / +6.4 % at 1.2 V and -4.3 / +5.1 % at 1.26 V for
   -40 / 125 C, so every supply still misses 5 %; its drift_pct_max (supply and temperature mixed)
   reads 11.1 % against 16.1 % before.
+- The outbuf bench stopped at ff_cold on the 8x oscillator with "singular matrix: check node
+  xbias.nl4" in its first search deck: benches/ring_duty.py gives the bias block no nodeset, and
+  the ladder is singular at the zero-current start, so the first Newton step now fails before gmin
+  stepping recovers. With the bias nodeset of benches/loop.py added to a copy of the bench (by
+  hand, ff_cold): ring_duty 0.13 %, outbuf_duty 0.45 %, no runts. The bench needs the nodeset.
+- The v2i's internal nets now carry wire loads (CW_*, 2..10 fF for 20..100 um at 0.1 fF/um) as
+  the ring's CWIRE lines, until the v2i is drawn. With them on the 8x oscillator, signoff sim
+  v2i_ac at tt / ss_hot / ff_cold: peaking 0.00 / 0.00 / 0.19 dB, lag 30.4 / 41.1 / 22.3 deg over
+  the grid and 5.2 / 7.9 / 3.7 deg inside VL..VH, step overshoot 0.03 % at each corner and 0.06 %
+  peak to peak after 400 ns. The copy's cascode loop crosses at 3..16 MHz with 83 deg or more
+  (MK1C's eight gates add to XCG), and servo 1 at ss_hot at 12..34 MHz with 82 deg or more and
+  12.4 dB at 2.5 MHz (benches/v2i_loop.py).
 
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).
