@@ -338,6 +338,10 @@ VPC 2 and start-up 0.5 uA).
   peak to peak after 400 ns. The copy's cascode loop crosses at 3..16 MHz with 83 deg or more
   (MK1C's eight gates add to XCG), and servo 1 at ss_hot at 12..34 MHz with 82 deg or more and
   12.4 dB at 2.5 MHz (benches/v2i_loop.py).
+- The planted fault ring_band_stuck (tests/faults/ring_band_stuck.patch, BAND2's legs never
+  switched in) was regenerated against the 8x ring. With it, signoff sim vco gives overlap
+  -9.8 / -10.6 / -9.9 % and cover tops of 762 / 633 / 919 MHz at tt / ss_hot / ff_cold, so
+  vco_band_overlap fails at every corner.
 
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).
