@@ -308,8 +308,9 @@ VPC 2 and start-up 0.5 uA).
   inside seq's start-up waits), so the whole offset path reaches ITUNE only below about 200 kHz.
   MO1C's gates now give O1 most of its dominant-pole capacitance, so XCO1 shrinks from 0.7 to
   0.1 pF and servo 1 keeps its speed (VM lag at ss_hot 4.6 against 4.3 deg before). signoff sim
-  blocks --corner tt: jitter_frac 20.9 ps (ring 9.8, v2i 7.3, MASH 15.0, pump 7.0, R 3.5 ps),
-  jitter_int 14.5 ps, PM 59.2 deg, fc 1.67..1.98 MHz, ref_spur -41.6 dBc. signoff sim vco
+  blocks --corner tt (with the v2i's wire loads below): jitter_frac 21.0 ps (ring 9.8, v2i 7.3,
+  MASH 15.2, pump 7.0, R 3.5 ps), jitter_int 14.5 ps, PM 59.4 deg, fc 1.67..1.99 MHz, ref_spur
+  -41.5 dBc. signoff sim vco
   --corner tt: cover 288.5..1714 MHz, overlap 15.8 %, rail margin 1.331, band step 1.038 (as
   before), ring 1.69 mW and v2i 0.73 mW at 1001 MHz. The ring's power stays below the 4.5 mW
   budget, so a further scale is available if the ring's share must fall again.
