@@ -470,6 +470,52 @@ Each written from the run that showed it; the block's bench names the deck.
   OUT edge 0.4 ns into the run read as a 97.6 ps hold at tt).
 
 ### oscillator (v2i, ring)
+
+The ring is three current-starved inverters. Each stage's current is set by binary legs (1, 2,
+4 and 8 units) beside an always-on 3-unit base leg, on the NMOS and the PMOS side, so
+
+    I_stage = (ITUNE + I_floor) (3 + BAND) / 6 .
+
+The v2i sources ITUNE into the ring's NMOS reference diode (6 units), which sits at one NMOS Vgs
+(about 0.45..0.5 V). I_floor is a keep-alive current taken from IB_RING (a quarter of it, copied
+eight times), so the ring runs slowly before the v2i has settled. Bands are switched at the leg
+gates (gate to the bias node or to the rail), so the stack stays four devices deep. The
+frequency goes as I_stage^0.6..0.7, because the switching devices' crowbar current grows with the
+edge time, so the 3..18 units span about 3.5x. A unit leg is NMOS 0.5u/0.26u or PMOS 1u/0.26u
+(twice the minimum length, against flicker and for matching), narrow so the legs' drain
+capacitance on the stage's internal nodes stays small; the switching devices keep minimum length
+for the top band's speed. Every stage output carries one identical first buffer, so the three
+stages see the same load; the output (VCO) follows N3 through three inverters. With EN low N1 is
+held low, stages 2 and 3 become plain inverters, and every node downstream sits at a rail. The
+wire loads CWIRE1..3 stand in for the drawn ring's routing at 0.6 of bare, until it is drawn.
+
+Since T4 every device of the stages, the reference diodes, the decaps, the pass switches and the
+floor mirror is eight times the first ring's (as m), and ITUNE is eight times as large, so the
+ring's frequencies are those of the first ring (band 8 at VM, tt: 1049 against 1066 MHz) and its
+noise falls as 1/sqrt(8). The input pole (reference diode against the legs' gates) does not move.
+
+The v2i makes ITUNE = 8 (VCTRL + 0.469 VDD) / R1 with BAND3 low and 8 (VCTRL + 0.352 VDD) /
+0.879 R1 with BAND3 high (R1 = rppd 1u x 75u). Servo 1 holds Y = VCTRL across R1 / 2 with MO1,
+and MO1C (four times MO1, behind the cascode MK1C that holds its drain at Y) copies the VCTRL
+term into ITUNE. Servo 2 holds Z = VDD / 4 across R2 with MO2, and MO2C (eight times MO2) copies
+the offset term. Both master devices and their copies are degenerated in the same ratio. The
+offset term carries no tuning signal, so MO2C's gate is fed through a low-pass filter (XRF, XCF,
+0.8 us): servo 2, the divider K, R2 and MO2 reach ITUNE only below about 200 kHz, where the loop
+removes them.
+
+The bias block has three parts, all off while EN is low. A beta multiplier (M1, M2 = 4 M1, Rs an
+rppd of w = 1u) with a start-up leg gives constant-gm currents (gm(M1) about 1/Rs over corners);
+IB_V2I, IB_UGB and IB_RING are copies of its 5 uA branch (x4, x2, x2) through a low-voltage
+cascode mirror. IREF_CP = (VM / R_ref) x 10/9 = vdd / (10.8 R_u): an OTA forces the ladder tap VM
+= vdd / 2 across R_ref = 6 R_u, where R_u is the loop filter's R1 unit, so IREF_CP R1 / vdd =
+1 / 10.8 whatever the sheet resistance and temperature do. A ladder of 12 R_u units (9.1 uA at
+tt) gives VL, VM and VH at 3/12, 6/12 and 9/12 of vdd. Every PMOS mirror finger is 2u/2u at about
+1 uA with a 2u/0.5u cascode finger, and master and copies sit at the same Vsd (set by VPC), so a
+copy is exact whether or not its top device is saturated. VPC = VDD - Vsg(cascode) - I_b R_b,
+with I_b R_b = (R_b / Rs) n VT ln 4, PTAT like the weak-inversion saturation voltage it must
+exceed. The block draws 83 uA at tt (outputs 50, beta multiplier 10, ladder 9, R_ref 9, OTA 2,
+VPC 2 and start-up 0.5 uA).
+
 - Ring did not oscillate at low current: with 3u/6u switching devices, wide legs and 12 fF wire caps, oscillation died below ~40 uA or ran at reduced swing. Cause: stage load too large for the switching devices, wide legs loading the internal nodes. Fix: narrow legs (0.5u/1u), 2u/4u switching devices, wire caps sized by measurement to 0.6 of bare (8 fF).
 - Decoupling MOS capacitors on the bias nodes were wired as diodes (drain on gate) and stole reference current. Fix: drain, source and body on the rail, gate on the node.
 - The keep-alive floor pulled current out of the reference node (an NMOS mirror). Fix: a PMOS mirror sources the 2.5 uA.
@@ -525,6 +571,69 @@ Each written from the run that showed it; the block's bench names the deck.
   input (loop.ring_input) keeps only the devices on the ring's bias nodes, so it drops the switched
   diode segments and sits 50..160 mV off the ring's ITUNE node in quarters 0..2; it must take the
   band first. The band plan and the ring's noise are one redesign for the next round.
+- The v2i oscillated inside its working range (T1): at ss_hot a 5 mV VCTRL step at band 7,
+  0.784 V set ITUNE ringing at 71 MHz, growing to 14 times the step after 400 ns, while the old
+  bench's six points read 0 dB. Cause: the copy's cascode loop (A through MA1, the GA and GN
+  mirrors, node G and MK1C back to A) had its pole at G on MK1C's gate alone, and the two mirror
+  diodes (L 2 um) sat near its crossover. Opened at MA1's gate (`benches/v2i_loop.py --loop copy`)
+  it crossed at 72..79 MHz with -16..-2 deg of margin from 0.78 V to VH at ss_hot, so the v2i
+  was unstable there. Fix: a dominant pole at G (XCG, 0.6 pF to VDD) with a 10 k zero resistor
+  (XRZ) for the nearer mirror poles at ff_cold. The loop now crosses at 11..25 MHz with 74..101
+  deg of margin. The v2i_ac bench now sweeps VCTRL in 10 mV steps from VL - 0.1 to VH + 0.1 for
+  bands 0, 7, 8 and 15 and steps VCTRL by 5 mV at the worst point (signoff sim v2i_ac): peaking
+  0.004 / 0.14 / 0.56 dB at tt / ss_hot / ff_cold, step overshoot 1.3 / 3.1 / 6.2 %, no ringing
+  after 400 ns. The cap alone (no zero) left 2.2 dB at 38 MHz at ff_cold above VH, and 1.3 pF
+  moved a 1.7 dB peak to 4 MHz at ss_hot, where the copy lags servo 1.
+- The grid also shows the lag's true extent: within VL..VH it is worst at VL (4.4 / 6.2 deg at
+  tt / ss_hot, band 8), and above VH, where MO1 leaves saturation and servo 1's gain collapses,
+  it reaches 19.7 / 31.8 / 11.7 deg at VH + 0.09 V. The v2i_lag row reads the whole grid.
+- jitter_frac missed (31.1 ps at tt: ring 21.9, v2i 12.2 ps) because the oscillator was starved
+  (T4). Fix, in two parts. The ring and ITUNE are scaled eight times together (every stage, bias
+  and decap device as m = 8, the wire loads and first buffers with them; MO1C, MK1C, MO2C and
+  their degeneration in the v2i), so the frequencies and the input pole stay where they were and
+  the ring's noise falls as 1/sqrt(8). The v2i's offset path, which carries no tuning signal,
+  made about 70 % of its white noise: by .noise at the jitter channel (band 4, 0.524 V, tt),
+  MO2 and MO2C gave 40 % of ITUNE's noise at 1..10 MHz, and once they were degenerated servo 2's
+  pair and mirror, the K divider, R2 and XRS2 gave half of the rest. MO2 and MO2C are now
+  degenerated (about 0.2 V), and MO2C's gate is fed through a 140 k / 6 pF low-pass (0.8 us, well
+  inside seq's start-up waits), so the whole offset path reaches ITUNE only below about 200 kHz.
+  MO1C's gates now give O1 most of its dominant-pole capacitance, so XCO1 shrinks from 0.7 to
+  0.1 pF and servo 1 keeps its speed (VM lag at ss_hot 4.6 against 4.3 deg before). signoff sim
+  blocks --corner tt (with the v2i's wire loads below): jitter_frac 21.0 ps (ring 9.8, v2i 7.3,
+  MASH 15.2, pump 7.0, R 3.5 ps), jitter_int 14.5 ps, PM 59.4 deg, fc 1.67..1.99 MHz, ref_spur
+  -41.5 dBc. signoff sim vco
+  --corner tt: cover 288.5..1714 MHz, overlap 15.8 %, rail margin 1.331, band step 1.038 (as
+  before), ring 1.69 mW and v2i 0.73 mW at 1001 MHz. The ring's power stays below the 4.5 mW
+  budget, so a further scale is available if the ring's share must fall again.
+- A parked ring is no load for a step test with the v2i running: with EN low at the ring only,
+  XPKBP (minimum) cannot hold VBP against MNP at 8x ITUNE, stage 1 fights the N1 park device and
+  ITUNE wobbles by 1 uA. The v2i_ac step now keeps the ring running and averages ITUNE over each
+  ring period.
+- Drift at fixed VCTRL (L7) was not built in this round. From the kit's models, rppd's sheet
+  coefficient is +170 ppm/K, rsil's +3100 ppm/K and rhigh's -2300 ppm/K. The oscillator runs
+  about +700..1000 ppm/K faster at fixed VCTRL (first oscillator +10.3 % at 125 C and -5.7 % at
+  -40 C, tt), and f goes as ITUNE^0.65, so R1 and R2 need about 1500 ppm/K more than rppd gives: roughly half of each
+  in rsil, which at 7 ohm a square means about 1400 squares for R1's half. On the 8x oscillator
+  the vco bench's grid (signoff sim vco --corner tt, band 8, VCTRL = 0.6 V) gives, against 27 C at
+  the same supply, -5.9 / +7.8 % at 1.14 V, -5.1 / +6.4 % at 1.2 V and -4.3 / +5.1 % at 1.26 V for
+  -40 / 125 C, so every supply still misses 5 %; its drift_pct_max (supply and temperature mixed)
+  reads 11.1 % against 16.1 % before.
+- The outbuf bench stopped at ff_cold on the 8x oscillator with "singular matrix: check node
+  xbias.nl4" in its first search deck: benches/ring_duty.py gives the bias block no nodeset, and
+  the ladder is singular at the zero-current start, so the first Newton step now fails before gmin
+  stepping recovers. With the bias nodeset of benches/loop.py added to a copy of the bench (by
+  hand, ff_cold): ring_duty 0.13 %, outbuf_duty 0.45 %, no runts. The bench needs the nodeset.
+- The v2i's internal nets now carry wire loads (CW_*, 2..10 fF for 20..100 um at 0.1 fF/um) as
+  the ring's CWIRE lines, until the v2i is drawn. With them on the 8x oscillator, signoff sim
+  v2i_ac at tt / ss_hot / ff_cold: peaking 0.00 / 0.00 / 0.19 dB, lag 30.4 / 41.1 / 22.3 deg over
+  the grid and 5.2 / 7.9 / 3.7 deg inside VL..VH, step overshoot 0.03 % at each corner and 0.06 %
+  peak to peak after 400 ns. The copy's cascode loop crosses at 3..16 MHz with 83 deg or more
+  (MK1C's eight gates add to XCG), and servo 1 at ss_hot at 12..34 MHz with 82 deg or more and
+  12.4 dB at 2.5 MHz (benches/v2i_loop.py).
+- The planted fault ring_band_stuck (tests/faults/ring_band_stuck.patch, BAND2's legs never
+  switched in) was regenerated against the 8x ring. With it, signoff sim vco gives overlap
+  -9.8 / -10.6 / -9.9 % and cover tops of 762 / 633 / 919 MHz at tt / ss_hot / ff_cold, so
+  vco_band_overlap fails at every corner.
 
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).

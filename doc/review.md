@@ -33,10 +33,10 @@ corner on the tree of this round; the others name their runs.
 | L1 | the loop can latch above VH + 0.15 V (v2i copy leaves saturation) | ITUNE bounded: 0.14 R1 degeneration caps the servo node near 0.85 VDD and a cascode holds the copy at the master's Vsd (spice/v2i.sp); the vco bench measures the divider's top on transistors (a rising chirp through MMD and retime) against f(VCTRL = vdd) of every band calibration may select; the model relocks from VH + 0.1 V | `vco` bench: div_top_margin 1.336 / 1.177 / 1.446 (row vco_rail_margin, >= 1.15), band 15's f(vdd)/f(VH) 1.05..1.06; `v2i_ac`: ITUNE(vdd)/ITUNE(VH) 1.12..1.14; `blocks`: relock from VH + 0.1 V settled within 100 ppm in 3.17 / 3.31 / 2.71 us | shown |
 | L2 | phase margin with the pump and v2i loading the filter | the blocks bench reads R and C of spice/lf.sp as instantiated and C2, C3 from an AC probe of the filter with the pump, bias and v2i attached (pump 180..232 fF at VCP, v2i 10..16 fF at VCTRL); R3 and C3 resized to 50 k and 75 fF | `blocks`: pm_min_deg 60.2 / 56.9 / 60.5 at tt / ss_hot / ff_cold (53.2 at ss_hot before the resize) | shown |
 | L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns, correction limited to +-25 %; a bleed of 0.25 Icp from VCP, so every cycle's charge comes from the UP units alone; the replica amplifier strengthened for the UP/DN match (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 3.35 / 1.40 / 4.40 % (signoff sim cp_charge; 4.89 / 3.75 / 5.16 % in the last CI before the bleed); `cp` (row cp_updn_match): 0.44 / 1.34 / 0.37 %, ten samples at tt 0.39..2.55 %; the curve feeds frac_spur in the blocks bench and the settling run's model | shown |
-| L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it; attempt 2 on branch ring-bands (the ring's reference diode chosen per quarter by BAND3..2, 2- and 4-unit legs for BAND1..0), not in the product | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040 in the product, 1.081 / 1.073 / 1.083 on ring-bands (its ring jitter share 20.4 -> 23.6 ps at tt) | built; the row misses in the product (signoff/pending) |
-| L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node; ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff | `v2i_ac`: peaking 0.00 / 0.00 / 0.59 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 5.4 / 9.7 / 3.4 deg (row v2i_lag, <= 2); loop gain at 2.5 MHz 14.8 dB at ss_hot VH against 29 dB needed; feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -39.5 / -46.8 / -35.8 dBc with the bleed | peaking shown; lag open after two attempts (signoff/pending) |
+| L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it; attempt 2 on branch ring-bands (the ring's reference diode chosen per quarter by BAND3..2, 2- and 4-unit legs for BAND1..0), not in the product | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040 in the product, 1.038 / 1.035 / 1.041 on the 8x oscillator (T4), 1.081 / 1.073 / 1.083 on ring-bands (its ring jitter share 20.4 -> 23.6 ps at tt) | built; the row misses in the product (signoff/pending) |
+| L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node, the copy's cascode loop at G (T1); ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff | `v2i_ac` over the T1 grid on the 8x oscillator: peaking 0.00 / 0.00 / 0.19 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 30.4 / 41.1 / 22.3 deg over the grid and 5.2 / 7.9 / 3.7 deg inside VL..VH (row v2i_lag, <= 2); feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -41.6 / -49.8 / -36.0 dBc (tt / ss_hot / ff_cold) | peaking shown; lag open after two attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
-| L7 | drift at fixed VCTRL 16 % | not built | vco drift row | open (the ring's part before it is drawn) |
+| L7 | drift at fixed VCTRL 16 % | not built; the resistor mix sized from the kit's coefficients (rppd +170, rsil +3100 ppm/K: about half of R1 and R2 in rsil) in the design notes | `vco` bench's grid on the 8x oscillator, band 8, 0.6 V, tt: -5.9 / +7.8 % (1.14 V), -5.1 / +6.4 % (1.2 V), -4.3 / +5.1 % (1.26 V) at -40 / 125 C | open (the ring's part before it is drawn) |
 | L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
 | L9 | no lock row can run in CI | the two runs in place of one | `loop`, `loop_tr`, `power` at every corner | shown (README) |
 | L10 | ideal REF and unloaded block benches | REF and CLK_DIV of the settling run, the pfd benches' REF and FB, and the outbuf's OE through kit-inverter clock drivers; the pfd loaded by the transistor pump into the filter; the ring's output through three ratioed inverters from N2; the outbuf bench driven by the transistor ring with the MMD, retime and outbuf on the VCO port (benches/ring_duty.py) | `pfd` rows at every corner (reset delay 211 / 234 / 185 ps); `outbuf`: ring_duty 0.53 / 1.49 / 0.14 % (<= 3), outbuf_duty 0.08 / 1.20 / 0.29 % (<= 5), no runts | shown |
@@ -45,7 +45,7 @@ corner on the tree of this round; the others name their runs.
 | L13 | modulator measurement tests are loose | a known 1 %, 2x and 0.5x variance error, a notched spectrum, NaN and inf fail (benches/mash.py refuses a non-finite sequence) | tests/test_mash.py | shown |
 | L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's charge per phase error (0.73..0.82 of DC); the trim takes 0.833 uA a code | `blocks`: bw 1.66..1.95 / 1.74..2.10 / 1.63..1.89 MHz over 206 / 266 / 180 channels | shown |
 | L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree; the circuit fault that moves a model row is tests/faults/lf_r1_length_slip.patch (R1 typed 32.6 um for 42.6 um in spice/lf.sp) | README; `blocks` on the patched copy: bw_min_mhz 1.340 / 1.386 / 1.341 MHz at tt / ss_hot / ff_cold against >= 1.5, the other loop rows still met | shown |
-| L16 | oscillator margin at the crossings | the vco bench at two crossings; its divider chirp now starts at half the highest f(VH), so it runs at ff, 125 C, 1.14 V | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` (the last round's tree): cover 212.6..1281 MHz (under 1333), overlap 16.7 %, rail margin 1.37; `--corner ff_cold --at temp=125 --at vdd=1.14` (this tree): cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 (under 1.15) | open (signoff/pending, crossings) |
+| L16 | oscillator margin at the crossings | the vco bench at two crossings; its divider chirp now starts at half the highest f(VH), so it runs at ff, 125 C, 1.14 V | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` (the last round's tree): cover 212.6..1281 MHz (under 1333), overlap 16.7 %, rail margin 1.37; `--corner ff_cold --at temp=125 --at vdd=1.14` (this tree): cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 (under 1.15) | open (signoff/pending, crossings); not rerun on the 8x oscillator |
 | P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
@@ -66,7 +66,7 @@ signoff sim signoff/poise.toml rtl --out build/so-rtl -j 1` on this tree (57 tes
 | T11 | yosys's own parser rejects regs, seq and cal | regs names the package's items in full; seq's and cal's functions assign their names | tests/test_rtl_lint.py: `test_yosys_synthesis` (read_slang, the flow's front end) and `test_yosys_own_parser_reads_it` (read_verilog -sv) | shown |
 | Q4 | the VL stop rule never fires; the divider must reach 1.15 x f(vdd) of every band calibration selects | calibration refuses a band whose 1.15 x 1.12 x f(VH) exceeds DIVTOP (2430 MHz at reset), 483 cH > 256 DIVTOP (rtl/cal.sv, model/control.py) | cocotb `cold_start` at ff_cold (stops at band 11), `cal_refuses_bands_near_the_divider_top` (DIVTOP 1500 MHz at tt: 7 bands) | logic shown; the divider's own margin is T5's |
 | Q5 | ICP steps along a ramp | one code a step, at least 32 cycles apart, with OE high (rtl/seq.sv, model/control.py ramp_codes) | cocotb `ramp_across_vm_steps_icp_one_code` (21 -> 22 -> 23 -> 24 and back across VM in band 3 at tt; alone, from a loop in band 4, 22 -> 24 on the last round's seq and 22 -> 23 -> 24 -> 25 on this one), `in_band_change_up_and_down` | logic shown; the fc budget's code-step term is the blocks bench's |
-| T2 | the PM row reads the v2i's lag at VM only; ring_input drops the band legs' load | blocks measures the v2i (bias, v2i, the ring's tuning input) in every band a channel uses at 0.25, 0.375, 0.5, 0.625 and 0.75 vdd and VH + 0.1 V, fits each point, and reads each channel's PM with the fit interpolated at its own VCTRL (benches/corner.py, V2iTable) | tests/test_blocks.py (a v2i slowing toward VH moves the least PM to a high channel); `signoff sim blocks --corner tt` (commit c95c14d): least PM 59.09 deg against 59.75 with the VM fit alone, worst lag 26.3 deg at band 3, VH + 0.1 V | bench part shown; the legs' load in ring_input open |
+| T2 (blocks) | the PM row reads the v2i's lag at VM only; ring_input drops the band legs' load | blocks measures the v2i (bias, v2i, the ring's tuning input) in every band a channel uses at 0.25, 0.375, 0.5, 0.625 and 0.75 vdd and VH + 0.1 V, fits each point, and reads each channel's PM with the fit interpolated at its own VCTRL (benches/corner.py, V2iTable) | tests/test_blocks.py (a v2i slowing toward VH moves the least PM to a high channel); `signoff sim blocks --corner tt` (commit c95c14d): least PM 59.09 deg against 59.75 with the VM fit alone, worst lag 26.3 deg at band 3, VH + 0.1 V | bench part shown; the legs' gates stay out of ring_input (0.1..0.5 pF beside 2.4 pF of decap on ITUNE since the 8x scale) |
 | T6 | loop_tr's sign row sees neither run's sign | each run starts in the bleed's periodic state (three reference cycles at the lock point, then REF 1 ns early or late) and is judged by itself on C1 over whole reference cycles: early must rise and late fall by more than 1 mV (benches/loop_tr.py) | tests/test_loop_tr.py (a filter with the bleed and UP pulses: early up, late down, lock near zero; a pump without its bleed fails one run); `signoff sim loop_tr` at tt / ss_hot / ff_cold (commit 2260711 and its trim): C1 +2.57 / +3.50 / +1.77 mV early, -3.73 / -3.12 / -6.15 mV late, 26 cycles, 0 count errors | shown |
 | T7 | no near-integer frac_spur words near 8 or 9 | the sweep gains words 10 kHz and 97.7 kHz (2^-10) above and below 8 and 9, 24 words in all (model/spur.py) | tests/test_spur.py; `signoff sim blocks --corner tt`: frac_spur -39.74 dBc over 24 words (the worst still 7.25) | shown at tt |
 | T12 | blocks, loop, noise and ref_spur import each other | the corner's measured set-up (band choice, pump code and trim, filter and pump probes, the ring's input and fit, the v2i's transfer, the divider's delay) in benches/corner.py, which imports none of the benches above it; the settling run's set-up and REF placement as loop.settle_setup and place_ref, which tools/settle_cost.py takes | the imports; `signoff sim blocks` and `loop` at tt gave the last round's figures (lock 6.23 ppm, agreement 12.7 / 4.8 %) before the trim change | shown |
@@ -74,3 +74,6 @@ signoff sim signoff/poise.toml rtl --out build/so-rtl -j 1` on this tree (57 tes
 | T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
 | T5 | only the ring carries wire loads; the divider's top margin is thin | a capacitor with its assumed length (0.2 fF/um) on every internal and joining net of pfd, tspc23, mmd_ext, retime, outbuf and lf, on the MMD's joining nets and P in spice/mmd.sp, and on the VCO net, CLK_DIV, UP/UPB/DN/DNB, VCP, VCTRL, ITUNE and the bias nets in spice/poise_analog.sp (design notes, wire loads); the loads cost the divider 10..13 % of its top, so OUT's chain went from four long-L inverters to two and cell 0's loop was sped up (tspc23 sizes with their reasons) | `signoff sim vco` (row vco_rail_margin, >= 1.15): div_top_margin 1.463 / 1.323 / 1.561 at tt / ss_hot / ff_cold (1.332 / 1.174 / 1.450 before); `signoff sim divider`: 0 wrong of 186 cycles, retime setup 538.9 / 473.6 / 582.1 ps, hold 164.3 / 227.1 / 119.2 ps | shown at the corners; crossings in the design notes |
 | T14 | ideal sources stand in for blocks in the vco and divider benches | the vco bench takes IB_V2I and IB_RING from the bias block and sets VCTRL from its VL and VH taps; the divider bench and the vco bench's chirp drive the MMD through a copy of the ring's output stage (benches/drivers.sp, ring_output) on the VCO net's wire and outbuf's input, and P through the kit's sg13g2_buf_1 (logic_driver) | `signoff sim vco`: cover 298 / 268.5 / 338.6 .. 1730 / 1366 / 2216 MHz, overlap 14.46 / 11.26 / 15.75 % at tt / ss_hot / ff_cold (ideal sources: 298 / 267 / 340 .. 1731 / 1364 / 2220, 14.5 / 11.7 / 15.6 %); divider rows as T5 | shown |
+| T1 | the v2i rings inside its working range | the copy's cascode loop found unstable (opened at MA1's gate, `benches/v2i_loop.py --loop copy`: 72..79 MHz, -16..-2 deg at ss_hot above 0.78 V); a dominant pole at G (0.6 pF) with a 10 k zero resistor; the v2i_ac bench sweeps a 10 mV grid from VL - 0.1 to VH + 0.1 over bands 0, 7, 8, 15 and steps VCTRL by 5 mV at the worst point with the ring running | `signoff sim v2i_ac` at tt / ss_hot / ff_cold on the 8x oscillator with the v2i's wire loads: peaking 0.00 / 0.00 / 0.19 dB (row v2i_peaking, <= 1), step overshoot 0.03 % and 0.06 % peak to peak after 400 ns at each corner; copy loop 3..16 MHz, 83 deg or more | shown at the three corners; crossings not run |
+| T2 (circuit) | PM from the v2i at VM only; ring_input drops the legs' gates | circuit part: the v2i's lag read over the whole grid; the 8x ring keeps ring_input's DC exact (its devices, m scaled), and the dropped leg gates (0.1..0.5 pF) stay small beside the 2.4 pF decap on ITUNE | `signoff sim v2i_ac`: lag inside VL..VH 5.2 / 7.8 / 3.7 deg (tt / ss_hot / ff_cold, band 8 near VH), at VM 3.3 / 4.6 / 2.5 deg; `signoff sim blocks --corner tt`: PM 59.2 deg | circuit part built; the lag misses (signoff/pending, v2i_lag); the blocks fit over the grid is the lead's |
+| T4 | jitter misses, oscillator starved | ring and ITUNE scaled 8x together (frequencies and input pole unchanged); the v2i's offset path degenerated (MO2, MO2C) and filtered into MO2C's gate (140 k, 6 pF); XCO1 0.7 -> 0.1 pF as MO1C's gates take its place | `signoff sim blocks --corner tt`: jitter_frac 31.1 -> 21.0 ps (ring 21.9 -> 9.8, v2i 12.2 -> 7.3 ps, with the v2i's wire loads), jitter_int 26.0 -> 14.5 ps, PM 59.4 deg, ref_spur -41.5 dBc; `signoff sim vco`: ring 1.69 mW, v2i 0.73 mW at 1001 MHz (tt) | shown at tt |
