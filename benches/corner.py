@@ -111,7 +111,8 @@ def probe_filter(rundir):
 
 def lf_devices(text):
     """The filter's devices as instantiated in its subcircuit: {role: [(model, params)]} for
-    R1, C1, C2, R3, C3, read from the ports they join (R1 runs from VCP to C1's node)."""
+    R1, C1, C2, R3, C3, read from the ports they join (R1 runs from VCP to C1's node); a wire
+    load (a plain capacitor) joins the role of its node as model "c" with its value."""
     lines = subckt_text(text, "lf")
     ports = [t.upper() for t in lines[0].split()[2:]]
     if tuple(ports) != LF_PORTS:
@@ -120,6 +121,10 @@ def lf_devices(text):
     for line in lines[1:-1]:
         tok = line.split("$")[0].split(";")[0].split()
         if not tok or tok[0][0] in "*.":
+            continue
+        if tok[0][0] in "cC" and len(tok) == 4:
+            # a wire load: a plain capacitor, its value as written
+            devs.append((tok[0], tok[1:3], "c", tok[3]))
             continue
         model = next((k for k, t in enumerate(tok) if t.lower() in ("rppd", "cap_cmim")), None)
         if model is None:
@@ -137,11 +142,11 @@ def lf_devices(text):
                 raise SpiceError(f"lf: two R1 nodes ({inner}, {other})")
             inner = other
             roles["R1"].append((model, params))
-        elif model == "cap_cmim" and ends == {"VCP", "VSS"}:
+        elif model in ("cap_cmim", "c") and ends == {"VCP", "VSS"}:
             roles["C2"].append((model, params))
-        elif model == "cap_cmim" and ends == {"VCTRL", "VSS"}:
+        elif model in ("cap_cmim", "c") and ends == {"VCTRL", "VSS"}:
             roles["C3"].append((model, params))
-        elif model == "cap_cmim" and "VSS" in ends and len(ends) == 2:
+        elif model in ("cap_cmim", "c") and "VSS" in ends and len(ends) == 2:
             shunt.setdefault((ends - {"VSS"}).pop(), []).append((model, params))
         else:
             raise SpiceError(f"lf: {name} ({model} on {nodes}) has no place in the third-order filter")
@@ -164,6 +169,8 @@ def probe_devices(roles, rundir):
             names.append((role, tag))
             if model == "rppd":
                 body += [f"vp_{tag} p_{tag} 0 1", f"xd_{tag} p_{tag} 0 0 rppd {params}"]
+            elif model == "c":
+                body += [f"vp_{tag} p_{tag} 0 dc 0 ac 1", f"cd_{tag} p_{tag} 0 {params}"]
             else:
                 body += [f"vp_{tag} p_{tag} 0 dc 0 ac 1", f"xd_{tag} p_{tag} 0 cap_cmim {params}"]
     ctl = [".control", "op"]

@@ -41,6 +41,15 @@ def test_lf_devices_by_topology_in_any_order():
     assert len(corner.lf_devices(two_c2)["C2"]) == 2
 
 
+def test_lf_devices_takes_wire_loads_by_their_node():
+    wired = LF.replace(".ends lf", "CWnz nz VSS 12f $ 60 um\nCWVCP VCP VSS 8f\nCWVCTRL VCTRL VSS 2f\n.ends lf")
+    roles = corner.lf_devices(wired)
+    assert roles["C1"][-1] == ("c", "12f") and roles["C2"][-1] == ("c", "8f")
+    assert roles["C3"][-1] == ("c", "2f") and len(roles["C3"]) == 2
+    with pytest.raises(SpiceError):
+        corner.lf_devices(LF.replace(".ends lf", "CWx VCP VCTRL 8f\n.ends lf"))   # between the ports
+
+
 @pytest.mark.parametrize("edit", [
     ("XC3 VCTRL VSS cap_cmim w=9.1u l=9.1u $ C3\n", ""),                  # no C3
     ("XC2 VCP VSS", "XC2 VCP nx"),                                         # a capacitor in series
