@@ -173,10 +173,11 @@ def _crossing(z, w, lam, beta, i, h, need, table, f0, kvco, v0, ftab_v, ftab_f, 
 
 @njit
 def _run(t_ref, P, z0, theta0, lam, w, beta, iup_k, idn_k, i_leak, t_rst, t_lat,
-         table, f0, kvco, v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, cp_scale, gl_x, gl_w,
+         table, f0, kvco, v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, cp_scale, q_extra, gl_x, gl_w,
          vctrl_out, theta_out, t_div_out):
     """Runs until every reference edge is used or P runs out. Returns (reference edges, divider edges) done.
-    iup_k, idn_k, cp_scale: the pump in force after reference edge k (the trim code may change)."""
+    iup_k, idn_k, cp_scale: the pump in force after reference edge k (the trim code may change).
+    q_extra: charge put on C2 at reference edge k (a code change's measured disturbance)."""
     INF = 1e300
     z = z0.copy()
     theta = theta0
@@ -232,6 +233,8 @@ def _run(t_ref, P, z0, theta0, lam, w, beta, iup_k, idn_k, i_leak, t_rst, t_lat,
                 v += w[j] * z[j]
             vctrl_out[k] = v
             theta_out[k] = theta
+            for j in range(3):
+                z[j] += beta[j] * q_extra[k]
             k += 1
         else:
             t_div_out[nd] = t
@@ -262,7 +265,7 @@ def _run(t_ref, P, z0, theta0, lam, w, beta, iup_k, idn_k, i_leak, t_rst, t_lat,
     return k, nd
 
 
-def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps=None):
+def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps=None, q_extra=None):
     """Run the loop over n_ref reference cycles with divide ratios P[n] (integer array).
 
     v_init: filter voltage at t = 0, one for every capacitor or (C1, C2, C3); default where
@@ -271,6 +274,8 @@ def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps
     ref_offset: per-edge reference displacement, s (a phase step, jitter, ...).
     icp_steps: the pump current in force after each reference edge, A (a re-trim along a ramp);
     loop.icp throughout by default. The mismatch and the measured curve scale with it.
+    q_extra: charge (C) put into the filter at each reference edge beside the pump's pulses, such
+    as the measured disturbance of each code change along a ramp (benches/cp_step.py).
     """
     if not (np.isfinite(loop.icp) and loop.icp > 0):
         raise ValueError(f"Icp = {loop.icp!r}: the pump must source on UP")
@@ -300,6 +305,12 @@ def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps
         icp_k = np.asarray(icp_steps, dtype=float)
         if icp_k.shape != (n_ref,) or not np.all(np.isfinite(icp_k)) or np.any(icp_k <= 0):
             raise ValueError("icp_steps needs one positive, finite current for each reference edge")
+    if q_extra is None:
+        q_k = np.zeros(n_ref)
+    else:
+        q_k = np.asarray(q_extra, dtype=float)
+        if q_k.shape != (n_ref,) or not np.all(np.isfinite(q_k)):
+            raise ValueError("q_extra needs one finite charge for each reference edge")
     iup = icp_k * (1 + loop.mismatch / 2)
     idn = icp_k * (1 - loop.mismatch / 2)
     cp_scale = icp_k / loop.icp
@@ -313,7 +324,7 @@ def simulate(loop, P, n_ref, ref_offset=None, v_init=None, phase0=0.0, icp_steps
     theta = np.full(n_ref, np.nan)
     t_div = np.full(P.size, np.nan)
     k, nd = _run(t_ref, P, z0, theta0, lam, w, beta, iup, idn, loop.i_leak, loop.t_rst, loop.t_lat,
-                 table, loop.f0, loop.kvco, loop.v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, cp_scale, GL_X, GL_W,
+                 table, loop.f0, loop.kvco, loop.v0, ftab_v, ftab_f, cp_tab, cp_dt, cp_q, cp_scale, q_k, GL_X, GL_W,
                  vctrl, theta, t_div)
     if k < n_ref:
         raise ValueError(f"P ran out after {k} of {n_ref} reference cycles")

@@ -1,19 +1,4 @@
-* cp: current-steering charge pump of POISE-TILE, IHP SG13G2 sg13_lv devices, 1.14..1.26 V.
-*
-* Icp = ICP[5:0] x 1 uA. The PMOS source units mirror IREF_CP (10 uA, sourced into the port)
-* down to 1 uA; the NMOS sink units take their gate from a replica loop (a 2-unit copy of the
-* pump, its middle node REP held at the low-passed VCP by amplifier RA) so that the sink equals
-* the source at the mean VCP: the lv NMOS has strong DIBL (+25 % over 0.2..1.0 V even at L = 4u),
-* the PMOS is flat within a few %, so the PMOS sets Icp and the NMOS follows it.
-* UP/UPB and DN/DNB steer the units between VCP and a dummy node DUM; DUM is held at VCP by a
-* two-stage rail-to-rail unity-gain buffer (UGB), so the units' drains never jump.
-* FORCE high: pump units off, buffer FB ties VCP to VL/VM/VH (FSEL 0/1/2, 3 = VM). FORCE low:
-* FB's stages off and its output switch open, the output parked at DUM (so the open switch has
-* almost no voltage across it): VCP sees junction leakage only.
-* VHI/VLO: continuous-time window comparators against VH and VL with about 10 mV hysteresis.
-* Headroom: at ss_hot (1.14 V) VCP spans 0.185..0.955 V, so each unit plus its steering switch
-* has 185 mV: no cascodes in the pump, long-L units in weak/moderate inversion, transmission-gate
-* switches (the NMOS half conducts at low VCP, the PMOS half at high VCP).
+* cp: current-steering charge pump, Icp = ICP[5:0] x 1 uA with a 0.25 Icp bleed (doc/design-notes.md, cp)
 .subckt cp VDD VSS UP UPB DN DNB IREF_CP IB_UGB ICP5 ICP4 ICP3 ICP2 ICP1 ICP0 FORCE FSEL1 FSEL0
 + VL VM VH VCP VHI VLO
 
@@ -68,74 +53,108 @@ XMA0e EN0 ENB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ inverter, static
 XMA0f EN0 ENB0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ inverter, static
 
 * ---------------------------------------------------------------- source units (PMOS, 1 uA each)
-* W/L = 2 at 1 uA: moderate inversion, in saturation down to Vsd ~ 0.15 V; L = 2u keeps the
-* current within +1/-3 % for Vsd 0.2..1.0 V. Gate switched per bit: PB or VDD.
-XMPU5 PS PG5 VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=32 $ bit 5: 32 source units
-XMPU4 PS PG4 VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=16 $ bit 4: 16 source units
-XMPU3 PS PG3 VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=8 $ bit 3: 8 source units
-XMPU2 PS PG2 VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=4 $ bit 2: 4 source units
-XMPU1 PS PG1 VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=2 $ bit 1: 2 source units
-XMPU0 PS PG0 VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=1 $ bit 0: 1 source unit
-XMPP5 PG5 ENB5 PB VDD sg13_lv_pmos w=0.5u l=0.13u $ gate pass switch, static (passes PB ~0.7 V)
-XMPH5 PG5 EN5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ gate pull-up: bit off
-XMPP4 PG4 ENB4 PB VDD sg13_lv_pmos w=0.5u l=0.13u $ gate pass switch, static
-XMPH4 PG4 EN4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ gate pull-up: bit off
-XMPP3 PG3 ENB3 PB VDD sg13_lv_pmos w=0.5u l=0.13u $ gate pass switch, static
-XMPH3 PG3 EN3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ gate pull-up: bit off
-XMPP2 PG2 ENB2 PB VDD sg13_lv_pmos w=0.5u l=0.13u $ gate pass switch, static
-XMPH2 PG2 EN2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ gate pull-up: bit off
-XMPP1 PG1 ENB1 PB VDD sg13_lv_pmos w=0.5u l=0.13u $ gate pass switch, static
-XMPH1 PG1 EN1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ gate pull-up: bit off
-XMPP0 PG0 ENB0 PB VDD sg13_lv_pmos w=0.5u l=0.13u $ gate pass switch, static
-XMPH0 PG0 EN0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ gate pull-up: bit off
+* Every unit's gate stays on PB and its drain is steered per bit: on bits to PS, off bits to DUM,
+* which follows VCP. A code change then moves no gate charge (T3).
+XMPU5 PS5 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=32 $ bit 5: 32 source units; W/L = 2 at 1 uA, in saturation down to Vsd ~ 0.15 V, within +1/-3 % over Vsd 0.2..1.0 V
+XMPU4 PS4 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=16 $ bit 4: 16 source units
+XMPU3 PS3 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=8 $ bit 3: 8 source units
+XMPU2 PS2 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=4 $ bit 2: 4 source units
+XMPU1 PS1 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=2 $ bit 1: 2 source units
+XMPU0 PS0 PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 $ bit 0: 1 source unit
+XMPN5 PS5 EN5 PS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 $ bit on: to PS, NMOS half; 0.3u a unit keeps the drop under 10 mV mid-rail
+XMPP5 PS5 ENB5 PS VDD sg13_lv_pmos w=0.6u l=0.13u m=32 $ bit on: to PS, PMOS half, 2x for the hole mobility
+XMPD5 PS5 ENB5 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=32 $ bit off: to DUM, NMOS half, same size so the drain does not move at the change
+XMPE5 PS5 EN5 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=32 $ bit off: to DUM, PMOS half
+XMPN4 PS4 EN4 PS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 $ bit on: to PS, NMOS half
+XMPP4 PS4 ENB4 PS VDD sg13_lv_pmos w=0.6u l=0.13u m=16 $ bit on: to PS, PMOS half
+XMPD4 PS4 ENB4 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=16 $ bit off: to DUM, NMOS half
+XMPE4 PS4 EN4 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=16 $ bit off: to DUM, PMOS half
+XMPN3 PS3 EN3 PS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ bit on: to PS, NMOS half
+XMPP3 PS3 ENB3 PS VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ bit on: to PS, PMOS half
+XMPD3 PS3 ENB3 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ bit off: to DUM, NMOS half
+XMPE3 PS3 EN3 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ bit off: to DUM, PMOS half
+XMPN2 PS2 EN2 PS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ bit on: to PS, NMOS half
+XMPP2 PS2 ENB2 PS VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ bit on: to PS, PMOS half
+XMPD2 PS2 ENB2 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ bit off: to DUM, NMOS half
+XMPE2 PS2 EN2 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ bit off: to DUM, PMOS half
+XMPN1 PS1 EN1 PS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ bit on: to PS, NMOS half
+XMPP1 PS1 ENB1 PS VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ bit on: to PS, PMOS half
+XMPD1 PS1 ENB1 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ bit off: to DUM, NMOS half
+XMPE1 PS1 EN1 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ bit off: to DUM, PMOS half
+XMPN0 PS0 EN0 PS VSS sg13_lv_nmos w=0.3u l=0.13u $ bit on: to PS, NMOS half
+XMPP0 PS0 ENB0 PS VDD sg13_lv_pmos w=0.6u l=0.13u $ bit on: to PS, PMOS half
+XMPD0 PS0 ENB0 DUM VSS sg13_lv_nmos w=0.3u l=0.13u $ bit off: to DUM, NMOS half
+XMPE0 PS0 EN0 DUM VDD sg13_lv_pmos w=0.6u l=0.13u $ bit off: to DUM, PMOS half
 
 * ---------------------------------------------------------------- sink units (NMOS, gate from the replica loop)
-XMNU5 NS NG5 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=32 $ bit 5: 32 sink units; L = 4u for the least DIBL that fits 8 um2 a unit
-XMNU4 NS NG4 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=16 $ bit 4: 16 sink units
-XMNU3 NS NG3 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=8 $ bit 3: 8 sink units
-XMNU2 NS NG2 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=4 $ bit 2: 4 sink units
-XMNU1 NS NG1 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=2 $ bit 1: 2 sink units
-XMNU0 NS NG0 VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=1 $ bit 0: 1 sink unit
-XMNP5 NG5 EN5 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static (passes NBR ~0.3 V)
-XMNL5 NG5 ENB5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMNP4 NG4 EN4 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMNL4 NG4 ENB4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMNP3 NG3 EN3 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMNL3 NG3 ENB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMNP2 NG2 EN2 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMNL2 NG2 ENB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMNP1 NG1 EN1 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMNL1 NG1 ENB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMNP0 NG0 EN0 NBR VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMNL0 NG0 ENB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
+* Gates always on NBR, drains steered per bit like the source units.
+XMNU5 NS5 NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=32 $ bit 5: 32 sink units; L = 4u for the least DIBL that fits 8 um2 a unit
+XMNU4 NS4 NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=16 $ bit 4: 16 sink units
+XMNU3 NS3 NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=8 $ bit 3: 8 sink units
+XMNU2 NS2 NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=4 $ bit 2: 4 sink units
+XMNU1 NS1 NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 m=2 $ bit 1: 2 sink units
+XMNU0 NS0 NBR VSS VSS sg13_lv_nmos w=2u l=4u ng=2 $ bit 0: 1 sink unit
+XMNN5 NS5 EN5 NS VSS sg13_lv_nmos w=0.3u l=0.13u m=32 $ bit on: to NS, NMOS half
+XMNP5 NS5 ENB5 NS VDD sg13_lv_pmos w=0.6u l=0.13u m=32 $ bit on: to NS, PMOS half
+XMND5 NS5 ENB5 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=32 $ bit off: to DUM, NMOS half
+XMNE5 NS5 EN5 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=32 $ bit off: to DUM, PMOS half
+XMNN4 NS4 EN4 NS VSS sg13_lv_nmos w=0.3u l=0.13u m=16 $ bit on: to NS, NMOS half
+XMNP4 NS4 ENB4 NS VDD sg13_lv_pmos w=0.6u l=0.13u m=16 $ bit on: to NS, PMOS half
+XMND4 NS4 ENB4 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=16 $ bit off: to DUM, NMOS half
+XMNE4 NS4 EN4 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=16 $ bit off: to DUM, PMOS half
+XMNN3 NS3 EN3 NS VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ bit on: to NS, NMOS half
+XMNP3 NS3 ENB3 NS VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ bit on: to NS, PMOS half
+XMND3 NS3 ENB3 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=8 $ bit off: to DUM, NMOS half
+XMNE3 NS3 EN3 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=8 $ bit off: to DUM, PMOS half
+XMNN2 NS2 EN2 NS VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ bit on: to NS, NMOS half
+XMNP2 NS2 ENB2 NS VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ bit on: to NS, PMOS half
+XMND2 NS2 ENB2 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ bit off: to DUM, NMOS half
+XMNE2 NS2 EN2 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ bit off: to DUM, PMOS half
+XMNN1 NS1 EN1 NS VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ bit on: to NS, NMOS half
+XMNP1 NS1 ENB1 NS VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ bit on: to NS, PMOS half
+XMND1 NS1 ENB1 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ bit off: to DUM, NMOS half
+XMNE1 NS1 EN1 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ bit off: to DUM, PMOS half
+XMNN0 NS0 EN0 NS VSS sg13_lv_nmos w=0.3u l=0.13u $ bit on: to NS, NMOS half
+XMNP0 NS0 ENB0 NS VDD sg13_lv_pmos w=0.6u l=0.13u $ bit on: to NS, PMOS half
+XMND0 NS0 ENB0 DUM VSS sg13_lv_nmos w=0.3u l=0.13u $ bit off: to DUM, NMOS half
+XMNE0 NS0 EN0 DUM VDD sg13_lv_pmos w=0.6u l=0.13u $ bit off: to DUM, PMOS half
 
 * ---------------------------------------------------------------- bleed: 0.25 Icp always drawn from VCP
-* The bleed mirrors six source units through its own diode, not NBR: on NBR the replica's
+* The bleed mirrors five source units through its own diode, not NBR: on NBR the replica's
 * correction, which follows the low-passed VCP, made the bleed an extra 290 fF at VCP near fc.
-* Each bit's bleed is gated like that bit's sink (off with ICPk low, FORCE high, or EN low).
-* The loop then locks with UP about 0.25 Tref long and DN for the reset overlap only, so every
-* cycle's charge comes from the UP units alone: the modulator swings the phase by up to 2.8 ns
-* at 700 MHz, and 0.2 Tref left 1 % of its cycles on DN, about 6 dB of frac_spur at tt.
+* Its units stay biased too: an on bit's bleed goes to VCP, an off bit's to DUM.
 XMBLI NBL PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 m=5 $ 5 source units (5 uA): the bleed follows Icp over codes and corners
-XMBLD NBL NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=22 $ diode of 22 devices: at VCP a device carries 8 % more than here at 0.3 V (DIBL), so about 0.25 uA each; the on bits' gates (about 2 pF at code 32) low-pass its noise near 10 MHz
-XMKP5 NL5 EN5 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMKN5 NL5 ENB5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMKP4 NL4 EN4 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMKN4 NL4 ENB4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMKP3 NL3 EN3 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMKN3 NL3 ENB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMKP2 NL2 EN2 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMKN2 NL2 ENB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMKP1 NL1 EN1 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMKN1 NL1 ENB1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMKP0 NL0 EN0 NBL VSS sg13_lv_nmos w=0.5u l=0.13u $ gate pass switch, static
-XMKN0 NL0 ENB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ gate pull-down: bit off
-XMBL5 VCP NL5 VSS VSS sg13_lv_nmos w=0.8u l=10u m=32 $ bit 5: 32 x 0.25 uA; L = 10u for little DIBL between the diode's 0.3 V and VCP, 0.8 um wide (a 0.4u/4u device spread 0.20..0.24 of a unit over corners by its narrow width)
-XMBL4 VCP NL4 VSS VSS sg13_lv_nmos w=0.8u l=10u m=16 $ bit 4: 16 x 0.25 uA
-XMBL3 VCP NL3 VSS VSS sg13_lv_nmos w=0.8u l=10u m=8 $ bit 3: 8 x 0.25 uA
-XMBL2 VCP NL2 VSS VSS sg13_lv_nmos w=0.8u l=10u m=4 $ bit 2: 4 x 0.25 uA
-XMBL1 VCP NL1 VSS VSS sg13_lv_nmos w=0.8u l=10u m=2 $ bit 1: 2 x 0.25 uA
-XMBL0 VCP NL0 VSS VSS sg13_lv_nmos w=0.8u l=10u $ bit 0: 0.25 uA
+XMBLD NBL NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=22 $ diode of 22 devices: at VCP a device carries 8 % more than here at 0.3 V (DIBL), so about 0.25 uA each
+XMBL5 BL5 NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=32 $ bit 5: 32 x 0.25 uA; L = 10u for little DIBL between the diode's 0.3 V and VCP, 0.8 um wide (a 0.4u/4u device spread 0.20..0.24 of a unit over corners by its narrow width)
+XMBL4 BL4 NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=16 $ bit 4: 16 x 0.25 uA
+XMBL3 BL3 NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=8 $ bit 3: 8 x 0.25 uA
+XMBL2 BL2 NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=4 $ bit 2: 4 x 0.25 uA
+XMBL1 BL1 NBL VSS VSS sg13_lv_nmos w=0.8u l=10u m=2 $ bit 1: 2 x 0.25 uA
+XMBL0 BL0 NBL VSS VSS sg13_lv_nmos w=0.8u l=10u $ bit 0: 1 x 0.25 uA
+XMKN5 BL5 EN5 VCP VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ bit on: to VCP, NMOS half; one 0.3u half per 8 uA, the bleed's drop is harmless
+XMKP5 BL5 ENB5 VCP VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ bit on: to VCP, PMOS half
+XMKD5 BL5 ENB5 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=4 $ bit off: to DUM, NMOS half
+XMKE5 BL5 EN5 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=4 $ bit off: to DUM, PMOS half
+XMKN4 BL4 EN4 VCP VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ bit on: to VCP, NMOS half
+XMKP4 BL4 ENB4 VCP VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ bit on: to VCP, PMOS half
+XMKD4 BL4 ENB4 DUM VSS sg13_lv_nmos w=0.3u l=0.13u m=2 $ bit off: to DUM, NMOS half
+XMKE4 BL4 EN4 DUM VDD sg13_lv_pmos w=0.6u l=0.13u m=2 $ bit off: to DUM, PMOS half
+XMKN3 BL3 EN3 VCP VSS sg13_lv_nmos w=0.3u l=0.13u $ bit on: to VCP, NMOS half
+XMKP3 BL3 ENB3 VCP VDD sg13_lv_pmos w=0.6u l=0.13u $ bit on: to VCP, PMOS half
+XMKD3 BL3 ENB3 DUM VSS sg13_lv_nmos w=0.3u l=0.13u $ bit off: to DUM, NMOS half
+XMKE3 BL3 EN3 DUM VDD sg13_lv_pmos w=0.6u l=0.13u $ bit off: to DUM, PMOS half
+XMKN2 BL2 EN2 VCP VSS sg13_lv_nmos w=0.3u l=0.13u $ bit on: to VCP, NMOS half
+XMKP2 BL2 ENB2 VCP VDD sg13_lv_pmos w=0.6u l=0.13u $ bit on: to VCP, PMOS half
+XMKD2 BL2 ENB2 DUM VSS sg13_lv_nmos w=0.3u l=0.13u $ bit off: to DUM, NMOS half
+XMKE2 BL2 EN2 DUM VDD sg13_lv_pmos w=0.6u l=0.13u $ bit off: to DUM, PMOS half
+XMKN1 BL1 EN1 VCP VSS sg13_lv_nmos w=0.3u l=0.13u $ bit on: to VCP, NMOS half
+XMKP1 BL1 ENB1 VCP VDD sg13_lv_pmos w=0.6u l=0.13u $ bit on: to VCP, PMOS half
+XMKD1 BL1 ENB1 DUM VSS sg13_lv_nmos w=0.3u l=0.13u $ bit off: to DUM, NMOS half
+XMKE1 BL1 EN1 DUM VDD sg13_lv_pmos w=0.6u l=0.13u $ bit off: to DUM, PMOS half
+XMKN0 BL0 EN0 VCP VSS sg13_lv_nmos w=0.3u l=0.13u $ bit on: to VCP, NMOS half
+XMKP0 BL0 ENB0 VCP VDD sg13_lv_pmos w=0.6u l=0.13u $ bit on: to VCP, PMOS half
+XMKD0 BL0 ENB0 DUM VSS sg13_lv_nmos w=0.3u l=0.13u $ bit off: to DUM, NMOS half
+XMKE0 BL0 EN0 DUM VDD sg13_lv_pmos w=0.6u l=0.13u $ bit off: to DUM, PMOS half
 
 * ---------------------------------------------------------------- steering switches (transmission gates)
 * Shared by all bits: ~15 mV drop at 32 uA mid-rail (a TG's worst point), fast enough for 200 ps pulses.
@@ -304,4 +323,23 @@ XML5 L2 LO VSS VSS sg13_lv_nmos w=1u l=1u m=2 $ second stage, 2x density
 XML6 L2 PB_U VDD VDD sg13_lv_pmos w=2u l=1u $ second stage load, 1 uA
 XML7 VLO L2 VSS VSS sg13_lv_nmos w=0.3u l=0.5u $ output inverter, long L on a slow edge
 XML8 VLO L2 VDD VDD sg13_lv_pmos w=0.6u l=0.5u $ output inverter
+
+* ---------------------------------------------------------------- estimated wire loads, 0.2 fF/um of metal
+CWPB PB VSS 30f $ 150 um: across the source, bleed and replica units
+CWNBR NBR VSS 30f $ 150 um: across the sink units and the replica
+CWNBL NBL VSS 20f $ 100 um: across the bleed units
+CWPS PS VSS 12f $ 60 um: bit switches to the UP steering pair
+CWNS NS VSS 12f $ 60 um: bit switches to the DN steering pair
+CWPS5 PS5 VSS 8f $ 40 um: along bit 5's 32 source units
+CWNS5 NS5 VSS 8f $ 40 um: along bit 5's 32 sink units
+CWDUM DUM VSS 24f $ 120 um: every off switch, both steering pairs and the buffer's output
+CWREP REP VSS 6f $ 30 um
+CWVCPF VCPF VSS 6f $ 30 um
+CWRPS RPS VSS 4f $ 20 um
+CWRNS RNS VSS 4f $ 20 um
+CWPBU PB_U VSS 10f $ 50 um: tails of the UGB, RA, FB and VLO
+CWUX UX VSS 4f $ 20 um
+CWUG UG VSS 3f $ 15 um
+CWFOUT FOUT VSS 6f $ 30 um
+CWFX FX VSS 4f $ 20 um
 .ends cp

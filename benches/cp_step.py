@@ -1,0 +1,236 @@
+"""cp_step: the loop's phase and frequency after a one-code pump step in lock.
+
+By hand:  .venv/bin/python benches/cp_step.py --corner tt [--out DIR]
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicelib  # noqa: E402
+from cp_charge import LOCK  # noqa: E402
+# the settling run's set-up (benches/loop.py)
+from loop import (BIAS_NODESET, FREF, LF_INNER, MAX_STEP, OSC_GAIN, RELTOL, VNTOL,  # noqa: E402
+                  band_for_word, choose_band, divider_delay, fit_points, icp_code, osc_table,
+                  ring_input)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from spicelib import ROOT, SpiceError  # noqa: E402
+
+# An integer word keeps the modulus constant, so the locked phase is flat and what moves is the step's.
+WORD = 8
+PAIRS = ((23, 24), (31, 32))
+T_PRE = 0.3e-6         # locked before the first step
+T_HOLD = 1.0e-6        # each code held this long: the long window
+T_CODE = 0.2e-9        # the code changes this long after REF's rising edge (the sequencer's flop)
+SHORT = 10             # division cycles of the 100 ns mean
+LONG = 100             # division cycles of the 1 us mean
+BASE = 10              # division cycles before a step that set its base phase and frequency
+PLACE_STOP = 40e-9
+
+
+def phase_errors(t_div, t_ref):
+    """Each divider edge's lateness against its nearest reference edge, s."""
+    t_div, t_ref = np.asarray(t_div, dtype=float), np.asarray(t_ref, dtype=float)
+    if t_div.size < 2 or t_ref.size < 2:
+        raise ValueError("phase errors need two or more divider and reference edges")
+    if not (np.all(np.isfinite(t_div)) and np.all(np.isfinite(t_ref))):
+        raise ValueError("edges must be finite")
+    if np.any(np.diff(t_ref) <= 0) or np.any(np.diff(t_div) <= 0):
+        raise ValueError("edges must rise in time")
+    j = np.clip(np.searchsorted(t_ref, t_div), 1, t_ref.size - 1)
+    j -= (t_div - t_ref[j - 1]) < (t_ref[j] - t_div)
+    return t_div - t_ref[j]
+
+
+def step_figures(t_div, t_ref, t_step, fref=FREF, short=SHORT, long=LONG, base=BASE):
+    """One step's disturbance, each signed and against the cycles before it: the largest phase
+    move (s, late positive) over `long` cycles, and the largest relative frequency move of a
+    `short`-cycle mean and of the `long`-cycle mean that starts with the step."""
+    t_div = np.asarray(t_div, dtype=float)
+    e = phase_errors(t_div, t_ref)
+    i0 = int(np.searchsorted(t_div, t_step))
+    if i0 < base + 1 or i0 + long > t_div.size - 1:
+        raise ValueError(f"the step needs {base + 1} divider edges before it and {long + 1} after")
+    e_base = float(np.mean(e[i0 - base:i0]))
+    move = e[i0:i0 + long + 1] - e_base
+    phase = float(move[np.argmax(np.abs(move))])
+
+    def rel(k, span):
+        return span / fref / (t_div[k + span] - t_div[k]) - 1
+
+    f_base = rel(i0 - base - 1, base)
+    short_moves = np.array([rel(k, short) for k in range(i0 - 1, i0 + long - short)]) - f_base
+    freq_short = float(short_moves[np.argmax(np.abs(short_moves))])
+    freq_long = float(rel(i0 - 1, long) - f_base)
+    return {"phase": phase, "freq_short": freq_short, "freq_long": freq_long,
+            "base_drift": float(e[i0 - 1] - e[i0 - base - 1])}
+
+
+def worst(figs):
+    """The bench's two rows from every step's figures: worst |phase| (ps), worst |frequency| (%)."""
+    if not figs:
+        raise ValueError("no steps")
+    vals = [(f["phase"], f["freq_short"], f["freq_long"]) for f in figs]
+    if not np.all(np.isfinite(vals)):
+        raise ValueError("a step's figure is not finite")
+    phase = max(abs(v[0]) for v in vals)
+    freq = max(max(abs(v[1]), abs(v[2])) for v in vals)
+    return phase * 1e12, freq * 100
+
+
+def bits(value):
+    return [(k, (value >> k) & 1) for k in range(5, -1, -1)]
+
+
+def step_deck(cfg, ring_lines, osc, t_ref0, codes, times, tstop, save_osc=False):
+    """The loop in lock with the pump's code stepping through `codes` at `times` (title first)."""
+    vdd = cfg["vdd"]
+    L = ["cp code step in lock", "* written by benches/cp_step.py", f".include {ROOT}/benches/drivers.sp",
+         "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
+         f"vrefs REFS 0 pulse(0 {{vdd}} {t_ref0 - 25e-12:.6e} 50p 50p 3n {1 / FREF:g})",
+         "xdref VDD 0 REFS REF clock_driver",
+         "xbias VDD 0 EN IB_V2I IB_UGB IB_RING IREF_CP VL VM VH bias",
+         "xpfd VDD 0 REF CLK_DIV UP UPB DN DNB pfd"]
+    icp = " ".join(f"ICP{k}" for k in range(5, -1, -1))
+    L.append(f"xcp VDD 0 UP UPB DN DNB IREF_CP IB_UGB {icp} FORCE FSEL1 FSEL0 VL VM VH VCP VHI VLO cp")
+    # code bits that change reach the pump through kit clock drivers, as from the sequencer's flops
+    for k, b in bits(codes[0]):
+        seq = [(c >> k) & 1 for c in codes]
+        if all(s == b for s in seq):
+            L.append(f"vicp{k} ICP{k} 0 {'{vdd}' if b else 0}")
+            continue
+        pts = [f"0 {vdd * seq[0]:g}"]
+        for t, before, after in zip(times, seq, seq[1:]):
+            pts.append(f"{t - 25e-12:.6e} {vdd * before:g} {t + 25e-12:.6e} {vdd * after:g}")
+        L.append(f"vicp{k} ICPS{k} 0 pwl({' '.join(pts)})")
+        L.append(f"xdicp{k} VDD 0 ICPS{k} ICP{k} clock_driver")
+    L += ["vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}", "xlf VCP VCTRL 0 lf"]
+    band = " ".join(f"BAND{k}" for k in range(3, -1, -1))
+    L.append(f"xv2i VDD 0 EN VCTRL IB_V2I {band} ITUNE v2i")
+    L += [f"vband{k} BAND{k} 0 {'{vdd}' if (cfg['band'] >> k) & 1 else 0}" for k in range(3, -1, -1)]
+    L += ring_lines
+    L += ["vsense ITUNE ITUNE_R 0", "xring VDD 0 ITUNE_R IB_RING ring_input",
+          f"hosc OSC_CTL 0 vsense {OSC_GAIN:g}", "aosc OSC_CTL vco_d ring_osc",
+          ".model ring_osc d_osc cntl_array=[" + " ".join(f"{c:.6g}" for c in osc[0]) + "] freq_array=["
+          + " ".join(f"{x:.8g}" for x in osc[1]) + "] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12",
+          # the divider: a constant modulus with the transistor divider's latency; its first edge
+          # comes a whole division cycle after the start (i_count = 1)
+          "adiv vco_d div_d fdiv",
+          f".model fdiv d_fdiv div_factor={WORD} high_cycles={WORD // 2} i_count=1 "
+          f"rise_delay={cfg['div_delay']:.5e} fall_delay={cfg['div_delay']:.5e}",
+          "adac [div_d] [CLK_DIVS] to_a",
+          "xddiv VDD 0 CLK_DIVS CLK_DIV clock_driver", "cw CLK_DIV 0 30f",
+          ".model to_a dac_bridge out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12"]
+    L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:.6g}" for n in
+                               ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))
+    save = "v(clk_div) v(ref) v(vcp) v(vctrl)" + (" v(osc_ctl)" if save_osc else "")
+    L += [BIAS_NODESET, f".option method=trap reltol={RELTOL:g} vntol={VNTOL:g}", ".control",
+          f"save {save}", f"tran {MAX_STEP:g} {tstop:.6e} 0 {MAX_STEP:g}",
+          "set filetype=binary", "write step.raw", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def run_deck(body, rundir):
+    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
+        "\n".join(body.splitlines()[1:]) + "\n"
+    t0 = time.time()
+    spicelib.run(text, rundir, "step")
+    w = spicelib.read_raw(Path(rundir) / "step.raw")
+    return w, time.time() - t0
+
+
+def edges(w, vdd):
+    return (spicelib.crossings(w["time"], w["v(clk_div)"], vdd / 2),
+            spicelib.crossings(w["time"], w["v(ref)"], vdd / 2))
+
+
+def bench(rundir):
+    v = spicelib.vdd()
+    rundir = Path(rundir)
+    t_wall = time.time()
+    target = WORD * FREF
+    out = {}
+
+    # set-up of the settling run: band, fit, the divider's latency
+    (table, pts), delay = spicelib.pool_map(lambda task: task(), [
+        lambda: band_for_word(rundir / "bands", target),
+        lambda: divider_delay(target, WORD, rundir / "delay")])
+    b, _, _ = choose_band(table, pts, target)
+    vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
+    vinit = float(np.interp(target, ffit, vfit))
+    kv = float(np.interp(vinit, 0.5 * (vfit[1:] + vfit[:-1]), np.diff(ffit) / np.diff(vfit)))
+    osc = osc_table(ifit, ffit)
+    ring_lines = ring_input(spicelib.cells())
+    # the clock driver and bridge after the divider stand in for the retime flop's output stage
+    cfg = dict(vdd=v, band=b, vinit=vinit, div_delay=max(delay - 1 / target - 60e-12, 50e-12) + 1 / target)
+    out.update(step_band=b, step_trim_code=icp_code(WORD, kv), kvco_mhz_per_v=kv / 1e6,
+               divider_delay_ps=delay * 1e12)
+
+    # placement: the start's frequency and CLK_DIV against REF; REF is then moved to the lock point
+    code0 = PAIRS[0][0]
+    t_guess = 8e-9
+    w, _ = run_deck(step_deck(cfg, ring_lines, osc, t_guess, [code0], [], PLACE_STOP, save_osc=True),
+                    rundir / "place")
+    f_op = float(np.interp(w["v(osc_ctl)"][0], osc[0], osc[1]))
+    cfg["vinit"] = vinit + (target - f_op) / kv
+    d, r = edges(w, v)
+    if not (d.size and r.size):
+        raise SpiceError("placement run: no CLK_DIV or REF edge")
+    lead = float(d[0] - r[r < d[0]][-1]) if np.any(r < d[0]) else float(d[0] - r[0])
+    t_ref0 = t_guess + lead - LOCK
+    out.update(start_freq_err_ppm=(f_op / target - 1) * 1e6, vinit_v=cfg["vinit"])
+
+    # one run a pair: up at the first step, back down at the second
+    n_pre = int(round((T_PRE - t_ref0) * FREF))
+    t1 = t_ref0 + n_pre / FREF + T_CODE
+    times = [t1, t1 + T_HOLD]
+    tstop = times[1] + T_HOLD + 20e-9
+
+    def one(pair):
+        a, z = pair
+        w, wall = run_deck(step_deck(cfg, ring_lines, osc, t_ref0, [a, z, a], times, tstop),
+                           rundir / f"step_{a}_{z}")
+        d, r = edges(w, v)
+        return [step_figures(d, r, t) for t in times], wall, len(w["time"])
+
+    results = spicelib.pool_map(one, PAIRS)
+    figs = []
+    for (a, z), (pair_figs, wall, points) in zip(PAIRS, results):
+        for (c0, c1), f in zip(((a, z), (z, a)), pair_figs):
+            tag = f"{c0}_{c1}"
+            out[f"phase_ps_{tag}"] = f["phase"] * 1e12
+            out[f"freq_100ns_pct_{tag}"] = f["freq_short"] * 100
+            out[f"freq_1us_pct_{tag}"] = f["freq_long"] * 100
+            out[f"base_drift_ps_{tag}"] = f["base_drift"] * 1e12
+            figs.append(f)
+        out[f"run_min_{a}_{z}"] = wall / 60
+        out[f"sim_points_{a}_{z}"] = points
+    out["cp_step_phase_ps"], out["cp_step_freq_pct"] = worst(figs)
+    out["bench_wall_min"] = (time.time() - t_wall) / 60
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    try:
+        if a.corner:
+            spicelib.corner(a.corner)
+            os.environ["POISE_CORNER"] = a.corner
+        rundir = Path(a.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cp_step" / spicelib.corner_name())
+        for k, val in bench(rundir).items():
+            print(f"{k} = {val:.6g}")
+    except (SpiceError, ValueError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

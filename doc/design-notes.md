@@ -265,6 +265,35 @@ Each written from the run that showed it; the block's bench names the deck.
   block gets the loop bench's starting point.
 
 ### cp
+The pump steers ICP[5:0] units of 1 uA. The PMOS source units mirror IREF_CP (10 uA, sourced into
+the port) down to 1 uA through a self-cascoded NMOS mirror and a PMOS diode on PB. The NMOS sink
+units take their gate NBR from a replica loop: a 2-unit copy of the pump whose middle node REP the
+amplifier RA holds at the low-passed VCP (VCPF, 1 Mohm and 0.5 pF, about 500 ns), so that the sink
+equals the source at the mean VCP. The lv NMOS has strong DIBL (+25 % over 0.2..1.0 V even at
+L = 4u) while the PMOS is flat within a few %, so the PMOS sets Icp and the NMOS follows it. A bleed
+of 0.25 Icp is drawn from VCP at all times through its own diode NBL.
+
+Every unit's gate stays on its bias line (PB, NBR or NBL), and its drain is steered per bit: the
+units of an on bit go to PS, NS or (bleed) VCP, those of an off bit to the dummy node DUM. UP/UPB
+and DN/DNB then steer PS and NS between VCP and DUM. DUM is held at VCP by a two-stage rail-to-rail
+unity-gain buffer (UGB), so a unit's drain moves by no more than a switch's drop, at a pulse or at
+a code change, and its gate never moves.
+
+RA is a rail-to-rail transconductor into NBR with zero output at balance. Its NMOS pair (4 uA
+tail, copies 1:3) works above about 0.45 V and can move NBR's current by up to +-12 uA, its PMOS
+pair (2 uA tail) below about 0.6 V by up to +-2 uA, against the diode's fixed 4 uA base current.
+
+With FORCE high every bit is off and the forcing buffer FB ties VCP to VL, VM or VH (FSEL 0, 1 or
+3, 2). With FORCE low FB's stages are off and its output switch open, with the output parked at
+DUM, so the open switch has almost no voltage across it and VCP sees junction leakage only. VHI and
+VLO are continuous-time window comparators against VH and VL with about 10 mV of hysteresis.
+
+Headroom sets the topology. At ss_hot (1.14 V) VCP spans 0.185..0.955 V, which leaves 185 mV for a
+unit and its switches, so the pump has no cascodes, the long-L units run in weak or moderate
+inversion, and every switch is a transmission gate (the NMOS half conducts at low VCP, the PMOS
+half at high VCP). The estimated wire loads (CW*, 0.2 fF/um) stay on the schematic until the pump
+is drawn.
+
 - Replica loop stuck at the rail, dummy buffer unbiased. Cause: the IB_UGB bias diode sat on an internal net name, not on the port. Fix: the diode is on the IB_UGB port node.
 - -25 mV dummy-node offset. Cause: an internal buffer node named UPB was shorted to the UPB port. Fix: internal nodes renamed; no port name is reused inside a cell.
 - Replica node 40-75 mV from VCP, up to 3.5 % mismatch at tt. Cause: the replica amplifier's output current was one-sided, so balance needed a standing input error. Fix: a balanced transconductor with zero output at balance, plus a fixed 4-unit base current.

@@ -32,7 +32,7 @@ corner on the tree of this round; the others name their runs.
 |---|---|---|---|---|
 | L1 | the loop can latch above VH + 0.15 V (v2i copy leaves saturation) | ITUNE bounded: 0.14 R1 degeneration caps the servo node near 0.85 VDD and a cascode holds the copy at the master's Vsd (spice/v2i.sp); the vco bench measures the divider's top on transistors (a rising chirp through MMD and retime) against f(VCTRL = vdd) of every band calibration may select; the model relocks from VH + 0.1 V | `vco` bench: div_top_margin 1.336 / 1.177 / 1.446 (row vco_rail_margin, >= 1.15), band 15's f(vdd)/f(VH) 1.05..1.06; `v2i_ac`: ITUNE(vdd)/ITUNE(VH) 1.12..1.14; `blocks`: relock from VH + 0.1 V settled within 100 ppm in 3.17 / 3.31 / 2.71 us | shown |
 | L2 | phase margin with the pump and v2i loading the filter | the blocks bench reads R and C of spice/lf.sp as instantiated and C2, C3 from an AC probe of the filter with the pump, bias and v2i attached (pump 180..232 fF at VCP, v2i 10..16 fF at VCTRL); R3 and C3 resized to 50 k and 75 fF | `blocks`: pm_min_deg 60.2 / 56.9 / 60.5 at tt / ss_hot / ff_cold (53.2 at ss_hot before the resize) | shown |
-| L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns, correction limited to +-25 %; a bleed of 0.25 Icp from VCP, so every cycle's charge comes from the UP units alone; the replica amplifier strengthened for the UP/DN match (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 3.35 / 1.40 / 4.40 % (signoff sim cp_charge; 4.89 / 3.75 / 5.16 % in the last CI before the bleed); `cp` (row cp_updn_match): 0.44 / 1.34 / 0.37 %, ten samples at tt 0.39..2.55 %; the curve feeds frac_spur in the blocks bench and the settling run's model | shown |
+| L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns (a rail-to-rail transconductor into NBR: the NMOS pair moves NBR's current by up to +-12 uA above about 0.45 V, the PMOS pair by up to +-2 uA below about 0.6 V, against the diode's fixed 4 uA); a bleed of 0.25 Icp from VCP, so every cycle's charge comes from the UP units alone; the replica amplifier strengthened for the UP/DN match (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 3.35 / 1.40 / 4.40 % (signoff sim cp_charge; 4.89 / 3.75 / 5.16 % in the last CI before the bleed); `cp` (row cp_updn_match): 0.44 / 1.34 / 0.37 %, ten samples at tt 0.39..2.55 %; the curve feeds frac_spur in the blocks bench and the settling run's model | shown |
 | L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it; attempt 2 on branch ring-bands (the ring's reference diode chosen per quarter by BAND3..2, 2- and 4-unit legs for BAND1..0), not in the product | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040 in the product, 1.081 / 1.073 / 1.083 on ring-bands (its ring jitter share 20.4 -> 23.6 ps at tt) | built; the row misses in the product (signoff/pending) |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node; ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff | `v2i_ac`: peaking 0.00 / 0.00 / 0.59 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 5.4 / 9.7 / 3.4 deg (row v2i_lag, <= 2); loop gain at 2.5 MHz 14.8 dB at ss_hot VH against 29 dB needed; feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -39.5 / -46.8 / -35.8 dBc with the bleed | peaking shown; lag open after two attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
