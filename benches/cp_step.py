@@ -23,7 +23,7 @@ from spicelib import ROOT, SpiceError  # noqa: E402
 # An integer word keeps the modulus constant, so the locked phase is flat and what moves is the step's.
 WORD = 8
 PAIRS = ((23, 24), (31, 32))
-T_PRE = 0.3e-6         # locked before the first step
+T_PRE = 0.5e-6         # locked before the first step
 T_HOLD = 1.0e-6        # each code held this long: the long window
 T_CODE = 0.2e-9        # the code changes this long after REF's rising edge (the sequencer's flop)
 SHORT = 10             # division cycles of the 100 ns mean
@@ -47,9 +47,11 @@ def phase_errors(t_div, t_ref):
 
 
 def step_figures(t_div, t_ref, t_step, fref=FREF, short=SHORT, long=LONG, base=BASE):
-    """One step's disturbance, each signed and against the cycles before it: the largest phase
-    move (s, late positive) over `long` cycles, and the largest relative frequency move of a
-    `short`-cycle mean and of the `long`-cycle mean that starts with the step."""
+    """One step's disturbance, each signed: the largest phase move (s, late positive) over `long`
+    cycles against the mean of the `base` cycles before the step, and the largest relative
+    frequency error of a `short`-cycle mean and of the `long`-cycle mean that starts with the
+    step (in lock at a constant modulus the mean is the target, so whatever is left of the
+    start counts against the step)."""
     t_div = np.asarray(t_div, dtype=float)
     e = phase_errors(t_div, t_ref)
     i0 = int(np.searchsorted(t_div, t_step))
@@ -62,10 +64,9 @@ def step_figures(t_div, t_ref, t_step, fref=FREF, short=SHORT, long=LONG, base=B
     def rel(k, span):
         return span / fref / (t_div[k + span] - t_div[k]) - 1
 
-    f_base = rel(i0 - base - 1, base)
-    short_moves = np.array([rel(k, short) for k in range(i0 - 1, i0 + long - short)]) - f_base
+    short_moves = np.array([rel(k, short) for k in range(i0 - 1, i0 + long - short)])
     freq_short = float(short_moves[np.argmax(np.abs(short_moves))])
-    freq_long = float(rel(i0 - 1, long) - f_base)
+    freq_long = float(rel(i0 - 1, long))
     return {"phase": phase, "freq_short": freq_short, "freq_long": freq_long,
             "base_drift": float(e[i0 - 1] - e[i0 - base - 1])}
 
@@ -214,16 +215,70 @@ def bench(rundir):
     return out
 
 
+# ---------------------------------------------------------------- a step's charge with VCP held
+T_CHARGE_STEP = 300e-9
+CHARGE_AFTER = (10e-9, 100e-9, 400e-9, 990e-9)
+
+
+def charge_deck(a, z):
+    """Two pumps on their own bias blocks with VCP held at VM, UP 2.6 ns and DN 0.2 ns a cycle:
+    xcps steps a -> z at T_CHARGE_STEP, xcpz holds z. Prints the step's extra charge into VCP."""
+    ts = T_CHARGE_STEP
+    L = [f"cp code step {a} -> {z} with VCP held at VM", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
+         "vup UP 0 pulse(0 {vdd} 5n 30p 30p 2.6n 10n)", "vupb UPB 0 pulse({vdd} 0 5n 30p 30p 2.6n 10n)",
+         "vdn DN 0 pulse(0 {vdd} 7.4n 30p 30p 0.2n 10n)", "vdnb DNB 0 pulse({vdd} 0 7.4n 30p 30p 0.2n 10n)",
+         "vforce FORCE 0 0", "vfs1 FSEL1 0 0", "vfs0 FSEL0 0 {vdd}"]
+    nodeset = []
+    for tag, c0, c1 in (("s", a, z), ("z", z, z)):
+        L.append(f"xbias{tag} VDD 0 EN IBV{tag} IBU{tag} IBR{tag} IREF{tag} VL{tag} VM{tag} VH{tag} bias")
+        for k, b0 in bits(c0):
+            b1 = (c1 >> k) & 1
+            if b0 == b1:
+                L.append(f"vb{tag}{k} B{tag}{k} 0 {'{vdd}' if b0 else 0}")
+            else:
+                x0, x1 = ("{vdd}" if b0 else "0"), ("{vdd}" if b1 else "0")
+                L.append(f"vb{tag}{k} B{tag}{k} 0 pwl(0 {x0} {ts:g} {x0} {ts + 50e-12:g} {x1})")
+        icp = " ".join(f"B{tag}{k}" for k in range(5, -1, -1))
+        L.append(f"xcp{tag} VDD 0 UP UPB DN DNB IREF{tag} IBU{tag} {icp} FORCE FSEL1 FSEL0 "
+                 f"VL{tag} VM{tag} VH{tag} VCP{tag} VHI{tag} VLO{tag} cp")
+        L.append(f"vcp{tag} VCP{tag} 0 {{0.5*vdd}}")
+        nodeset.append(f"v(xbias{tag}.x)=0.6 v(xbias{tag}.vbn)=0.25 v(xbias{tag}.vbp)=0.71 "
+                       f"v(xbias{tag}.g)=0.71 v(xbias{tag}.vpc)=0.62 v(xcp{tag}.dum)=0.6")
+    L += [".nodeset " + " ".join(nodeset), ".option method=trap", ".control",
+          f"tran 20p {ts + CHARGE_AFTER[-1] + 10e-9:g} 0 50p"]
+    for x in CHARGE_AFTER:
+        n = f"{x * 1e9:.0f}"
+        L += [f"meas tran qs{n} integ i(vcps) from={ts:g} to={ts + x:g}",
+              f"meas tran qz{n} integ i(vcpz) from={ts:g} to={ts + x:g}",
+              f"let q = qs{n} - qz{n}", f"echo step_charge_{n}ns = $&q"]
+    return "\n".join(L + [".endc", ".end"]) + "\n"
+
+
+def step_charge(rundir, a, z):
+    """The extra charge (C) a step a -> z puts into VCP, {ns after the step: charge}."""
+    body = charge_deck(a, z)
+    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
+        "\n".join(body.splitlines()[1:]) + "\n"
+    figs, _ = spicelib.run(text, rundir, "charge")
+    return {round(x * 1e9): figs[f"step_charge_{x * 1e9:.0f}ns"] for x in CHARGE_AFTER}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=None)
     ap.add_argument("--out", default=None)
+    ap.add_argument("--charge", type=int, nargs=2, metavar=("FROM", "TO"), default=None,
+                    help="only the step's charge into VCP held at VM (no loop)")
     a = ap.parse_args(argv)
     try:
         if a.corner:
             spicelib.corner(a.corner)
             os.environ["POISE_CORNER"] = a.corner
         rundir = Path(a.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "cp_step" / spicelib.corner_name())
+        if a.charge:
+            for ns, q in step_charge(rundir, *a.charge).items():
+                print(f"step_charge_fc_{ns}ns = {q * 1e15:.4g}")
+            return 0
         for k, val in bench(rundir).items():
             print(f"{k} = {val:.6g}")
     except (SpiceError, ValueError, OSError) as e:

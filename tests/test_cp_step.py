@@ -50,6 +50,14 @@ def test_a_frequency_offset_reads_its_size():
     assert f["phase"] == pytest.approx(-101 * T * 5e-4 / (1 + 5e-4), rel=1e-3)
 
 
+def test_a_loop_still_off_frequency_before_the_step_counts_against_it():
+    ref = np.arange(N_EDGES) * T + 5e-9
+    div = ref + LOCK - np.arange(N_EDGES) * T * 2e-4 / (1 + 2e-4)
+    f = cp_step.step_figures(div, ref, ref[K_STEP] + 0.2e-9 - LOCK)
+    assert f["freq_short"] == pytest.approx(2e-4, rel=1e-3)
+    assert f["freq_long"] == pytest.approx(2e-4, rel=1e-3)
+
+
 def test_twice_the_step_reads_twice():
     one = cp_step.step_figures(*edges(phase_step=80e-12))
     two = cp_step.step_figures(*edges(phase_step=160e-12))

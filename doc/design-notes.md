@@ -343,6 +343,32 @@ is drawn.
   random mismatch (sigma about 1.2 %). Costs: 16 uW of idle power at tt, and memory at ff_cold
   4.40 % (3.51 % before; cause not examined).
 
+### cp: code steps in lock (T3)
+- A one-code ICP step in lock starved the pump. Each bit switched its units' gates between a rail
+  and the bias lines, so turning bit 5 on hung 256 um2 of gate on PB, NBR and NBL, which are fed
+  by 4..5 uA. With VCP held at VM, UP 2.6 ns and DN 0.2 ns a cycle and the bias block live
+  (`benches/cp_step.py --charge 31 32 --corner ss_hot`, the pump of commit 00f60e7), the step
+  31 -> 32 put -71 fC into VCP in its first 10 ns and +329 fC after 1 us (positive raises VCP;
+  the review quotes the opposite sign), with PB 192 mV off for about 0.3 us; 23 -> 24 gave -18 fC
+  and +70 fC. The starved bleed outweighs the starved UP units. Fix: every unit's gate is tied to
+  its bias line for good, and each bit steers its units' drains with two transmission gates, to
+  PS, NS or VCP while on and to DUM while off. The same steps now give +2.9 fC in 10 ns and
+  +2.6 fC after 1 us (31 -> 32) and +0.7 / +0.4 fC (23 -> 24), with PB, NBR and NBL within 1.6 mV.
+- The bit switches are sized per unit (0.3 um NMOS and 0.6 um PMOS a unit, 0.13 um long), so each
+  bit drops the same few mV and an off unit's drain sits within a switch drop of where it sits on.
+  The bleed's switches carry a quarter of the current and are a quarter of the width.
+- Costs. The pump has 263 MOS devices against 227, plus 17 wire-load capacitors. Every unit now
+  draws its current, the off ones into DUM: idle power at code 32 is 312 / 296 / 349 uW at tt /
+  ss_hot / ff_cold (benches/cp.sp), 31 uW more than before at ss_hot. DUM now also sinks the off
+  bits' bleed (up to 16 uA with every bit off), so the buffer's offset over VL-0.1..VH+0.1 grew from
+  12.8 to 15.2 mV at ss_hot (the architecture's 10 mV was already missed). EN low draws 0.234 uA
+  at tt (0.215 before) and 1.40 uA at ss_hot (1.21 before, printed only): the added switches'
+  junctions.
+- The rows the pump held are kept (signoff sim at tt / ss_hot / ff_cold): cp_updn_match 0.55 /
+  1.16 / 0.49 %, ten samples at tt 0.76..1.92 %; cp_memory 2.19 / 2.55 / 3.02 % (3.35 / 1.40 /
+  4.40 before; the sink bias line now carries all 63 units' gates at every code); cp_window
+  12.1 / 15.6, 12.3 / 17.8, 11.5 / 13.4 mV (VHI / VLO); en_low_current 0.234 uA at tt.
+
 ### ring: output duty (L10)
 - The VCO port ran at 44.2 % duty at tt and 43.0 % at ss_hot (band 8, VM), and the outbuf's output
   with the ring driving it at 39.1 / 37.9 %. Cause: the output inverter's 1.5 um NMOS against a
