@@ -129,7 +129,10 @@ def step_deck(cfg, ring_lines, osc, t_ref0, codes, times, tstop, save_osc=False)
     L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:.6g}" for n in
                                ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))
     save = "v(clk_div) v(ref) v(vcp) v(vctrl)" + (" v(osc_ctl)" if save_osc else "")
-    L += [BIAS_NODESET, f".option method=trap reltol={RELTOL:g} vntol={VNTOL:g}", ".control",
+    # the dummy node beside VCP: without it the operating point at ss_hot needed gmin stepping
+    # through a singular matrix
+    L += [BIAS_NODESET + f" v(xcp.dum)={cfg['vinit']:.6g}",
+          f".option method=trap reltol={RELTOL:g} vntol={VNTOL:g}", ".control",
           f"save {save}", f"tran {MAX_STEP:g} {tstop:.6e} 0 {MAX_STEP:g}",
           "set filetype=binary", "write step.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"
