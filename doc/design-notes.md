@@ -363,7 +363,17 @@ is drawn.
   bits' bleed (up to 16 uA with every bit off), so the buffer's offset over VL-0.1..VH+0.1 grew from
   12.8 to 15.2 mV at ss_hot (the architecture's 10 mV was already missed). EN low draws 0.234 uA
   at tt (0.215 before) and 1.40 uA at ss_hot (1.21 before, printed only): the added switches'
-  junctions.
+  junctions. The leakage into VCP with every bit off and FORCE low fell from 67.2 to 1.78 nA at
+  ss_hot (`tools/ngrun tests/cases/cp_leak.sp --corner ss_hot`, the old figure on commit
+  00f60e7's pump): the off bits' bleed devices no longer sit on VCP.
+- Tried and not kept: the off bits' bleed into VDD through one PMOS each, which takes the bleed's
+  standing current off DUM and saves six devices. The bleed drains then swing between VDD and
+  VCP at every change, and 31 -> 32 put +81 fC into VCP within 10 ns at ss_hot (`--charge 31 32`),
+  against +2.9 fC with the drains on DUM.
+- With DUM carrying the off bits' bleed, the operating point of the cp_step deck at ss_hot hit a
+  singular matrix in the bias block before gmin stepping solved it (ngspice prints it, and
+  spicelib fails the run). A nodeset on xcp.dum at the filter's start voltage avoids it; the old
+  pump did not need it.
 - The rows the pump held are kept (signoff sim at tt / ss_hot / ff_cold): cp_updn_match 0.55 /
   1.16 / 0.49 %, ten samples at tt 0.76..1.92 %; cp_memory 2.19 / 2.55 / 3.02 % (3.35 / 1.40 /
   4.40 before; the sink bias line now carries all 63 units' gates at every code); cp_window
