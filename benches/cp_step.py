@@ -219,15 +219,17 @@ def bench(rundir):
 
 
 # ---------------------------------------------------------------- a step's charge with VCP held
-T_CHARGE_STEP = 300e-9
+T_CHARGE_STEP = 305e-9 + T_CODE   # UP rises at 305 ns: the code changes during the pulse, as in lock
 CHARGE_AFTER = (10e-9, 100e-9, 400e-9, 990e-9)
 
 
 def charge_deck(a, z):
     """Two pumps on their own bias blocks with VCP held at VM, UP 2.6 ns and DN 0.2 ns a cycle:
-    xcps steps a -> z at T_CHARGE_STEP, xcpz holds z. Prints the step's extra charge into VCP."""
+    xcps steps a -> z at T_CHARGE_STEP, xcpz holds z, both with the code bits through kit clock
+    drivers. Prints the step's extra charge into VCP."""
     ts = T_CHARGE_STEP
-    L = [f"cp code step {a} -> {z} with VCP held at VM", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
+    L = [f"cp code step {a} -> {z} with VCP held at VM", f".include {ROOT}/benches/drivers.sp",
+         "vsup VDD 0 {vdd}", "ven EN 0 {vdd}",
          "vup UP 0 pulse(0 {vdd} 5n 30p 30p 2.6n 10n)", "vupb UPB 0 pulse({vdd} 0 5n 30p 30p 2.6n 10n)",
          "vdn DN 0 pulse(0 {vdd} 7.4n 30p 30p 0.2n 10n)", "vdnb DNB 0 pulse({vdd} 0 7.4n 30p 30p 0.2n 10n)",
          "vforce FORCE 0 0", "vfs1 FSEL1 0 0", "vfs0 FSEL0 0 {vdd}"]
@@ -240,7 +242,8 @@ def charge_deck(a, z):
                 L.append(f"vb{tag}{k} B{tag}{k} 0 {'{vdd}' if b0 else 0}")
             else:
                 x0, x1 = ("{vdd}" if b0 else "0"), ("{vdd}" if b1 else "0")
-                L.append(f"vb{tag}{k} B{tag}{k} 0 pwl(0 {x0} {ts:g} {x0} {ts + 50e-12:g} {x1})")
+                L.append(f"vb{tag}{k} BS{tag}{k} 0 pwl(0 {x0} {ts - 25e-12:.6e} {x0} {ts + 25e-12:.6e} {x1})")
+                L.append(f"xdb{tag}{k} VDD 0 BS{tag}{k} B{tag}{k} clock_driver")
         icp = " ".join(f"B{tag}{k}" for k in range(5, -1, -1))
         L.append(f"xcp{tag} VDD 0 UP UPB DN DNB IREF{tag} IBU{tag} {icp} FORCE FSEL1 FSEL0 "
                  f"VL{tag} VM{tag} VH{tag} VCP{tag} VHI{tag} VLO{tag} cp")
