@@ -346,8 +346,9 @@ is drawn.
 ### cp: code steps in lock (T3)
 - A one-code ICP step in lock starved the pump. Each bit switched its units' gates between a rail
   and the bias lines, so turning bit 5 on hung 256 um2 of gate on PB, NBR and NBL, which are fed
-  by 4..5 uA. With VCP held at VM, UP 2.6 ns and DN 0.2 ns a cycle and the bias block live
-  (`benches/cp_step.py --charge 31 32 --corner ss_hot`, the pump of commit 00f60e7), the step
+  by 4..5 uA. With VCP held at VM, UP 2.6 ns and DN 0.2 ns a cycle, the bias block live and the
+  code changed 5 ns before an UP pulse (the step-charge deck as of commit a156e65, `--charge 31 32
+  --corner ss_hot`, on the pump of commit 00f60e7), the step
   31 -> 32 put -71 fC into VCP in its first 10 ns and +329 fC after 1 us (positive raises VCP;
   the review quotes the opposite sign), with PB 192 mV off for about 0.3 us; 23 -> 24 gave -18 fC
   and +70 fC. The starved bleed outweighs the starved UP units. Fix: every unit's gate is tied to
@@ -374,6 +375,30 @@ is drawn.
   singular matrix in the bias block before gmin stepping solved it (ngspice prints it, and
   spicelib fails the run). A nodeset on xcp.dum at the filter's start voltage avoids it; the old
   pump did not need it.
+- The loop bench for it is cp_step (benches/cp_step.py): the settling run's deck and set-up
+  (band, fit, divider latency) at the integer word 8, with a d_fdiv divider in place of the
+  modulator, REF at the bleed's lock point from the first cycle, and the filter at the fitted
+  VCTRL corrected once by the start's measured frequency. Two runs a corner, side by side:
+  23 -> 24 -> 23 and 31 -> 32 -> 31, each code held 1 us after 0.5 us of lock, the bits through
+  kit clock drivers 0.2 ns after REF's rising edge (the sequencer's flop). Each step's phase move
+  is taken against the ten cycles before it, and its 100 ns and 1 us mean frequency against the
+  target, so whatever is left of the start counts against the step. It takes 17..18 minutes a
+  corner with one worker (two runs of about 7 minutes and the set-up), about 11 with two.
+- signoff sim cp_step: cp_step_phase_ps 95.8 at ss_hot and 61.0 at ff_cold, cp_step_freq_pct
+  0.083 and 0.027 (200 ps and 0.1 %). The worst is 31 -> 32 at ss_hot (+95.8 ps, +0.083 %); the
+  other steps there move 7..20 ps. At ff_cold the start had not settled in 0.5 us with code 31
+  (the phase still drifted 52 ps in the ten cycles before the step), and that drift is most of
+  its figure. At tt, with the bench's first version (0.3 us of lock, the frequency against the ten
+  cycles before), 35.9 ps and 0.030 %.
+- What is left is the swap itself. A change lands in the UP pulse, and each bit's enable gates
+  (a 0.6 um NAND and a 0.3/0.6 um inverter) drive its switches' gates, which grow with the bit
+  (about 120 um of gate for bit 5): bit 5 comes on more slowly than bits 0..4 go off, and the
+  pulse loses charge. With the code changed 0.2 ns into UP through kit drivers, 31 -> 32 puts
+  -27.4 fC into VCP at ss_hot (`benches/cp_step.py --charge 31 32 --corner ss_hot`), against
+  +2.9 fC 5 ns before UP. Enable gates scaled with each bit (m = 2^k) are the lever: -12.5 fC on
+  the same deck, run by hand because its operating point went through a singular matrix (node uz
+  of the buffer) before gmin stepping solved it. Not in the product, since every bench would have
+  needed the same check.
 - The rows the pump held are kept (signoff sim at tt / ss_hot / ff_cold): cp_updn_match 0.55 /
   1.16 / 0.49 %, ten samples at tt 0.76..1.92 %; cp_memory 2.19 / 2.55 / 3.02 % (3.35 / 1.40 /
   4.40 before; the sink bias line now carries all 63 units' gates at every code); cp_window
