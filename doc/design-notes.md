@@ -399,6 +399,10 @@ is drawn.
   the same deck, run by hand because its operating point went through a singular matrix (node uz
   of the buffer) before gmin stepping solved it. Not in the product, since every bench would have
   needed the same check.
+- The settling run at tt on this pump (signoff sim loop) locked at 0.196 ppm over its window
+  (read from the partial raw) but stopped at 4.032 us, 0.47 us after the word step, with
+  "timestep too small" in the middle of a cycle and no edge near. Cause not found (signoff/pending,
+  cp_loop_stop).
 - The rows the pump held are kept (signoff sim at tt / ss_hot / ff_cold): cp_updn_match 0.55 /
   1.16 / 0.49 %, ten samples at tt 0.76..1.92 %; cp_memory 2.19 / 2.55 / 3.02 % (3.35 / 1.40 /
   4.40 before; the sink bias line now carries all 63 units' gates at every code); cp_window
