@@ -30,6 +30,7 @@ SHORT = 10             # division cycles of the 100 ns mean
 LONG = 100             # division cycles of the 1 us mean
 BASE = 10              # division cycles before a step that set its base phase and frequency
 PLACE_STOP = 40e-9
+START_MOVE_MAX = 50e-3  # VCTRL's move before the first REF edge (the bleed alone: about 20 mV)
 
 
 def phase_errors(t_div, t_ref):
@@ -87,7 +88,7 @@ def bits(value):
     return [(k, (value >> k) & 1) for k in range(5, -1, -1)]
 
 
-def step_deck(cfg, ring_lines, osc, t_ref0, codes, times, tstop, save_osc=False):
+def step_deck(cfg, ring_lines, osc, t_ref0, codes, times, tstop, save_osc=False, dum_nodeset=False):
     """The loop in lock with the pump's code stepping through `codes` at `times` (title first)."""
     vdd = cfg["vdd"]
     L = ["cp code step in lock", "* written by benches/cp_step.py", f".include {ROOT}/benches/drivers.sp",
@@ -129,21 +130,36 @@ def step_deck(cfg, ring_lines, osc, t_ref0, codes, times, tstop, save_osc=False)
     L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:.6g}" for n in
                                ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))
     save = "v(clk_div) v(ref) v(vcp) v(vctrl)" + (" v(osc_ctl)" if save_osc else "")
-    # the dummy node beside VCP: without it the operating point at ss_hot needed gmin stepping
-    # through a singular matrix
-    L += [BIAS_NODESET + f" v(xcp.dum)={cfg['vinit']:.6g}",
+    # A nodeset on the dummy node gets the ss_hot operating point past a singular matrix, but
+    # at tt with code 31 it led to a state that discharged the filter at the start, so it is
+    # the second try only.
+    dum = f" v(xcp.dum)={cfg['vinit']:.6g}" if dum_nodeset else ""
+    L += [BIAS_NODESET + dum,
           f".option method=trap reltol={RELTOL:g} vntol={VNTOL:g}", ".control",
           f"save {save}", f"tran {MAX_STEP:g} {tstop:.6e} 0 {MAX_STEP:g}",
           "set filetype=binary", "write step.raw", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
-def run_deck(body, rundir):
-    text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
-        "\n".join(body.splitlines()[1:]) + "\n"
+def run_deck(make, rundir, vinit):
+    """make(dum_nodeset) -> deck body. The run, and a check that the start held the filter."""
     t0 = time.time()
-    spicelib.run(text, rundir, "step")
+    for dum_nodeset in (False, True):
+        body = make(dum_nodeset)
+        text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
+            "\n".join(body.splitlines()[1:]) + "\n"
+        try:
+            spicelib.run(text, rundir, "step")
+            break
+        except SpiceError as e:
+            if dum_nodeset or "singular matrix" not in str(e):
+                raise
     w = spicelib.read_raw(Path(rundir) / "step.raw")
+    r = spicelib.crossings(w["time"], w["v(ref)"], spicelib.vdd() / 2)
+    moved = float(np.interp(r[0], w["time"], w["v(vctrl)"])) - vinit if r.size else np.inf
+    if not abs(moved) < START_MOVE_MAX:
+        raise SpiceError(f"{rundir}: VCTRL moved {moved * 1e3:.1f} mV before the first REF edge "
+                         "(an operating point off the lock)")
     return w, time.time() - t0
 
 
@@ -177,8 +193,8 @@ def bench(rundir):
     # placement: the start's frequency and CLK_DIV against REF; REF is then moved to the lock point
     code0 = PAIRS[0][0]
     t_guess = 8e-9
-    w, _ = run_deck(step_deck(cfg, ring_lines, osc, t_guess, [code0], [], PLACE_STOP, save_osc=True),
-                    rundir / "place")
+    w, _ = run_deck(lambda n: step_deck(cfg, ring_lines, osc, t_guess, [code0], [], PLACE_STOP,
+                                        save_osc=True, dum_nodeset=n), rundir / "place", cfg["vinit"])
     f_op = float(np.interp(w["v(osc_ctl)"][0], osc[0], osc[1]))
     cfg["vinit"] = vinit + (target - f_op) / kv
     d, r = edges(w, v)
@@ -196,8 +212,8 @@ def bench(rundir):
 
     def one(pair):
         a, z = pair
-        w, wall = run_deck(step_deck(cfg, ring_lines, osc, t_ref0, [a, z, a], times, tstop),
-                           rundir / f"step_{a}_{z}")
+        w, wall = run_deck(lambda n: step_deck(cfg, ring_lines, osc, t_ref0, [a, z, a], times, tstop,
+                                               dum_nodeset=n), rundir / f"step_{a}_{z}", cfg["vinit"])
         d, r = edges(w, v)
         return [step_figures(d, r, t) for t in times], wall, len(w["time"])
 
