@@ -134,7 +134,9 @@ def step_deck(cfg, ring_lines, osc, t_ref0, codes, times, tstop, save_osc=False,
     # at tt with code 31 it led to a state that discharged the filter at the start, so it is
     # the second try only.
     dum = f" v(xcp.dum)={cfg['vinit']:.6g}" if dum_nodeset else ""
-    L += [BIAS_NODESET + dum,
+    # the detector starts reset: its flops' operating point is either state, and UP or DN held
+    # from the start moved the filter by up to 100 mV before the first REF edge
+    L += [BIAS_NODESET + dum + f" v(UP)=0 v(DN)=0 v(UPB)={vdd:g} v(DNB)={vdd:g}",
           f".option method=trap reltol={RELTOL:g} vntol={VNTOL:g}", ".control",
           f"save {save}", f"tran {MAX_STEP:g} {tstop:.6e} 0 {MAX_STEP:g}",
           "set filetype=binary", "write step.raw", ".endc", ".end"]

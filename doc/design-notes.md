@@ -347,8 +347,8 @@ is drawn.
 - A one-code ICP step in lock starved the pump. Each bit switched its units' gates between a rail
   and the bias lines, so turning bit 5 on hung 256 um2 of gate on PB, NBR and NBL, which are fed
   by 4..5 uA. With VCP held at VM, UP 2.6 ns and DN 0.2 ns a cycle, the bias block live and the
-  code changed 5 ns before an UP pulse (the step-charge deck as of commit a156e65, `--charge 31 32
-  --corner ss_hot`, on the pump of commit 00f60e7), the step
+  code changed 5 ns before an UP pulse (at ss_hot, a scratch deck with the stimulus of the
+  step-charge deck as of commit a156e65, `--charge 31 32`, and the pump of commit 00f60e7), the step
   31 -> 32 put -71 fC into VCP in its first 10 ns and +329 fC after 1 us (positive raises VCP;
   the review quotes the opposite sign), with PB 192 mV off for about 0.3 us; 23 -> 24 gave -18 fC
   and +70 fC. The starved bleed outweighs the starved UP units. Fix: every unit's gate is tied to
@@ -357,7 +357,7 @@ is drawn.
   +2.6 fC after 1 us (31 -> 32) and +0.7 / +0.4 fC (23 -> 24), with PB, NBR and NBL within 1.6 mV.
 - The bit switches are sized per unit (0.3 um NMOS and 0.6 um PMOS a unit, 0.13 um long), so each
   bit drops the same few mV and an off unit's drain sits within a switch drop of where it sits on.
-  The bleed's switches carry a quarter of the current and are a quarter of the width.
+  The bleed's switches carry a quarter of a unit's current and are an eighth of the width.
 - Costs. The pump has 263 MOS devices against 227, plus 17 wire-load capacitors. Every unit now
   draws its current, the off ones into DUM: idle power at code 32 is 312 / 296 / 349 uW at tt /
   ss_hot / ff_cold (benches/cp.sp), 31 uW more than before at ss_hot. DUM now also sinks the off
@@ -373,8 +373,11 @@ is drawn.
   against +2.9 fC with the drains on DUM.
 - With DUM carrying the off bits' bleed, the operating point of the cp_step deck at ss_hot hit a
   singular matrix in the bias block before gmin stepping solved it (ngspice prints it, and
-  spicelib fails the run). A nodeset on xcp.dum at the filter's start voltage avoids it; the old
-  pump did not need it.
+  spicelib fails the run). A nodeset on xcp.dum at the filter's start voltage avoids it, but at tt
+  with code 31, and at ff_cold, the same nodeset gave an operating point that moved VCTRL by
+  -101 and +78 mV before the first REF edge (the bleed alone moves it about 20 mV), and the loop's
+  start then read as 448 ps at the step. The bench now tries without the nodeset first and fails
+  a start that moves VCTRL by more than 50 mV. The old pump did not need the nodeset.
 - The loop bench for it is cp_step (benches/cp_step.py): the settling run's deck and set-up
   (band, fit, divider latency) at the integer word 8, with a d_fdiv divider in place of the
   modulator, REF at the bleed's lock point from the first cycle, and the filter at the fitted
