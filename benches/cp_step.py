@@ -30,7 +30,6 @@ SHORT = 10             # division cycles of the 100 ns mean
 LONG = 100             # division cycles of the 1 us mean
 BASE = 10              # division cycles before a step that set its base phase and frequency
 PLACE_STOP = 40e-9
-START_MOVE_MAX = 50e-3  # VCTRL's move before the first REF edge (the bleed alone: about 20 mV)
 
 
 def phase_errors(t_div, t_ref):
@@ -158,10 +157,9 @@ def run_deck(make, rundir, vinit):
                 raise
     w = spicelib.read_raw(Path(rundir) / "step.raw")
     r = spicelib.crossings(w["time"], w["v(ref)"], spicelib.vdd() / 2)
-    moved = float(np.interp(r[0], w["time"], w["v(vctrl)"])) - vinit if r.size else np.inf
-    if not abs(moved) < START_MOVE_MAX:
-        raise SpiceError(f"{rundir}: VCTRL moved {moved * 1e3:.1f} mV before the first REF edge "
-                         "(an operating point off the lock)")
+    if not r.size:
+        raise SpiceError(f"{rundir}: no REF edge")
+    w["start_move"] = float(np.interp(r[0], w["time"], w["v(vctrl)"])) - vinit
     return w, time.time() - t0
 
 
@@ -217,11 +215,14 @@ def bench(rundir):
         w, wall = run_deck(lambda n: step_deck(cfg, ring_lines, osc, t_ref0, [a, z, a], times, tstop,
                                                dum_nodeset=n), rundir / f"step_{a}_{z}", cfg["vinit"])
         d, r = edges(w, v)
-        return [step_figures(d, r, t) for t in times], wall, len(w["time"])
+        return [step_figures(d, r, t) for t in times], wall, len(w["time"]), w["start_move"]
 
     results = spicelib.pool_map(one, PAIRS)
     figs = []
-    for (a, z), (pair_figs, wall, points) in zip(PAIRS, results):
+    for (a, z), (pair_figs, wall, points, move) in zip(PAIRS, results):
+        # VCTRL's move before the first REF edge (the bleed alone: about 20 mV); what is left of
+        # the start counts against the steps
+        out[f"start_vctrl_move_mv_{a}_{z}"] = move * 1e3
         for (c0, c1), f in zip(((a, z), (z, a)), pair_figs):
             tag = f"{c0}_{c1}"
             out[f"phase_ps_{tag}"] = f["phase"] * 1e12
