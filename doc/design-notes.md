@@ -387,12 +387,13 @@ is drawn.
   is taken against the ten cycles before it, and its 100 ns and 1 us mean frequency against the
   target, so whatever is left of the start counts against the step. It takes 17..18 minutes a
   corner with one worker (two runs of about 7 minutes and the set-up), about 11 with two.
-- signoff sim cp_step: cp_step_phase_ps 95.8 at ss_hot and 61.0 at ff_cold, cp_step_freq_pct
-  0.083 and 0.027 (200 ps and 0.1 %). The worst is 31 -> 32 at ss_hot (+95.8 ps, +0.083 %); the
-  other steps there move 7..20 ps. At ff_cold the start had not settled in 0.5 us with code 31
-  (the phase still drifted 52 ps in the ten cycles before the step), and that drift is most of
-  its figure. At tt, with the bench's first version (0.3 us of lock, the frequency against the ten
-  cycles before), 35.9 ps and 0.030 %.
+- signoff sim cp_step (200 ps, 0.1 %): 35.8 ps and 0.028 % at tt, 95.8 ps and 0.083 % at ss_hot,
+  61.0 ps and 0.027 % at ff_cold. The worst is 31 -> 32 at ss_hot (+95.8 ps, +0.083 %); the other
+  steps there move 7..20 ps, and at tt 5..36 ps. At ff_cold the operating point leaves VCTRL
+  58 mV off before the first REF edge with or without the nodeset, the phase still drifted 52 ps
+  in the ten cycles before the 31 -> 32 step, and that drift is most of its figure. The ss_hot and
+  ff_cold figures are from the bench with the nodeset always on (commit 6601187), whose starts at
+  those corners were the same as now.
 - What is left is the swap itself. A change lands in the UP pulse, and each bit's enable gates
   (a 0.6 um NAND and a 0.3/0.6 um inverter) drive its switches' gates, which grow with the bit
   (about 120 um of gate for bit 5): bit 5 comes on more slowly than bits 0..4 go off, and the

@@ -56,4 +56,4 @@ corner on the tree of this round; the others name their runs.
 
 | id | finding (short) | what was done | test or run | status |
 |---|---|---|---|---|
-| T3 | a code change in lock starves the pump | every unit's gate tied to PB, NBR or NBL; each bit steers its units' drains with two transmission gates, to PS, NS or VCP while on and to the dummy node DUM while off (spice/cp.sp); estimated wire loads on the pump's nets (T5, the pump's part); the edge model takes a charge at each reference edge (model/edge.py, q_extra) | `benches/cp_step.py --charge 31 32 --corner ss_hot`, code changed 5 ns before UP: -71 / +329 fC (10 ns / 1 us) before, +2.9 / +2.6 fC after; changed 0.2 ns into UP: -27.4 fC. `cp_step` (rows cp_step_phase <= 200 ps, cp_step_freq <= 0.1 %): 35.9 ps, 0.030 % at tt (the bench's first version), 95.8 ps, 0.083 % at ss_hot, 61.0 ps, 0.027 % at ff_cold; tests/test_cp_step.py | shown; the edge model's hook in the blocks bench is open |
+| T3 | a code change in lock starves the pump | every unit's gate tied to PB, NBR or NBL; each bit steers its units' drains with two transmission gates, to PS, NS or VCP while on and to the dummy node DUM while off (spice/cp.sp); estimated wire loads on the pump's nets (T5, the pump's part); the edge model takes a charge at each reference edge (model/edge.py, q_extra) | `benches/cp_step.py --charge 31 32 --corner ss_hot`, code changed 5 ns before UP: -71 / +329 fC (10 ns / 1 us) before, +2.9 / +2.6 fC after; changed 0.2 ns into UP: -27.4 fC. `cp_step` (rows cp_step_phase <= 200 ps, cp_step_freq <= 0.1 %): 35.8 ps, 0.028 % at tt, 95.8 ps, 0.083 % at ss_hot, 61.0 ps, 0.027 % at ff_cold (its start 58 mV off); tests/test_cp_step.py | shown; the edge model's hook in the blocks bench is open |
