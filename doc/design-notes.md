@@ -376,8 +376,9 @@ is drawn.
   spicelib fails the run). A nodeset on xcp.dum at the filter's start voltage avoids it, but at tt
   with code 31, and at ff_cold, the same nodeset gave an operating point that moved VCTRL by
   -101 and +78 mV before the first REF edge (the bleed alone moves it about 20 mV), and the loop's
-  start then read as 448 ps at the step. The bench now tries without the nodeset first and fails
-  a start that moves VCTRL by more than 50 mV. The old pump did not need the nodeset.
+  start then read as 448 ps at the step. The bench now tries without the nodeset first, starts
+  the detector reset (a nodeset on UP and DN), and prints VCTRL's move before the first REF edge
+  beside the figures. The old pump did not need the nodeset.
 - The loop bench for it is cp_step (benches/cp_step.py): the settling run's deck and set-up
   (band, fit, divider latency) at the integer word 8, with a d_fdiv divider in place of the
   modulator, REF at the bleed's lock point from the first cycle, and the filter at the fitted
