@@ -386,8 +386,9 @@ is drawn.
   23 -> 24 -> 23 and 31 -> 32 -> 31, each code held 1 us after 0.5 us of lock, the bits through
   kit clock drivers 0.2 ns after REF's rising edge (the sequencer's flop). Each step's phase move
   is taken against the ten cycles before it, and its 100 ns and 1 us mean frequency against the
-  target, so whatever is left of the start counts against the step. It takes 17..18 minutes a
-  corner with one worker (two runs of about 7 minutes and the set-up), about 11 with two.
+  target, so whatever is left of the start counts against the step. It took 15..18 minutes a
+  corner with one worker here (two runs of about 7 minutes and the set-up); two workers should
+  bring it near 11.
 - signoff sim cp_step (200 ps, 0.1 %): 35.8 ps and 0.028 % at tt, 95.8 ps and 0.083 % at ss_hot,
   61.0 ps and 0.027 % at ff_cold. The worst is 31 -> 32 at ss_hot (+95.8 ps, +0.083 %); the other
   steps there move 7..20 ps, and at tt 5..36 ps. At ff_cold the operating point leaves VCTRL
