@@ -395,7 +395,8 @@ is drawn.
   58 mV off before the first REF edge with or without the nodeset, the phase still drifted 52 ps
   in the ten cycles before the 31 -> 32 step, and that drift is most of its figure. The ss_hot and
   ff_cold figures are from the bench with the nodeset always on (commit 6601187); at ss_hot the
-  bench now takes the same nodeset once its first try fails.
+  bench now takes the same nodeset once its first try fails. The bench as committed gives 60.3 ps
+  and 0.030 % at ff_cold.
 - What is left is the swap itself. A change lands in the UP pulse, and each bit's enable gates
   (a 0.6 um NAND and a 0.3/0.6 um inverter) drive its switches' gates, which grow with the bit
   (about 120 um of gate for bit 5): bit 5 comes on more slowly than bits 0..4 go off, and the
