@@ -665,6 +665,35 @@ VPC 2 and start-up 0.5 uA).
   block gets the loop bench's starting point.
 
 ### cp
+The pump steers ICP[5:0] units of 1 uA. The PMOS source units mirror IREF_CP (10 uA, sourced into
+the port) down to 1 uA through a self-cascoded NMOS mirror and a PMOS diode on PB. The NMOS sink
+units take their gate NBR from a replica loop: a 2-unit copy of the pump whose middle node REP the
+amplifier RA holds at the low-passed VCP (VCPF, 1 Mohm and 0.5 pF, about 500 ns), so that the sink
+equals the source at the mean VCP. The lv NMOS has strong DIBL (+25 % over 0.2..1.0 V even at
+L = 4u) while the PMOS is flat within a few %, so the PMOS sets Icp and the NMOS follows it. A bleed
+of 0.25 Icp is drawn from VCP at all times through its own diode NBL.
+
+Every unit's gate stays on its bias line (PB, NBR or NBL), and its drain is steered per bit: the
+units of an on bit go to PS, NS or (bleed) VCP, those of an off bit to the dummy node DUM. UP/UPB
+and DN/DNB then steer PS and NS between VCP and DUM. DUM is held at VCP by a two-stage rail-to-rail
+unity-gain buffer (UGB), so a unit's drain moves by no more than a switch's drop, at a pulse or at
+a code change, and its gate never moves.
+
+RA is a rail-to-rail transconductor into NBR with zero output at balance. Its NMOS pair (4 uA
+tail, copies 1:3) works above about 0.45 V and can move NBR's current by up to +-12 uA, its PMOS
+pair (2 uA tail) below about 0.6 V by up to +-2 uA, against the diode's fixed 4 uA base current.
+
+With FORCE high every bit is off and the forcing buffer FB ties VCP to VL, VM or VH (FSEL 0, 1 or
+3, 2). With FORCE low FB's stages are off and its output switch open, with the output parked at
+DUM, so the open switch has almost no voltage across it and VCP sees junction leakage only. VHI and
+VLO are continuous-time window comparators against VH and VL with about 10 mV of hysteresis.
+
+Headroom sets the topology. At ss_hot (1.14 V) VCP spans 0.185..0.955 V, which leaves 185 mV for a
+unit and its switches, so the pump has no cascodes, the long-L units run in weak or moderate
+inversion, and every switch is a transmission gate (the NMOS half conducts at low VCP, the PMOS
+half at high VCP). The estimated wire loads (CW*, 0.2 fF/um) stay on the schematic until the pump
+is drawn.
+
 - Replica loop stuck at the rail, dummy buffer unbiased. Cause: the IB_UGB bias diode sat on an internal net name, not on the port. Fix: the diode is on the IB_UGB port node.
 - -25 mV dummy-node offset. Cause: an internal buffer node named UPB was shorted to the UPB port. Fix: internal nodes renamed; no port name is reused inside a cell.
 - Replica node 40-75 mV from VCP, up to 3.5 % mismatch at tt. Cause: the replica amplifier's output current was one-sided, so balance needed a standing input error. Fix: a balanced transconductor with zero output at balance, plus a fixed 4-unit base current.
@@ -739,6 +768,78 @@ final tree.
   0.39..2.55 % (1.49..3.25 % before, on the bleed's circuit). The rest is the 2-unit replica's
   random mismatch (sigma about 1.2 %). Costs: 16 uW of idle power at tt, and memory at ff_cold
   4.40 % (3.51 % before; cause not examined).
+
+### cp: code steps in lock (T3)
+- A one-code ICP step in lock starved the pump. Each bit switched its units' gates between a rail
+  and the bias lines, so turning bit 5 on hung 256 um2 of gate on PB, NBR and NBL, which are fed
+  by 4..5 uA. With VCP held at VM, UP 2.6 ns and DN 0.2 ns a cycle, the bias block live and the
+  code changed 5 ns before an UP pulse (at ss_hot, a scratch deck with the stimulus of the
+  step-charge deck as of commit a156e65, `--charge 31 32`, and the pump of commit 00f60e7), the step
+  31 -> 32 put -71 fC into VCP in its first 10 ns and +329 fC after 1 us (positive raises VCP;
+  the review quotes the opposite sign), with PB 192 mV off for about 0.3 us; 23 -> 24 gave -18 fC
+  and +70 fC. The starved bleed outweighs the starved UP units. Fix: every unit's gate is tied to
+  its bias line for good, and each bit steers its units' drains with two transmission gates, to
+  PS, NS or VCP while on and to DUM while off. The same steps now give +2.9 fC in 10 ns and
+  +2.6 fC after 1 us (31 -> 32) and +0.7 / +0.4 fC (23 -> 24), with PB, NBR and NBL within 1.6 mV.
+- The bit switches are sized per unit (0.3 um NMOS and 0.6 um PMOS a unit, 0.13 um long), so each
+  bit drops the same few mV and an off unit's drain sits within a switch drop of where it sits on.
+  The bleed's switches carry a quarter of a unit's current and are an eighth of the width.
+- Costs. The pump has 263 MOS devices against 227, plus 17 wire-load capacitors. Every unit now
+  draws its current, the off ones into DUM: idle power at code 32 is 312 / 296 / 349 uW at tt /
+  ss_hot / ff_cold (benches/cp.sp), 31 uW more than before at ss_hot. DUM now also sinks the off
+  bits' bleed (up to 16 uA with every bit off), so the buffer's offset over VL-0.1..VH+0.1 grew from
+  12.8 to 15.2 mV at ss_hot (the architecture's 10 mV was already missed). EN low draws 0.234 uA
+  at tt (0.215 before) and 1.40 uA at ss_hot (1.21 before, printed only): the added switches'
+  junctions. The leakage into VCP with every bit off and FORCE low fell from 67.2 to 1.78 nA at
+  ss_hot (`tools/ngrun tests/cases/cp_leak.sp --corner ss_hot`, the old figure on commit
+  00f60e7's pump): the off bits' bleed devices no longer sit on VCP.
+- Tried and not kept: the off bits' bleed into VDD through one PMOS each, which takes the bleed's
+  standing current off DUM and saves six devices. The bleed drains then swing between VDD and
+  VCP at every change, and 31 -> 32 put +81 fC into VCP within 10 ns at ss_hot (`--charge 31 32`),
+  against +2.9 fC with the drains on DUM.
+- With DUM carrying the off bits' bleed, the operating point of the cp_step deck at ss_hot hit a
+  singular matrix in the bias block before gmin stepping solved it (ngspice prints it, and
+  spicelib fails the run). A nodeset on xcp.dum at the filter's start voltage avoids it, but at tt
+  with code 31, and at ff_cold, the same nodeset gave an operating point that moved VCTRL by
+  -101 and +78 mV before the first REF edge (the bleed alone moves it about 20 mV), and the loop's
+  start then read as 448 ps at the step. The bench now tries without the nodeset first, starts
+  the detector reset (a nodeset on UP and DN), and prints VCTRL's move before the first REF edge
+  beside the figures. The old pump did not need the nodeset.
+- The loop bench for it is cp_step (benches/cp_step.py): the settling run's deck and set-up
+  (band, fit, divider latency) at the integer word 8, with a d_fdiv divider in place of the
+  modulator, REF at the bleed's lock point from the first cycle, and the filter at the fitted
+  VCTRL corrected once by the start's measured frequency. Two runs a corner, side by side:
+  23 -> 24 -> 23 and 31 -> 32 -> 31, each code held 1 us after 0.5 us of lock, the bits through
+  kit clock drivers 0.2 ns after REF's rising edge (the sequencer's flop). Each step's phase move
+  is taken against the ten cycles before it, and its 100 ns and 1 us mean frequency against the
+  target, so whatever is left of the start counts against the step. It took 15..18 minutes a
+  corner with one worker here (two runs of about 7 minutes and the set-up); two workers should
+  bring it near 11.
+- signoff sim cp_step (200 ps, 0.1 %): 35.8 ps and 0.028 % at tt, 95.8 ps and 0.083 % at ss_hot,
+  61.0 ps and 0.027 % at ff_cold. The worst is 31 -> 32 at ss_hot (+95.8 ps, +0.083 %); the other
+  steps there move 7..20 ps, and at tt 5..36 ps. At ff_cold the operating point leaves VCTRL
+  58 mV off before the first REF edge with or without the nodeset, the phase still drifted 52 ps
+  in the ten cycles before the 31 -> 32 step, and that drift is most of its figure. The ss_hot and
+  ff_cold figures are from the bench with the nodeset always on (commit 6601187); at ss_hot the
+  bench now takes the same nodeset once its first try fails. The bench as committed gives 60.3 ps
+  and 0.030 % at ff_cold.
+- What is left is the swap itself. A change lands in the UP pulse, and each bit's enable gates
+  (a 0.6 um NAND and a 0.3/0.6 um inverter) drive its switches' gates, which grow with the bit
+  (about 120 um of gate for bit 5): bit 5 comes on more slowly than bits 0..4 go off, and the
+  pulse loses charge. With the code changed 0.2 ns into UP through kit drivers, 31 -> 32 puts
+  -27.4 fC into VCP at ss_hot (`benches/cp_step.py --charge 31 32 --corner ss_hot`), against
+  +2.9 fC 5 ns before UP. Enable gates scaled with each bit (m = 2^k) are the lever: -12.5 fC on
+  the same deck, run by hand because its operating point went through a singular matrix (node uz
+  of the buffer) before gmin stepping solved it. Not in the product, since every bench would have
+  needed the same check.
+- The settling run at tt on this pump (signoff sim loop) locked at 0.196 ppm over its window
+  (read from the partial raw) but stopped at 4.032 us, 0.47 us after the word step, with
+  "timestep too small" in the middle of a cycle and no edge near. Cause not found (signoff/pending,
+  cp_loop_stop).
+- The rows the pump held are kept (signoff sim at tt / ss_hot / ff_cold): cp_updn_match 0.55 /
+  1.16 / 0.49 %, ten samples at tt 0.76..1.92 %; cp_memory 2.19 / 2.55 / 3.02 % (3.35 / 1.40 /
+  4.40 before; the sink bias line now carries all 63 units' gates at every code); cp_window
+  12.1 / 15.6, 12.3 / 17.8, 11.5 / 13.4 mV (VHI / VLO); en_low_current 0.234 uA at tt.
 
 ### ring: output duty (L10)
 - The VCO port ran at 44.2 % duty at tt and 43.0 % at ss_hot (band 8, VM), and the outbuf's output
