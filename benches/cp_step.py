@@ -13,10 +13,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 from cp_charge import LOCK  # noqa: E402
-# the settling run's set-up (benches/loop.py)
-from loop import (BIAS_NODESET, FREF, LF_INNER, MAX_STEP, OSC_GAIN, RELTOL, VNTOL,  # noqa: E402
-                  band_for_word, choose_band, divider_delay, fit_points, icp_code, osc_table,
-                  ring_input)
+# the settling run's solver settings and the corner's measured set-up
+from loop import FREF, MAX_STEP, RELTOL, VNTOL  # noqa: E402
+from corner import (BIAS_NODESET, LF_INNER, OSC_GAIN, band_for_word, choose_band,  # noqa: E402
+                    divider_delay, fit_points, icp_code, osc_table, ring_input)
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 
