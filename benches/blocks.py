@@ -49,6 +49,7 @@ SETTLE_CYCLES = 100        # the 1 us centred mean
 OVERSHOOT_CYCLES = 10      # the 100 ns mean
 RELOCK_CYCLES = 1200
 INT_WORD = 10.0            # the reference spur's integer channel
+CODE_STEP = (31, 32)       # the pump code step whose charge every step of a ramp takes (the most units switched)
 # the bands first (every stage waits for them), then the long chains that follow them
 PRIORITY = {"bands": 0, "frac_spur": 1, "ref_spur": 1, "noise": 1, "divider": 1, "pump": 2, "filter": 2}
 
@@ -303,6 +304,7 @@ class Loop:
         self.counts = control.calibrate(self.f3)
         self.dev, self.loaded, self.v2i = dev, loaded, v2i
         self.kpd_unit, self.mismatch = kpd_unit, mismatch
+        self.q_step = 0.0          # a code step's charge into the filter (C), measured by the bench
         self.t_cq = delay - 1 / (DELAY_WORD * FREF)
 
     def latency(self, word):
@@ -407,9 +409,22 @@ def overshoot_pct(t, f, f_start, f_final, t_request):
     return max(0.0, 100 * float(np.max(sign * (after - f_final))) / f_final)
 
 
+def step_kicks(codes, n_req, n_ref, q_step):
+    """The charge each of the ramp's code steps puts into the filter beside the pump's pulses, at
+    the reference edge it lands on: q_step (C, measured for a step up) with the step's sign."""
+    q = np.zeros(n_ref)
+    if not np.isfinite(q_step):
+        raise ValueError("the code step's charge is not a number")
+    for (_, before), (k, code) in zip(codes, codes[1:]):
+        if code != before:
+            q[min(n_req + k, n_ref - 1)] += q_step * np.sign(code - before)
+    return q
+
+
 def hop(model, w1, w2, band, rec):
     """A change w1 -> w2 on one band through the logic's ramp and re-trims, on the edge model,
-    with the recount of the band's acquisition: (settle us, overshoot %, (lowest, highest code))."""
+    with the recount of the band's acquisition and each code step's measured charge:
+    (settle us, overshoot %, (lowest, highest code))."""
     from model import edge
     steps = control.ramp(w1, w2)
     codes = control.ramp_codes(steps, w1, lambda w: control.count_difference(model.counts[band], rec, w))
@@ -422,7 +437,8 @@ def hop(model, w1, w2, band, rec):
         icp[min(n_req + k, n_ref):] = code * model.kpd_unit
     icp[:n_req] = codes[0][1] * model.kpd_unit
     lp = model.edge_loop(w1, band, codes[0][1])
-    run = edge.simulate(lp, modulus_sequence(words), n_ref, v_init=lp.v_of_f(w1 * FREF), icp_steps=icp)
+    run = edge.simulate(lp, modulus_sequence(words), n_ref, v_init=lp.v_of_f(w1 * FREF), icp_steps=icp,
+                        q_extra=step_kicks(codes, n_req, n_ref, model.q_step))
     t_request = run.t_ref[PRE_CYCLES]
     f1, t1 = window_means(run, SETTLE_CYCLES)
     f0, t0 = window_means(run, OVERSHOOT_CYCLES)
@@ -529,6 +545,7 @@ def bench_blocks(rundir, plot=None, jobs=None):
     whole table chooses another channel. The noise runs start
     once the bands are measured, since they need only the channel's band, VCTRL and code."""
     import cp_charge
+    import cp_step
     import noise
     rundir = Path(rundir)
     v = spicelib.vdd()
@@ -577,6 +594,7 @@ def bench_blocks(rundir, plot=None, jobs=None):
         v2i_jobs = {b: runs.submit("filter", v2i_transfers, v, b, rundir / f"v2i_band{b}") for b in used}
 
         probe_job = runs.submit("pump", probe_pump, rundir / "pump", 0.5 * v, code)
+        step_job = runs.submit("pump", cp_step.step_charge, rundir / "code_step", *CODE_STEP)
         charge_job = runs.submit("pump", pump_charges, code, rundir / "pump")
         dev = dev_job.result()
         loaded_job = runs.submit("filter", loaded_filter, v, code, band, dev, rundir / "lf_loaded")
@@ -605,6 +623,8 @@ def bench_blocks(rundir, plot=None, jobs=None):
         delay = delay_job.result()
         dc = 0.5 * (pump["iup"] + pump["idn"])
         model = Loop(vlist, curves, dev, loaded, v2i, pump["kpd"] / code, (pump["iup"] - pump["idn"]) / dc, delay)
+        q_step = step_job.result()
+        model.q_step = q_step[max(q_step)]
         frac_job = branches.submit(frac_spur_sweep, model, curve_job.result(), code, 0.5 * v,
                                    runs.stage("frac_spur"))
 
@@ -675,6 +695,7 @@ def bench_blocks(rundir, plot=None, jobs=None):
                 "pump_code": code, "pump_unit_dc_ua": dc / code * 1e6,
                 "pump_kpd_ua_per_code": pump["kpd"] / code * 1e6, "pump_kpd_over_dc": pump["kpd"] / dc,
                 "pump_updn_mismatch_pct": 100 * model.mismatch, "pump_q0_fc": pump["q0"] * 1e15,
+                "pump_code_step_fc": model.q_step * 1e15,
                 "divider_latency_ps": delay * 1e12, "divider_t_cq_ps": model.t_cq * 1e12})
     # each stage's cost is the sum of its runs' times, as on one core
     out.update({f"cost_{k}_s": runs.cost[k] for k in sorted(runs.cost)})

@@ -518,3 +518,26 @@ def test_v2i_transfers_reads_every_point(monkeypatch, tmp_path):
     monkeypatch.setattr(spicelib, "run", lambda text, rundir, name: ({}, ""))
     with pytest.raises(OSError):
         corner.v2i_transfers(1.2, 8, tmp_path)
+
+
+def test_step_kicks_follow_each_code_step_with_its_sign():
+    codes = [(0, 20), (100, 21), (200, 22), (250, 22), (300, 21)]
+    q = blocks.step_kicks(codes, 150, 1000, 3e-15)
+    assert q[250] == pytest.approx(3e-15) and q[350] == pytest.approx(3e-15)
+    assert q[450] == pytest.approx(-3e-15) and q[400] == 0.0
+    assert np.count_nonzero(q) == 3
+    # a step past the record lands on its last edge
+    assert blocks.step_kicks([(0, 20), (5000, 21)], 150, 1000, 3e-15)[-1] == pytest.approx(3e-15)
+    with pytest.raises(ValueError):
+        blocks.step_kicks(codes, 150, 1000, float("nan"))
+
+
+def test_a_code_step_charge_moves_the_hop():
+    m = synthetic_loop()
+    case = blocks.hop_cases(m.counts)[0]
+    _, w1, w2, b = case
+    _, rec = m.acquire(w1, b)
+    s0, o0, _ = blocks.hop(m, w1, w2, b, rec)
+    m.q_step = 2e-12                       # a pump that dumps 2 pC at each code step
+    s1, o1, _ = blocks.hop(m, w1, w2, b, rec)
+    assert (s1, o1) != (s0, o0)
