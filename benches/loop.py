@@ -14,7 +14,7 @@ from cp_charge import LOCK  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 import numpy as np  # noqa: E402
-from corner import (LF_INNER, OSC_GAIN, BIAS_NODESET, bits, icp_code, trim_icp, probe_filter,  # noqa: E402
+from corner import (LF_INNER, OSC_GAIN, BIAS_NODESET, bits, icp_code, probe_filter,  # noqa: E402
                     probe_pump, band_for_word, choose_band, ring_input, fit_points, osc_table,
                     divider_delay)
 
@@ -435,7 +435,10 @@ def settle_setup(rundir, word=SETTLE_WORD, word_step=True):
     kv = float(np.interp(vinit, 0.5 * (vfit[1:] + vfit[:-1]), np.diff(ffit) / np.diff(vfit)))
     word2 = word * (1 + WORD_STEP) if word_step else word
     nint2, frac2, _ = split_word(word2)
-    cfg = dict(vdd=v, band=b, icp_code=trim_icp(word, table[b]), nint=nint, frac=frac, nint2=nint2,
+    # The DC formula's code, not the logic's trim: at the trim's higher code (30 against 22 at
+    # ss_hot) the edge model, which takes the oscillator as static, disagreed by 21.5 % on the
+    # phase step (design notes, the lock in two runs).
+    cfg = dict(vdd=v, band=b, icp_code=icp_code(word, kv), nint=nint, frac=frac, nint2=nint2,
                frac2=frac2, vinit=vinit, t_step=1.0)
     return dict(cfg=cfg, osc=osc_table(ifit, ffit), ring_lines=ring_input(spicelib.cells()),
                 delay=delay, vfit=vfit, ffit=ffit, kv=kv, word=word, word2=word2)

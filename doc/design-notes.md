@@ -123,6 +123,15 @@ Failures met on the way:
   operating point with REF 1 ns early, 3.56 us in 217 k points at 66 ms a point; the co-simulation's
   reversals stayed under 7.4 ps (618 of them).
 
+- The settling run with the logic's trimmed code (commit 55ce34a, `signoff sim loop` at each
+  corner): ICP 22 / 30 / 23 against the DC formula's 19 / 22 / 19, lock 1.71 / 0.70 / 2.71 ppm,
+  but the phase-step agreement 16.5 / 21.5 / 17.5 % (ss_hot over 20). The same tree with the DC
+  formula's code at ss_hot read 17.0 %, and with the last round's pump and the trimmed code
+  20.9 %, so the code, not the pump, moved it. The trimmed code puts fc near its 1.9 MHz target,
+  where the v2i's lag, which the edge model leaves out (it takes the oscillator's static table),
+  weighs more. The settling run keeps the DC formula's code; the ten-cycle runs, whose rows do not
+  use the model, take the trim. The model's fix is the v2i's fitted transfer in the edge model.
+
 ## The model and the loop benches
 
 The equations each model module implements and the runs each loop bench makes; the modules
