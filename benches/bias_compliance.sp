@@ -2,7 +2,7 @@ bias output compliance: every current output held at one swept voltage, EN high
 * The four outputs are tied through 0 V ammeters to one source swept 0.1..1.1 V (DC, so the
 * start-up leg must leave only the running solution). Deviations are against the value at
 * 0.45 V (about where the receivers' diodes sit). The window is where each output stays within
-* 1 % of that value; the brief asks 0.3..0.9 V at the receiver.
+* 1 % of that value; the receivers sit between 0.3 and 0.9 V.
 
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}

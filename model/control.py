@@ -1,9 +1,4 @@
-"""The logic's calibration, band choice, pump trim and word ramp, bit for bit as the RTL
-computes them (doc/logic.md, sections "cal", "trim", "seq" and "ramp").
-
-Words are the 24-bit W = Nint 2^20 + F. Counts are CLK_DIV cycles at modulus 15: over 1024
-reference cycles in the table, over 8192 in the segment recount.
-"""
+"""The logic's calibration, band choice, pump trim and word ramp, bit for bit as the RTL computes them."""
 import math
 
 import numpy as np

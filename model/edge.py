@@ -1,28 +1,4 @@
-"""Edge-by-edge model of the POISE-TILE loop (numba).
-
-Events, in time order:
-    reference edge k  at  t_ref[k] = (k + 1) Tref + ref_offset[k]          -> UP
-    divider edge n    at  t_vco(theta = Theta[n]) + Tlat                   -> DN
-                          Theta[n] = P[0] + ... + P[n]  (VCO cycles; P given, e.g. the MASH's sequence)
-    reset             at  (later of the two edges) + t_rst                  -> UP = DN = 0
-
-Pump:   i = Iup UP - Idn DN - I_leak,  Iup = Icp (1 + m / 2),  Idn = Icp (1 - m / 2).
-        With a measured curve Q(dt) (charge per cycle against dt = t_DN - t_UP), the charge the
-        ideal pulses did not deliver, Q(dt) - Q_ideal, flows in the reset window (or as an impulse
-        when t_rst = 0), so that each cycle delivers exactly Q(dt).
-
-Filter: x = (v1, vcp, vctrl) on (C1, C2, C3);  dx/dt = A x + B i,  B = (0, 1 / C2, 0)
-        C1 dv1/dt   = (vcp - v1) / R1
-        C2 dvcp/dt  = i - (vcp - v1) / R1 - (vcp - vctrl) / R3
-        C3 dvctrl/dt = (vcp - vctrl) / R3
-        A = V diag(lam) V^-1 once (a symmetric eigenproblem); in the modes z = V^-1 x each
-        interval of constant i is exact:
-            z(h)        = exp(lam h) z + phi1(lam, h) beta i,               beta = V^-1 B
-            int_0^h z   = phi1(lam, h) z + phi2(lam, h) beta i
-            phi1 = (exp(lam h) - 1) / lam,   phi2 = (exp(lam h) - 1 - lam h) / lam^2
-VCO:    f = f0 + Kvco (vctrl - V0)  (exact phase integral), or f = interp(vctrl, table) by
-        Gauss-Legendre quadrature of the exact vctrl(t).
-"""
+"""Edge-by-edge model of the loop (numba): reference and divider edges, the pump, the filter in its modes."""
 
 from dataclasses import dataclass
 import math

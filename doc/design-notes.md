@@ -244,6 +244,42 @@ Every density here is one-sided: S_phi in rad^2/Hz of VCO phase, L = S_phi / 2 i
     jitter:       sigma_t = sqrt(int S_phi df) / (2 pi f0), 10 kHz..50 MHz
 ```
 
+### Edge-by-edge model (model/edge.py)
+
+```
+Events, in time order:
+    reference edge k  at  t_ref[k] = (k + 1) Tref + ref_offset[k]          -> UP
+    divider edge n    at  t_vco(theta = Theta[n]) + Tlat                   -> DN
+                          Theta[n] = P[0] + ... + P[n]  (VCO cycles; P given, e.g. the MASH's sequence)
+    reset             at  (later of the two edges) + t_rst                  -> UP = DN = 0
+
+Pump:   i = Iup UP - Idn DN - I_leak,  Iup = Icp (1 + m / 2),  Idn = Icp (1 - m / 2).
+        With a measured curve Q(dt) (charge per cycle against dt = t_DN - t_UP), the charge the
+        ideal pulses did not deliver, Q(dt) - Q_ideal, flows in the reset window (or as an impulse
+        when t_rst = 0), so that each cycle delivers exactly Q(dt).
+
+Filter: x = (v1, vcp, vctrl) on (C1, C2, C3);  dx/dt = A x + B i,  B = (0, 1 / C2, 0)
+        C1 dv1/dt   = (vcp - v1) / R1
+        C2 dvcp/dt  = i - (vcp - v1) / R1 - (vcp - vctrl) / R3
+        C3 dvctrl/dt = (vcp - vctrl) / R3
+        A = V diag(lam) V^-1 once (a symmetric eigenproblem); in the modes z = V^-1 x each
+        interval of constant i is exact:
+            z(h)        = exp(lam h) z + phi1(lam, h) beta i,               beta = V^-1 B
+            int_0^h z   = phi1(lam, h) z + phi2(lam, h) beta i
+            phi1 = (exp(lam h) - 1) / lam,   phi2 = (exp(lam h) - 1 - lam h) / lam^2
+VCO:    f = f0 + Kvco (vctrl - V0)  (exact phase integral), or f = interp(vctrl, table) by
+        Gauss-Legendre quadrature of the exact vctrl(t).
+```
+
+### The logic's algorithms (model/control.py)
+
+```
+computes them (doc/logic.md, sections "cal", "trim", "seq" and "ramp").
+
+Words are the 24-bit W = Nint 2^20 + F. Counts are CLK_DIV cycles at modulus 15: over 1024
+reference cycles in the table, over 8192 in the segment recount.
+```
+
 ## Blocks
 
 The operation of the blocks whose netlists carry only a title line. Each device's reason for its
