@@ -273,12 +273,10 @@ VCO:    f = f0 + Kvco (vctrl - V0)  (exact phase integral), or f = interp(vctrl,
 
 ### The logic's algorithms (model/control.py)
 
-```
-computes them (doc/logic.md, sections "cal", "trim", "seq" and "ramp").
-
-Words are the 24-bit W = Nint 2^20 + F. Counts are CLK_DIV cycles at modulus 15: over 1024
-reference cycles in the table, over 8192 in the segment recount.
-```
+The module computes the calibration, band choice, pump trim and word ramp bit for bit as the RTL
+does (doc/logic.md, sections "cal", "trim", "seq" and "ramp"). Words are the 24-bit
+W = Nint 2^20 + F. Counts are CLK_DIV cycles at modulus 15: over 1024 reference cycles in the
+table, over 8192 in the segment recount.
 
 ## Blocks
 
