@@ -341,8 +341,8 @@ ramp copies word, rate, mode and jump when the synchronised request toggle chang
 word at once. Otherwise two cycles find the direction and the distance, and the word then moves
 toward the target by RATE each CLK_DIV cycle until less than RATE is left, when it takes the target
 itself. The word and the distance are kept as 8 high and 16 low bits with the carry between them
-registered, so that no carry chain in CLK_DIV is longer than 17 bits; the word handed to mash111 is
-registered after them. The acknowledge toggle answers when the word equals the target, not when it
+registered, and each add is a prefix adder on registered operands; whether the next cycle takes a
+whole step is registered a cycle ahead. The word handed to mash111 is registered after them. The acknowledge toggle answers when the word equals the target, not when it
 was copied (case 5). In fractional mode F = 0 goes to mash111 as F = 1, so the modulator's first
 input is never negative; in integer mode mash111 is held cleared and P = Nint. After reset the word
 is 15.0, integer, so P = 15 until seq loads another word.
@@ -369,11 +369,13 @@ The source list for every tool is rtl/poise_logic.f.
 
 ## Timing
 
-A first static timing check was made outside the flow: yosys (`synth -flatten`, `dfflibmap` and `abc
--D 4000` to the kit's slow Liberty, 1.08 V and 125 C) and OpenSTA with CLK_REF at 10 ns and CLK_DIV
-at 4.0 ns, without placement, wires or buffering. It gives about 13.6 k cells (192 k um2). The worst
-paths are set by the unbuffered fanout of the two reset nets (recovery) and of the state decodes (a
-slew of 2 to 3 ns on nets of 50 to 280 loads): CLK_REF -0.64 ns and CLK_DIV -2.8 ns in function,
--4.6 ns (CLK_DIV, 279 loads) and -30 ns (CLK_REF, 1154 loads) on the reset nets' recovery. The
-flow's buffering has to close these; the carry chains themselves are at most 17 bits in CLK_DIV
-(ramp) and split by registers in CLK_REF (trim, the band scan, the in-band answer).
+The logic's timing is checked by hand until the flow is built: `tools/logic_sta.sh OUT` reads the
+sources with slang, synthesises each module apart through the flow's adder map and abc script onto
+the kit's slow Liberty (1.08 V, 125 C), and runs OpenSTA with CLK_REF at 10 ns and CLK_DIV at
+4.0 ns, asynchronous to each other, with a 5 % derate. It leaves out placement, wires, the clock
+and reset trees and the buffering of high-fanout flop outputs. On this tree CLK_DIV closes with
++0.50 ns (acc2 -> c3 -> P in mash111) and CLK_REF misses by 3.04 ns, set by unbuffered fanout in
+cal (a phase flop driving the calibration table's 601 write enables) that the flow's buffering
+must close. Flattened before abc (`FLAT=1`) CLK_DIV misses by 2.75 ns, since abc then maps its
+adders as ripple chains, so the flow must keep mash111 and ramp as their own modules
+(design notes, logic).
