@@ -14,7 +14,7 @@ import spicelib  # noqa: E402
 from spicelib import ROOT, SpiceError  # noqa: E402
 from loop import (split_word, compile_cosim, REVERSAL_MAX, top_lines,  # noqa: E402
                   divider_cycles, window_frequency, T_SETTLE, T_WINDOW, LOCK)
-from corner import LF_INNER, choose_band, trim_icp  # noqa: E402
+from corner import BIAS_NODESET, LF_INNER, choose_band, trim_icp  # noqa: E402
 
 FREF = 100e6
 TREF = 1 / FREF
@@ -242,6 +242,9 @@ def deck(cfg, vvp):
     # ff_cold failed gmin and source stepping and hung in ngspice's transient operating point.
     L.append(f".nodeset v(xtop.xring.n2)={v:g} v(xtop.xring.n3)=0 v(xtop.xring.b2)=0 "
              f"v(xtop.xring.b4)={v:g} v(xtop.vco)=0")
+    # the bias block's start too: without it the operating point at ff_cold failed gmin and
+    # source stepping again once the ring was scaled and the pump repaired
+    L.append(BIAS_NODESET.replace("xbias", "xtop.xbias"))
     step = cfg["period"] / STEPS
     # A 1 Tohm shunt on every node gives the dynamic logic's floating nodes a path at DC:
     # without it the operating point failed at ff_cold (gmin and source stepping both).
