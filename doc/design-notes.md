@@ -132,6 +132,12 @@ Failures met on the way:
   weighs more. The settling run keeps the DC formula's code; the ten-cycle runs, whose rows do not
   use the model, take the trim. The model's fix is the v2i's fitted transfer in the edge model.
 
+- On the repaired pump's own branch, before the merges, the settling run at tt stopped at 4.032 us
+  with "timestep too small", 0.47 us after the word step (its lock window had read 0.196 ppm).
+  The cause was not found. On the merged tree the settling run ended at every corner, in the
+  clean-clone CI of commit cfbe973 and by hand at tt, ss_hot and ff_cold (commit 55ce34a), so it
+  is not listed; it is the first thing to look at if the stop comes back.
+
 ## The model and the loop benches
 
 The equations each model module implements and the runs each loop bench makes; the modules
