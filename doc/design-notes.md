@@ -1227,3 +1227,10 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
 - The settling run alone at tt took 11 minutes (this round, `signoff sim loop --corner tt`, load
   about 9 on 8 cores from other runs) against 48 minutes in the last CI, where it shared the
   machine with about 26 threads of the pools.
+- The first clean-clone run with 24 workers (commit cfbe973): the rows' benches but one ended in
+  44 minutes against 53 before. About 50 threads ran at nice 5 beside the three settling runs, so
+  those got only 0.4 of a core each until the pools ended (nice 5 weighs a third of nice 0), and
+  their set-up runs, also at nice 5, took 13..15 minutes; the settling runs still ended at
+  32.7..35.3 minutes, and loop_tr, power and cp_step (at nice 5) ended last, at 41..44 minutes.
+  loop_tr at ff_cold hung in ngspice's transient operating point (gmin and source stepping
+  failed on the 8x ring with the repaired pump); the bias block's nodeset in its deck mends it.
