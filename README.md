@@ -53,7 +53,7 @@ nothing is extracted yet.
 | power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 3.46 | | | CI power (the whole transistor loop started in lock, the last 0.1 us averaged, 1001.2 MHz) |
 | lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 1.70 | 0.72 | 1.70 | CI loop (band 5 / 7 / 3, ICP 19 / 22 / 19; 32.7..35.3 minutes a corner) |
 | agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 14.8 / 4.9 | 17.0 / 5.9 | 15.3 / 5.8 | CI loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | LOOPTR_FF | CI loop_tr at tt and ss_hot, sim loop_tr at ff_cold (C1 +2.91 / -3.42 and +3.75 / -2.86 mV, LOOPTR_FF_C1 with REF early / late) |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | CI loop_tr at tt and ss_hot, sim loop_tr at ff_cold after its mend (C1 +2.91 / -3.42, +3.75 / -2.86 and +2.11 / -5.88 mV with REF early / late; the sim runs at tt and ss_hot after the mend read the same) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
 | logic_tests | failures of 57 cocotb tests | 0 | 0 | | | CI rtl |
