@@ -54,9 +54,9 @@ corner on the tree of this round; the others name their runs.
 
 ## Review of the calibrated loop
 
-Rows for the logic's findings of the review of the calibrated loop (T8, T10, T11) and of its
-changed plan (Q3), with the logic's part of Q4 and Q5. The rtl bench's figures are from `POISE_JOBS=1
-signoff sim signoff/poise.toml rtl --out build/so-rtl -j 1` on this tree (57 tests, 0 failures).
+Rows for the findings of the review of the calibrated loop (T1..T14) and of its changed plan
+(Q3..Q5). Each names its run; the rtl bench's figures are from `signoff sim signoff/poise.toml rtl`
+(57 tests, 0 failures), and the clean-clone CI of commit cfbe973 gave the same.
 
 | id | finding (short) | what was done | test or run | status |
 |---|---|---|---|---|
