@@ -33,7 +33,7 @@ PAIR_MAX = 4.5e-9          # REF to CLK_DIV against the lock point: the modulato
 PREROLL_TR = 3             # reference cycles at the lock point before REF steps early or late
 # Each run's sign is judged on C1, the filter's integrating node, by at least this: ten cycles of
 # 1 ns at 20 uA move C1 by about 5 mV, so a change under a millivolt means the pump did not answer.
-# The runs read +1.8..+3.5 mV early and -3.1..-6.2 mV late over the corners: REF sits at the
+# The runs read +2.1..+3.7 mV early and -2.9..-5.9 mV late over the corners: REF sits at the
 # bleed's nominal lock point, a little off each corner's own.
 SIGN_FLOOR = 1e-3
 C1_NODE = "v(xtop.xlf.nz)"
