@@ -14,9 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
 from cp_charge import LOCK  # noqa: E402
 # the settling run's solver settings and the corner's measured set-up
-from loop import FREF, MAX_STEP, RELTOL, VNTOL  # noqa: E402
-from corner import (BIAS_NODESET, LF_INNER, OSC_GAIN, band_for_word, choose_band,  # noqa: E402
-                    divider_delay, fit_points, icp_code, osc_table, ring_input)
+from loop import FREF, MAX_STEP, RELTOL, VNTOL, settle_setup  # noqa: E402
+from corner import BIAS_NODESET, LF_INNER, OSC_GAIN, icp_code  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 
@@ -176,15 +175,9 @@ def bench(rundir):
     out = {}
 
     # set-up of the settling run: band, fit, the divider's latency
-    (table, pts), delay = spicelib.pool_map(lambda task: task(), [
-        lambda: band_for_word(rundir / "bands", target),
-        lambda: divider_delay(target, WORD, rundir / "delay")])
-    b, _, _ = choose_band(table, pts, target)
-    vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
-    vinit = float(np.interp(target, ffit, vfit))
-    kv = float(np.interp(vinit, 0.5 * (vfit[1:] + vfit[:-1]), np.diff(ffit) / np.diff(vfit)))
-    osc = osc_table(ifit, ffit)
-    ring_lines = ring_input(spicelib.cells())
+    st = settle_setup(rundir, word=WORD, word_step=False)
+    b, vinit, kv, osc, ring_lines, delay = (st["cfg"]["band"], st["cfg"]["vinit"], st["kv"],
+                                            st["osc"], st["ring_lines"], st["delay"])
     # the clock driver and bridge after the divider stand in for the retime flop's output stage
     cfg = dict(vdd=v, band=b, vinit=vinit, div_delay=max(delay - 1 / target - 60e-12, 50e-12) + 1 / target)
     out.update(step_band=b, step_trim_code=icp_code(WORD, kv), kvco_mhz_per_v=kv / 1e6,

@@ -528,7 +528,7 @@ def main(argv=None):
     ap.add_argument("--bench", choices=("loop_tr", "power", "lock-full"), required=True)
     ap.add_argument("--corner", default=None)
     ap.add_argument("--jobs", type=int, choices=(1, 2), default=1,
-                    help="loop_tr's two runs side by side (by hand only; signoff gives one core)")
+                    help="loop_tr's two runs side by side")
     a = ap.parse_args(argv)
     try:
         if a.corner:
