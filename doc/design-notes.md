@@ -1234,3 +1234,9 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   32.7..35.3 minutes, and loop_tr, power and cp_step (at nice 5) ended last, at 41..44 minutes.
   loop_tr at ff_cold hung in ngspice's transient operating point (gmin and source stepping
   failed on the 8x ring with the repaired pump); the bias block's nodeset in its deck mends it.
+- The landing CI of commit 4706602 passed in 3320 s, the first whole run inside the hour; its
+  breakdown was not kept. loop_tr, the last bench of the rows stage, ran its early and late runs
+  one after the other, while the end of that stage left cores idle, so it now runs them side by
+  side (`--jobs 2` in its [[bench]] entry). cp_step now takes the settling run's set-up from
+  loop.settle_setup (the same band, fit and divider delay: 49.2 ps and 0.046 % at tt before and
+  after, signoff sim cp_step --corner tt).
