@@ -289,7 +289,10 @@ def channels(counts):
         t_hi = 1455 * hi // 100
         w_lo = max(7.0, (t_lo << 10) / 2**20)
         w_hi = min(10.0, ((t_hi << 10) + 1023) / 2**20)
-        ws = [w_lo] + list(np.arange(math.ceil(w_lo / REACH_STEP) * REACH_STEP, w_hi, REACH_STEP)) + [w_hi]
+        # the grid by integer steps: np.arange's float steps gave 10.000000000000023 past w_hi
+        k0, k1 = math.ceil(w_lo / REACH_STEP - 1e-9), math.floor(w_hi / REACH_STEP + 1e-9)
+        grid = [round(k * REACH_STEP, 10) for k in range(k0, k1 + 1)]
+        ws = [w_lo] + [w for w in grid if w_lo < w < w_hi] + [w_hi]
         out += [(float(w), b, "reached") for w in ws if control.holds(counts[b], w)]
     return out
 
