@@ -38,8 +38,12 @@ XCO1 O1 VDD cap_cmim w=8u l=8u $ ~0.1 pF: with MO1C's gates (~1 pF at the 4x cop
 XRS1 VDD S1 VSS rppd w=1u l=5.25u b=0 $ degeneration, 0.14 R1: with O1 at VSS, Y stops near 0.85 VDD, so ITUNE stays bounded to VCTRL = vdd
 XCB1 VDD S1 cap_cmim w=30u l=30u m=2 $ bypasses XRS1 above ~40 MHz, where the servo needs MO1's own gm
 XMO1 Y O1 S1 VDD sg13_lv_pmos w=32u l=0.5u m=2 $ drives R1 at twice ITUNE's term, so R1 is halved and the pole at Y doubled; W/L 64 for weak inversion, saturated at VH after XRS1's drop
-XR1 Y R1B VSS rppd w=1u l=37.5u b=0 $ R1 / 2 in the upper bands: same width as R2 so their ratio holds over the rppd corners
-XR1D R1B VSS VSS rppd w=1u l=5.15u b=0 $ R1's second segment, in series in the lower bands: 1.137 x, so ITUNE at VM is the same either side of BAND3
+XR1 Y R1P VSS rppd w=1u l=22.39u b=0 $ R1 / 2 in the upper bands, 0.6 of it in rppd; same width as R2 so their ratio holds over the rppd corners; on Y's side, so XR1S's capacitance hangs lower on the string
+XR1S R1P R1B VSS rsil w=0.5u l=47.23u b=5 $ 0.4 of R1 / 2 in rsil (+3100 ppm/K): R1 rises about 1470 ppm/K, which holds band 8 at VM within 3.1 % over -40..125 C; six 47u legs, 27 fF along the strip
+XR1D R1B R1Q VSS rppd w=1u l=2.98u b=0 $ R1's second segment, in series in the lower bands: 1.144 x with XR1DS, so ITUNE at VM is the same either side of BAND3
+XR1DS R1Q VSS VSS rsil w=0.5u l=40.06u b=0 $ 0.4 of the second segment in rsil, as XR1S, so the segments' ratio holds over temperature
+XDA1 VSS R1P dantenna $ junction on the resistor-only links (XDA1..XDA4): without one a first Newton step of the op left the node with no conductance (singular matrix at XR1's end); reverse-biased, leaks pA against ~50 uA
+XDA2 VSS R1Q dantenna $ as XDA1
 XSW1 R1B BAND3 VSS VSS sg13_lv_nmos w=16u l=0.13u $ shorts XR1D in the upper bands; ~30 ohm against ~1.4 k
 
 * copy into the ring at MO1's Vsd
@@ -77,8 +81,12 @@ XRF O2 O2C VSS rhigh w=0.5u l=50u b=0 $ ~140 k with XCF and MO2C's gates (~6 pF,
 XCF O2C VDD cap_cmim w=30u l=30u m=3 $ ~4 pF beside MO2C's gates (~2 pF): the filter's own noise above its corner falls as 1/C
 XRS2C VDD S2C VSS rppd w=1u l=26u b=0 m=8 $ XRS2 for the 8x copy: MO2 and MO2C were 40 % of ITUNE's noise at 1..10 MHz undegenerated
 XMO2C ITUNE O2C S2C VDD sg13_lv_pmos w=16u l=1u m=16 $ 8x MO2 into the ring: the offset term; Vsd 0.5..0.7 V after XRS2C, saturated at every VCTRL
-XR2 Z R2D VSS rppd w=1u l=45.5u b=0 $ R2 in the lower bands: 0.533 R1, offset (VDD/4)/R2 = 0.469 VDD/R1
-XR2D R2D VSS VSS rppd w=1u l=7.8u b=0 $ R2's second segment, in series in the upper bands: R2 = 0.711 x 75u
+XR2 Z R2P VSS rppd w=1u l=27.19u b=0 $ R2 in the lower bands: 0.533 R1, offset (VDD/4)/R2 = 0.469 VDD/R1; 0.6 of it in rppd
+XR2S R2P R2D VSS rsil w=0.5u l=49.10u b=6 $ 0.4 of R2 in rsil, R1's share, so R2 / R1 holds over temperature and over both sheets' corners; seven 49u legs, 33 fF along the strip
+XR2D R2D R2Q VSS rppd w=1u l=4.57u b=0 $ R2's second segment, in series in the upper bands: R2 = 0.711 x 75u of rppd at 27 C
+XR2DS R2Q VSS VSS rsil w=0.5u l=29.78u b=1 $ 0.4 of the second segment in rsil, as XR2S
+XDA3 VSS R2P dantenna $ as XDA1
+XDA4 VSS R2Q dantenna $ as XDA1
 XSW3 R2D BAND3B VSS VSS sg13_lv_nmos w=8u l=0.13u $ shorts XR2D in the lower bands; ~60 ohm against ~2 k
 XIN3N BAND3B BAND3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ BAND3 inverter, minimum
 XIN3P BAND3B BAND3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ BAND3 inverter
@@ -101,6 +109,10 @@ CW_O2 O2 VSS 6f $ wire load: ~60 um, servo 2's output to MO2 and XRF
 CW_O2C O2C VSS 6f $ wire load: ~60 um, XCF to the MO2C array's gates
 CW_S2C S2C VSS 6f $ wire load: ~60 um, XRS2C to the MO2C array's sources
 CW_Z Z VSS 4f $ wire load: ~40 um, R2 to MO2 and MQ1's gate
+CW_R1P R1P VSS 2f $ wire load: ~20 um, XR1 to XR1S
+CW_R1Q R1Q VSS 2f $ wire load: ~20 um, XR1D to XR1DS
+CW_R2P R2P VSS 2f $ wire load: ~20 um, XR2 to XR2S
+CW_R2Q R2Q VSS 2f $ wire load: ~20 um, XR2D to XR2DS
 CW_K K VSS 10f $ wire load: ~100 um along the divider to MQ2's gate
 CW_KR KR VSS 6f $ wire load: ~60 um, divider tap to MSW's gate
 .ends v2i
