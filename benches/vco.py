@@ -23,7 +23,10 @@ half_ratio_min slope_dev_max_pct vco_power_mw (ring + v2i at 1000 MHz) band_step
 (f(b+1)/f(b) in code order at VL, VM and VH) f_vdd_max_mhz div_top_mhz div_top_margin,
 drift_pct_max (band 8 at VM of each supply 1.14, 1.2 and 1.26 V, over -40 C, the corner's
 temperature and 125 C, against the corner's temperature at the same supply), kvdd_mhz_per_v
-(a 50 mV supply step at the corner's VM), and plain-text tables of the bands (kvco at VM) and of the steps. Other benches
+(a 50 mV supply step at the corner's VM, both supplies inside 1.14..1.26 V), held_vctrl_min
+and held_vctrl_max (the VCTRL a band-8 channel locked at VM at -40 C or at 125 C needs over
+the range, at the corner's vdd) with held_margin_vl_mv and held_margin_vh_mv (its least
+distance to VL and to VH at any of the three supplies), and plain-text tables of the bands (kvco at VM) and of the steps. Other benches
 import measure_band() and band_table() (benches share no results: they call them again).
 """
 import math
@@ -36,6 +39,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import held  # noqa: E402
 
 BANDS = range(16)
 POINTS = [0.25, 0.375, 0.5, 0.625, 0.75]   # VCTRL as fractions of vdd: VL .. VH
@@ -397,6 +402,7 @@ def power_at(table, target_mhz, rundir):
 
 SUPPLIES = (1.14, 1.2, 1.26)     # drift is judged at each supply on its own, never outside these
 KVDD_STEP = 0.05                 # supply step for Kvdd, taken down from 1.26 V
+DRIFT_BAND = 8
 
 
 def drift_figures(freqs, temp0):
@@ -411,6 +417,17 @@ def drift_figures(freqs, temp0):
     return grid, max(abs(d) for d in grid.values())
 
 
+def kvdd_supplies(vdd):
+    """The two supplies of the Kvdd step from the corner's vdd: up by KVDD_STEP, or down where
+    up would leave SUPPLIES' range. Both must lie inside it."""
+    low, high = min(SUPPLIES), max(SUPPLIES)
+    for step in (vdd + KVDD_STEP, vdd - KVDD_STEP):
+        if low - 1e-9 <= vdd <= high + 1e-9 and low - 1e-9 <= step <= high + 1e-9:
+            return vdd, round(step, 6)
+    raise ValueError(f"kvdd: no {KVDD_STEP:g} V step from {vdd:g} V stays inside "
+                     f"{low:g}..{high:g} V")
+
+
 def kvdd(vdd_a, f_a, vdd_b, f_b):
     """Supply pushing (MHz/V) of a step from vdd_a to vdd_b at fixed VCTRL."""
     if vdd_a == vdd_b:
@@ -418,7 +435,7 @@ def kvdd(vdd_a, f_a, vdd_b, f_b):
     return (f_b - f_a) / (vdd_b - vdd_a)
 
 
-def drift(table, rundir, band=8):
+def drift(table, rundir, band=DRIFT_BAND):
     """Band 8 at VCTRL = VM of each supply (1.14, 1.2, 1.26 V), at -40 C, the corner's
     temperature and 125 C, and a 50 mV supply step at the corner's vdd and VM for Kvdd.
 
@@ -428,19 +445,24 @@ def drift(table, rundir, band=8):
     ref = table[band]["f"][mid]
     temp0 = float(re.search(r"^\s*\.temp\s+(\S+)", spicelib.header(), re.M | re.I).group(1))
     temps = sorted({-40.0, temp0, 125.0})
-    step = vdd + KVDD_STEP if vdd + KVDD_STEP <= max(SUPPLIES) + 1e-9 else vdd - KVDD_STEP
+    _, step = kvdd_supplies(vdd)
+
+    # Kvdd's first point is the drift point at the corner's vdd where there is one, so both of
+    # its points come from the same deck
+    own = [] if any(abs(vdd - s) < 1e-9 for s in SUPPLIES) else [(0.5 * vdd, vdd, ref)]
 
     def at(temp):
         specs = [(0.5 * s, s, ref * s / vdd) for s in SUPPLIES]
         if temp == temp0:
-            specs.append((0.5 * vdd, step, ref))
+            specs += own + [(0.5 * vdd, step, ref)]
         return _measure(band, specs, Path(rundir) / f"t{temp:g}", f"drift_t{temp:g}", temp)
 
     freqs, push = {}, None
     for temp, f in zip(temps, spicelib.pool_map(at, temps)):
         freqs.update({(temp, s): x for s, x in zip(SUPPLIES, f)})
         if temp == temp0:
-            push = (vdd, ref, step, f[-1])
+            f_a = f[-2] if own else next(x for s, x in zip(SUPPLIES, f) if abs(s - vdd) < 1e-9)
+            push = (vdd, f_a, step, f[-1])
     return freqs, temp0, push
 
 
@@ -468,6 +490,9 @@ def main():
             lambda task: task(), tasks)
         dgrid, dmax = drift_figures(dfreq, temp0)
         kvdd_mhz_v = kvdd(*push)
+        held_rows = held.held_channel(dfreq, kvco[DRIFT_BAND])
+        held_min, held_max, held_vl, held_vh = held.held_summary(
+            held_rows, min(SUPPLIES, key=lambda s: abs(s - vdd)))
         chosen = selectable(table, div_mhz)
 
         # f at VCTRL = vdd grows with the code (band_steps): the two highest selectable bands
@@ -522,8 +547,18 @@ def main():
         print(f"drift_pct_{round(1000 * s)}mv = "
               f"{max(abs(d) for (_, x), d in dgrid.items() if x == s):.4g}")
     print(f"drift_pct_max = {dmax:.4g}")
-    print(f"Kvdd step at fixed VCTRL: {push[0]:g} to {push[2]:g} V, {push[1]:.1f} to {push[3]:.1f} MHz")
+    print(f"Kvdd at VCTRL = {0.5 * push[0]:g} V, band {DRIFT_BAND}, supply {push[0]:g} to {push[2]:g} V: "
+          f"{push[1]:.1f} to {push[3]:.1f} MHz")
     print(f"kvdd_mhz_per_v = {kvdd_mhz_v:.4g}")
+    print(f"kvdd_from_v = {push[0]:.4g}")
+    print(f"kvdd_to_v = {push[2]:.4g}")
+    print(f"held channel, band {DRIFT_BAND} locked at VM at -40 or 125 C, slope "
+          f"{kvco[DRIFT_BAND]:.1f} MHz/V (locked at C / at C / vdd V: VCTRL V): "
+          + ", ".join(f"{tc:g}/{t:g}/{s:g}: {v:.3f}" for tc, t, s, v, _, _ in held_rows))
+    print(f"held_vctrl_min = {held_min:.4g}")
+    print(f"held_vctrl_max = {held_max:.4g}")
+    print(f"held_margin_vl_mv = {1000 * held_vl:.4g}")
+    print(f"held_margin_vh_mv = {1000 * held_vh:.4g}")
     print(f"cost: {clock() - start:.0f} s of ngspice CPU, {time.time() - wall:.0f} s of wall time "
           f"on {spicelib.jobs()} workers")
     return 0

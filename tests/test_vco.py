@@ -193,3 +193,12 @@ def test_kvdd_known_answer_either_direction():
     assert vco.kvdd(1.26, 1100.0, 1.21, 1060.0) == pytest.approx(800.0)
     with pytest.raises(ValueError):
         vco.kvdd(1.2, 1000.0, 1.2, 1010.0)
+
+
+def test_kvdd_supplies_stay_inside_the_range():
+    assert vco.kvdd_supplies(1.2) == (1.2, 1.25)
+    assert vco.kvdd_supplies(1.14) == (1.14, 1.19)
+    assert vco.kvdd_supplies(1.26) == (1.26, 1.21)
+    for vdd in (1.1, 1.3):
+        with pytest.raises(ValueError):
+            vco.kvdd_supplies(vdd)
