@@ -776,17 +776,116 @@ ring's output stage and P through kit buffers, as the divider bench does. Figure
 | divider top, MHz | 2687 | 1903 | above 3680 | |
 | f at VCTRL = vdd, band 15, MHz | 1836.5 | 1439.1 | 2357.5 | |
 | div_top_margin | 1.463 | 1.323 | 1.561 | 1.332 / 1.174 / 1.450 |
-| drift_pct_max, % | 11.64 | 14.48 | 18.62 | 16.1 / 17.9 / 17.9 (with +-5 % vdd) |
-| Kvdd, MHz/V | 1046 | 992 | 1201 | |
 | ngspice CPU, s | 700 | 738 | 598 | 12..15 minutes a corner (CI, before the pools) |
 
+The drift and Kvdd rows of that run (rppd alone in R1 and R2, the oscillator before its 8x scale)
+read 11.64 / 14.48 / 18.62 % and 1046 / 992 / 1201 MHz/V. They are replaced by the table below.
+
 Drift is band 8 at VCTRL = VM of each supply (1.14, 1.2 and 1.26 V, never outside), at -40 C,
-the corner's temperature and 125 C, against the corner's temperature at the same supply; the
-worst supply is 1.14 V at tt and ff_cold and 1.26 V at ss_hot. Kvdd is a 50 mV supply step at the
-corner's VM (down from 1.26 V at ff_cold). Both are printed only: the drift row comes with the
-temperature-compensated v2i. A first tt run stopped on a singular matrix at the bias block's
-ladder, so the bench carries the nodeset of benches/pfd.sp; the figures above are from the
-final tree.
+the corner's temperature and 125 C, against the corner's temperature at the same supply. Since
+the temperature-compensated R1 and R2 (next section) it is a project row, vco_drift (at most 5 %).
+Kvdd is a 50 mV supply step at fixed VCTRL (VM of the corner's vdd), up from the corner's vdd or
+down from 1.26 V, so both supplies lie inside 1.14..1.26 V; the bench prints them as kvdd_from_v
+and kvdd_to_v. A first tt run stopped on a singular matrix at the bias block's ladder, so the
+bench carries the nodeset of benches/pfd.sp.
+
+| figure (`signoff sim signoff/poise.toml vco --corner C`) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| drift at 1.14 / 1.2 / 1.26 V, % | 3.09 / 1.47 / 0.09 | 1.70 / 2.07 / 1.94 | 1.63 / 0.75 / 2.82 |
+| drift_pct_max, % (rppd alone, same bench) | 3.09 (9.01) | 2.07 (12.81) | 2.82 (12.70) |
+| Kvdd, MHz/V | 871 | 798 | 943 |
+| Kvdd's supplies, V | 1.2 to 1.25 | 1.14 to 1.19 | 1.26 to 1.21 |
+| held channel, VCTRL at the corner's vdd, V | 0.561..0.639 | 0.540..0.600 | 0.584..0.676 |
+| held channel, least distance to VL or VH, mV | 208 | 255 | 262 |
+
+With rppd alone the same decks gave Kvdd 867 / 873 / 849 MHz/V (the drift grid alone at each
+corner, by hand). Kvdd follows the frequency, which the new resistors move by -6 % at ss_hot and
++6 % at ff_cold (next section). At tt the oscillator still
+runs fastest hot at 1.14 V (+3.09 % at 125 C, -1.86 % at -40 C), and at 1.26 V it is flat.
+
+#### A held channel over temperature (P4)
+A channel locked at some VCTRL keeps its frequency while the die heats or cools, so the loop
+moves VCTRL by the oscillator's drift over the band's slope. model/held.py takes the drift grid
+and band 8's slope at VM and finds the VCTRL that a channel locked at VM at -40 C, or at 125 C,
+needs at each temperature and supply. The bench prints held_vctrl_min and held_vctrl_max at the
+corner's vdd and the least distance to VL and to VH at any supply. Over -40..125 C the worst is
+208 mV inside the window at tt (1.14 V, locked at 125 C and cooled to -40 C), so a channel
+held at VM never reaches VHI or VLO. The grid has three temperatures, and between them the
+drift is taken to be monotonic.
+
+A channel near a band edge has far less room. Calibration accepts a band only while the
+channel lies 3 % inside f(VL) and f(VH) of the calibrated table (R3's guard), and the window
+comparators trip within 12..18 mV of the live taps (row cp_window, at most 30 mV). At band 8
+near VL (844 MHz at VL, 949 MHz at 0.375 vdd, tt) 15 mV is about 1.2 % of frequency, so a
+channel at the guard's edge reaches VLO or VHI after about 2 % of drift against its calibration
+temperature. The compensated oscillator drifts up to 4.95 % from -40 to 125 C (tt, 1.14 V),
+so such a channel calibrated cold can be relocked near the hot end. The live watch then does
+what it was built for: OE goes low, seq acquires the adjacent band (about 5 us of forcing and
+the lock), and OE returns high (doc/logic.md, HOLD). A channel 2 % or more inside the guard is
+never relocked over the range.
+
+
+### v2i: temperature-compensated R1 and R2 (L7)
+At fixed ITUNE the ring runs faster hot, and with R1 and R2 in rppd alone (+170 ppm/K) band 8 at
+VM ran from -6.7 to +9.0 % against 27 C at 1.14 V (tt), and 12.8 % from end to end at ss_hot.
+We now make R1 and R2 rise with temperature, so that ITUNE falls as the ring speeds up. Each
+resistor, and each of its BAND3 segments, is an rppd part in series with an rsil part (+3100
+ppm/K) that carries 0.4 of its resistance at 27 C:
+
+| part | rppd (w 1u) | rsil (w 0.5u) | at 27 C, tt |
+|---|---|---|---|
+| R1 / 2, upper bands | XR1, l 22.39u | XR1S, six legs of 47.23u | 9704 ohm |
+| R1's second segment | XR1D, l 2.98u | XR1DS, l 40.06u | 1393 ohm |
+| R2, lower bands | XR2, l 27.19u | XR2S, seven legs of 49.10u | 11760 ohm |
+| R2's second segment | XR2D, l 4.57u | XR2DS, two legs of 29.78u | 2074 ohm |
+
+Every value at 27 C tt is the old one within 0.3 ohm, so the band plan, Kvco and the ICP codes
+hold at tt. R1 in the lower bands now goes from 10128 ohm at -40 C to 12579 ohm at 125 C
+(about +1470 ppm/K). Since every part has the same share, R2 / R1 and the BAND3 ratios hold
+within 0.1 % over -40..125 C and over the res_bcs and res_wcs corners, as before (R2 / R1 in the
+lower bands 1.058..1.061). The share was chosen from the drift grid alone (a share of 0.4 gave
+3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold). A larger share helps tt at 1.14 V, where the
+oscillator is still faster hot, and hurts ff_cold at 1.26 V, where it is already slower hot.
+
+Two side effects must be kept in mind. The rsil sheet spreads by 14 % at the kit's corners
+against 10 % for rppd, so R1 moves 1.5 % against R_ref of the pump's bias. And R1 now follows
+temperature, so at the corners' own temperatures R1 is 13 % higher at ss_hot and 10 % lower at
+ff_cold than before, and band 8 at VM runs 6 % slower at ss_hot and 6 % faster at ff_cold. The
+vco rows still hold (`signoff sim signoff/poise.toml vco --corner C`):
+
+| figure | tt | ss_hot | ff_cold | before (CI vco, tt / ss_hot / ff_cold) |
+|---|---|---|---|---|
+| cover, MHz | 288.4..1713 | 239.6..1285 | 342.8..2278 | 288..1713 / 260..1353 / 316..2164 |
+| least overlap, % | 15.72 | 12.50 | 18.53 | 15.7 / 12.4 / 18.7 |
+| band_step_min | 1.038 | 1.036 | 1.040 | 1.038 / 1.035 / 1.041 |
+| div_top_margin | 1.461 | 1.358 | 1.517 | 1.463 / 1.323 / 1.561 (table above) |
+
+The cover's top at ss_hot (1285 MHz) is now under the 1333 MHz that the drawn ring at 0.75 of
+the schematic needs, where it was 1353 before. Before, the same top was missed only at the
+ss, -40 C crossing (1272 MHz, L16), and the compensation makes ss_hot look like that crossing.
+
+The rsil strips carry about 0.095 fF a micrometre (the kit's area and fringe terms, half at each
+end): 27 fF along XR1S and 33 fF along XR2S. They sit below the rppd parts, so Y sees 5.3 fF from
+its string at 10..100 MHz against 2.7 fF before (AC of the strings alone), and Z 4.9 against
+3.3 fF. Beside Y's 6 fF wire load and the pairs' gates this moves little (`signoff sim
+signoff/poise.toml v2i_ac --corner tt`, before on the previous commit and after):
+
+| figure | before | after |
+|---|---|---|
+| peaking, dB | 0 | 0 |
+| lag at 2.5 MHz over the grid, deg | 30.44 | 30.43 |
+| lag inside VL..VH, deg | 5.40 | 5.38 |
+| ITUNE/VCTRL at 100 MHz, dB | -3.19 | -3.13 |
+| step overshoot / ringing after 400 ns, % | 0.031 / 0.065 | 0.031 / 0.067 |
+| ITUNE(vdd) / ITUNE(VH) | 1.134 | 1.134 |
+
+- The first v2i_ac run on the new strings stopped on "singular matrix: check node
+  n.xv.xr1s.nr1#i1" in bands 7 and 15. Every operating point of that bench falls back to gmin
+  stepping, and its first Newton steps now and then left a link between two resistors (R1P,
+  R1Q, R2P, R2Q) without any conductance, which the bench counts as a failure. Straight strips in
+  place of the bent ones only moved it to other points. Fix: an antenna diode (dantenna, reverse
+  biased) on each link gives it a junction and so a gmin path; it leaks picoamperes against the
+  string's 50 uA. No warning since at any band.
 
 ### cp: charge with memory (L3)
 - With the real filter each pulse steps VCP by about 90 mV on C2, which then relaxes through R1,

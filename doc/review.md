@@ -36,7 +36,7 @@ corner on the tree of this round; the others name their runs.
 | L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it; attempt 2 on branch ring-bands (the ring's reference diode chosen per quarter by BAND3..2, 2- and 4-unit legs for BAND1..0), not in the product | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040 in the product, 1.038 / 1.035 / 1.041 on the 8x oscillator (T4), 1.081 / 1.073 / 1.083 on ring-bands (its ring jitter share 20.4 -> 23.6 ps at tt) | built; the row misses in the product (signoff/pending) |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node, the copy's cascode loop at G (T1); ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff | `v2i_ac` over the T1 grid on the 8x oscillator: peaking 0.00 / 0.00 / 0.19 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 30.4 / 41.1 / 22.3 deg over the grid and 5.2 / 7.9 / 3.7 deg inside VL..VH (row v2i_lag, <= 2); feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -41.6 / -49.8 / -36.0 dBc (tt / ss_hot / ff_cold) | peaking shown; lag open after two attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
-| L7 | drift at fixed VCTRL 16 % | not built; the resistor mix sized from the kit's coefficients (rppd +170, rsil +3100 ppm/K: about half of R1 and R2 in rsil) in the design notes | `vco` bench's grid on the 8x oscillator, band 8, 0.6 V, tt: -5.9 / +7.8 % (1.14 V), -5.1 / +6.4 % (1.2 V), -4.3 / +5.1 % (1.26 V) at -40 / 125 C | open (the ring's part before it is drawn) |
+| L7 | drift at fixed VCTRL 16 % | R1, R2 and their BAND3 segments each an rppd part in series with an rsil part carrying 0.4 of it (about +1470 ppm/K), values, R2 / R1 and the segments' ratios kept (spice/v2i.sp); project row vco_drift (at most 5 %) | `vco` bench (signoff sim vco at each corner), drift_pct_max 3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold (9.01 / 12.81 / 12.70 with rppd alone); cover, overlap, band step and rail margin as before but ss_hot's cover top 1285 MHz (1353 before); `v2i_ac` at tt unchanged (lag 30.43 deg, peaking 0 dB) | shown |
 | L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
 | L9 | no lock row can run in CI | the two runs in place of one | `loop`, `loop_tr`, `power` at every corner | shown (README) |
 | L10 | ideal REF and unloaded block benches | REF and CLK_DIV of the settling run, the pfd benches' REF and FB, and the outbuf's OE through kit-inverter clock drivers; the pfd loaded by the transistor pump into the filter; the ring's output through three ratioed inverters from N2; the outbuf bench driven by the transistor ring with the MMD, retime and outbuf on the VCO port (benches/ring_duty.py) | `pfd` rows at every corner (reset delay 211 / 234 / 185 ps); `outbuf`: ring_duty 0.53 / 1.49 / 0.14 % (<= 3), outbuf_duty 0.08 / 1.20 / 0.29 % (<= 5), no runts | shown |
@@ -49,7 +49,7 @@ corner on the tree of this round; the others name their runs.
 | P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
-| P4 | drift in the in-band guard breaks R3 | seq keeps the 3 % guard on the calibrated table and watches VHI/VLO while a channel is held | cocotb `vhi_raised_mid_ramp` | built; the drift itself is L7 |
+| P4 | drift in the in-band guard breaks R3 | seq keeps the 3 % guard on the calibrated table and watches VHI/VLO while a channel is held; model/held.py finds the VCTRL a channel locked at VM at -40 C or 125 C needs over the range, printed by the vco bench | cocotb `vhi_raised_mid_ramp`; tests/test_held.py; `vco` bench: held channel at least 208 / 255 / 262 mV inside VL..VH at tt / ss_hot / ff_cold | shown |
 | P5 | no supply-independence option reaches 5 % | not built | | open |
 
 ## Review of the calibrated loop
