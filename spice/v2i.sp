@@ -17,13 +17,13 @@ XMB1 VBPV IB_V2I VSS VSS sg13_lv_nmos w=2u l=1u m=1 $ 10 uA into the PMOS bias d
 XMB2 VBPV VBPV VDD VDD sg13_lv_pmos w=4u l=1u m=1 $ PMOS bias diode (10 uA)
 
 * servo 1: Y = VCTRL, rail-to-rail input
-XMTN TN IB_V2I VSS VSS sg13_lv_nmos w=0.6u l=1u m=1 $ NMOS pair tail, 3 uA: with the switched PMOS tail the pairs' gm stays within 1.3x over VL..VH
+XMTN TN IB_V2I VSS VSS sg13_lv_nmos w=0.6u l=1u m=2 $ NMOS pair tail, 6 uA: twice the first stage's current raises servo 1's loop gain at 2.5 MHz by about 4 dB
 XMN1 NA Y TN VSS sg13_lv_nmos w=2u l=0.5u $ NMOS pair, Y side; small, as its gate loads Y
 XMN2 NB VCTRL TN VSS sg13_lv_nmos w=2u l=0.5u $ NMOS pair, VCTRL side
-XMTP TP VBPV VDD VDD sg13_lv_pmos w=4u l=1u m=1 $ PMOS pair tail, 10 uA
-XMSW SW KR TP VDD sg13_lv_pmos w=8u l=0.5u $ current switch: above VDD/2 it takes the PMOS tail as the PMOS pair turns off
-XMCS SW SW VSS VSS sg13_lv_nmos w=1u l=1u $ switched current diode
-XMCS2 TN SW VSS VSS sg13_lv_nmos w=1u l=1u $ adds the switched current to the NMOS tail
+XMTP TP VBPV VDD VDD sg13_lv_pmos w=4u l=1u m=2 $ PMOS pair tail, 20 uA; the pairs and loads keep their size, so the fold nodes' poles rise with the current
+XMSW SW KR TP VDD sg13_lv_pmos w=8u l=0.5u m=2 $ current switch: above VDD/2 it takes the PMOS tail as the PMOS pair turns off
+XMCS SW SW VSS VSS sg13_lv_nmos w=1u l=1u m=2 $ switched current diode
+XMCS2 TN SW VSS VSS sg13_lv_nmos w=1u l=1u m=2 $ adds the switched current to the NMOS tail
 XMP1 NC Y TP VDD sg13_lv_pmos w=4u l=0.5u $ PMOS pair, Y side: carries the loop below the NMOS pair's range
 XMP2 ND VCTRL TP VDD sg13_lv_pmos w=4u l=0.5u $ PMOS pair, VCTRL side
 XMLA NA NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ load diode, NMOS pair Y side
@@ -34,8 +34,8 @@ XMLB2 NC NB VDD VDD sg13_lv_pmos w=2u l=0.5u $ folds I(MN2) into NC
 XMLD2 NA ND VSS VSS sg13_lv_nmos w=1u l=0.5u $ folds I(MP2) into NA
 XMLA2 O1 NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ sources I(MN1) + I(MP2) into O1
 XMLC2 O1 NC VSS VSS sg13_lv_nmos w=1u l=0.5u $ sinks I(MP1) + I(MN2): O1 rises with Y, negative feedback
-XCO1 O1 VDD cap_cmim w=8u l=8u $ ~0.1 pF: with MO1C's gates (~1 pF at the 4x copy) O1 carries about the 1.1 pF of the dominant pole as before; a Miller capacitor on Y would put its current into MO1's, and MO1C copies it (12.7 dB peaking before)
-XRS1 VDD S1 VSS rppd w=1u l=5.25u b=0 $ degeneration, 0.14 R1: with O1 at VSS, Y stops near 0.85 VDD, so ITUNE stays bounded to VCTRL = vdd
+XCO1 O1 VDD cap_cmim w=17u l=17u $ ~0.45 pF: with the doubled tails it keeps ITUNE's peaking under 1 dB at ff_cold above VH (2.0 dB with 0.1 pF, 1.6 dB with 0.22 pF); MO1C's gates (~1 pF at the 4x copy) carry the rest of O1's dominant pole; a Miller capacitor on Y would put its current into MO1's, and MO1C copies it (12.7 dB peaking before)
+XRS1 VDD S1 VSS rppd w=1u l=4.7u b=0 $ degeneration, 0.125 R1: with O1 at VSS Y stops just above VH + 0.1, so ITUNE stays bounded to VCTRL = vdd (ITUNE(vdd)/ITUNE(VH) 1.15 at ss_hot); 5.25u left MO1 in triode at VH + 0.1
 XCB1 VDD S1 cap_cmim w=30u l=30u m=2 $ bypasses XRS1 above ~40 MHz, where the servo needs MO1's own gm
 XMO1 Y O1 S1 VDD sg13_lv_pmos w=32u l=0.5u m=2 $ drives R1 at twice ITUNE's term, so R1 is halved and the pole at Y doubled; W/L 64 for weak inversion, saturated at VH after XRS1's drop
 XR1 Y R1B VSS rppd w=1u l=37.5u b=0 $ R1 / 2 in the upper bands: same width as R2 so their ratio holds over the rppd corners
@@ -43,7 +43,7 @@ XR1D R1B VSS VSS rppd w=1u l=5.15u b=0 $ R1's second segment, in series in the l
 XSW1 R1B BAND3 VSS VSS sg13_lv_nmos w=16u l=0.13u $ shorts XR1D in the upper bands; ~30 ohm against ~1.4 k
 
 * copy into the ring at MO1's Vsd
-XRS1C VDD S1C VSS rppd w=1u l=10.5u b=0 m=8 $ MO1C's degeneration, twice XRS1 for a half copy, 8 in parallel for the 4x copy
+XRS1C VDD S1C VSS rppd w=1u l=9.4u b=0 m=8 $ MO1C's degeneration, twice XRS1 for a half copy, 8 in parallel for the 4x copy
 XCB1C VDD S1C cap_cmim w=30u l=30u m=8 $ as XCB1, for the 4x copy: the copy's bypass corner stays the master's
 XMO1C A O1 S1C VDD sg13_lv_pmos w=32u l=0.5u m=8 $ 4x MO1: the VCTRL/R1 term, for a ring of 8x the old stage current (T4: ring noise as 1/sqrt(P))
 XMK1C ITUNE G A VDD sg13_lv_pmos w=16u l=0.5u m=8 $ 8 x 16u at MO1C's 8x current; cascode, holds A at Y so MO1C copies MO1 where MO1 leaves saturation; 12u..16u keeps this loop under 1 dB peaking at ss_hot (20u rings)
