@@ -35,7 +35,7 @@ XMLD2 NA ND VSS VSS sg13_lv_nmos w=1u l=0.5u $ folds I(MP2) into NA
 XMLA2 O1 NA VDD VDD sg13_lv_pmos w=2u l=0.5u $ sources I(MN1) + I(MP2) into O1
 XMLC2 O1 NC VSS VSS sg13_lv_nmos w=1u l=0.5u $ sinks I(MP1) + I(MN2): O1 rises with Y, negative feedback
 XCO1 O1 VDD cap_cmim w=17u l=17u $ ~0.45 pF: with the doubled tails it keeps ITUNE's peaking under 1 dB at ff_cold above VH (2.0 dB with 0.1 pF, 1.6 dB with 0.22 pF); MO1C's gates (~1 pF at the 4x copy) carry the rest of O1's dominant pole; a Miller capacitor on Y would put its current into MO1's, and MO1C copies it (12.7 dB peaking before)
-XRS1 VDD S1 VSS rppd w=1u l=4.7u b=0 $ degeneration, 0.125 R1: with O1 at VSS Y stops just above VH + 0.1, so ITUNE stays bounded to VCTRL = vdd (ITUNE(vdd)/ITUNE(VH) 1.15 at ss_hot); 5.25u left MO1 in triode at VH + 0.1
+XRS1 VDD S1 VSS rppd w=1u l=4.7u b=0 $ degeneration, 0.125 R1: with O1 at VSS Y stops just above VH + 0.1, so ITUNE stays bounded to VCTRL = vdd (ITUNE(vdd)/ITUNE(VH) 1.15 at ss_hot); 5.25u left MO1 about 0.05 V of Vsd at VH + 0.1 at ss_hot
 XCB1 VDD S1 cap_cmim w=30u l=30u m=2 $ bypasses XRS1 above ~40 MHz, where the servo needs MO1's own gm
 XMO1 Y O1 S1 VDD sg13_lv_pmos w=32u l=0.5u m=2 $ drives R1 at twice ITUNE's term, so R1 is halved and the pole at Y doubled; W/L 64 for weak inversion, saturated at VH after XRS1's drop
 XR1 Y R1B VSS rppd w=1u l=37.5u b=0 $ R1 / 2 in the upper bands: same width as R2 so their ratio holds over the rppd corners

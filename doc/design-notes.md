@@ -683,6 +683,37 @@ VPC 2 and start-up 0.5 uA).
   switched in) was regenerated against the 8x ring. With it, signoff sim vco gives overlap
   -9.8 / -10.6 / -9.9 % and cover tops of 762 / 633 / 919 MHz at tt / ss_hot / ff_cold, so
   vco_band_overlap fails at every corner.
+- v2i lag, attempt 3. Scaling servo 1's whole first stage (tails, pairs and loads, m = 3) gave
+  the 29 dB of loop gain at 2.5 MHz from VL to VM at ss_hot and 1.8 deg inside VL..VH there, but
+  the servo then crossed at 42..144 MHz over the corners with 40..58 deg of margin, and ITUNE
+  peaked 5.9 dB at 112 MHz at ss_hot (5.2 dB at 142 MHz at ff_cold with m = 2). Opened as in
+  benches/v2i_loop.py, the loop's phase is already -125..-135 deg at 100 MHz, from Y's pole (R1 / 2
+  against MO1's drain and the pairs' gates), the fold nodes and the XRS1 / XCB1 doublet. Without
+  XCB1 it fell to -156 deg, so the bypass stays as a lead. The crossover spreads 3.4x because above
+  XCB1's corner the loop follows MO1's undegenerated gm (1/T in weak inversion, 1.7x from ss_hot to
+  ff_cold), because both pairs conduct near VM, and because MO1 nears triode at the top.
+- The degeneration has a narrow window. Y must follow VCTRL up to VH + 0.1 V (0.84 VDD at
+  ss_hot), and ITUNE(vdd)/ITUNE(VH) must stay near 1.18 or below at ss_hot, where the divider's
+  margin was the tightest (1.177 at a ratio of 1.139, f ~ ITUNE^0.65). XRS1 at 4.2 um gave 1.19
+  and 4.7 um gives 1.15, which still leaves MO1 only about 0.08 V of Vsd at VH + 0.1 V at ss_hot.
+  There its gain falls, and the copy's cascode loop (crossing at 3..16 MHz) cannot hold A at Y at
+  2.5 MHz, so MO1C's current no longer follows MO1's in phase.
+- Kept in the product: the tails doubled (NMOS 6 uA, PMOS 20 uA, pairs and loads unchanged),
+  XRS1 4.7 um (XRS1C 9.4 um) and XCO1 0.45 pF against the peaking. signoff sim v2i_ac at tt /
+  ss_hot / ff_cold: lag over the grid 22.5 / 29.7 / 12.8 deg (30.4 / 41.1 / 22.3 before), inside
+  VL..VH 4.1 / 7.1 / 3.0 deg, at VM 2.6 / 3.9 / 1.9 deg, peaking 0.00 / 0.00 / 0.81 dB (0.19 at
+  ff_cold before, band 0 at 0.965 V), step overshoot 0.0 / 0.0 / 4.7 %, 0.05..0.07 % peak to peak
+  after 400 ns, ITUNE(vdd)/ITUNE(VH) 1.150 / 1.149 / 1.145. Servo 1's loop gain at 2.5 MHz at VL,
+  VM and VH is 13.7 dB or more at ss_hot and 23.0 dB or more at ff_cold (benches/v2i_loop.py).
+  ITUNE at VL, VM and VH in band 8 at tt moves by +0.44, +0.12 and -0.09 %. signoff sim vco
+  --corner ss_hot: vco_rail_margin 1.316, cover 261..1351 MHz, overlap 11.8 %.
+- With the ITUNE transfer written as wc (1 + s tau) / (s^2 tau + s + wc), where tau is Y's time
+  constant, the lag at 2.5 MHz is about (f / fc)(1 - wc tau), and peaking under 1 dB needs
+  wc tau below about 0.65 at the fastest point. With the 3.4x spread, 2 deg inside VL..VH needs
+  Y's pole near 400 MHz, and VH + 0.1 V at ss_hot needs MO1 saturated there, which the bound on
+  ITUNE (L1) does not allow with a resistive degeneration. The lag stays open after three
+  attempts (signoff/pending, v2i_lag). A constant-gm first stage switched with BAND3, a smaller
+  MO1 with a lighter Y, and an ITUNE bound that does not take MO1's headroom are what is left.
 
 ### modulator
 - MASH 1-1 figure hid the spikes: taking the smallest peak over DC words gave 0.6 dB, because on most words the chirp F C(n,2) sweeps the band. Fix: the sweep includes words of few significant bits (half, quarter and eighth fractions, real channels), and the figure is the largest peak over words, as the row's "largest bin" reads; those words show 15-28 dB, the others 0.6-2.8 dB (benches/mash.py prints each word).
