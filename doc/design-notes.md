@@ -707,6 +707,10 @@ VPC 2 and start-up 0.5 uA).
   VM and VH is 13.7 dB or more at ss_hot and 23.0 dB or more at ff_cold (benches/v2i_loop.py).
   ITUNE at VL, VM and VH in band 8 at tt moves by +0.44, +0.12 and -0.09 %. signoff sim vco
   --corner ss_hot: vco_rail_margin 1.316, cover 261..1351 MHz, overlap 11.8 %.
+  The blocks bench at tt stopped under signoff on this tree (a reached-channel word of
+  10.000000000000023 from np.arange in benches/blocks.py), so it was run by hand from a copy
+  that drops words above the window's end: jitter_frac 21.12 ps (21.20 before, v2i 6.69
+  against 6.99 ps), pm_min 58.8 deg (58.5), ref_spur -40.6 dBc (-41.7).
 - With the ITUNE transfer written as wc (1 + s tau) / (s^2 tau + s + wc), where tau is Y's time
   constant, the lag at 2.5 MHz is about (f / fc)(1 - wc tau), and peaking under 1 dB needs
   wc tau below about 0.65 at the fastest point. With the 3.4x spread, 2 deg inside VL..VH needs
