@@ -711,6 +711,9 @@ VPC 2 and start-up 0.5 uA).
   10.000000000000023 from np.arange in benches/blocks.py), so it was run by hand from a copy
   that drops words above the window's end: jitter_frac 21.12 ps (21.20 before, v2i 6.69
   against 6.99 ps), pm_min 58.8 deg (58.5), ref_spur -40.6 dBc (-41.7).
+  signoff sim vco --corner tt: cover 289.2..1712 MHz, overlap 15.3 %, band step 1.038 and
+  rail margin 1.451, so the band plan holds; the v2i draws 0.76 mW at 1001 MHz against 0.73,
+  ITUNE included.
 - With the ITUNE transfer written as wc (1 + s tau) / (s^2 tau + s + wc), where tau is Y's time
   constant, the lag at 2.5 MHz is about (f / fc)(1 - wc tau), and peaking under 1 dB needs
   wc tau below about 0.65 at the fastest point. With the 3.4x spread, 2 deg inside VL..VH needs
