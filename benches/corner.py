@@ -22,6 +22,8 @@ OSC_GAIN = 1e4             # V/A: the d_osc reads the tuning current as a voltag
 # singular matrix in the ladder (doc/design-notes.md, bias)
 BIAS_NODESET = ".nodeset v(xbias.x)=0.6 v(xbias.vbn)=0.25 v(xbias.vbp)=0.71 v(xbias.g)=0.71 v(xbias.vpc)=0.62"
 RING_BIAS_NODES = {"VDD", "VSS", "ITUNE", "IB_RING", "VPF", "VBP"}
+LEG_DRAIN = re.compile(r"^S[NP]\d+$")                     # a stage's starved source node
+BAND_NET = re.compile(r"^(V[NP]\w+|[NP]Q\d+S)$")          # leg gates and their switches' nodes
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 LF_PORTS = ("VCP", "VCTRL", "VSS")
 AC_POINTS = (0.25, 0.5, 0.75)   # VCTRL of the loaded filter's probe, fractions of vdd
@@ -267,20 +269,43 @@ def subckt_text(text, name):
     raise SpiceError(f"subcircuit {name} not found in the netlist")
 
 
-def ring_input(text):
-    """The ring's tuning input alone: its devices whose every node is a supply, ITUNE, IB_RING or
-    one of the ring's bias nodes (the reference diode, floor mirror, PMOS diode and decaps)."""
-    keep = []
+def ring_input(text, band=None):
+    """The ring's tuning input alone, for the band in use: the reference diodes, floor mirror and
+    decaps, the band switches, and every starving leg whose gate the band puts on ITUNE or VBP.
+    The legs' drains go to their own source rail, so each gate carries its whole channel, as in
+    the half cycle when the stage's switching device is off. Without a band only the always-on
+    legs are kept (the switches and switched legs need BAND3..0)."""
+    rail = {}
+    if band is not None:
+        for k in range(4):
+            on = (band >> k) & 1
+            rail[f"BAND{k}"], rail[f"BB{k}"] = ("VDD", "VSS") if on else ("VSS", "VDD")
+
+    def tuning_node(n):
+        if n in RING_BIAS_NODES or LEG_DRAIN.match(n):
+            return True
+        return bool(rail) and (n in rail or BAND_NET.match(n) is not None)
+
+    merged = {}
     for line in subckt_text(text, "ring")[1:-1]:
-        tok = line.split()
+        tok = line.split("$")[0].split(";")[0].split()
         if not tok or tok[0][0].lower() not in "xmcr":
             continue
         model = next((k for k, t in enumerate(tok) if t.lower() in DEVICE_MODELS), None)
         if model is None:
             continue
-        nodes = {t.upper() for t in tok[1:model]}
-        if nodes <= RING_BIAS_NODES:
-            keep.append(line.split("$")[0].split(";")[0].rstrip())
+        nodes = [t.upper() for t in tok[1:model]]
+        if not all(tuning_node(n) for n in nodes) or nodes[0] in ("BB0", "BB1", "BB2", "BB3"):
+            continue
+        nodes = [("VSS" if n[1] == "N" else "VDD") if LEG_DRAIN.match(n) else rail.get(n, n) for n in nodes]
+        params = [t for t in tok[model + 1:] if not t.lower().startswith("m=")]
+        m = sum(int(t[2:]) for t in tok[model + 1:] if t.lower().startswith("m=")) or 1
+        # the three stages' legs of a group share their gate once their drains are on the rail
+        key = (tuple(nodes), tok[model].lower(), tuple(params))
+        name = merged[key][0] if key in merged else tok[0]
+        merged[key] = (name, merged[key][1] + m if key in merged else m)
+    keep = [" ".join([name] + list(nodes) + [model] + list(params) + ([f"m={m}"] if m > 1 else []))
+            for (nodes, model, params), (name, m) in merged.items()]
     if not any(l.split()[1:3] == ["ITUNE", "ITUNE"] for l in keep):
         raise SpiceError("the ring's reference diode on ITUNE was not found")
     return [".subckt ring_input VDD VSS ITUNE IB_RING"] + keep + [".ends ring_input"]
@@ -431,7 +456,7 @@ def loaded_caps(f, z_vcp, z_vctrl, dev, band=(1e6, 2e7)):
 def loaded_filter(vdd, code, band, dev, rundir):
     """The filter with its neighbours at VL, VM and VH: the pump's and the v2i's capacitance
     alone, and the model's filter read from the loaded filter's measured impedances."""
-    ring_lines = ring_input(spicelib.cells())
+    ring_lines = ring_input(spicelib.cells(), band)
     body = loaded_deck(vdd, code, band, ring_lines)
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
         "\n".join(body.splitlines()[1:]) + "\n"
@@ -511,7 +536,7 @@ def v2i_deck(vdd, band, ring_lines, vlist):
 def v2i_transfers(vdd, band, rundir):
     """The v2i's transfer of one band at V2I_POINTS and VH + V2I_OVERDRIVE: (VCTRL list, [(f, h)])."""
     vlist = [x * vdd for x in V2I_POINTS] + [V2I_POINTS[-1] * vdd + V2I_OVERDRIVE]
-    body = v2i_deck(vdd, band, ring_input(spicelib.cells()), vlist)
+    body = v2i_deck(vdd, band, ring_input(spicelib.cells(), band), vlist)
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
         "\n".join(body.splitlines()[1:]) + "\n"
     spicelib.run(text, Path(rundir), "v2i")

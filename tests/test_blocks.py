@@ -458,7 +458,7 @@ def test_loaded_deck_holds_vcp_by_an_inductor():
     (dict(vcp_dc0=math.nan, vcp_dc1=0.6, vcp_dc2=0.9), SpiceError)])
 def test_loaded_filter_refuses_vcp_off_its_point(monkeypatch, tmp_path, figs, error):
     import spicelib
-    monkeypatch.setattr(corner, "ring_input", lambda cells: [])
+    monkeypatch.setattr(corner, "ring_input", lambda cells, band=None: [])
     monkeypatch.setattr(spicelib, "run", lambda text, rundir, name: (dict(figs), ""))
     with pytest.raises(error):
         corner.loaded_filter(1.2, 27, 8, {}, tmp_path)

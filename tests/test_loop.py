@@ -110,10 +110,15 @@ def test_osc_table_monotonic_and_through_points():
 RING = """.subckt ring VDD VSS ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO
 XMND ITUNE ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=6 $ reference diode
 XMPF2 ITUNE VPF VDD VDD sg13_lv_pmos w=1u l=0.26u m=1 $ floor
+XIB2N BB2 BAND2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ inverter
+XSN2 VN2 BAND2 ITUNE VSS sg13_lv_nmos w=0.5u l=0.13u m=8 $ pass
+XSN2L VN2 BB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ pull-down
 XN1B SN1 ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=3 $ base leg
+XN12 SN1 VN2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=4 $ switched leg
 CWIRE1 N1 VSS 8f $ wire
 XN1I N1 N3 SN1 VSS
 + sg13_lv_nmos w=2u l=0.13u
+XN22 SN2 VN2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=4 $ switched leg, stage 2
 .ends ring
 """
 
@@ -122,9 +127,21 @@ def test_ring_input_keeps_the_tuning_input_only():
     lines = corner.ring_input(RING)
     assert lines[0].startswith(".subckt ring_input")
     names = [l.split()[0] for l in lines[1:-1]]
-    assert names == ["XMND", "XMPF2"]
+    assert names == ["XMND", "XMPF2", "XN1B"]
+    # a leg's drain goes to its source rail: gate load, no current
+    assert lines[3].split()[1:5] == ["VSS", "ITUNE", "VSS", "VSS"]
     with pytest.raises(SpiceError):
         corner.ring_input(RING.replace("XMND ITUNE ITUNE", "XMND ITUNE X"))
+
+
+@pytest.mark.parametrize("band, gates", [(4, ("VDD", "VSS")), (11, ("VSS", "VDD"))])
+def test_ring_input_keeps_the_band_in_use(band, gates):
+    lines = corner.ring_input(RING, band)
+    dev = {l.split()[0]: l.split() for l in lines[1:-1]}
+    assert "XIB2N" not in dev and "XN1I" not in dev and "CWIRE1" not in dev
+    assert (dev["XSN2"][2], dev["XSN2L"][2]) == gates
+    # both stages' switched legs share VN2 once their drains are on VSS
+    assert "XN22" not in dev and dev["XN12"][1:5] == ["VSS", "VN2", "VSS", "VSS"] and dev["XN12"][-1] == "m=8"
 
 
 def test_model_agreement_on_its_own_run_is_zero_and_sees_a_gain_error():
