@@ -1,4 +1,5 @@
 """The ring's tuning input against the running ring: ITUNE's voltage, tt, under ngspice."""
+import os
 import sys
 from pathlib import Path
 
@@ -43,6 +44,8 @@ def itune_deck(band, vdd):
         "\n".join(text.splitlines()[1:]) + "\n"
 
 
+# twelve transients of the whole oscillator: about ten minutes of CPU, so it runs when asked
+@pytest.mark.skipif(not os.environ.get("POISE_RING_INPUT_CHECK"), reason="set POISE_RING_INPUT_CHECK=1 to run it")
 def test_ring_input_holds_itune_where_the_ring_does(tmp_path, monkeypatch):
     monkeypatch.setenv("POISE_CORNER", "tt")
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)

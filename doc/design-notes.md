@@ -520,18 +520,35 @@ Each written from the run that showed it; the block's bench names the deck.
 
 ### oscillator (v2i, ring)
 
-The ring is three current-starved inverters. Each stage's current is set by binary legs (1, 2,
-4 and 8 units) beside an always-on 3-unit base leg, on the NMOS and the PMOS side, so
+The ring is three current-starved inverters. Each stage's current is set by starving legs on
+the NMOS and the PMOS side, counted in units of the reference diode's 48 (one unit is one
+device, NMOS 0.5u/0.26u or PMOS 1u/0.26u), so
 
-    I_stage = (ITUNE + I_floor) (3 + BAND) / 6 .
+    I_stage = (ITUNE + I_floor) L(BAND) / 48 ,
+
+where L is the number of leg units the band turns on. BAND3..2 choose a quarter and BAND1..0
+step inside it:
+
+| quarter (BAND3..2) | bands | L for BAND1..0 = 0, 1, 2, 3 | legs on |
+|---|---|---|---|
+| 0 | 0..3 | 35, 39, 43, 47 | base 35, BAND0 4, BAND1 8 |
+| 1 | 4..7 | 52, 57, 62, 67 | and quarter leg 17, BAND0 +1, BAND1 +2 |
+| 2 | 8..11 | 78, 88, 98, 108 | and quarter leg 26, BAND0 +5, BAND1 +10 |
+| 3 | 12..15 | 120, 136, 152, 168 | and quarter leg 42, BAND0 +6, BAND1 +12 |
+
+Each step is 1.08..1.16 in current, so f(b+1)/f(b) stays above 1.05 under f ~ I^0.6..0.8. The
+step from band 7 to 8 is the largest (1.164), because the v2i's BAND3 switch gives the upper
+bands 0.952 of the lower bands' ITUNE at VL.
 
 The v2i sources ITUNE into the ring's NMOS reference diode (6 units), which sits at one NMOS Vgs
 (about 0.45..0.5 V). I_floor is a keep-alive current taken from IB_RING (a quarter of it, copied
 eight times), so the ring runs slowly before the v2i has settled. Bands are switched at the leg
-gates (gate to the bias node or to the rail), so the stack stays four devices deep. The
-frequency goes as I_stage^0.6..0.7, because the switching devices' crowbar current grows with the
-edge time, so the 3..18 units span about 3.5x. A unit leg is NMOS 0.5u/0.26u or PMOS 1u/0.26u
-(twice the minimum length, against flicker and for matching), narrow so the legs' drain
+gates (gate to the bias node or to the rail), so the stack stays four devices deep. Each
+quarter's legs take their gates from the quarter's own gate node (VNQ1..3, VPQ1..3), so the AND
+of a fine bit and a quarter needs only a pass device and no logic gate. The frequency goes as
+I_stage^0.6..0.8, because the switching devices' crowbar current grows with the edge time, so
+the 35..168 units span about 4.3x. A unit leg has twice the minimum length (against flicker
+and for matching) and is narrow, so the legs' drain
 capacitance on the stage's internal nodes stays small; the switching devices keep minimum length
 for the top band's speed. Every stage output carries one identical first buffer, so the three
 stages see the same load; the output (VCO) follows N3 through three inverters. With EN low N1 is
@@ -620,6 +637,47 @@ VPC 2 and start-up 0.5 uA).
   input (loop.ring_input) keeps only the devices on the ring's bias nodes, so it drops the switched
   diode segments and sits 50..160 mV off the ring's ITUNE node in quarters 0..2; it must take the
   band first. The band plan and the ring's noise are one redesign for the next round.
+- Band steps, attempt 3 (in the product). Attempt 2's switched reference diode ran the lower
+  quarters' legs at half density and moved ITUNE's DC level with the band. Now the diode stays
+  at 48 units and each quarter adds legs of its own at full density (the table above), so a
+  band's stage current is the leg count over 48 in every band, and ITUNE's level does not
+  depend on the band. The base leg (35 units) hangs on ITUNE and VBP directly, so about two
+  thirds of the current in the jitter channel's band passes no switch. The quarter switches are
+  wide (m = 12, 32 and 16 for 19, 97 and 56 leg units behind them), since a pass device's
+  channel noise reaches all three stages at once. Figures (`signoff sim signoff/poise.toml vco
+  --corner C`, and the band table alone at tt by hand, `vco.band_table` with POISE_CORNER=tt):
+
+  | figure | tt (band table) | ss_hot | ff_cold | before (tt / ss_hot / ff_cold) |
+  |---|---|---|---|---|
+  | band_step_min | 1.058 | 1.054 | 1.061 | 1.038 / 1.035 / 1.041 |
+  | cover, MHz | 443.6..1911 | 386.3..1490 | 508.8..2439 | 288..1713 / 260..1353 / 316..2164 |
+  | overlap_min_pct | 26.2 | 22.5 | 29.1 | 15.7 / 12.4 / 18.7 |
+  | band ratio | 1.360..1.431 | 1.301..1.379 | 1.390..1.474 | up to 1.501 / - / 1.572 |
+  | half_ratio_min | 1.133 | 1.111 | 1.144 | - / 1.125 / - |
+  | slope_dev_max_pct | 17.9 | 21.5 | 16.0 | 16.2 / 19.0 / 14.7 |
+  | div_top_margin | not rerun | 1.228 | 1.425 | 1.46 / 1.32 / 1.56 |
+  | ring / v2i power at 1000 MHz, mW | not rerun | 1.43 / 0.57 | 2.01 / 0.84 | 1.69 / 0.73 at tt |
+
+  The smallest steps are now the top of each quarter's fine range (6 -> 7 and 14 -> 15 at VH).
+  `signoff sim blocks --corner tt`: jitter_frac 20.59 ps (ring 9.06, v2i 6.59, pump 6.15, R 3.20,
+  MASH 15.82 ps) against 21.2 (ring 9.8), jitter_int 12.42 ps, PM 58.2 deg, fc 1.70..2.02 MHz,
+  ICP codes 17..30 over bands 1..11. The quarters run on the v2i's 8x ITUNE as it is, so the v2i
+  needs no change. The half-window ratio at ss_hot (1.111) and the
+  local slope stay under the architecture's targets (signoff/pending, vco_targets).
+- ring_input (benches/corner.py) now takes the band: it keeps the band switches and every leg
+  whose gate the band puts on ITUNE or VBP, with the three stages' legs of a group merged and
+  their drains on their own source rail (the whole channel's capacitance, as in the half cycle
+  when the switching device is off). Without a band it keeps only the always-on legs. The
+  blocks probe (v2i_transfers, loaded_filter) passes the band. The settling run, cp_step,
+  ref_spur and noise call ring_input without one, since their benches are not changed here.
+  ITUNE's level against the running ring at tt, bands 0, 7, 8 and 15 at VL, VM and VH
+  (`POISE_RING_INPUT_CHECK=1 pytest tests/test_ring_input.py -s`): within 0.01 mV at every
+  point (0.5008..0.5600 V), since the legs draw no DC current and the diode no longer switches.
+- The planted fault ring_band_stuck was regenerated for the quarters: the quarter-2 switches are
+  tied off, so the quarter-3 legs and the upper quarters' fine legs, whose gates come from the
+  quarter-2 node, stay off too, and bands 8..15 repeat bands 4..7. With full-density quarters no
+  single stuck leg leaves a gap in the cover, so it fails vco_band_step (band 8 below band 7),
+  not vco_band_overlap.
 - The v2i oscillated inside its working range (T1): at ss_hot a 5 mV VCTRL step at band 7,
   0.784 V set ITUNE ringing at 71 MHz, growing to 14 times the step after 400 ns, while the old
   bench's six points read 0 dB. Cause: the copy's cascode loop (A through MA1, the GA and GN
