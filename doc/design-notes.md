@@ -1234,6 +1234,11 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   stop at tt and carries that nodeset now. Drift at the crossings: 16.97 % (ss, -40 C) and
   15.67 % (ff, 125 C, 1.14 V); Kvdd 592 and 1095 MHz/V.
 
+- On the quarter bands at ss, -40 C, 1.14 V (`signoff sim signoff/poise.toml vco --corner ss_hot
+  --at temp=-40 --at vdd=1.14`): cover 296.2..1410 MHz, over the 1333 MHz that R4 asks (L16),
+  overlap 34.7 %, band step 1.061, rail margin 1.283, band ratio 1.441..1.536. The ff, 125 C,
+  1.14 V crossing was not rerun on them.
+
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the
   three corners one after another with one job (`-j 1`), and the vco bench cost 12..15 minutes a
