@@ -440,7 +440,7 @@ def settle_setup(rundir, word=SETTLE_WORD, word_step=True):
     # phase step (design notes, the lock in two runs).
     cfg = dict(vdd=v, band=b, icp_code=icp_code(word, kv), nint=nint, frac=frac, nint2=nint2,
                frac2=frac2, vinit=vinit, t_step=1.0)
-    return dict(cfg=cfg, osc=osc_table(ifit, ffit), ring_lines=ring_input(spicelib.cells()),
+    return dict(cfg=cfg, osc=osc_table(ifit, ffit), ring_lines=ring_input(spicelib.cells(), b),
                 delay=delay, vfit=vfit, ffit=ffit, kv=kv, word=word, word2=word2)
 
 

@@ -232,7 +232,7 @@ def tuning_noise(rundir, band, vctrl, dv=10e-3):
     devices), and its gain dITUNE/dVCTRL from two operating points: (f, S_itune A^2/Hz, g A/V)."""
     import corner
     vdd = spicelib.vdd()
-    ring_lines = corner.ring_input(spicelib.cells())
+    ring_lines = corner.ring_input(spicelib.cells(), band)
     L = ["noise tuning", "vsup VDD 0 {vdd}", "ven EN 0 {vdd}", f"vc VCTRL 0 dc {vctrl:.6g} ac 1"]
     L += _band_lines(band, vdd)
     L += ["xb VDD 0 EN IBV IBU IBR IREF VL VM VH bias",

@@ -142,7 +142,7 @@ def pump_deck(vdd, code, band, vctrl, ref_edges, fb_edges, tstop, raw="pump.raw"
          "xring VDD 0 ITUNE IB_RING ring_input",
          "vforce FORCE 0 0", "vfsel1 FSEL1 0 0", "vfsel0 FSEL0 0 {vdd}"]
     L += [f"v{n} {n} 0 {'{vdd}' if b else 0}" for n, b in bits("ICP", code, 6) + bits("BAND", band, 4)]
-    L += ring_input(spicelib.cells())
+    L += ring_input(spicelib.cells(), band)
     # operating point with the filter at the channel's VCTRL: bias, servos and replica start settled
     L.append(".ic " + " ".join(f"v({n})={vctrl:.6g}" for n in
                                ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))
