@@ -1,10 +1,9 @@
+#!/usr/bin/env python3
 """The ring's tuning input against the running ring: ITUNE's voltage, tt, under ngspice."""
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -44,21 +43,28 @@ def itune_deck(band, vdd):
         "\n".join(text.splitlines()[1:]) + "\n"
 
 
-# twelve transients of the whole oscillator: about ten minutes of CPU, so it runs when asked
-@pytest.mark.skipif(not os.environ.get("POISE_RING_INPUT_CHECK"), reason="set POISE_RING_INPUT_CHECK=1 to run it")
-def test_ring_input_holds_itune_where_the_ring_does(tmp_path, monkeypatch):
-    monkeypatch.setenv("POISE_CORNER", "tt")
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+# twelve transients of the whole oscillator, about ten minutes of CPU: run by hand, not in CI
+def main():
+    os.environ["POISE_CORNER"] = "tt"
+    os.environ.pop("SIGNOFF_HEADER", None)
+    os.environ.pop("SIGNOFF_NETLIST", None)
+    rundir = ROOT / "build" / "ring_input_check"
     vdd = spicelib.vdd()
-    runs = spicelib.pool_map(lambda b: spicelib.run(itune_deck(b, vdd), tmp_path / f"band{b}", "itune")[0], BANDS)
+    runs = spicelib.pool_map(lambda b: spicelib.run(itune_deck(b, vdd), rundir / f"band{b}", "itune")[0], BANDS)
     rows = []
     for band, figs in zip(BANDS, runs):
         for k, p in enumerate(POINTS):
-            assert figs[f"edges{k}"] < SETTLE + WINDOW, f"band {band} at {p} vdd: the ring did not run"
+            if not figs[f"edges{k}"] < SETTLE + WINDOW:
+                print(f"band {band} at {p} vdd: the ring did not run")
+                return 1
             rows.append((band, p, figs[f"ring{k}"], figs[f"input{k}"]))
     for band, p, ring, probe in rows:
         print(f"band {band:2d}  VCTRL {p * vdd:.3f} V  ITUNE ring {ring:.4f} V  input {probe:.4f} V"
               f"  {1e3 * (probe - ring):+.2f} mV")
-    err = np.array([r[3] - r[2] for r in rows])
-    assert np.max(np.abs(err)) < TOLERANCE
+    err = max(abs(r[3] - r[2]) for r in rows)
+    print(f"worst difference {1e3 * err:.2f} mV against {1e3 * TOLERANCE:g} mV")
+    return 0 if err < TOLERANCE else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

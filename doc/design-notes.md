@@ -668,10 +668,10 @@ VPC 2 and start-up 0.5 uA).
   whose gate the band puts on ITUNE or VBP, with the three stages' legs of a group merged and
   their drains on their own source rail (the whole channel's capacitance, as in the half cycle
   when the switching device is off). Without a band it keeps only the always-on legs. The
-  blocks probe (v2i_transfers, loaded_filter) passes the band. The settling run, cp_step,
-  ref_spur and noise call ring_input without one, since their benches are not changed here.
+  blocks probe (v2i_transfers, loaded_filter) passes the band. The settling run (and so
+  cp_step), ref_spur and the noise decks pass it too.
   ITUNE's level against the running ring at tt, bands 0, 7, 8 and 15 at VL, VM and VH
-  (`POISE_RING_INPUT_CHECK=1 pytest tests/test_ring_input.py -s`): within 0.01 mV at every
+  (tools/ring_input_check.py, by hand, about ten minutes of CPU, so not in CI): within 0.01 mV at every
   point (0.5008..0.5600 V), since the legs draw no DC current and the diode no longer switches.
 - The planted fault ring_band_stuck was regenerated for the quarters: the quarter-2 switches are
   tied off, so the quarter-3 legs and the upper quarters' fine legs, whose gates come from the
