@@ -716,7 +716,7 @@ VPC 2 and start-up 0.5 uA).
   XPKBP (minimum) cannot hold VBP against MNP at 8x ITUNE, stage 1 fights the N1 park device and
   ITUNE wobbles by 1 uA. The v2i_ac step now keeps the ring running and averages ITUNE over each
   ring period.
-- Drift at fixed VCTRL (L7) was not built in this round. From the kit's models, rppd's sheet
+- Drift at fixed VCTRL (L7) was not built in that round (it was built later with rsil in R1 and R2, below). From the kit's models, rppd's sheet
   coefficient is +170 ppm/K, rsil's +3100 ppm/K and rhigh's -2300 ppm/K. The oscillator runs
   about +700..1000 ppm/K faster at fixed VCTRL (first oscillator +10.3 % at 125 C and -5.7 % at
   -40 C, tt), and f goes as ITUNE^0.65, so R1 and R2 need about 1500 ppm/K more than rppd gives: roughly half of each

@@ -33,7 +33,7 @@ corner on the tree of this round; the others name their runs.
 | L1 | the loop can latch above VH + 0.15 V (v2i copy leaves saturation) | ITUNE bounded: 0.14 R1 degeneration caps the servo node near 0.85 VDD and a cascode holds the copy at the master's Vsd (spice/v2i.sp); the vco bench measures the divider's top on transistors (a rising chirp through MMD and retime) against f(VCTRL = vdd) of every band calibration may select; the model relocks from VH + 0.1 V | `vco` bench: div_top_margin 1.336 / 1.177 / 1.446 (row vco_rail_margin, >= 1.15), band 15's f(vdd)/f(VH) 1.05..1.06; `v2i_ac`: ITUNE(vdd)/ITUNE(VH) 1.12..1.14; `blocks`: relock from VH + 0.1 V settled within 100 ppm in 3.17 / 3.31 / 2.71 us | shown |
 | L2 | phase margin with the pump and v2i loading the filter | the blocks bench reads R and C of spice/lf.sp as instantiated and C2, C3 from an AC probe of the filter with the pump, bias and v2i attached (pump 180..232 fF at VCP, v2i 10..16 fF at VCTRL); R3 and C3 resized to 50 k and 75 fF | `blocks`: pm_min_deg 60.2 / 56.9 / 60.5 at tt / ss_hot / ff_cold (53.2 at ss_hot before the resize) | shown |
 | L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns (a rail-to-rail transconductor into NBR: the NMOS pair moves NBR's current by up to +-12 uA above about 0.45 V, the PMOS pair by up to +-2 uA below about 0.6 V, against the diode's fixed 4 uA); a bleed of 0.25 Icp from VCP, so every cycle's charge comes from the UP units alone; the replica amplifier strengthened for the UP/DN match (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 3.35 / 1.40 / 4.40 % (signoff sim cp_charge; 4.89 / 3.75 / 5.16 % in the last CI before the bleed); `cp` (row cp_updn_match): 0.44 / 1.34 / 0.37 %, ten samples at tt 0.39..2.55 %; the curve feeds frac_spur in the blocks bench and the settling run's model | shown |
-| L4 | bands not monotonic in code (8 on 7) | R1 and R2 switched at BAND3 so ITUNE at VM is equal across it; attempt 2 on branch ring-bands (the ring's reference diode chosen per quarter by BAND3..2, 2- and 4-unit legs for BAND1..0), not in the product | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.038 / 1.034 / 1.040 in the product, 1.038 / 1.035 / 1.041 on the 8x oscillator (T4), 1.081 / 1.073 / 1.083 on ring-bands (its ring jitter share 20.4 -> 23.6 ps at tt) | built; the row misses in the product (signoff/pending) |
+| L4 | bands not monotonic in code (8 on 7) | attempt 3: the ring's 48-unit reference diode fixed, and each quarter (BAND3..2) adds its own legs at full density (35..168 leg units), BAND1..0 stepping inside the quarter (spice/ring.sp); attempts 1 (R1 and R2 switched at BAND3) and 2 (diode per quarter, half-density legs) in the design notes | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.058 at tt on the merged tree (signoff sim vco --corner tt, commit after f4154fc); 1.054 / 1.061 at ss_hot / ff_cold on branch h-bands before the drift and lag merges; 1.038 / 1.035 / 1.041 before | shown at tt on the product; ss_hot and ff_cold on the branch, to be shown by the next CI |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node, the copy's cascode loop at G (T1); ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff; attempt 3 doubled servo 1's tails, lightened MO1's degeneration (XRS1 4.7 um) and raised XCO1 to 0.45 pF | `v2i_ac` over the T1 grid: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 22.5 / 29.7 / 12.8 deg over the grid and 4.1 / 7.1 / 3.0 deg inside VL..VH (row v2i_lag, <= 2; 30.4 / 41.1 / 22.3 before attempt 3); feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -41.6 / -49.8 / -36.0 dBc (tt / ss_hot / ff_cold, before attempt 3) | peaking shown; lag open after three attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
 | L7 | drift at fixed VCTRL 16 % | R1, R2 and their BAND3 segments each an rppd part in series with an rsil part carrying 0.4 of it (about +1470 ppm/K), values, R2 / R1 and the segments' ratios kept (spice/v2i.sp); project row vco_drift (at most 5 %) | `vco` bench (signoff sim vco at each corner), drift_pct_max 3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold (9.01 / 12.81 / 12.70 with rppd alone); cover, overlap, band step and rail margin as before but ss_hot's cover top 1285 MHz (1353 before); `v2i_ac` at tt unchanged (lag 30.43 deg, peaking 0 dB) | shown |
@@ -45,7 +45,7 @@ corner on the tree of this round; the others name their runs.
 | L13 | modulator measurement tests are loose | a known 1 %, 2x and 0.5x variance error, a notched spectrum, NaN and inf fail (benches/mash.py refuses a non-finite sequence) | tests/test_mash.py | shown |
 | L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's charge per phase error (0.73..0.82 of DC); the trim takes 0.833 uA a code | `blocks`: bw 1.66..1.95 / 1.74..2.10 / 1.63..1.89 MHz over 206 / 266 / 180 channels | shown |
 | L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree; the circuit fault that moves a model row is tests/faults/lf_r1_length_slip.patch (R1 typed 32.6 um for 42.6 um in spice/lf.sp) | README; `blocks` on the patched copy: bw_min_mhz 1.340 / 1.386 / 1.341 MHz at tt / ss_hot / ff_cold against >= 1.5, the other loop rows still met | shown |
-| L16 | oscillator margin at the crossings | the vco bench at two crossings; its divider chirp now starts at half the highest f(VH), so it runs at ff, 125 C, 1.14 V | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` (the last round's tree): cover 212.6..1281 MHz (under 1333), overlap 16.7 %, rail margin 1.37; `--corner ff_cold --at temp=125 --at vdd=1.14` (this tree): cover 357.7..2101 MHz, overlap 9.9 %, rail margin 1.097 (under 1.15) | open (signoff/pending, crossings); not rerun on the 8x oscillator |
+| L16 | oscillator margin at the crossings | the vco bench at two crossings; the quarter bands (L4) raise the top band | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` on branch h-bands: cover 296..1410 MHz (>= 1333), overlap 34.7 %, band step 1.061, rail margin 1.283; `--corner ff_cold --at temp=125 --at vdd=1.14` not rerun on the quarter bands (9.9 % overlap and rail margin 1.097 on the first oscillator) | ss part shown on the branch; ff part open (signoff/pending, crossings) |
 | P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
@@ -66,7 +66,7 @@ Rows for the findings of the review of the calibrated loop (T1..T14) and of its 
 | T11 | yosys's own parser rejects regs, seq and cal | regs names the package's items in full; seq's and cal's functions assign their names | tests/test_rtl_lint.py: `test_yosys_synthesis` (read_slang, the flow's front end) and `test_yosys_own_parser_reads_it` (read_verilog -sv) | shown |
 | Q4 | the VL stop rule never fires; the divider must reach 1.15 x f(vdd) of every band calibration selects | calibration refuses a band whose 1.15 x 1.12 x f(VH) exceeds DIVTOP (2430 MHz at reset), 483 cH > 256 DIVTOP (rtl/cal.sv, model/control.py) | cocotb `cold_start` at ff_cold (stops at band 11), `cal_refuses_bands_near_the_divider_top` (DIVTOP 1500 MHz at tt: 7 bands) | logic shown; the divider's own margin is T5's |
 | Q5 | ICP steps along a ramp | one code a step, at least 32 cycles apart, with OE high (rtl/seq.sv, model/control.py ramp_codes) | cocotb `ramp_across_vm_steps_icp_one_code` (21 -> 22 -> 23 -> 24 and back across VM in band 3 at tt; alone, from a loop in band 4, 22 -> 24 on the last round's seq and 22 -> 23 -> 24 -> 25 on this one), `in_band_change_up_and_down` | logic shown; the fc budget's code-step term is the blocks bench's |
-| T2 (blocks) | the PM row reads the v2i's lag at VM only; ring_input drops the band legs' load | blocks measures the v2i (bias, v2i, the ring's tuning input) in every band a channel uses at 0.25, 0.375, 0.5, 0.625 and 0.75 vdd and VH + 0.1 V, fits each point, and reads each channel's PM with the fit interpolated at its own VCTRL (benches/corner.py, V2iTable) | tests/test_blocks.py (a v2i slowing toward VH moves the least PM to a high channel); `signoff sim blocks --corner tt` (commit c95c14d): least PM 59.09 deg against 59.75 with the VM fit alone, worst lag 26.3 deg at band 3, VH + 0.1 V | bench part shown; the legs' gates stay out of ring_input (0.1..0.5 pF beside 2.4 pF of decap on ITUNE since the 8x scale) |
+| T2 (blocks) | the PM row reads the v2i's lag at VM only; ring_input drops the band legs' load | blocks measures the v2i (bias, v2i, the ring's tuning input) in every band a channel uses at 0.25, 0.375, 0.5, 0.625 and 0.75 vdd and VH + 0.1 V, fits each point, and reads each channel's PM with the fit interpolated at its own VCTRL (benches/corner.py, V2iTable); ring_input keeps the legs and switches of the band in use, and every caller (blocks probe, settling run, cp_step, ref_spur, noise decks) passes the band | tests/test_blocks.py, tests/test_loop.py; `signoff sim blocks --corner tt` (commit c95c14d): least PM 59.09 deg against 59.75 with the VM fit alone; tools/ring_input_check.py by hand on branch h-bands: ring_input's ITUNE within 0.01 mV of the running ring's in bands 0, 7, 8, 15 at VL, VM, VH (tt) | shown at tt |
 | T6 | loop_tr's sign row sees neither run's sign | each run starts in the bleed's periodic state (three reference cycles at the lock point, then REF 1 ns early or late) and is judged by itself on C1 over whole reference cycles: early must rise and late fall by more than 1 mV (benches/loop_tr.py) | tests/test_loop_tr.py (a filter with the bleed and UP pulses: early up, late down, lock near zero; a pump without its bleed fails one run); `signoff sim loop_tr` at tt / ss_hot / ff_cold (commit 2260711 and its trim): C1 +2.57 / +3.50 / +1.77 mV early, -3.73 / -3.12 / -6.15 mV late, 26 cycles, 0 count errors | shown |
 | T7 | no near-integer frac_spur words near 8 or 9 | the sweep gains words 10 kHz and 97.7 kHz (2^-10) above and below 8 and 9, 24 words in all (model/spur.py) | tests/test_spur.py; `signoff sim blocks --corner tt`: frac_spur -39.74 dBc over 24 words (the worst still 7.25) | shown at tt |
 | T12 | blocks, loop, noise and ref_spur import each other | the corner's measured set-up (band choice, pump code and trim, filter and pump probes, the ring's input and fit, the v2i's transfer, the divider's delay) in benches/corner.py, which imports none of the benches above it; the settling run's set-up and REF placement as loop.settle_setup and place_ref, which tools/settle_cost.py takes | the imports; `signoff sim blocks` and `loop` at tt gave the last round's figures (lock 6.23 ppm, agreement 12.7 / 4.8 %) before the trim change | shown |
