@@ -193,8 +193,19 @@ def _stream(cmd, rundir, env, label, tstop):
 
 
 # Every run but the settling run's goes at a lower priority, so that when signoff starts every
-# bench at once the settling run, the longest, keeps a whole core (CI's hour).
-NICE = 5
+# bench at once the settling run, the longest, keeps a whole core (CI's hour). POISE_NICE sets
+# that priority for a whole bench: the two lock benches (loop, loop_tr) run at 0 in CI, since
+# their set-up runs, at 5 beside every other bench, took 35 and 54 minutes of a 75-minute stage.
+NICE_DEFAULT = 5
+
+
+def nice():
+    """The priority (nice value) of a bench's runs other than the settling run: POISE_NICE, a
+    whole number 0..19, default 5."""
+    text = os.environ.get("POISE_NICE", str(NICE_DEFAULT))
+    if not text.isdigit() or not 0 <= int(text) <= 19:
+        raise ValueError(f"POISE_NICE = {text!r}: a nice value is a whole number 0..19")
+    return int(text)
 
 
 def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None, progress=None, first=False):
@@ -213,7 +224,8 @@ def run(deck_text, rundir, name="deck", timeout=None, reversal_max=None, progres
     deck = rundir / f"{name}.sp"
     deck.write_text(deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(pdk_root()))
-    cmd = ["ngspice", "-b", deck.name] if first else ["nice", "-n", str(NICE), "ngspice", "-b", deck.name]
+    level = 0 if first else nice()
+    cmd = ["ngspice", "-b", deck.name] if level == 0 else ["nice", "-n", str(level), "ngspice", "-b", deck.name]
     if progress is None:
         p = subprocess.run(cmd, cwd=rundir, env=env, capture_output=True, text=True, timeout=timeout)
         code, log = p.returncode, p.stdout + p.stderr

@@ -38,10 +38,10 @@ XCO1 O1 VDD cap_cmim w=17u l=17u $ ~0.45 pF: with the doubled tails it keeps ITU
 XRS1 VDD S1 VSS rppd w=1u l=4.7u b=0 $ degeneration, 0.125 R1: with O1 at VSS Y stops just above VH + 0.1, so ITUNE stays bounded to VCTRL = vdd (ITUNE(vdd)/ITUNE(VH) 1.15 at ss_hot); 5.25u left MO1 about 0.05 V of Vsd at VH + 0.1 at ss_hot
 XCB1 VDD S1 cap_cmim w=30u l=30u m=2 $ bypasses XRS1 above ~40 MHz, where the servo needs MO1's own gm
 XMO1 Y O1 S1 VDD sg13_lv_pmos w=32u l=0.5u m=2 $ drives R1 at twice ITUNE's term, so R1 is halved and the pole at Y doubled; W/L 64 for weak inversion, saturated at VH after XRS1's drop
-XR1 Y R1P VSS rppd w=1u l=22.39u b=0 $ R1 / 2 in the upper bands, 0.6 of it in rppd; same width as R2 so their ratio holds over the rppd corners; on Y's side, so XR1S's capacitance hangs lower on the string
-XR1S R1P R1B VSS rsil w=0.5u l=47.23u b=5 $ 0.4 of R1 / 2 in rsil (+3100 ppm/K): R1 rises about 1470 ppm/K, which holds band 8 at VM within 3.1 % over -40..125 C; six 47u legs, 27 fF along the strip
-XR1D R1B R1Q VSS rppd w=1u l=2.98u b=0 $ R1's second segment, in series in the lower bands: 1.144 x with XR1DS, so ITUNE at VM is the same either side of BAND3
-XR1DS R1Q VSS VSS rsil w=0.5u l=40.06u b=0 $ 0.4 of the second segment in rsil, as XR1S, so the segments' ratio holds over temperature
+XR1 Y R1P VSS rppd w=1u l=19.74u b=0 $ R1 / 2 in the upper bands, 0.53 of it in rppd; same width as R2 so their ratio holds over the rppd corners; on Y's side, so XR1S's capacitance hangs lower on the string
+XR1S R1P R1B VSS rsil w=0.5u l=55.64u b=5 $ 0.47 of R1 / 2 in rsil (+3100 ppm/K): R1 / 2 goes from 8717 to 11199 ohm over -40..125 C (+1550 ppm/K), which holds band 8 at VM within 4.0 % at every corner and supply (0.4 left 5.7 % at ss_hot, 0.5 4.8 % at ff_cold); six legs along the strip
+XR1D R1B R1Q VSS rppd w=1u l=2.60u b=0 $ R1's second segment, in series in the lower bands: 1.144 x with XR1DS, so ITUNE at VM is the same either side of BAND3
+XR1DS R1Q VSS VSS rsil w=0.5u l=47.29u b=0 $ 0.47 of the second segment in rsil, as XR1S, so the segments' ratio holds over temperature
 XDA1 VSS R1P dantenna $ junction on the resistor-only links (XDA1..XDA4): without one a first Newton step of the op left the node with no conductance (singular matrix at XR1's end); reverse-biased, leaks pA against ~50 uA
 XDA2 VSS R1Q dantenna $ as XDA1
 XSW1 R1B BAND3 VSS VSS sg13_lv_nmos w=16u l=0.13u $ shorts XR1D in the upper bands; ~30 ohm against ~1.4 k
@@ -81,10 +81,10 @@ XRF O2 O2C VSS rhigh w=0.5u l=50u b=0 $ ~140 k with XCF and MO2C's gates (~6 pF,
 XCF O2C VDD cap_cmim w=30u l=30u m=3 $ ~4 pF beside MO2C's gates (~2 pF): the filter's own noise above its corner falls as 1/C
 XRS2C VDD S2C VSS rppd w=1u l=26u b=0 m=8 $ XRS2 for the 8x copy: MO2 and MO2C were 40 % of ITUNE's noise at 1..10 MHz undegenerated
 XMO2C ITUNE O2C S2C VDD sg13_lv_pmos w=16u l=1u m=16 $ 8x MO2 into the ring: the offset term; Vsd 0.5..0.7 V after XRS2C, saturated at every VCTRL
-XR2 Z R2P VSS rppd w=1u l=27.19u b=0 $ R2 in the lower bands: 0.533 R1, offset (VDD/4)/R2 = 0.469 VDD/R1; 0.6 of it in rppd
-XR2S R2P R2D VSS rsil w=0.5u l=49.10u b=6 $ 0.4 of R2 in rsil, R1's share, so R2 / R1 holds over temperature and over both sheets' corners; seven 49u legs, 33 fF along the strip
-XR2D R2D R2Q VSS rppd w=1u l=4.57u b=0 $ R2's second segment, in series in the upper bands: R2 = 0.711 x 75u of rppd at 27 C
-XR2DS R2Q VSS VSS rsil w=0.5u l=29.78u b=1 $ 0.4 of the second segment in rsil, as XR2S
+XR2 Z R2P VSS rppd w=1u l=23.98u b=0 $ R2 in the lower bands: 0.533 R1, offset (VDD/4)/R2 = 0.469 VDD/R1; 0.53 of it in rppd
+XR2S R2P R2D VSS rsil w=0.5u l=57.83u b=6 $ 0.47 of R2 in rsil, R1's share, so R2 / R1 holds over temperature and over both sheets' corners; seven legs along the strip
+XR2D R2D R2Q VSS rppd w=1u l=4.00u b=0 $ R2's second segment, in series in the upper bands: R2 = 0.711 x 75u of rppd at 27 C (same resistance at 27 C, tt, as before the rsil share)
+XR2DS R2Q VSS VSS rsil w=0.5u l=35.17u b=1 $ 0.47 of the second segment in rsil, as XR2S
 XDA3 VSS R2P dantenna $ as XDA1
 XDA4 VSS R2Q dantenna $ as XDA1
 XSW3 R2D BAND3B VSS VSS sg13_lv_nmos w=8u l=0.13u $ shorts XR2D in the lower bands; ~60 ohm against ~2 k

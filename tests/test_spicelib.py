@@ -25,6 +25,20 @@ def test_jobs_refuses_a_garbled_count(monkeypatch, text):
         spicelib.jobs(text)
 
 
+def test_nice_reads_the_priority(monkeypatch):
+    monkeypatch.setenv("POISE_NICE", "0")
+    assert spicelib.nice() == 0
+    monkeypatch.delenv("POISE_NICE")
+    assert spicelib.nice() == 5
+
+
+@pytest.mark.parametrize("text", ["20", "-1", "low", "", "2.5"])
+def test_nice_refuses_a_garbled_priority(monkeypatch, text):
+    monkeypatch.setenv("POISE_NICE", text)
+    with pytest.raises(ValueError):
+        spicelib.nice()
+
+
 def test_pool_map_keeps_the_items_order_when_they_finish_out_of_order(monkeypatch):
     monkeypatch.setenv("POISE_JOBS", "4")
 

@@ -983,6 +983,29 @@ signoff/poise.toml v2i_ac --corner tt`, before on the previous commit and after)
   biased) on each link gives it a junction and so a gmin path; it leaks picoamperes against the
   string's 50 uA. No warning since at any band.
 
+#### Drift, attempt 2: a larger rsil share (L7)
+On the quarter bands (twice the ring's legs) the share of 0.4 left vco_drift at 5.71 % at
+ss_hot (signoff run --only spec by hand on commit 08d98b8 stopped the vco bench at its time-out,
+so the grid below comes from the bench's own drift() on band 8 alone, tools/drift_grid.py at each
+corner by hand; the 0.45 and 0.5 rows from the same code on copies of the tree):
+the quarter bands' ring runs faster hot at low supply at every corner, by more than before.
+
+| share of rsil | tt | ss_hot | ff_cold | worst point |
+|---|---|---|---|---|
+| 0.40 (commit 08d98b8) | 3.70 | 5.71 | 2.34 | ss_hot, -40 C, 1.14 V: -5.71 % against 125 C |
+| 0.45 | 3.03 | 4.40 | 3.49 | ss_hot, -40 C, 1.14 V |
+| 0.47 (now) | 2.77 | 3.88 | 4.00 | ff_cold, 125 C, 1.26 V: -4.00 % against -40 C |
+| 0.50 | 2.39 | 3.09 | 4.75 | ff_cold, 125 C, 1.26 V |
+
+The supplies pull apart: at 1.14 V the ring runs faster hot, at 1.26 V slower, by 4.5..5 %
+between them at every corner, so one share only trades ss_hot's low supply against ff_cold's high
+one, and 0.47 sits near the balance (4 % each way). Every part keeps its resistance at 27 C, tt
+within 2 ohm (lengths on a 10 nm grid: R1 / 2 9702.8 ohm against 9704.4), so the band plan at tt
+holds; R1 / 2 now runs 8717..11199 ohm over -40..125 C (+1550 ppm/K, +1345 before), so the
+corners' own temperatures move the bands a further 1..2 % (slower at ss_hot, faster at
+ff_cold). The drift row was the third of the oscillator's misses; it is met here by the grid
+alone, and the vco bench in CI gives the row.
+
 ### cp: charge with memory (L3)
 - With the real filter each pulse steps VCP by about 90 mV on C2, which then relaxes through R1,
   and over a block of equal cycles VCP's mean moves by about 110 mV. The replica amplifier read
@@ -1440,3 +1463,16 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   side (`--jobs 2` in its [[bench]] entry). cp_step now takes the settling run's set-up from
   loop.settle_setup (the same band, fit and divider delay: 49.2 ps and 0.046 % at tt before and
   after, signoff sim cp_step --corner tt).
+- The landing CI of commit 08d98b8 failed after 4781 s. Its rows stage by hand (`signoff run -j
+  24 --only spec`, this machine's 8 cores, 4500 s) ran about 50 ngspice runs at once on 8 cores
+  and stopped vco, blocks, divider, cp_step and v2i_ac at their time-outs (60 and 45 minutes),
+  en_low at 30 and loop at 75 with its settling run at 3.9 of 4.57 us: the quarter bands doubled
+  the ring's devices, and with them the vco bench (11.2 minutes of wall and 38.5 of CPU at tt
+  alone beside blocks, 20 of them for the 16 band decks at 46 s and 13 s for each band's coarse
+  run) and every deck that holds the ring. The loop bench's set-up took 35 minutes at nice 5 and
+  loop_tr's 54. Fix for the run to end: every time-out doubled (patience = 2 in
+  signoff/poise.toml) and the two lock benches at normal priority for their whole run
+  (POISE_NICE=0 in their commands, spicelib.nice()). The hour is not reached: the vco bench's
+  cost (three corners, and three more under the stuck-band fault) and the settling run are the
+  levers, in pending (ci_time).
+

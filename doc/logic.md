@@ -185,9 +185,9 @@ again. BUSY stays high through all of it. The comparators read the bias block's 
 and VLO are valid whenever EN is high (case 1).
 
 A held channel must stay inside VL..VH over temperature. The vco bench prints the drift at fixed
-VCTRL over -40..125 C and +-5 % vdd (drift_pct_max); the live VHI/VLO watch relocks a channel that
-drifts out. Until a drift limit is set in the specification this is a project goal (signoff/pending,
-key `drift`).
+VCTRL over -40..125 C at each supply of 1.14, 1.2 and 1.26 V (drift_pct_max, the project row
+vco_drift, at most 5 %); the live VHI/VLO watch relocks a channel that drifts out. The row misses
+at ss_hot (signoff/pending, key `poise:spec:vco_drift`).
 
 ## cal (CLK_REF)
 

@@ -20,7 +20,7 @@ means not built yet, and listed in signoff/pending.
 | R11 | switching the modulator with OE high kicks the phase | mode changes only with OE low; integer words reached by a change stay fractional at F = 1; integer mode left with OE high from the cleared modulator at F = 1 (second review, case 3) | cocotb `integer_mode_enter_and_leave` | shown |
 | R12 | a word torn in the crossing | BUSY, PSLVERR and a sticky error bit (rtl/regs.sv), toggle and acknowledge on reaching the target (rtl/ramp.sv) | cocotb `writes_refused_while_busy`, `out_of_range_and_read_only` | shown |
 | R13 | the transistor loop costs too much CI time | the lock in the specification's two runs (architecture, "Benches and figures"): a settling run with the ring and divider behavioural and fitted at the corner, ten cycles on transistors alone, power on the whole transistor loop for 0.2 us; no fault on a loop row; the vco, blocks and divider benches and the settling run's set-up run side by side on POISE_JOBS workers; pytest beside signoff | signoff benches `loop` (4.57 us, 83.6 k points, 39..47 minutes a corner under load), `loop_tr` and `power`; each prints sim_time_us, sim_points and ms_per_point; the CI run of this round: 4369 s (rows 3209 s, faults 1115 s against 2653 s before) | shown: lock_typical and lock_corners met at every corner (9.29 / 2.56 / 13.29 ppm); the whole CI is still over its 60-minute budget (signoff/pending, ci_time) |
-| R14 | VCTRL drifts with temperature after calibration | drift figure in the vco bench; VHI/VLO comparators in cp on live taps; seq watches them while a channel is held and through every ramp | `benches/vco.py` drift_pct_max (16.1..17.9 % over -40..125 C and +-5 % vdd at fixed VCTRL, band 8); cocotb `vhi_raised_mid_ramp` (OE low within 0.2 us, next band, BUSY high) | shown; the drift itself is L7 |
+| R14 | VCTRL drifts with temperature after calibration | drift figure in the vco bench; VHI/VLO comparators in cp on live taps; seq watches them while a channel is held and through every ramp | `benches/vco.py` drift_pct_max (the project row vco_drift: over -40..125 C at fixed VCTRL, band 8, at each of 1.14, 1.2, 1.26 V; 3.70 / 5.71 / 2.34 % at tt / ss_hot / ff_cold by signoff sim vco on commit 08d98b8, 16.1..17.9 % before the compensated resistors); cocotb `vhi_raised_mid_ramp` (OE low within 0.2 us, next band, BUSY high) | shown; the drift itself is L7 |
 
 ## Review of the first transistor loop
 
@@ -36,7 +36,7 @@ corner on the tree of this round; the others name their runs.
 | L4 | bands not monotonic in code (8 on 7) | attempt 3: the ring's 48-unit reference diode fixed, and each quarter (BAND3..2) adds its own legs at full density (35..168 leg units), BAND1..0 stepping inside the quarter (spice/ring.sp); attempts 1 (R1 and R2 switched at BAND3) and 2 (diode per quarter, half-density legs) in the design notes | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.058 at tt on the merged tree (signoff sim vco --corner tt, commit after f4154fc); 1.054 / 1.061 at ss_hot / ff_cold on branch h-bands before the drift and lag merges; 1.038 / 1.035 / 1.041 before | shown at tt on the product; ss_hot and ff_cold on the branch, to be shown by the next CI |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node, the copy's cascode loop at G (T1); ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff; attempt 3 doubled servo 1's tails, lightened MO1's degeneration (XRS1 4.7 um) and raised XCO1 to 0.45 pF | `v2i_ac` over the T1 grid: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 22.5 / 29.7 / 12.8 deg over the grid and 4.1 / 7.1 / 3.0 deg inside VL..VH (row v2i_lag, <= 2; 30.4 / 41.1 / 22.3 before attempt 3); feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -41.6 / -49.8 / -36.0 dBc (tt / ss_hot / ff_cold, before attempt 3) | peaking shown; lag open after three attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
-| L7 | drift at fixed VCTRL 16 % | R1, R2 and their BAND3 segments each an rppd part in series with an rsil part carrying 0.4 of it (about +1470 ppm/K), values, R2 / R1 and the segments' ratios kept (spice/v2i.sp); project row vco_drift (at most 5 %) | `vco` bench (signoff sim vco at each corner), drift_pct_max 3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold (9.01 / 12.81 / 12.70 with rppd alone); cover, overlap, band step and rail margin as before but ss_hot's cover top 1285 MHz (1353 before); `v2i_ac` at tt unchanged (lag 30.43 deg, peaking 0 dB) | shown |
+| L7 | drift at fixed VCTRL 16 % | R1, R2 and their BAND3 segments each an rppd part in series with an rsil part, values, R2 / R1 and the segments' ratios kept (spice/v2i.sp); project row vco_drift (at most 5 %). The share was 0.4 on the old bands (+1345 ppm/K on R1 / 2); on the quarter bands it left 5.71 % at ss_hot, so it is 0.47 (+1550 ppm/K) | first `vco` bench (signoff sim vco at each corner, old bands, share 0.4): drift_pct_max 3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold (9.01 / 12.81 / 12.70 with rppd alone); quarter bands, share 0.4: 3.70 / 5.71 / 2.34; share 0.47: 2.77 / 3.88 / 4.00 (tools/drift_grid.py, the bench's own drift() on band 8; design notes, drift attempt 2); the row itself in the CI named in the README | shown by the grid; the row in CI |
 | L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
 | L9 | no lock row can run in CI | the two runs in place of one | `loop`, `loop_tr`, `power` at every corner | shown (README) |
 | L10 | ideal REF and unloaded block benches | REF and CLK_DIV of the settling run, the pfd benches' REF and FB, and the outbuf's OE through kit-inverter clock drivers; the pfd loaded by the transistor pump into the filter; the ring's output through three ratioed inverters from N2; the outbuf bench driven by the transistor ring with the MMD, retime and outbuf on the VCO port (benches/ring_duty.py) | `pfd` rows at every corner (reset delay 211 / 234 / 185 ps); `outbuf`: ring_duty 0.53 / 1.49 / 0.14 % (<= 3), outbuf_duty 0.08 / 1.20 / 0.29 % (<= 5), no runts | shown |
