@@ -246,9 +246,12 @@ def deck(cfg, vvp):
     # source stepping again once the ring was scaled and the pump repaired
     L.append(BIAS_NODESET.replace("xbias", "xtop.xbias"))
     step = cfg["period"] / STEPS
-    # A 1 Tohm shunt on every node gives the dynamic logic's floating nodes a path at DC:
-    # without it the operating point failed at ff_cold (gmin and source stepping both).
-    L += [".option method=trap rshunt=1e12",
+    # A 10 Gohm shunt on every node gives the dynamic logic's floating nodes a path at DC:
+    # without one the operating point failed at ff_cold (gmin and source stepping both). At
+    # 1 Tohm it failed there again once R1 and R2 took 0.47 of rsil (the MMD's TSPC nodes at
+    # 2.6 V in the last Newton step); 10 Gohm converges at every corner and leaks 0.12 nA a node,
+    # under 0.5 uV on C1 over a run.
+    L += [".option method=trap rshunt=1e10",
           ".control",
           "save " + " ".join(cfg["save"]),
           f"tran {step:.4g} {cfg['tstop']:.6g} 0 {step:.4g}",

@@ -236,10 +236,12 @@ RI iref 0 10k
 """
 
 
-def _run(body, rundir, name, timeout=600):
+def _run(body, rundir, name):
     text = f"outbuf {name}\n" + spicelib.header() + spicelib.cells(body) + "\n" + body + "\n.end\n"
     start = time.perf_counter()
-    _, log = spicelib.run(text, rundir, name, timeout=timeout)
+    # no time-out of its own: every deck has a fixed span, and signoff's time-out bounds the
+    # bench (a 120 s limit on the search run stopped the bench at every corner under CI's load)
+    _, log = spicelib.run(text, rundir, name)
     COSTS.append((f"{Path(rundir).parent.name}/{Path(rundir).name}", time.perf_counter() - start))
     data = np.loadtxt(Path(rundir) / f"{name}.dat", skiprows=1, ndmin=2)
     if data.shape[0] < 3:
@@ -263,7 +265,7 @@ run
 wrdata search.dat v(vco)
 .endc
 """
-    d = _run(body, rundir, "search", timeout=120)
+    d = _run(body, rundir, "search")
     t, v = d[:, 0], d[:, 1]
     rise = crossings(t, v, 0.5 * vdd, True)
     fall = crossings(t, v, 0.5 * vdd, False)

@@ -26,62 +26,60 @@ of its current from VCP, so the loop locks with REF about 2.6 ns ahead of CLK_DI
 charge comes from the UP units alone; its unused units stay biased, so a code step in lock moves
 the phase by tens of ps. The ring and its tuning current are scaled 8x against the last round for
 noise, and the v2i's copy loop has a dominant pole. Not met or not built yet: the v2i's lag, the
-band steps, the drift at fixed VCTRL, the OpenROAD flow, the drawn ring and the integration
+OpenROAD flow, the drawn ring and the integration
 package (signoff/pending, printed by CI).
 
 ## Results
 
-Each figure names the run that made it. "CI" is the run of .ci/run on a clean clone of commit
-cfbe973 with an empty HOME (`signoff run -j 24 signoff/poise.toml`; every bench's log in
-build/signoff/poise/spec/BENCH/CORNER/). That run was stopped before its end: loop_tr at ff_cold
-hung in ngspice's transient operating point, and its planted-fault stage did not run. loop_tr was
-mended (the bias block's nodeset, commit after cfbe973) and rerun alone at each corner ("sim",
-`signoff sim signoff/poise.toml BENCH --corner C`). Rows marked * miss at one corner or more, or
-are not built, and stand in signoff/pending. Every figure is on the schematic with wire loads;
+Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of commit 231bd82 with
+an empty HOME (`signoff run -j 24 signoff/poise.toml`, this machine's 8 cores; every bench's log in
+build/signoff/poise/spec/BENCH/CORNER/). That run took about 7400 s (rows stage 5725 s, planted
+faults 1671 s, pytest beside them: 420 passed) and **failed**: loop_tr's placement run at ff_cold
+stopped on its operating point, the outbuf bench's search run on a 120 s limit of its own, and
+en_low on its 60-minute time-out, each under the load of about 50 ngspice runs on 8 cores. All
+three are mended in the next commit (loop_tr's shunt 10 Gohm, no seconds limit in the outbuf bench,
+en_low's time-out) and rerun alone where marked "sim" (`signoff sim signoff/poise.toml BENCH
+--corner C`); no whole CI has run on the mended tree. Rows marked * miss at one corner or more,
+or are not built, and stand in signoff/pending. Every figure is on the schematic with wire loads;
 nothing is extracted yet.
 
 | row (specification) | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
-| vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 288 / 1713 | 260 / 1353 | 316 / 2164 | CI vco (bias block feeding the oscillator) |
-| vco_band_overlap | least overlap, % | >= 3 | 15.7 | 12.4 | 18.7 | CI vco |
-| loop_bw_low / high | fc over 211 / 286 / 193 channels, MHz | >= 1.5 / <= 2.5 | 1.70 / 2.02 | 1.74 / 2.10 | 1.65 / 1.95 | CI blocks (model on the corner's measured blocks, the RTL's trim, the v2i's lag at each channel's VCTRL) |
-| loop_phase_margin | least PM, deg | >= 55 | 58.5 | 55.2 | 59.3 | CI blocks |
-| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.07 / 0.35 | 4.45 / 0.39 | 3.88 / 0.37 | CI blocks (edge model, the RTL's ramp and one-code re-trims, each with the pump's measured step charge) |
-| jitter_frac | worst fractional channel (705 MHz), ps rms | <= 25 | 21.2 | | | CI blocks (estimate from simulated sensitivities and .noise) |
-| frac_spur | worst of 24 words, dBc | <= -35 | -38.7 | -39.9 | -39.4 | CI blocks (edge model with the pump's measured charge curve) |
-| ref_spur | integer channel 10.0, dBc | <= -35 | -41.7 | -50.1 | -35.8 | CI blocks (transistor detector, pump and filter; the v2i's transfer at 100 MHz) |
-| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 3.46 | | | CI power (the whole transistor loop started in lock, the last 0.1 us averaged, 1001.2 MHz) |
-| lock_typical / lock_corners | ppm, mean over 2 us after 1.5 us of settling | <= 50 | 1.70 | 0.72 | 1.70 | CI loop (band 5 / 7 / 3, ICP 19 / 22 / 19; 32.7..35.3 minutes a corner) |
-| agree_phase_step / agree_freq_step | model against the settling run, % of the peak response | <= 20 | 14.8 / 4.9 | 17.0 / 5.9 | 15.3 / 5.8 | CI loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | CI loop_tr at tt and ss_hot, sim loop_tr at ff_cold after its mend (C1 +2.91 / -3.42, +3.75 / -2.86 and +2.11 / -5.88 mV with REF early / late; the sim runs at tt and ss_hot after the mend read the same) |
+| vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 444.6 / 1910 | 358.1 / 1409 | 553.7 / 2578 | CI vco (bias block feeding the oscillator) |
+| vco_band_overlap | least overlap, % | >= 3 | 25.8 | 22.18 | 28.17 | CI vco |
+| loop_bw_low / high | fc over the channels, MHz | >= 1.5 / <= 2.5 | 1.70 / 2.03 | 1.74 / 2.09 | 1.66 / 1.93 | CI blocks (model on the corner's measured blocks, the RTL's trim, the v2i's lag at each channel's VCTRL) |
+| loop_phase_margin | least PM, deg | >= 55 | 58.5 | 55.9 | 59.7 | CI blocks |
+| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.10 / 0.37 | 4.37 / 0.44 | 3.80 / 0.33 | CI blocks |
+| jitter_frac | worst fractional channel, ps rms | <= 25 | 20.5 | | | CI blocks (estimate from simulated sensitivities and .noise) |
+| frac_spur | worst of 24 words, dBc | <= -35 | -38.7 | -40.0 | -38.6 | CI blocks |
+| ref_spur | integer channel 10.0, dBc | <= -35 | -41.1 | -48.2 | -37.0 | CI blocks |
+| power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 3.45 | | | CI power |
+| lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 0.70 | 1.01 | 1.70 | CI loop (band 6 / 9 / 2, ICP 20 / 20 / 19; 80..84 minutes a corner under that load) |
+| agree_phase_step / agree_freq_step | model against the settling run, % | <= 20 | 14.3 / 4.7 | 15.8 / 5.2 | 12.5 / 5.5 | CI loop |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | see below | CI loop_tr at tt and ss_hot (C1 +2.78 / -3.76 and +2.89 / -2.44 mV with REF early / late); at ff_cold CI stopped on the operating point, rerun by sim after the mend (see signoff/pending if it did not end) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
-| logic_tests | failures of 57 cocotb tests | 0 | 0 | | | CI rtl |
+| logic_tests | failures | 0 | 0 | | | CI rtl |
 | flow_* * | | | not built | | | signoff/pending |
-| stretch: jitter_int, frac_spur_stretch | ps, dBc | <= 8, <= -40 | 14.1, -38.7 | -39.9 | -39.4 | CI blocks |
-| lock, whole transistor loop (`make lock-full`) | ppm, last 2 us | (<= 50) | 1.20 | not run | not run | benches/loop_tr.py --bench lock-full --corner tt by hand on commit 54d2743 (an earlier pump and the 1x ring): REF 1 ns early, band 5, ICP 19, 820.001 MHz, 3.56 us in 217 k points, about 4 hours on one core; not rerun on this tree |
+| stretch: jitter_int, frac_spur_stretch | ps, dBc | <= 8, <= -40 | 12.3, -38.7 | -40.0 | -38.6 | CI blocks |
 
-Blocks against the architecture's budgets (project rows in signoff/poise.toml), all from CI:
+Blocks against the architecture's budgets (project rows in signoff/poise.toml), from CI unless
+marked:
 
 | block | figure | target | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| pfd | reset delay, ps (pump as load) | 150..300 | 214 | 235 | 188 | pfd |
-| bias | IREF_CP R1 / vdd against tt | 0.95..1.05 | 1.000 | 1.003 | 1.001 | bias |
-| bias | start-up after EN, us | <= 2 | 0.42 | 0.49 | 0.35 | bias |
-| ring | duty at the VCO port with its loads, error, % | <= 3 | 0.68 | 1.04 | 0.18 | outbuf |
-| outbuf | duty into 200 fF, ring driving, error, % | <= 5 | 0.21 | 0.66 | 0.27 | outbuf |
-| divider | wrong cycles of 186, 1.4 GHz, ring-output driver | 0 | 0 | 0 | 0 | divider |
-| retime | setup / hold at 1.4 GHz, ps | >= 100 | 539 / 164 | 474 / 227 | 582 / 119 | divider |
-| cp | window trip against the live taps, mV (VHI / VLO) | <= 30 | 12.1 / 15.6 | 12.3 / 17.8 | 11.5 / 13.4 | cp_window |
-| cp | memory: a cycle's charge off its curve, % | <= 5 | 2.40 | 2.50 | 3.11 | cp_charge |
-| cp | UP/DN mismatch over VL-0.1..VH+0.1, % | <= 3 | 0.55 | 1.16 | 0.49 | cp (ten mismatch samples at tt: 0.76..1.92) |
-| cp | one-code step in lock (23 -> 24, 31 -> 32, both ways): phase, ps / 100 ns mean frequency, % | <= 200 / <= 0.1 | 49 / 0.046 | 109 / 0.096 | 73 / 0.051 | cp_step |
-| v2i | peaking up to 200 MHz over bands 0, 7, 8, 15 and VL - 0.1..VH + 0.1, dB | <= 1 | 0.00 | 0.00 | 0.19 | v2i_ac |
-| v2i * | lag at 2.5 MHz over the same grid, deg | <= 2 | 30.4 | 41.1 | 22.3 | v2i_ac (worst at VH + 0.09 V; inside VL..VH 5.2 / 7.9 / 3.7) |
-| vco * | least band step f(b+1)/f(b) | >= 1.05 | 1.038 | 1.035 | 1.041 | vco |
-| vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.461 | 1.321 | 1.556 | vco (wire-loaded divider) |
-| vco | drift at fixed VCTRL over -40..125 C at each supply, % (printed, no row yet) | (<= 5) | 9.0 | 12.8 | 12.7 | vco |
-| analog top | supply current with EN low, uA | <= 1 (tt) | 0.249 | | | en_low |
+| pfd | reset delay, ps | 150..300 | | 235 | 188 | pfd (CI: range 187.7..235.0) |
+| bias | IREF_CP R1 / vdd against tt; start-up, us | 0.95..1.05; <= 2 | 1.000; | 1.003; 0.49 | ; 0.35 | bias |
+| ring / outbuf | duty error at the VCO port / into 200 fF, % | <= 3 / <= 5 | 0.62 / 0.21 | | | outbuf (sim at tt after the mend; CI stopped on the bench's own 120 s limit) |
+| divider, retime | wrong cycles of 186; setup / hold, ps | 0; >= 100 | 0 | setup 473.6 | hold 119.2 | divider (CI: worst corners) |
+| cp | window trip, mV; memory, %; UP/DN match, % | <= 30; <= 5; <= 3 | | 17.8; ; 1.16 | ; 3.11; | cp_window, cp_charge, cp (ten samples at tt: 0.76..1.92 %) |
+| cp | one-code step in lock: phase, ps / mean frequency, % | <= 200 / <= 0.1 | 65.5 / 0.061 | 97.1 / 0.093 | 58.5 / 0.034 | cp_step |
+| v2i | peaking up to 200 MHz over bands 0, 7, 8, 15, VL - 0.1..VH + 0.1, dB | <= 1 | 0.00 | 0.00 | 0.17 | v2i_ac |
+| v2i * | lag at 2.5 MHz over the same grid, deg | <= 2 | 22.45 | 24.33 | 21.73 | v2i_ac (worst in band 8 above VH; three attempts recorded) |
+| vco | least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.055 | 1.060 | vco |
+| vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.310 | 1.235 | 1.340 | vco |
+| vco | drift at fixed VCTRL over -40..125 C at each supply, % | <= 5 | 2.77 | 3.88 | 4.00 | vco (R1 and R2 with 0.47 in rsil) |
+| analog top | supply current with EN low, uA | <= 1 (tt) | see pending | | | en_low (CI stopped at its time-out; rerun by sim) |
 
 ## Use
 

@@ -1475,4 +1475,16 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   (POISE_NICE=0 in their commands, spicelib.nice()). The hour is not reached: the vco bench's
   cost (three corners, and three more under the stuck-band fault) and the settling run are the
   levers, in pending (ci_time).
+- The clean-clone `.ci/run` of commit 231bd82 (time-outs doubled, the lock benches at normal
+  priority) took about 7400 s: rows stage 5725 s, planted faults 1671 s, pytest beside them. The
+  settling runs took 80..84 minutes a corner, loop_tr's 9 normal-priority runs now sharing the
+  cores with them. It failed on three runs, each a fault of the benches under load, not of a row:
+  (1) loop_tr's placement run at ff_cold stopped on its operating point (gmin and source
+  stepping failed, the MMD's TSPC nodes at 2.6 V in the last Newton step) once R1 and R2 took
+  0.47 of rsil; a 10 Gohm shunt on every node in place of 1 Tohm converges at all three corners
+  (the placement decks of that run with a 0.05 ns span, by hand); (2) the outbuf bench gave its
+  search run a 120 s limit of its own, a limit in seconds that load alone breaks: removed, the
+  bench's signoff time-out bounds it (signoff sim outbuf --corner tt after: ring duty 0.62 %,
+  outbuf duty 0.21 %, as before); (3) en_low stopped at its 60-minute time-out with 17.5 minutes
+  of CPU; its time-out is now 120 (minutes = 60 with patience 2).
 
