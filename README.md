@@ -56,7 +56,7 @@ nothing is extracted yet.
 | power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 3.45 | | | CI power |
 | lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 0.70 | 1.01 | 1.70 | CI loop (band 6 / 9 / 2, ICP 20 / 20 / 19; 80..84 minutes a corner under that load) |
 | agree_phase_step / agree_freq_step | model against the settling run, % | <= 20 | 14.3 / 4.7 | 15.8 / 5.2 | 12.5 / 5.5 | CI loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | see below | CI loop_tr at tt and ss_hot (C1 +2.78 / -3.76 and +2.89 / -2.44 mV with REF early / late); at ff_cold CI stopped on the operating point, rerun by sim after the mend (see signoff/pending if it did not end) |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | CI loop_tr at tt and ss_hot (C1 +2.78 / -3.76 and +2.89 / -2.44 mV with REF early / late); at ff_cold CI stopped on the operating point, and sim after the mend (commit 1ae45e1, POISE_NICE=0) gave 0 / 26 / 0, C1 +1.98 / -5.96 mV |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
 | logic_tests | failures | 0 | 0 | | | CI rtl |
