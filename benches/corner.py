@@ -62,21 +62,11 @@ def icp_code(word, kv_hz_per_v, fc=FC_TARGET, r1=R1):
     return min(63, max(1, int(round(icp / 1e-6))))
 
 
-def band_for_word(rundir, f_target):
-    """The band table at VL, VM and VH, measured only where the choice needs it: every band at
-    VM first, then VL and VH of the three bands nearest the target at VM (side by side on
-    spicelib.jobs() workers)."""
+def corner_bands():
+    """f at VL, VM and VH of every band (MHz), and those points: the corner's shared band table
+    (vco.shared_table), so choose_band picks from all sixteen."""
     import vco
-    v = spicelib.vdd()
-    pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    bands = range(16)
-    mid = dict(zip(bands, spicelib.pool_map(
-        lambda b: vco.measure_band(b, [pts[1]], Path(rundir) / f"vm{b}")[0], bands)))
-    near = sorted(mid, key=lambda b: abs(math.log(f_target / (mid[b] * 1e6))))[:3]
-    rows = spicelib.pool_map(
-        lambda b: vco.measure_band(b, pts, Path(rundir) / f"band{b}",
-                                   hints=[mid[b] / 1.2, mid[b], mid[b] * 1.18]), near)
-    return dict(zip(near, rows)), pts
+    return vco.table_rows(vco.shared_table())
 
 
 def choose_band(table, pts, f_target):

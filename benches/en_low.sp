@@ -4,8 +4,9 @@ en_low bench: the analog top with EN, REF and OE low, supply current 1.5 us afte
 * (its reset value).
 * CLK_DIV carries the pfd and the logic's clock tree (30 fF), CLK_OUT the tile's 200 fF.
 
-VDD vdd 0 {vdd}
-VDR vdr 0 {vdd}
+* the supplies rise from 0 V over 100 ns, every node at 0 V at the start (uic): a power-up
+VDD vdd 0 pwl(0 0 100n {vdd})
+VDR vdr 0 pwl(0 0 100n {vdd})
 VLO lo 0 0
 VHI hi 0 {vdd}
 XDEN vdr 0 lo en clock_driver
@@ -35,7 +36,7 @@ COUT clkout 0 200f
 .include benches/drivers.sp
 
 * the v2i alone with EN low, on its own supply, into a copy of the ring's input diode
-VDDV vddv 0 {vdd}
+VDDV vddv 0 pwl(0 0 100n {vdd})
 VCTV vctv 0 {0.75*vdd}
 XV vddv 0 en vctv ibv b3 b2 b1 b0 itv v2i
 XVIB ibv ibv 0 0 sg13_lv_nmos w=2u l=1u
@@ -44,8 +45,9 @@ XVD itv itv 0 0 sg13_lv_nmos w=0.5u l=0.26u m=6
 .option method=trap
 .control
 set noaskquit
-* from 0 V on every node: the operating point of the whole top does not converge with EN low;
-* the pump's nodes take about 1 us to settle
+* from 0 V on every node (the operating point of the whole top does not converge with EN low) and
+* the supplies' ramp: a step to vdd at 0 s took the solver over 20 minutes of CPU, the ramp
+* seconds; the pump's nodes take about 1 us to settle
 tran 200p 1.5u 0 2n uic
 meas tran idd avg i(vdd) from=1.4u to=1.5u
 meas tran iddv avg i(vddv) from=1.4u to=1.5u

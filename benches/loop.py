@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from spicelib import ROOT, SpiceError  # noqa: E402
 import numpy as np  # noqa: E402
 from corner import (LF_INNER, OSC_GAIN, BIAS_NODESET, bits, icp_code, probe_filter,  # noqa: E402
-                    probe_pump, band_for_word, choose_band, ring_input, fit_points, osc_table,
+                    probe_pump, corner_bands, choose_band, ring_input, fit_points, osc_table,
                     divider_delay)
 
 FREF = 100e6
@@ -427,7 +427,7 @@ def settle_setup(rundir, word=SETTLE_WORD, word_step=True):
     nint, frac, _ = split_word(word)
     target = word * FREF
     (table, pts), delay = spicelib.pool_map(lambda task: task(), [
-        lambda: band_for_word(rundir / "bands", target),
+        corner_bands,
         lambda: divider_delay(target, nint, rundir / "delay")])
     b, _, kv = choose_band(table, pts, target)
     vfit, ffit, ifit = fit_points(b, v, table[b], rundir / "fit")
@@ -618,7 +618,7 @@ def main(argv=None):
         rundir = Path(a.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop")) /
                       f"{spicelib.corner_name()}-{tag}-{a.word:g}")
         if a.vco == "tr" and a.band is None:
-            table, pts = band_for_word(rundir / "bands", a.word * FREF)
+            table, pts = corner_bands()
             cfg["band"], vc, kv = choose_band(table, pts, a.word * FREF)
             cfg["icp_code"] = a.icp or icp_code(a.word, kv)
             print(f"band = {cfg['band']}\nicp_code = {cfg['icp_code']}\nkvco_mhz_per_v = {kv / 1e6:.4g}")

@@ -318,32 +318,9 @@ class Runs:
 
 def find_band(f_target, rundir):
     """Band, VCTRL, local gain and the band's VL, VM, VH frequencies (MHz) for f_target from the
-    oscillator's measured bands.
-
-    Bands are measured outward from the one the first measurement points to, until two in a
-    row on each side lie wholly beyond the target (with choose_band's 3 % guard). Every band
-    that can hold it is then in the table, so choose_band picks as it would from all sixteen,
-    though bands are not quite monotonic in code (8 starts below 7)."""
+    corner's shared band table (vco.shared_table), choose_band over all sixteen bands."""
     import vco
-    v = spicelib.vdd()
-    pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    table = {8: vco.measure_band(8, pts, Path(rundir) / "band8")}
-
-    def scaled(b, ref):
-        # a band's current is 3 + BAND units; f ~ I^0.7 (benches/vco.py)
-        return [x * ((3 + b) / (3 + ref)) ** 0.7 for x in table[ref]]
-
-    guess = min(range(16), key=lambda b: abs(scaled(b, 8)[1] * 1e6 - f_target))
-    for step in (1, -1):
-        b, beyond = (guess if step == 1 else guess - 1), 0
-        while 0 <= b < 16 and beyond < 2:
-            if b not in table:
-                near = min(table, key=lambda x: abs(x - b))
-                table[b] = vco.measure_band(b, pts, Path(rundir) / f"band{b}", hints=scaled(b, near))
-            lo, hi = table[b][0] * 1e6 * 1.03, table[b][2] * 1e6 / 1.03
-            past = lo > f_target if step == 1 else hi < f_target
-            beyond = beyond + 1 if past else 0
-            b += step
+    table, pts = vco.table_rows(vco.shared_table())
     band, vc, kv = choose_band(table, pts, f_target)
     return band, vc, kv, table[band]
 

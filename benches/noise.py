@@ -514,7 +514,7 @@ def measure_channel(rundir, word):
     the filter, the pump's unit current and mismatch, and the trimmed pump current."""
     import corner
     v = spicelib.vdd()
-    table, pts = corner.band_for_word(Path(rundir) / "bands", word * FREF)
+    table, pts = corner.corner_bands()
     band, vctrl, kvco = corner.choose_band(table, pts, word * FREF)
     flt = corner.probe_filter(rundir)
     i_up, i_dn = corner.probe_pump(rundir, 0.5 * v)

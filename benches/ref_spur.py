@@ -211,10 +211,10 @@ def band_table(rundir):
 
 
 def channel(rundir, word):
-    """Band, VCTRL and Kvco of an integer channel: the band table from vco.measure_band (VM of every
-    band, then VL..VH of the three nearest), the band that holds the target with 3 % guard."""
-    from corner import band_for_word, choose_band
-    table, pts = band_for_word(Path(rundir) / "bands", word * FREF)
+    """Band, VCTRL and Kvco of an integer channel: from the corner's shared band table, the band
+    that holds the target with 3 % guard."""
+    from corner import corner_bands, choose_band
+    table, pts = corner_bands()
     band, vctrl, kvco = choose_band(table, pts, word * FREF)
     return dict(band=band, vctrl=vctrl, kvco=kvco, table=table, pts=pts)
 

@@ -9,6 +9,7 @@ Under signoff a command bench passes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (heade
 cells() read both); by hand the corner's header is made from the locked limits, and the
 cells are the project's spice/ leaf files.
 """
+import contextlib
 import os
 import re
 import subprocess
@@ -193,15 +194,31 @@ def _stream(cmd, rundir, env, label, tstop):
 
 
 # Every run but the settling run's goes at a lower priority, so that when signoff starts every
-# bench at once the settling run, the longest, keeps a whole core (CI's hour). POISE_NICE sets
-# that priority for a whole bench: the two lock benches (loop, loop_tr) run at 0 in CI, since
-# their set-up runs, at 5 beside every other bench, took 35 and 54 minutes of a 75-minute stage.
-NICE_DEFAULT = 5
+# bench at once the longest serial runs keep their cores (CI's hour). POISE_NICE sets that
+# priority for a whole bench: in CI the settling run's bench (loop) runs at 0, the benches of one
+# or two long transistor runs (loop_tr, power, cp_step) at 4, the rest at 10.
+NICE_DEFAULT = 10
+
+
+_PRIORITY = []
+
+
+@contextlib.contextmanager
+def priority(level):
+    """Runs started inside it go at nice `level` at most: runs that other benches wait for (the
+    corner's band table) take the priority of the most urgent bench."""
+    _PRIORITY.append(level)
+    try:
+        yield
+    finally:
+        _PRIORITY.remove(level)
 
 
 def nice():
     """The priority (nice value) of a bench's runs other than the settling run: POISE_NICE, a
-    whole number 0..19, default 5."""
+    whole number 0..19, default 10, or less inside priority()."""
+    if _PRIORITY:
+        return min(_PRIORITY)
     text = os.environ.get("POISE_NICE", str(NICE_DEFAULT))
     if not text.isdigit() or not 0 <= int(text) <= 19:
         raise ValueError(f"POISE_NICE = {text!r}: a nice value is a whole number 0..19")

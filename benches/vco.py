@@ -7,7 +7,7 @@ $SIGNOFF_DIR are set, and spicelib reads them. It exits non-zero when a simulati
 For each of the 16 bands, one deck holds VCTRL at five points from VL to VH (0.25, 0.375,
 0.5, 0.625, 0.75 of vdd) and runs one transient per point: the ring starts from a kicked
 operating point, 4 cycles are skipped, and the frequency is 12 cycles over their time, with the
-time step held to 1/50 of the band's shortest period (a short coarse run per band finds it).
+time step held to 1/50 of the band's shortest period (short coarse runs of four bands find it).
 The bands, and the runs after the table, go side by side on POISE_JOBS workers (default 4).
 The bias block feeds IB_V2I and IB_RING, and VCTRL is set from its VL and VH taps.
 
@@ -26,9 +26,15 @@ temperature and 125 C, against the corner's temperature at the same supply), kvd
 (a 50 mV supply step at the corner's VM, both supplies inside 1.14..1.26 V), held_vctrl_min
 and held_vctrl_max (the VCTRL a band-8 channel locked at VM at -40 C or at 125 C needs over
 the range, at the corner's vdd) with held_margin_vl_mv and held_margin_vh_mv (its least
-distance to VL and to VH at any of the three supplies), and plain-text tables of the bands (kvco at VM) and of the steps. Other benches
-import measure_band() and band_table() (benches share no results: they call them again).
+distance to VL and to VH at any of the three supplies), and plain-text tables of the bands (kvco at VM) and of the steps.
+
+The band table is measured once a corner: shared_table() keeps it in build/bands/, keyed by the
+header and the bias, v2i and ring netlists, and the loop benches read it from there (the first
+bench to ask measures it while the others wait).
 """
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -187,14 +193,75 @@ def measure_band(band, vctrl_list, rundir, vdd=None, temp=None, power=False, hin
                     f"band{band}", temp, power)
 
 
+ANCHORS = (0, 5, 10, 15)   # bands whose top frequency a coarse run finds
+HINT_MARGIN = 1.05         # the bands between take a finer step than their geometric hint asks
+
+
 def band_table(rundir):
     """{band: {'vctrl': [...], 'f': [...MHz]}} at the corner in force, VL..VH in five points.
 
-    The bands run side by side (spicelib.jobs()), each from its own coarse run."""
+    Coarse runs find the top frequency of the ANCHORS bands; a band between two of them takes its
+    hints from their geometric mean weighted by code distance (f rises about geometrically with
+    the code), HINT_MARGIN higher, so that the measured point rarely outruns its time step. The
+    bands run side by side (spicelib.jobs())."""
     vdd = spicelib.vdd()
     vlist = [p * vdd for p in POINTS]
-    freqs = spicelib.pool_map(lambda b: measure_band(b, vlist, Path(rundir) / f"b{b}"), BANDS)
+    top = dict(zip(ANCHORS, spicelib.pool_map(
+        lambda b: _band_fmax(b, vlist[-1], Path(rundir) / f"b{b}", vdd), ANCHORS)))
+
+    def hints(b):
+        lo = max(a for a in ANCHORS if a <= b)
+        hi = min(a for a in ANCHORS if a >= b)
+        f = top[lo] if lo == hi else top[lo] * (top[hi] / top[lo]) ** ((b - lo) / (hi - lo)) * HINT_MARGIN
+        # a band spans about 1.45 over VL..VH (0.5 vdd), as measure_band assumes
+        return [f * 1.45 ** (-(vlist[-1] - vc) / (0.5 * vdd)) for vc in vlist]
+
+    freqs = spicelib.pool_map(lambda b: measure_band(b, vlist, Path(rundir) / f"b{b}", hints=hints(b)), BANDS)
     return {b: {"vctrl": vlist, "f": f} for b, f in zip(BANDS, freqs)}
+
+
+def table_key(vdd):
+    """What a band table depends on: the header (models, temperature, vdd), the netlists of the
+    three cells in the deck, the deck and the measurement's settings."""
+    import corner
+    text = spicelib.cells()
+    cells = "\n".join("\n".join(corner.subckt_text(text, c)) for c in ("bias", "v2i", "ring"))
+    what = "\n".join([spicelib.header(), cells, _circuit(0, vdd),
+                      repr((POINTS, SKIP, CYCLES, STEPS, list(BANDS)))])
+    return hashlib.sha256(what.encode()).hexdigest()[:20]
+
+
+def shared_table():
+    """band_table() at the corner in force, measured once: the first caller measures it in
+    build/bands/KEY under a file lock and writes table.json there; later callers, in this bench
+    or another, wait for the lock and read it. A netlist or header that differs (a planted fault's
+    copy, another temperature) has another key."""
+    vdd = spicelib.vdd()
+    folder = spicelib.ROOT / "build" / "bands" / table_key(vdd)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "table.json"
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not path.exists():
+            spicelib.say(f"band table: measuring it in {folder}")
+            # the settling run's bench waits for it
+            with spicelib.priority(0):
+                table = band_table(folder)
+            tmp = folder / "table.json.part"
+            tmp.write_text(json.dumps({str(b): t for b, t in table.items()}))
+            tmp.replace(path)
+        else:
+            spicelib.say(f"band table: read from {folder}")
+        data = json.loads(path.read_text())
+    return {int(b): t for b, t in data.items()}
+
+
+def table_rows(table):
+    """f at VL, VM and VH (MHz) of each band of a band table, and those three VCTRL points."""
+    mid = POINTS.index(0.5)
+    rows = {b: [t["f"][0], t["f"][mid], t["f"][-1]] for b, t in table.items()}
+    t0 = next(iter(table.values()))["vctrl"]
+    return rows, [t0[0], t0[mid], t0[-1]]
 
 
 def band_steps(table):
@@ -476,7 +543,7 @@ def main():
 
     start, wall = clock(), time.time()
     try:
-        table = band_table(base / "table")
+        table = shared_table()
         figs, kvco = figures(table, vdd)
         steps = band_steps(table)
         f_vh = max(t["f"][-1] for t in table.values())

@@ -29,7 +29,14 @@ def test_nice_reads_the_priority(monkeypatch):
     monkeypatch.setenv("POISE_NICE", "0")
     assert spicelib.nice() == 0
     monkeypatch.delenv("POISE_NICE")
-    assert spicelib.nice() == 5
+    assert spicelib.nice() == spicelib.NICE_DEFAULT
+
+
+def test_priority_lowers_the_nice_value_inside_it_only(monkeypatch):
+    monkeypatch.setenv("POISE_NICE", "10")
+    with spicelib.priority(0):
+        assert spicelib.nice() == 0
+    assert spicelib.nice() == 10
 
 
 @pytest.mark.parametrize("text", ["20", "-1", "low", "", "2.5"])
