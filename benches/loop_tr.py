@@ -318,10 +318,17 @@ class Runs:
 
 def find_band(f_target, rundir):
     """Band, VCTRL, local gain and the band's VL, VM, VH frequencies (MHz) for f_target from the
-    corner's shared band table (vco.shared_table), choose_band over all sixteen bands."""
+    corner's shared band table (vco.shared_table): choose_band over all sixteen bands, then VCTRL
+    and the gain from the chosen band's five points (the placement runs start nearer the target
+    than from VL, VM and VH alone)."""
     import vco
-    table, pts = vco.table_rows(vco.shared_table())
-    band, vc, kv = choose_band(table, pts, f_target)
+    shared = vco.shared_table()
+    table, pts = vco.table_rows(shared)
+    band, _, _ = choose_band(table, pts, f_target)
+    v5, f5 = np.array(shared[band]["vctrl"]), np.array(shared[band]["f"]) * 1e6
+    k = int(np.clip(np.searchsorted(f5, f_target) - 1, 0, len(f5) - 2))
+    kv = (f5[k + 1] - f5[k]) / (v5[k + 1] - v5[k])
+    vc = float(v5[k] + (f_target - f5[k]) / kv)
     return band, vc, kv, table[band]
 
 

@@ -1,10 +1,11 @@
 """Generates doc/plots/vco_tuning_tt.png: frequency against VCTRL for the 16 bands at tt.
 
-Run:  .venv/bin/python benches/plot_vco.py                 (measures the table, ~9 minutes)
+Run:  .venv/bin/python benches/plot_vco.py                 (the corner's shared table)
       .venv/bin/python benches/plot_vco.py --from OUT.txt   (OUT.txt: the printed output of
                                                           POISE_CORNER=tt benches/vco.py)
-Without --from it measures the band table with the vco bench's band_table() (transistors, tt
-corner, VL..VH in five points a band); with it, it reads the band table the bench printed.
+Without --from it takes the band table of vco.shared_table() (transistors, tt corner, VL..VH in
+five points a band: read from build/bands/ when the vco bench has measured it, else measured);
+with it, it reads the band table the bench printed.
 It draws the 700..1000 MHz output range and the VL/VM/VH marks; the PNG stays under 100 kB.
 """
 import os
@@ -50,7 +51,7 @@ def main(argv=None):
         if argv[:1] == ["--from"]:
             table = read_printed(argv[1])
         else:
-            table = vco.band_table(spicelib.ROOT / "build" / "plot_vco" / "tt")
+            table = vco.shared_table()
     except (spicelib.SpiceError, ValueError, OSError, IndexError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

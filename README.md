@@ -31,17 +31,12 @@ package (signoff/pending, printed by CI).
 
 ## Results
 
-Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of commit 231bd82 with
+Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of commit b7f7aab with
 an empty HOME (`signoff run -j 24 signoff/poise.toml`, this machine's 8 cores; every bench's log in
-build/signoff/poise/spec/BENCH/CORNER/). That run took about 7400 s (rows stage 5725 s, planted
-faults 1671 s, pytest beside them: 420 passed) and **failed**: loop_tr's placement run at ff_cold
-stopped on its operating point, the outbuf bench's search run on a 120 s limit of its own, and
-en_low on its 60-minute time-out, each under the load of about 50 ngspice runs on 8 cores. All
-three are mended in the next commit (loop_tr's shunt 10 Gohm, no seconds limit in the outbuf bench,
-en_low's time-out) and rerun alone where marked "sim" (`signoff sim signoff/poise.toml BENCH
---corner C`); no whole CI has run on the mended tree. Rows marked * miss at one corner or more,
-or are not built, and stand in signoff/pending. Every figure is on the schematic with wire loads;
-nothing is extracted yet.
+build/signoff/poise/spec/BENCH/CORNER/). That run took 2924 s (rows stage 2523 s, planted faults
+378 s, pytest beside them: 421 passed) and ended SIGNOFF OPEN: every row met but those in
+signoff/pending. Rows marked * miss at one corner or more, or are not built, and stand in
+signoff/pending. Every figure is on the schematic with wire loads; nothing is extracted yet.
 
 | row (specification) | figure | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|
@@ -54,9 +49,9 @@ nothing is extracted yet.
 | frac_spur | worst of 24 words, dBc | <= -35 | -38.7 | -40.0 | -38.6 | CI blocks |
 | ref_spur | integer channel 10.0, dBc | <= -35 | -41.1 | -48.2 | -37.0 | CI blocks |
 | power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 3.45 | | | CI power |
-| lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 0.70 | 1.01 | 1.70 | CI loop (band 6 / 9 / 2, ICP 20 / 20 / 19; 80..84 minutes a corner under that load) |
+| lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 0.70 | 1.01 | 1.70 | CI loop (band 6 / 9 / 2, ICP 20 / 20 / 19; 29.7..31.7 minutes a corner in CI) |
 | agree_phase_step / agree_freq_step | model against the settling run, % | <= 20 | 14.3 / 4.7 | 15.8 / 5.2 | 12.5 / 5.5 | CI loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | CI loop_tr at tt and ss_hot (C1 +2.78 / -3.76 and +2.89 / -2.44 mV with REF early / late); at ff_cold CI stopped on the operating point, and sim after the mend (commit 1ae45e1, POISE_NICE=0) gave 0 / 26 / 0, C1 +1.98 / -5.96 mV |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | CI loop_tr (C1 +2.78 / -3.76, +3.03 / -2.30 and +1.98 / -5.96 mV with REF early / late at tt / ss_hot / ff_cold) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
 | logic_tests | failures | 0 | 0 | | | CI rtl |
@@ -68,9 +63,9 @@ marked:
 
 | block | figure | target | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| pfd | reset delay, ps | 150..300 | | 235 | 188 | pfd (CI: range 187.7..235.0) |
-| bias | IREF_CP R1 / vdd against tt; start-up, us | 0.95..1.05; <= 2 | 1.000; | 1.003; 0.49 | ; 0.35 | bias |
-| ring / outbuf | duty error at the VCO port / into 200 fF, % | <= 3 / <= 5 | 0.62 / 0.21 | | | outbuf (sim at tt after the mend; CI stopped on the bench's own 120 s limit) |
+| pfd | reset delay, ps | 150..300 | 214 | 235 | 188 | pfd |
+| bias | IREF_CP R1 / vdd against tt (R1 read on the filter cell); start-up, us | 0.95..1.05; <= 2 | 1.000; 0.42 | 0.999; 0.49 | 1.005; 0.35 | bias |
+| ring / outbuf | duty error at the VCO port / into 200 fF, % | <= 3 / <= 5 | 0.62 / 0.21 | 0.97 / 0.51 | 0.23 / 0.08 | outbuf |
 | divider, retime | wrong cycles of 186; setup / hold, ps | 0; >= 100 | 0 | setup 473.6 | hold 119.2 | divider (CI: worst corners) |
 | cp | window trip, mV; memory, %; UP/DN match, % | <= 30; <= 5; <= 3 | | 17.8; ; 1.16 | ; 3.11; | cp_window, cp_charge, cp (ten samples at tt: 0.76..1.92 %) |
 | cp | one-code step in lock: phase, ps / mean frequency, % | <= 200 / <= 0.1 | 65.5 / 0.061 | 97.1 / 0.093 | 58.5 / 0.034 | cp_step |
@@ -79,7 +74,7 @@ marked:
 | vco | least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.055 | 1.060 | vco |
 | vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.310 | 1.235 | 1.340 | vco |
 | vco | drift at fixed VCTRL over -40..125 C at each supply, % | <= 5 | 2.77 | 3.88 | 4.00 | vco (R1 and R2 with 0.47 in rsil) |
-| analog top | supply current with EN low, uA | <= 1 (tt) | see pending | | | en_low (CI stopped at its time-out; rerun by sim) |
+| analog top | supply current with EN low, uA | <= 1 (tt) | 0.261 | | | en_low (supplies ramped from 0 V over 100 ns) |
 
 ## Use
 
@@ -95,14 +90,17 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
                     # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early
 
 `make test` is what CI runs (.ci/run); pytest runs beside signoff, and the run ends with the test
-count, signoff's verdict line and the number of pending entries. signoff takes its runs in the
-order of the rows, so `make test` gives it 24 workers and every run starts at once; every ngspice
-run but the settling run's goes at nice 5. In this round's clean-clone run the rows' benches but
-loop_tr at ff_cold ended within 50 minutes on 8 cores (the settling runs 32.7..35.3 minutes a
-corner, from 36..48 before), pytest gave 406 passed, and loop_tr at ff_cold hung in its operating
-point (mended since); the whole run with its planted faults was not timed this round, so the
-60 minutes of the architecture's CI budget are not shown (signoff/pending, ci_time). Long runs
-print their set-up steps and their simulated time every three minutes on stderr.
+count, signoff's verdict line and the number of pending entries. `make test` gives signoff 24
+workers, so nearly every run starts at once; the settling run's bench (loop) runs at nice 0, the
+benches of one or two long transistor runs (loop_tr, power, cp_step) at 4, the rest at 10
+(benches/spicelib.py). Each corner's band table is measured once, at nice 0, and shared by the
+benches that need it (benches/vco.py, shared_table, in build/bands/). The clean-clone run of
+commit b7f7aab took 2924 s against the architecture's 60 minutes: about 1 minute of set-up,
+the rows stage 2523 s (the three band tables 5.3 minutes; the settling runs 29.7..31.7 minutes
+a corner; blocks, cp_step at ff_cold and v2i_ac last, at 41..42 minutes), the planted faults
+378 s (the stuck-band fault's three vco corners side by side), pytest's four minutes hidden
+beside the rows. Long runs print their set-up steps and their simulated time every three
+minutes on stderr.
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp, cp_window, cp_charge,

@@ -1488,3 +1488,28 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   outbuf duty 0.21 %, as before); (3) en_low stopped at its 60-minute time-out with 17.5 minutes
   of CPU; its time-out is now 120 (minutes = 60 with patience 2).
 
+- The run's CPU by bench, measured at tt with every bench started at once on this machine
+  (`signoff sim` of each under /usr/bin/time, commit cd77e54): loop 1305 s, cp_step 1308, vco
+  1150, blocks 1056, loop_tr 880, power 659, v2i_ac 372, divider 363, outbuf 137, cp (ten
+  samples) 97, cp_charge 84, pfd 45, cp_window 12, bias 2, and en_low over 13 minutes when it was
+  stopped. Alone the vco bench took 650 s of the same work: the loaded figures are the ones the
+  stage pays. Five benches (vco, loop, cp_step, loop_tr, power) each searched the same corner's
+  bands, and en_low, a leakage reading, cost more than any bench but the lock's.
+- Fixes (commit b7f7aab): (1) the corner's band table is measured once (benches/vco.py,
+  shared_table: build/bands/KEY, the key a hash of the header, the bias, v2i and ring netlists
+  and the deck's settings, under a file lock, at nice 0 since the loop benches wait for it) and
+  read by vco, loop, cp_step, loop_tr, power and the plot; a fault's patched copy has its own
+  key; (2) coarse runs for the bands 0, 5, 10 and 15 only, the bands between taking geometric
+  hints 5 % high (vco figures at tt equal to the last CI's to the printed digit); (3) en_low's
+  supplies ramp over 100 ns from 0 V nodes: the step to vdd at 0 s held the solver over 10
+  minutes of CPU for its first 100 ns, the ramp runs the whole 1.5 us in 17 s (0.261 uA at tt);
+  (4) the R1 slip fault is caught by the bias deck, which now reads Icp R1 on the filter cell's
+  own R1 (its admittance at 5 MHz) in place of a copy of the resistor, in seconds, against
+  three half-hour corners of the blocks bench; (5) the settling run's bench at nice 0, the benches
+  of one or two long transistor runs (loop_tr, power, cp_step) at 4, the rest at 10.
+- The clean-clone `.ci/run` of commit b7f7aab took 2924 s: rows stage 2523 s, planted faults
+  378 s (the stuck-band fault's three vco corners side by side), pytest beside them (421 passed).
+  The three band tables took 5.3 minutes at the start; the settling runs ended at 29.7..31.7
+  minutes a corner; the last benches of the rows stage were blocks (42 minutes at nice 10),
+  cp_step at ff_cold (started at 20 minutes, when a slot of the 24 freed) and v2i_ac. Every row
+  but v2i_lag and the two stretch rows met, as before.
