@@ -31,10 +31,10 @@ package (signoff/pending, printed by CI).
 
 ## Results
 
-Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of commit b7f7aab with
+Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of commit 7b6a1bb with
 an empty HOME (`signoff run -j 24 signoff/poise.toml`, this machine's 8 cores; every bench's log in
-build/signoff/poise/spec/BENCH/CORNER/). That run took 2924 s (rows stage 2523 s, planted faults
-378 s, pytest beside them: 421 passed) and ended SIGNOFF OPEN: every row met but those in
+build/signoff/poise/spec/BENCH/CORNER/). That run took 2589 s (rows stage 2210 s, planted faults
+356 s, pytest beside them: 421 passed) and ended SIGNOFF OPEN: every row met but those in
 signoff/pending. Rows marked * miss at one corner or more, or are not built, and stand in
 signoff/pending. Every figure is on the schematic with wire loads; nothing is extracted yet.
 
@@ -49,9 +49,9 @@ signoff/pending. Every figure is on the schematic with wire loads; nothing is ex
 | frac_spur | worst of 24 words, dBc | <= -35 | -38.7 | -40.0 | -38.6 | CI blocks |
 | ref_spur | integer channel 10.0, dBc | <= -35 | -41.1 | -48.2 | -37.0 | CI blocks |
 | power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 3.45 | | | CI power |
-| lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 0.70 | 1.01 | 1.70 | CI loop (band 6 / 9 / 2, ICP 20 / 20 / 19; 29.7..31.7 minutes a corner in CI) |
+| lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 0.70 | 1.01 | 1.70 | CI loop (band 6 / 9 / 2, ICP 20 / 20 / 19; 26.1..27.8 minutes a corner in CI) |
 | agree_phase_step / agree_freq_step | model against the settling run, % | <= 20 | 14.3 / 4.7 | 15.8 / 5.2 | 12.5 / 5.5 | CI loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | CI loop_tr (C1 +2.78 / -3.76, +3.03 / -2.30 and +1.98 / -5.96 mV with REF early / late at tt / ss_hot / ff_cold) |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | CI loop_tr (C1 +2.74 / -3.80, +3.01 / -2.32 and +1.81 / -6.13 mV with REF early / late at tt / ss_hot / ff_cold) |
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
 | logic_tests | failures | 0 | 0 | | | CI rtl |
@@ -95,12 +95,13 @@ workers, so nearly every run starts at once; the settling run's bench (loop) run
 benches of one or two long transistor runs (loop_tr, power, cp_step) at 4, the rest at 10
 (benches/spicelib.py). Each corner's band table is measured once, at nice 0, and shared by the
 benches that need it (benches/vco.py, shared_table, in build/bands/). The clean-clone run of
-commit b7f7aab took 2924 s against the architecture's 60 minutes: about 1 minute of set-up,
-the rows stage 2523 s (the three band tables 5.3 minutes; the settling runs 29.7..31.7 minutes
-a corner; blocks, cp_step at ff_cold and v2i_ac last, at 41..42 minutes), the planted faults
-378 s (the stuck-band fault's three vco corners side by side), pytest's four minutes hidden
-beside the rows. Long runs print their set-up steps and their simulated time every three
-minutes on stderr.
+commit 7b6a1bb took 2589 s against the architecture's 60 minutes: about 40 s of set-up (the
+venv), the rows stage 2210 s (the three band tables 5.8..6.3 minutes; the settling runs ended at
+26.3..27.9 minutes, loop_tr, power and cp_step at 24.7..32.0, and blocks, divider, v2i_ac and
+cp_step at ff_cold, which waited 19 minutes for a slot of the 24, last at 34.5..37.0), the planted
+faults 356 s (the stuck-band fault's three vco corners side by side, 5.6 minutes), pytest's four
+minutes hidden beside the rows. Long runs print their set-up steps and their simulated time every
+three minutes on stderr.
 
 A bench by hand, one corner: `signoff sim signoff/poise.toml BENCH --corner tt` (benches: vco,
 blocks, loop, loop_tr, power, mash, rtl, bias, pfd, outbuf, divider, cp, cp_window, cp_charge,

@@ -1513,3 +1513,10 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   minutes a corner; the last benches of the rows stage were blocks (42 minutes at nice 10),
   cp_step at ff_cold (started at 20 minutes, when a slot of the 24 freed) and v2i_ac. Every row
   but v2i_lag and the two stretch rows met, as before.
+- loop_tr and power now take VCTRL and the gain from the chosen band's five points of the shared
+  table (two placement runs at ff_cold against three, signoff sim loop_tr --corner ff_cold:
+  0 / 26 / 0). The clean-clone `.ci/run` of commit 7b6a1bb took 2589 s: rows stage 2210 s
+  (the band tables 5.8..6.3 minutes, the settling runs ended at 26.3..27.9 minutes, blocks last
+  at 37.0), planted faults 356 s, pytest 421 passed; every figure as in the run of b7f7aab but
+  loop_tr's C1 changes and power (3.455 mW). The rows stage is bound by CPU to the end (load
+  over 8 until its last minutes); cp_step at ff_cold waited 19 minutes for one of the 24 slots.

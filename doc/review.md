@@ -33,7 +33,7 @@ corner on the tree of this round; the others name their runs.
 | L1 | the loop can latch above VH + 0.15 V (v2i copy leaves saturation) | ITUNE bounded: 0.14 R1 degeneration caps the servo node near 0.85 VDD and a cascode holds the copy at the master's Vsd (spice/v2i.sp); the vco bench measures the divider's top on transistors (a rising chirp through MMD and retime) against f(VCTRL = vdd) of every band calibration may select; the model relocks from VH + 0.1 V | `vco` bench: div_top_margin 1.336 / 1.177 / 1.446 (row vco_rail_margin, >= 1.15), band 15's f(vdd)/f(VH) 1.05..1.06; `v2i_ac`: ITUNE(vdd)/ITUNE(VH) 1.12..1.14; `blocks`: relock from VH + 0.1 V settled within 100 ppm in 3.17 / 3.31 / 2.71 us | shown |
 | L2 | phase margin with the pump and v2i loading the filter | the blocks bench reads R and C of spice/lf.sp as instantiated and C2, C3 from an AC probe of the filter with the pump, bias and v2i attached (pump 180..232 fF at VCP, v2i 10..16 fF at VCTRL); R3 and C3 resized to 50 k and 75 fF | `blocks`: pm_min_deg 60.2 / 56.9 / 60.5 at tt / ss_hot / ff_cold (53.2 at ss_hot before the resize) | shown |
 | L3 | pump charge with memory over the modulator's range | replica amplifier on VCP low-passed over 500 ns (a rail-to-rail transconductor into NBR: the NMOS pair moves NBR's current by up to +-12 uA above about 0.45 V, the PMOS pair by up to +-2 uA below about 0.6 V, against the diode's fixed 4 uA); a bleed of 0.25 Icp from VCP, so every cycle's charge comes from the UP units alone; the replica amplifier strengthened for the UP/DN match (spice/cp.sp) | `cp_charge` (row cp_memory, <= 5 %): 3.35 / 1.40 / 4.40 % (signoff sim cp_charge; 4.89 / 3.75 / 5.16 % in the last CI before the bleed); `cp` (row cp_updn_match): 0.44 / 1.34 / 0.37 %, ten samples at tt 0.39..2.55 %; the curve feeds frac_spur in the blocks bench and the settling run's model | shown |
-| L4 | bands not monotonic in code (8 on 7) | attempt 3: the ring's 48-unit reference diode fixed, and each quarter (BAND3..2) adds its own legs at full density (35..168 leg units), BAND1..0 stepping inside the quarter (spice/ring.sp); attempts 1 (R1 and R2 switched at BAND3) and 2 (diode per quarter, half-density legs) in the design notes | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.058 at tt on the merged tree (signoff sim vco --corner tt, commit after f4154fc); 1.054 / 1.061 at ss_hot / ff_cold on branch h-bands before the drift and lag merges; 1.038 / 1.035 / 1.041 before | shown at tt on the product; ss_hot and ff_cold on the branch, to be shown by the next CI |
+| L4 | bands not monotonic in code (8 on 7) | attempt 3: the ring's 48-unit reference diode fixed, and each quarter (BAND3..2) adds its own legs at full density (35..168 leg units), BAND1..0 stepping inside the quarter (spice/ring.sp); attempts 1 (R1 and R2 switched at BAND3) and 2 (diode per quarter, half-density legs) in the design notes | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.058 at tt on the merged tree (signoff sim vco --corner tt, commit after f4154fc); 1.054 / 1.061 at ss_hot / ff_cold on branch h-bands before the drift and lag merges; 1.038 / 1.035 / 1.041 before; the clean-clone CI of commit b7f7aab: 1.058 / 1.055 / 1.060 at tt / ss_hot / ff_cold | shown at the three corners on the product |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node, the copy's cascode loop at G (T1); ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff; attempt 3 doubled servo 1's tails, lightened MO1's degeneration (XRS1 4.7 um) and raised XCO1 to 0.45 pF | `v2i_ac` over the T1 grid: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 22.5 / 29.7 / 12.8 deg over the grid and 4.1 / 7.1 / 3.0 deg inside VL..VH (row v2i_lag, <= 2; 30.4 / 41.1 / 22.3 before attempt 3); feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -41.6 / -49.8 / -36.0 dBc (tt / ss_hot / ff_cold, before attempt 3) | peaking shown; lag open after three attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
 | L7 | drift at fixed VCTRL 16 % | R1, R2 and their BAND3 segments each an rppd part in series with an rsil part, values, R2 / R1 and the segments' ratios kept (spice/v2i.sp); project row vco_drift (at most 5 %). The share was 0.4 on the old bands (+1345 ppm/K on R1 / 2); on the quarter bands it left 5.71 % at ss_hot, so it is 0.47 (+1550 ppm/K) | first `vco` bench (signoff sim vco at each corner, old bands, share 0.4): drift_pct_max 3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold (9.01 / 12.81 / 12.70 with rppd alone); quarter bands, share 0.4: 3.70 / 5.71 / 2.34; share 0.47: 2.77 / 3.88 / 4.00 (tools/drift_grid.py, the bench's own drift() on band 8; design notes, drift attempt 2); the row itself in the CI named in the README | shown by the grid; the row in CI |
@@ -68,13 +68,13 @@ Rows for the findings of the review of the calibrated loop (T1..T14) and of its 
 | Q5 | ICP steps along a ramp | one code a step, at least 32 cycles apart, with OE high (rtl/seq.sv, model/control.py ramp_codes) | cocotb `ramp_across_vm_steps_icp_one_code` (21 -> 22 -> 23 -> 24 and back across VM in band 3 at tt; alone, from a loop in band 4, 22 -> 24 on the last round's seq and 22 -> 23 -> 24 -> 25 on this one), `in_band_change_up_and_down` | logic shown; the fc budget's code-step term is the blocks bench's |
 | T2 (blocks) | the PM row reads the v2i's lag at VM only; ring_input drops the band legs' load | blocks measures the v2i (bias, v2i, the ring's tuning input) in every band a channel uses at 0.25, 0.375, 0.5, 0.625 and 0.75 vdd and VH + 0.1 V, fits each point, and reads each channel's PM with the fit interpolated at its own VCTRL (benches/corner.py, V2iTable); ring_input keeps the legs and switches of the band in use, and every caller (blocks probe, settling run, cp_step, ref_spur, noise decks) passes the band | tests/test_blocks.py, tests/test_loop.py; `signoff sim blocks --corner tt` (commit c95c14d): least PM 59.09 deg against 59.75 with the VM fit alone; tools/ring_input_check.py by hand on branch h-bands: ring_input's ITUNE within 0.01 mV of the running ring's in bands 0, 7, 8, 15 at VL, VM, VH (tt) | shown at tt |
 | T6 | loop_tr's sign row sees neither run's sign | each run starts in the bleed's periodic state (three reference cycles at the lock point, then REF 1 ns early or late) and is judged by itself on C1 over whole reference cycles: early must rise and late fall by more than 1 mV (benches/loop_tr.py) | tests/test_loop_tr.py (a filter with the bleed and UP pulses: early up, late down, lock near zero; a pump without its bleed fails one run); `signoff sim loop_tr` at tt / ss_hot / ff_cold (commit 2260711 and its trim): C1 +2.57 / +3.50 / +1.77 mV early, -3.73 / -3.12 / -6.15 mV late, 26 cycles, 0 count errors | shown |
-| T7 | no near-integer frac_spur words near 8 or 9 | the sweep gains words 10 kHz and 97.7 kHz (2^-10) above and below 8 and 9, 24 words in all (model/spur.py) | tests/test_spur.py; `signoff sim blocks --corner tt`: frac_spur -39.74 dBc over 24 words (the worst still 7.25) | shown at tt |
+| T7 | no near-integer frac_spur words near 8 or 9 | the sweep gains words 10 kHz and 97.7 kHz (2^-10) above and below 8 and 9, 24 words in all (model/spur.py) | tests/test_spur.py; `signoff sim blocks --corner tt`: frac_spur -39.74 dBc over 24 words (the worst still 7.25); the clean-clone CI of commit b7f7aab: -38.7 / -40.0 / -38.6 dBc over 24 words at tt / ss_hot / ff_cold | shown at the three corners |
 | T12 | blocks, loop, noise and ref_spur import each other | the corner's measured set-up (band choice, pump code and trim, filter and pump probes, the ring's input and fit, the v2i's transfer, the divider's delay) in benches/corner.py, which imports none of the benches above it; the settling run's set-up and REF placement as loop.settle_setup and place_ref, which tools/settle_cost.py takes | the imports; `signoff sim blocks` and `loop` at tt gave the last round's figures (lock 6.23 ppm, agreement 12.7 / 4.8 %) before the trim change | shown |
-| T13 | CI took 3915..5503 s against 60 minutes | every run starts at once (`make test` gives signoff 24 workers); the settling run's bench at nice 0, loop_tr, power and cp_step at 4, the rest at 10; the corner's band table measured once and shared (benches/vco.py, shared_table) in place of five band searches, four coarse runs in place of sixteen; en_low's supplies ramped (17 s against over 20 minutes of CPU); the R1 slip fault on the bias deck, which reads R1 on the filter cell, in place of three half-hour blocks corners; long runs print their set-up steps and simulated time; `make` writes into build/ and `make plots` redraws doc/plots | the whole .ci/run on a clean clone of commit b7f7aab with an empty HOME: 2924 s (rows 2523 s, faults 378 s; README, design notes, CI time) | shown |
+| T13 | CI took 3915..5503 s against 60 minutes | every run starts at once (`make test` gives signoff 24 workers); the settling run's bench at nice 0, loop_tr, power and cp_step at 4, the rest at 10; the corner's band table measured once and shared (benches/vco.py, shared_table) in place of five band searches, four coarse runs in place of sixteen; en_low's supplies ramped (17 s against over 20 minutes of CPU); the R1 slip fault on the bias deck, which reads R1 on the filter cell, in place of three half-hour blocks corners; long runs print their set-up steps and simulated time; `make` writes into build/ and `make plots` redraws doc/plots | the whole .ci/run on a clean clone with an empty HOME: 2924 s for commit b7f7aab (rows 2523 s, faults 378 s), 2589 s for 7b6a1bb (rows 2210 s, faults 356 s; README, design notes, CI time) | shown |
 | T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
 | T5 | only the ring carries wire loads; the divider's top margin is thin | a capacitor with its assumed length (0.2 fF/um) on every internal and joining net of pfd, tspc23, mmd_ext, retime, outbuf and lf, on the MMD's joining nets and P in spice/mmd.sp, and on the VCO net, CLK_DIV, UP/UPB/DN/DNB, VCP, VCTRL, ITUNE and the bias nets in spice/poise_analog.sp (design notes, wire loads); the loads cost the divider 10..13 % of its top, so OUT's chain went from four long-L inverters to two and cell 0's loop was sped up (tspc23 sizes with their reasons) | `signoff sim vco` (row vco_rail_margin, >= 1.15): div_top_margin 1.463 / 1.323 / 1.561 at tt / ss_hot / ff_cold (1.332 / 1.174 / 1.450 before); `signoff sim divider`: 0 wrong of 186 cycles, retime setup 538.9 / 473.6 / 582.1 ps, hold 164.3 / 227.1 / 119.2 ps | shown at the corners; crossings in the design notes |
 | T14 | ideal sources stand in for blocks in the vco and divider benches | the vco bench takes IB_V2I and IB_RING from the bias block and sets VCTRL from its VL and VH taps; the divider bench and the vco bench's chirp drive the MMD through a copy of the ring's output stage (benches/drivers.sp, ring_output) on the VCO net's wire and outbuf's input, and P through the kit's sg13g2_buf_1 (logic_driver) | `signoff sim vco`: cover 298 / 268.5 / 338.6 .. 1730 / 1366 / 2216 MHz, overlap 14.46 / 11.26 / 15.75 % at tt / ss_hot / ff_cold (ideal sources: 298 / 267 / 340 .. 1731 / 1364 / 2220, 14.5 / 11.7 / 15.6 %); divider rows as T5 | shown |
 | T1 | the v2i rings inside its working range | the copy's cascode loop found unstable (opened at MA1's gate, `benches/v2i_loop.py --loop copy`: 72..79 MHz, -16..-2 deg at ss_hot above 0.78 V); a dominant pole at G (0.6 pF) with a 10 k zero resistor; the v2i_ac bench sweeps a 10 mV grid from VL - 0.1 to VH + 0.1 over bands 0, 7, 8, 15 and steps VCTRL by 5 mV at the worst point with the ring running | `signoff sim v2i_ac` at tt / ss_hot / ff_cold with lag attempt 3: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), step overshoot 0.0 / 0.0 / 4.7 % and 0.05..0.07 % peak to peak after 400 ns; copy loop 3..16 MHz, 83 deg or more (before attempt 3) | shown at the three corners; crossings not run |
 | T2 (circuit) | PM from the v2i at VM only; ring_input drops the legs' gates | circuit part: the v2i's lag read over the whole grid; the 8x ring keeps ring_input's DC exact (its devices, m scaled), and the dropped leg gates (0.1..0.5 pF) stay small beside the 2.4 pF decap on ITUNE | `signoff sim v2i_ac`: lag inside VL..VH 5.2 / 7.8 / 3.7 deg (tt / ss_hot / ff_cold, band 8 near VH), at VM 3.3 / 4.6 / 2.5 deg; `signoff sim blocks --corner tt`: PM 59.2 deg | circuit part built; the lag misses (signoff/pending, v2i_lag); the blocks fit over the grid is the lead's |
 | T4 | jitter misses, oscillator starved | ring and ITUNE scaled 8x together (frequencies and input pole unchanged); the v2i's offset path degenerated (MO2, MO2C) and filtered into MO2C's gate (140 k, 6 pF); XCO1 0.7 -> 0.1 pF as MO1C's gates take its place | `signoff sim blocks --corner tt`: jitter_frac 31.1 -> 21.0 ps (ring 21.9 -> 9.8, v2i 12.2 -> 7.3 ps, with the v2i's wire loads), jitter_int 26.0 -> 14.5 ps, PM 59.4 deg, ref_spur -41.5 dBc; `signoff sim vco`: ring 1.69 mW, v2i 0.73 mW at 1001 MHz (tt) | shown at tt |
-| T3 | a code change in lock starves the pump | every unit's gate tied to PB, NBR or NBL; each bit steers its units' drains with two transmission gates, to PS, NS or VCP while on and to the dummy node DUM while off (spice/cp.sp); estimated wire loads on the pump's nets (T5, the pump's part); the edge model takes a charge at each reference edge (model/edge.py, q_extra) | `benches/cp_step.py --charge 31 32 --corner ss_hot`, code changed 5 ns before UP: -71 / +329 fC (10 ns / 1 us) before, +2.9 / +2.6 fC after; changed 0.2 ns into UP: -27.4 fC. `cp_step` (rows cp_step_phase <= 200 ps, cp_step_freq <= 0.1 %): 35.8 ps, 0.028 % at tt, 95.8 ps, 0.083 % at ss_hot, 61.0 ps, 0.027 % at ff_cold (its start 58 mV off); tests/test_cp_step.py | shown; the edge model's hook in the blocks bench is open |
+| T3 | a code change in lock starves the pump | every unit's gate tied to PB, NBR or NBL; each bit steers its units' drains with two transmission gates, to PS, NS or VCP while on and to the dummy node DUM while off (spice/cp.sp); estimated wire loads on the pump's nets (T5, the pump's part); the edge model takes a charge at each reference edge (model/edge.py, q_extra) | `benches/cp_step.py --charge 31 32 --corner ss_hot`, code changed 5 ns before UP: -71 / +329 fC (10 ns / 1 us) before, +2.9 / +2.6 fC after; changed 0.2 ns into UP: -27.4 fC. `cp_step` (rows cp_step_phase <= 200 ps, cp_step_freq <= 0.1 %): 35.8 ps, 0.028 % at tt, 95.8 ps, 0.083 % at ss_hot, 61.0 ps, 0.027 % at ff_cold (its start 58 mV off); tests/test_cp_step.py; the clean-clone CI of commit b7f7aab: 65.5 ps, 0.061 % / 97.1 ps, 0.093 % / 58.5 ps, 0.034 % at tt / ss_hot / ff_cold | shown; the blocks bench's hops take the measured code step's charge at each step (benches/blocks.py, step_kicks; pump_code_step_fc) |
