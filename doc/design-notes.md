@@ -1398,6 +1398,26 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   --at temp=-40 --at vdd=1.14`): cover 296.2..1410 MHz, over the 1333 MHz that R4 asks (L16),
   overlap 34.7 %, band step 1.061, rail margin 1.283, band ratio 1.441..1.536. The ff, 125 C,
   1.14 V crossing was not rerun on them.
+- On the product of commit 7b6a1bb (quarter bands, 0.47 rsil in R1 and R2, the bias block in the
+  vco bench), `signoff sim signoff/poise.toml vco --corner ss_hot --at temp=-40` (1.14 V, the
+  corner's) and `vco --corner ff_cold --at temp=125 --at vdd=1.14`:
+  | figure | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V | target |
+  |---|---|---|---|
+  | cover, MHz | 314.3..1467 | 493.7..2166 | <= 700, >= 1000; >= 1333 at ss, -40 C (R4, L16) |
+  | least overlap, % | 33.53 | 21.05 | >= 3 |
+  | least band step | 1.061 | 1.060 | >= 1.05 |
+  | rail margin | 1.253 | 1.282 | >= 1.15 |
+  | drift at fixed VCTRL, % | 4.03 | 4.16 | <= 5 |
+  | band ratio | 1.419..1.530 | 1.283..1.404 | <= 1.50 (architecture's target) |
+  | half-window ratio | 1.146 | 1.108 | >= 1.13 (architecture's target) |
+  | local slope deviation, % | 21.6 | 18.6 | +-10 (architecture's target) |
+  Every vco row is met at both crossings and the top reaches 1467 MHz at ss, -40 C (R4); the
+  architecture's band ratio misses at ss, -40 C (1.530) and the half-window ratio at ff, 125 C,
+  1.14 V (1.108), as the slope does everywhere (signoff/pending, vco_targets and crossings).
+- v2i_ac at the same crossings: peaking 0.00 / 0.00 dB (T1), the 5 mV step at the worst point
+  0.03 / 0.04 % overshoot; lag 15.2 / 44.9 deg at 2.5 MHz over the grid, worst in band 8 at
+  VH + 0.09 V (0.944 / 0.945 V), 5.7 / 8.3 deg inside VL..VH and 3.5 / 2.8 deg at VM (row
+  v2i_lag, open after three attempts).
 
 ### CI time
 - The planted-fault stage took 2653 s: signoff reruns the bench that holds a fault's row at the

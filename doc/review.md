@@ -36,7 +36,7 @@ corner on the tree of this round; the others name their runs.
 | L4 | bands not monotonic in code (8 on 7) | attempt 3: the ring's 48-unit reference diode fixed, and each quarter (BAND3..2) adds its own legs at full density (35..168 leg units), BAND1..0 stepping inside the quarter (spice/ring.sp); attempts 1 (R1 and R2 switched at BAND3) and 2 (diode per quarter, half-density legs) in the design notes | `vco` bench band_step_min (row vco_band_step, >= 1.05): 1.058 at tt on the merged tree (signoff sim vco --corner tt, commit after f4154fc); 1.054 / 1.061 at ss_hot / ff_cold on branch h-bands before the drift and lag merges; 1.038 / 1.035 / 1.041 before; the clean-clone CI of commit b7f7aab: 1.058 / 1.055 / 1.060 at tt / ss_hot / ff_cold | shown at the three corners on the product |
 | L5 | v2i servos peak 12.7 dB | both servos take their dominant pole at the output node, the copy's cascode loop at G (T1); ref_spur uses the v2i's measured transfer at 100 MHz; the servo's loop gain measured (benches/v2i_loop.py), an error feedforward tried on branch v2i-lag-ff; attempt 3 doubled servo 1's tails, lightened MO1's degeneration (XRS1 4.7 um) and raised XCO1 to 0.45 pF | `v2i_ac` over the T1 grid: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), lag at 2.5 MHz 22.5 / 29.7 / 12.8 deg over the grid and 4.1 / 7.1 / 3.0 deg inside VL..VH (row v2i_lag, <= 2; 30.4 / 41.1 / 22.3 before attempt 3); feedforward 1.21 / 3.90 / 1.41 deg with peaking 1.49 / 1.15 / 2.53 dB; `blocks`: ref_spur -41.6 / -49.8 / -36.0 dBc (tt / ss_hot / ff_cold, before attempt 3) | peaking shown; lag open after three attempts (signoff/pending) |
 | L6 | EN low leaves the oscillator biased | EN into the v2i (servo outputs parked, ITUNE to VSS, the VDD/4 divider opened at its bottom) and into the ring, whose ports become VDD VSS EN ITUNE IB_RING BAND[3:0] VCO (a sense on ITUNE would need a comparator on a 0.45..0.5 V node): EN low holds N1 low, makes stages 2 and 3 plain inverters and ties VBP and VPF to VDD, so every node and the VCO sit at a rail; a weak keeper on retime's Z, which floats with the VCO low | `en_low` (row en_low_current, <= 1 uA at tt): 0.201 uA at tt (1.21 at ss_hot, 0.130 at ff_cold, printed); benches/park_check.py: 128 gate nodes within 91 mV of a rail at 1.5 us and after 2 ms (tt, ff_cold); benches/ring_start.sp: first edge 18 / 22 / 12 ns after EN; the park costs 0.15 % of frequency at band 8, VM | shown |
-| L7 | drift at fixed VCTRL 16 % | R1, R2 and their BAND3 segments each an rppd part in series with an rsil part, values, R2 / R1 and the segments' ratios kept (spice/v2i.sp); project row vco_drift (at most 5 %). The share was 0.4 on the old bands (+1345 ppm/K on R1 / 2); on the quarter bands it left 5.71 % at ss_hot, so it is 0.47 (+1550 ppm/K) | first `vco` bench (signoff sim vco at each corner, old bands, share 0.4): drift_pct_max 3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold (9.01 / 12.81 / 12.70 with rppd alone); quarter bands, share 0.4: 3.70 / 5.71 / 2.34; share 0.47: 2.77 / 3.88 / 4.00 (tools/drift_grid.py, the bench's own drift() on band 8; design notes, drift attempt 2); the row itself in the CI named in the README | shown by the grid; the row in CI |
+| L7 | drift at fixed VCTRL 16 % | R1, R2 and their BAND3 segments each an rppd part in series with an rsil part, values, R2 / R1 and the segments' ratios kept (spice/v2i.sp); project row vco_drift (at most 5 %). The share was 0.4 on the old bands (+1345 ppm/K on R1 / 2); on the quarter bands it left 5.71 % at ss_hot, so it is 0.47 (+1550 ppm/K) | first `vco` bench (signoff sim vco at each corner, old bands, share 0.4): drift_pct_max 3.09 / 2.07 / 2.82 % at tt / ss_hot / ff_cold (9.01 / 12.81 / 12.70 with rppd alone); quarter bands, share 0.4: 3.70 / 5.71 / 2.34; share 0.47: 2.77 / 3.88 / 4.00 (tools/drift_grid.py, the bench's own drift() on band 8; design notes, drift attempt 2); the row itself in the CI named in the README; row vco_drift in the clean-clone CI of commit 7b6a1bb: 2.77 / 3.87 / 4.00 % at tt / ss_hot / ff_cold, and 4.03 / 4.16 % at the two crossings (signoff sim) | shown at the three corners and both crossings |
 | L8 | the loop deck does not start from a preset state | the settling run, the ten-cycle, power and lock-full runs start from an operating point with `.ic` on the filter's nodes, no uic, RST_N low until release (benches/loop.py, benches/loop_tr.py) | `loop`: start_phase_err_ps 1009.6 / 1764.2 / 1003.5, lock 9.80 / 1.14 / 13.11 ppm | shown |
 | L9 | no lock row can run in CI | the two runs in place of one | `loop`, `loop_tr`, `power` at every corner | shown (README) |
 | L10 | ideal REF and unloaded block benches | REF and CLK_DIV of the settling run, the pfd benches' REF and FB, and the outbuf's OE through kit-inverter clock drivers; the pfd loaded by the transistor pump into the filter; the ring's output through three ratioed inverters from N2; the outbuf bench driven by the transistor ring with the MMD, retime and outbuf on the VCO port (benches/ring_duty.py) | `pfd` rows at every corner (reset delay 211 / 234 / 185 ps); `outbuf`: ring_duty 0.53 / 1.49 / 0.14 % (<= 3), outbuf_duty 0.08 / 1.20 / 0.29 % (<= 5), no runts | shown |
@@ -45,7 +45,7 @@ corner on the tree of this round; the others name their runs.
 | L13 | modulator measurement tests are loose | a known 1 %, 2x and 0.5x variance error, a notched spectrum, NaN and inf fail (benches/mash.py refuses a non-finite sequence) | tests/test_mash.py | shown |
 | L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's charge per phase error (0.73..0.82 of DC); the trim takes 0.833 uA a code | `blocks`: bw 1.66..1.95 / 1.74..2.10 / 1.63..1.89 MHz over 206 / 266 / 180 channels | shown |
 | L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree; the circuit fault that moves a model row is tests/faults/lf_r1_length_slip.patch (R1 typed 32.6 um for 42.6 um in spice/lf.sp) | README; `blocks` on the patched copy: bw_min_mhz 1.340 / 1.386 / 1.341 MHz at tt / ss_hot / ff_cold against >= 1.5, the other loop rows still met | shown |
-| L16 | oscillator margin at the crossings | the vco bench at two crossings; the quarter bands (L4) raise the top band | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` on branch h-bands: cover 296..1410 MHz (>= 1333), overlap 34.7 %, band step 1.061, rail margin 1.283; `--corner ff_cold --at temp=125 --at vdd=1.14` not rerun on the quarter bands (9.9 % overlap and rail margin 1.097 on the first oscillator) | ss part shown on the branch; ff part open (signoff/pending, crossings) |
+| L16 | oscillator margin at the crossings | the vco bench at two crossings; the quarter bands (L4) raise the top band | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` on branch h-bands: cover 296..1410 MHz (>= 1333), overlap 34.7 %, band step 1.061, rail margin 1.283; `--corner ff_cold --at temp=125 --at vdd=1.14` not rerun on the quarter bands (9.9 % overlap and rail margin 1.097 on the first oscillator); on the tree of commit 7b6a1bb: ss, -40 C, 1.14 V cover 314.3..1467 MHz, band step 1.061, rail margin 1.253, drift 4.03 %; ff, 125 C, 1.14 V cover 493.7..2166 MHz, overlap 21.05 %, band step 1.060, rail margin 1.282, band ratio 1.283..1.404, drift 4.16 % | shown at both crossings on the product: cover and every vco row met; the architecture's band ratio (1.530 at ss, -40 C) and half-window ratio (1.108 at ff, 125 C, 1.14 V) listed (signoff/pending, crossings) |
 | P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
@@ -74,7 +74,7 @@ Rows for the findings of the review of the calibrated loop (T1..T14) and of its 
 | T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
 | T5 | only the ring carries wire loads; the divider's top margin is thin | a capacitor with its assumed length (0.2 fF/um) on every internal and joining net of pfd, tspc23, mmd_ext, retime, outbuf and lf, on the MMD's joining nets and P in spice/mmd.sp, and on the VCO net, CLK_DIV, UP/UPB/DN/DNB, VCP, VCTRL, ITUNE and the bias nets in spice/poise_analog.sp (design notes, wire loads); the loads cost the divider 10..13 % of its top, so OUT's chain went from four long-L inverters to two and cell 0's loop was sped up (tspc23 sizes with their reasons) | `signoff sim vco` (row vco_rail_margin, >= 1.15): div_top_margin 1.463 / 1.323 / 1.561 at tt / ss_hot / ff_cold (1.332 / 1.174 / 1.450 before); `signoff sim divider`: 0 wrong of 186 cycles, retime setup 538.9 / 473.6 / 582.1 ps, hold 164.3 / 227.1 / 119.2 ps | shown at the corners; crossings in the design notes |
 | T14 | ideal sources stand in for blocks in the vco and divider benches | the vco bench takes IB_V2I and IB_RING from the bias block and sets VCTRL from its VL and VH taps; the divider bench and the vco bench's chirp drive the MMD through a copy of the ring's output stage (benches/drivers.sp, ring_output) on the VCO net's wire and outbuf's input, and P through the kit's sg13g2_buf_1 (logic_driver) | `signoff sim vco`: cover 298 / 268.5 / 338.6 .. 1730 / 1366 / 2216 MHz, overlap 14.46 / 11.26 / 15.75 % at tt / ss_hot / ff_cold (ideal sources: 298 / 267 / 340 .. 1731 / 1364 / 2220, 14.5 / 11.7 / 15.6 %); divider rows as T5 | shown |
-| T1 | the v2i rings inside its working range | the copy's cascode loop found unstable (opened at MA1's gate, `benches/v2i_loop.py --loop copy`: 72..79 MHz, -16..-2 deg at ss_hot above 0.78 V); a dominant pole at G (0.6 pF) with a 10 k zero resistor; the v2i_ac bench sweeps a 10 mV grid from VL - 0.1 to VH + 0.1 over bands 0, 7, 8, 15 and steps VCTRL by 5 mV at the worst point with the ring running | `signoff sim v2i_ac` at tt / ss_hot / ff_cold with lag attempt 3: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), step overshoot 0.0 / 0.0 / 4.7 % and 0.05..0.07 % peak to peak after 400 ns; copy loop 3..16 MHz, 83 deg or more (before attempt 3) | shown at the three corners; crossings not run |
+| T1 | the v2i rings inside its working range | the copy's cascode loop found unstable (opened at MA1's gate, `benches/v2i_loop.py --loop copy`: 72..79 MHz, -16..-2 deg at ss_hot above 0.78 V); a dominant pole at G (0.6 pF) with a 10 k zero resistor; the v2i_ac bench sweeps a 10 mV grid from VL - 0.1 to VH + 0.1 over bands 0, 7, 8, 15 and steps VCTRL by 5 mV at the worst point with the ring running | `signoff sim v2i_ac` at tt / ss_hot / ff_cold with lag attempt 3: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), step overshoot 0.0 / 0.0 / 4.7 % and 0.05..0.07 % peak to peak after 400 ns; copy loop 3..16 MHz, 83 deg or more (before attempt 3); at the crossings on the tree of commit 7b6a1bb (`signoff sim v2i_ac --corner ss_hot --at temp=-40`, `--corner ff_cold --at temp=125 --at vdd=1.14`): peaking 0.00 / 0.00 dB, step overshoot 0.03 / 0.04 % | shown at the three corners and both crossings |
 | T2 (circuit) | PM from the v2i at VM only; ring_input drops the legs' gates | circuit part: the v2i's lag read over the whole grid; the 8x ring keeps ring_input's DC exact (its devices, m scaled), and the dropped leg gates (0.1..0.5 pF) stay small beside the 2.4 pF decap on ITUNE | `signoff sim v2i_ac`: lag inside VL..VH 5.2 / 7.8 / 3.7 deg (tt / ss_hot / ff_cold, band 8 near VH), at VM 3.3 / 4.6 / 2.5 deg; `signoff sim blocks --corner tt`: PM 59.2 deg | circuit part built; the lag misses (signoff/pending, v2i_lag); the blocks fit over the grid is the lead's |
 | T4 | jitter misses, oscillator starved | ring and ITUNE scaled 8x together (frequencies and input pole unchanged); the v2i's offset path degenerated (MO2, MO2C) and filtered into MO2C's gate (140 k, 6 pF); XCO1 0.7 -> 0.1 pF as MO1C's gates take its place | `signoff sim blocks --corner tt`: jitter_frac 31.1 -> 21.0 ps (ring 21.9 -> 9.8, v2i 12.2 -> 7.3 ps, with the v2i's wire loads), jitter_int 26.0 -> 14.5 ps, PM 59.4 deg, ref_spur -41.5 dBc; `signoff sim vco`: ring 1.69 mW, v2i 0.73 mW at 1001 MHz (tt) | shown at tt |
 | T3 | a code change in lock starves the pump | every unit's gate tied to PB, NBR or NBL; each bit steers its units' drains with two transmission gates, to PS, NS or VCP while on and to the dummy node DUM while off (spice/cp.sp); estimated wire loads on the pump's nets (T5, the pump's part); the edge model takes a charge at each reference edge (model/edge.py, q_extra) | `benches/cp_step.py --charge 31 32 --corner ss_hot`, code changed 5 ns before UP: -71 / +329 fC (10 ns / 1 us) before, +2.9 / +2.6 fC after; changed 0.2 ns into UP: -27.4 fC. `cp_step` (rows cp_step_phase <= 200 ps, cp_step_freq <= 0.1 %): 35.8 ps, 0.028 % at tt, 95.8 ps, 0.083 % at ss_hot, 61.0 ps, 0.027 % at ff_cold (its start 58 mV off); tests/test_cp_step.py; the clean-clone CI of commit b7f7aab: 65.5 ps, 0.061 % / 97.1 ps, 0.093 % / 58.5 ps, 0.034 % at tt / ss_hot / ff_cold | shown; the blocks bench's hops take the measured code step's charge at each step (benches/blocks.py, step_kicks; pump_code_step_fc) |
