@@ -38,23 +38,19 @@ the reference monitor directly (section "lockdet"), so they react with CLK_REF s
 
 ## Registers
 
-The map's source is rtl/poise_regs.rdl (SystemRDL). tools/regs_gen.py writes the SystemVerilog
-package rtl/poise_regs_pkg.sv from it (addresses, field positions and resets), which `regs` uses.
+The map's source is rtl/poise_regs.rdl (SystemRDL). tools/regs_gen.py writes from it the
+SystemVerilog package rtl/poise_regs_pkg.sv (addresses, field positions and resets), which `regs`
+uses, and, through PeakRDL, the map's document doc/registers.md (the address map, then each
+register's fields with bits, access, reset and description), the C header rtl/poise_regs.h and
+the IP-XACT component rtl/poise_regs.xml; the lint test fails when one differs from the source,
+and compiles the header against the package's addresses. What the fields' descriptions leave out:
 
-| address | name | access | reset | fields |
-|---|---|---|---|---|
-| 0x00 | ID | RO | 0x504F0001 | [31:16] 0x504F, [15:0] version 0x0001 |
-| 0x04 | CTRL | RW | 0x00000000 | [0] EN, [1] START (write 1, reads 0), [2] INT (integer-mode request), [3] OVR (BAND and ICP from OVERRIDE), [4] CLR (write 1, reads 0: clears REF_FAULT and WR_ERR) |
-| 0x08 | WORD | RW | 0x00800000 | [23:20] NINT, [19:0] FRAC (N = NINT + FRAC / 2^20) |
-| 0x0C | RAMP | RW | 0x00001000 | [15:0] RATE, the ramp's step in word LSBs per CLK_DIV cycle |
-| 0x10 | STATUS | RO | 0x00000040 | [0] LOCK, [1] BUSY, [2] OE (with the monitor's alarm through two flops), [3] CAL_ERR, [4] REF_FAULT (sticky), [5] WR_ERR (sticky), [6] INT (modulator off, so also 1 in OFF and until a fractional word is loaded), [7] DIV_DEAD, [8] LOCK_TO, [20:16] STATE |
-| 0x14 | TUNE | RO | 0x00010000 | the outputs as driven: [3:0] BAND, [13:8] ICP, [17:16] FSEL, [18] FORCE, [19] EN (FSEL and FORCE as the reference monitor's fault reaches CLK_REF, two cycles after the pins) |
-| 0x18 | OVERRIDE | RW | 0x00002000 | [3:0] BAND, [13:8] ICP (applied while CTRL.OVR is set) |
-| 0x1C | SEG | RO | 0x00000000 | the last segment recount: [15:0] count at its low end, [31:16] at its high end |
-| 0x20 | CALINFO | RO | 0x00000000 | [3:0] BAND chosen, [4] SEG (0 = VL..VM, 1 = VM..VH), [12:8] BANDS calibrated (0..16), [16] VALID |
-| 0x24 | DIVTOP | RW | 0x0000097E | [11:0] the divider's top in MHz (2430), against which calibration refuses bands (section "cal") |
-| 0x80 + 8 b | CAL_LM[b] | RO | 0x00000000 | band b (0..15): [11:0] count at VL, [27:16] count at VM |
-| 0x84 + 8 b | CAL_H[b] | RO | 0x00000000 | band b: [11:0] count at VH |
+- WORD: N = NINT + FRAC / 2^20. RAMP.RATE is the ramp's step in word LSBs per CLK_DIV cycle.
+- STATUS.OE is the output enable with the reference monitor's alarm through two flops; STATUS.INT
+  is 1 whenever the modulator is off, so also in OFF and until a fractional word is loaded.
+- TUNE reads the outputs as driven, FSEL and FORCE as the reference monitor's fault reaches
+  CLK_REF, two cycles after the pins.
+- DIVTOP's reset is 2430 MHz.
 
 CTRL.OVR is a test feature: seq does not see it, so calibration, the band choice and the trim work
 as if it were clear while BAND and ICP follow OVERRIDE.
