@@ -250,6 +250,24 @@ async def integer_mode_enter_and_leave(dut):
     await check_held(bench, 8.3)
 
 
+@cocotb.test()
+async def integer_start_up(dut):
+    """doc/integration.md, the integer start-up: WORD = 8.0 and CTRL = EN | START | INT from reset
+    hold the channel with the modulator off (STATUS.INT) and P constant 8."""
+    bench = lb.LogicBench(dut, lb.case_name())
+    await bench.start()
+    assert await bench.write(lb.WORD, lb.word_of(8.0)) == 0, "WORD refused"
+    assert await bench.write(lb.CTRL, lb.C_EN | lb.C_START | lb.C_INT) == 0, "CTRL refused"
+    s, ok = await bench.wait_for(lambda s: lb.state_of(s) in (lb.STATE["HOLD"], lb.STATE["ERROR"])
+                                 and not s & lb.S_BUSY, 1500)
+    assert ok and lb.state_of(s) == lb.STATE["HOLD"], f"no channel held (STATUS 0x{s:08x})"
+    assert s & lb.S_INT, "an integer start-up held the channel with the modulator on"
+    k = len(bench.plant.loads)
+    await check_held(bench, 8.0)
+    assert {p for _, p in bench.plant.loads[k:]} == {8}, "P not constant 8 after an integer start-up"
+    bench.stop()
+
+
 # ---------------------------------------------------------------- lock detector (case 2)
 
 async def lasting_error(dut, error, windows):

@@ -125,9 +125,9 @@ a missing kit or tool each stop with an error and change nothing.
 |---|---|
 | spice/ | one leaf block a file (bias, pfd, cp, lf, v2i, ring, tspc23, mmd_ext, retime, outbuf); mmd.sp and poise_analog.sp are the levels above |
 | rtl/ | poise_logic.sv and its parts (seq, cal, trim, lockdet, regs, ramp, mash111), poise_regs.rdl (the register map) and what tools/regs_gen.py generates from it: poise_regs_pkg.sv (the package regs uses), poise_regs.h (C header) and poise_regs.xml (IP-XACT), with doc/registers.md (the table), mash_cosim.sv (the modulator's d_cosim wrapper) |
-| model/ | mash.py (bit-exact with the RTL), linear.py (fc, phase margin, responses), edge.py (edge-by-edge loop), control.py (the RTL's calibration, trim and ramp), noise.py (phase noise by source), spur.py (fractional spurs) |
+| model/ | mash.py (bit-exact with the RTL), linear.py (fc, phase margin, responses), edge.py (edge-by-edge loop), control.py (the RTL's calibration, trim and ramp), noise.py (phase noise by source), spur.py (fractional spurs), cli.py and pyproject.toml (the package poise-model: `pip install ./model`, then `poise-model PARAMS --word N [--corner C]` prints the band, the trim's code, VCTRL, Kvco, fc and phase margin from a parameter file of measured blocks, as tests/cases/model_params.toml) |
 | benches/ | plain decks (pfd, bias, outbuf, cp, cp_window, en_low, divider_cell), the drivers of kit devices (drivers.sp: clock, the ring's output stage, the logic's buffer), corner.py (the corner's measured set-up: bands, pump code and trim, filter and pump probes, the ring's input and fit, the v2i's transfer, the divider's delay) and the command benches (vco, blocks with noise.py and ref_spur.py, loop.py with the settling run, loop_tr.py with the ten-cycle, power and lock-full runs, cp_charge, cp_step, v2i_ac, ring_duty, divider, mash, rtl) |
-| tests/ | pytest (modulator, models, every bench's measurements, the RTL's lint and reset test), cocotb (the logic closed around the model's plant, tests/cocotb/), cases/ (the plant's parameter sets), faults/ (planted bugs, each a patch) |
+| tests/ | pytest (modulator, models, every bench's measurements, the RTL's lint and reset test), cocotb (the logic closed around the model's plant, tests/cocotb/), cases/ (the plant's parameter sets and the packaged model's parameter file), faults/ (planted bugs, each a patch) |
 | signoff/ | poise.toml, the locked limits' copy, pending |
 | tools/ | ngrun (a plain deck by hand), regs_gen.py (the register map's four views), logic_sta.sh (the logic's timing by hand), settle_cost.py (the settling run's cost by piece), plot_settle.py, ring_input_check.py (the ring's tuning input against the running ring), drift_grid.py (the vco bench's drift grid alone) |
-| doc/ | design-notes.md (the blocks, the model's equations, failures, causes, fixes), review.md (findings R1..R14, L1..L16, P1..P5, T1..T14, Q3..Q5), design_review.rst (second review's cases), logic.md (the logic's ports, registers and algorithms), registers.md (the register table, generated from rtl/poise_regs.rdl), plots/ |
+| doc/ | design-notes.md (the blocks, the model's equations, failures, causes, fixes), review.md (findings R1..R14, L1..L16, P1..P5, T1..T14, Q3..Q5), design_review.rst (second review's cases), logic.md (the logic's ports, registers and algorithms), integration.md (start-up and mode sequences: register writes and waits, each run by the rtl bench), registers.md (the register table, generated from rtl/poise_regs.rdl), plots/ |
