@@ -130,4 +130,4 @@ a missing kit or tool each stop with an error and change nothing.
 | tests/ | pytest (modulator, models, every bench's measurements, the RTL's lint and reset test), cocotb (the logic closed around the model's plant, tests/cocotb/), cases/ (the plant's parameter sets and the packaged model's parameter file), faults/ (planted bugs, each a patch) |
 | signoff/ | poise.toml, the locked limits' copy, pending |
 | tools/ | ngrun (a plain deck by hand), regs_gen.py (the register map's four views), logic_sta.sh (the logic's timing by hand), settle_cost.py (the settling run's cost by piece), plot_settle.py, ring_input_check.py (the ring's tuning input against the running ring), drift_grid.py (the vco bench's drift grid alone) |
-| doc/ | design-notes.md (the blocks, the model's equations, failures, causes, fixes), review.md (findings R1..R14, L1..L16, P1..P5, T1..T14, Q3..Q5), design_review.rst (second review's cases), logic.md (the logic's ports, registers and algorithms), integration.md (start-up and mode sequences: register writes and waits, each run by the rtl bench), registers.md (the register table, generated from rtl/poise_regs.rdl), plots/ |
+| doc/ | design-notes.md (the blocks, the model's equations, failures, causes, fixes), review.md (findings R1..R14, L1..L16, P1..P5, T1..T14, Q3..Q5), design_review.rst (second review's cases), logic.md (the logic's ports, registers and algorithms), integration.md (start-up and mode sequences: register writes and waits, each run by the rtl bench), datasheet.md (preliminary: schematic and model figures), registers.md (the register table, generated from rtl/poise_regs.rdl), plots/ |
