@@ -47,11 +47,12 @@ loop: venv check-tools
 	  loop_tr:count_errors loop_tr:sign_errors power:power_mw; do \
 	  printf '%-10s %-22s %s\n' $${f%%:*} $${f#*:} "$$(sed -n "s/^$${f#*:} = //p" $(MAIN)/$${f%%:*}.txt)"; done
 
-# The committed plots, each from its run at tt (about an hour of CPU in all).
+# The committed plots, each from its run at tt (about an hour of CPU in all); the phase noise by
+# source from the blocks bench, whose figures are the jitter rows'.
 plots: venv check-tools
 	@mkdir -p build/plots
 	$(PY) benches/loop.py --bench loop --corner tt --plot doc/plots/settle_tt.png > build/plots/loop.txt
-	$(PY) benches/noise.py --corner tt --plot doc/plots/phase_noise_tt.png > build/plots/noise.txt
+	$(PY) benches/blocks.py --corner tt --plot doc/plots/phase_noise_tt.png > build/plots/blocks.txt
 	$(PY) benches/plot_vco.py > build/plots/vco.txt
 
 # The settled lock with every block in transistors, from an operating point, REF 1 ns early

@@ -84,7 +84,9 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
                   # agreement) with its plot, the ten-cycle transistor runs and power, all into
                   # build/main/, each bench's figures as it ends and the table of the rows at the end;
                   # about an hour of CPU on one core (CORNER=ss_hot or ff_cold for the others)
-    make plots    # redraws the committed plots in doc/plots/ from their runs at tt
+    make plots    # redraws the committed plots in doc/plots/ from their runs at tt (settling
+                  # run, blocks bench's phase noise by source, tuning curves; last drawn on the
+                  # tree of commit 86ae8c6)
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
     make lock-full  # the settled lock with every block in transistors, one corner (hours):
                     # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early
