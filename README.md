@@ -35,7 +35,10 @@ Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of co
 an empty HOME (`signoff run -j 24 signoff/poise.toml`, this machine's 8 cores; every bench's log in
 build/signoff/poise/spec/BENCH/CORNER/). That run took 2589 s (rows stage 2210 s, planted faults
 356 s, pytest beside them: 421 passed) and ended SIGNOFF OPEN: every row met but those in
-signoff/pending. Rows marked * miss at one corner or more, or are not built, and stand in
+signoff/pending. The clean-clone run of the final tree (commit cebe81d: the register map's views,
+the packaged model, the sequences' document and case, the datasheet and the redrawn plots on the
+same circuits and benches) took 2815 s (rows 2393 s, faults 394 s, pytest 427 passed), SIGNOFF
+OPEN, every figure equal to that run's. Rows marked * miss at one corner or more, or are not built, and stand in
 signoff/pending. Every figure is on the schematic with wire loads; nothing is extracted yet.
 
 | row (specification) | figure | limit | tt | ss_hot | ff_cold | run |
@@ -86,7 +89,7 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
                   # about an hour of CPU on one core (CORNER=ss_hot or ff_cold for the others)
     make plots    # redraws the committed plots in doc/plots/ from their runs at tt (settling
                   # run, blocks bench's phase noise by source, tuning curves; last drawn on the
-                  # tree of commit 86ae8c6)
+                  # trees of commits 7b6a1bb and 86ae8c6, whose circuits and benches are the same)
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
     make lock-full  # the settled lock with every block in transistors, one corner (hours):
                     # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early

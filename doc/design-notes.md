@@ -1540,10 +1540,15 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   at 37.0), planted faults 356 s, pytest 421 passed; every figure as in the run of b7f7aab but
   loop_tr's C1 changes and power (3.455 mW). The rows stage is bound by CPU to the end (load
   over 8 until its last minutes); cp_step at ff_cold waited 19 minutes for one of the 24 slots.
-- `make plots` on the tree of commit 86ae8c6 redrew the settling run, the tuning curves and the
-  phase noise. benches/noise.py by hand at tt gave 28.4 ps for word 7.05 (MASH 26.4 ps) against
-  the blocks bench's 20.5 ps (MASH 15.9): its own channel set-up takes the pump's DC current per
-  code (about 1.04 uA) where the blocks bench takes the measured gain with the bleed (0.84 uA a
-  code at tt), so its loop is wider and passes more of the modulator's noise. The plot is now
-  drawn by the blocks bench (`blocks.py --plot`), whose figures are the jitter rows'; noise.py's
-  own channel set-up is left as it is (signoff/pending, noise_pump_op).
+- The clean-clone `.ci/run` of commit cebe81d (the same circuits and benches, with the register
+  map's views, the packaged model and its pip-install test, and the integer start-up case) took
+  2815 s: rows stage 2393 s, planted faults 394 s, pytest 427 passed; every figure as before.
+- `make plots` on the tree of commit 7b6a1bb redrew the settling run and the tuning curves, and
+  the blocks bench on that of 86ae8c6 (the same circuits and benches) the phase noise.
+  benches/noise.py by hand at tt (tree of 7b6a1bb) gave 28.4 ps for word 7.05 (MASH 26.4 ps)
+  against the blocks bench's 20.5 ps (MASH 15.9): its own channel set-up takes the pump's DC
+  current per code (about 1.04 uA: 26.98 uA for band 3's code 26) where the blocks bench takes the
+  measured gain with the bleed (0.84 uA a code at tt), so its loop is wider and passes more of the
+  modulator's noise. The plot is now drawn by the blocks bench (`blocks.py --plot`), whose figures
+  are the jitter rows'; noise.py's own channel set-up is left as it is (signoff/pending,
+  noise_pump_op).

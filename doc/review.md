@@ -70,7 +70,7 @@ Rows for the findings of the review of the calibrated loop (T1..T14) and of its 
 | T6 | loop_tr's sign row sees neither run's sign | each run starts in the bleed's periodic state (three reference cycles at the lock point, then REF 1 ns early or late) and is judged by itself on C1 over whole reference cycles: early must rise and late fall by more than 1 mV (benches/loop_tr.py) | tests/test_loop_tr.py (a filter with the bleed and UP pulses: early up, late down, lock near zero; a pump without its bleed fails one run); `signoff sim loop_tr` at tt / ss_hot / ff_cold (commit 2260711 and its trim): C1 +2.57 / +3.50 / +1.77 mV early, -3.73 / -3.12 / -6.15 mV late, 26 cycles, 0 count errors | shown |
 | T7 | no near-integer frac_spur words near 8 or 9 | the sweep gains words 10 kHz and 97.7 kHz (2^-10) above and below 8 and 9, 24 words in all (model/spur.py) | tests/test_spur.py; `signoff sim blocks --corner tt`: frac_spur -39.74 dBc over 24 words (the worst still 7.25); the clean-clone CI of commit b7f7aab: -38.7 / -40.0 / -38.6 dBc over 24 words at tt / ss_hot / ff_cold | shown at the three corners |
 | T12 | blocks, loop, noise and ref_spur import each other | the corner's measured set-up (band choice, pump code and trim, filter and pump probes, the ring's input and fit, the v2i's transfer, the divider's delay) in benches/corner.py, which imports none of the benches above it; the settling run's set-up and REF placement as loop.settle_setup and place_ref, which tools/settle_cost.py takes | the imports; `signoff sim blocks` and `loop` at tt gave the last round's figures (lock 6.23 ppm, agreement 12.7 / 4.8 %) before the trim change | shown |
-| T13 | CI took 3915..5503 s against 60 minutes | every run starts at once (`make test` gives signoff 24 workers); the settling run's bench at nice 0, loop_tr, power and cp_step at 4, the rest at 10; the corner's band table measured once and shared (benches/vco.py, shared_table) in place of five band searches, four coarse runs in place of sixteen; en_low's supplies ramped (17 s against over 20 minutes of CPU); the R1 slip fault on the bias deck, which reads R1 on the filter cell, in place of three half-hour blocks corners; long runs print their set-up steps and simulated time; `make` writes into build/ and `make plots` redraws doc/plots | the whole .ci/run on a clean clone with an empty HOME: 2924 s for commit b7f7aab (rows 2523 s, faults 378 s), 2589 s for 7b6a1bb (rows 2210 s, faults 356 s; README, design notes, CI time) | shown |
+| T13 | CI took 3915..5503 s against 60 minutes | every run starts at once (`make test` gives signoff 24 workers); the settling run's bench at nice 0, loop_tr, power and cp_step at 4, the rest at 10; the corner's band table measured once and shared (benches/vco.py, shared_table) in place of five band searches, four coarse runs in place of sixteen; en_low's supplies ramped (17 s against over 20 minutes of CPU); the R1 slip fault on the bias deck, which reads R1 on the filter cell, in place of three half-hour blocks corners; long runs print their set-up steps and simulated time; `make` writes into build/ and `make plots` redraws doc/plots | the whole .ci/run on a clean clone with an empty HOME: 2924 s for commit b7f7aab (rows 2523 s, faults 378 s), 2589 s for 7b6a1bb (rows 2210 s, faults 356 s), 2815 s for cebe81d (rows 2393 s, faults 394 s; README, design notes, CI time) | shown |
 | T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
 | T5 | only the ring carries wire loads; the divider's top margin is thin | a capacitor with its assumed length (0.2 fF/um) on every internal and joining net of pfd, tspc23, mmd_ext, retime, outbuf and lf, on the MMD's joining nets and P in spice/mmd.sp, and on the VCO net, CLK_DIV, UP/UPB/DN/DNB, VCP, VCTRL, ITUNE and the bias nets in spice/poise_analog.sp (design notes, wire loads); the loads cost the divider 10..13 % of its top, so OUT's chain went from four long-L inverters to two and cell 0's loop was sped up (tspc23 sizes with their reasons) | `signoff sim vco` (row vco_rail_margin, >= 1.15): div_top_margin 1.463 / 1.323 / 1.561 at tt / ss_hot / ff_cold (1.332 / 1.174 / 1.450 before); `signoff sim divider`: 0 wrong of 186 cycles, retime setup 538.9 / 473.6 / 582.1 ps, hold 164.3 / 227.1 / 119.2 ps | shown at the corners; crossings in the design notes |
 | T14 | ideal sources stand in for blocks in the vco and divider benches | the vco bench takes IB_V2I and IB_RING from the bias block and sets VCTRL from its VL and VH taps; the divider bench and the vco bench's chirp drive the MMD through a copy of the ring's output stage (benches/drivers.sp, ring_output) on the VCO net's wire and outbuf's input, and P through the kit's sg13g2_buf_1 (logic_driver) | `signoff sim vco`: cover 298 / 268.5 / 338.6 .. 1730 / 1366 / 2216 MHz, overlap 14.46 / 11.26 / 15.75 % at tt / ss_hot / ff_cold (ideal sources: 298 / 267 / 340 .. 1731 / 1364 / 2220, 14.5 / 11.7 / 15.6 %); divider rows as T5 | shown |
