@@ -316,7 +316,7 @@ class Runs:
 
 # ---------------------------------------------------------------- set-up
 
-def find_band(f_target, rundir):
+def find_band(f_target):
     """Band, VCTRL, local gain and the band's VL, VM, VH frequencies (MHz) for f_target from the
     corner's shared band table (vco.shared_table): choose_band over all sixteen bands, then VCTRL
     and the gain from the chosen band's five points (the placement runs start nearer the target
@@ -409,7 +409,7 @@ def start(runs, cfg, kv, f_target):
 def set_up(word, fractional, runs):
     v = spicelib.vdd()
     f_target = word * FREF
-    band, vc, kv, row = find_band(f_target, runs.base / "bands")
+    band, vc, kv, row = find_band(f_target)
     nint, frac, en = split_word(word, fractional=fractional)
     cfg = dict(nint=nint, frac=frac, en=en, band=band, icp_code=trim_icp(word, row), vinit=vc,
                vdd=v, period=1 / f_target)

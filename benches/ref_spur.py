@@ -197,20 +197,7 @@ def v2i_transfer(rundir, band, vctrl, freqs=tuple(k * FREF for k in range(1, HAR
 
 # ---------------------------------------------------------------- the bench
 
-def band_table(rundir):
-    """f(VL), f(VM), f(VH) of every band at the corner (MHz), by vco.measure_band."""
-    import vco
-    v = spicelib.vdd()
-    pts = [0.25 * v, 0.5 * v, 0.75 * v]
-    table, hints = {}, None
-    for b in range(16):
-        table[b] = vco.measure_band(b, pts, Path(rundir) / f"band{b}", hints=hints)
-        # the next band has one more leg unit over 3 + b, and f ~ I^0.7 (as benches/vco.py)
-        hints = [x * ((4 + b) / (3 + b)) ** 0.7 for x in table[b]]
-    return table, pts
-
-
-def channel(rundir, word):
+def channel(word):
     """Band, VCTRL and Kvco of an integer channel: from the corner's shared band table, the band
     that holds the target with 3 % guard."""
     from corner import corner_bands, choose_band
@@ -254,7 +241,7 @@ def ref_spur(rundir, word=WORD, band=None, vctrl=None, kvco=None, code=None, off
     t_cpu = time.time()
     out = {}
     if band is None or vctrl is None or kvco is None:
-        ch = channel(rundir, word)
+        ch = channel(word)
         band = ch["band"] if band is None else band
         vctrl = ch["vctrl"] if vctrl is None else vctrl
         kvco = ch["kvco"] if kvco is None else kvco
@@ -332,13 +319,8 @@ def main(argv=None):
         if a.word != round(a.word) or not 7 <= a.word <= 10:
             raise ValueError(f"word {a.word}: the reference spur is read on an integer channel 7..10")
         rundir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ref_spur" / spicelib.corner_name())
-        if a.frac:
-            from corner import choose_band
-            table, pts = band_table(rundir / "table")
-            band, vctrl, kvco = choose_band(table, pts, a.word * FREF)
-        else:
-            ch = channel(rundir, a.word)
-            table, pts, band, vctrl, kvco = ch["table"], ch["pts"], ch["band"], ch["vctrl"], ch["kvco"]
+        ch = channel(a.word)
+        table, pts, band, vctrl, kvco = ch["table"], ch["pts"], ch["band"], ch["vctrl"], ch["kvco"]
         out = ref_spur(rundir, a.word, band, vctrl, kvco)
         if a.frac:
             out.update(frac_from_bench(rundir, out, table, pts, a.bleed))
