@@ -25,9 +25,10 @@ bleed's periodic state, with REF then 1 ns early and 1 ns late. The pump draws a
 of its current from VCP, so the loop locks with REF about 2.6 ns ahead of CLK_DIV and every cycle's
 charge comes from the UP units alone; its unused units stay biased, so a code step in lock moves
 the phase by tens of ps. The ring and its tuning current are scaled 8x against the last round for
-noise, and the v2i's copy loop has a dominant pole. Not met or not built yet: the v2i's lag, the
-OpenROAD flow, the drawn ring and the integration
-package (signoff/pending, printed by CI).
+noise, and the v2i's copy loop has a dominant pole. The integration package has its sequences
+(doc/integration.md), register map views, packaged model and a preliminary datasheet. Not met or
+not built yet: the v2i's lag, the OpenROAD flow, the drawn ring and the datasheet's extracted
+figures (signoff/pending, printed by CI).
 
 ## Results
 
@@ -76,7 +77,7 @@ marked:
 | v2i * | lag at 2.5 MHz over the same grid, deg | <= 2 | 22.45 | 24.33 | 21.73 | v2i_ac (worst in band 8 above VH; three attempts recorded) |
 | vco | least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.055 | 1.060 | vco |
 | vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.310 | 1.235 | 1.340 | vco |
-| vco | drift at fixed VCTRL over -40..125 C at each supply, % | <= 5 | 2.77 | 3.88 | 4.00 | vco (R1 and R2 with 0.47 in rsil) |
+| vco | drift at fixed VCTRL over -40..125 C at each supply, % | <= 5 | 2.77 | 3.87 | 4.00 | vco (R1 and R2 with 0.47 in rsil) |
 | analog top | supply current with EN low, uA | <= 1 (tt) | 0.261 | | | en_low (supplies ramped from 0 V over 100 ns) |
 
 ## Use
