@@ -1543,6 +1543,11 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
 - The clean-clone `.ci/run` of commit cebe81d (the same circuits and benches, with the register
   map's views, the packaged model and its pip-install test, and the integer start-up case) took
   2815 s: rows stage 2393 s, planted faults 394 s, pytest 427 passed; every figure as before.
+- The blocks bench still walks its own bands (six points to VH + 0.1 V at 38 steps and 6 cycles a
+  period, benches/blocks.py, oscillator_bands) instead of reading the shared table: its channels'
+  fc and phase margin would move with the table's finer steps (least PM 55.9 deg at ss_hot against
+  55), so the change waits for a run of its own. ref_spur's by-hand sixteen-band table is gone
+  (commit 289560f): its channel is the shared table's.
 - `make plots` on the tree of commit 7b6a1bb redrew the settling run and the tuning curves, and
   the blocks bench on that of 86ae8c6 (the same circuits and benches) the phase noise.
   benches/noise.py by hand at tt (tree of 7b6a1bb) gave 28.4 ps for word 7.05 (MASH 26.4 ps)
