@@ -3,7 +3,9 @@
 #                agreement) with its plot, the ten-cycle transistor runs and power, all into build/
 #   make plots   redraws the committed plots in doc/plots/ (settling run, phase noise, tuning curves)
 #   make lock-full  the settled lock with every block in transistors, one corner (hours)
+#   make flow    the logic through the kit's OpenROAD flow into build/flow, and its layout plot
 #   make test    every test beside `signoff run signoff/poise.toml`, then the pending list
+#   make layout  the drawn ring (build/ring.gds); make ring signs it off (signoff/ring.toml)
 # Needs on the machine: ngspice (45, with d_cosim and Icarus's ivlng), iverilog, the IHP kit under
 # PDK_ROOT, and `signoff`. Python packages come from requirements.txt into .venv.
 
@@ -13,7 +15,7 @@ CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv check-tools loop plots lock-full test pytest signoff pending clean
+.PHONY: all venv check-tools loop plots lock-full flow test pytest signoff pending clean layout extract ring ring-plot
 
 all: loop
 
@@ -62,6 +64,34 @@ lock-full: venv check-tools
 	$(PY) benches/loop_tr.py --bench lock-full --corner $(CORNER) | tee build/lock-full-$(CORNER).txt; \
 	  test $${PIPESTATUS[0]} -eq 0
 
+# The drawn ring: KLayout with the kit's PCells, then DRC, LVS, extraction and the ring alone
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/ring.gds
+build/ring.gds: layout/ring.py
+	@command -v klayout >/dev/null || { echo "error: 'klayout' is not on PATH; it is needed"; exit 1; }
+	@mkdir -p build
+	$(KLAYOUT) -r layout/ring.py -rd out=$@
+
+# Magic writes each finger as a transistor (1508 against the schematic's 160): merged, the ring
+# alone runs 10x faster to the same frequency, and the loop's benches simulate that netlist.
+extract: build/ring_merged.spice
+build/ring_merged.spice: build/ring.gds tools/ring_merge.py
+	signoff extract signoff/ring.toml ring
+	python3 tools/ring_merge.py build/extracted/ring.spice $@
+
+RING_JOBS ?= 3
+ring: layout
+	signoff run -j $(RING_JOBS) signoff/ring.toml
+
+ring-plot: layout
+	$(KLAYOUT) -r layout/plot_ring.py -rd gds=build/ring.gds -rd png=doc/plots/ring_layout.png
+
+# The logic placed and routed on two cores (flow/run.sh), then doc/plots/logic_layout.png from
+# the routed GDS.
+flow:
+	flow/run.sh build/flow
+	cp build/flow/logic_layout.png doc/plots/logic_layout.png
+
 pytest: venv check-tools
 	$(PY) -m pytest -q tests
 
@@ -72,21 +102,25 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*#' signoff/pending | grep .
 
-# pytest runs beside signoff (its five minutes hide under the benches); its log follows signoff's.
+# pytest and the drawn ring's own sign-off (signoff/ring.toml) run beside signoff/poise.toml, and
+# their logs follow its own.
 # signoff takes its runs in the order of the rows, so with one worker a core the settling run's
 # third corner waited for a slot. With SIGNOFF_JOBS workers every run starts at once, the
 # settling runs keep their cores (benches/spicelib.py runs the rest at a lower priority), and
 # each planted fault gets SIGNOFF_JOBS / 6 workers for its bench's three corners.
 SIGNOFF_JOBS ?= 24
-test: venv check-tools
+test: venv check-tools extract
 	@$(PY) -m pytest -q tests > build-pytest.log 2>&1 & tests=$$!; \
+	  signoff run -j $(RING_JOBS) signoff/ring.toml > build-ring.log 2>&1 & ring=$$!; \
 	  signoff run -j $(SIGNOFF_JOBS) signoff/poise.toml | tee build-signoff.log; run=$${PIPESTATUS[0]}; \
-	  wait $$tests; passed=$$?; echo "== pytest"; cat build-pytest.log; \
-	  test $$passed -eq 0 && test $$run -eq 0
+	  wait $$tests; passed=$$?; wait $$ring; drawn=$$?; \
+	  echo "== pytest"; cat build-pytest.log; echo "== the drawn ring"; cat build-ring.log; \
+	  test $$passed -eq 0 && test $$drawn -eq 0 && test $$run -eq 0
 	@$(MAKE) --no-print-directory pending
 	@{ tail -n 1 build-pytest.log | sed -n 's/^=* *\([0-9]* passed\).*/tests: \1, 0 failed/p'; \
 	  echo "signoff: $$(grep . build-signoff.log | tail -n 1)"; \
+	  echo "ring: $$(grep . build-ring.log | tail -n 1)"; \
 	  echo "pending: $$(grep -v '^\s*#' signoff/pending | grep -c .) entries"; } | tee build-summary.txt
 
 clean:
-	rm -rf build build-pytest.log build-signoff.log build-summary.txt
+	rm -rf build build-pytest.log build-signoff.log build-ring.log build-summary.txt

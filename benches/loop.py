@@ -140,11 +140,13 @@ def deck_top(cfg, vvp, L):
 
 
 def tail(cfg, vvp, L, ic_nodes, vco):
-    """Bridge and co-simulation models, the filter's precharge, the analysis."""
+    """Bridge and co-simulation models, the filter's precharge, the analysis. The build is named
+    from the run folder, where it lies, since ngspice lowercases a model's strings and a project
+    path with capitals would not open."""
     cfg["vco_node"] = f"v({vco})"
     L += [".model to_d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20e-12 fall_delay=20e-12",
           ".model to_a dac_bridge out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12",
-          f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12']
+          f'.model logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=1e-12']
     # the filter starts precharged (the sequencer forces VM before it closes the loop)
     L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:g}" for n in ic_nodes))
     L += [".option method=trap",
@@ -275,7 +277,7 @@ def settle_deck(cfg, vvp, ring_lines, osc, ref_edges, save_probe=False):
         save += " v(vco_probe)"
     L += [".model to_d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20e-12 fall_delay=20e-12",
           ".model to_a dac_bridge out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12",
-          f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12']
+          f'.model logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=1e-12']
     # operating point with the filter at the table's VCTRL: bias, servos and replica start settled
     L.append(".ic " + " ".join(f"v({n})={cfg['vinit']:.6g}" for n in
                                ["VCTRL", "VCP"] + [f"xlf.{n}" for n in LF_INNER]))

@@ -227,7 +227,7 @@ def deck(cfg, vvp):
     L += [".model to_d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20e-12 fall_delay=20e-12",
           ".model to_a dac_bridge out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12",
           ".model clock_xor d_xor rise_delay=1e-12 fall_delay=1e-12",
-          f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12']
+          f'.model logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=1e-12']
 
     # start: filter at the word's VCTRL, a ring node preset, the detector idle
     nodes = ["VCTRL", "xtop.vcp"] + [f"xtop.xlf.{n}" for n in LF_INNER]

@@ -333,9 +333,34 @@ def filter_noise(rundir):
 
 # ---------------------------------------------------------------- the jitter rows
 
-STAGE_DEVICE = re.compile(r"\.xrr\.x[pn]1[0-9bi]\.|\.xrr\.xb1[np]\.")
+STAGE_NETS = {"sp1", "sn1", "b1"}   # stage 1's starved sources and its dummy buffer's output
 GRID = np.logspace(np.log10(noise.F_LO), np.log10(noise.F_HI), 241)
 SEQUENCE = 1 << 18         # modulator edges for the folding and the pump's on-time
+
+
+def stage_devices(text):
+    """The ring's stage-1 devices by instance name (lower case): every transistor with a drain or
+    source on SP1, SN1 or B1, that is the stage's legs, its switching pair and the dummy buffer on
+    N1. Told by their nets, since the drawn ring's extraction numbers its devices."""
+    import corner
+    out = set()
+    for line in corner.subckt_text(text, "ring")[1:-1]:
+        tok = line.split("$")[0].split()
+        model = next((k for k, x in enumerate(tok) if x.lower() in corner.DEVICE_MODELS), None)
+        if not tok or tok[0][0].lower() != "x" or model != 5 or "mos" not in tok[model].lower():
+            continue
+        drain, _, source, _ = (x.lower() for x in tok[1:5])
+        if {drain, source} & STAGE_NETS:
+            out.add(tok[0].lower())
+    if not out:
+        raise SpiceError("the ring's stage-1 devices were not found in its netlist")
+    return out
+
+
+def ring_instance(device):
+    """The ring's own instance in a noise generator's name (n.xrr.xp1b.nsg13_lv_pmos: xp1b)."""
+    parts = device.lower().split(".")
+    return parts[parts.index("xrr") + 1] if "xrr" in parts[:-1] else None
 
 
 def ring_sphi(isf, f_spice, table):
@@ -344,8 +369,9 @@ def ring_sphi(isf, f_spice, table):
     harmonics = min(6, (len(isf["phases"]) - 1) // 2 - 1)
     coef = noise.fourier_fit(isf["phases"], isf["h"], harmonics)
     h = noise.fourier_eval(coef, np.arange(INSTANTS) / INSTANTS)
-    stage = [d for d in table if STAGE_DEVICE.search("." + d.split(".", 1)[1] + ".")]
-    common = [d for d in table if ".xrr." in "." + d.split(".", 1)[1] and d not in stage]
+    stage_names = stage_devices(spicelib.cells())
+    stage = [d for d in table if ring_instance(d) in stage_names]
+    common = [d for d in table if ring_instance(d) is not None and d not in stage]
     if not stage or not common:
         raise SpiceError("the ring's stage or shared devices were not found in the noise plot")
     sw = np.array([table[d][0] - table[d][1] for d in stage])

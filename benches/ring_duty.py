@@ -205,12 +205,30 @@ def next_setting(band, vc, f, target, vdd):
         raise ValueError(f"frequency {f}, target {target} or VCTRL {vc} is not usable")
     want = (3 + band) * itune_rel(vc, band, vdd) * (target / f) ** (1 / 0.7)
     b_new = min(15, max(0, int(round(want - 3))))
-    offset = (0.352 if b_new >= 8 else 0.469) * vdd
-    vc_new = want / (3 + b_new) * (0.5 * vdd + offset) - offset
-    vc_new = min(VC_RANGE[1] * vdd, max(VC_RANGE[0] * vdd, vc_new))
+    vc_new = vctrl_for(b_new, want, vdd)
     if b_new == band and abs(vc_new - vc) < 1e-6:
         return None
     return b_new, vc_new
+
+
+def vctrl_for(band, want, vdd):
+    """The VCTRL at which band carries the law's (3 + band) x ITUNE of want, inside VC_RANGE."""
+    offset = (0.352 if band >= 8 else 0.469) * vdd
+    vc = want / (3 + band) * (0.5 * vdd + offset) - offset
+    return min(VC_RANGE[1] * vdd, max(VC_RANGE[0] * vdd, vc))
+
+
+def between(band, step, tried, f, target, vc, vdd):
+    """A step that returns to a band already measured means the target lies between the two
+    bands' reaches under the law: take the untried band between them, or else stay and move
+    VCTRL alone."""
+    b_new, _ = step
+    if b_new == band or b_new not in tried:
+        return step
+    want = (3 + band) * itune_rel(vc, band, vdd) * (target / f) ** (1 / 0.7)
+    inner = [b for b in range(min(band, b_new) + 1, max(band, b_new)) if b not in tried]
+    b_use = min(inner, key=lambda b: abs(b - (want - 3))) if inner else band
+    return b_use, vctrl_for(b_use, want, vdd)
 
 
 # ---------------------------------------------------------------- decks
@@ -280,9 +298,10 @@ def find_setting(target, rundir, log, start=None):
     (band, vc, f, rise, fall) of the nearest search run."""
     vdd = spicelib.vdd()
     band, vc = next_setting(*(start or (8, 0.5 * vdd, F_BAND8)), target, vdd)
-    f_lo, f_hi, best = 0.75 * target, 1.25 * target, None
+    f_lo, f_hi, best, tried = 0.75 * target, 1.25 * target, None, set()
     for k in range(6):
         f, rise, fall = search_run(band, vc, f_lo, f_hi, Path(rundir) / f"s{k}")
+        tried.add(band)
         log.append(f"  search {target / 1e6:.0f} MHz: band {band}, VCTRL {vc:.3f} V: {f / 1e6:.1f} MHz")
         if best is None or abs(f / target - 1) < abs(best[2] / target - 1):
             best = (band, vc, f, rise, fall)
@@ -291,7 +310,7 @@ def find_setting(target, rundir, log, start=None):
         step = next_setting(band, vc, f, target, vdd)
         if step is None:
             break
-        band, vc = step
+        band, vc = between(band, step, tried, f, target, vc, vdd)
         f_lo, f_hi = 0.8 * min(f, target), 1.2 * max(f, target)
     if abs(best[2] / target - 1) > F_ACCEPT:
         raise spicelib.SpiceError(f"the ring reaches {best[2] / 1e6:.0f} MHz at best, "

@@ -101,7 +101,6 @@ XN11Q0 SN1 VN1Q0 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=8 $ NMOS BAND1 leg, twice
 XN11Q1 SN1 VN1Q1 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=2 $ NMOS BAND1 leg from quarter 1: 10 in all
 XN11Q2 SN1 VN1Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=10 $ NMOS BAND1 leg from quarter 2: 20 in all
 XN11Q3 SN1 VN1Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=12 $ NMOS BAND1 leg from quarter 3: 32 in all
-CWIRE1 N1 VSS 64f $ wire load: 0.6 of bare until a stage is drawn (8 fF at the 1x ring, scaled with the stage)
 
 * ---------------------------------------------------------------- stage 2: N1 -> N2
 XP2B SP2 VBP VDD VDD sg13_lv_pmos w=1u l=0.26u m=35 $ as stage 1
@@ -130,7 +129,6 @@ XN21Q0 SN2 VN1Q0 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=8 $ as stage 1
 XN21Q1 SN2 VN1Q1 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=2 $ as stage 1
 XN21Q2 SN2 VN1Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=10 $ as stage 1
 XN21Q3 SN2 VN1Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=12 $ as stage 1
-CWIRE2 N2 VSS 64f $ wire load: 0.6 of bare until a stage is drawn (8 fF at the 1x ring, scaled with the stage)
 
 * ---------------------------------------------------------------- stage 3: N2 -> N3
 XP3B SP3 VBP VDD VDD sg13_lv_pmos w=1u l=0.26u m=35 $ as stage 1
@@ -159,7 +157,11 @@ XN31Q0 SN3 VN1Q0 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=8 $ as stage 1
 XN31Q1 SN3 VN1Q1 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=2 $ as stage 1
 XN31Q2 SN3 VN1Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=10 $ as stage 1
 XN31Q3 SN3 VN1Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=12 $ as stage 1
-CWIRE3 N3 VSS 64f $ wire load: 0.6 of bare until a stage is drawn (8 fF at the 1x ring, scaled with the stage)
+
+* ---------------------------------------------------------------- stage-node capacitors
+XCN1 N1 VSS cap_cmim w=7.57u l=7.57u $ MIM, linear over the full swing like the 64 fF wire load it replaces: drawn, the ring runs 987 MHz at tt against the wire-loaded 998.6, and 7.57 um rather than 7.5 centres ss_hot and ff_cold in ring_f_1000 under the MIM's +-10 % corners
+XCN2 N2 VSS cap_cmim w=7.57u l=7.57u $ as XCN1
+XCN3 N3 VSS cap_cmim w=7.57u l=7.57u $ as XCN1
 
 * ---------------------------------------------------------------- output: level restorer and buffer
 XB1N B1 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=8 $ dummy first buffer: equal load on stage 1; 8x with the stage, so f stays the 1x ring's

@@ -210,3 +210,15 @@ def test_next_setting_stops_at_the_top_and_fails_on_nan():
         R.next_setting(8, 0.6, math.nan, 1e9, VDD)
     with pytest.raises(ValueError):
         R.next_setting(8, 0.6, 1e9, -1e9, VDD)
+
+
+def test_a_step_back_to_a_measured_band_takes_the_band_between():
+    # the drawn ring at ss_hot, 700 MHz (the clean-clone CI of commit 9ce93e8): the law's steps
+    # went 3 -> 7 -> 9 -> 7 -> 9 and never measured band 8
+    vdd = 1.14
+    band, vc = R.between(9, (7, 0.62), {3, 7, 9}, 760e6, 700e6, 0.549, vdd)
+    assert band == 8 and R.VC_RANGE[0] * vdd <= vc <= R.VC_RANGE[1] * vdd
+    assert R.between(7, (9, 0.55), {3, 7}, 646e6, 700e6, 0.62, vdd) == (9, 0.55)
+    # no band between: stay and move VCTRL alone
+    band, vc = R.between(8, (7, 0.6), {7, 8}, 690e6, 700e6, 0.57, vdd)
+    assert band == 8 and vc > 0.57

@@ -1,5 +1,6 @@
 """Known-answer tests of the phase-noise model (model/noise.py) and its bench's readers (benches/noise.py)."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -298,14 +299,30 @@ def test_raw_reader_refuses_garbled_files(tmp_path):
 
 
 def test_stage_devices_are_told_from_shared_ones():
-    stage = ["n.xrr.xp1b.nsg13_lv_pmos", "n.xrr.xn13.nsg13_lv_nmos", "n.xrr.xn1i.nsg13_lv_nmos",
-             "n.xrr.xb1p.nsg13_lv_pmos"]
-    other = ["n.xrr.xp2b.nsg13_lv_pmos", "n.xrr.xmnd.nsg13_lv_nmos", "n.xrr.xsn1.nsg13_lv_nmos",
-             "n.xvr.xmo1.nsg13_lv_pmos"]
-    for d in stage:
-        assert bench.STAGE_DEVICE.search("." + d.split(".", 1)[1] + ".")
-    for d in other:
-        assert not bench.STAGE_DEVICE.search("." + d.split(".", 1)[1] + ".")
+    # on the schematic the nets give the names that stage 1's devices carry, the quarter legs
+    # (XP1Q1..3, XN1Q1..3) among them
+    text = (ROOT / "spice" / "ring.sp").read_text()
+    names = {l.split()[0].lower() for l in text.splitlines() if l[:1] in ("x", "X")}
+    by_name = {n for n in names if re.fullmatch(r"x[pn]1[0-9biq]\w*|xb1[np]", n)}
+    assert bench.stage_devices(text) == by_name
+    assert {"xp1b", "xn1i", "xb1p", "xn11q3", "xp1q2"} <= by_name and "xp2b" not in by_name
+    # the drawn ring's numbered devices, by their nets
+    drawn = """.subckt ring VDD VSS EN ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO
+X0 sp1 vbp VDD VDD sg13_lv_pmos w=1u l=0.26u m=35
+X1 n1 n3 sn1 VSS sg13_lv_nmos w=2u l=0.13u m=8
+X2 VSS n1 b1 VSS sg13_lv_nmos w=0.5u l=0.13u m=8
+X3 sp2 vbp VDD VDD sg13_lv_pmos w=1u l=0.26u m=35
+X4 ITUNE ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=48
+X5 n1 VSS cap_cmim w=7.57u l=7.57u
+Cw0 n1 VSS 2e-14
+.ends ring
+"""
+    assert bench.stage_devices(drawn) == {"x0", "x1", "x2"}
+    assert bench.ring_instance("n.xrr.x12.nsg13_lv_pmos") == "x12"
+    assert bench.ring_instance("n.xrr.xp1b.nsg13_lv_pmos") == "xp1b"
+    assert bench.ring_instance("n.xvr.xmo1.nsg13_lv_pmos") is None
+    with pytest.raises(SpiceError):
+        bench.stage_devices(".subckt ring VDD VSS\nX4 ITUNE ITUNE VSS VSS sg13_lv_nmos w=1u l=1u\n.ends ring\n")
 
 
 @pytest.mark.parametrize("kw", [dict(kvco=-1.0), dict(icp=float("nan")), dict(word=6.5),
