@@ -1,9 +1,10 @@
 # POISE-TILE datasheet
 
 Fractional-N clock generator IP for the clock of one tile of a many-tile accelerator, on IHP
-SG13G2 (sg13_lv devices, 1.2 V). Preliminary: every figure below is from simulation of the
-schematic with estimated wire loads or from the loop model on blocks measured at the corner;
-nothing is extracted from layout yet (the drawn ring and the routed logic are not built).
+SG13G2 (sg13_lv devices, 1.2 V). Preliminary: the ring oscillator is drawn and every figure that
+involves it is simulated on its extraction; the other blocks are simulated on their schematics
+with estimated wire loads, and the loop's figures come from the loop model on blocks measured at
+the corner. The logic is placed and routed by the kit's flow, but that flow does not yet run in CI.
 
 ## Summary
 
@@ -43,54 +44,76 @@ rtl/poise_regs.xml (all generated from rtl/poise_regs.rdl).
 
 ## Figures
 
-"CI" is the clean-clone `.ci/run` of commit 7b6a1bb (2589 s, SIGNOFF OPEN: every row met but
-those listed as missed); "sim" is `signoff sim signoff/poise.toml BENCH --corner C [--at ...]` on
-the tree of that commit. Kind: S = transistor simulation of the schematic with wire loads, M = the
-loop model (model/) on blocks measured in transistors at the corner; no figure is extracted (E)
-yet. A * marks a miss.
+"CI" is the clean-clone `.ci/run` of commit 17bd22f (SIGNOFF OPEN: every row met but those listed
+as missed; the drawn ring's own sign-off, signoff/ring.toml, SIGNOFF PASS); "sim" is `signoff sim
+signoff/poise.toml BENCH --corner C [--at ...]`. Kind: E = transistor simulation with the drawn
+ring's extraction and the other blocks' schematics with wire loads; S = schematics alone; M = the
+loop model (model/) on blocks measured in transistors at the corner, the ring from its extraction;
+R = the routed logic. A * marks a miss.
 
 | figure | limit | tt | ss_hot | ff_cold | kind | run |
 |---|---|---|---|---|---|---|
-| oscillator cover, MHz | <= 700, >= 1000 | 444.6..1910 | 358.1..1409 | 553.7..2578 | S | CI vco |
-| least band overlap, % | >= 3 | 25.8 | 22.2 | 28.2 | S | CI vco |
-| least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.055 | 1.060 | S | CI vco |
-| divider's top over f(VCTRL = vdd) | >= 1.15 | 1.310 | 1.235 | 1.340 | S | CI vco |
-| drift at fixed VCTRL, -40..125 C, each supply, % | <= 5 | 2.77 | 3.87 | 4.00 | S | CI vco |
-| loop bandwidth over the channels, MHz | 1.5..2.5 | 1.70..2.03 | 1.74..2.09 | 1.66..1.93 | M | CI blocks |
-| least phase margin, deg | >= 55 | 58.5 | 55.9 | 59.7 | M | CI blocks |
-| 10 % in-band change: settle, us / overshoot, % | <= 5 / <= 1 | 4.10 / 0.37 | 4.37 / 0.44 | 3.80 / 0.33 | M | CI blocks |
-| jitter, worst fractional channel, ps rms | <= 25 | 20.5 | | | M (.noise of the blocks) | CI blocks |
-| jitter, integer channel, ps rms (stretch) | <= 8 | 12.3 * | | | M | CI blocks |
-| fractional spur, worst of 24 words, dBc | <= -35 | -38.7 | -40.0 | -38.6 | M | CI blocks |
-| fractional spur (stretch), dBc | <= -40 | -38.7 * | -40.0 | -38.6 * | M | CI blocks |
-| reference spur, integer channel 10.0, dBc | <= -35 | -41.1 | -48.2 | -37.0 | M | CI blocks |
-| lock error over 2 us after 1.5 us, ppm | <= 50 | 0.70 | 1.01 | 1.70 | S (ring and divider fitted) | CI loop |
-| model against the settling run: phase / frequency step, % | <= 20 | 14.3 / 4.7 | 15.8 / 5.2 | 12.5 / 5.5 | S, M | CI loop |
-| ten cycles on transistors: wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | S | CI loop_tr |
-| power at 1000 MHz, output into 200 fF, mW | <= 25 | 3.45 | | | S | CI power |
-| supply current with EN low, uA | <= 1 | 0.261 | | | S | CI en_low |
-| one-code pump step in lock: phase, ps / frequency, % | <= 200 / <= 0.1 | 65.5 / 0.061 | 97.1 / 0.093 | 58.5 / 0.034 | S | CI cp_step |
-| v2i peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.17 | S | CI v2i_ac |
-| v2i lag at 2.5 MHz over VL - 0.1..VH + 0.1, deg | <= 2 | 22.5 * | 24.3 * | 21.7 * | S | CI v2i_ac |
-| duty error at the VCO port / CLK_OUT, % | <= 3 / <= 5 | 0.62 / 0.21 | 0.97 / 0.51 | 0.23 / 0.08 | S | CI outbuf |
+| oscillator cover, MHz | <= 700, >= 1000 | 436.2..1902 | 318.9..1332 | 622.8..2716 | E | CI vco |
+| least band overlap, % | >= 3 | 26.3 | 23.4 | 27.2 | E | CI vco |
+| least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.057 | 1.059 | E | CI vco |
+| divider's top over f(VCTRL = vdd) | >= 1.15 | 1.309 | 1.327 | 1.276 | E | CI vco |
+| drift at fixed VCTRL, -40..125 C, each supply, % | <= 5 | 2.77 | 3.18 | 2.61 | E | CI vco |
+| supply pushing at fixed VCTRL, MHz/V | printed | 898 | 711 | 1148 | E | CI vco (50 mV step inside 1.14..1.26 V) |
+| loop bandwidth over the channels, MHz | 1.5..2.5 | 1.69..2.02 | 1.75..2.11 | 1.67..1.95 | M | CI blocks |
+| least phase margin, deg | >= 55 | 58.7 | 55.9 | 59.8 | M | CI blocks |
+| 10 % in-band change: settle, us / overshoot, % | <= 5 / <= 1 | 4.37 / 0.35 | 4.47 / 0.41 | 3.92 / 0.33 | M | CI blocks |
+| jitter, worst fractional channel, ps rms | <= 25 | 20.2 | | | M (.noise of the blocks) | CI blocks |
+| jitter, integer channel, ps rms (stretch) | <= 8 | 12.7 * | | | M | CI blocks |
+| fractional spur, worst of 24 words, dBc | <= -35 | -38.7 | -39.9 | -39.0 | M | CI blocks |
+| fractional spur (stretch), dBc | <= -40 | -38.7 * | -39.9 * | -39.0 * | M | CI blocks |
+| reference spur, integer channel 10.0, dBc | <= -35 | -41.5 | -48.3 | -37.2 | M | CI blocks |
+| lock error over 2 us after 1.5 us, ppm | <= 50 | 0.70 | 0.29 | 1.70 | E (ring and divider fitted) | CI loop |
+| model against the settling run: phase / frequency step, % | <= 20 | 13.7 / 4.4 | 15.7 / 5.3 | 12.4 / 5.4 | E, M | CI loop |
+| ten cycles on transistors: wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | E | CI loop_tr |
+| power at 1000 MHz, output into 200 fF, mW | <= 25 | 3.52 | | | E | CI power |
+| supply current with EN low, uA | <= 1 | 0.260 | | | E | CI en_low |
+| one-code pump step in lock: phase, ps / frequency, % | <= 200 / <= 0.1 | 40.5 / 0.032 | 96.6 / 0.092 | 61.8 / 0.030 | E | CI cp_step |
+| v2i peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.17 | E | CI v2i_ac |
+| v2i lag at 2.5 MHz over VL - 0.1..VH + 0.1, deg | <= 2 | 22.5 * | 24.3 * | 21.7 * | E | CI v2i_ac |
+| duty error at the VCO port / CLK_OUT, % | <= 3 / <= 5 | 0.46 / 0.07 | 0.75 / 0.42 | 0.19 / 0.19 | E | CI outbuf |
 | modulator residue mean / variance, %; flatness, dB | <= 0.5 / 1; <= 3 | 0.12 / 0.15; 2.23 | | | bit-exact model | CI mash |
 | MASH 1-1 spikes against 1-1-1, largest bin, dB | >= 10 | 28.3 | | | bit-exact model | CI mash |
 | logic tests (cocotb, closed around the plant) | 0 failures | 0 | | | RTL | CI rtl |
-| logic after place and route: setup, hold, DRC, electrical violations | slack >= 0, 0, 0 | not built | | | | |
+| logic after place and route: setup / hold slack, ns | >= 0 | -0.177 * / +0.105 | | | R | by hand, flow files of commit 7958d2f |
+| logic after place and route: DRC markers / electrical violations | 0 / 0 | 0 / 0 | | | R | the same |
+| drawn ring alone at a 1000 MHz channel's currents, MHz | 828..1191 | 987.0 | 837.2 | 1176.8 | E | signoff/ring.toml (commit 4be97a6) |
 
-At the crossings (sim, tree of commit 7b6a1bb): at ss, -40 C, 1.14 V the cover is 314..1467 MHz
-and at ff, 125 C, 1.14 V 494..2166 MHz, every oscillator row met; the v2i's lag reads 15.2 and
-44.9 deg there (doc/design-notes.md, crossings).
+At the crossings (sim, on the wire-loaded schematic of commit 7b6a1bb): at ss, -40 C, 1.14 V the
+cover is 314..1467 MHz and at ff, 125 C, 1.14 V 494..2166 MHz, every oscillator row met; the v2i's
+lag reads 15.2 and 44.9 deg there (doc/design-notes.md, crossings).
+
+## Temperature and supply
+
+A channel locked near the middle of its band (VM) stays inside the window over the whole
+temperature range: as the die heats or cools the loop moves VCTRL by the oscillator's drift over
+the band's slope, and the vco bench finds such a channel at least 229 / 230 / 262 mV inside VL..VH
+at tt / ss_hot / ff_cold (CI vco, model/held.py on the drift grid). A channel near a band edge has
+less room. Calibration accepts a band only while the channel lies 3 % inside f(VL) and f(VH), and
+the window comparators trip within 12..18 mV of the live taps (CI cp_window), which was about
+1.2 % of frequency near VL at tt on the oscillator before its 8x scale (design notes, a held
+channel over temperature; not recomputed on the drawn ring). Such a channel reaches VLO or VHI
+after about 2 % of drift against its calibration temperature. The logic then clears OE, acquires the adjacent band (about 5 us of forcing and
+lock) and sets OE again. A channel 2 % or more inside the guard is never relocked over the range.
+The supply moves the oscillator by 0.7..1.15 GHz/V at fixed VCTRL, which the loop tracks inside
+its bandwidth; a regulator for the ring is later work.
 
 ## Plots
 
-doc/plots/vco_tuning_tt.png (tuning curves), doc/plots/settle_tt.png (lock transient),
-doc/plots/phase_noise_tt.png (phase noise by source), each from its run at tt (`make plots`); a
-layout plot comes with the drawn ring.
+doc/plots/vco_tuning_tt.png (tuning curves), doc/plots/settle_tt.png (lock transient) and
+doc/plots/phase_noise_tt.png (phase noise by source), each from its run at tt on the wire-loaded
+schematic (`make plots`, trees of commits 7b6a1bb and 86ae8c6; not yet redrawn on the drawn ring,
+whose figures above differ from them by under 2 %); doc/plots/ring_layout.png (the drawn ring,
+`make ring-plot`) and doc/plots/logic_layout.png (the routed logic, `make flow`).
 
 ## Known limits
 
 signoff/pending lists every figure not met and every part not built, each with its reason: the
-v2i's lag, the integer channel's stretch jitter and spur, the architecture's targets for local
-slope and half-window ratio, the OpenROAD flow of the logic, the drawn ring, and this datasheet's
-extracted figures.
+v2i's lag, the routed logic's setup slack and the flow's place in CI, the integer channel's
+stretch jitter and the stretch spur, the architecture's targets for local slope and half-window
+ratio, the pump's share of the jitter against its budget, and the drawn ring's stop at band 0
+and VL at ff, 125 C, 1.14 V (a crossing outside the three corners).

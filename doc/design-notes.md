@@ -446,6 +446,286 @@ and retime to CLK_DIV back into the pfd. The logic (modulator, sequencer, regist
 and drives BAND, ICP, FORCE, FSEL, OE and P; it reads CLK_DIV, VHI and VLO. VCTRL is a port for
 observation only, a test pad's worth of load at most.
 
+## Drawn ring
+
+The ring is drawn by layout/ring.py (`make layout` writes build/ring.gds) in twelve rows of
+SG13_dev PCells, NMOS in the lower half and PMOS in the upper half under one NWell. A device of
+m = k is one PCell of k fingers of the schematic's finger width. Odd diffusion columns are the
+drain and even ones the source; a poly bar beyond the active joins the fingers' gates and takes
+one contact. Each column leaves as a Metal1 stub to its net's Metal2 track in the channel above or
+below its row, one track for each net, and Metal3 trunks join a net's tracks across channels.
+Taps (ptap1, and ntap1 1 um wide) sit at each row's ends and at most 30 um apart.
+
+| rows, bottom to top | devices |
+|---|---|
+| nbias | XCDN, XMND, XMNP, XMNF, XMNF2, the band inverters' NMOS |
+| nswitch | the NMOS quarter and fine switches |
+| nleg3, nleg2, nleg1 | each stage's twelve NMOS legs |
+| ncore | switching NMOS, first and output buffers, XIENN, XPK1N, XPK3N |
+| (over ncore, Metal5 to TopMetal1) | the stage-node capacitors XCN1, XCN2, XCN3 |
+| (middle channel) | N1, N2, N3, B1..B4, VCO, EN, ENB |
+| pcore | switching PMOS, first and output buffers, XIENP, XPK2P |
+| pleg1, pleg2, pleg3 | each stage's twelve PMOS legs |
+| pswitch | the PMOS quarter and fine switches |
+| pbias | XCDP, XMPD, XMPF2, XMPF, XPKFP, XPKBP, the band inverters' PMOS |
+
+The three stages are identical by construction. Each leg row is made by one function, and a leg's
+gate goes by a via stack straight to the Metal3 trunk of its gate node (VBP, VPQ1, ... on the PMOS
+side, ITUNE, VNQ1, ... on the NMOS side), which passes the three stage rows at the same x. The
+switching devices and first buffers of all three stages sit in the two core rows, PMOS over NMOS in
+the same columns, so each stage node's drains and the next stage's gates meet on one Metal2
+track in the middle channel with no Metal3 at all. The three stage-node tracks run the whole core,
+so they are equal in length, and they keep 0.6 um more space to their neighbours: with the
+standard pitch N2, between N1 and N3, took 25.1 fF against 21.6 fF on N3.
+
+Each stage node has its own MIM capacitor to VSS (XCN1..3, cap_cmim of 7.57 x 7.57 um, 87.2 fF with
+its edge), which takes the place of the wire load that the schematic carried before the ring was
+drawn. A MIM is linear over the rail-to-rail swing, as the wire was, where a MOS capacitor would
+not be. The MIM lies between Metal5 and TopMetal1, so the three sit over the NMOS core row just
+below the middle channel, side by side and 9.6 um apart, and leave the wiring below them as it was.
+Each is joined to its own node's track by a stack from Via2 to TopVia1 in line with the MIM's
+centre and a TopMetal1 strap 1.64 um wide into its top plate. Every MIM sits at the same offset
+below its own node's track, so the three nodes carry the same metal. The Metal5 bottom plates are
+VSS, reached by Via4 from a Metal4 strap on the core's two VSS trunks, and they shield the top
+plates from the wiring below. The schematic names the top plate first (XCN1 N1 VSS), as LVS needs.
+
+The capacitors fit inside the outline, so the cell is still 137.32 x 141.45 um (19424 um2,
+ring.area_um2). It carries 1248 fF of wiring in all (ring.wiring_fF), the MIMs themselves not
+counted. By node, as every wiring capacitor on the net in build/extracted/ring.spice
+(`signoff extract signoff/ring.toml ring` on commit 4be97a6, capacitance only):
+
+| node | stage 1 | stage 2 | stage 3 |
+|---|---|---|---|
+| output N1, N2, N3 (beside XCN's 87.2 fF) | 23.80 fF | 23.89 fF | 22.65 fF |
+| PMOS source SP1, SP2, SP3 | 46.0 fF | 52.5 fF | 48.0 fF |
+| NMOS source SN1, SN2, SN3 | 38.0 fF | 37.3 fF | 38.3 fF |
+
+The stack and strap add 2.7..3.2 fF to each stage node (20.85, 20.71 and 19.91 fF without them),
+so the three nodes' totals stay within 1.2 %. SP2 carries the park device XPK2P, which the other
+two stages do not have. ITUNE and VBP carry 151 and 168 fF beside their 2.4 pF decaps.
+
+`signoff run signoff/ring.toml` (`make ring`) on commit 4be97a6 passes DRC (the kit's KLayout
+decks with the MIM rules, no density rules), LVS (163 devices and 10 ports), extraction and the
+row ring_f_1000 at all three corners, and catches the planted fault ring_layout_slip (a missing
+Via1 in one PMOS BAND0 leg's gate stack) by LVS; it ends SIGNOFF PASS. The layout plot
+doc/plots/ring_layout.png is drawn by `make ring-plot` (layout/plot_ring.py) from that layout.
+
+### The drawn ring's frequency
+
+The ring alone (benches/ring_alone.sp, band 8, VCO into 28 fF) runs on ideal currents: ITUNE
+431 uA and IB_RING 10.0 uA. These were read at tt from the bias block, the v2i and the
+wire-loaded ring in band 8 at VCTRL 0.61 V (999.7 MHz), in a deck run by hand. The same currents
+are held at every corner.
+
+| corner | wire-loaded schematic (CWIRE 64 fF) | extracted with XCN1..3 | extracted / wire-loaded | schematic with XCN1..3 | extracted without them | bare schematic |
+|---|---|---|---|---|---|---|
+| tt | 998.6 MHz | 987.0 MHz | 0.988 | 874.5 MHz | 2211.3 MHz | 1671.4 MHz |
+| ss_hot | 895.8 MHz | 837.2 MHz | 0.935 | 757.5 MHz | 1791.3 MHz | 1429.5 MHz |
+| ff_cold | 1103.4 MHz | 1176.8 MHz | 1.067 | 1005.6 MHz | 3029.1 MHz | 2028 MHz |
+
+The wire-loaded column is `signoff sim signoff/ring.toml ring_alone --corner C --schematic` with
+spice/ring.sp of commit 254cfd2 in place, and the bare column the same on commit 1c61b4d. The
+extracted columns are `signoff run signoff/ring.toml` on commits 4be97a6 (with XCN1..3) and
+1c61b4d (without), and the column of the schematic with XCN1..3 is `signoff sim ... --schematic`
+on commit 4be97a6. The row ring_f_1000 asks for 828..1191 MHz, which is 0.75..1.33 of the
+wire-loaded schematic at all three corners (the architecture's window for a drawn ring that still
+covers 700..1000 MHz). It is met at every corner.
+
+XCN1..3 were sized on the extraction, with their own plates, stack and strap in it. The drawn
+ring spreads more over the corners than the wire-loaded schematic, because the MIM follows the
+kit's capacitor corners (0.9 of typical at bcs, 1.1 at wcs) where CWIRE was an ideal capacitor.
+With 7.5 um sides the ring alone ran 996.4 / 845.0 / 1189.1 MHz at tt / ss_hot / ff_cold
+(`signoff sim signoff/ring.toml ring_alone` on the tree before commit 4be97a6), so ff_cold sat
+0.2 % under the row's top. At 7.57 um the ring gives up 1.2 % at tt and keeps 1.1 % of margin at
+both ends of the row.
+
+Note that the schematic with XCN1..3 runs 0.85..0.91 of the wire-loaded one, since it has neither
+the drawn wiring nor the shared diffusions and takes the pre-layout model. The loop's benches
+therefore simulate the extraction, never that schematic.
+
+### The drawn ring in the loop
+
+signoff/poise.toml gives the ring cell its layout and an extracted netlist, so every bench that
+lists ring (vco, blocks, loop, loop_tr, power, cp_step, outbuf, ring_duty, v2i_ac, the drift grid)
+simulates the drawn ring. Magic writes each finger as a transistor of its own, 1508 of them
+against the schematic's 160 instances, and the first vco run at tt on that netlist had not
+finished its band table after 16 minutes (the schematic's took about 6 in CI). tools/ring_merge.py
+merges the fingers of one device between the same nets into one instance with m = k, each taking
+the mean of the fingers' diffusion areas and perimeters, so the totals are Magic's, and passes
+every capacitor through (`make extract`: `signoff extract signoff/ring.toml ring`, then the
+merge, into build/ring_merged.spice). The ring alone on the two netlists, by hand at tt with the
+ring_alone deck, ran 986.96 MHz on both, in 165 s and 16 s of CPU. signoff takes the merged
+netlist as the project's own extraction (cell.extracted), which must match the schematic and hold
+Magic's capacitance.
+
+On the drawn ring the vco bench at tt (`signoff sim signoff/poise.toml vco --corner tt`, tree of
+commit 9ce93e8, 267 s on 4 workers) printed cover 436.2..1902 MHz, least overlap 26.29 %, band step
+1.058, rail margin 1.309 and drift 2.77 %, against 444.6..1910 MHz, 25.8 %, 1.058, 1.310 and 2.77 %
+on the wire-loaded schematic (the clean-clone CI of commit 7b6a1bb). The review's cover rule R4
+asked the schematic for 525..1333 MHz so that a drawn ring at 0.75..1.33 of it still covers
+700..1000 MHz; the drawn ring itself covers 436.2..1902 MHz at tt, so the rule is met with the
+ring as drawn. The planted fault ring_band_stuck now patches the layout script's device table as
+well as the schematic, since the benches simulate the layout.
+
+The first clean-clone CI on the drawn ring (commit 9ce93e8) printed the vco rows met at every
+corner: cover 436.2..1902 / 318.9..1332 / 622.8..2716 MHz, least overlap 26.29 / 23.38 / 27.23 %,
+band step 1.058 / 1.057 / 1.059, rail margin 1.309 / 1.327 / 1.276 and drift 2.77 / 3.18 / 2.61 %
+at tt / ss_hot / ff_cold. It failed on three faults of the benches, not of the circuit:
+
+- The settling run, loop_tr and power stopped at once at every corner: "Unable to open input
+  file" for the d_cosim build. Cause: ngspice lowercases a model's strings, and the build was
+  named by its absolute path, which in that clone held capitals (/tmp/ci1.lgGO/...); the earlier
+  clones' paths had none. Shown by hand with the modulator's deck in /tmp/CapTest/Run: the
+  absolute name fails with the same message, the bare file name runs. Fix: the build is named
+  from the run folder, where it lies (benches/loop.py, loop_tr.py; benches/cosim.py did so
+  already).
+- outbuf at ss_hot stopped with "the ring reaches 646 MHz at best, against 700 MHz". Cause: the
+  search's law for the band (f ~ ((3 + band) ITUNE)^0.7) stepped 3, 7, 9, 7, 9, 7 and never
+  measured band 8, where 700 MHz lies on the drawn ring at ss_hot. Fix: a step back to a band
+  already measured takes the untried band between the two, or else keeps the band and moves
+  VCTRL alone (benches/ring_duty.py, between). `signoff sim signoff/poise.toml outbuf --corner
+  ss_hot` then found 696.2 MHz in band 8, 1009 MHz in band 13 and 1332.7 MHz in band 15 at VH
+  (the drawn ring's top at ss_hot, inside the search's 5 % of 1400 MHz), with ring duty error
+  0.75 % and outbuf 0.42 %.
+- blocks at tt stopped with "the ring's stage or shared devices were not found in the noise
+  plot". Cause: benches/noise.py told stage 1's devices from the shared ones by their schematic
+  names, and the extraction numbers its devices. Fix: a device is stage 1's when its drain or
+  source is on SP1, SN1 or B1, read from the netlist in force (noise.stage_devices). On the
+  schematic the nets also give XP1Q1..3 and XN1Q1..3, the quarter legs added with the quarter
+  bands, which the name pattern had missed and counted as shared: their flicker was summed over
+  the three stages as if coherent. `signoff sim signoff/poise.toml blocks --corner tt` on the
+  drawn ring with the fix (tree of commit 321f7bf plus it): jitter_frac 20.24 ps (ring 8.74,
+  v2i 6.29, pump 6.06, R 3.13, MASH 15.72 ps), jitter_int 12.73 ps, least PM 58.7 deg,
+  frac_spur -38.73 dBc, ref_spur -41.46 dBc.
+
+#### The drawn ring at the crossings
+
+`signoff sim signoff/poise.toml vco --corner ss_hot --at temp=-40` on the drawn ring (tree of
+commit ad6ae99) met every vco row: cover 288.3..1389 MHz, overlap 34.6 %, band step 1.061, rail
+margin 1.317, drift 3.29 %, band ratios 1.433..1.539 and halves 1.150. At ff, 125 C, 1.14 V
+(`--corner ff_cold --at temp=125 --at vdd=1.14`) cover 631.2..2277 MHz, overlap 7.4 %, rail
+margin 1.217 and drift 2.68 % were met, but band step read 0.941 (band 0 to 1 at VL) against
+1.05: band 0 read 670.7 MHz at VL and 629.5 MHz at 0.375 vdd. That band-0 run, repeated by hand
+for 90 ns (its deck from build/bands/, /tmp/b0x), shows why: the ring runs 17 to 19 cycles and
+stops, with N1 held at 0.6047 V and ITUNE settled at 0.4058 V, so the table's figure is the
+decaying start. The same deck with the schematic ring keeps running, at 427 MHz with XCN1..3 and
+494 MHz with the old 64 fF wire loads, but N1 swings only 0.14..1.04 V there. The starved stages
+at band 0's least current, hot and at 1.14 V, have too little gain to hold the oscillation once
+the extraction's junctions and coupling are added. Not fixed in this round: the ring needs more
+current at its lowest setting (the keep-alive floor into the reference diode, or band 0's base
+legs) or more gain per stage there, then a new drawing, extraction and CI. Listed in
+signoff/pending (ring_stops_hot). The same extracted netlist with pre_layout = 1 on every device
+(the kit's model with its own gate-overlap and contact parasitics, which the post-layout setting
+leaves to the extraction) keeps running in that deck, at 429 MHz with N1 swinging 0.17..1.01 V
+(by hand, /tmp/b0x/pl1.sp). So the stop comes with the post-layout model setting on Magic's
+capacitance-only extraction as much as with the wiring; which of the two describes the silicon
+is not settled here (the drawn ring's frequency table above shows the same split at tt: 2211 MHz
+with pre_layout = 0 against 1542.5 MHz with 1, without the MIMs).
+
+- Without capacitors of its own, the drawn ring ran 2.0..2.75 times the wire-loaded schematic
+  and 1.25..1.49 times the bare one, where the review (R4) expected 0.45..0.8 of bare. Three causes add up. The drawn stage
+  nodes carry 20 fF of wiring each, against the 64 fF that CWIRE assumed.
+  The drawn fingers share their diffusions, while the schematic's m = 8 units each carry two
+  unshared ends; the bare schematic with ng in place of m runs 2014 MHz at tt (by hand). And the
+  extracted devices take the kit's post-layout model (pre_layout = 0), which shortens the gate
+  overlap by about 9 nm and leaves the rest to the extraction; the same extracted netlist with
+  pre_layout = 1 runs 1542.5 MHz at tt (by hand). At about twice the frequency for the same
+  current, the schematic's cover (443.6..1911 MHz at tt) would move above 700 MHz and past the
+  divider's top. An ideal 90 fF from each stage node to VSS added to the extracted netlist (by
+  hand, the ring alone) gave 988.6 / 879.2 / 1109.9 MHz at tt / ss_hot / ff_cold, and 40 and
+  80 fF gave 1423.4 and 1052.1 MHz at tt. Fix: each stage node gets a MIM of its own in the
+  schematic, which the layout draws (XCN1..3, above), so the band plan, the v2i and the rest of
+  the loop keep the figures they were designed on.
+- The first build placed the two core rows 0.11 um apart, because each row was centred on its
+  own width, so the stubs of the PMOS and NMOS rows met the middle channel's tracks with
+  overlapping vias (36 of the kit's V1.a). Fix: both core rows take one shift.
+
+## Flow
+
+The logic is placed and routed by the kit's stock OpenROAD-flow-scripts from outside the tree's
+sources: flow/run.sh runs `make` in $FLOW_HOME with flow/config.mk and flow/poise_logic.sdc, on two
+cores, into build/flow (`make flow`, which also redraws doc/plots/logic_layout.png from the routed
+GDS with flow/layout_png.py in KLayout's batch mode). The signoff bench `flow` (benches/flow.py)
+runs the same script in its run folder, then times the routed layout one corner at a time, runs
+the kit's DRC deck and simulates the routed netlist.
+
+| setting | value | why |
+|---|---|---|
+| front end | slang, SYNTH_HIERARCHICAL = 1 | flattened before abc, mash111 and ramp map as ripple chains and CLK_DIV misses by 2.7 ns (tools/logic_sta.sh, FLAT=1) |
+| synthesis Liberty | the slow corner | setup is set there |
+| CORNERS | slow fast, HOLD_SLACK_MARGIN 0.1 ns | the flow then repairs hold at the fast corner |
+| CORE_UTILIZATION, PLACE_DENSITY | 50 %, 0.62 | 21.6 k cells, 0.29 mm2 of them, in a 757 um square core |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the tree too |
+| MAKE_TRACKS (flow/tracks.tcl) | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | the cells' own grid |
+| FASTROUTE_TCL (flow/fastroute.tcl) | layer adjustment 0.3 | |
+| FILL_CELLS | fill_1, fill_2 | decap cells break M1.b |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC is read again once the tree is built, so port delays count from the clocks' mean arrival (`at_mean_arrival`), then repair and legalisation |
+
+The SDC has CLK_REF at 10 ns and CLK_DIV at 4.0 ns, a 5 % derate on cells and nets, sg13g2_buf_4
+driving every input and 10 fF on every output. The register port takes 2.5 ns of input delay and
+PRDATA and PSLVERR leave 2.5 ns, the analog controls 2.0 ns, and P must be stable 1.75 ns before
+the next CLK_DIV edge (section "Divider"). Every path between the two clocks is bounded to one
+CLK_DIV cycle with no hold check, since each ends in two flops, reads data the handshake holds, or
+is the monitor's alarm straight to OE, FORCE and FSEL; RST_N, VHI and VLO are bounded to 5 ns.
+
+The bench times each corner alone in OpenROAD: parasitics extracted afresh with the platform's
+rules and scaled by 1.11 (slow) or 0.89 (fast), the SDC read with the tree built, then worst slack
+and Liberty's slew, capacitance and fanout limits. The DRC is the kit's run_drc.py with its main
+and extra rules, without the density rules (a block's density is the tile's). The gate-level
+check runs the rtl bench's entry start_tt (a cold start from all-X to lock, no X or Z on an output
+after the release) on 6_final.v with the kit's cell models, and fails the bench if it fails; it
+also prints gate_failures.
+
+Figures of the flow files of commit 7958d2f (flow/run.sh, then `benches/flow.py --reuse
+build/flow` by hand, its parts one at a time):
+
+| figure | value | row |
+|---|---|---|
+| setup_slack_ns, slow, RC +11 % | -0.177 (-0.104 with nominal RC) | flow_setup missed |
+| hold_slack_ns, fast, RC -11 % | +0.105 | flow_hold met |
+| electrical_violations (slow and fast) | 0 | flow_violations met |
+| drc_errors, main and extra rules | 0 | flow_drc met |
+| gate level, start_tt | passed (809 us simulated in 65 s) | |
+| worst CLK_REF setup slack, slow | +0.461 | |
+| flow time, two cores of a shared host | 2542 s (detailed routing 2097 s) | over CI's 25 minutes |
+| DRC time, two cores | 1876 s (the extra rules 1873 s of it, beside the main tables' 1137 s) | |
+
+`signoff sim signoff/poise.toml flow` on commit 0980ade ran the flow again in 2681 s with the
+same timing and electrical figures, and was stopped in the DRC for lack of time. `signoff sim` on
+a copy of signoff/poise.toml whose flow command printed these figures read them all,
+gate_failures too, and judged flow_setup missed and the other three rows met. `signoff run
+--only` takes whole groups here (spec runs every row), so the rows were not judged that way.
+
+Only two endpoints miss, both in mash111: u_mash/acc1[7] to acc1[19] by 0.177 ns and to acc1[17]
+by 0.118 ns. The first accumulator's 21-bit sum is written as a Kogge-Stone adder, but abc
+restructures it into 17 gates, 3.65 ns of the 4.0 ns cycle with 0.31 ns of clock-to-output and
+0.19 ns of setup, and the kit's a221oi, a22oi and o21ai have no stronger size for the resizer to
+take. The fix belongs in mash111 (a sum that abc keeps shallow), with the same function.
+
+Failures met:
+- The flow's repair after the floorplan saw reset recovery slack of -27.8 ns. Cause: the reset
+  synchronisers' outputs reach about 1200 and 280 flops unbuffered until placement's repair.
+  Nothing to fix: placement buffers them, and the routed recovery slack is +1.39 ns.
+- ABC_CLOCK_PERIOD_IN_PS at 3000 against 4000 gave the same 21,930 cells. Cause: the flow's abc
+  speed script maps without a delay target, and -D reaches only its buffering and sizing, which
+  stay at 3000.
+- Detailed routing took 1829 s, then 270 s more after the antenna repair (8655 violations after
+  its first pass, most of them Metal2 shorts and spacing near pins), and at 40 % utilisation its
+  first passes ran as long. Cause: 744 mm of wire and 152 k vias for 21.6 k cells on two threads;
+  global routing used only 20.6 % of its resources, so the time is the design's size, chiefly
+  cal (11.0 k cells) and seq (5.2 k). Not fixed: the flow misses CI's 25 minutes by about 17.
+- OpenROAD ran at up to 2.6 cores with -threads 2. Cause: its OpenMP parts ignore -threads. Fix:
+  flow/run.sh sets OMP_NUM_THREADS too.
+- The kit's extra DRC rules took 1873 s of the DRC's 1876 s, mostly on one core, and run_drc.py
+  passes its density thread count (all 8 cores by default) to them. Fix: the bench passes
+  --density_thr=2. The time is not fixed.
+- run_drc.py exits 1 when it finds a violation, as for its own errors. Fix: the bench takes exit 1
+  only with markers in the merged report, which must name its rules.
+- `make lvs` checks nothing here (signoff/pending, flow_lvs): the platform leaves KLAYOUT_LVS_FILE
+  unset and the target writes "LVS not supported on this platform" and exits 0, and with the
+  platform's own deck KLayout stops at once ("'source': No layout loaded"). The gate-level run of
+  the routed netlist stands in.
+
 ## Failures
 
 - Loop deck, first run: VCTRL started at 0 V although `.ic` set VCP and VCTRL. Cause: each
@@ -553,7 +833,9 @@ capacitance on the stage's internal nodes stays small; the switching devices kee
 for the top band's speed. Every stage output carries one identical first buffer, so the three
 stages see the same load; the output (VCO) follows N3 through three inverters. With EN low N1 is
 held low, stages 2 and 3 become plain inverters, and every node downstream sits at a rail. The
-wire loads CWIRE1..3 stand in for the drawn ring's routing at 0.6 of bare, until it is drawn.
+wire loads CWIRE1..3 stood in for the drawn ring's routing at 0.6 of bare until it was drawn;
+in their place each stage node now has a MIM capacitor of its own, XCN1..3, sized so that the
+drawn ring runs as the wire-loaded one did (below, drawn ring).
 
 Since T4 every device of the stages, the reference diodes, the decaps, the pass switches and the
 floor mirror is eight times the first ring's (as m), and ITUNE is eight times as large, so the
@@ -1108,6 +1390,123 @@ alone, and the vco bench in CI gives the row.
   4.40 before; the sink bias line now carries all 63 units' gates at every code); cp_window
   12.1 / 15.6, 12.3 / 17.8, 11.5 / 13.4 mV (VHI / VLO); en_low_current 0.234 uA at tt.
 
+### cp: pump noise (issue 14)
+The blocks bench's pump share comes from benches/noise.py (pump_noise). With VCP held at the noise
+channel's VCTRL (0.536 V and code 22 at tt) and the bias block live, `.noise` of the current into
+VCP runs three times: idle (the bleed and the replica only), with UP on and with DN on. The model
+takes the idle state at full duty and each of the other two as its excess over idle, white noise
+weighted by the on-time d and flicker by d^2. At tt d_up is 0.260 (the bleed's lock point of
+2.39 ns plus the 0.21 ns reset overlap) and d_dn is 0.021. tools/pump_noise_split.py runs the same
+deck, or reads its raw files, sums the devices by group and passes each group through the model's
+loop shape; `--share` scales the parts to the figure the bench printed. The split of the 6.09 ps
+at tt on commit 254cfd2 (`.venv/bin/python tools/pump_noise_split.py --raw
+build/sim-blocks-tt/spec/blocks/tt/noise/pump --code 22 --icp 18.405e-6 --d-up 0.260209 --d-dn
+0.0210308 --kvco 570e6 --filter 11.0147e3,40.0156e-12,1.25e-12,50.41e3,0.0777e-12 --latency
+1.387e-9 --share 6.08867` on the bench's own run, with the integer channel's Kvco, since the bench
+prints none for the noise channel) is:
+
+| group | idle, ps | UP, ps | DN, ps | white, ps | flicker, ps | total, ps | of the square |
+|---|---|---|---|---|---|---|---|
+| reference path (IREF_CP, NMOS mirror, PB diode) | 1.69 | 3.44 | 1.61 | 4.08 | 0.79 | 4.16 | 47 % |
+| replica loop on NBR (RA, replica units, NBR diode) | 0.14 | 0.06 | 3.75 | 3.75 | 0.12 | 3.75 | 38 % |
+| bleed (its 5 source units, NBL diode, bleed units) | 1.74 | 0.06 | 0 | 1.70 | 0.38 | 1.74 | 8 % |
+| source units | 0.06 | 1.59 | 0.08 | 1.58 | 0.20 | 1.60 | 7 % |
+| sink units | 0 | 0 | 0.33 | 0.33 | 0.01 | 0.33 | 0.3 % |
+| total | 2.43 | 3.79 | 4.10 | 6.02 | 0.90 | 6.09 | |
+
+White noise sets the share, and little of it is the units' own. The reference path (IREF_CP from
+the bias block, the 10:4 NMOS mirror and the PMOS diode) is common to every unit and reaches VCP
+in all three states, and PB's pole (about 3 MHz) passes it across the loop's bandwidth. The
+replica loop's noise reaches only the sink units, but the NBR diode copies it 5.5:1 at code 22:
+below the replica loop's bandwidth it is the 2-unit replica's own noise, above it RA's output
+current noise (about 7 uA each way through NBR at balance), which peaks at 1..10 MHz (19 pA/rtHz
+at 1 MHz with DN on against 8 with UP on). So DN's state weighs 45 % of the square with an on-time of 2 %.
+The bleed is 1.74 ps of the 6.09, and flicker 0.90 ps.
+
+Note that the estimate is conservative for the reference path. Its noise is slow against a 10 ns
+cycle and common to UP (sourced) and the bleed (drawn), whose charges cancel in lock (Icp d_up is
+about I_bleed), but the model sums the states as independent and weights their white noise by d
+as if it changed from cycle to cycle. The bench was left as it is.
+
+Three attempts were made, each a low-pass between a shared bias line and the units' gates, since
+a unit's gate draws no current and the line's DC is kept. Each was measured at tt with
+`POISE_JOBS=3 signoff sim signoff/poise.toml blocks --corner tt --out build/sim-blocks-tt`, and
+commit 254cfd2 on the same machine for the first row:
+
+| | change | pump, ps | jitter_frac, ps | fc, MHz | PM, deg | frac_spur, dBc | ref_spur, dBc | jitter_int, ps |
+|---|---|---|---|---|---|---|---|---|
+| before | commit 254cfd2 | 6.09 | 20.54 | 1.70..2.03 | 58.5 | -38.7 | -41.08 | 12.25 |
+| 1 | XRPF 100 k between the PB diode and every PB load, XRNF 100 k between NBR and the sink units' gates (commit 4b0e0da) | 4.42 | 19.53 | 1.63..1.94 | 58.7 | -37.4 | -41.08 | 11.93 |
+| 2 | XRPF at 50 k, XRNF 100 k (commit 949f256) | 4.62 | 19.60 | 1.63..1.94 | 58.7 | -37.3 | -41.08 | 11.99 |
+| 3 | XRNF 100 k alone (commit 99443aa) | 5.16 | 19.81 | 1.62..1.93 | 59.0 | -36.6 | -41.07 | 12.18 |
+
+- Attempt 1. The sink units' gates (NBRF) sit behind 100 k, about 500 kHz with their 3 pF, and
+  the replica sink stays on NBR, so the replica loop is unchanged. Every PB load (source, bleed,
+  replica and I0 units) sits behind 100 k from the diode's node PBD, about 330 kHz with 5 pF. At
+  power-up PB then settles with 0.5 us, and the blocks bench's pump probe (a transient from 0 V
+  with 3 us to settle) read PB 0.6 mV off and a UP/DN mismatch of -0.59 % (0.21 % after 10 us,
+  0.27 % before), which the model folds into the fractional spur.
+- Attempt 2. XRPF at 50 k (about 650 kHz) settles within the probe (0.28 %). The replica loop's
+  part falls from 3.75 to 1.00 ps and the reference path's from 4.16 to 2.61 ps, but the 50 k
+  resistor's own noise (kT/C on 5 pF) becomes the largest part, 2.37 ps of the 4.62. It missed the
+  stretch row frac_spur_stretch at ss_hot (-39.36 dBc against -40.04 before, same machine), which
+  was met, so it was not kept.
+- Attempt 3. The NBRF filter alone, to see which filter moved the spur: 5.16 ps, and frac_spur at
+  tt -36.6 dBc. The spur follows the sink units' filter, and the PB filter alone would leave the
+  replica loop's 3.75 ps. Not kept.
+- Tried on the pump deck alone beside attempt 1's NBRF filter, and not counted as an attempt: the
+  reference mirror at 10:10 (XMMT, XMMB and XMPB at m = 10) lowers the diode's and the mirror's
+  part, but PB's faster pole lets more of IREF_CP's noise through (5.33 to 5.27 ps on the tool's
+  unscaled shape).
+
+The spur moves with the charge that the sink units give in the charge deck (cp_charge's deck, which
+both the pump's gain and the curve for the fractional spur come from). The deck starts at VDD/2
+and VCP drifts 80 mV in its 100 ns; the replica loop slews REP's 2.4 pF along with VCPF and so
+lifts NBR by 9 mV, about 10 % more sink current by the last cycle. Without the filter the sink
+units follow that at once, and behind NBRF with 0.3 us. So the DN side's charge fell (-77.8 to
+-75.4 fC at -1 ns, code 23), and with it the gain per code, from 0.837 to 0.800 uA at tt
+(-4.4 %, and fc with it). Whether the spur's
+change is the pump's in lock or the deck's start was not settled: a charge deck started with the
+replica loop settled at the deck's mean VCP would tell.
+
+Attempt 2's rows at the three corners follow, from the cp, cp_window, cp_charge, cp_step, en_low
+and blocks benches (`signoff sim signoff/poise.toml BENCH --corner C`), with the figures before in
+brackets (commit 254cfd2 on this machine where run, else the clean-clone CI of commit 7b6a1bb):
+
+| row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cp_updn_match, % | 0.57 (0.55) | 1.17 (1.16) | 0.55 (0.49) |
+| cp_updn_match_samples, % | 0.70..2.55 (0.76..1.92) | 1.35..2.90 (1.22..2.31) | 0.57..2.81 (0.62..2.20) |
+| cp_memory, % | 2.19 (2.40) | 2.03 (2.50) | 1.96 (3.11) |
+| cp_window_high / low, mV | 12.06 / 15.62 (the same) | 12.30 / 17.75 (the same) | 11.47 / 13.39 (the same) |
+| cp_step_phase, ps / cp_step_freq, % | 64.4 / 0.059 (65.5 / 0.061) | 95.5 / 0.096 (97.1 / 0.093) | 94.5 / 0.033 (58.5 / 0.034) |
+| en_low_current, uA | 0.265 (0.261) | | |
+| loop_bw_low..high, MHz / PM, deg | 1.63..1.94 / 58.7 (1.70..2.03 / 58.5) | 1.69..2.03 / 56.3 (1.74..2.09 / 55.9) | 1.56..1.82 / 59.6 (1.66..1.93 / 59.7) |
+| frac_spur, dBc / ref_spur, dBc | -37.3 / -41.08 (-38.7 / -41.08) | -39.36 / -48.16 (-40.04 / -48.16) | -40.60 / -37.03 (-38.6 / -37.0) |
+
+At ff_cold 89.5 ps of the step's 94.5 is the phase's drift in the ten cycles before the 31 -> 32
+step (VCTRL moved 76 mV before the first REF edge), as before (see cp: code steps in lock above).
+The charge deck's lower gain takes loop_bw_low at ff_cold to 1.56 MHz against 1.5, and there the
+fractional spur moved the other way (-38.6 to -40.60 dBc). The bias bench's deck holds the bias
+block and the filter only, so it was not run again. Attempt 1 read the same as attempt 2 on cp,
+cp_window and cp_charge (memory 2.17 / 2.00 / 1.94 %), and en_low 0.270 uA. Attempt 3 read the same on cp and cp_window, memory 2.20 / 2.08 / 2.57 %, and
+missed cp_updn_match_samples at every corner (4.22 / 4.19 / 4.58 %).
+
+The sample rows move because a device added inside the subcircuit shifts the fixed-seed mismatch
+draw of every device after it. With the added resistors moved to the end of the subcircuit, by
+hand, so that every other device keeps its draw, attempt 2's samples read 0.74..1.90 % at tt and
+1.23..2.31 % at ss_hot, and attempt 3's 0.75..1.90 / 1.23..2.31 / 0.58..2.16 %, which is the
+pump of commit 254cfd2 within 0.04 %. So neither filter changes the pump's sensitivity to
+mismatch; the ten samples' worst case, though, moves by up to 2.4 % with the draw alone, and the
+row's margin rests on the draw (the replica's two units set every sink unit, see cp: charge with
+memory above).
+
+The pump in spice/cp.sp stays that of commit 254cfd2, and signoff/pending's pump_noise key holds
+the best figure. The next levers are a larger capacitance on PB to VDD (for a smaller resistor at
+the same corner: the 50 k's kT/C part falls with it), the sink units' filter once a settled charge
+deck shows whether the spur's move is real, and a replica of more units (its noise and its
+mismatch both fall).
+
 ### ring: output duty (L10)
 - The VCO port ran at 44.2 % duty at tt and 43.0 % at ss_hot (band 8, VM), and the outbuf's output
   with the ring driving it at 39.1 / 37.9 %. Cause: the output inverter's 1.5 um NMOS against a
@@ -1557,3 +1956,10 @@ with a header of the kit's corner libraries: ss transistors with bcs resistors a
   modulator's noise. The plot is now drawn by the blocks bench (`blocks.py --plot`), whose figures
   are the jitter rows'; noise.py's own channel set-up is left as it is (signoff/pending,
   noise_pump_op).
+- The drawn ring (clean-clone CI of commit 17bd22f, clone in /tmp/ciF.3Gct): 3249 s, rows stage
+  2743 s, faults 466 s, 434 tests, SIGNOFF OPEN, and signoff/ring.toml SIGNOFF PASS beside it. The
+  band tables took about 7.5 minutes (5.8..6.3 before) and the settling runs 31.0..33.9 minutes a
+  corner (ending at 26.3..27.9 before, commit 7b6a1bb); the cause of the extra time was not
+  separated. On Magic's extraction with its fingers unmerged the ring alone ran 10x longer (D2 in
+  the review). The flow of the logic (about 75 minutes on two cores) is kept
+  out of this run until it fits.

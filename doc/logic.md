@@ -360,18 +360,22 @@ it differs from rtl/poise_regs.rdl.
 | crossings | tests/test_rtl_lint.py: the netlist from `read_slang`, flattened, walked back from PRDATA | no CLK_DIV flop reaches PRDATA except through two CLK_REF flops in a row (T10); a planted one-flop read and a direct read are caught |
 | reset | tests/test_rtl_reset.py with tests/rtl_reset_tb.sv | no X or Z on any output from RST_N's release (inputs unknown before it), through register reads (checked against the reset values above), the first calibration points and VHI/VLO pulses, with CLK_DIV running and with it dead; the same bench fails on a copy with one flop unreset |
 | behaviour | the rtl bench (cocotb against the model, the plant with the pump's bleed) | the cases of R2, R7, R9..R12, T5, T8, Q3, Q5 and the second review's cases 2..5 |
+| layout | the flow bench: the stock OpenROAD flow, the layout timed at the slow and fast corners, the kit's DRC deck, the rtl bench's cold start on the routed netlist | setup, hold, slew, capacitance and fanout, DRC markers, and the routed netlist's reset and lock |
 
 The source list for every tool is rtl/poise_logic.f.
 
 ## Timing
 
-The logic's timing is checked by hand until the flow is built: `tools/logic_sta.sh OUT` reads the
-sources with slang, synthesises each module apart through the flow's adder map and abc script onto
-the kit's slow Liberty (1.08 V, 125 C), and runs OpenSTA with CLK_REF at 10 ns and CLK_DIV at
-4.0 ns, asynchronous to each other, with a 5 % derate. It leaves out placement, wires, the clock
-and reset trees and the buffering of high-fanout flop outputs. On this tree CLK_DIV closes with
-+0.50 ns (acc2 -> c3 -> P in mash111) and CLK_REF misses by 3.04 ns, set by unbuffered fanout in
-cal (a phase flop driving the calibration table's 601 write enables) that the flow's buffering
-must close. Flattened before abc (`FLAT=1`) CLK_DIV misses by 2.75 ns, since abc then maps its
-adders as ripple chains, so the flow must keep mash111 and ramp as their own modules
-(design notes, logic).
+The logic is placed and routed by the kit's stock OpenROAD flow (flow/run.sh, `make flow`) with
+CLK_REF at 10 ns and CLK_DIV at 4.0 ns, the crossings bounded to one CLK_DIV cycle, and a 5 %
+derate; the flow bench (benches/flow.py) times the routed layout at the slow and fast corners one
+at a time (design notes, Flow). Every CLK_REF path meets (+0.46 ns at the slow corner), hold
+meets at the fast corner (+0.10 ns), and CLK_DIV misses by 0.18 ns in mash111's first accumulator
+(acc1[7] -> acc1[19]), whose 21-bit sum abc maps 17 gates deep.
+
+`tools/logic_sta.sh OUT` is the earlier check by hand: it synthesises each module apart through
+the flow's adder map and abc script onto the kit's slow Liberty and runs OpenSTA without
+placement, wires, clock and reset trees or buffering. It gave CLK_DIV +0.50 ns and CLK_REF
+-3.04 ns (cal's phase flop driving the calibration table's 601 write enables, which the flow
+buffers). Flattened before abc (`FLAT=1`) CLK_DIV misses by 2.75 ns, since abc then maps its
+adders as ripple chains, so the flow keeps every module through abc (SYNTH_HIERARCHICAL).

@@ -10,7 +10,7 @@ means not built yet, and listed in signoff/pending.
 | R1 | P changes while the MMD reads it | 4-bit P load register in spice/mmd_ext.sp, loaded on the VCO edge that starts each division cycle; the logic hands P a cycle ahead; bridge and co-simulation delays 20 ps | `benches/divider.py` (signoff bench `divider`, rows divider_cycles, divider_checked): every modulus 4..15 and all 144 ordered transitions at 1.4 GHz, P changed 100 ps after CLK_DIV and 1.75 ns before the next edge: 0 wrong cycles of 186 at tt, ss_hot, ff_cold | shown |
 | R2 | Nint reaches P before F reaches y | P[n] = Nint[n-L] + y[n], L = 2 (rtl/mash111.sv, model/mash.py); ramp hands P-aligned words and never F = 0 (rtl/ramp.sv) | `tests/test_mash.py`: ramps 7.99<->8.01 and 8.99<->9.01 both ways, running sum of (P - N) within 1.88 (limit +-2); planted fault mash_nint_undelayed fails it; cocotb `ramps_across_integers` in the closed loop: 7.95 <-> 8.05 and 8.95 <-> 9.05 within 1.76 and 1.80 | shown |
 | R3 | a band of ratio 1.20 holds only +-9 % | bands 1.30..1.50, halves >= 1.13, overlap >= 12 % (spice/v2i.sp, spice/ring.sp); seq keeps the band when the held and the new word both pass the 3 % guard (rtl/seq.sv, doc/logic.md) | `benches/vco.py` ratio_min/max, half_ratio_min, overlap_min_pct; cocotb `change_across_band_relocks`; blocks bench hops from VM both ways | shown; targets missed at some corners (signoff/pending, vco_targets) |
-| R4 | the drawn ring runs at 0.45..0.8 of bare | wire loads CWIRE1..3 on the ring's schematic sized to 0.6 of bare (8 fF, measured 0.62 at band 8, tt); cover target 525..1333 MHz | `benches/vco.py`: cover 329..1756 (tt), 291..1382 (ss_hot), 377..2253 MHz (ff_cold) | shown on the schematic; the drawn ring is open |
+| R4 | the drawn ring runs at 0.45..0.8 of bare | wire loads CWIRE1..3 on the ring's schematic sized to 0.6 of bare until it was drawn; cover target 525..1333 MHz. Drawn, the ring ran 2.0..2.75 x the wire-loaded schematic (D1 below), so each stage node got a MIM of its own and the wire loads went | `benches/vco.py` on the wire-loaded schematic: cover 444.6..1910 / 358.1..1409 / 553.7..2578 MHz (the clean-clone CI of commit 7b6a1bb); on the drawn ring 436.2..1902 / 318.9..1332 / 622.8..2716 MHz at tt / ss_hot / ff_cold (the clean-clone CI of commit 17bd22f) | shown on the drawn ring: it covers 700..1000 MHz at every corner by itself |
 | R5 | the modulator's noise is 12..18 ps, not 2 | budget re-set; zero fc/5 (spice/lf.sp); fc target 1.9 MHz; the MASH 1-1-1's shaped noise in model/noise.py, checked against the bit-exact sequence's spectrum | `benches/noise.py --corner tt`: MASH 14.9 ps of 29.8 ps (estimate); tests/test_noise.py | shown (estimate); jitter_frac misses (signoff/pending) |
 | R6 | fc spread +-18..21 % with 44-count segments | the target's segment recounted over 8192 cycles (rtl/cal.sv), trim from the recount (rtl/trim.sv); the model's calibration and trim are the RTL's integers (model/control.py) | cocotb `cold_start` on five parameter sets; `blocks` bench: fc and PM over the channel sweep at every corner with the RTL's counts | shown |
 | R7 | an in-band change keeps the start-up ICP | seq re-trims ICP at each leg of at most 2.98 % along the ramp | cocotb `in_band_change_up_and_down` (ICP one code at a time, the trim formula at the end); blocks bench over channels reached by changes | shown |
@@ -50,7 +50,7 @@ corner on the tree of this round; the others name their runs.
 | P2 | the settling start needed an ideal source | `.ic` on the filter's nodes at the table's VCTRL, no uic, no added source | `loop` bench | shown |
 | P3 | a static fitted oscillator hides the v2i's dynamics | the settling run keeps the v2i as transistors; the model's G(s) takes the v2i's measured transfer (a fitted pole-zero pair) | `loop`; `blocks`: lag at 2.5 MHz in the fit 2.37 / 4.37 / 1.68 deg | shown |
 | P4 | drift in the in-band guard breaks R3 | seq keeps the 3 % guard on the calibrated table and watches VHI/VLO while a channel is held; model/held.py finds the VCTRL a channel locked at VM at -40 C or 125 C needs over the range, printed by the vco bench | cocotb `vhi_raised_mid_ramp`; tests/test_held.py; `vco` bench: held channel at least 208 / 255 / 262 mV inside VL..VH at tt / ss_hot / ff_cold | shown |
-| P5 | no supply-independence option reaches 5 % | not built | | open |
+| P5 | no supply-independence option reaches 5 % | supply pushing printed: the vco bench steps the supply by 50 mV at fixed VCTRL (VM of the corner's vdd), both supplies inside 1.14..1.26 V (kvdd_mhz_per_v, kvdd_from_v, kvdd_to_v); a regulator for the ring is later work, not built | `signoff sim signoff/poise.toml vco --corner tt` on the drawn ring (tree of commit 9ce93e8): Kvdd 898 MHz/V from 1.2 to 1.25 V; design notes, vco bench: drift and Kvdd | Kvdd shown; the regulator is later work (not in this release) |
 
 ## Review of the calibrated loop
 
@@ -78,3 +78,20 @@ Rows for the findings of the review of the calibrated loop (T1..T14) and of its 
 | T2 (circuit) | PM from the v2i at VM only; ring_input drops the legs' gates | circuit part: the v2i's lag read over the whole grid; the 8x ring keeps ring_input's DC exact (its devices, m scaled), and the dropped leg gates (0.1..0.5 pF) stay small beside the 2.4 pF decap on ITUNE | `signoff sim v2i_ac`: lag inside VL..VH 5.2 / 7.8 / 3.7 deg (tt / ss_hot / ff_cold, band 8 near VH), at VM 3.3 / 4.6 / 2.5 deg; `signoff sim blocks --corner tt`: PM 59.2 deg | circuit part built; the lag misses (signoff/pending, v2i_lag); the blocks fit over the grid is the lead's |
 | T4 | jitter misses, oscillator starved | ring and ITUNE scaled 8x together (frequencies and input pole unchanged); the v2i's offset path degenerated (MO2, MO2C) and filtered into MO2C's gate (140 k, 6 pF); XCO1 0.7 -> 0.1 pF as MO1C's gates take its place | `signoff sim blocks --corner tt`: jitter_frac 31.1 -> 21.0 ps (ring 21.9 -> 9.8, v2i 12.2 -> 7.3 ps, with the v2i's wire loads), jitter_int 26.0 -> 14.5 ps, PM 59.4 deg, ref_spur -41.5 dBc; `signoff sim vco`: ring 1.69 mW, v2i 0.73 mW at 1001 MHz (tt); the clean-clone CI of commit 7b6a1bb: jitter_frac 20.5 ps at tt (ring 9.07, v2i 6.33, pump 6.09, R 3.16, MASH 15.9 ps), power 3.45 mW; doc/plots/phase_noise_tt.png redrawn by the blocks bench (`make plots`) | shown at tt |
 | T3 | a code change in lock starves the pump | every unit's gate tied to PB, NBR or NBL; each bit steers its units' drains with two transmission gates, to PS, NS or VCP while on and to the dummy node DUM while off (spice/cp.sp); estimated wire loads on the pump's nets (T5, the pump's part); the edge model takes a charge at each reference edge (model/edge.py, q_extra) | `benches/cp_step.py --charge 31 32 --corner ss_hot`, code changed 5 ns before UP: -71 / +329 fC (10 ns / 1 us) before, +2.9 / +2.6 fC after; changed 0.2 ns into UP: -27.4 fC. `cp_step` (rows cp_step_phase <= 200 ps, cp_step_freq <= 0.1 %): 35.8 ps, 0.028 % at tt, 95.8 ps, 0.083 % at ss_hot, 61.0 ps, 0.027 % at ff_cold (its start 58 mV off); tests/test_cp_step.py; the clean-clone CI of commit b7f7aab: 65.5 ps, 0.061 % / 97.1 ps, 0.093 % / 58.5 ps, 0.034 % at tt / ss_hot / ff_cold | shown; the blocks bench's hops take the measured code step's charge at each step (benches/blocks.py, step_kicks; pump_code_step_fc) |
+
+## The drawn ring
+
+Rows for what drawing the ring and putting its extraction into the loop found. The clean-clone CI
+of commit 17bd22f ran every bench that holds the ring on the extraction, at every corner, and the
+drawn ring's own configuration (signoff/ring.toml) beside it.
+
+| id | finding (short) | what was done | test or run | status |
+|---|---|---|---|---|
+| D1 | the drawn ring ran 2.0..2.75 x the wire-loaded schematic (2211 / 1791 / 3029 against 998.6 / 895.8 / 1103.4 MHz, ring alone at a 1000 MHz channel's currents) | 20 fF of drawn wiring on each stage node against CWIRE's 64 fF, shared diffusion and the post-layout model together; a MIM (cap_cmim, 7.57 x 7.57 um, 87.2 fF) from each stage node to VSS in the schematic, drawn over the NMOS core row, sized on the extraction; CWIRE1..3 removed | `signoff run signoff/ring.toml`: DRC 0, LVS 163 devices and 10 ports, ring_f_1000 986.96 / 837.16 / 1176.81 MHz (828..1191), SIGNOFF PASS; the CI's vco rows on the drawn ring (R4 above) | shown |
+| D2 | Magic writes every finger as a transistor: 1508 against 160, and the first vco bench on it had not finished its band table in 16 minutes | tools/ring_merge.py merges a device's parallel fingers into one instance with m = k and the fingers' mean diffusion areas and perimeters (`make extract`); poise.toml's ring cell takes it as the project's extraction | the ring alone at tt on both netlists: 986.96 MHz each, 165 s against 16 s of CPU (by hand, design notes, drawn ring in the loop); tests/test_ring_merge.py | shown |
+| D3 | the settling run, loop_tr and power stopped at every corner in a clone whose path held capitals | ngspice lowercases a model's strings, so the d_cosim build named by its absolute path did not open; it is named from the run folder (benches/loop.py, loop_tr.py) | the first CI on the drawn ring (commit 9ce93e8, clone in /tmp/ci1.lgGO) stopped; the modulator's deck in /tmp/CapTest/Run by hand; the CI of commit 17bd22f in /tmp/ciF.3Gct ran every loop bench | shown |
+| D4 | the noise bench told stage 1's devices by their schematic names | by their nets (SP1, SN1, B1), from the netlist in force; the name pattern had also missed the quarter legs XP1Q1..3 and XN1Q1..3, whose flicker it summed over the three stages | tests/test_noise.py (the nets give the schematic's stage-1 names, the quarter legs among them, and the extraction's numbered devices); CI blocks at tt: jitter_frac 20.24 ps | shown |
+| D5 | outbuf's search stepped between bands 7 and 9 at ss_hot and never tried 8 | a step back to a band already measured takes the untried band between the two (benches/ring_duty.py) | tests/test_duty.py; CI outbuf at ss_hot: 700 MHz in band 8, ring duty error 0.75 % | shown |
+| D6 | the stuck-band fault patched the schematic, which the benches no longer simulate | the patch ties the same switches off in the layout script's device table too, and the fault rebuilds the layout and its extraction (`make -B layout extract`) | CI faults: ring_band_stuck caught by vco_band_step at every corner, 6 of 6 faults | shown |
+| D7 | the drawn ring's own fault | tests/faults/ring_layout_SLIP.patch drops a Via1 in one PMOS BAND0 leg's gate stack | `signoff run signoff/ring.toml`: caught by LVS | shown |
+| D8 | the drawn ring stops at band 0, VL, at ff, 125 C, 1.14 V | found by the vco bench at that crossing (band step 0.941 from a decaying run); the deck by hand for 90 ns: 17..19 cycles, then N1 held at 0.6047 V; the schematic ring keeps running there with a small swing | `signoff sim signoff/poise.toml vco --corner ff_cold --at temp=125 --at vdd=1.14` on commit ad6ae99; design notes, the drawn ring at the crossings | open (signoff/pending, ring_stops_hot) |
