@@ -4,9 +4,9 @@
 * ---------------------------------------------------------------- bias: reference diodes
 XMND ITUNE ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=48 $ reference diode, 48 leg units: I_stage = I_ref (legs in use) / 48, 35..168 over the bands; 8x the first ring's at 8x ITUNE, for its noise as 1/sqrt(P) (T4), and the input pole stays put
 XMNF IB_RING IB_RING VSS VSS sg13_lv_nmos w=1u l=0.26u m=4 $ IB_RING diode, 4 units
-XMNF2 VPF IB_RING VSS VSS sg13_lv_nmos w=1u l=0.26u m=1 $ 1 of 4 units: 2.5 uA for the keep-alive floor
+XMNF2 VPF IB_RING VSS VSS sg13_lv_nmos w=1u l=0.26u m=2 $ 2 of 4 units: 5 uA for the keep-alive floor; with 2.5 uA the drawn ring stopped in band 0 at VL at ff, 125 C, 1.14 V
 XMPF VPF VPF VDD VDD sg13_lv_pmos w=1u l=0.26u m=1 $ floor PMOS diode
-XMPF2 ITUNE VPF VDD VDD sg13_lv_pmos w=1u l=0.26u m=8 $ sources 8 x 2.5 uA of floor into the reference diode, so the floor keeps its share of ITUNE
+XMPF2 ITUNE VPF VDD VDD sg13_lv_pmos w=1u l=0.26u m=8 $ sources 8 x 5 uA of floor into the reference diode, so the floor keeps its share of ITUNE
 XMNP VBP ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=48 $ copies I_ref to the PMOS diode, same 48 units as MND
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=1u l=0.26u m=48 $ PMOS reference diode, 48 PMOS units: PMOS legs carry the NMOS legs' current
 XCDN VSS ITUNE VSS VSS sg13_lv_nmos w=8u l=4u m=8 $ decap on VBN (~2.4 pF, 8x with the legs): keeps the stages' kickback off the mirror (pole ~100 MHz, far above the 2 MHz loop)
@@ -159,9 +159,9 @@ XN31Q2 SN3 VN1Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=10 $ as stage 1
 XN31Q3 SN3 VN1Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=12 $ as stage 1
 
 * ---------------------------------------------------------------- stage-node capacitors
-XCN1 N1 VSS cap_cmim w=7.57u l=7.57u $ MIM, linear over the full swing like the 64 fF wire load it replaces: drawn, the ring runs 987 MHz at tt against the wire-loaded 998.6, and 7.57 um rather than 7.5 centres ss_hot and ff_cold in ring_f_1000 under the MIM's +-10 % corners
-XCN2 N2 VSS cap_cmim w=7.57u l=7.57u $ as XCN1
-XCN3 N3 VSS cap_cmim w=7.57u l=7.57u $ as XCN1
+XCN1 N1 VSS cap_cmim w=7.8u l=7.8u $ MIM, linear over the full swing like the 64 fF wire load it replaces: 7.8 um puts the drawn ring alone, with the 40 uA floor, at 0.84..0.99 of ring_f_1000's window at ss_hot and ff_cold, and it moves band 0 at ff, 125 C, 1.14 V off the fast small-swing mode
+XCN2 N2 VSS cap_cmim w=7.8u l=7.8u $ as XCN1
+XCN3 N3 VSS cap_cmim w=7.8u l=7.8u $ as XCN1
 
 * ---------------------------------------------------------------- output: level restorer and buffer
 XB1N B1 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=8 $ dummy first buffer: equal load on stage 1; 8x with the stage, so f stays the 1x ring's
