@@ -51,9 +51,9 @@ BIAS_P = [
 ]
 
 BIAS_N = [
-    ("XCDN", "n", "VSS", "ITUNE", "VSS", 8, 4, 8), ("XMND", "n", "ITUNE", "ITUNE", "VSS", 0.5, 0.26, 48),
+    ("XCDN", "n", "VSS", "ITUNE", "VSS", 8, 4, 8), ("XMND", "n", "ITUNE", "ITUNE", "VSS", 0.5, 0.26, 44),
     ("XMNP", "n", "VBP", "ITUNE", "VSS", 0.5, 0.26, 48), ("XMNF", "n", "IB_RING", "IB_RING", "VSS", 1, 0.26, 4),
-    ("XMNF2", "n", "VPF", "IB_RING", "VSS", 1, 0.26, 2),
+    ("XMNF2", "n", "VPF", "IB_RING", "VSS", 1, 0.26, 1),
     ("XIB0N", "n", "BB0", "BAND0", "VSS", 0.3, 0.13, 1), ("XIB1N", "n", "BB1", "BAND1", "VSS", 0.3, 0.13, 1),
     ("XIB2N", "n", "BB2", "BAND2", "VSS", 0.3, 0.13, 1), ("XIB3N", "n", "BB3", "BAND3", "VSS", 0.3, 0.13, 1),
 ]
@@ -89,7 +89,7 @@ TRUNK_W, POWER_TRUNK_W, TRUNK_GAP = 0.28, 0.8, 0.32
 TAP_EVERY = 30.0
 ROW_GAP = 0.5
 STAGE_GAP = 0.6
-CAP_SIDE, CAP_PITCH = 7.8, 9.6   # XCN1..3, MIM side as spice/ring.sp
+CAP_SIDE, CAP_PITCH = 7.95, 9.6   # XCN1..3, MIM side as spice/ring.sp
 
 layout = db.Layout()
 layout.dbu = 0.001

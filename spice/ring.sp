@@ -2,12 +2,12 @@
 .subckt ring VDD VSS EN ITUNE IB_RING BAND3 BAND2 BAND1 BAND0 VCO
 
 * ---------------------------------------------------------------- bias: reference diodes
-XMND ITUNE ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=48 $ reference diode, 48 leg units: I_stage = I_ref (legs in use) / 48, 35..168 over the bands; 8x the first ring's at 8x ITUNE, for its noise as 1/sqrt(P) (T4), and the input pole stays put
+XMND ITUNE ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=44 $ reference diode, 44 leg units: I_stage = I_ref (legs in use) / 44, 35..168 over the bands; 44 rather than 48 so that band 0 keeps running at VL at ff, 125 C, 1.14 V, with XCN1..3 taking the speed back; 8x the first ring's for its noise (T4)
 XMNF IB_RING IB_RING VSS VSS sg13_lv_nmos w=1u l=0.26u m=4 $ IB_RING diode, 4 units
-XMNF2 VPF IB_RING VSS VSS sg13_lv_nmos w=1u l=0.26u m=2 $ 2 of 4 units: 5 uA for the keep-alive floor; with 2.5 uA the drawn ring stopped in band 0 at VL at ff, 125 C, 1.14 V
+XMNF2 VPF IB_RING VSS VSS sg13_lv_nmos w=1u l=0.26u m=1 $ 1 of 4 units: 2.5 uA for the keep-alive floor
 XMPF VPF VPF VDD VDD sg13_lv_pmos w=1u l=0.26u m=1 $ floor PMOS diode
-XMPF2 ITUNE VPF VDD VDD sg13_lv_pmos w=1u l=0.26u m=8 $ sources 8 x 5 uA of floor into the reference diode, so the floor keeps its share of ITUNE
-XMNP VBP ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=48 $ copies I_ref to the PMOS diode, same 48 units as MND
+XMPF2 ITUNE VPF VDD VDD sg13_lv_pmos w=1u l=0.26u m=8 $ sources 8 x 2.5 uA of floor into the reference diode, so the floor keeps its share of ITUNE
+XMNP VBP ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=48 $ copies I_ref 48/44 to the PMOS diode, so a PMOS leg unit carries I_ref / 44 as an NMOS one does
 XMPD VBP VBP VDD VDD sg13_lv_pmos w=1u l=0.26u m=48 $ PMOS reference diode, 48 PMOS units: PMOS legs carry the NMOS legs' current
 XCDN VSS ITUNE VSS VSS sg13_lv_nmos w=8u l=4u m=8 $ decap on VBN (~2.4 pF, 8x with the legs): keeps the stages' kickback off the mirror (pole ~100 MHz, far above the 2 MHz loop)
 XCDP VDD VBP VDD VDD sg13_lv_pmos w=8u l=4u m=8 $ decap on VBP (~2.4 pF), same reason
@@ -75,7 +75,7 @@ XSP1Q3 VP1Q3 BB1 VPQ3 VDD sg13_lv_pmos w=1u l=0.13u m=4 $ PMOS side of XSN1Q3
 XSP1Q3L VP1Q3 BAND1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ to VDD when off
 
 * ---------------------------------------------------------------- stage 1: N3 -> N1
-XP1B SP1 VBP VDD VDD sg13_lv_pmos w=1u l=0.26u m=35 $ PMOS base leg, always on: band 0 runs at 35/48 of I_ref, and no switch noise reaches it
+XP1B SP1 VBP VDD VDD sg13_lv_pmos w=1u l=0.26u m=35 $ PMOS base leg, always on: band 0 runs at 35/44 of I_ref, and no switch noise reaches it
 XP1Q1 SP1 VPQ1 VDD VDD sg13_lv_pmos w=1u l=0.26u m=17 $ PMOS quarter leg from band 4: 52, a step of 1.106 over band 3
 XP1Q2 SP1 VPQ2 VDD VDD sg13_lv_pmos w=1u l=0.26u m=26 $ PMOS quarter leg from band 8: 78, 1.164 over band 7, since the v2i's BAND3 switch gives 0.952 of ITUNE at VL
 XP1Q3 SP1 VPQ3 VDD VDD sg13_lv_pmos w=1u l=0.26u m=42 $ PMOS quarter leg from band 12: 120, 1.111 over band 11
@@ -89,7 +89,7 @@ XP11Q2 SP1 VP1Q2 VDD VDD sg13_lv_pmos w=1u l=0.26u m=10 $ PMOS BAND1 leg from qu
 XP11Q3 SP1 VP1Q3 VDD VDD sg13_lv_pmos w=1u l=0.26u m=12 $ PMOS BAND1 leg from quarter 3: 32 in all
 XP1I N1 N3 SP1 VDD sg13_lv_pmos w=4u l=0.13u m=8 $ switching PMOS: minimum L for the top band's speed, 2x NMOS width for mobility
 XN1I N1 N3 SN1 VSS sg13_lv_nmos w=2u l=0.13u m=8 $ switching NMOS: minimum L; its drive stays well above the top band's stage current
-XN1B SN1 ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=35 $ NMOS base leg, always on: band 0 runs at 35/48 of I_ref, and no switch noise reaches it
+XN1B SN1 ITUNE VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=35 $ NMOS base leg, always on: band 0 runs at 35/44 of I_ref, and no switch noise reaches it
 XN1Q1 SN1 VNQ1 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=17 $ NMOS quarter leg from band 4: 52, a step of 1.106 over band 3
 XN1Q2 SN1 VNQ2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=26 $ NMOS quarter leg from band 8: 78, 1.164 over band 7, since the v2i's BAND3 switch gives 0.952 of ITUNE at VL
 XN1Q3 SN1 VNQ3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=42 $ NMOS quarter leg from band 12: 120, 1.111 over band 11
@@ -159,9 +159,9 @@ XN31Q2 SN3 VN1Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=10 $ as stage 1
 XN31Q3 SN3 VN1Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=12 $ as stage 1
 
 * ---------------------------------------------------------------- stage-node capacitors
-XCN1 N1 VSS cap_cmim w=7.8u l=7.8u $ MIM, linear over the full swing like the 64 fF wire load it replaces: 7.8 um puts the drawn ring alone, with the 40 uA floor, at 0.84..0.99 of ring_f_1000's window at ss_hot and ff_cold, and it moves band 0 at ff, 125 C, 1.14 V off the fast small-swing mode
-XCN2 N2 VSS cap_cmim w=7.8u l=7.8u $ as XCN1
-XCN3 N3 VSS cap_cmim w=7.8u l=7.8u $ as XCN1
+XCN1 N1 VSS cap_cmim w=7.95u l=7.95u $ MIM, linear over the full swing like the 64 fF wire load it replaces: with the 44-unit reference diode, 7.95 um puts the drawn ring alone 1.0 % inside ring_f_1000 at both ss_hot and ff_cold under the MIM's +-10 % corners
+XCN2 N2 VSS cap_cmim w=7.95u l=7.95u $ as XCN1
+XCN3 N3 VSS cap_cmim w=7.95u l=7.95u $ as XCN1
 
 * ---------------------------------------------------------------- output: level restorer and buffer
 XB1N B1 N1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u m=8 $ dummy first buffer: equal load on stage 1; 8x with the stage, so f stays the 1x ring's
