@@ -159,7 +159,7 @@ XN31Q2 SN3 VN1Q2 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=10 $ as stage 1
 XN31Q3 SN3 VN1Q3 VSS VSS sg13_lv_nmos w=0.5u l=0.26u m=12 $ as stage 1
 
 * ---------------------------------------------------------------- stage-node capacitors
-XCN1 N1 VSS cap_cmim w=7.95u l=7.95u $ MIM, linear over the full swing like the 64 fF wire load it replaces: with the 44-unit reference diode, 7.95 um puts the drawn ring alone 1.0 % inside ring_f_1000 at both ss_hot and ff_cold under the MIM's +-10 % corners
+XCN1 N1 VSS cap_cmim w=7.95u l=7.95u $ MIM, linear over the full swing like the 64 fF wire load it replaces: with the 44-unit reference diode, 7.95 um puts the drawn ring alone 0.9..1.0 % inside ring_f_1000 at ss_hot and ff_cold under the MIM's +-10 % corners
 XCN2 N2 VSS cap_cmim w=7.95u l=7.95u $ as XCN1
 XCN3 N3 VSS cap_cmim w=7.95u l=7.95u $ as XCN1
 

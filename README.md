@@ -27,12 +27,12 @@ bleed's periodic state, with REF then 1 ns early and 1 ns late. The pump draws a
 of its current from VCP, so the loop locks with REF about 2.6 ns ahead of CLK_DIV and every cycle's
 charge comes from the UP units alone; its unused units stay biased, so a code step in lock moves
 the phase by tens of ps. The drawn ring carries a MIM capacitor on each stage node in place of the
-schematic's wire loads, so it runs within 0.94..1.07 of the frequency the loop was designed on
+schematic's wire loads, so it runs within 0.93..1.07 of the frequency the loop was designed on
 (doc/design-notes.md, drawn ring). The integration package has its sequences (doc/integration.md),
 register map views, packaged model and a preliminary datasheet. Not met or not built yet: the
 v2i's lag, the logic's setup slack after the flow (-0.177 ns in the modulator's first adder), the
-flow's place in CI (it takes about 75 minutes), the drawn ring's stop at band 0 at the crossing
-ff, 125 C, 1.14 V, and the datasheet's release (signoff/pending, printed by CI).
+flow's place in CI (it takes about 75 minutes) and the datasheet's release (signoff/pending,
+printed by CI).
 
 ## Results
 

@@ -478,7 +478,7 @@ track in the middle channel with no Metal3 at all. The three stage-node tracks r
 so they are equal in length, and they keep 0.6 um more space to their neighbours: with the
 standard pitch N2, between N1 and N3, took 25.1 fF against 21.6 fF on N3.
 
-Each stage node has its own MIM capacitor to VSS (XCN1..3, cap_cmim of 7.57 x 7.57 um, 87.2 fF with
+Each stage node has its own MIM capacitor to VSS (XCN1..3, cap_cmim of 7.95 x 7.95 um, 96.1 fF with
 its edge), which takes the place of the wire load that the schematic carried before the ring was
 drawn. A MIM is linear over the rail-to-rail swing, as the wire was, where a MOS capacitor would
 not be. The MIM lies between Metal5 and TopMetal1, so the three sit over the NMOS core row just
@@ -492,21 +492,21 @@ plates from the wiring below. The schematic names the top plate first (XCN1 N1 V
 The capacitors fit inside the outline, so the cell is still 137.32 x 141.45 um (19424 um2,
 ring.area_um2). It carries 1248 fF of wiring in all (ring.wiring_fF), the MIMs themselves not
 counted. By node, as every wiring capacitor on the net in build/extracted/ring.spice
-(`signoff extract signoff/ring.toml ring` on commit 4be97a6, capacitance only):
+(`signoff extract signoff/ring.toml ring` on commit 85735d7, capacitance only):
 
 | node | stage 1 | stage 2 | stage 3 |
 |---|---|---|---|
-| output N1, N2, N3 (beside XCN's 87.2 fF) | 23.80 fF | 23.89 fF | 22.65 fF |
-| PMOS source SP1, SP2, SP3 | 46.0 fF | 52.5 fF | 48.0 fF |
-| NMOS source SN1, SN2, SN3 | 38.0 fF | 37.3 fF | 38.3 fF |
+| output N1, N2, N3 (beside XCN's 96.1 fF) | 23.78 fF | 23.88 fF | 22.62 fF |
+| PMOS source SP1, SP2, SP3 | 46.0 fF | 52.4 fF | 48.0 fF |
+| NMOS source SN1, SN2, SN3 | 38.0 fF | 37.4 fF | 38.3 fF |
 
 The stack and strap add 2.7..3.2 fF to each stage node (20.85, 20.71 and 19.91 fF without them),
-so the three nodes' totals stay within 1.2 %. SP2 carries the park device XPK2P, which the other
-two stages do not have. ITUNE and VBP carry 151 and 168 fF beside their 2.4 pF decaps.
+so the three nodes' totals stay within 1.1 %. SP2 carries the park device XPK2P, which the other
+two stages do not have. ITUNE and VBP carry 150 and 167 fF beside their 2.4 pF decaps.
 
-`signoff run signoff/ring.toml` (`make ring`) on commit 4be97a6 passes DRC (the kit's KLayout
+`signoff run signoff/ring.toml` (`make ring`) on commit 85735d7 passes DRC (the kit's KLayout
 decks with the MIM rules, no density rules), LVS (163 devices and 10 ports), extraction and the
-row ring_f_1000 at all three corners, and catches the planted fault ring_layout_slip (a missing
+row ring_f_1000 at all three corners (990.3 / 836.4 / 1180.3 MHz at tt / ss_hot / ff_cold), and catches the planted fault ring_layout_slip (a missing
 Via1 in one PMOS BAND0 leg's gate stack) by LVS; it ends SIGNOFF PASS. The layout plot
 doc/plots/ring_layout.png is drawn by `make ring-plot` (layout/plot_ring.py) from that layout.
 
@@ -536,8 +536,11 @@ ring spreads more over the corners than the wire-loaded schematic, because the M
 kit's capacitor corners (0.9 of typical at bcs, 1.1 at wcs) where CWIRE was an ideal capacitor.
 With 7.5 um sides the ring alone ran 996.4 / 845.0 / 1189.1 MHz at tt / ss_hot / ff_cold
 (`signoff sim signoff/ring.toml ring_alone` on the tree before commit 4be97a6), so ff_cold sat
-0.2 % under the row's top. At 7.57 um the ring gives up 1.2 % at tt and keeps 1.1 % of margin at
-both ends of the row.
+0.2 % under the row's top. At 7.57 um the ring gave up 1.2 % at tt and kept 1.1 % of margin at
+both ends of the row. Since commit 85735d7 the reference diode has 44 units and XCN1..3 are
+7.95 um (the drawn ring at the crossings, below), and the ring alone runs 990.3 / 836.4 /
+1180.3 MHz at tt / ss_hot / ff_cold (`make ring`), 0.9..1.0 % inside the row at both ends. The
+table above is the ring of commit 4be97a6.
 
 Note that the schematic with XCN1..3 runs 0.85..0.91 of the wire-loaded one, since it has neither
 the drawn wiring nor the shared diffusions and takes the pre-layout model. The loop's benches
@@ -600,27 +603,89 @@ at tt / ss_hot / ff_cold. It failed on three faults of the benches, not of the c
 
 #### The drawn ring at the crossings
 
-`signoff sim signoff/poise.toml vco --corner ss_hot --at temp=-40` on the drawn ring (tree of
-commit ad6ae99) met every vco row: cover 288.3..1389 MHz, overlap 34.6 %, band step 1.061, rail
-margin 1.317, drift 3.29 %, band ratios 1.433..1.539 and halves 1.150. At ff, 125 C, 1.14 V
-(`--corner ff_cold --at temp=125 --at vdd=1.14`) cover 631.2..2277 MHz, overlap 7.4 %, rail
-margin 1.217 and drift 2.68 % were met, but band step read 0.941 (band 0 to 1 at VL) against
-1.05: band 0 read 670.7 MHz at VL and 629.5 MHz at 0.375 vdd. That band-0 run, repeated by hand
-for 90 ns (its deck from build/bands/, /tmp/b0x), shows why: the ring runs 17 to 19 cycles and
-stops, with N1 held at 0.6047 V and ITUNE settled at 0.4058 V, so the table's figure is the
-decaying start. The same deck with the schematic ring keeps running, at 427 MHz with XCN1..3 and
-494 MHz with the old 64 fF wire loads, but N1 swings only 0.14..1.04 V there. The starved stages
-at band 0's least current, hot and at 1.14 V, have too little gain to hold the oscillation once
-the extraction's junctions and coupling are added. Not fixed in this round: the ring needs more
-current at its lowest setting (the keep-alive floor into the reference diode, or band 0's base
-legs) or more gain per stage there, then a new drawing, extraction and CI. Listed in
-signoff/pending (ring_stops_hot). The same extracted netlist with pre_layout = 1 on every device
-(the kit's model with its own gate-overlap and contact parasitics, which the post-layout setting
-leaves to the extraction) keeps running in that deck, at 429 MHz with N1 swinging 0.17..1.01 V
-(by hand, /tmp/b0x/pl1.sp). So the stop comes with the post-layout model setting on Magic's
-capacitance-only extraction as much as with the wiring; which of the two describes the silicon
-is not settled here (the drawn ring's frequency table above shows the same split at tt: 2211 MHz
-with pre_layout = 0 against 1542.5 MHz with 1, without the MIMs).
+On the drawn ring as first signed off (tree of commit 4a7cd59), `signoff sim signoff/poise.toml
+vco --corner ff_cold --at temp=125 --at vdd=1.14` met cover 631.2..2277 MHz, overlap 7.43 %, rail
+margin 1.217 and drift 2.68 %, but band step read 0.941 (band 0 to 1 at VL) against 1.05. Band
+0's run at VL decays after 17 to 19 cycles and the ring comes to rest with N1..N3 at 0.6047 V, so
+the table's 670.7 MHz at VL is the decaying start. At ss, -40 C (`--corner ss_hot --at
+temp=-40`, tree of commit ad6ae99) every vco row was met. In the same deck, by hand in that
+round, the schematic ring kept running (427 MHz, N1 0.14..1.04 V), and so did the extraction
+with pre_layout = 1 on every device (429 MHz).
+
+The cause was found by hand in that run's band-0 deck (from build/bands/, VCTRL at VL, 90 ns).
+At the point where the ring comes to rest, ITUNE is 0.4058 V, the reference diode carries
+349 uA and each stage 193 uA. At 1.14 V both legs are in triode there (SN1 at 0.145 V, SP1 at
+1.025 V, and the NMOS base leg's gds is 0.54 mS against the switching NMOS's gm of 2.04 mS), so
+each stage's source node, with its 38..52 fF of wiring and the legs' drains, makes a lead network
+with the legs. We broke the loop at stage 1's gates (their node N3X joined to N3 through 1 GH and
+driven through 1 F, and copies of the two devices, whose drains and sources follow N1, SN1 and
+SP1, loading N3). The phase of
+T = v(N3) / v(N3X) passes 0 deg at 89 MHz with |T| = 104 and comes back through 0 deg at 498 MHz
+with |T| = 1.6, so that rest point is stable and the ring runs only on a large-signal cycle.
+The second crossing reads 1.3 with pre_layout = 1 and 0.97 on the schematic, which therefore
+starts by itself. On the drawn ring in band 0 at VL it reads 1.08 at tt, 1.47 at ff_cold and
+0.67 at ss_hot, so away from ss the drawn ring needs the kicked start that the benches give it
+and that leaving the park state gives the product.
+
+The low bands at this crossing run a fast mode in which each switching edge shares charge
+between the stage node and its source node: band 1 at VL runs 631 MHz, and 443 MHz with
+pre_layout = 1 on the six switching devices alone, with waveforms of the same shape. In band 0 at VL
+the legs cannot restore the source nodes within that mode's half-period, so the swing shrinks
+from cycle to cycle until the ring stops. Band 0 at VL on variants of the extracted netlist (by
+hand, 90 ns):
+
+| variant | band 0 at VL |
+|---|---|
+| as extracted | stops after 17..19 cycles |
+| wiring capacitors on SP1..3 and SN1..3 removed | runs, 420 MHz |
+| pre_layout = 1 on the six switching devices | runs, 399 MHz |
+| pre_layout = 1 on the legs, coupling between N1..N3 removed, or XCN1..3 at 6.5 um | stops |
+| switching devices at m = 10 (m = 6) | runs, 470 MHz (744 MHz) |
+| floor 30 uA (XMPF2 m = 12) | runs, N1 0.24..0.95 V |
+| floor 40 uA (XMNF2 m = 2) | runs, 624.6 MHz, band 1 658.6 MHz (a step of 1.054) |
+| floor 40 uA, XCN1..3 at 7.8 um | runs, 576.2 MHz, band 1 621.2 MHz (a step of 1.078) |
+
+More stage current keeps the cycle going, and more capacitance on the stage nodes slows the band
+toward the current-limited mode, where the steps come back.
+
+Fix (commit 85735d7). The reference diode XMND has 44 units in place of 48, so every stage
+carries 48/44 of its former current for the same ITUNE. The leg counts, the band ratios and the
+floor's share of ITUNE are unchanged, and XMNP and XMPD keep 48 units, so a PMOS leg unit also
+carries I_ref / 44. XCN1..3 grow from 7.57 to 7.95 um (96.1 fF) to take the extra speed back.
+The ring alone then runs 990.3 / 836.4 / 1180.3 MHz at tt / ss_hot / ff_cold, 0.9..1.0 %
+inside ring_f_1000 at its two ends. Band 0 at VL at the crossing runs 547.1 MHz and band 1
+593.7 MHz (by hand, the deck above on the new extraction). Band 0 keeps running with VCTRL
+0.1 and 0.2 (VH - VL) below VL (528.2 and 512.5 MHz) and stops at 0.3 (VH - VL) below VL, where
+the old ring stopped at VL itself.
+
+A doubled keep-alive floor was tried first (commit 8fdc3fa: XMNF2 m = 2, 40 uA, with 7.8 um
+MIMs). It met every vco row at ff, 125 C, 1.14 V (band step 1.058), but drift at ss, -40 C read
+5.22 % against 5 % (`signoff sim signoff/poise.toml vco --corner ss_hot --at temp=-40`). The floor is copied from IB_RING and doubles between -40 and 125 C at ss
+(14.9 to 29.1 uA at 20 uA), so each added floor current adds drift. The bench's drift deck at ss
+and 1.14 V, by hand, gives 3.28 % with the 20 uA floor, 5.37 % with 40 uA and 1.98 % with the
+44-unit diode. The doubled floor was not kept.
+
+Figures on commit 85735d7, each from one run of `signoff sim signoff/poise.toml BENCH --corner C
+[--at ...] -j 3` with POISE_JOBS=3, and `make ring`:
+
+| run | figures | rows |
+|---|---|---|
+| `make ring` (signoff/ring.toml) | DRC no violation, LVS 163 devices and 10 ports, ring_f_1000 990.3 / 836.4 / 1180.3 MHz, ring_layout_slip caught | SIGNOFF PASS |
+| vco, ff_cold at 125 C, 1.14 V | cover 546.8..2263 MHz, overlap 20.26 %, band step 1.058 (0 to 1: 1.085 / 1.090 / 1.089), rail margin 1.221, drift 3.31 % | every vco row met |
+| vco, ss_hot at -40 C | cover 291.3..1386 MHz, overlap 33.17 %, band step 1.061, rail margin 1.320, drift 1.97 % | every vco row met |
+| vco, tt | cover 432.3..1898 MHz, overlap 26.32 %, band step 1.058, rail margin 1.312, drift 2.23 % | every vco row met |
+| vco, ss_hot | cover 316.9..1323 MHz, overlap 23.28 %, band step 1.058, rail margin 1.332, drift 1.94 % | every vco row met |
+| vco, ff_cold | cover 605.8..2719 MHz, overlap 27.48 %, band step 1.059, rail margin 1.279, drift 3.20 % | every vco row met |
+| blocks, tt | jitter_frac 20.17 ps (ring 8.14, v2i 6.31, pump 6.09, R 3.16, MASH 15.92 ps), jitter_int 12.37 ps, least PM 58.6 deg, bandwidth 1.68..2.00 MHz, frac_spur -38.73 dBc, ref_spur -41.51 dBc | as before: jitter_int and frac_spur_stretch miss (pending) |
+
+At tt the figures before the fix were cover 436.2..1902 MHz, band step 1.058, rail margin 1.309,
+drift 2.77 % and jitter_frac 20.24 ps; at ff_cold the cover started at 622.8 MHz. The
+architecture's half-window ratio reads 1.104 at ff, 125 C, 1.14 V (1.13 asked, 1.108 on the
+schematic) and the band ratio 1.535 at ss, -40 C (1.50 asked, 1.530 on the schematic), as
+listed under crossings in signoff/pending. At the rest point of band 0 at VL at ff, 125 C,
+1.14 V the loop gain's second crossing now reads 1.25 at 605 MHz, so the ring still needs its
+kicked start there. The blocks bench ran at tt only, and the loop benches (loop, loop_tr,
+power, outbuf) were not rerun on the new ring.
 
 - Without capacitors of its own, the drawn ring ran 2.0..2.75 times the wire-loaded schematic
   and 1.25..1.49 times the bare one, where the review (R4) expected 0.45..0.8 of bare. Three causes add up. The drawn stage
@@ -801,13 +866,14 @@ Each written from the run that showed it; the block's bench names the deck.
 ### oscillator (v2i, ring)
 
 The ring is three current-starved inverters. Each stage's current is set by starving legs on
-the NMOS and the PMOS side, counted in units of the reference diode's 48 (one unit is one
+the NMOS and the PMOS side, counted in units of the reference diode's 44 (one unit is one
 device, NMOS 0.5u/0.26u or PMOS 1u/0.26u), so
 
-    I_stage = (ITUNE + I_floor) L(BAND) / 48 ,
+    I_stage = (ITUNE + I_floor) L(BAND) / 44 ,
 
-where L is the number of leg units the band turns on. BAND3..2 choose a quarter and BAND1..0
-step inside it:
+where L is the number of leg units the band turns on. The reference diode had 48 units until
+the drawn ring stopped at the crossing ff, 125 C, 1.14 V (the drawn ring at the crossings,
+above). BAND3..2 choose a quarter and BAND1..0 step inside it:
 
 | quarter (BAND3..2) | bands | L for BAND1..0 = 0, 1, 2, 3 | legs on |
 |---|---|---|---|
