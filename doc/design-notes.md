@@ -627,11 +627,12 @@ starts by itself. On the drawn ring in band 0 at VL it reads 1.08 at tt, 1.47 at
 0.67 at ss_hot, so away from ss the drawn ring needs the kicked start that the benches give it
 and that leaving the park state gives the product.
 
-The low bands at this crossing run a fast mode in which each switching edge shares charge
-between the stage node and its source node: band 1 at VL runs 631 MHz, and 443 MHz with
-pre_layout = 1 on the six switching devices alone, with waveforms of the same shape. In band 0 at VL
-the legs cannot restore the source nodes within that mode's half-period, so the swing shrinks
-from cycle to cycle until the ring stops. Band 0 at VL on variants of the extracted netlist (by
+The figures below point to a fast mode of the low bands at this crossing, in which each
+switching edge shares charge between the stage node and its source node (SN1 swings 0..0.38 V):
+band 1 at VL runs 631 MHz, and 443 MHz with pre_layout = 1 on the six switching devices alone,
+with waveforms of the same shape. We read the stop in band 0 at VL as the legs failing to
+restore the source nodes within that mode's half-period, so that the swing shrinks from cycle
+to cycle until the ring comes to rest. Band 0 at VL on variants of the extracted netlist (by
 hand, 90 ns):
 
 | variant | band 0 at VL |
