@@ -17,6 +17,9 @@ TARGETS = (700e6, 1000e6, 1400e6)
 F_TOLERANCE = 0.02      # search stops within 2 % of the target
 F_ACCEPT = 0.05         # a target the ring can't reach within 5 % fails the bench
 VC_RANGE = (0.25, 0.75)  # VCTRL kept inside VL..VH, as fractions of vdd
+# The top band may go past VH up to the rail, as the loop's VCTRL can before the VHI watch acts:
+# at ss_hot band 15 tops near 1320 MHz at VH, so 1400 MHz lies above VH there.
+VC_TOP_BAND = 1.0
 C_SEARCH = 28e-15       # the VCO port's real load, measured against the loaded ring (0.05 % in f)
 C_TILE = 200e-15
 C_CLKDIV = 30e-15
@@ -200,7 +203,8 @@ def itune_rel(vc, band, vdd):
 def next_setting(band, vc, f, target, vdd):
     """One search step from a measured point: the (band, VCTRL) that the ring's law
     f ~ ((3 + band) x ITUNE)^0.7 puts on the target, with the band chosen to bring VCTRL nearest
-    VM and VCTRL kept inside VC_RANGE. None when that is the point already measured."""
+    VM and VCTRL kept inside VC_RANGE (band 15 up to VC_TOP_BAND). None when that is the point
+    already measured."""
     if not (all(math.isfinite(x) for x in (f, target, vc)) and f > 0 and target > 0):
         raise ValueError(f"frequency {f}, target {target} or VCTRL {vc} is not usable")
     want = (3 + band) * itune_rel(vc, band, vdd) * (target / f) ** (1 / 0.7)
@@ -212,10 +216,12 @@ def next_setting(band, vc, f, target, vdd):
 
 
 def vctrl_for(band, want, vdd):
-    """The VCTRL at which band carries the law's (3 + band) x ITUNE of want, inside VC_RANGE."""
+    """The VCTRL at which band carries the law's (3 + band) x ITUNE of want, inside VC_RANGE, or
+    up to VC_TOP_BAND in band 15."""
     offset = (0.352 if band >= 8 else 0.469) * vdd
     vc = want / (3 + band) * (0.5 * vdd + offset) - offset
-    return min(VC_RANGE[1] * vdd, max(VC_RANGE[0] * vdd, vc))
+    top = VC_TOP_BAND if band == 15 else VC_RANGE[1]
+    return min(top * vdd, max(VC_RANGE[0] * vdd, vc))
 
 
 def between(band, step, tried, f, target, vc, vdd):

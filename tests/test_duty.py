@@ -202,9 +202,12 @@ def test_next_setting_lands_on_the_law():
 
 
 def test_next_setting_stops_at_the_top_and_fails_on_nan():
-    top = R.VC_RANGE[1] * VDD
+    top = R.VC_TOP_BAND * VDD
     assert R.next_setting(15, top, 1300e6, 1800e6, VDD) is None
     assert R.next_setting(15, 0.5 * VDD, 1300e6, 1800e6, VDD) == (15, pytest.approx(top))
+    # only the top band passes VH
+    assert R.vctrl_for(14, 40, VDD) == pytest.approx(R.VC_RANGE[1] * VDD)
+    assert R.vctrl_for(15, 40, VDD) == pytest.approx(top)
     assert R.next_setting(0, R.VC_RANGE[0] * VDD, 400e6, 200e6, VDD) is None
     with pytest.raises(ValueError):
         R.next_setting(8, 0.6, math.nan, 1e9, VDD)
