@@ -20,8 +20,9 @@
 // mean (M-1)/2 and variance (M^2-1)/12).
 //
 // CLK_DIV closes at 4.0 ns at the slow corner with one prefix adder between any two registers: the
-// dither enters the first adder through a carry-save row, every adder is Kogge-Stone, and P takes
-// c3 by carry-select from a base formed from the delayed carries beside it.
+// dither enters the first adder through a carry-save row, every adder is Kogge-Stone with each
+// prefix level a module of its own (mash_sum, mash_prefix), and P takes c3 by carry-select from a
+// base formed from the delayed carries beside it.
 //
 // en low (integer mode): x is not used, the accumulators are held cleared, the carry
 // pipeline empties, the LFSR rests at its seed and d[n-1] = 0; after L cycles P = nint
@@ -52,23 +53,6 @@ module mash111 (
     // the all-zero state (never on the sequence) is left at the next edge
     assign feedback = (lfsr[22] ^ lfsr[17]) | (lfsr == '0);
 
-    // Kogge-Stone sum of two 21-bit words and a carry-in, modulo 2^21
-    function automatic logic [W:0] prefix_sum(input logic [W:0] a, input logic [W:0] b,
-                                               input logic carry_in);
-        logic [W:0] generates, propagates, half;
-        half       = a ^ b;
-        generates  = a & b;
-        propagates = half;
-        generates[0] = generates[0] | (half[0] & carry_in);
-        for (int span = 1; span <= W; span = span * 2) begin
-            for (int i = W; i >= span; i--) begin
-                generates[i] = generates[i] | (propagates[i] & generates[i - span]);
-                propagates[i] = propagates[i] & propagates[i - span];
-            end
-        end
-        prefix_sum = half ^ {generates[W-1:0], carry_in};
-    endfunction
-
     // ---- stage adders -------------------------------------------------------------------
     logic [W-1:0] acc1, acc2, acc3;                 // residues e1, e2, e3
     logic [W:0]   s1, s2, s3;
@@ -81,9 +65,9 @@ module mash111 (
 
     assign row_sum   = {1'b1, ~(acc1 ^ frac)};
     assign row_carry = {acc1 | frac, ~d_prev};
-    assign s1 = prefix_sum(row_sum, row_carry, d);
-    assign s2 = prefix_sum({1'b0, acc2}, {1'b0, acc1}, 1'b0);
-    assign s3 = prefix_sum({1'b0, acc3}, {1'b0, acc2}, 1'b0);
+    mash_sum #(.W(W + 1)) u_sum1 (.a(row_sum), .b(row_carry), .carry_in(d), .sum(s1));
+    mash_sum #(.W(W + 1)) u_sum2 (.a({1'b0, acc2}), .b({1'b0, acc1}), .carry_in(1'b0), .sum(s2));
+    mash_sum #(.W(W + 1)) u_sum3 (.a({1'b0, acc3}), .b({1'b0, acc2}), .carry_in(1'b0), .sum(s3));
     assign c1 = en & s1[W];
     assign c2 = en & s2[W];
     assign c3 = en & s3[W];
@@ -145,3 +129,59 @@ module mash111 (
     end
 
 endmodule
+
+// The adders' modules share this file, so that every user of mash111 reads one file.
+/* verilator lint_off DECLFILENAME */
+
+// Kogge-Stone sum of two words and a carry-in, modulo 2^W. Each prefix level is a module of its
+// own because the flow's abc runs on each module alone and so maps a level as one gate a bit:
+// given the whole network, it folded the first accumulator's sum into 13 levels of wide gates,
+// and CLK_DIV missed by 0.18 ns once routed.
+module mash_sum #(parameter int W = 21) (
+    input  logic [W-1:0] a,
+    input  logic [W-1:0] b,
+    input  logic         carry_in,
+    output logic [W-1:0] sum
+);
+
+    localparam int LEVELS = $clog2(W);
+
+    logic [W-1:0] half;
+    logic [W-1:0] generates [LEVELS + 1];
+    logic [W-1:0] propagates [LEVELS + 1];
+
+    assign half          = a ^ b;
+    assign generates[0]  = (a & b) | {{(W - 1){1'b0}}, half[0] & carry_in};
+    assign propagates[0] = half;
+
+    for (genvar level = 0; level < LEVELS; level++) begin : g_level
+        mash_prefix #(.W(W), .SPAN(1 << level)) u_prefix (
+            .generate_in(generates[level]), .propagate_in(propagates[level]),
+            .generate_out(generates[level + 1]), .propagate_out(propagates[level + 1]));
+    end
+
+    assign sum = half ^ {generates[LEVELS][W-2:0], carry_in};
+
+endmodule
+
+// one level of the prefix network: bit i takes in bit i - SPAN
+module mash_prefix #(parameter int W = 21, parameter int SPAN = 1) (
+    input  logic [W-1:0] generate_in,
+    input  logic [W-1:0] propagate_in,
+    output logic [W-1:0] generate_out,
+    output logic [W-1:0] propagate_out
+);
+
+    for (genvar i = 0; i < W; i++) begin : g_bit
+        if (i >= SPAN) begin : g_combine
+            assign generate_out[i]  = generate_in[i] | (propagate_in[i] & generate_in[i - SPAN]);
+            assign propagate_out[i] = propagate_in[i] & propagate_in[i - SPAN];
+        end else begin : g_pass
+            assign generate_out[i]  = generate_in[i];
+            assign propagate_out[i] = propagate_in[i];
+        end
+    end
+
+endmodule
+
+/* verilator lint_on DECLFILENAME */
