@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,7 +56,7 @@ def corner_timing(results, work, corner):
     env = dict(os.environ, ODB=str(results / "6_final.odb"), LIB=str(PLATFORM / "lib" / lib),
                RULES=str(PLATFORM / "rcx_patterns.rules"), RC_SCALE=str(rc_scale),
                SDC=str(ROOT / "flow" / "poise_logic.sdc"), OUT=str(out))
-    run(["openroad", "-no_splash", "-no_init", "-threads", "2", "-exit",
+    run(["openroad", "-no_splash", "-no_init", "-threads", "1", "-exit",
          str(ROOT / "flow" / "corner_sta.tcl")], out / "sta.log", env=env)
     return figures((out / "sta.log").read_text(), CORNER_FIGURES)
 
@@ -92,6 +93,17 @@ def gate_level(netlist, work):
     return cocotb_run.run(work / "gate", only=GATE_CASES)
 
 
+def timing_and_gates(results, work):
+    timing = {corner: corner_timing(results, work, corner) for corner in CORNERS}
+    tests, failed = gate_level(results / "6_final.v", work)
+    return timing, tests, failed
+
+
+def timed(function, *args):
+    start = time.time()
+    return function(*args), time.time() - start
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the logic's flow bench")
     ap.add_argument("--reuse", metavar="WORK",
@@ -110,9 +122,14 @@ def main(argv=None):
                 raise RuntimeError(f"the flow left no {name} in {results}")
         print(f"# flow: {time.time() - start:.0f} s")
 
-        timing = {corner: corner_timing(results, work, corner) for corner in CORNERS}
-        drc = drc_markers(results / "6_final.gds", work)
-        tests, failed = gate_level(results / "6_final.v", work)
+        # the DRC beside the timing and the gate-level run, which take a core between them
+        with ThreadPoolExecutor(2) as pool:
+            drc_run = pool.submit(timed, drc_markers, results / "6_final.gds", work)
+            rest_run = pool.submit(timed, timing_and_gates, results, work)
+            drc, drc_seconds = drc_run.result()
+            (timing, tests, failed), rest_seconds = rest_run.result()
+        print(f"# drc: {drc_seconds:.0f} s, timing and gate level: {rest_seconds:.0f} s")
+        print(f"# bench: {time.time() - start:.0f} s")
     except (RuntimeError, subprocess.CalledProcessError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
