@@ -13,7 +13,7 @@ export POISE_SDC     = $(FLOW_DIR)/poise_logic.sdc
 # synthesis
 # Every module is kept through abc: flattened first, abc maps CLK_DIV's adders in mash111 and
 # ramp as ripple chains and misses 4.0 ns by 2.7 ns. abc maps onto the slow Liberty that sets
-# setup. The area script and Sklansky carry trees (in place of the flow's Kogge-Stone) take 12 %
+# setup. The area script and Sklansky carry trees (in place of the flow's Kogge-Stone) take 14 %
 # off the cells' area: CLK_DIV's critical sums are written out as prefix levels in the RTL, and
 # the CLK_REF logic has 10 ns.
 export SYNTH_HDL_FRONTEND     = slang

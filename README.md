@@ -30,8 +30,8 @@ the phase by tens of ps. The drawn ring carries a MIM capacitor on each stage no
 schematic's wire loads, so it runs within 0.94..1.07 of the frequency the loop was designed on
 (doc/design-notes.md, drawn ring). The integration package has its sequences (doc/integration.md),
 register map views, packaged model and a preliminary datasheet. Not met or not built yet: the
-v2i's lag, the logic's setup slack after the flow (-0.177 ns in the modulator's first adder), the
-flow's place in CI (it takes about 75 minutes), the drawn ring's stop at band 0 at the crossing
+v2i's lag, two fanout limits in the routed logic after the flow's antenna repair, the flow's place
+in CI (its bench takes about 90 minutes), the drawn ring's stop at band 0 at the crossing
 ff, 125 C, 1.14 V, and the datasheet's release (signoff/pending, printed by CI).
 
 ## Results
@@ -63,8 +63,8 @@ schematics alone, M = the loop model on blocks measured at the corner (E), R = r
 | mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
 | logic_tests | failures | 0 | 0 | | | CI rtl |
-| flow_setup * / flow_hold | slack, ns: slow / fast corner | >= 0 | -0.177 / +0.105 | | | R, by hand, flow files of commit 7958d2f (design notes, Flow); not yet in CI |
-| flow_drc / flow_violations | markers / nets | 0 / 0 | 0 / 0 | | | the same |
+| flow_setup / flow_hold | slack, ns: slow / fast corner | >= 0 | +0.262 / +0.106 | | | signoff sim flow on commit 0d9bbaa (design notes, Flow) |
+| flow_drc / flow_violations * | markers / nets | 0 / 0 | 0 / 4 | | | the same |
 | stretch: jitter_int *, frac_spur_stretch * | ps, dBc | <= 8, <= -40 | 12.7, -38.7 | -39.9 | -39.0 | M, CI blocks |
 
 Blocks against the architecture's budgets (project rows in signoff/poise.toml), from CI unless
@@ -99,8 +99,8 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
     make lock-full  # the settled lock with every block in transistors, one corner (hours):
                     # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early
-    make flow     # the logic through the kit's OpenROAD flow on two cores into build/flow (about
-                  # 42 minutes), then doc/plots/logic_layout.png from the routed GDS
+    make flow     # the logic through the kit's OpenROAD flow on two cores into build/flow (over
+                  # an hour), then doc/plots/logic_layout.png from the routed GDS
 
 `make test` is what CI runs (.ci/run); pytest runs beside signoff, and the run ends with the test
 count, signoff's verdict line and the number of pending entries. `make test` gives signoff 24
@@ -115,7 +115,7 @@ them. The run before the ring was drawn (commit 7b6a1bb) took 2589 s, with band 
 5.8..6.3 minutes and settling runs that ended at 26.3..27.9 minutes; what the extra time went to
 was not separated (the band tables simulate the drawn ring's extraction, with Magic's junction
 areas and 657 wiring capacitors, while the settling run uses the ring's fit). The flow of the
-logic is not in that hour yet (signoff/pending, flow).
+logic's bench is now in signoff/poise.toml but does not fit that hour (signoff/pending, ci_flow).
 Long runs print their set-up steps and their simulated time every
 three minutes on stderr.
 

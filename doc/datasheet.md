@@ -4,7 +4,8 @@ Fractional-N clock generator IP for the clock of one tile of a many-tile acceler
 SG13G2 (sg13_lv devices, 1.2 V). Preliminary: the ring oscillator is drawn and every figure that
 involves it is simulated on its extraction; the other blocks are simulated on their schematics
 with estimated wire loads, and the loop's figures come from the loop model on blocks measured at
-the corner. The logic is placed and routed by the kit's flow, but that flow does not yet run in CI.
+the corner. The logic is placed and routed by the kit's flow, whose bench is in the sign-off
+configuration but does not yet fit CI's hour.
 
 ## Summary
 
@@ -79,8 +80,8 @@ R = the routed logic. A * marks a miss.
 | modulator residue mean / variance, %; flatness, dB | <= 0.5 / 1; <= 3 | 0.12 / 0.15; 2.23 | | | bit-exact model | CI mash |
 | MASH 1-1 spikes against 1-1-1, largest bin, dB | >= 10 | 28.3 | | | bit-exact model | CI mash |
 | logic tests (cocotb, closed around the plant) | 0 failures | 0 | | | RTL | CI rtl |
-| logic after place and route: setup / hold slack, ns | >= 0 | -0.177 * / +0.105 | | | R | by hand, flow files of commit 7958d2f |
-| logic after place and route: DRC markers / electrical violations | 0 / 0 | 0 / 0 | | | R | the same |
+| logic after place and route: setup / hold slack, ns | >= 0 | +0.262 / +0.106 | | | R | signoff sim flow on commit 0d9bbaa |
+| logic after place and route: DRC markers / electrical violations | 0 / 0 | 0 / 4 * | | | R | the same |
 | drawn ring alone at a 1000 MHz channel's currents, MHz | 828..1191 | 987.0 | 837.2 | 1176.8 | E | signoff/ring.toml (commit 4be97a6) |
 
 At the crossings (sim, on the wire-loaded schematic of commit 7b6a1bb): at ss, -40 C, 1.14 V the
@@ -113,7 +114,7 @@ whose figures above differ from them by under 2 %); doc/plots/ring_layout.png (t
 ## Known limits
 
 signoff/pending lists every figure not met and every part not built, each with its reason: the
-v2i's lag, the routed logic's setup slack and the flow's place in CI, the integer channel's
+v2i's lag, the routed logic's fanout limits and the flow's place in CI, the integer channel's
 stretch jitter and the stretch spur, the architecture's targets for local slope and half-window
 ratio, the pump's share of the jitter against its budget, and the drawn ring's stop at band 0
 and VL at ff, 125 C, 1.14 V (a crossing outside the three corners).

@@ -643,18 +643,20 @@ with pre_layout = 0 against 1542.5 MHz with 1, without the MIMs).
 ## Flow
 
 The logic is placed and routed by the kit's stock OpenROAD-flow-scripts from outside the tree's
-sources: flow/run.sh runs `make` in $FLOW_HOME with flow/config.mk and flow/poise_logic.sdc, on two
-cores, into build/flow (`make flow`, which also redraws doc/plots/logic_layout.png from the routed
-GDS with flow/layout_png.py in KLayout's batch mode). The signoff bench `flow` (benches/flow.py)
-runs the same script in its run folder, then times the routed layout one corner at a time, runs
-the kit's DRC deck and simulates the routed netlist.
+sources: flow/run.sh runs `make` in $FLOW_HOME with flow/config.mk and flow/poise_logic.sdc into
+build/flow, on POISE_FLOW_CORES cores (two by default; `make flow` also redraws
+doc/plots/logic_layout.png from the routed GDS with flow/layout_png.py in KLayout's batch mode).
+The signoff bench `flow` (benches/flow.py, `[[bench]] flow` in signoff/poise.toml) runs the same
+script in its run folder on three cores, then runs the kit's DRC deck on the GDS while it times
+the routed layout one corner at a time and simulates the routed netlist.
 
 | setting | value | why |
 |---|---|---|
 | front end | slang, SYNTH_HIERARCHICAL = 1 | flattened before abc, mash111 and ramp map as ripple chains and CLK_DIV misses by 2.7 ns (tools/logic_sta.sh, FLAT=1) |
 | synthesis Liberty | the slow corner | setup is set there |
-| CORNERS | slow fast, HOLD_SLACK_MARGIN 0.1 ns | the flow then repairs hold at the fast corner |
-| CORE_UTILIZATION, PLACE_DENSITY | 50 %, 0.62 | 21.6 k cells, 0.29 mm2 of them, in a 757 um square core |
+| ABC_AREA, SYNTH_OPERATIONS_ARGS | 1, Sklansky carry trees | 14 % less cell area than the speed script with Kogge-Stone trees (248 k against 287 k um2); CLK_DIV's critical sums are prefix levels in the RTL |
+| CORNERS | slow fast, HOLD_SLACK_MARGIN 0.1 ns, SETUP_SLACK_MARGIN 0.1 ns | the flow then repairs hold at the fast corner, and setup with 0.1 ns to spare |
+| CORE_UTILIZATION, PLACE_DENSITY | 60 %, 0.70 | 20.6 k cells, 0.246 mm2 of them, in a 639 um square core |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 binds the tree too |
 | MAKE_TRACKS (flow/tracks.tcl) | 0.48 um in x, 0.42 um in y, Metal1 to Metal5 | the cells' own grid |
 | FASTROUTE_TCL (flow/fastroute.tcl) | layer adjustment 0.3 | |
@@ -671,36 +673,63 @@ is the monitor's alarm straight to OE, FORCE and FSEL; RST_N, VHI and VLO are bo
 The bench times each corner alone in OpenROAD: parasitics extracted afresh with the platform's
 rules and scaled by 1.11 (slow) or 0.89 (fast), the SDC read with the tree built, then worst slack
 and Liberty's slew, capacitance and fanout limits. The DRC is the kit's run_drc.py with its main
-and extra rules, without the density rules (a block's density is the tile's). The gate-level
-check runs the rtl bench's entry start_tt (a cold start from all-X to lock, no X or Z on an output
-after the release) on 6_final.v with the kit's cell models, and fails the bench if it fails; it
-also prints gate_failures.
+and extra rules, without the density rules (a block's density is the tile's), on two workers. The
+gate-level check runs the rtl bench's entry start_tt (a cold start from all-X to lock, no X or Z
+on an output after the release) on 6_final.v with the kit's cell models, and fails the bench if it
+fails; it also prints gate_failures. The timing and the gate-level run go one after the other
+beside the DRC.
 
-Figures of the flow files of commit 7958d2f (flow/run.sh, then `benches/flow.py --reuse
-build/flow` by hand, its parts one at a time):
+Figures of `signoff sim signoff/poise.toml flow --out build/sim-flow` on commit 0d9bbaa (flow
+files and RTL of that commit, three cores for the flow; doc/plots/logic_layout.png is its routed
+GDS, drawn by flow/run.sh as `make flow` does):
 
 | figure | value | row |
 |---|---|---|
-| setup_slack_ns, slow, RC +11 % | -0.177 (-0.104 with nominal RC) | flow_setup missed |
-| hold_slack_ns, fast, RC -11 % | +0.105 | flow_hold met |
-| electrical_violations (slow and fast) | 0 | flow_violations met |
+| setup_slack_ns, slow, RC +11 % | +0.262 (PADDR[5] to PRDATA[5]); CLK_DIV +0.365 (u_ramp/acc_lo[15]), mash111 above +0.453 | flow_setup met |
+| hold_slack_ns, fast, RC -11 % | +0.106 (u_lockdet/div_gray_sync[2]) | flow_hold met |
+| electrical_violations (slow and fast) | 4: fanout 12 and 9 against Liberty's 8 on u_lockdet/lock and u_lockdet/fault_div, at each corner | flow_violations missed |
 | drc_errors, main and extra rules | 0 | flow_drc met |
-| gate level, start_tt | passed (809 us simulated in 65 s) | |
-| worst CLK_REF setup slack, slow | +0.461 | |
-| flow time, two cores of a shared host | 2542 s (detailed routing 2097 s) | over CI's 25 minutes |
-| DRC time, two cores | 1876 s (the extra rules 1873 s of it, beside the main tables' 1137 s) | |
+| gate level, start_tt | passed (809 us simulated in 83 s) | |
+| flow time, three cores | 3749 s: synthesis to global routing 300 s, detailed routing 2111 s, three rounds of antenna repair with their routing 1240 s | |
+| DRC time, two workers | 1679 s (the extra rules on about one core, the 37 main tables beside them) | |
+| bench time | 5428 s (90 minutes) | over CI's 25 minutes |
 
-`signoff sim signoff/poise.toml flow` on commit 0980ade ran the flow again in 2681 s with the
-same timing and electrical figures, and was stopped in the DRC for lack of time. `signoff sim` on
-a copy of signoff/poise.toml whose flow command printed these figures read them all,
-gate_failures too, and judged flow_setup missed and the other three rows met. `signoff run
---only` takes whole groups here (spec runs every row), so the rows were not judged that way.
+### Setup of CLK_DIV in mash111
 
-Only two endpoints miss, both in mash111: u_mash/acc1[7] to acc1[19] by 0.177 ns and to acc1[17]
-by 0.118 ns. The first accumulator's 21-bit sum is written as a Kogge-Stone adder, but abc
-restructures it into 17 gates, 3.65 ns of the 4.0 ns cycle with 0.31 ns of clock-to-output and
-0.19 ns of setup, and the kit's a221oi, a22oi and o21ai have no stronger size for the resizer to
-take. The fix belongs in mash111 (a sum that abc keeps shallow), with the same function.
+The flow of the earlier round missed CLK_DIV by 0.177 ns at two endpoints in mash111,
+u_mash/acc1[7] to acc1[19] and acc1[17]. The first accumulator's 21-bit sum was written as a
+Kogge-Stone function, but abc restructured it into 13 levels of wide gates (or4, nand4, nor4,
+a221oi). mash111 synthesised alone with the flow's abc script and timed with 4 fF on every net in
+place of wires read -0.214 ns, close to the routed figure.
+
+Each prefix level is now a module of its own (mash_sum and mash_prefix in rtl/mash111.sv, commit
+1e5049b). The flow keeps every module through abc, so each level maps as one gate a bit and the
+levels stay as written. The same estimate reads +0.720 ns for mash111, and tools/logic_sta.sh
+(no wires) +0.905 ns for its worst endpoint. The function is unchanged: tests/test_mash.py, the
+pytest selection `-k "mash or rtl or logic or cocotb"` (48 passed) and the cocotb runner (58
+tests, 0 failures) pass, and both mash faults still fail tests/test_mash.py with their patches
+moved to the new lines. The modules share mash111.sv because benches/cosim.py, benches/loop.py
+and benches/cosim_demo.sp read that file alone, so Verilator's DECLFILENAME is waived around them.
+mash111 and its adders now take 23.4 k um2 of cells against 12.7 k.
+
+### Time
+
+The bench's time by part, from its logs (the flow's on three threads):
+
+| part | seconds | note |
+|---|---|---|
+| synthesis (yosys, abc) | 23 | 70 with the speed script |
+| floorplan, placement, clock tree | 100 | |
+| global routing with its repair | 172 | |
+| detailed routing, with its pin access | 2111 | passes of 636, 604 and 622 s, then 228 and 19 s; 8,550, 4,248, 4,072, 212 and 0 violations |
+| antenna repair after routing | 1240 | 6, then 1 and 1 violations; each round runs pin access again (160 s) and a routing pass |
+| fill, GDS, report | 57 | |
+| DRC | 1679 (the extra rules on about one core, the 37 main tables beside them) | |
+| timing and gate level, beside the DRC | 153 | |
+
+Detailed routing did not get shorter with a third thread, 14 % less cell area and 60 % in place
+of 50 % utilisation: the earlier round's 1829 s on two threads became 2111 s on three. Its first
+three passes each rework nearly the whole die, 30 CPU-minutes each.
 
 Failures met:
 - The flow's repair after the floorplan saw reset recovery slack of -27.8 ns. Cause: the reset
@@ -709,16 +738,34 @@ Failures met:
 - ABC_CLOCK_PERIOD_IN_PS at 3000 against 4000 gave the same 21,930 cells. Cause: the flow's abc
   speed script maps without a delay target, and -D reaches only its buffering and sizing, which
   stay at 3000.
-- Detailed routing took 1829 s, then 270 s more after the antenna repair (8655 violations after
-  its first pass, most of them Metal2 shorts and spacing near pins), and at 40 % utilisation its
-  first passes ran as long. Cause: 744 mm of wire and 152 k vias for 21.6 k cells on two threads;
-  global routing used only 20.6 % of its resources, so the time is the design's size, chiefly
-  cal (11.0 k cells) and seq (5.2 k). Not fixed: the flow misses CI's 25 minutes by about 17.
+- CLK_DIV missed by 0.177 ns in mash111 (section above). Cause: abc folded the Kogge-Stone sum
+  into 13 levels. Fix: each prefix level a module (commit 1e5049b).
+- With the area script and no setup margin, the repair after global routing ended at +0.002 ns
+  (u_ramp/acc_lo[15], then u_trim and u_seq), too thin for the extraction's +11 % (a run of the
+  flow files stopped in detailed routing to free its cores). Fix: SETUP_SLACK_MARGIN = 0.1 ns, so
+  the repair ends at +0.089 ns and the routed slack at +0.262 ns.
+- The routed timing found four fanout violations (flow_violations): u_lockdet/lock drives 12 pins
+  and u_lockdet/fault_div 9, against Liberty's 8, at both corners. Cause: the antenna repair after
+  detailed routing put four sg13g2_antennanp diodes on lock's net (its flop at x = 61 um, lock_meta
+  at x = 544 um) and one on fault_div's, both already at eight loads, and the timer counts a
+  diode's pin as a load. Not fixed in this round (a flow run takes over an hour): the nets need a
+  fanout margin before routing, or a repair of fanout after the antenna repair.
+- Detailed routing is the flow's time and did not move with the design's size, the utilisation or
+  a third thread (table above). Cause: its first pass leaves about 8,500 violations, most of them
+  Metal2 shorts (3,772) and spacing (2,334) near pins, and each of the next two passes reworks
+  nearly the whole die (10 minutes and 30 CPU-minutes each). Global routing puts 49 % of Metal2's
+  and 43 % of Metal3's capacity to use against 7 % and 3 % of Metal4 and Metal5. Not fixed: the
+  first pass's Metal2 conflicts (layer adjustment per layer, pin access) are the lever.
+- The antenna repair after detailed routing (6 antenna violations, then 1) runs pin access again
+  (2 minutes 40 s) and a routing pass for each round. Not fixed.
 - OpenROAD ran at up to 2.6 cores with -threads 2. Cause: its OpenMP parts ignore -threads. Fix:
   flow/run.sh sets OMP_NUM_THREADS too.
 - The kit's extra DRC rules took 1873 s of the DRC's 1876 s, mostly on one core, and run_drc.py
   passes its density thread count (all 8 cores by default) to them. Fix: the bench passes
-  --density_thr=2. The time is not fixed.
+  --density_thr=2. The time is not fixed: on the GDS of commit 0d9bbaa the extra rules took 1675 s
+  in deep mode on two threads in the bench, and 1289 s with 0 markers in flat mode on one thread
+  beside it (the kit's deck through run_drc.py's own switches, run_mode flat, by hand), so
+  --run_mode=flat is the next step to try for the whole deck.
 - run_drc.py exits 1 when it finds a violation, as for its own errors. Fix: the bench takes exit 1
   only with markers in the merged report, which must name its rules.
 - `make lvs` checks nothing here (signoff/pending, flow_lvs): the platform leaves KLAYOUT_LVS_FILE
