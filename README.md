@@ -30,15 +30,9 @@ the phase by tens of ps. The drawn ring carries a MIM capacitor on each stage no
 schematic's wire loads, so it runs within 0.93..1.07 of the frequency the loop was designed on
 (doc/design-notes.md, drawn ring). The integration package has its sequences (doc/integration.md),
 register map views, packaged model and a preliminary datasheet. Not met or not built yet: the
-<<<<<<< HEAD
-v2i's lag, the logic's setup slack after the flow (-0.177 ns in the modulator's first adder), the
-flow's place in CI (it takes about 75 minutes) and the datasheet's release (signoff/pending,
-printed by CI).
-=======
 v2i's lag, two fanout limits in the routed logic after the flow's antenna repair, the flow's place
-in CI (its bench takes about 90 minutes), the drawn ring's stop at band 0 at the crossing
-ff, 125 C, 1.14 V, and the datasheet's release (signoff/pending, printed by CI).
->>>>>>> h-flow2
+in CI (its bench takes about 90 minutes) and the datasheet's release (signoff/pending, printed by
+CI).
 
 ## Results
 

@@ -80,15 +80,9 @@ R = the routed logic. A * marks a miss.
 | modulator residue mean / variance, %; flatness, dB | <= 0.5 / 1; <= 3 | 0.12 / 0.15; 2.23 | | | bit-exact model | CI mash |
 | MASH 1-1 spikes against 1-1-1, largest bin, dB | >= 10 | 28.3 | | | bit-exact model | CI mash |
 | logic tests (cocotb, closed around the plant) | 0 failures | 0 | | | RTL | CI rtl |
-<<<<<<< HEAD
-| logic after place and route: setup / hold slack, ns | >= 0 | -0.177 * / +0.105 | | | R | by hand, flow files of commit 7958d2f |
-| logic after place and route: DRC markers / electrical violations | 0 / 0 | 0 / 0 | | | R | the same |
-| drawn ring alone at a 1000 MHz channel's currents, MHz | 828..1191 | 990.3 | 836.4 | 1180.3 | E | signoff/ring.toml (commit 85735d7) |
-=======
 | logic after place and route: setup / hold slack, ns | >= 0 | +0.262 / +0.106 | | | R | signoff sim flow on commit 0d9bbaa |
 | logic after place and route: DRC markers / electrical violations | 0 / 0 | 0 / 4 * | | | R | the same |
-| drawn ring alone at a 1000 MHz channel's currents, MHz | 828..1191 | 987.0 | 837.2 | 1176.8 | E | signoff/ring.toml (commit 4be97a6) |
->>>>>>> h-flow2
+| drawn ring alone at a 1000 MHz channel's currents, MHz | 828..1191 | 990.3 | 836.4 | 1180.3 | E | signoff/ring.toml (commit 85735d7) |
 
 At the crossings (sim, on the wire-loaded schematic of commit 7b6a1bb): at ss, -40 C, 1.14 V the
 cover is 314..1467 MHz and at ff, 125 C, 1.14 V 494..2166 MHz, every oscillator row met; the v2i's

@@ -3,6 +3,12 @@
 Design failures met while building, each with its cause and fix, and the record of closing the
 loop one block at a time. Each figure names the run that made it.
 
+Runs named by commits 1c61b4d, 321f7bf, 4be97a6, 7958d2f, 9ce93e8, ad6ae99 and 17bd22f (the drawn
+ring and the flow), and 4b0e0da, 949f256 and 99443aa (the pump's noise attempts), name commits
+that are not in this repository's history. The drawn ring and the flow reached it as commit
+43c2f82, and the pump's attempts were not merged. Those runs were not repeated on this history's
+commits except where a later run is named.
+
 ## Closing the loop
 
 Behavioural blocks first (benches/ideal_blocks.sp: XSPICE detector with a 200 ps reset, a
@@ -686,7 +692,17 @@ schematic) and the band ratio 1.535 at ss, -40 C (1.50 asked, 1.530 on the schem
 listed under crossings in signoff/pending. At the rest point of band 0 at VL at ff, 125 C,
 1.14 V the loop gain's second crossing now reads 1.25 at 605 MHz, so the ring still needs its
 kicked start there. The blocks bench ran at tt only, and the loop benches (loop, loop_tr,
-power, outbuf) were not rerun on the new ring.
+power, outbuf) were not rerun on the new ring by this round; the clean-clone CI below ran them.
+
+On the new ring outbuf at ss_hot stopped with "the ring reaches 1324 MHz at best, against
+1400 MHz" (`signoff sim signoff/poise.toml outbuf --corner ss_hot`, the tree of the merge of
+commit d38271a). Cause: band 15 at VH tops at 1324 MHz there, 0.4 % under the search's 5 %
+acceptance, and the search kept VCTRL inside VL..VH in every band. Fix (commit ad5bc9b): band 15
+may take VCTRL past VH toward the rail, as the loop's VCTRL can before the VHI watch acts, so the
+1400 MHz point is measured at 1400 MHz wherever the ring can run there. The same run then found
+1376.7 MHz at 0.984 V (within the search's 2 %), with ring duty error 0.93 %, outbuf 0.53 % and
+no runt. power at tt read 3.60 mW and v2i_ac at ss_hot a lag of 24.34 deg with 0 dB of peaking
+(`signoff sim`, the same tree).
 
 - Without capacitors of its own, the drawn ring ran 2.0..2.75 times the wire-loaded schematic
   and 1.25..1.49 times the bare one, where the review (R4) expected 0.45..0.8 of bare. Three causes add up. The drawn stage

@@ -71,7 +71,7 @@ Rows for the findings of the review of the calibrated loop (T1..T14) and of its 
 | T7 | no near-integer frac_spur words near 8 or 9 | the sweep gains words 10 kHz and 97.7 kHz (2^-10) above and below 8 and 9, 24 words in all (model/spur.py) | tests/test_spur.py; `signoff sim blocks --corner tt`: frac_spur -39.74 dBc over 24 words (the worst still 7.25); the clean-clone CI of commit b7f7aab: -38.7 / -40.0 / -38.6 dBc over 24 words at tt / ss_hot / ff_cold | shown at the three corners |
 | T12 | blocks, loop, noise and ref_spur import each other | the corner's measured set-up (band choice, pump code and trim, filter and pump probes, the ring's input and fit, the v2i's transfer, the divider's delay) in benches/corner.py, which imports none of the benches above it; the settling run's set-up and REF placement as loop.settle_setup and place_ref, which tools/settle_cost.py takes | the imports; `signoff sim blocks` and `loop` at tt gave the last round's figures (lock 6.23 ppm, agreement 12.7 / 4.8 %) before the trim change | shown |
 | T13 | CI took 3915..5503 s against 60 minutes | every run starts at once (`make test` gives signoff 24 workers); the settling run's bench at nice 0, loop_tr, power and cp_step at 4, the rest at 10; the corner's band table measured once and shared (benches/vco.py, shared_table) in place of five band searches, four coarse runs in place of sixteen; en_low's supplies ramped (17 s against over 20 minutes of CPU); the R1 slip fault on the bias deck, which reads R1 on the filter cell, in place of three half-hour blocks corners; long runs print their set-up steps and simulated time; `make` writes into build/ and `make plots` redraws doc/plots | the whole .ci/run on a clean clone with an empty HOME: 2924 s for commit b7f7aab (rows 2523 s, faults 378 s), 2589 s for 7b6a1bb (rows 2210 s, faults 356 s), 2815 s for cebe81d (rows 2393 s, faults 394 s; README, design notes, CI time) | shown |
-| T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built, shown by hand; flow_setup open (the flow must keep mash111 and ramp apart through abc, design notes, logic) |
+| T9 | CLK_DIV cannot close at 4.0 ns at the slow corner | rtl/mash111.sv: the dither in a carry-save row before the first adder, Kogge-Stone accumulators, P by carry-select on c3 from a base of registers; rtl/ramp.sv: registered step operand, prefix adders, the whole-step decision registered a cycle ahead and enabling the step alone; L = 2 and model/mash.py unchanged | `tools/logic_sta.sh` (slow Liberty, 5 % derate, abc per module): CLK_DIV -0.174 -> +0.500 ns (the ramp -0.174 -> +0.690, the modulator +0.328 -> +0.500); tests/test_mash.py and both mash faults, cocotb mash111, `signoff sim rtl` (43 tests, 0 failures); ramp before and after side by side in Icarus, 853 027 cycles identical | built; after the flow, mash111's first sum missed by 0.177 ns, and with each prefix level a module of its own (commit 1e5049b) `signoff sim signoff/poise.toml flow` on commit 0d9bbaa read setup +0.262 ns (CLK_DIV +0.365 ns) at the slow corner; the flow bench is not in CI yet (signoff/pending, flow) | shown by hand after the flow |
 | T5 | only the ring carries wire loads; the divider's top margin is thin | a capacitor with its assumed length (0.2 fF/um) on every internal and joining net of pfd, tspc23, mmd_ext, retime, outbuf and lf, on the MMD's joining nets and P in spice/mmd.sp, and on the VCO net, CLK_DIV, UP/UPB/DN/DNB, VCP, VCTRL, ITUNE and the bias nets in spice/poise_analog.sp (design notes, wire loads); the loads cost the divider 10..13 % of its top, so OUT's chain went from four long-L inverters to two and cell 0's loop was sped up (tspc23 sizes with their reasons) | `signoff sim vco` (row vco_rail_margin, >= 1.15): div_top_margin 1.463 / 1.323 / 1.561 at tt / ss_hot / ff_cold (1.332 / 1.174 / 1.450 before); `signoff sim divider`: 0 wrong of 186 cycles, retime setup 538.9 / 473.6 / 582.1 ps, hold 164.3 / 227.1 / 119.2 ps | shown at the corners; crossings in the design notes |
 | T14 | ideal sources stand in for blocks in the vco and divider benches | the vco bench takes IB_V2I and IB_RING from the bias block and sets VCTRL from its VL and VH taps; the divider bench and the vco bench's chirp drive the MMD through a copy of the ring's output stage (benches/drivers.sp, ring_output) on the VCO net's wire and outbuf's input, and P through the kit's sg13g2_buf_1 (logic_driver) | `signoff sim vco`: cover 298 / 268.5 / 338.6 .. 1730 / 1366 / 2216 MHz, overlap 14.46 / 11.26 / 15.75 % at tt / ss_hot / ff_cold (ideal sources: 298 / 267 / 340 .. 1731 / 1364 / 2220, 14.5 / 11.7 / 15.6 %); divider rows as T5 | shown |
 | T1 | the v2i rings inside its working range | the copy's cascode loop found unstable (opened at MA1's gate, `benches/v2i_loop.py --loop copy`: 72..79 MHz, -16..-2 deg at ss_hot above 0.78 V); a dominant pole at G (0.6 pF) with a 10 k zero resistor; the v2i_ac bench sweeps a 10 mV grid from VL - 0.1 to VH + 0.1 over bands 0, 7, 8, 15 and steps VCTRL by 5 mV at the worst point with the ring running | `signoff sim v2i_ac` at tt / ss_hot / ff_cold with lag attempt 3: peaking 0.00 / 0.00 / 0.81 dB (row v2i_peaking, <= 1), step overshoot 0.0 / 0.0 / 4.7 % and 0.05..0.07 % peak to peak after 400 ns; copy loop 3..16 MHz, 83 deg or more (before attempt 3); at the crossings on the tree of commit 7b6a1bb (`signoff sim v2i_ac --corner ss_hot --at temp=-40`, `--corner ff_cold --at temp=125 --at vdd=1.14`): peaking 0.00 / 0.00 dB, step overshoot 0.03 / 0.04 % | shown at the three corners and both crossings |
@@ -87,11 +87,12 @@ drawn ring's own configuration (signoff/ring.toml) beside it.
 
 | id | finding (short) | what was done | test or run | status |
 |---|---|---|---|---|
-| D1 | the drawn ring ran 2.0..2.75 x the wire-loaded schematic (2211 / 1791 / 3029 against 998.6 / 895.8 / 1103.4 MHz, ring alone at a 1000 MHz channel's currents) | 20 fF of drawn wiring on each stage node against CWIRE's 64 fF, shared diffusion and the post-layout model together; a MIM (cap_cmim, 7.57 x 7.57 um, 87.2 fF) from each stage node to VSS in the schematic, drawn over the NMOS core row, sized on the extraction; CWIRE1..3 removed | `signoff run signoff/ring.toml`: DRC 0, LVS 163 devices and 10 ports, ring_f_1000 986.96 / 837.16 / 1176.81 MHz (828..1191), SIGNOFF PASS; the CI's vco rows on the drawn ring (R4 above) | shown |
+| D1 | the drawn ring ran 2.0..2.75 x the wire-loaded schematic (2211 / 1791 / 3029 against 998.6 / 895.8 / 1103.4 MHz, ring alone at a 1000 MHz channel's currents) | 20 fF of drawn wiring on each stage node against CWIRE's 64 fF, shared diffusion and the post-layout model together; a MIM (cap_cmim, 7.57 x 7.57 um, 87.2 fF) from each stage node to VSS in the schematic, drawn over the NMOS core row, sized on the extraction; CWIRE1..3 removed (7.95 um, 96.1 fF, since D8's fix) | `signoff run signoff/ring.toml`: DRC 0, LVS 163 devices and 10 ports, ring_f_1000 986.96 / 837.16 / 1176.81 MHz (828..1191), SIGNOFF PASS; the CI's vco rows on the drawn ring (R4 above) | shown |
 | D2 | Magic writes every finger as a transistor: 1508 against 160, and the first vco bench on it had not finished its band table in 16 minutes | tools/ring_merge.py merges a device's parallel fingers into one instance with m = k and the fingers' mean diffusion areas and perimeters (`make extract`); poise.toml's ring cell takes it as the project's extraction | the ring alone at tt on both netlists: 986.96 MHz each, 165 s against 16 s of CPU (by hand, design notes, drawn ring in the loop); tests/test_ring_merge.py | shown |
 | D3 | the settling run, loop_tr and power stopped at every corner in a clone whose path held capitals | ngspice lowercases a model's strings, so the d_cosim build named by its absolute path did not open; it is named from the run folder (benches/loop.py, loop_tr.py) | the first CI on the drawn ring (commit 9ce93e8, clone in /tmp/ci1.lgGO) stopped; the modulator's deck in /tmp/CapTest/Run by hand; the CI of commit 17bd22f in /tmp/ciF.3Gct ran every loop bench | shown |
 | D4 | the noise bench told stage 1's devices by their schematic names | by their nets (SP1, SN1, B1), from the netlist in force; the name pattern had also missed the quarter legs XP1Q1..3 and XN1Q1..3, whose flicker it summed over the three stages | tests/test_noise.py (the nets give the schematic's stage-1 names, the quarter legs among them, and the extraction's numbered devices); CI blocks at tt: jitter_frac 20.24 ps | shown |
 | D5 | outbuf's search stepped between bands 7 and 9 at ss_hot and never tried 8 | a step back to a band already measured takes the untried band between the two (benches/ring_duty.py) | tests/test_duty.py; CI outbuf at ss_hot: 700 MHz in band 8, ring duty error 0.75 % | shown |
 | D6 | the stuck-band fault patched the schematic, which the benches no longer simulate | the patch ties the same switches off in the layout script's device table too, and the fault rebuilds the layout and its extraction (`make -B layout extract`) | CI faults: ring_band_stuck caught by vco_band_step at every corner, 6 of 6 faults | shown |
-| D7 | the drawn ring's own fault | tests/faults/ring_layout_SLIP.patch drops a Via1 in one PMOS BAND0 leg's gate stack | `signoff run signoff/ring.toml`: caught by LVS | shown |
-| D8 | the drawn ring stops at band 0, VL, at ff, 125 C, 1.14 V | found by the vco bench at that crossing (band step 0.941 from a decaying run); the deck by hand for 90 ns: 17..19 cycles, then N1 held at 0.6047 V; the schematic ring keeps running there with a small swing | `signoff sim signoff/poise.toml vco --corner ff_cold --at temp=125 --at vdd=1.14` on commit ad6ae99; design notes, the drawn ring at the crossings | open (signoff/pending, ring_stops_hot) |
+| D7 | the drawn ring's own fault | tests/faults/ring_layout_slip.patch drops a Via1 in one PMOS BAND0 leg's gate stack | `signoff run signoff/ring.toml`: caught by LVS | shown |
+| D8 | the drawn ring stops at band 0, VL, at ff, 125 C, 1.14 V | found by the vco bench at that crossing (band step 0.941 from a decaying run); the deck by hand for 90 ns: 17..19 cycles, then N1 held at 0.6047 V; the schematic ring keeps running there with a small swing | the rest point is stable (the loop gain's second crossing 0.97 at 498 MHz by hand), so the ring runs only on a large cycle; the reference diode XMND at 44 units (48/44 of the stage current for the same ITUNE) and XCN1..3 at 7.95 um (commit 85735d7); a doubled floor met the crossing but took drift at ss, -40 C to 5.22 % | `signoff sim signoff/poise.toml vco --corner ff_cold --at temp=125 --at vdd=1.14` on commit 85735d7: band step 1.058, cover 546.8..2263 MHz, every vco row met; at ss, -40 C every vco row met (drift 1.97 %); `make ring` SIGNOFF PASS; design notes, the drawn ring at the crossings | shown at the crossing by hand and at the three corners in CI |
+| D9 | outbuf's 1400 MHz point out of reach at ss_hot on D8's ring | band 15 at VH tops at 1324 MHz there, and the search kept VCTRL inside VL..VH; band 15 may now take VCTRL past VH toward the rail, as the loop's VCTRL can before the VHI watch acts (benches/ring_duty.py, commit ad5bc9b) | tests/test_duty.py; `signoff sim signoff/poise.toml outbuf --corner ss_hot`: 1376.7 MHz at 0.984 V, ring duty error 0.93 %, outbuf 0.53 % | shown |
