@@ -45,7 +45,7 @@ rtl/poise_regs.xml (all generated from rtl/poise_regs.rdl).
 
 ## Figures
 
-"CI" is the clean-clone `.ci/run` of commit 17bd22f (SIGNOFF OPEN: every row met but those listed
+"CI" is the clean-clone `.ci/run` of commit 26d3fbe (SIGNOFF OPEN: every row met but those listed
 as missed; the drawn ring's own sign-off, signoff/ring.toml, SIGNOFF PASS); "sim" is `signoff sim
 signoff/poise.toml BENCH --corner C [--at ...]`. Kind: E = transistor simulation with the drawn
 ring's extraction and the other blocks' schematics with wire loads; S = schematics alone; M = the
@@ -54,29 +54,29 @@ R = the routed logic. A * marks a miss.
 
 | figure | limit | tt | ss_hot | ff_cold | kind | run |
 |---|---|---|---|---|---|---|
-| oscillator cover, MHz | <= 700, >= 1000 | 436.2..1902 | 318.9..1332 | 622.8..2716 | E | CI vco |
-| least band overlap, % | >= 3 | 26.3 | 23.4 | 27.2 | E | CI vco |
-| least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.057 | 1.059 | E | CI vco |
-| divider's top over f(VCTRL = vdd) | >= 1.15 | 1.309 | 1.327 | 1.276 | E | CI vco |
-| drift at fixed VCTRL, -40..125 C, each supply, % | <= 5 | 2.77 | 3.18 | 2.61 | E | CI vco |
-| supply pushing at fixed VCTRL, MHz/V | printed | 898 | 711 | 1148 | E | CI vco (50 mV step inside 1.14..1.26 V) |
-| loop bandwidth over the channels, MHz | 1.5..2.5 | 1.69..2.02 | 1.75..2.11 | 1.67..1.95 | M | CI blocks |
-| least phase margin, deg | >= 55 | 58.7 | 55.9 | 59.8 | M | CI blocks |
-| 10 % in-band change: settle, us / overshoot, % | <= 5 / <= 1 | 4.37 / 0.35 | 4.47 / 0.41 | 3.92 / 0.33 | M | CI blocks |
+| oscillator cover, MHz | <= 700, >= 1000 | 432.3..1898 | 316.9..1323 | 605.8..2719 | E | CI vco |
+| least band overlap, % | >= 3 | 26.3 | 23.3 | 27.5 | E | CI vco |
+| least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.058 | 1.059 | E | CI vco |
+| divider's top over f(VCTRL = vdd) | >= 1.15 | 1.312 | 1.332 | 1.279 | E | CI vco |
+| drift at fixed VCTRL, -40..125 C, each supply, % | <= 5 | 2.23 | 1.94 | 3.20 | E | CI vco |
+| supply pushing at fixed VCTRL, MHz/V | printed | 877 | 701 | 1124 | E | CI vco (50 mV step inside 1.14..1.26 V) |
+| loop bandwidth over the channels, MHz | 1.5..2.5 | 1.68..2.00 | 1.73..2.13 | 1.66..1.93 | M | CI blocks |
+| least phase margin, deg | >= 55 | 58.6 | 55.9 | 59.7 | M | CI blocks |
+| 10 % in-band change: settle, us / overshoot, % | <= 5 / <= 1 | 4.13 / 0.36 | 4.72 / 0.41 | 3.92 / 0.33 | M | CI blocks |
 | jitter, worst fractional channel, ps rms | <= 25 | 20.2 | | | M (.noise of the blocks) | CI blocks |
-| jitter, integer channel, ps rms (stretch) | <= 8 | 12.7 * | | | M | CI blocks |
+| jitter, integer channel, ps rms (stretch) | <= 8 | 12.4 * | | | M | CI blocks |
 | fractional spur, worst of 24 words, dBc | <= -35 | -38.7 | -39.9 | -39.0 | M | CI blocks |
 | fractional spur (stretch), dBc | <= -40 | -38.7 * | -39.9 * | -39.0 * | M | CI blocks |
-| reference spur, integer channel 10.0, dBc | <= -35 | -41.5 | -48.3 | -37.2 | M | CI blocks |
-| lock error over 2 us after 1.5 us, ppm | <= 50 | 0.70 | 0.29 | 1.70 | E (ring and divider fitted) | CI loop |
-| model against the settling run: phase / frequency step, % | <= 20 | 13.7 / 4.4 | 15.7 / 5.3 | 12.4 / 5.4 | E, M | CI loop |
+| reference spur, integer channel 10.0, dBc | <= -35 | -41.5 | -48.1 | -37.2 | M | CI blocks |
+| lock error over 2 us after 1.5 us, ppm | <= 50 | 1.20 | 1.00 | 1.20 | E (ring and divider fitted) | CI loop |
+| model against the settling run: phase / frequency step, % | <= 20 | 13.8 / 4.5 | 15.6 / 5.4 | 12.3 / 5.3 | E, M | CI loop |
 | ten cycles on transistors: wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | E | CI loop_tr |
-| power at 1000 MHz, output into 200 fF, mW | <= 25 | 3.52 | | | E | CI power |
+| power at 1000 MHz, output into 200 fF, mW | <= 25 | 3.60 | | | E | CI power |
 | supply current with EN low, uA | <= 1 | 0.260 | | | E | CI en_low |
-| one-code pump step in lock: phase, ps / frequency, % | <= 200 / <= 0.1 | 40.5 / 0.032 | 96.6 / 0.092 | 61.8 / 0.030 | E | CI cp_step |
-| v2i peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.17 | E | CI v2i_ac |
+| one-code pump step in lock: phase, ps / frequency, % | <= 200 / <= 0.1 | 71.0 / 0.059 | 96.5 / 0.091 | 60.5 / 0.031 | E | CI cp_step |
+| v2i peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.16 | E | CI v2i_ac |
 | v2i lag at 2.5 MHz over VL - 0.1..VH + 0.1, deg | <= 2 | 22.5 * | 24.3 * | 21.7 * | E | CI v2i_ac |
-| duty error at the VCO port / CLK_OUT, % | <= 3 / <= 5 | 0.46 / 0.07 | 0.75 / 0.42 | 0.19 / 0.19 | E | CI outbuf |
+| duty error at the VCO port / CLK_OUT, % | <= 3 / <= 5 | 0.54 / 0.16 | 0.93 / 0.53 | 0.27 / 0.09 | E | CI outbuf |
 | modulator residue mean / variance, %; flatness, dB | <= 0.5 / 1; <= 3 | 0.12 / 0.15; 2.23 | | | bit-exact model | CI mash |
 | MASH 1-1 spikes against 1-1-1, largest bin, dB | >= 10 | 28.3 | | | bit-exact model | CI mash |
 | logic tests (cocotb, closed around the plant) | 0 failures | 0 | | | RTL | CI rtl |
@@ -92,7 +92,7 @@ lag reads 15.2 and 44.9 deg there (doc/design-notes.md, crossings).
 
 A channel locked near the middle of its band (VM) stays inside the window over the whole
 temperature range: as the die heats or cools the loop moves VCTRL by the oscillator's drift over
-the band's slope, and the vco bench finds such a channel at least 229 / 230 / 262 mV inside VL..VH
+the band's slope, and the vco bench finds such a channel at least 243 / 251 / 259 mV inside VL..VH
 at tt / ss_hot / ff_cold (CI vco, model/held.py on the drift grid). A channel near a band edge has
 less room. Calibration accepts a band only while the channel lies 3 % inside f(VL) and f(VH), and
 the window comparators trip within 12..18 mV of the live taps (CI cp_window), which was about

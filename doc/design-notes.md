@@ -692,7 +692,8 @@ schematic) and the band ratio 1.535 at ss, -40 C (1.50 asked, 1.530 on the schem
 listed under crossings in signoff/pending. At the rest point of band 0 at VL at ff, 125 C,
 1.14 V the loop gain's second crossing now reads 1.25 at 605 MHz, so the ring still needs its
 kicked start there. The blocks bench ran at tt only, and the loop benches (loop, loop_tr,
-power, outbuf) were not rerun on the new ring by this round; the clean-clone CI below ran them.
+power, outbuf) were not rerun on the new ring by this round; the clean-clone CI of commit 26d3fbe ran them
+(README: every row met but those in signoff/pending; lock 1.20 / 1.00 / 1.20 ppm, power 3.60 mW).
 
 On the new ring outbuf at ss_hot stopped with "the ring reaches 1324 MHz at best, against
 1400 MHz" (`signoff sim signoff/poise.toml outbuf --corner ss_hot`, the tree of the merge of

@@ -82,8 +82,9 @@ Rows for the findings of the review of the calibrated loop (T1..T14) and of its 
 ## The drawn ring
 
 Rows for what drawing the ring and putting its extraction into the loop found. The clean-clone CI
-of commit 17bd22f ran every bench that holds the ring on the extraction, at every corner, and the
-drawn ring's own configuration (signoff/ring.toml) beside it.
+of commit 26d3fbe (the 44-unit diode of D8) ran every bench that holds the ring on the extraction,
+at every corner, and the drawn ring's own configuration (signoff/ring.toml) beside it; an earlier
+tree of the drawn ring ran as commit 17bd22f.
 
 | id | finding (short) | what was done | test or run | status |
 |---|---|---|---|---|
