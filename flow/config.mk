@@ -16,6 +16,7 @@ export POISE_SDC     = $(FLOW_DIR)/poise_logic.sdc
 # setup. The area script and Sklansky carry trees (in place of the flow's Kogge-Stone) take 14 %
 # off the cells' area: CLK_DIV's critical sums are written out as prefix levels in the RTL, and
 # the CLK_REF logic has 10 ns.
+# abc's period reaches only its buffering and sizing, which aim 1 ns inside CLK_DIV's cycle.
 export SYNTH_HDL_FRONTEND     = slang
 export SYNTH_HIERARCHICAL     = 1
 export ABC_CLOCK_PERIOD_IN_PS = 3000
