@@ -1,4 +1,4 @@
-* cp: current-steering charge pump, Icp = ICP[5:0] x 1 uA with a 0.25 Icp bleed (doc/design-notes.md, cp)
+* cp: current-steering charge pump, Icp = ICP[5:0] x 1 uA up to code 32 (a higher code adds almost no current), with a 0.25 Icp bleed (doc/design-notes.md, cp)
 .subckt cp VDD VSS UP UPB DN DNB IREF_CP IB_UGB ICP5 ICP4 ICP3 ICP2 ICP1 ICP0 FORCE FSEL1 FSEL0
 + VL VM VH VCP VHI VLO
 

@@ -52,7 +52,7 @@ schematics alone, M = the loop model on blocks measured at the corner (E), R = r
 | vco_band_overlap | least overlap, % | >= 3 | 26.32 | 23.28 | 27.48 | E, CI vco |
 | loop_bw_low / high | fc over the channels, MHz | >= 1.5 / <= 2.5 | 1.68 / 2.00 | 1.73 / 2.13 | 1.66 / 1.93 | M, CI blocks (model on the corner's measured blocks, the RTL's trim, the v2i's lag at each channel's VCTRL) |
 | loop_phase_margin | least PM, deg | >= 55 | 58.6 | 55.9 | 59.7 | M, CI blocks |
-| hop_settle / hop_overshoot | 10 % in-band changes, us / % | <= 5 / <= 1 | 4.13 / 0.36 | 4.72 / 0.41 | 3.92 / 0.33 | M, CI blocks |
+| hop_settle / hop_overshoot | 10 % in-band changes (settle of the frequency's centred 1 us mean), us / % | <= 5 / <= 1 | 4.13 / 0.36 | 4.72 / 0.41 | 3.92 / 0.33 | M, CI blocks |
 | jitter_frac | worst fractional channel, ps rms | <= 25 | 20.2 | | | M, CI blocks (estimate from simulated sensitivities and .noise; ring 8.14, v2i 6.31, pump 6.09, R 3.16, MASH 15.92 ps) |
 | frac_spur | worst of 24 words, dBc | <= -35 | -38.7 | -39.9 | -39.0 | M, CI blocks |
 | ref_spur | integer channel 10.0, dBc | <= -35 | -41.5 | -48.1 | -37.2 | M, CI blocks |
@@ -60,7 +60,7 @@ schematics alone, M = the loop model on blocks measured at the corner (E), R = r
 | lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 1.20 | 1.00 | 1.20 | E, CI loop (band 6 / 10 / 1, ICP 20 / 19 / 19; the ring fitted to its extraction; 52.0..54.2 minutes after the first bench's end in CI) |
 | agree_phase_step / agree_freq_step | model against the settling run, % | <= 20 | 13.8 / 4.5 | 15.6 / 5.4 | 12.3 / 5.3 | E, M, CI loop |
 | lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | E, CI loop_tr (C1 +2.80 / -3.75, +3.04 / -2.27 and +1.85 / -6.38 mV with REF early / late at tt / ss_hot / ff_cold) |
-| mash_residue_mean / variance / flat | %, %, dB | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
+| mash_residue_mean / variance / flat | %, %, dB over 2^20 cycles after the first 2^17 from reset | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
 | logic_tests | failures | 0 | 0 | | | CI rtl |
 | flow_setup / flow_hold | slack, ns: slow / fast corner | >= 0 | +0.262 / +0.106 | | | signoff sim flow on commit 0d9bbaa (design notes, Flow) |
@@ -83,7 +83,7 @@ marked:
 | vco | least band step f(b+1)/f(b) | >= 1.05 | 1.058 | 1.058 | 1.059 | vco (E) |
 | vco | divider's top over the highest f(VCTRL = vdd) | >= 1.15 | 1.312 | 1.332 | 1.279 | vco (E) |
 | vco | drift at fixed VCTRL over -40..125 C at each supply, % | <= 5 | 2.23 | 1.94 | 3.20 | vco (E; R1 and R2 with 0.47 in rsil) |
-| analog top | supply current with EN low, uA | <= 1 (tt) | 0.260 | | | en_low (E; supplies ramped from 0 V over 100 ns) |
+| analog top | supply current with EN low and CLK_REF held low, uA | <= 1 (tt) | 0.260 | | | en_low (E; supplies ramped from 0 V over 100 ns) |
 
 ## Use
 

@@ -16,7 +16,7 @@ configuration but does not yet fit CI's hour.
 | supply, temperature | 1.14 to 1.26 V, -40 to 125 C |
 | modes | fractional (MASH 1-1-1 with first-differenced LSB dither), integer (modulator off) |
 | oscillator | three-stage current-starved ring, 16 switched bands, resistor-degenerated V-to-I |
-| loop | tri-state detector with a reset delay, current-steering pump (6-bit code, bleed of 0.25 Icp), third-order passive filter, multi-modulus divider 4..15 with retiming |
+| loop | tri-state detector with a reset delay, current-steering pump (6-bit code, 1 uA a code up to 32 and almost no added current above 32, bleed of 0.25 Icp), third-order passive filter, multi-modulus divider 4..15 with retiming |
 | calibration | band table counted at start-up, pump code trimmed for the word's gain (fc near 1.9 MHz), live VCTRL window watch |
 | control | APB-like register port on CLK_REF (doc/registers.md) |
 
@@ -62,7 +62,7 @@ R = the routed logic. A * marks a miss.
 | supply pushing at fixed VCTRL, MHz/V | printed | 877 | 701 | 1124 | E | CI vco (50 mV step inside 1.14..1.26 V) |
 | loop bandwidth over the channels, MHz | 1.5..2.5 | 1.68..2.00 | 1.73..2.13 | 1.66..1.93 | M | CI blocks |
 | least phase margin, deg | >= 55 | 58.6 | 55.9 | 59.7 | M | CI blocks |
-| 10 % in-band change: settle, us / overshoot, % | <= 5 / <= 1 | 4.13 / 0.36 | 4.72 / 0.41 | 3.92 / 0.33 | M | CI blocks |
+| 10 % in-band change: settle of the frequency's centred 1 us mean, us / overshoot, % | <= 5 / <= 1 | 4.13 / 0.36 | 4.72 / 0.41 | 3.92 / 0.33 | M | CI blocks |
 | jitter, worst fractional channel, ps rms | <= 25 | 20.2 | | | M (.noise of the blocks) | CI blocks |
 | jitter, integer channel, ps rms (stretch) | <= 8 | 12.4 * | | | M | CI blocks |
 | fractional spur, worst of 24 words, dBc | <= -35 | -38.7 | -39.9 | -39.0 | M | CI blocks |
@@ -72,12 +72,12 @@ R = the routed logic. A * marks a miss.
 | model against the settling run: phase / frequency step, % | <= 20 | 13.8 / 4.5 | 15.6 / 5.4 | 12.3 / 5.3 | E, M | CI loop |
 | ten cycles on transistors: wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | E | CI loop_tr |
 | power at 1000 MHz, output into 200 fF, mW | <= 25 | 3.60 | | | E | CI power |
-| supply current with EN low, uA | <= 1 | 0.260 | | | E | CI en_low |
+| supply current with EN low and CLK_REF held low, uA | <= 1 | 0.260 | | | E | CI en_low |
 | one-code pump step in lock: phase, ps / frequency, % | <= 200 / <= 0.1 | 71.0 / 0.059 | 96.5 / 0.091 | 60.5 / 0.031 | E | CI cp_step |
 | v2i peaking up to 200 MHz, dB | <= 1 | 0.00 | 0.00 | 0.16 | E | CI v2i_ac |
 | v2i lag at 2.5 MHz over VL - 0.1..VH + 0.1, deg | <= 2 | 22.5 * | 24.3 * | 21.7 * | E | CI v2i_ac |
 | duty error at the VCO port / CLK_OUT, % | <= 3 / <= 5 | 0.54 / 0.16 | 0.93 / 0.53 | 0.27 / 0.09 | E | CI outbuf |
-| modulator residue mean / variance, %; flatness, dB | <= 0.5 / 1; <= 3 | 0.12 / 0.15; 2.23 | | | bit-exact model | CI mash |
+| modulator residue over 2^20 cycles after the first 2^17 from reset: mean / variance, %; flatness, dB | <= 0.5 / 1; <= 3 | 0.12 / 0.15; 2.23 | | | bit-exact model | CI mash |
 | MASH 1-1 spikes against 1-1-1, largest bin, dB | >= 10 | 28.3 | | | bit-exact model | CI mash |
 | logic tests (cocotb, closed around the plant) | 0 failures | 0 | | | RTL | CI rtl |
 | logic after place and route: setup / hold slack, ns | >= 0 | +0.262 / +0.106 | | | R | signoff sim flow on commit 0d9bbaa |
@@ -116,5 +116,4 @@ whose figures above differ from them by under 2 %); doc/plots/ring_layout.png (t
 signoff/pending lists every figure not met and every part not built, each with its reason: the
 v2i's lag, the routed logic's fanout limits and the flow's place in CI, the integer channel's
 stretch jitter and the stretch spur, the architecture's targets for local slope and half-window
-ratio, the pump's share of the jitter against its budget, and the drawn ring's stop at band 0
-and VL at ff, 125 C, 1.14 V (a crossing outside the three corners).
+ratio, and the pump's share of the jitter against its budget.

@@ -1232,7 +1232,7 @@ VPC 2 and start-up 0.5 uA).
   block gets the loop bench's starting point.
 
 ### cp
-The pump steers ICP[5:0] units of 1 uA. The PMOS source units mirror IREF_CP (10 uA, sourced into
+The pump steers ICP[5:0] units of 1 uA up to code 32; above 32 it adds almost no current. The PMOS source units mirror IREF_CP (10 uA, sourced into
 the port) down to 1 uA through a self-cascoded NMOS mirror and a PMOS diode on PB. The NMOS sink
 units take their gate NBR from a replica loop: a 2-unit copy of the pump whose middle node REP the
 amplifier RA holds at the low-passed VCP (VCPF, 1 Mohm and 0.5 pF, about 500 ns), so that the sink

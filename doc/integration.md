@@ -66,5 +66,6 @@ Run by `integer_mode_enter_and_leave` (tests/cocotb/test_logic.py) and `modes_an
 - STATUS.REF_FAULT (sticky) is set by a stopped REF, an extra edge or a runt; OE falls at once.
   Clear it with CTRL = 0x11 (EN and CLR) once the reference is back. Run by `ref_stopped`,
   `ref_extra_edge`, `ref_runt`, `ref_missing_edge` and `ref_extra_edge_worst_phase`.
-- Power-down: write CTRL = 0x0. The sequencer goes to OFF and the analog top draws at most 1 uA at
-  tt (row en_low_current).
+- Power-down: write CTRL = 0x0. The sequencer goes to OFF, and with CLK_REF held low the analog top
+  draws at most 1 uA at tt (row en_low_current). With CLK_REF running, the detector's switching
+  takes the analog top's current above 1 uA.

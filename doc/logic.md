@@ -22,7 +22,7 @@ CLK_REF except `ramp`, `mash111` and the counting halves of `lockdet`, which run
 | VHI, VLO | in | 1 each | window comparators: VCTRL above VH / below VL (asynchronous) |
 | EN | out | 1 | analog enable (bias, v2i, pump) |
 | BAND | out | 4 | oscillator band |
-| ICP | out | 6 | pump code, 1 uA units |
+| ICP | out | 6 | pump code, 1 uA a code up to 32 (a higher code adds almost no current) |
 | FORCE | out | 1 | pump forcing VCP to the ladder tap selected by FSEL |
 | FSEL | out | 2 | 0 = VL, 1 = VM, 2 = VH (3 = VM) |
 | OE | out | 1 | output enable of the output buffer |
@@ -53,7 +53,8 @@ and compiles the header against the package's addresses. What the fields' descri
 - DIVTOP's reset is 2430 MHz.
 
 CTRL.OVR is a test feature: seq does not see it, so calibration, the band choice and the trim work
-as if it were clear while BAND and ICP follow OVERRIDE.
+as if it were clear while BAND and ICP follow OVERRIDE. OVERRIDE.ICP takes any code, but a code
+above 32 gives about the current of code 32.
 
 DIVTOP may be written at any time, and the next calibration (at a start-up) uses it. An integrator
 with the divider's measured top at its own supply and temperature range can write it before EN.
@@ -182,8 +183,7 @@ and VLO are valid whenever EN is high (case 1).
 
 A held channel must stay inside VL..VH over temperature. The vco bench prints the drift at fixed
 VCTRL over -40..125 C at each supply of 1.14, 1.2 and 1.26 V (drift_pct_max, the project row
-vco_drift, at most 5 %); the live VHI/VLO watch relocks a channel that drifts out. The row misses
-at ss_hot (signoff/pending, key `poise:spec:vco_drift`).
+vco_drift, at most 5 %); the live VHI/VLO watch relocks a channel that drifts out.
 
 ## cal (CLK_REF)
 
