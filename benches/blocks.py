@@ -527,6 +527,18 @@ class Channel:
         return dict(kvco=kv, icp=c * m.kpd_unit, vctrl=vc, band=b, code=c)
 
 
+def noise_channels(model, rows):
+    """Every channel of the sweep once, as the jitter sweep takes it."""
+    out = {}
+    for r in rows:
+        key = (r["word"], r["band"], r["code"])
+        if key not in out:
+            out[key] = dict(word=r["word"], band=r["band"], code=r["code"], icp=r["code"] * model.kpd_unit,
+                            kvco=r["kv"], filt=model.filter_at(r["vc"]), t_latency=model.latency(r["word"]),
+                            v2i=model.v2i.at(r["band"], r["vc"]))
+    return list(out.values())
+
+
 def frac_spur_sweep(model, curve, code, vcp, run_all):
     from model import spur
     return dict(spur.frac_spur(model.filter_at(vcp), Channel(model), curve=curve, curve_code=code,
@@ -681,7 +693,7 @@ def bench_blocks(rundir, plot=None, jobs=None):
                                             int_icp=c7 * model.kpd_unit, int_kvco=kv7,
                                             pump_unit=model.kpd_unit, mismatch=model.mismatch,
                                             t_latency=model.latency(w), v2i=model.v2i.at(b, vc), plot=plot,
-                                            measured=noise_job.result()))
+                                            measured=noise_job.result(), channels=noise_channels(model, rows)))
     wall = time.time() - wall0
 
     out.update({"r1_kohm": dev["r1"] / 1e3, "c1_pf": dev["c1"] * 1e12, "c2_pf": dev["c2"] * 1e12,
@@ -697,6 +709,9 @@ def bench_blocks(rundir, plot=None, jobs=None):
                 / (2 * np.pi * 1e6),
                 "pump_code": code, "pump_unit_dc_ua": dc / code * 1e6,
                 "pump_kpd_ua_per_code": pump["kpd"] / code * 1e6, "pump_kpd_over_dc": pump["kpd"] / dc,
+                "pump_kpd_alt_ua_per_code": pump["kpd_alt"] / code * 1e6,
+                "pump_kpd_alt_over_dc": pump["kpd_alt"] / dc, "pump_kpd_drift_pct": pump["kpd_drift_pct"],
+                "pump_trim_err_pct": 100 * (pump["kpd"] / code * dev["r1"] / (control.TRIM_UNIT * control.TRIM_R1) - 1),
                 "pump_updn_mismatch_pct": 100 * model.mismatch, "pump_q0_fc": pump["q0"] * 1e15,
                 "pump_code_step_fc": model.q_step * 1e15,
                 "divider_latency_ps": delay * 1e12, "divider_t_cq_ps": model.t_cq * 1e12})

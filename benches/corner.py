@@ -36,7 +36,15 @@ V2I_FIT = (1e5, 3e7)       # where the v2i's transfer is fitted, Hz
 V2I_LAG_AT = 2.5e6
 V2I_POINTS = (0.25, 0.375, 0.5, 0.625, 0.75)   # the v2i's transfer, VCTRL as fractions of vdd
 V2I_OVERDRIVE = 0.1                           # and this far above VH, V
-PHASES = [0.0] * 4 + [e * s for e in (0.25e-9, 0.5e-9, 1.0e-9) for s in (1, -1)]
+# The pump's gain around the lock point: errors of alternating sign, one cycle each, then each
+# error held. A cycle's charge settles over about ten cycles after its error changes (the current
+# drawn between the pulses follows the UP duty), and the loop, crossing over at 2 MHz, sees the
+# settled charge.
+WARMUP = 12
+ALTERNATING = [e * s for e in (0.25e-9, 0.5e-9, 1.0e-9) for s in (1, -1)]
+HELD = (0.5e-9, -0.5e-9, 1.0e-9, -1.0e-9)
+HOLD_CYCLES = 16
+HOLD_FIT = 4               # the last cycles of each hold, averaged
 
 
 # ---------------------------------------------------------------- codes and bands
@@ -212,12 +220,31 @@ def probe_pump(rundir, vcp, code=32, bleed=False):
     return (up, dn, -figs["i_idle"]) if bleed else (up, dn)
 
 
+def pump_phases(lock):
+    """The charge run's phase errors (s): warm-up at the lock point, the alternating errors, then
+    each of HELD for HOLD_CYCLES cycles, all about lock."""
+    return lock + np.concatenate([np.zeros(WARMUP), ALTERNATING] +
+                                 [np.full(HOLD_CYCLES, e) for e in HELD])
+
+
+def held_charges(q, last=HOLD_FIT, skip=0):
+    """Each hold's mean charge over its last cycles (skip more cycles back from its end): the
+    warm-up's first, then HELD's, in pump_phases' order."""
+    q = np.asarray(q, float)
+    start = WARMUP + len(ALTERNATING)
+    if q.size != start + HOLD_CYCLES * len(HELD):
+        raise ValueError(f"{q.size} cycle charges where pump_phases gives {start + HOLD_CYCLES * len(HELD)}")
+    ends = [WARMUP] + [start + HOLD_CYCLES * (k + 1) for k in range(len(HELD))]
+    return np.array([q[e - skip - last:e - skip].mean() for e in ends])
+
+
 def pump_charges(code, rundir):
-    """The pump's charge per phase error (A) and its charge at zero (C): the transistor pfd and
-    pump with the bias into the filter (benches/cp_charge.py's deck), REF and FB through the clock
-    drivers, a few phase errors after four cycles at zero."""
+    """The pump's charge per phase error (A), settled and alternating, and its charge at the lock
+    point (C): the transistor pfd and pump with the bias into the filter (benches/cp_charge.py's
+    deck), REF and FB through the clock drivers. kpd_drift_pct: the settled gain read a hold
+    earlier in each block (the last cycles but four) against the one returned."""
     import cp_charge
-    phases = np.array(PHASES)
+    phases = pump_phases(cp_charge.LOCK)
     body, ref = cp_charge.deck(spicelib.vdd(), code, phases)
     text = body.splitlines()[0] + "\n" + spicelib.header() + spicelib.cells(body) + "\n" + \
         "\n".join(body.splitlines()[1:]) + "\n"
@@ -226,7 +253,12 @@ def pump_charges(code, rundir):
     if "i(vq)" not in w:
         raise SpiceError("the charge run saved no pump current (i(vq))")
     q = cp_charge.cycle_charges(w["time"], w["i(vq)"], ref)
-    return {"kpd": charge_slope(phases[4:], q[4:]), "q0": float(np.mean(q[:4]))}
+    alt = slice(WARMUP, WARMUP + len(ALTERNATING))
+    held = np.array([0.0, *HELD])
+    kpd = charge_slope(held, held_charges(q))
+    earlier = charge_slope(held, held_charges(q, skip=HOLD_FIT))
+    return {"kpd": kpd, "kpd_alt": charge_slope(phases[alt], q[alt]),
+            "kpd_drift_pct": 100 * (earlier / kpd - 1), "q0": float(held_charges(q)[0])}
 
 
 def charge_slope(phase, q):

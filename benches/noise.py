@@ -415,19 +415,26 @@ def transistor_runs(rundir, band, vctrl, word, code, run_all=one_by_one):
 
 def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_word=INT_WORD,
                    int_icp=None, int_kvco=None, pump_unit=1e-6, mismatch=None,
-                   t_latency=linear.T_LATENCY, t_reset=T_RESET, v2i=None, plot=None, measured=None):
-    """Jitter by source at the fractional channel (word) and the integer one (int_word), in ps.
+                   t_latency=linear.T_LATENCY, t_reset=T_RESET, v2i=None, plot=None, measured=None,
+                   channels=None):
+    """Jitter by source on the fractional channels and the integer one (int_word), in ps.
 
-    band, vctrl (V), kvco (Hz/V), icp (A): the channel's band, control voltage, oscillator gain and
-    trimmed pump current; filt: the filter's r1 c1 c2 r3 c3 (ohm, F), a dict or a LoopFilter;
-    int_icp, int_kvco: the integer channel's pump current and oscillator gain (default the trim
-    law, icp x int_word / word, and kvco); pump_unit (A): one pump code; mismatch: the pump's
-    (Iup - Idn) / Icp as measured (default this function's own operating-point probe);
+    band, vctrl (V), kvco (Hz/V), icp (A): the measured channel's band, control voltage, oscillator
+    gain and trimmed pump current; filt: the filter's r1 c1 c2 r3 c3 (ohm, F), a dict or a
+    LoopFilter; int_icp, int_kvco: the integer channel's pump current and oscillator gain (default
+    the trim law, icp x int_word / word, and kvco); pump_unit (A): one pump code; mismatch: the
+    pump's (Iup - Idn) / Icp as measured (default this function's own operating-point probe);
     t_latency (s): the divider's measured latency; t_reset (s): the detector's reset overlap;
     v2i: the v2i's fitted (zeros, poles) as model/linear.py takes them. The ring, v2i, pump and
-    filter noise come from the transistors here; the ring is measured once, at the fractional
-    channel (700 and 705 MHz differ by 0.7 %). measured: transistor_runs' result for this band,
-    VCTRL, word and code, when the caller has run them already."""
+    filter noise come from the transistors at the measured channel. measured: transistor_runs'
+    result for this band, VCTRL, word and code, when the caller has run them already.
+
+    channels: the fractional channels to sweep, each a dict of word, band, code, icp, kvco, filt,
+    t_latency and v2i; jitter_frac is the worst of them (default the measured channel alone).
+    Another channel takes the measured sources scaled: the ring's phase noise by f^2 (the same
+    jitter a cycle), the v2i's gain by Kvco, and the pump's noise current by the code squared,
+    since most of it (the reference mirror, the replica loop and the bleed's diode) sits on gates
+    that every unit shares."""
     for name, v in (("kvco", kvco), ("icp", icp), ("pump_unit", pump_unit), ("word", word),
                     ("int_word", int_word), ("t_reset", t_reset), ("vctrl", vctrl),
                     ("t_latency", t_latency)):
@@ -442,19 +449,9 @@ def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_wor
         raise ValueError(f"jitter_figures: band {band!r} is not 0..15")
     if mismatch is not None and not (math.isfinite(mismatch) and abs(mismatch) < 0.5):
         raise ValueError(f"jitter_figures: mismatch {mismatch!r} is not a fraction")
-    if isinstance(filt, linear.LoopFilter):
-        lf = filt
-    else:
-        try:
-            lf = linear.LoopFilter(*(float(filt[k]) for k in ("r1", "c1", "c2", "r3", "c3")))
-        except (KeyError, TypeError) as e:
-            raise ValueError(f"jitter_figures: the filter needs r1 c1 c2 r3 c3 ({e})") from e
-    if not all(math.isfinite(x) and x > 0 for x in (lf.R1, lf.C1, lf.C2, lf.R3, lf.C3)):
-        raise ValueError(f"jitter_figures: filter {lf} has a non-positive part")
-    td = linear.delay(linear.T_SAMPLE, t_latency)
+    lf = loop_filter(filt)
     rundir = Path(rundir)
     t0 = time.time()
-    f0 = word * FREF
     print("noise: jitter figures are estimates from simulated sensitivities and .noise (ngspice's "
           "devices are silent in a transient), not from a noisy run", flush=True)
 
@@ -466,50 +463,88 @@ def jitter_figures(rundir, band, vctrl, kvco, icp, filt, word=FRAC_WORD, int_wor
     i_up, i_dn = cur["i_up"], cur["i_dn"]
     measured_mismatch = (i_up - i_dn) / (0.5 * (i_up + i_dn))
     mm = measured_mismatch if mismatch is None else mismatch
-
+    ring = noise.resample(f_sp, r_white + r_flicker + r_shared, GRID)
+    situne = noise.resample(f_tu, s_itune, GRID)
+    svctrl = noise.resample(f_lf, s_vctrl, GRID)
     # the bleed holds the loop where UP gives back its charge: FB late by i_bleed / i_up of Tref
     lock = cur["i_bleed"] / i_up / FREF
-    theta = modulator_phase(word)
-    d_up, d_dn = pump_on_times(lock + theta - theta.mean(), t_reset)
-    f_fold, s_fold = noise.folding_current(theta, mm * icp)
-    ring = noise.resample(f_sp, r_white + r_flicker + r_shared, GRID)
-    parts = dict(ring_sphi=ring, v2i_situne=noise.resample(f_tu, s_itune, GRID), v2i_gain=g_v2i,
-                 r_svctrl=noise.resample(f_lf, s_vctrl, GRID),
-                 pump_si=pump_si(f_cp, spectra, d_up, d_dn, GRID),
-                 mash_sphi=noise.mash_sphi(GRID), fold_si=noise.resample(f_fold, s_fold, GRID))
-    frac = noise.output_sources(GRID, parts, icp, kvco, word, lf, td, v2i)
-    jf = noise.jitter_table(GRID, frac, f0)
+
+    def sources(ch, fractional=True):
+        """Every source's output S_phi on one channel, from the measured ones."""
+        n, c_icp, c_kv = ch["word"], ch["icp"], ch["kvco"]
+        scale = (ch["code"] / code) ** 2
+        parts = dict(ring_sphi=ring * (n / word) ** 2, v2i_situne=situne, v2i_gain=g_v2i * c_kv / kvco,
+                     r_svctrl=svctrl)
+        if fractional:
+            theta = modulator_phase(n)
+            parts["pump_si"] = scale * pump_si(f_cp, spectra, *pump_on_times(lock + theta - theta.mean(), t_reset), GRID)
+            parts["mash_sphi"] = noise.mash_sphi(GRID)
+            f_fold, s_fold = noise.folding_current(theta, mm * c_icp)
+            parts["fold_si"] = noise.resample(f_fold, s_fold, GRID)
+        else:
+            parts["pump_si"] = scale * pump_si(f_cp, spectra, *pump_on_times([lock], t_reset), GRID)
+        td = linear.delay(linear.T_SAMPLE, ch["t_latency"])
+        return noise.output_sources(GRID, parts, c_icp, c_kv, n, loop_filter(ch["filt"]), td, ch["v2i"])
+
+    here = dict(word=word, band=band, code=code, icp=icp, kvco=kvco, filt=lf, t_latency=t_latency, v2i=v2i)
+    swept = [here] + [ch for ch in (channels or []) if fractional_word(ch["word"])]
+    tables = []
+    for ch in swept:
+        src = sources(ch)
+        tables.append((noise.jitter_table(GRID, src, ch["word"] * FREF), ch, src))
+    jh = tables[0][0]
+    jf, worst, frac = max(tables, key=lambda x: x[0]["total"])
 
     # integer channel: modulator off, UP on for the lock point and the reset overlap
-    f_int = int_word * FREF
     icp_int = icp * int_word / word if int_icp is None else int_icp
-    parts_int = dict(parts, ring_sphi=ring * (f_int / f0) ** 2, mash_sphi=None, fold_si=None,
-                     pump_si=pump_si(f_cp, spectra, *pump_on_times([lock], t_reset), GRID))
     kvco_int = kvco if int_kvco is None else int_kvco
-    # the ring's dF/dITUNE stays the one measured at the fractional channel
-    parts_int["v2i_gain"] = g_v2i * kvco_int / kvco
-    integer = noise.output_sources(GRID, parts_int, icp_int, kvco_int, int_word, lf, td, v2i)
-    ji = noise.jitter_table(GRID, integer, f_int)
+    integer = sources(dict(here, word=int_word, icp=icp_int, kvco=kvco_int,
+                           code=max(1, int(round(icp_int / pump_unit)))), fractional=False)
+    ji = noise.jitter_table(GRID, integer, int_word * FREF)
 
     out = {"jitter_frac_ps": jf["total"] * 1e12, "jitter_int_ps": ji["total"] * 1e12}
     for k in ("ring", "v2i", "pump", "r", "mash", "fold"):
         out[f"jitter_{k}_ps"] = jf[k] * 1e12
     for k in ("ring", "v2i", "pump", "r"):
         out[f"jitter_int_{k}_ps"] = ji[k] * 1e12
+    out.update(jitter_frac_word=worst["word"], jitter_frac_band=worst["band"], jitter_frac_code=worst["code"],
+               jitter_frac_channels=len(tables), jitter_at_noise_word_ps=jh["total"] * 1e12,
+               jitter_mash_at_noise_word_ps=jh["mash"] * 1e12)
+    theta = modulator_phase(word)
+    d_up, d_dn = pump_on_times(lock + theta - theta.mean(), t_reset)
     k1 = int(np.argmin(np.abs(GRID - 1e6)))
-    out.update(noise_ring_mhz=1e-6 / isf["period"],
+    out.update(pump_up_on_fraction=d_up, pump_dn_on_fraction=d_dn, noise_ring_mhz=1e-6 / isf["period"],
                ring_free_pn_1mhz_dbc=float(noise.dbc(ring[k1])),
                frac_pn_1mhz_dbc=float(noise.dbc(sum(frac.values())[k1])),
                isf_kicks=len(isf["h"]), isf_points=isf["points"], noise_isf_s=isf["wall"],
-               v2i_gain_ua_per_v=g_v2i * 1e6, pump_up_on_fraction=d_up, pump_dn_on_fraction=d_dn,
-               pump_bleed_ua=cur["i_bleed"] * 1e6, pump_lock_ns=lock * 1e9,
+               v2i_gain_ua_per_v=g_v2i * 1e6, pump_bleed_ua=cur["i_bleed"] * 1e6, pump_lock_ns=lock * 1e9,
                pump_mismatch_pct=100 * mm, pump_mismatch_probe_pct=100 * measured_mismatch,
                noise_cost_s=time.time() - t0)
     if plot:
-        draw(plot, GRID, frac, f"{word * FREF / 1e6:.0f} MHz, word {word}, "
-             f"{spicelib.corner_name()}: estimate from simulated sensitivities and .noise",
+        draw(plot, GRID, frac, f"{worst['word'] * FREF / 1e6:.2f} MHz, word {worst['word']:.6g}, band "
+             f"{worst['band']}, {spicelib.corner_name()}: estimate from simulated sensitivities and .noise",
              jf["total"] * 1e12)
     return out
+
+
+def loop_filter(filt):
+    """A LoopFilter from itself or from a dict of r1 c1 c2 r3 c3 (ohm, F), every part positive."""
+    if isinstance(filt, linear.LoopFilter):
+        lf = filt
+    else:
+        try:
+            lf = linear.LoopFilter(*(float(filt[k]) for k in ("r1", "c1", "c2", "r3", "c3")))
+        except (KeyError, TypeError) as e:
+            raise ValueError(f"jitter_figures: the filter needs r1 c1 c2 r3 c3 ({e})") from e
+    if not all(math.isfinite(x) and x > 0 for x in (lf.R1, lf.C1, lf.C2, lf.R3, lf.C3)):
+        raise ValueError(f"jitter_figures: filter {lf} has a non-positive part")
+    return lf
+
+
+def fractional_word(word):
+    """Whether a word has a fractional part in the logic's 20 bits."""
+    from model import control
+    return control.word_bits(word) % (1 << control.FRAC_BITS) != 0
 
 
 def draw(path, f, sources, title, total_ps):

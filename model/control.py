@@ -13,7 +13,8 @@ TOP_COUNT = 956               # a band whose VL count reaches this (1400 MHz) ho
 DIV_TOP_MHZ = 2430            # DIVTOP's reset: the divider bench's worst top (ff, 125 C, 1.14 V)
 TOP_PER_COUNT = 483           # a VH count x 1.15 x 1.12, in 1/256 MHz (1.4648 MHz a count)
 FRAC_BITS = 20
-TRIM_NUMERATOR = 34140        # 2133.75 x 16: ICP = 2133.75 N / dc
+TRIM_NUMERATOR = 27892        # 1743.25 x 16: ICP = 1743.25 N / dc
+TRIM_UNIT, TRIM_R1 = 1.02e-6, 11e3   # the settled charge per phase error a code, and R1, it assumes
 CODE_MIN, CODE_MAX = 1, 63
 RAMP_RATE = 4096              # the RAMP register's reset: word LSBs a CLK_DIV cycle
 LEG_SHIFT, LEG_MULT = 11, 61  # a leg moves W by (W x 61) >> 11, 2.98 % of W
@@ -121,7 +122,7 @@ def count_difference(row, rec, word):
 
 
 def trim_code(word, dc):
-    """ICP = round(2133.75 N / dc) in the RTL's integers (W truncated to W[23:8]); 63 for dc = 0
+    """ICP = round(1743.25 N / dc) in the RTL's integers (W truncated to W[23:8]); 63 for dc = 0
     or a quotient of 64 or more, 1 for a quotient of 0."""
     if dc < 0 or dc != int(dc):
         raise ValueError(f"count difference {dc!r}")

@@ -17,9 +17,9 @@ module trim (
     output logic [5:0]  icp
 );
 
-    // fc = 1.9 MHz with R1 = 11 kohm, 0.833 uA of charge per phase error a code and a 0.3 V
-    // segment: 2133.75 N / dc, times 16
-    localparam logic [15:0] K_TRIM = 16'd34140;
+    // fc = 1.9 MHz with R1 = 11 kohm, 1.02 uA of settled charge per phase error a code and a
+    // 0.3 V segment: 1743.25 N / dc, times 16
+    localparam logic [15:0] K_TRIM = 16'd27892;
 
     typedef enum logic [2:0] {IDLE, PRODUCT, NUMERATOR, DIVIDE, CLAMP} phase_t;
 

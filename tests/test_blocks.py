@@ -131,7 +131,7 @@ def test_v2i_fit_one_pole_and_lead():
 
 
 def test_charge_slope_known_sign_and_gain():
-    ph = np.array(corner.PHASES[4:])
+    ph = np.array(corner.ALTERNATING)
     q = 28e-6 * ph + 5e-15
     assert abs(corner.charge_slope(ph, q) / 28e-6 - 1) < 1e-9
     assert abs(corner.charge_slope(ph[::-1], q[::-1]) / 28e-6 - 1) < 1e-9
@@ -141,6 +141,24 @@ def test_charge_slope_known_sign_and_gain():
         corner.charge_slope(ph, np.r_[q[:-1], np.nan])
     with pytest.raises(ValueError):
         corner.charge_slope(np.zeros(4), q[:4])
+
+
+def test_held_charges_read_the_settled_gain_of_a_pump_with_memory():
+    # a pump whose charge a cycle is 0.8 of its settled gain at once and the rest over a
+    # three-cycle lag: the alternating errors read about 0.8, the holds the settled gain
+    lock = 2.5e-9
+    ph = corner.pump_phases(lock)
+    slow, q = 0.0, []
+    for e in ph - lock:
+        slow += (e - slow) / 3
+        q.append(1e-6 * (0.8 * e + 0.2 * slow) - 2e-15)
+    q = np.array(q)
+    held = np.array([0.0, *corner.HELD])
+    assert abs(corner.charge_slope(held, corner.held_charges(q)) / 1e-6 - 1) < 2e-3
+    alt = slice(corner.WARMUP, corner.WARMUP + len(corner.ALTERNATING))
+    assert corner.charge_slope(ph[alt], q[alt]) / 1e-6 < 0.85
+    with pytest.raises(ValueError):
+        corner.held_charges(q[:-1])
 
 
 # ---------------------------------------------------------------- hop figures

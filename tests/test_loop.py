@@ -195,9 +195,9 @@ def test_model_agreement_with_the_bleed_drawn_all_through_the_cycle():
 
 def test_trim_icp_is_the_logic_s_trim():
     # counts over 1024 cycles 518 / 580 / 655; 8.2 sits in the lower half (T = 8396 < 15 x 580),
-    # whose recount over 8192 cycles differs by 4642 - 4150 = 492: round(2133.75 x 8.2 / 492)
-    assert corner.trim_icp(8.2, (760, 850, 960)) == 36
+    # whose recount over 8192 cycles differs by 4642 - 4150 = 492: round(1743.25 x 8.2 / 492)
+    assert corner.trim_icp(8.2, (760, 850, 960)) == 29
     # a steeper lower half (recount difference 4642 - 3822 = 820) takes a smaller code
-    assert corner.trim_icp(8.2, (700, 850, 1000)) == 21
+    assert corner.trim_icp(8.2, (700, 850, 1000)) == 17
     with pytest.raises(ValueError):
         corner.trim_icp(8.2, (760, float("nan"), 960))

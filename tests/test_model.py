@@ -283,16 +283,23 @@ def test_holds_is_the_rtl_integer_test():
 
 
 def test_trim_code_worked_example_and_formula():
-    # the design document's example: N = 8.0 and dc = 1078 give 16 (2133.75 x 8 / 1078 = 15.83)
-    assert C.trim_code(8.0, 1078) == 16
+    # the design document's example: N = 8.0 and dc = 1078 give 13 (1743.25 x 8 / 1078 = 12.94)
+    assert C.trim_code(8.0, 1078) == 13
     for n, dc in ((7.0, 600), (8.73, 900), (10.0, 700), (9.5, 1500)):
-        assert abs(C.trim_code(n, dc) - 2133.75 * n / dc) <= 0.5 + 1e-3
-    # Kvco 500 MHz/V over 0.3 V at vdd 1.2: Icp = 2 pi 1.9 MHz N / (11 k Kvco) in 0.833 uA codes
+        assert abs(C.trim_code(n, dc) - 1743.25 * n / dc) <= 0.5 + 1e-3
+    # Kvco 500 MHz/V over 0.3 V at vdd 1.2: Icp = 2 pi 1.9 MHz N / (11 k Kvco) in 1.02 uA codes
     dc = C.count(930e6, C.RECOUNT_CYCLES) - C.count(780e6, C.RECOUNT_CYCLES)
-    assert abs(C.trim_code(8.5, dc) - 2 * np.pi * 1.9e6 * 8.5 / (11e3 * 500e6) / (1e-6 / 1.2)) <= 0.6
+    assert abs(C.trim_code(8.5, dc) - 2 * np.pi * 1.9e6 * 8.5 / (11e3 * 500e6) / 1.02e-6) <= 0.6
     assert C.trim_code(8.0, 0) == 63 and C.trim_code(8.0, 10) == 63 and C.trim_code(7.0, 60000) == 1
     with pytest.raises(ValueError):
         C.trim_code(8.0, -5)
+
+
+def test_trim_numerator_is_its_unit_and_target():
+    # fc 1.9 MHz, R1 and the settled charge a code the trim assumes, a 0.3 V segment, one count
+    # over 8192 cycles at modulus 15 worth 183105.47 Hz
+    k = 2 * np.pi * 1.9e6 * 0.3 / (C.TRIM_R1 * C.MODULUS * C.FREF / C.RECOUNT_CYCLES * C.TRIM_UNIT)
+    assert round(16 * k) == C.TRIM_NUMERATOR
 
 
 def test_count_difference_recount_or_table():

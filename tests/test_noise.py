@@ -337,6 +337,36 @@ def test_jitter_figures_refuse_bad_arguments(kw, tmp_path):
         bench.jitter_figures(tmp_path, **args)
 
 
+def measured_flat():
+    """transistor_runs' result with flat sources, for the sweep's tests."""
+    g = bench.GRID
+    flat = np.ones_like(g)
+    isf = dict(period=1 / (N * bench.FREF), h=np.zeros(24), points=1, wall=0.0)
+    spectra = {k: (v * flat, 0 * flat) for k, v in (("idle", 1e-24), ("up", 4e-24), ("dn", 4e-24))}
+    cur = dict(i_up=ICP, i_dn=ICP, i_bleed=0.25 * ICP)
+    return ((isf, (g, None)), (g, 1e-24 * flat, 1e-4), (g, spectra, cur), (g, 1e-18 * flat))
+
+
+def test_jitter_sweep_takes_the_worst_fractional_channel(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ring_sphi", lambda isf, f, table: (1e-10 * (1e6 / f) ** 2, 0 * f, 0 * f))
+    filt = dict(r1=FILT.R1, c1=FILT.C1, c2=FILT.C2, r3=FILT.R3, c3=FILT.C3)
+    base = dict(band=4, vctrl=0.6, kvco=KVCO, icp=ICP, filt=filt, pump_unit=ICP / 20,
+                measured=measured_flat())
+    alone = bench.jitter_figures(tmp_path, **base)
+    assert alone["jitter_frac_word"] == N and alone["jitter_frac_channels"] == 1
+    assert alone["jitter_frac_ps"] == pytest.approx(alone["jitter_at_noise_word_ps"])
+    here = dict(band=4, code=20, icp=ICP, kvco=KVCO, filt=filt, t_latency=L.T_LATENCY, v2i=None)
+    faster = dict(here, word=7.3, code=30, icp=1.5 * ICP)         # a wider loop passes more MASH noise
+    whole = dict(here, word=8.0, code=40, icp=2 * ICP)            # integer: not a fractional channel
+    swept = bench.jitter_figures(tmp_path, **base, channels=[dict(here, word=7.6), faster, whole])
+    assert swept["jitter_frac_channels"] == 3
+    assert swept["jitter_frac_word"] == 7.3 and swept["jitter_frac_code"] == 30
+    assert swept["jitter_mash_ps"] > alone["jitter_mash_ps"]
+    assert swept["jitter_frac_ps"] > alone["jitter_frac_ps"] == pytest.approx(swept["jitter_at_noise_word_ps"])
+    # the pump's noise current goes with the code squared, so its phase share holds near the code's
+    assert swept["jitter_pump_ps"] == pytest.approx(alone["jitter_pump_ps"], rel=0.35)
+
+
 def test_kick_plan_keeps_kicks_apart_for_a_ring_off_its_estimate():
     for f_ring in (0.8 * 705e6, 705e6, 1.2 * 705e6):
         kt = bench.kick_plan(705e6)

@@ -239,15 +239,15 @@ def test_word_encoding():
 
 
 def test_trim_formula_known_answers():
-    """doc/logic.md's example (N = 8.0, dc = 1078 gives 16), the constant K, rounding and clamps."""
+    """doc/logic.md's example (N = 8.0, dc = 1078 gives 13), the constant K, rounding and clamps."""
     import checks
-    assert checks.trim_k() == pytest.approx(2133.75, abs=0.06)
+    assert checks.trim_k() == pytest.approx(1743.25, abs=0.06)
     assert round(16 * checks.trim_k()) == checks.K_TRIM_X16
-    assert checks.icp_exact(0x800000, 1078) == 16
-    assert checks.icp_exact(0x800000, 853) == 20                 # 2133.75 x 8 / 853 = 20.012
-    assert checks.icp_exact(0x800000, 864) == 20                 # 19.76 rounds up
-    assert checks.icp_exact(0x800000, 874) == 20                 # 19.53 rounds up
-    assert checks.icp_exact(0x800000, 877) == 19                 # 19.46 rounds down
+    assert checks.icp_exact(0x800000, 1078) == 13
+    assert checks.icp_exact(0x800000, 697) == 20                 # 1743.25 x 8 / 697 = 20.008
+    assert checks.icp_exact(0x800000, 706) == 20                 # 19.75 rounds up
+    assert checks.icp_exact(0x800000, 714) == 20                 # 19.53 rounds up
+    assert checks.icp_exact(0x800000, 717) == 19                 # 19.45 rounds down
     assert checks.icp_exact(0xA00000, 100) == 63                 # clamped high
     assert checks.icp_exact(0x700000, 60000) == 1                # clamped low
     assert checks.icp_exact(0x800000, 0) == 63

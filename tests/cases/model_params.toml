@@ -1,10 +1,11 @@
 # The typical corner's measured blocks for the packaged model (model/cli.py): the band table at
-# VL, VM and VH from the vco bench, the filter, the pump's gain per code and the divider's
-# latency from the blocks bench, both in the clean-clone CI of commit 7b6a1bb at tt.
+# VL, VM and VH from the vco bench, the filter and the divider's latency from the blocks bench,
+# both in the clean-clone CI of commit 7b6a1bb at tt; the pump's settled gain per code from the
+# blocks bench at tt (signoff sim, by hand, on the trim of 1.02 uA a code).
 [tt]
 vctrl_v = [0.3, 0.6, 0.9]           # VL, VM, VH: 0.25, 0.5, 0.75 of vdd
 latency_s = 1.38725e-9              # divider and retime, from the VCO edge to CLK_DIV
-pump_unit_a = 0.836576e-6           # charge per phase error per code, as a current
+pump_unit_a = 1.01475e-6            # settled charge per phase error a code, as a current
 filter = { R1 = 11014.7, C1 = 40.0156e-12, C2 = 1.01059e-12, R3 = 50413.5, C3 = 0.0776818e-12 }
 
 [tt.bands_mhz]                      # f at VL, VM, VH

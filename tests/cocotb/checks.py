@@ -8,7 +8,7 @@ import logic_bench as lb
 
 OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "EN", "BAND", "ICP", "FORCE", "FSEL", "OE", "P", "LOCK")
 LOCK_PPM = 50                    # the lock row's limit, on a 2 us mean
-TRIM_FC, TRIM_R1, TRIM_UNIT = 1.9e6, 11e3, 1e-6 / 1.2   # a code's charge per phase error
+TRIM_FC, TRIM_R1, TRIM_UNIT = 1.9e6, 11e3, 1.02e-6  # a code's settled charge per phase error
 FREF = 100e6
 
 
@@ -20,7 +20,7 @@ def trim_k():
 
 
 CAL_MODULUS = lb.CAL_MODULUS
-K_TRIM_X16 = 34140               # doc/logic.md, trim: K x 16 in the integer form
+K_TRIM_X16 = 27892               # doc/logic.md, trim: K x 16 in the integer form
 
 
 def icp_exact(word, dc):

@@ -254,6 +254,9 @@ Every density here is one-sided: S_phi in rad^2/Hz of VCO phase, L = S_phi / 2 i
                   S_i = Fref^2 S_q, referred as the pump's own noise
     loop:         ring, v2i and R by |1 / (1 + G)|^2; pump, MASH and folding by |G / (1 + G)|^2
     jitter:       sigma_t = sqrt(int S_phi df) / (2 pi f0), 10 kHz..50 MHz
+    sweep:        jitter_frac is the worst fractional channel of the blocks bench's sweep; a channel
+                  other than the measured one takes S_phi,ring (f0 / f0m)^2, g_v2i Kvco / Kvco_m
+                  and S_i,pump (code / code_m)^2 (the pump's noise sits mostly on shared gates)
 ```
 
 ### Edge-by-edge model (model/edge.py)
@@ -1216,11 +1219,16 @@ VPC 2 and start-up 0.5 uA).
 - Sampling delay: the exactly sampled edge model matches the linear loop with no sampling delay (0.09 %) rather than with Tref/2 (8.5 %). The phase margin keeps the architecture's definition (Tref/2 included), which reads about 3.4 deg low.
 - Design check (python -m model.linear, model figures, no corner): Kvco 300 MHz/V, N 8, Td 6.5 ns: Icp 29.8 uA for fc 1.9 MHz, pm 59.5 deg; RC x1.21 re-trimmed 58.2 deg; worst of RC +-21 % with fc +-12 %: 56.5 deg (the plan's 57.6 deg is short by 1.1 deg, still 1.5 deg above the 55 deg row).
 
-- Loop gain after trim: the trim took one code as 1 uA of loop gain, but the blocks bench measures
-  the pump's charge per phase error at 0.73..0.82 of the DC current (the detector's finite pulses
-  and the pump's switching take the rest), so fc after trim fell to 1.35..1.43 MHz at its lowest,
-  below the 1.5 MHz row at every corner. Fix: the trim takes 0.833 uA a code (numerator 34140 in
-  rtl/trim.sv and model/control.py).
+- Loop gain after trim: the pump's charge a cycle settles over about ten cycles after its phase
+  error changes. Read on errors that change sign every cycle it is about 0.82 of the DC current,
+  and a trim on that reading ran the loop about 1.2x faster than the model and the datasheet said.
+  Fix: the blocks bench reads the gain with each error held 16 cycles about the lock point (0.97..0.99
+  of the DC current), and the trim (1.02 uA a code, numerator 27892 in rtl/trim.sv and
+  model/control.py), the model and the packaged model take that reading. The settling run at tt
+  agrees with the edge model on an ideal pump at the settled gain within 6.1 % on the phase step
+  and 4.5 % on the frequency step, against 14.0 % and 9.8 % at the alternating gain (by hand, on
+  the loop bench's run). The measured charge curve of the loop bench and the spur sweep already
+  rises at about the settled gain near the lock point, since its modulator sequence moves slowly.
 - Phase margin with the filter's neighbours (L2): read with the pump and v2i attached, the filter
   carries 180..232 fF at VCP (the pump's new low-pass rppd adds about 90 fF) and 10..16 fF at VCTRL;
   with the v2i's lag the worst margin fell 5.7 deg below the bare filter's, to 53.2 deg at ss_hot,
@@ -1828,6 +1836,15 @@ mismatch both fall).
 - Limits of the estimate: the starved nodes settle to DC at each frozen bias point, each device's
   flicker is taken as coherent over the cycle, the pump's on-time noise is taken with both units
   on, and folding ignores the static offset that the mismatch causes.
+- The jitter row was read at word 7.05 alone, and other fractional channels pass more of the
+  modulator's noise at their higher fc. Fix: the blocks bench sweeps every fractional channel of
+  its bandwidth sweep (190 at tt) and reports the worst, word 7.25 in band 4 at code 21 (20.80 ps
+  against 19.86 ps at 7.05, by hand at tt).
+- The modulator's share is linear, with the ideal MASH spectrum and a linear pump. By hand, the
+  edge-by-edge model (model/edge.py) with the pump's measured charge curve and the bit-exact
+  modulator reads it at 20.43 ps at word 7.25 + 3 LSB at tt (18.53 ps at 7.25), against 17.40 ps
+  linear, so about 23.4 ps in all with the other sources (11.4 ps). The edge model has no v2i
+  transfer, which takes 4 % off the linear figure.
 
 ### power-down (L6)
 - With EN low the analog top drew 122 uA at tt and 196 uA at ff_cold. The v2i held ITUNE at VSS,

@@ -226,22 +226,27 @@ positive gives dc = 0.
 
 The loop's crossover is fc ~ Icp R1 Kvco / (2 pi N). With the segment's half window of 0.25 vdd (0.3
 V at 1.2 V) and one count over 8192 cycles at modulus 15 worth 183105.47 Hz, Kvco = dc x 183105.47 /
-0.3 Hz/V. The loop sees the pump's charge per phase error, which the blocks bench measures at
-0.73..0.82 of the code's 1 uA of DC current (the detector's finite pulses and the pump's switching
-take the rest), so the trim takes 0.833 uA a code. For fc = 1.9 MHz and R1 = 11 kohm the code is
-then 2133.75 N / dc. Icp and the ladder both scale with vdd, so vdd cancels.
+0.3 Hz/V. The loop sees the pump's settled charge per phase error. A cycle's charge settles over
+about ten cycles after its phase error changes, and a loop crossing over near 2 MHz sees the
+settled value. The blocks bench reads it with each error held for 16 reference cycles about the
+lock point (pump_kpd_over_dc, 0.97..0.99 of the code's DC current over the three corners), beside
+the reading on errors that change sign every cycle (pump_kpd_alt_over_dc, about 0.82). The trim
+takes 1.02 uA a code, the settled reading at tt with R1 referred to 11 kohm, and the project row
+pump_trim_unit holds it within 10 % of each corner's settled reading with R1 as probed. For fc =
+1.9 MHz and R1 = 11 kohm the code is then 1743.25 N / dc. Icp and the ladder both scale with vdd,
+so vdd cancels.
 
 In integers, with W the 24-bit word:
 
-    numerator = 34140 x W[23:8] + dc x 2^15        (under 2^32 for N <= 10)
+    numerator = 27892 x W[23:8] + dc x 2^15        (under 2^32 for N <= 10)
     q         = floor(numerator / (dc x 2^16))
     ICP       = 63 if dc = 0 or q >= 64;  1 if q = 0;  else q
 
 The logic forms q as floor(floor(numerator / 2^16) / dc), which is the same integer, by a restoring
-division of 16 quotient bits, one a cycle. 34140 is 2133.75 x 16, and W[23:8] is N x 2^12, so
-q = round(2133.75 N / dc) with the halving done by the dc x 2^15 term. Example: N = 8.0 (W =
-0x800000) and dc = 1078 give numerator = 34140 x 32768 + 1078 x 32768 = 1154023424 and dc x 2^16 =
-70647808, so q = 16 (2133.75 x 8 / 1078 = 15.83). The model (model/control.py) must reproduce this
+division of 16 quotient bits, one a cycle. 27892 is 1743.25 x 16, and W[23:8] is N x 2^12, so
+q = round(1743.25 N / dc) with the halving done by the dc x 2^15 term. Example: N = 8.0 (W =
+0x800000) and dc = 1078 give numerator = 27892 x 32768 + 1078 x 32768 = 949288960 and dc x 2^16 =
+70647808, so q = 13 (1743.25 x 8 / 1078 = 12.94). The model (model/control.py) must reproduce this
 bit for bit, including the truncation of W to W[23:8].
 
 ## lockdet (CLK_REF, CLK_DIV)
