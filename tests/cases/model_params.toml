@@ -1,7 +1,7 @@
 # The typical corner's measured blocks for the packaged model (model/cli.py): the band table at
 # VL, VM and VH from the vco bench, the filter and the divider's latency from the blocks bench,
 # both in the clean-clone CI of commit 7b6a1bb at tt; the pump's settled gain per code from the
-# blocks bench at tt (signoff sim, by hand, on the trim of 1.02 uA a code).
+# blocks bench in the clean-clone CI of commit b5f04a8 at tt.
 [tt]
 vctrl_v = [0.3, 0.6, 0.9]           # VL, VM, VH: 0.25, 0.5, 0.75 of vdd
 latency_s = 1.38725e-9              # divider and retime, from the VCO edge to CLK_DIV

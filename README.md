@@ -36,11 +36,11 @@ CI).
 
 ## Results
 
-Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of commit 26d3fbe with
+Each figure names the run that made it. "CI" is `.ci/run` on a clean clone of commit b5f04a8 with
 an empty HOME (`signoff run -j 24 signoff/poise.toml` beside pytest and `signoff run
 signoff/ring.toml`, this machine's 8 cores; every bench's log in
-build/signoff/poise/spec/BENCH/CORNER/). That run took 4811 s (rows stage 4120 s, planted
-faults 646 s, pytest 434 passed) and ended SIGNOFF OPEN: every row met but those in
+build/signoff/poise/spec/BENCH/CORNER/). That run took 2926 s (rows stage 2516 s, planted
+faults 381 s, pytest 437 passed) and ended SIGNOFF OPEN: every row met but those in
 signoff/pending; the drawn ring's own configuration ended SIGNOFF PASS. Rows marked * miss at one
 corner or more, or are not built, and stand in signoff/pending. Kind: E = the drawn ring from its
 extraction with the other blocks on their schematics (every bench that holds the ring), S = the
@@ -50,22 +50,22 @@ schematics alone, M = the loop model on blocks measured at the corner (E), R = r
 |---|---|---|---|---|---|---|
 | vco_cover_low / high | cover, MHz | <= 700 / >= 1000 | 432.3 / 1898 | 316.9 / 1323 | 605.8 / 2719 | E, CI vco (bias block feeding the oscillator) |
 | vco_band_overlap | least overlap, % | >= 3 | 26.32 | 23.28 | 27.48 | E, CI vco |
-| loop_bw_low / high | fc over the channels, MHz | >= 1.5 / <= 2.5 | 1.68 / 2.00 | 1.73 / 2.13 | 1.66 / 1.93 | M, CI blocks (model on the corner's measured blocks, the RTL's trim, the v2i's lag at each channel's VCTRL) |
-| loop_phase_margin | least PM, deg | >= 55 | 58.6 | 55.9 | 59.7 | M, CI blocks |
-| hop_settle / hop_overshoot | 10 % in-band changes (settle of the frequency's centred 1 us mean), us / % | <= 5 / <= 1 | 4.13 / 0.36 | 4.72 / 0.41 | 3.92 / 0.33 | M, CI blocks |
-| jitter_frac | worst fractional channel, ps rms | <= 25 | 20.2 | | | M, CI blocks (estimate from simulated sensitivities and .noise; ring 8.14, v2i 6.31, pump 6.09, R 3.16, MASH 15.92 ps) |
-| frac_spur | worst of 24 words, dBc | <= -35 | -38.7 | -39.9 | -39.0 | M, CI blocks |
-| ref_spur | integer channel 10.0, dBc | <= -35 | -41.5 | -48.1 | -37.2 | M, CI blocks |
+| loop_bw_low / high | fc over the channels, MHz | >= 1.5 / <= 2.5 | 1.68 / 2.00 | 1.64 / 2.01 | 1.77 / 2.07 | M, CI blocks (model on the corner's measured blocks with the pump's settled gain, the RTL's trim, the v2i's lag at each channel's VCTRL) |
+| loop_phase_margin | least PM, deg | >= 55 | 58.7 | 56.8 | 59.6 | M, CI blocks |
+| hop_settle / hop_overshoot | 10 % in-band changes (settle of the frequency's centred 1 us mean), us / % | <= 5 / <= 1 | 4.13 / 0.36 | 4.47 / 0.41 | 3.75 / 0.31 | M, CI blocks |
+| jitter_frac | worst fractional channel, ps rms | <= 25 | 20.8 | | | M, CI blocks (estimate from simulated sensitivities and .noise, worst of 190 fractional channels: word 7.25, band 4, code 21; ring 7.72, v2i 5.78, pump 5.33, R 2.91, MASH 17.40 ps) |
+| frac_spur | worst of 24 words, dBc | <= -35 | -37.4 | -39.7 | -41.0 | M, CI blocks |
+| ref_spur | integer channel 10.0, dBc | <= -35 | -43.1 | -50.1 | -39.0 | M, CI blocks |
 | power | mW at 1000 MHz, outbuf into 200 fF | <= 25 | 3.60 | | | E, CI power |
-| lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 1.20 | 1.00 | 1.20 | E, CI loop (band 6 / 10 / 1, ICP 20 / 19 / 19; the ring fitted to its extraction; 52.0..54.2 minutes after the first bench's end in CI) |
+| lock_typical / lock_corners | ppm over 2 us after 1.5 us | <= 50 | 1.20 | 1.00 | 1.20 | E, CI loop (band 6 / 10 / 1, ICP 20 / 19 / 19 from the DC formula; the ring fitted to its extraction; 27.2..29.3 minutes after the first bench's end in CI) |
 | agree_phase_step / agree_freq_step | model against the settling run, % | <= 20 | 13.8 / 4.5 | 15.6 / 5.4 | 12.3 / 5.3 | E, M, CI loop |
-| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | E, CI loop_tr (C1 +2.80 / -3.75, +3.04 / -2.27 and +1.85 / -6.38 mV with REF early / late at tt / ss_hot / ff_cold) |
+| lock_tr_count / checked / sign | wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | E, CI loop_tr (band 6 / 10 / 1, ICP 19 from the trim; C1 +2.56 / -3.22, +2.63 / -1.99 and +2.02 / -5.20 mV with REF early / late at tt / ss_hot / ff_cold) |
 | mash_residue_mean / variance / flat | %, %, dB over 2^20 cycles after the first 2^17 from reset | <= 0.5 / 1 / 3 | 0.12 / 0.15 / 2.23 | | | CI mash |
 | mash11_spikes | largest bin over the words, dB | >= 10 | 28.3 | | | CI mash |
 | logic_tests | failures | 0 | 0 | | | CI rtl |
 | flow_setup / flow_hold | slack, ns: slow / fast corner | >= 0 | +0.262 / +0.106 | | | signoff sim flow on commit 0d9bbaa (design notes, Flow) |
 | flow_drc / flow_violations * | markers / nets | 0 / 0 | 0 / 4 | | | the same |
-| stretch: jitter_int *, frac_spur_stretch * | ps, dBc | <= 8, <= -40 | 12.4, -38.7 | -39.9 | -39.0 | M, CI blocks |
+| stretch: jitter_int *, frac_spur_stretch * | ps, dBc | <= 8, <= -40 | 11.9, -37.4 | -39.7 | -41.0 | M, CI blocks |
 
 Blocks against the architecture's budgets (project rows in signoff/poise.toml), from CI unless
 marked:
@@ -77,6 +77,7 @@ marked:
 | ring / outbuf | duty error at the VCO port / into 200 fF, % | <= 3 / <= 5 | 0.54 / 0.16 | 0.93 / 0.53 | 0.27 / 0.09 | outbuf (E) |
 | divider, retime | wrong cycles of 186; setup / hold, ps | 0; >= 100 | 0 | setup 473.6 | hold 119.2 | divider (CI: worst corners) |
 | cp | window trip, mV; memory, %; UP/DN match, % | <= 30; <= 5; <= 3 | | 17.8; ; 1.16 | ; 3.11; | cp_window, cp_charge, cp (ten samples at tt: 0.76..1.92 %) |
+| cp | trim's unit against the pump's settled charge per phase error a code (held 16 cycles), R1 as probed, % | -10..+10 | -0.4 | -5.4 | +7.2 | blocks |
 | cp | one-code step in lock: phase, ps / mean frequency, % | <= 200 / <= 0.1 | 71.0 / 0.059 | 96.5 / 0.091 | 60.5 / 0.031 | cp_step (E) |
 | v2i | peaking up to 200 MHz over bands 0, 7, 8, 15, VL - 0.1..VH + 0.1, dB | <= 1 | 0.00 | 0.00 | 0.16 | v2i_ac (E) |
 | v2i * | lag at 2.5 MHz over the same grid, deg | <= 2 | 22.45 | 24.33 | 21.72 | v2i_ac (E; worst in band 8 above VH; three attempts recorded) |
@@ -94,8 +95,9 @@ Two commands do all the set-up on a fresh machine (a Python venv from requiremen
                   # build/main/, each bench's figures as it ends and the table of the rows at the end;
                   # about an hour of CPU on one core (CORNER=ss_hot or ff_cold for the others)
     make plots    # redraws the committed plots in doc/plots/ from their runs at tt (settling
-                  # run, blocks bench's phase noise by source, tuning curves; last drawn on the
-                  # trees of commits 7b6a1bb and 86ae8c6, whose circuits and benches are the same)
+                  # run, blocks bench's phase noise by source, tuning curves; the settling run
+                  # and tuning curves last drawn on the trees of commits 7b6a1bb and 86ae8c6, the
+                  # phase noise on commit b5f04a8 with signoff's netlist, see signoff/pending, plots)
     make test     # every test (pytest), then `signoff run signoff/poise.toml`, then signoff/pending
     make lock-full  # the settled lock with every block in transistors, one corner (hours):
                     # benches/loop_tr.py --bench lock-full, from an operating point, REF 1 ns early
@@ -108,12 +110,11 @@ workers, so nearly every run starts at once; the settling run's bench (loop) run
 benches of one or two long transistor runs (loop_tr, power, cp_step) at 4, the rest at 10
 (benches/spicelib.py). Each corner's band table is measured once, at nice 0, and shared by the
 benches that need it (benches/vco.py, shared_table, in build/bands/). The clean-clone run of
-commit 26d3fbe took 4811 s, over the architecture's 60 minutes: the rows stage 4120 s (the last
-benches, blocks at the three corners, ended 68 minutes after the first bench's end; blocks at tt
-took 4110 s of wall time for 1774 s of CPU, with a load average near 40 on the 8 cores), the
-planted faults 646 s (6 of 6 caught), pytest (434 passed) and the drawn ring's own sign-off beside
-them. The run of an earlier tree of the drawn ring (commit 17bd22f, 48-unit reference diode) took
-3249 s, rows 2743 s; what the extra 23 minutes went to was not separated in this round (listed in
+commit b5f04a8 took 2926 s, inside the architecture's 60 minutes: the rows stage 2516 s (the last
+benches, blocks at the three corners, ended 41 to 42 minutes after the first bench's end; blocks
+at tt took 2505 s of wall time for 1221 s of CPU), the planted faults 381 s (6 of 6 caught),
+pytest (437 passed) and the drawn ring's own sign-off beside them. The run of commit 26d3fbe took
+4811 s and that of commit 17bd22f 3249 s; what the spread goes to was not separated (listed in
 signoff/pending, ci_time). The logic's flow
 bench takes 90 minutes on three cores, so it is kept out of CI until it fits the hour
 (signoff/pending, flow).

@@ -45,7 +45,7 @@ rtl/poise_regs.xml (all generated from rtl/poise_regs.rdl).
 
 ## Figures
 
-"CI" is the clean-clone `.ci/run` of commit 26d3fbe (SIGNOFF OPEN: every row met but those listed
+"CI" is the clean-clone `.ci/run` of commit b5f04a8 (SIGNOFF OPEN: every row met but those listed
 as missed; the drawn ring's own sign-off, signoff/ring.toml, SIGNOFF PASS); "sim" is `signoff sim
 signoff/poise.toml BENCH --corner C [--at ...]`. Kind: E = transistor simulation with the drawn
 ring's extraction and the other blocks' schematics with wire loads; S = schematics alone; M = the
@@ -60,14 +60,16 @@ R = the routed logic. A * marks a miss.
 | divider's top over f(VCTRL = vdd) | >= 1.15 | 1.312 | 1.332 | 1.279 | E | CI vco |
 | drift at fixed VCTRL, -40..125 C, each supply, % | <= 5 | 2.23 | 1.94 | 3.20 | E | CI vco |
 | supply pushing at fixed VCTRL, MHz/V | printed | 877 | 701 | 1124 | E | CI vco (50 mV step inside 1.14..1.26 V) |
-| loop bandwidth over the channels, MHz | 1.5..2.5 | 1.68..2.00 | 1.73..2.13 | 1.66..1.93 | M | CI blocks |
-| least phase margin, deg | >= 55 | 58.6 | 55.9 | 59.7 | M | CI blocks |
-| 10 % in-band change: settle of the frequency's centred 1 us mean, us / overshoot, % | <= 5 / <= 1 | 4.13 / 0.36 | 4.72 / 0.41 | 3.92 / 0.33 | M | CI blocks |
-| jitter, worst fractional channel, ps rms | <= 25 | 20.2 | | | M (.noise of the blocks) | CI blocks |
-| jitter, integer channel, ps rms (stretch) | <= 8 | 12.4 * | | | M | CI blocks |
-| fractional spur, worst of 24 words, dBc | <= -35 | -38.7 | -39.9 | -39.0 | M | CI blocks |
-| fractional spur (stretch), dBc | <= -40 | -38.7 * | -39.9 * | -39.0 * | M | CI blocks |
-| reference spur, integer channel 10.0, dBc | <= -35 | -41.5 | -48.1 | -37.2 | M | CI blocks |
+| loop bandwidth over the channels, MHz | 1.5..2.5 | 1.68..2.00 | 1.64..2.01 | 1.77..2.07 | M | CI blocks |
+| least phase margin, deg | >= 55 | 58.7 | 56.8 | 59.6 | M | CI blocks |
+| 10 % in-band change: settle of the frequency's centred 1 us mean, us / overshoot, % | <= 5 / <= 1 | 4.13 / 0.36 | 4.47 / 0.41 | 3.75 / 0.31 | M | CI blocks |
+| jitter, worst fractional channel, ps rms | <= 25 | 20.8 (word 7.25) | | | M (.noise of the blocks) | CI blocks |
+| jitter, integer channel, ps rms (stretch) | <= 8 | 11.9 * | | | M | CI blocks |
+| fractional spur, worst of 24 words, dBc | <= -35 | -37.4 | -39.7 | -41.0 | M | CI blocks |
+| fractional spur (stretch), dBc | <= -40 | -37.4 * | -39.7 * | -41.0 | M | CI blocks |
+| reference spur, integer channel 10.0, dBc | <= -35 | -43.1 | -50.1 | -39.0 | M | CI blocks |
+| pump's settled charge per phase error, uA a code (the model's and the trim's unit) | printed | 1.015 | 0.859 | 1.223 | E | CI blocks |
+| trim's 1.02 uA a code against it, R1 as probed, % | -10..+10 | -0.4 | -5.4 | +7.2 | E | CI blocks |
 | lock error over 2 us after 1.5 us, ppm | <= 50 | 1.20 | 1.00 | 1.20 | E (ring and divider fitted) | CI loop |
 | model against the settling run: phase / frequency step, % | <= 20 | 13.8 / 4.5 | 15.6 / 5.4 | 12.3 / 5.3 | E, M | CI loop |
 | ten cycles on transistors: wrong counts / cycles / sign errors | 0 / >= 20 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | 0 / 26 / 0 | E | CI loop_tr |
@@ -105,15 +107,20 @@ its bandwidth; a regulator for the ring is later work.
 
 ## Plots
 
-doc/plots/vco_tuning_tt.png (tuning curves), doc/plots/settle_tt.png (lock transient) and
-doc/plots/phase_noise_tt.png (phase noise by source), each from its run at tt on the wire-loaded
-schematic (`make plots`, trees of commits 7b6a1bb and 86ae8c6; not yet redrawn on the drawn ring,
-whose figures above differ from them by under 2 %); doc/plots/ring_layout.png (the drawn ring,
-`make ring-plot`) and doc/plots/logic_layout.png (the routed logic, `make flow`).
+doc/plots/vco_tuning_tt.png (tuning curves) and doc/plots/settle_tt.png (lock transient), each
+from its run at tt on the wire-loaded schematic (`make plots`, trees of commits 7b6a1bb and
+86ae8c6; not yet redrawn on the drawn ring, whose figures above differ from them by under 2 %);
+doc/plots/phase_noise_tt.png (phase noise by source at the worst fractional channel, word 7.25),
+from the blocks bench at tt on commit b5f04a8 with the drawn ring's extraction, as in CI;
+doc/plots/ring_layout.png (the drawn ring, `make ring-plot`) and doc/plots/logic_layout.png (the
+routed logic, `make flow`).
 
 ## Known limits
 
 signoff/pending lists every figure not met and every part not built, each with its reason: the
 v2i's lag, the routed logic's fanout limits and the flow's place in CI, the integer channel's
 stretch jitter and the stretch spur, the architecture's targets for local slope and half-window
-ratio, and the pump's share of the jitter against its budget.
+ratio, and the pump's share of the jitter against its budget. The jitter figure is a linear
+estimate with the ideal MASH spectrum and a linear pump; the edge-by-edge model with the pump's
+measured charge curve and the bit-exact modulator reads about 23.4 ps at word 7.25 + 3 LSB at tt
+(by hand; doc/design-notes.md, noise).

@@ -11,7 +11,7 @@ means not built yet, and listed in signoff/pending.
 | R2 | Nint reaches P before F reaches y | P[n] = Nint[n-L] + y[n], L = 2 (rtl/mash111.sv, model/mash.py); ramp hands P-aligned words and never F = 0 (rtl/ramp.sv) | `tests/test_mash.py`: ramps 7.99<->8.01 and 8.99<->9.01 both ways, running sum of (P - N) within 1.88 (limit +-2); planted fault mash_nint_undelayed fails it; cocotb `ramps_across_integers` in the closed loop: 7.95 <-> 8.05 and 8.95 <-> 9.05 within 1.76 and 1.80 | shown |
 | R3 | a band of ratio 1.20 holds only +-9 % | bands 1.30..1.50, halves >= 1.13, overlap >= 12 % (spice/v2i.sp, spice/ring.sp); seq keeps the band when the held and the new word both pass the 3 % guard (rtl/seq.sv, doc/logic.md) | `benches/vco.py` ratio_min/max, half_ratio_min, overlap_min_pct; cocotb `change_across_band_relocks`; blocks bench hops from VM both ways | shown; targets missed at some corners (signoff/pending, vco_targets) |
 | R4 | the drawn ring runs at 0.45..0.8 of bare | wire loads CWIRE1..3 on the ring's schematic sized to 0.6 of bare until it was drawn; cover target 525..1333 MHz. Drawn, the ring ran 2.0..2.75 x the wire-loaded schematic (D1 below), so each stage node got a MIM of its own and the wire loads went | `benches/vco.py` on the wire-loaded schematic: cover 444.6..1910 / 358.1..1409 / 553.7..2578 MHz (the clean-clone CI of commit 7b6a1bb); on the drawn ring 436.2..1902 / 318.9..1332 / 622.8..2716 MHz at tt / ss_hot / ff_cold (the clean-clone CI of commit 17bd22f) | shown on the drawn ring: it covers 700..1000 MHz at every corner by itself |
-| R5 | the modulator's noise is 12..18 ps, not 2 | budget re-set; zero fc/5 (spice/lf.sp); fc target 1.9 MHz; the MASH 1-1-1's shaped noise in model/noise.py, checked against the bit-exact sequence's spectrum | `benches/noise.py --corner tt`: MASH 14.9 ps of 29.8 ps (estimate); tests/test_noise.py | shown (estimate); jitter_frac misses (signoff/pending) |
+| R5 | the modulator's noise is 12..18 ps, not 2 | budget re-set; zero fc/5 (spice/lf.sp); fc target 1.9 MHz; the MASH 1-1-1's shaped noise in model/noise.py, checked against the bit-exact sequence's spectrum | `benches/noise.py --corner tt`: MASH 14.9 ps of 29.8 ps (estimate); tests/test_noise.py; CI blocks of commit b5f04a8: jitter_frac 20.8 ps at the worst fractional channel (MASH 17.4 ps) | shown (estimate) |
 | R6 | fc spread +-18..21 % with 44-count segments | the target's segment recounted over 8192 cycles (rtl/cal.sv), trim from the recount (rtl/trim.sv); the model's calibration and trim are the RTL's integers (model/control.py) | cocotb `cold_start` on five parameter sets; `blocks` bench: fc and PM over the channel sweep at every corner with the RTL's counts | shown |
 | R7 | an in-band change keeps the start-up ICP | seq re-trims ICP at each leg of at most 2.98 % along the ramp | cocotb `in_band_change_up_and_down` (ICP one code at a time, the trim formula at the end); blocks bench over channels reached by changes | shown |
 | R8 | ICP codes clamp at the low bands | the V-to-I range scales with BAND (BAND3 widens the upper eight bands' range) so each band keeps a ratio of 1.30..1.50 | `benches/vco.py` prints the ratio per band (1.375..1.481 / 1.326..1.420 / 1.392..1.530); `blocks` prints the code range (19..29 / 19..33 / 17..26) | built; ratio 1.530 in band 0 at ff_cold and codes under 20 at ff_cold (signoff/pending) |
@@ -43,7 +43,7 @@ corner on the tree of this round; the others name their runs.
 | L11 | fc and PM ignore the sign of the loop gain | crossover, fc_pm, open and closed loop and icp_for_fc refuse a zero, negative or non-finite Icp, Kvco or N; the edge model refuses a negative Icp or Kvco or a falling table; power must be positive (benches/loop_tr.py) | tests/test_model.py, tests/test_loop_tr.py | shown |
 | L12 | measurement code without known-answer tests | tests for the cp (tests/test_cp.py: known pulses, a factor of 2, sign, the worst cycle in both orders; cp_meas's step judged against VCP), the vco bench's band steps, selection and divider top (tests/test_vco.py), duty and runts (tests/test_duty.py), the blocks bench (tests/test_blocks.py), spurs (tests/test_spur.py), noise (tests/test_noise.py), the plant (tests/test_plant.py), the loop runs (tests/test_loop.py, tests/test_loop_tr.py) | pytest | shown |
 | L13 | modulator measurement tests are loose | a known 1 %, 2x and 0.5x variance error, a notched spectrum, NaN and inf fail (benches/mash.py refuses a non-finite sequence) | tests/test_mash.py | shown |
-| L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's charge per phase error (0.73..0.82 of DC); the trim takes 0.833 uA a code | `blocks`: bw 1.66..1.95 / 1.74..2.10 / 1.63..1.89 MHz over 206 / 266 / 180 channels | shown |
+| L14 | bw and PM rows pass on less than their text | words 7.0..10.0 from start-up and every channel a start-up band holds reached by changes, both trim sources, the RTL's trim (model/control.py), the measured divider latency, the pump's settled charge per phase error (0.97..0.99 of DC); the trim takes 1.02 uA a code | `blocks`: bw 1.68..2.00 / 1.64..2.01 / 1.77..2.07 MHz over 231 / 249 / 249 channels (CI of commit b5f04a8) | shown |
 | L15 | pending misses items | signoff/pending lists every unmet row with its best figure and every part not built; figures quoted from runs on the current tree; the circuit fault that moves a model row is tests/faults/lf_r1_length_slip.patch (R1 typed 32.6 um for 42.6 um in spice/lf.sp) | README; `blocks` on the patched copy: bw_min_mhz 1.340 / 1.386 / 1.341 MHz at tt / ss_hot / ff_cold against >= 1.5, the other loop rows still met | shown |
 | L16 | oscillator margin at the crossings | the vco bench at two crossings; the quarter bands (L4) raise the top band | `signoff sim vco --corner ss_hot --at temp=-40 --at vdd=1.14` on branch h-bands: cover 296..1410 MHz (>= 1333), overlap 34.7 %, band step 1.061, rail margin 1.283; `--corner ff_cold --at temp=125 --at vdd=1.14` not rerun on the quarter bands (9.9 % overlap and rail margin 1.097 on the first oscillator); on the tree of commit 7b6a1bb: ss, -40 C, 1.14 V cover 314.3..1467 MHz, band step 1.061, rail margin 1.253, drift 4.03 %; ff, 125 C, 1.14 V cover 493.7..2166 MHz, overlap 21.05 %, band step 1.060, rail margin 1.282, band ratio 1.283..1.404, drift 4.16 % | shown at both crossings on the product: cover and every vco row met; the architecture's band ratio (1.530 at ss, -40 C) and half-window ratio (1.108 at ff, 125 C, 1.14 V) listed (signoff/pending, crossings) |
 | P1 | the runs did not fit | the VCO digital in the settling run, the word step at its end, loop, loop_tr and power as separate benches; reltol 3e-3 and 1 us after the step cut the settling run's points by a third | doc/design-notes.md, "The lock in two runs" | shown |
@@ -97,3 +97,4 @@ tree of the drawn ring ran as commit 17bd22f.
 | D7 | the drawn ring's own fault | tests/faults/ring_layout_slip.patch drops a Via1 in one PMOS BAND0 leg's gate stack | `signoff run signoff/ring.toml`: caught by LVS | shown |
 | D8 | the drawn ring stops at band 0, VL, at ff, 125 C, 1.14 V | found by the vco bench at that crossing (band step 0.941 from a decaying run); the deck by hand for 90 ns: 17..19 cycles, then N1 held at 0.6047 V; the schematic ring keeps running there with a small swing | the rest point is stable (the loop gain's second crossing 0.97 at 498 MHz by hand), so the ring runs only on a large cycle; the reference diode XMND at 44 units (48/44 of the stage current for the same ITUNE) and XCN1..3 at 7.95 um (commit 85735d7); a doubled floor met the crossing but took drift at ss, -40 C to 5.22 % | `signoff sim signoff/poise.toml vco --corner ff_cold --at temp=125 --at vdd=1.14` on commit 85735d7: band step 1.058, cover 546.8..2263 MHz, every vco row met; at ss, -40 C every vco row met (drift 1.97 %); `make ring` SIGNOFF PASS; design notes, the drawn ring at the crossings | shown at the crossing by hand and at the three corners in CI |
 | D9 | outbuf's 1400 MHz point out of reach at ss_hot on D8's ring | band 15 at VH tops at 1324 MHz there, and the search kept VCTRL inside VL..VH; band 15 may now take VCTRL past VH toward the rail, as the loop's VCTRL can before the VHI watch acts (benches/ring_duty.py, commit ad5bc9b) | tests/test_duty.py; `signoff sim signoff/poise.toml outbuf --corner ss_hot`: 1376.7 MHz at 0.984 V, ring duty error 0.93 %, outbuf 0.53 % | shown |
+| D10 | trim and models took the pump's gain on alternating errors (0.82 of DC), not the settled gain the loop sees | errors held 16 cycles; trim 1.02 uA a code; row pump_trim_unit | CI blocks: -0.4 / -5.4 / +7.2 % | shown |
