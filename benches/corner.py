@@ -254,11 +254,11 @@ def pump_charges(code, rundir):
         raise SpiceError("the charge run saved no pump current (i(vq))")
     q = cp_charge.cycle_charges(w["time"], w["i(vq)"], ref)
     alt = slice(WARMUP, WARMUP + len(ALTERNATING))
-    held = np.array([0.0, *HELD])
-    kpd = charge_slope(held, held_charges(q))
+    held, settled = np.array([0.0, *HELD]), held_charges(q)
+    kpd = charge_slope(held, settled)
     earlier = charge_slope(held, held_charges(q, skip=HOLD_FIT))
     return {"kpd": kpd, "kpd_alt": charge_slope(phases[alt], q[alt]),
-            "kpd_drift_pct": 100 * (earlier / kpd - 1), "q0": float(held_charges(q)[0])}
+            "kpd_drift_pct": 100 * (earlier / kpd - 1), "q0": float(settled[0])}
 
 
 def charge_slope(phase, q):
